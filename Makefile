@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# Makefile  set-up, tests and sign-off of pesspll
+# ----------------------------------------------------------------------------
+SHELL   := bash
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOCKRUN := build/signoff/pesspll.sim.loop/spec/loop/tt
+
+.PHONY: setup lock test unit signoff headers clean
+
+# Python packages the benches, tests and plots import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
+
+# The main job: the loop locking on transistors at typical, and its plot
+lock: setup
+	signoff sim signoff/pesspll.toml loop --corner tt
+	$(PYTHON) benches/plot_lock.py $(LOCKRUN)/closed.txt docs/lock_tt.png
+
+# Unit tests, then every configuration signed off whole
+test: setup unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/$$name.signoff.log || true; \
+	  verdict=$$(tail -n 1 build/$$name.signoff.log); \
+	  case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; *) status=1 ;; esac; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# Corner headers for decks run by hand (build/header, build/spice)
+headers:
+	for corner in tt slow fast; do benches/header.sh $$corner; done
+
+clean:
+	rm -rf build

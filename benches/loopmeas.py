@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# loopmeas.py  loop bench measurements from an ngspice table
+# ----------------------------------------------------------------------------
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LAST = 20      # reference periods held at the end of the run
+WINDOW = 10    # reference periods counted for count and sign
+MIN_ERROR = 0.5e-12
+MIN_CHARGE = 1e-16
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+def find_column(header, name):
+    """Index of a column by its name, or by v(name) for a bare node name."""
+    lowered = [column.lower() for column in header]
+    for candidate in (name.lower(), f"v({name.lower()})"):
+        if candidate in lowered:
+            return lowered.index(candidate)
+    raise ValueError(f"column '{name}' not in the table's header ({' '.join(header)})")
+
+
+def read_table(path, names, time="time"):
+    """Columns of a wrdata table with a header line, as arrays keyed by the names asked."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [(number, line.split()) for number, line in
+             enumerate(path.read_text(errors="replace").splitlines(), 1) if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    _, header = lines[0]
+    rows = lines[1:]
+    wanted = {name: find_column(header, name) for name in [time, *names]}
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than 2 data rows")
+
+    for number, cells in rows:
+        if len(cells) != len(header):
+            raise ValueError(f"{path}, line {number}: {len(cells)} cells where the header "
+                             f"names {len(header)} (truncated file?)")
+    try:
+        values = np.array([cells for _, cells in rows], dtype=float)
+    except ValueError:
+        for number, cells in rows:
+            for cell in cells:
+                try:
+                    float(cell)
+                except ValueError:
+                    raise ValueError(f"{path}, line {number}: '{cell}' is not a number") from None
+        raise
+    bad = ~np.isfinite(values)
+    if bad.any():
+        row, column = np.argwhere(bad)[0]
+        raise ValueError(f"{path}, line {rows[row][0]}: '{rows[row][1][column]}' is not a finite number")
+
+    table = {name: values[:, index] for name, index in wanted.items()}
+    steps = np.diff(table[time])
+    if (steps <= 0).any():
+        row = int(np.argmax(steps <= 0)) + 1
+        raise ValueError(f"{path}, line {rows[row][0]}: time does not increase")
+    return table
+
+
+# ----------------------------------------------------------------------------
+# Measurements (SI units throughout)
+# ----------------------------------------------------------------------------
+def crossings(t, v, level, direction):
+    """Times where v passes level in the given direction, by linear interpolation."""
+    high = v >= level
+    if direction == "rising":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    elif direction == "falling":
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    else:
+        raise ValueError(f"direction '{direction}' is neither rising nor falling")
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def phase_errors(t_sample, t_tank, period):
+    """Tank crossing nearest each sampling instant, less that instant (positive: late)."""
+    if len(t_sample) == 0:
+        raise ValueError("no sampling instant (no falling edge of the sample clock)")
+    if len(t_tank) == 0:
+        raise ValueError("no tank crossing in the given direction")
+    after = np.minimum(np.searchsorted(t_tank, t_sample), len(t_tank) - 1)
+    before = np.maximum(after - 1, 0)
+    late = t_tank[after] - t_sample
+    early = t_tank[before] - t_sample
+    error = np.where(np.abs(late) <= np.abs(early), late, early)
+
+    missing = np.abs(error) > period / 2
+    if missing.any():
+        instant = t_sample[np.argmax(missing)]
+        raise ValueError(f"no tank crossing within half a VCO period of the sampling instant "
+                         f"at {instant * 1e9:.4f} ns")
+    return error
+
+
+def last(values, count, what):
+    if len(values) < count:
+        raise ValueError(f"{len(values)} {what}, at least {count} needed")
+    return values[-count:]
+
+
+def hold_pp(error, count=LAST):
+    held = last(error, count, "sampling instants")
+    return held.max() - held.min()
+
+
+def settle_time(t_sample, error, band, t_start, count=LAST):
+    """Time from t_start to the first instant after which every error stays within band of its final value."""
+    final = last(error, count, "sampling instants").mean()
+    outside = np.flatnonzero(np.abs(error - final) > band)
+    if len(outside) == 0:
+        return t_sample[0] - t_start
+    if outside[-1] == len(error) - 1:
+        raise ValueError(f"not settled: the last phase error is {error[-1] * 1e12:.3f} ps, "
+                         f"the final value {final * 1e12:.3f} ps, the band {band * 1e12:.3f} ps")
+    return t_sample[outside[-1] + 1] - t_start
+
+
+def count_error(t_sample, t_divided, ratio, harmonic, periods=WINDOW):
+    """Distance of the VCO cycles in the last periods, from the divided clock, to the harmonic's count."""
+    instants = last(t_sample, periods + 1, "sampling instants")
+    start, end = instants[0], instants[-1]
+    edges = t_divided[(t_divided >= start) & (t_divided <= end)]
+    if len(edges) < 3:
+        raise ValueError(f"{len(edges)} divided clock edges in the last {periods} reference "
+                         f"periods, at least 3 needed")
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    cycles = ratio * (end - start) / period
+    return abs(int(round(cycles)) - harmonic * periods)
+
+
+def correction_sign(t_sample, error, t, v_c1, v_vctrl, c1, c2, kvco_sign, periods=WINDOW):
+    """1 when the filter's charge over the first periods opposes the mean phase error, else -1."""
+    if len(t_sample) < periods + 1:
+        raise ValueError(f"{len(t_sample)} sampling instants, at least {periods + 1} needed")
+    start, end = t_sample[0], t_sample[periods]
+
+    # The error held at each instant drives the pump over the period after it
+    mean_error = error[:periods].mean()
+    charge = (c1 * (np.interp(end, t, v_c1) - np.interp(start, t, v_c1))
+              + c2 * (np.interp(end, t, v_vctrl) - np.interp(start, t, v_vctrl)))
+
+    if abs(mean_error) < MIN_ERROR:
+        raise ValueError(f"mean phase error {mean_error * 1e12:.3f} ps over the first {periods} "
+                         f"periods is too small to judge the sign")
+    if abs(charge) < MIN_CHARGE:
+        raise ValueError(f"filter charge {charge:.3g} C over the first {periods} periods is "
+                         f"too small to judge the sign")
+    return 1 if np.sign(charge) * kvco_sign == np.sign(mean_error) else -1
+
+
+def power_mw(t, current, vdd, window):
+    """Supply power over the last window of the run, from the current into the supply's positive node."""
+    end = t[-1]
+    start = end - window
+    if start < t[0]:
+        raise ValueError(f"run of {(end - t[0]) * 1e9:.3f} ns is shorter than the power "
+                         f"window of {window * 1e9:.3f} ns")
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.concatenate(([np.interp(start, t, current)], current[inside], [current[-1]]))
+    charge = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times))
+    power = -vdd * charge / window * 1e3
+    if power < 0:
+        raise ValueError(f"supply power is negative ({power:.4g} mW): the supply sinks current")
+    return power
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        self.exit(1, f"loopmeas: {message}\n")
+
+
+def arguments(argv):
+    parser = Parser(prog="loopmeas",
+                                     description="Loop bench figures from an ngspice wrdata table.")
+    parser.add_argument("file", help="wrdata table with a header line")
+    parser.add_argument("--fref",      type=float, default=200e6,   help="reference frequency, Hz")
+    parser.add_argument("--harmonic",  type=int,   default=32,      help="VCO cycles per reference period")
+    parser.add_argument("--ratio",     type=int,   default=64,      help="VCO cycles per divided cycle")
+    parser.add_argument("--vdd",       type=float, default=1.2,     help="supply, V")
+    parser.add_argument("--c1",        type=float, default=30e-12,  help="filter C1, F")
+    parser.add_argument("--c2",        type=float, default=0.6e-12, help="filter C2 on vctrl, F")
+    parser.add_argument("--kvco-sign", type=int,   default=1, choices=(1, -1),
+                        help="sign of the VCO's gain from vctrl")
+    parser.add_argument("--edge",      default="falling", choices=("rising", "falling"),
+                        help="tank crossing the loop locks to")
+    parser.add_argument("--band-ps",   type=float, default=1.0,     help="settling band, ps")
+
+    # columns as named in the header (a bare node name also finds v(name))
+    parser.add_argument("--time",      default="time")
+    parser.add_argument("--tank",      default="outp,outn", help="positive,negative")
+    parser.add_argument("--sample",    default="clk_s")
+    parser.add_argument("--divided",   default="div")
+    parser.add_argument("--vctrl",     default="vctrl")
+    parser.add_argument("--c1-node",   default="c1")
+    parser.add_argument("--supply",    default="i(vdd)")
+    options = parser.parse_args(argv)
+
+    for name in ("fref", "harmonic", "ratio", "vdd", "band_ps"):
+        if getattr(options, name) <= 0:
+            parser.error(f"--{name.replace('_', '-')} must be positive")
+    if options.c1 < 0 or options.c2 < 0:
+        parser.error("--c1 and --c2 must not be negative")
+    tank = options.tank.split(",")
+    if len(tank) != 2 or not all(tank):
+        parser.error("--tank takes two columns, positive then negative, e.g. outp,outn")
+    options.tank = tank
+    return options
+
+
+def figures(options):
+    """Each figure's value, or the ValueError that stopped it."""
+    positive, negative = options.tank
+    table = read_table(options.file, [positive, negative, options.sample, options.divided,
+                                      options.vctrl, options.c1_node, options.supply],
+                       time=options.time)
+    t = table[options.time]
+    period = 1 / (options.harmonic * options.fref)
+
+    t_sample = crossings(t, table[options.sample], options.vdd / 2, "falling")
+    t_tank = crossings(t, table[positive] - table[negative], 0.0, options.edge)
+    try:
+        error = phase_errors(t_sample, t_tank, period)
+    except ValueError as failure:
+        error = failure
+    t_divided = crossings(t, table[options.divided], options.vdd / 2, "rising")
+
+    def errors():
+        if isinstance(error, ValueError):
+            raise error
+        return error
+
+    measures = {
+        "phase_start_ps":  lambda: errors()[0] * 1e12,
+        "phase_final_ps":  lambda: last(errors(), LAST, "sampling instants").mean() * 1e12,
+        "hold_pp_ps":      lambda: hold_pp(errors()) * 1e12,
+        "settle_ns":       lambda: settle_time(t_sample, errors(), options.band_ps * 1e-12, t[0]) * 1e9,
+        "count_error":     lambda: count_error(t_sample, t_divided, options.ratio, options.harmonic),
+        "correction_sign": lambda: correction_sign(t_sample, errors(), t, table[options.c1_node],
+                                                   table[options.vctrl], options.c1, options.c2,
+                                                   options.kvco_sign),
+        "power_mw":        lambda: power_mw(t, table[options.supply], options.vdd, LAST / options.fref),
+    }
+    results = {}
+    for name, measure in measures.items():
+        try:
+            results[name] = measure()
+        except ValueError as failure:
+            results[name] = failure
+    return results
+
+
+def main(argv=None):
+    options = arguments(argv)
+    try:
+        results = figures(options)
+    except ValueError as failure:
+        print(f"loopmeas: {failure}", file=sys.stderr)
+        return 1
+
+    # A failed figure prints no line, the others still print, and the exit status is 1
+    failed = False
+    for name, value in results.items():
+        if isinstance(value, ValueError):
+            print(f"loopmeas: {name}: {value}", file=sys.stderr)
+            failed = True
+        elif isinstance(value, (int, np.integer)):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plot_lock.py  lock transient plot from the loop bench's table
+# ----------------------------------------------------------------------------
+"""Usage: plot_lock.py CLOSED_TABLE PNG
+
+Draws the phase error at each sampling instant and the control voltage of
+the loop bench's closed run (benches/loop.py writes closed.txt).
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopmeas as meas  # noqa: E402
+
+FVCO = 6.4e9
+
+
+def main(table, picture):
+    data = meas.read_table(table, ["xpll.outp", "xpll.outn", "xpll.clk_s", "xpll.vctrl"])
+    t = data["time"]
+    vdd = data["xpll.clk_s"].max()
+    samples = meas.crossings(t, data["xpll.clk_s"], vdd / 2, "falling")
+    falling = meas.crossings(t, data["xpll.outp"] - data["xpll.outn"], 0.0, "falling")
+    error = meas.phase_errors(samples, falling, 1 / FVCO)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    top.plot(samples * 1e9, error * 1e12, ".-", markersize=3)
+    top.set_ylabel("phase error (ps)")
+    top.grid(True, alpha=0.3)
+    bottom.plot(t * 1e9, data["xpll.vctrl"] * 1e3, linewidth=0.8)
+    bottom.set_ylabel("vctrl (mV)")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(True, alpha=0.3)
+    figure.suptitle("pesspll lock at tt, schematic (loop bench)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(picture, dpi=100)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    main(sys.argv[1], sys.argv[2])

@@ -1,0 +1,63 @@
+* ----------------------------------------------------------------------------
+* pump.spice  gated transconductor and helper currents
+* ----------------------------------------------------------------------------
+* out = Gm (vsp - vsn) while pgate is high, with Gm = 2 / (2/gm + Rdeg),
+* about 20 uS, set by the degeneration resistor so that Gm R1 tracks the
+* filter's rppd. up and dn add 5 uA through the same gate, so with no
+* reference edges there is no current at all.
+
+.subckt pump vsp vsn pgate up dn en ib out vdd vss
+
+* gate: pump on while pgate and en
+XMg1  pgb pgate vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg2  pgb en    vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg3  pgb pgate g3  vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg4  g3  en    vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg5  pg  pgb   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMg6  pg  pgb   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMub  upb up    vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMup  upb up    vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bias
+* ib (20 uA) sets both rails' references: 10 uA into the PMOS diode
+XMb1  ib  ib  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb2  bp  ib  vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMb3  bp  bp  vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* tail sources, 5 uA a side, and their gate switches
+XMt1  t1  bp  vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt2  t2  bp  vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs1  s1  pgb t1  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs2  s2  pgb t2  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* input pair
+* small PMOS, so the hold capacitors see only about 5 fF more; the input
+* sits near 0.25 V after the sampler's charge injection. 2/gm (about
+* 33 kohm) plus Rdeg (67 kohm) sets Gm near 20 uS
+XM1   o1  vsp s1 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2   o2  vsn s2 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRdeg s1  s2  vss  rppd w=0.5u l=129u b=0
+
+* mirror load
+* both output devices are mirrors, so out works from 0.15 V to vdd - 0.15 V
+* over the whole control window
+XM3   o1  o1  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4   out o1  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM5   o2  o2  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM6   p6  o2  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM7   p6  p6  vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM8   out p6  vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* helper up: 5 uA from vdd while up and pgate
+XMu1  u1  bp  vdd vdd sg13_lv_pmos w=2u l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMu2  u2  upb u1  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMu3  out pgb u2  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* helper down: 5 uA to vss while dn and pgate
+XMd1  d1  ib  vss vss sg13_lv_nmos w=0.5u l=1u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMd2  d2  dn  d1  vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd3  out pg  d2  vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire loads
+Cw_out  out vss {cw_pump_out}
+.ends pump

@@ -1,0 +1,64 @@
+# ----------------------------------------------------------------------------
+# test_loop.py  tests of the loop bench's own measurements
+# ----------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+
+FVCO = loop.HARMONIC * loop.FREF
+PERIOD = 1 / FVCO
+
+
+def open_run(offset, gain, first_error, frequency=FVCO, count=12):
+    """An open-loop run whose phase slips by frequency - FVCO: held = gain sin(w (e - offset))."""
+    samples = 10e-9 + np.arange(count) / loop.FREF
+    # phase error of each instant, wrapped into half a period
+    error = first_error + (frequency - FVCO) / FVCO * (samples - samples[0])
+    error = (error + PERIOD / 2) % PERIOD - PERIOD / 2
+    falling = np.sort(np.concatenate([samples + error, samples + error + PERIOD, samples + error - PERIOD]))
+    held = gain * np.sin(2 * math.pi * (error - offset) / PERIOD)
+    return {"vctrl": 0.6, "frequency": frequency, "falling": falling, "samples": samples, "held": held}
+
+
+def sweep(offset, gain):
+    return [open_run(offset, gain, -30e-12, FVCO - 12e6),
+            open_run(offset, gain, 5e-12, FVCO),
+            open_run(offset, gain, 40e-12, FVCO + 15e6)]
+
+
+@pytest.mark.parametrize("offset", [-21e-12, 14e-12])
+def test_lock_point_finds_offset_and_gain(offset):
+    found, gain = loop.lock_point(sweep(offset, 0.31))
+    assert found == pytest.approx(offset, abs=0.3e-12)
+    assert gain == pytest.approx(0.31, rel=0.03)
+
+
+def test_lock_point_is_the_rising_zero():
+    # held = -gain sin(...) crosses zero rising half a period away
+    found, _ = loop.lock_point(sweep(-21e-12, -0.31))
+    assert abs(found - (-21e-12 + PERIOD / 2)) < 0.3e-12 or abs(found - (-21e-12 - PERIOD / 2)) < 0.3e-12
+
+
+def test_lock_point_refuses_a_dead_sampler():
+    with pytest.raises(RuntimeError, match="does not follow"):
+        loop.lock_point(sweep(0.0, 0.0))
+
+
+def test_bits_are_least_significant_first():
+    assert loop.bits(5, 6) == ["hi", "lo", "hi", "lo", "lo", "lo"]
+    assert loop.bits(32, 6) == ["lo"] * 5 + ["hi"]
+
+
+def test_deck_ties_the_pump_by_the_run():
+    setup = {"corner": "tt", "header": "h.spice", "netlist": "n.spice", "stdcells": "s.spice"}
+    closed = loop.deck(setup, 31, 0.6, 1e-9, 10, True, "t.txt")
+    opened = loop.deck(setup, 31, 0.6, 1e-9, 10, False, "t.txt")
+    assert "Xpump   pen  vdd 0 sg13g2_tiehi" in closed
+    assert "Xpump   pen  vdd 0 sg13g2_tielo" in opened
+    assert "hi pen lo lo lo lo hi hi hi hi hi lo" in closed

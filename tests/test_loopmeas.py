@@ -1,0 +1,431 @@
+# ----------------------------------------------------------------------------
+# test_loopmeas.py  loop bench measurements on waveforms with known answers
+# ----------------------------------------------------------------------------
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "benches" / "loopmeas.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import loopmeas  # noqa: E402
+
+VDD = 1.2
+FREF = 200e6
+TREF = 1 / FREF
+FVCO = 6.4e9
+TVCO = 1 / FVCO
+PS = 1e-12
+NS = 1e-9
+HEADER = ["time", "time", "v(outp)", "v(outn)", "v(clk_s)", "v(div)", "v(vctrl)", "v(c1)", "i(vdd)"]
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+def grid(span, step=3 * PS, seed=1):
+    """Unequal time steps between half and one and a half times step, as a simulator takes."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5 * step, 1.5 * step, int(span / step) + 100)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= span]
+
+
+def clock(t, period, first_fall, edge=30 * PS, high=VDD):
+    """Square clock with real edges, falling through high/2 at first_fall + k period."""
+    count = int((t[-1] - first_fall) / period) + 2
+    points, values = [], []
+    for k in range(-1, count):
+        fall = first_fall + k * period
+        rise = fall + period / 2
+        points += [fall - edge / 2, fall + edge / 2, rise - edge / 2, rise + edge / 2]
+        values += [high, 0.0, 0.0, high]
+    return np.interp(t, points, values)
+
+
+def tank(t, frequency, delay, amplitude=0.6):
+    """Tank sides around vdd whose difference rises through zero at delay + k / frequency."""
+    difference = amplitude * np.sin(2 * np.pi * frequency * (t - delay))
+    return VDD + difference / 2, VDD - difference / 2
+
+
+def sample_instants(count, first=2.5 * NS):
+    return first + TREF * np.arange(count)
+
+
+def measured_errors(delay, edge, periods=25):
+    t = grid(periods * TREF)
+    outp, outn = tank(t, FVCO, delay)
+    t_sample = loopmeas.crossings(t, clock(t, TREF, 2.5 * NS), VDD / 2, "falling")
+    t_tank = loopmeas.crossings(t, outp - outn, 0.0, edge)
+    return t_sample, loopmeas.phase_errors(t_sample, t_tank, TVCO)
+
+
+# ----------------------------------------------------------------------------
+# Crossings and phase errors
+# ----------------------------------------------------------------------------
+def test_crossings_of_a_ramp_both_ways():
+    t = np.array([0.0, 1.0, 3.0, 4.0, 6.0])
+    v = np.array([0.0, 1.0, 0.0, -1.0, 2.0])
+    assert loopmeas.crossings(t, v, 0.5, "rising") == pytest.approx([0.5, 5.0])
+    assert loopmeas.crossings(t, v, 0.5, "falling") == pytest.approx([2.0])
+    with pytest.raises(ValueError, match="neither rising nor falling"):
+        loopmeas.crossings(t, v, 0.5, "up")
+
+
+def test_sampling_instants_are_falling_edges_of_the_sample_clock():
+    t_sample, _ = measured_errors(7 * PS, "rising")
+    assert len(t_sample) == 25
+    assert t_sample == pytest.approx(sample_instants(25), abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("delay, edge, expected", [
+    (+7 * PS, "rising", +7 * PS),
+    (-7 * PS, "rising", -7 * PS),
+    (+7 * PS, "falling", +7 * PS - TVCO / 2),
+    (-7 * PS, "falling", -7 * PS + TVCO / 2),
+])
+def test_phase_error_of_an_offset_sine(delay, edge, expected):
+    _, error = measured_errors(delay, edge)
+    assert error == pytest.approx(np.full(25, expected), abs=0.02 * PS)
+
+
+def test_phase_error_takes_the_nearest_crossing_either_side():
+    t_sample = np.array([10 * NS, 20 * NS])
+    t_tank = np.array([10 * NS - 60 * PS, 10 * NS + 96.25 * PS,
+                       20 * NS - 96.25 * PS, 20 * NS + 60 * PS])
+    error = loopmeas.phase_errors(t_sample, t_tank, TVCO)
+    assert error == pytest.approx([-60 * PS, +60 * PS])
+
+
+def test_phase_error_beyond_half_a_vco_period_fails():
+    t_sample = np.array([10 * NS])
+    with pytest.raises(ValueError, match="half a VCO period .* 10.0000 ns"):
+        loopmeas.phase_errors(t_sample, np.array([10 * NS + 100 * PS]), TVCO)
+
+
+def test_stopped_tank_fails_at_the_first_instant_without_crossing():
+    t = grid(25 * TREF)
+    outp, outn = tank(t, FVCO, 7 * PS)
+    stopped = t > 60.1 * NS
+    outp[stopped] = outn[stopped] = VDD
+    t_sample = loopmeas.crossings(t, clock(t, TREF, 2.5 * NS), VDD / 2, "falling")
+    t_tank = loopmeas.crossings(t, outp - outn, 0.0, "rising")
+    with pytest.raises(ValueError, match="62.5000 ns"):
+        loopmeas.phase_errors(t_sample, t_tank, TVCO)
+
+
+def test_phase_errors_without_edges_fail():
+    with pytest.raises(ValueError, match="no sampling instant"):
+        loopmeas.phase_errors(np.array([]), np.array([1 * NS]), TVCO)
+    with pytest.raises(ValueError, match="no tank crossing"):
+        loopmeas.phase_errors(np.array([1 * NS]), np.array([]), TVCO)
+
+
+# ----------------------------------------------------------------------------
+# Hold and settling
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("first, second", [(+3 * PS, -2 * PS), (-2 * PS, +3 * PS)])
+def test_hold_pp_with_unequal_peaks_in_either_order(first, second):
+    error = np.zeros(30)
+    error[:10] = 100 * PS
+    error[15] = first
+    error[25] = second
+    assert loopmeas.hold_pp(error) == pytest.approx(5 * PS)
+
+
+def test_hold_pp_needs_twenty_instants():
+    with pytest.raises(ValueError, match="19 sampling instants, at least 20"):
+        loopmeas.hold_pp(np.zeros(19))
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_settle_time_of_a_decaying_error(sign):
+    # 100 ps decaying with 100 ns enters a 1 ps band at 100 ln(100) = 460.5 ns
+    t_sample = sample_instants(400)
+    error = sign * 100 * PS * np.exp(-t_sample / (100 * NS))
+    assert loopmeas.settle_time(t_sample, error, 1 * PS, 0.0) == pytest.approx(462.5 * NS)
+    assert loopmeas.settle_time(t_sample, error, 1 * PS, 1 * NS) == pytest.approx(461.5 * NS)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_settle_time_counts_from_the_last_excursion(sign):
+    t_sample = sample_instants(30)
+    error = np.zeros(30)
+    error[:2] = 5 * PS
+    error[4] = sign * 3 * PS
+    assert loopmeas.settle_time(t_sample, error, 1 * PS, 0.0) == pytest.approx(t_sample[5])
+
+
+def test_settle_time_against_a_final_value_away_from_zero():
+    t_sample = sample_instants(30)
+    error = np.full(30, 40 * PS)
+    error[:3] = [60 * PS, 39.5 * PS, 30 * PS]
+    assert loopmeas.settle_time(t_sample, error, 1 * PS, 0.0) == pytest.approx(t_sample[3])
+
+
+def test_settle_time_of_a_settled_run_is_its_first_instant():
+    t_sample = sample_instants(25)
+    assert loopmeas.settle_time(t_sample, np.zeros(25), 1 * PS, 0.0) == pytest.approx(2.5 * NS)
+
+
+def test_error_outside_the_band_at_the_end_is_not_settled():
+    t_sample = sample_instants(30)
+    error = np.zeros(30)
+    error[-1] = 5 * PS
+    with pytest.raises(ValueError, match="not settled"):
+        loopmeas.settle_time(t_sample, error, 1 * PS, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Count error
+# ----------------------------------------------------------------------------
+def divided_edges(frequency, start=0.3 * NS, end=200 * NS, ratio=64):
+    return np.arange(start, end, ratio / frequency)
+
+
+@pytest.mark.parametrize("frequency, harmonic, expected", [
+    (6.4e9, 32, 0),
+    (6.6e9, 32, 10),
+    (6.2e9, 32, 10),
+    (6.2e9, 31, 0),
+    (6.4e9, 31, 10),
+])
+def test_count_error_of_a_divided_clock(frequency, harmonic, expected):
+    t_sample = sample_instants(40)
+    edges = divided_edges(frequency)
+    assert loopmeas.count_error(t_sample, edges, 64, harmonic) == expected
+
+
+def test_count_error_from_a_divided_square_wave():
+    t = grid(200 * NS, step=20 * PS)
+    divided = clock(t, 64 / 6.6e9, 3 * NS)
+    edges = loopmeas.crossings(t, divided, VDD / 2, "rising")
+    assert loopmeas.count_error(sample_instants(40), edges, 64, 32) == 10
+
+
+def test_count_error_uses_the_last_ten_periods_only():
+    edges = np.concatenate((divided_edges(6.0e9, end=140 * NS),
+                            divided_edges(6.4e9, start=140.2 * NS)))
+    assert loopmeas.count_error(sample_instants(40), edges, 64, 32) == 0
+
+
+def test_count_error_needs_three_divided_edges():
+    edges = np.array([150 * NS, 180 * NS])
+    with pytest.raises(ValueError, match="2 divided clock edges"):
+        loopmeas.count_error(sample_instants(40), edges, 64, 32)
+
+
+# ----------------------------------------------------------------------------
+# Correction sign
+# ----------------------------------------------------------------------------
+def ramp(t, step, start=2.5 * NS, end=52.5 * NS, base=0.6):
+    return base + step * np.clip((t - start) / (end - start), 0.0, 1.0)
+
+
+def sign_case(mean_error, c1_step, vctrl_step, kvco_sign=1, c1_window=(2.5 * NS, 52.5 * NS)):
+    t_sample = sample_instants(30)
+    error = np.full(30, -50 * PS)
+    error[:10] = mean_error
+    t = np.linspace(0.0, 150 * NS, 3001)
+    v_c1 = ramp(t, c1_step, *c1_window)
+    v_vctrl = ramp(t, vctrl_step)
+    return loopmeas.correction_sign(t_sample, error, t, v_c1, v_vctrl, 30e-12, 0.6e-12, kvco_sign)
+
+
+@pytest.mark.parametrize("mean_error, c1_step, kvco_sign, expected", [
+    (+5 * PS, +1e-3, +1, +1),
+    (+5 * PS, +1e-3, -1, -1),
+    (-5 * PS, +1e-3, +1, -1),
+    (-5 * PS, -1e-3, +1, +1),
+    (-5 * PS, -1e-3, -1, -1),
+])
+def test_correction_sign(mean_error, c1_step, kvco_sign, expected):
+    assert sign_case(mean_error, c1_step, c1_step, kvco_sign) == expected
+
+
+def test_correction_sign_from_c2_alone():
+    assert sign_case(+5 * PS, 0.0, +1e-3) == +1
+    assert sign_case(+5 * PS, 0.0, -1e-3) == -1
+
+
+def test_correction_sign_weighs_c1_over_c2():
+    # 30 pF x 1 mV outweighs 0.6 pF x -10 mV; swapped capacitors would not
+    assert sign_case(+5 * PS, +1e-3, -10e-3) == +1
+
+
+def test_correction_sign_small_error_cannot_be_judged():
+    with pytest.raises(ValueError, match="too small to judge"):
+        sign_case(0.3 * PS, +1e-3, +1e-3)
+
+
+def test_correction_sign_small_charge_cannot_be_judged():
+    with pytest.raises(ValueError, match="charge .* too small"):
+        sign_case(+5 * PS, 0.0, 0.0)
+
+
+def test_correction_sign_ignores_charge_after_ten_periods():
+    with pytest.raises(ValueError, match="charge .* too small"):
+        sign_case(+5 * PS, +1e-3, 0.0, c1_window=(60 * NS, 100 * NS))
+
+
+# ----------------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------------
+def test_power_of_a_constant_current():
+    t = grid(200 * NS, step=50 * PS)
+    assert loopmeas.power_mw(t, np.full(len(t), -10e-3), VDD, 100 * NS) == pytest.approx(12.0)
+
+
+def test_power_of_a_square_current_on_unequal_steps():
+    # Fine steps while the current flows, coarse ones while it does not
+    fine = [np.arange(0.3 * NS, 3.2 * NS, 1 * PS) + k * TREF for k in range(40)]
+    coarse = [np.arange(3.2 * NS, 5.3 * NS, 100 * PS) + k * TREF for k in range(40)]
+    t = np.unique(np.concatenate([[0.0], *fine, *coarse]))
+    current = -20e-3 * clock(t, TREF, 3.0 * NS, high=1.0)
+    assert loopmeas.power_mw(t, current, VDD, 100 * NS) == pytest.approx(12.0, rel=1e-3)
+
+
+def test_power_over_the_last_twenty_periods_only():
+    t = grid(200 * NS, step=50 * PS)
+    current = np.where(t < 50 * NS, -50e-3, -10e-3)
+    assert loopmeas.power_mw(t, current, VDD, 20 * TREF) == pytest.approx(12.0)
+
+
+def test_power_of_a_sinking_supply_fails():
+    t = grid(200 * NS, step=50 * PS)
+    with pytest.raises(ValueError, match="negative"):
+        loopmeas.power_mw(t, np.full(len(t), +10e-3), VDD, 100 * NS)
+
+
+def test_power_of_a_short_run_fails():
+    t = grid(50 * NS, step=50 * PS)
+    with pytest.raises(ValueError, match="shorter than the power window"):
+        loopmeas.power_mw(t, np.full(len(t), -10e-3), VDD, 100 * NS)
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+def write_table(path, columns):
+    rows = np.column_stack([columns[name] for name in HEADER[1:]])
+    rows = np.column_stack((columns["time"], rows))
+    np.savetxt(path, rows, fmt="%.8e", header=" ".join(HEADER), comments=" ")
+    return path
+
+
+def test_read_table_finds_columns_by_name(tmp_path):
+    t = np.array([0.0, 1e-12, 3e-12])
+    columns = {name: t * 0 + index for index, name in enumerate(HEADER)}
+    columns["time"] = t
+    path = write_table(tmp_path / "loop.txt", columns)
+    table = loopmeas.read_table(path, ["outn", "v(c1)", "I(VDD)"])
+    assert table["time"] == pytest.approx(t)
+    assert table["outn"] == pytest.approx([3, 3, 3])
+    assert table["v(c1)"] == pytest.approx([7, 7, 7])
+    assert table["I(VDD)"] == pytest.approx([8, 8, 8])
+
+
+@pytest.mark.parametrize("name, names, message", [
+    ("absent.txt", ["outp"], "no such file"),
+    ("loopmeas_empty.txt", ["outp"], "empty file"),
+    ("loopmeas_no_divided.txt", ["outp", "div"], "column 'div' not in"),
+    ("loopmeas_garbled.txt", ["outp"], "line 4: '0.6x' is not a number"),
+    ("loopmeas_truncated.txt", ["outp"], "line 5: 4 cells .*truncated"),
+    ("loopmeas_one_row.txt", ["outp"], "fewer than 2 data rows"),
+    ("loopmeas_time_back.txt", ["outp"], "line 4: time does not increase"),
+    ("loopmeas_time_repeat.txt", ["outp"], "line 4: time does not increase"),
+    ("loopmeas_nan.txt", ["outp"], "line 3: 'nan' is not a finite number"),
+])
+def test_read_table_refuses_a_bad_file(name, names, message):
+    with pytest.raises(ValueError, match=message):
+        loopmeas.read_table(CASES / name, names)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def locking_run(tmp_path_factory):
+    """A loop settling from +20 ps with 10 ns over 50 reference periods."""
+    t = grid(50 * TREF, step=4 * PS, seed=2)
+    delay = 20 * PS * np.exp(-t / (10 * NS))
+    outp, outn = tank(t, FVCO, delay)
+    settling = 1 - np.exp(-t / (10 * NS))
+    columns = {
+        "time": t, "v(outp)": outp, "v(outn)": outn,
+        "v(clk_s)": clock(t, TREF, 2.5 * NS),
+        "v(div)": clock(t, 64 / FVCO, 1.1 * NS),
+        "v(vctrl)": 0.6 + 2e-3 * settling, "v(c1)": 0.6 + 2e-3 * settling,
+        "i(vdd)": -15e-3 - 1e-3 * np.sin(2 * np.pi * FREF * t),
+    }
+    return write_table(tmp_path_factory.mktemp("loop") / "loop.txt", columns)
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def figures(stdout):
+    pairs = [line.split(" = ") for line in stdout.splitlines()]
+    return {name: float(value) for name, value in pairs}
+
+
+def test_command_line_on_a_locking_run(locking_run):
+    result = run(locking_run, "--fref", 200e6, "--harmonic", 32, "--ratio", 64, "--vdd", 1.2,
+                 "--edge", "rising", "--band-ps", 1, "--tank", "outp,outn", "--supply", "i(vdd)")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["phase_start_ps", "phase_final_ps", "hold_pp_ps", "settle_ns",
+                            "count_error", "correction_sign", "power_mw"]
+    assert values["phase_start_ps"] == pytest.approx(20 * np.exp(-0.25), abs=0.1)
+    assert values["phase_final_ps"] == pytest.approx(0.0, abs=0.05)
+    assert values["hold_pp_ps"] < 0.1
+    assert values["settle_ns"] == pytest.approx(32.5, abs=1e-3)
+    assert values["count_error"] == 0
+    assert values["correction_sign"] == 1
+    assert values["power_mw"] == pytest.approx(18.0, rel=1e-3)
+
+
+def test_command_line_with_swapped_tank_sides_and_edge(locking_run):
+    # A falling crossing of outn - outp is a rising crossing of outp - outn
+    result = run(locking_run, "--tank", "outn,outp", "--edge", "falling")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["phase_start_ps"] == pytest.approx(20 * np.exp(-0.25), abs=0.1)
+    assert values["settle_ns"] == pytest.approx(32.5, abs=1e-3)
+
+
+def test_command_line_prints_what_it_can_and_fails(locking_run):
+    result = run(locking_run, "--edge", "rising", "--c1", 0, "--c2", 0)
+    assert result.returncode == 1
+    assert "correction_sign" not in result.stdout
+    assert "power_mw = " in result.stdout
+    assert result.stderr.startswith("loopmeas: correction_sign: filter charge")
+
+
+def test_command_line_counts_against_the_mode_harmonic(locking_run):
+    result = run(locking_run, "--edge", "rising", "--harmonic", 31)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["count_error"] == 10
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ([CASES / "loopmeas_garbled.txt"], "loopmeas: .*'0.6x' is not a number"),
+    ([CASES / "absent.txt"], "loopmeas: .*no such file"),
+    ([CASES / "loopmeas_garbled.txt", "--divided", "nosuch"], "loopmeas: column 'nosuch'"),
+    ([CASES / "loopmeas_garbled.txt", "--harmonic", 0], "loopmeas: --harmonic must be positive"),
+    ([CASES / "loopmeas_garbled.txt", "--tank", "outp"], "loopmeas: --tank takes two columns"),
+])
+def test_command_line_refuses_bad_input(arguments, message):
+    result = run(*arguments)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert any(re.match(message, line) for line in result.stderr.splitlines())
