@@ -1,15 +1,14 @@
 * ----------------------------------------------------------------------------
 * chain.sp  divider chain from the tank to the 100 MHz count
 * ----------------------------------------------------------------------------
-* Run inside a run folder holding wires.spice:
-*   SPICE_USERINIT_DIR=/work/main/build/spice ngspice -b /work/main/benches/chain.sp
+* Run from the top after make headers: SPICE_USERINIT_DIR=build/spice ngspice -b benches/chain.sp
 * For another corner change the header line below to slow or fast.
-.include /work/main/build/header/tt.spice
-.include /work/main/circuits/divq.spice
-.include /work/main/circuits/qbuf.spice
-.include /work/main/circuits/div2.spice
-.include /work/main/circuits/tspc16.spice
-.include wires.spice
+.include ../build/header/tt.spice
+.include ../circuits/divq.spice
+.include ../circuits/qbuf.spice
+.include ../circuits/div2.spice
+.include ../circuits/tspc16.spice
+.include ../circuits/wires.spice
 .param fin = 6.4g
 .param amp = 0.3
 

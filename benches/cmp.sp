@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------------
 * cmp.sp  clocked comparator decision, delay, kickback, input capacitance
 * ----------------------------------------------------------------------------
-* Run in build/run/h2: SPICE_USERINIT_DIR=/work/main/build/spice ngspice -b cmp.sp
+* Run from the top after make headers: SPICE_USERINIT_DIR=build/spice ngspice -b benches/cmp.sp
 * Corner: change the header line. Common modes 1.0 V (iqsamp) and 0.55 V.
-.include /work/main/build/header/tt.spice
-.include /work/main/circuits/cmp.spice
-.include /work/main/build/run/h2/wires.spice
+.include ../build/header/tt.spice
+.include ../circuits/cmp.spice
+.include ../circuits/wires.spice
 
 .param vcm   = 1.0
 .param rsrc  = 1k

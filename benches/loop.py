@@ -37,14 +37,16 @@ FREF       = 200e6
 HARMONIC   = 32            # mode A
 RATIO      = 64            # VCO cycles per cnt cycle
 C1, C2     = 30e-12, 0.6e-12
-BAND_START = 31            # band code tried first; tt's code for 6.4 GHz
+BAND_START = {"tt": 36, "slow": 27, "fast": 49}   # codes tried first, from earlier runs
 BAND_LSB   = 19e6          # bank step, for the next code to try
 TAIL       = 12            # tail code: about 0.3 V a side at tt
 VCTRL_LOW, VCTRL_MID, VCTRL_HIGH = 0.45, 0.6, 0.75
 VCTRL_WINDOW = (0.3, 0.9)  # control window
-START_RAD  = 0.5           # phase displacement at the first sampling instant
-PRE_NS     = 25            # each open-loop run
-RUN_NS     = 300           # the closed run
+START_RAD  = 0.3           # phase displacement at the first sampling instant
+PRE_NS     = 16            # each open-loop run
+PROBE_NS   = 50            # the closed run that refines vctrl
+PROBE_PERIODS = 4          # its last periods, averaged
+RUN_NS     = 220           # the closed run
 BAND_PS    = 1.0           # settling band
 STEP_PS    = 3             # largest time step: about 50 a VCO cycle
 REF_DELAY  = 1e-9          # reference start in the open-loop runs
@@ -55,6 +57,16 @@ REF_DELAY  = 1e-9          # reference start in the open-loop runs
 # ----------------------------------------------------------------------------
 def bits(code, count):
     return ["hi" if code >> bit & 1 else "lo" for bit in range(count)]
+
+
+def reference(delay, edge=100e-12):
+    """PWL of the reference square: mid level, then rising at delay, repeating each period."""
+    period, low, high = 1 / FREF, "0", "{vdd}"
+    points = [(0, "{vdd/2}"), (delay - edge / 2, "{vdd/2}"), (delay + edge / 2, high),
+              (delay + period / 2 - edge / 2, high), (delay + period / 2 + edge / 2, low),
+              (delay + period - edge / 2, low), (delay + period + edge / 2, high)]
+    text = " ".join(f"{time:.6e} {level}" for time, level in points)
+    return f"pwl({text}) r={delay + edge / 2:.6e}"
 
 
 def deck(setup, band, vctrl, delay, stop_ns, closed, table):
@@ -72,9 +84,10 @@ def deck(setup, band, vctrl, delay, stop_ns, closed, table):
 .include {setup['stdcells']}
 
 * supply and reference
-* the reference arrives through 50 ohm with 100 ps edges
+* the reference arrives through 50 ohm with 100 ps edges; it rests at mid
+* level until its first edge, so that refbuf's input coupling starts settled
 V1      vdd  0    {{vdd}}
-Vref    src  0    pulse(0 {{vdd}} {delay:.6e} 100p 100p {0.5 / FREF - 100e-12:.6e} {1 / FREF:.6e})
+Vref    src  0    {reference(delay)}
 Rref    src  refin 50
 
 * logic stand-ins: kit tie cells and a kit flip-flop for clk100
@@ -194,7 +207,7 @@ def preset(setup):
     target = HARMONIC * FREF
 
     # band: the code whose frequency at vmid is nearest the target
-    band, step, seen = BAND_START, BAND_LSB, {}
+    band, step, seen = BAND_START.get(setup["corner"], 32), BAND_LSB, {}
     for _ in range(5):
         seen[band] = open_loop(setup, band, [VCTRL_MID])[0]
         error = seen[band]["frequency"] - target
@@ -208,17 +221,22 @@ def preset(setup):
             break
         band += move
     band = min(seen, key=lambda code: abs(seen[code]["frequency"] - target))
-    middle = seen[band]
 
-    # control voltage for the target, from three points about vmid
-    low, high = open_loop(setup, band, [VCTRL_LOW, VCTRL_HIGH])
-    runs = [low, middle, high]
-    voltages = [run["vctrl"] for run in runs]
-    frequencies = [run["frequency"] for run in runs]
-    curve = np.polyfit(voltages, frequencies, 2)
-    roots = [root.real for root in np.roots(curve - [0, 0, target])
-             if abs(root.imag) < 1e-9 and VCTRL_WINDOW[0] <= root.real <= VCTRL_WINDOW[1]]
-    if not roots:
+    # control voltage for the target, from three points about vmid; where the
+    # window misses it, the next code towards it
+    for _ in range(3):
+        middle = seen[band] if band in seen else open_loop(setup, band, [VCTRL_MID])[0]
+        low, high = open_loop(setup, band, [VCTRL_LOW, VCTRL_HIGH])
+        runs = [low, middle, high]
+        voltages = [run["vctrl"] for run in runs]
+        frequencies = [run["frequency"] for run in runs]
+        curve = np.polyfit(voltages, frequencies, 2)
+        roots = [root.real for root in np.roots(curve - [0, 0, target])
+                 if abs(root.imag) < 1e-9 and VCTRL_WINDOW[0] <= root.real <= VCTRL_WINDOW[1]]
+        if roots:
+            break
+        band += 1 if min(frequencies) > target else -1
+    else:
         raise RuntimeError(f"band {band}: no control voltage in {VCTRL_WINDOW} V gives "
                            f"{target / 1e9:.3f} GHz ({frequencies})")
     vctrl = min(roots, key=lambda root: abs(root - VCTRL_MID))
@@ -232,11 +250,43 @@ def preset(setup):
     first = middle["samples"][0]
     crossing = middle["falling"][np.argmin(abs(middle["falling"] - first))]
     crossing = middle["falling"][0] + (crossing - middle["falling"][0]) * middle["frequency"] / target
-    wanted = offset + START_RAD / (2 * math.pi) * period
-    shift = (crossing - first) - wanted
-    shift -= round(shift / period) * period
-    return {"band": band, "vctrl": vctrl, "kvco": slope, "offset": offset, "gain": gain,
-            "delay": REF_DELAY + shift, "first": first + shift}
+    delays = {}
+    for name, displacement in (("delay", START_RAD), ("delay_lock", 0.0)):
+        shift = (crossing - first) - (offset + displacement / (2 * math.pi) * period)
+        delays[name] = REF_DELAY + shift - round(shift / period) * period
+    return {"band": band, "vctrl": vctrl, "kvco": slope, "offset": offset, "gain": gain, **delays}
+
+
+def refine(setup, start):
+    """Control voltage that holds the target in closed loop.
+
+    The open-loop runs see the sampler pull the tank by an amount that depends on
+    the phase at which it samples, so they leave the preset about 1 MHz off. A
+    short closed run from the lock point gives vctrl's time average over its last
+    periods; the phase's drift over the same periods corrects what is left.
+    """
+    name = "probe"
+    simulate(setup, {name: deck(setup, start["band"], start["vctrl"], start["delay_lock"], PROBE_NS, True,
+                                f"{name}.txt")})
+    data = meas.read_table(setup["dir"] / f"{name}.txt", ["xpll.outp", "xpll.outn", "xpll.clk_s", "xpll.vctrl"])
+    t = data["time"]
+    samples = meas.crossings(t, data["xpll.clk_s"], setup["vdd"] / 2, "falling")
+    falling = meas.crossings(t, data["xpll.outp"] - data["xpll.outn"], 0.0, "falling")
+    error = meas.phase_errors(samples, falling, 1 / (HARMONIC * FREF))
+    return holding_voltage(t, data["xpll.vctrl"], samples, error, start["kvco"])
+
+
+def holding_voltage(t, vctrl, samples, error, kvco, periods=PROBE_PERIODS):
+    """vctrl's time average over the last periods, corrected by the phase's drift there."""
+    begin = t[-1] - periods / FREF
+    inside = t >= begin
+    average = np.sum(np.diff(t[inside]) * (vctrl[inside][1:] + vctrl[inside][:-1]) / 2) / (t[inside][-1] - t[inside][0])
+    recent = samples >= begin
+    if recent.sum() < 3:
+        raise RuntimeError(f"{recent.sum()} sampling instants in the probe's last {periods} periods")
+    # a growing error is a slow oscillator: raise vctrl by the frequency it lacks
+    drift = np.polyfit(samples[recent], error[recent], 1)[0]
+    return average + drift * HARMONIC * FREF / kvco
 
 
 # ----------------------------------------------------------------------------
@@ -253,20 +303,29 @@ def closed_loop(setup, start):
     samples = meas.crossings(t, data["xpll.clk_s"], vdd / 2, "falling")
     falling = meas.crossings(t, data["xpll.outp"] - data["xpll.outn"], 0.0, "falling")
     error = meas.phase_errors(samples, falling, 1 / (HARMONIC * FREF))
-    final = meas.last(error, meas.LAST, "sampling instants").mean()
     divided = meas.crossings(t, data["cnt"], vdd / 2, "rising")
+    kvco_sign = 1 if start["kvco"] > 0 else -1
 
-    return {
-        "hold_pp_ps": meas.hold_pp(error) * 1e12,
-        "settle_ns": meas.settle_time(samples, error, BAND_PS * 1e-12, t[0]) * 1e9,
-        "phase_start_ps": (error[0] - final) * 1e12,
-        "phase_final_ps": final * 1e12,
-        "count_error": meas.count_error(samples, divided, RATIO, HARMONIC),
-        "correction_sign": meas.correction_sign(samples, error - final, t, data["xpll.xlpf.c1"],
-                                                data["xpll.vctrl"], C1, C2, 1 if start["kvco"] > 0 else -1),
-        "power_mw": meas.power_mw(t, data["i(v1)"], vdd, meas.LAST / FREF),
-        "closed_run_s": seconds,
+    def final():
+        return meas.last(error, meas.LAST, "sampling instants").mean()
+
+    figures = {
+        "hold_pp_ps": lambda: meas.hold_pp(error) * 1e12,
+        "settle_ns": lambda: meas.settle_time(samples, error, BAND_PS * 1e-12, t[0]) * 1e9,
+        "phase_start_ps": lambda: (error[0] - final()) * 1e12,
+        "phase_final_ps": lambda: final() * 1e12,
+        "count_error": lambda: meas.count_error(samples, divided, RATIO, HARMONIC),
+        "correction_sign": lambda: meas.correction_sign(samples, error - final(), t, data["xpll.xlpf.c1"],
+                                                        data["xpll.vctrl"], C1, C2, kvco_sign),
+        "power_mw": lambda: meas.power_mw(t, data["i(v1)"], vdd, meas.LAST / FREF),
     }
+    values, problems = {"closed_run_s": seconds}, []
+    for name, figure in figures.items():
+        try:
+            values[name] = figure()
+        except ValueError as problem:
+            problems.append(f"{name}: {problem}")
+    return values, problems
 
 
 def main():
@@ -283,14 +342,20 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         start = preset(setup)
-        figures = closed_loop(setup, start)
+        start["open_vctrl"], start["vctrl"] = start["vctrl"], refine(setup, start)
+        figures, problems = closed_loop(setup, start)
     except (RuntimeError, ValueError) as problem:
         print(f"loop: {problem}", file=sys.stderr)
         return 1
 
+    # A figure that can't be measured is left out, so that its row fails as
+    # not measured; the reason goes to the log.
+    for problem in problems:
+        print(f"loop: not measured, {problem}", file=sys.stderr)
     record = {
         "band_code": start["band"],
         "tail_code": TAIL,
+        "vctrl_open_v": start["open_vctrl"],
         "vctrl_preset_v": start["vctrl"],
         "kvco_mhz_v": start["kvco"] / 1e6,
         "sampler_gain_v_rad": start["gain"],

@@ -5,9 +5,9 @@
 * behind rvmid, standing for the follower in bias; preset comes from logic
 * through 1 k with 100 ps edges. Figures print as "lpf.<name> = <value>".
 
-.include /work/main/build/header/tt.spice
-.include /work/main/circuits/lpf.spice
-.include /work/main/build/run/h3/wires.spice
+.include ../build/header/tt.spice
+.include ../circuits/lpf.spice
+.include ../circuits/wires.spice
 
 .param rvmid=1 start=0.2 release=1 ac_drive=0 preset_at=1n
 

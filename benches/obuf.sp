@@ -1,13 +1,13 @@
 * ----------------------------------------------------------------------------
 * obuf.sp  output buffer swing, power and pulses at park
 * ----------------------------------------------------------------------------
-* Run in build/run/h2: SPICE_USERINIT_DIR=/work/main/build/spice ngspice -b obuf.sp
+* Run from the top after make headers: SPICE_USERINIT_DIR=build/spice ngspice -b benches/obuf.sp
 * The coupling settles for 30 ns. Then park toggles every 5.023 ns: 12 parks
 * and 12 unparks, each at another phase of the 312.5 ps output (5 ns is 16
 * periods). Shortest pulses are counted from 25 ns.
-.include /work/main/build/header/tt.spice
-.include /work/main/circuits/obuf.spice
-.include /work/main/build/run/h2/wires.spice
+.include ../build/header/tt.spice
+.include ../circuits/obuf.spice
+.include ../circuits/wires.spice
 
 .param tper  = 312.5p
 .param tedge = 40p

@@ -1,12 +1,12 @@
 * ----------------------------------------------------------------------------
 * pkdet.sp  peak detector decision and threshold on a tank-like sine
 * ----------------------------------------------------------------------------
-* Run in build/run/h2: SPICE_USERINIT_DIR=/work/main/build/spice ngspice -b pkdet.sp
+* Run from the top after make headers: SPICE_USERINIT_DIR=build/spice ngspice -b benches/pkdet.sp
 * 0-100 ns 0.25 V a side, 100-200 ns 0.35 V, 200-500 ns a ramp 0.25 -> 0.35 V.
-.include /work/main/build/header/tt.spice
-.include /work/main/circuits/cmp.spice
-.include /work/main/circuits/pkdet.spice
-.include /work/main/build/run/h2/wires.spice
+.include ../build/header/tt.spice
+.include ../circuits/cmp.spice
+.include ../circuits/pkdet.spice
+.include ../circuits/wires.spice
 
 .param ratio = 0.893
 .param fosc  = 6.4g

@@ -4,9 +4,9 @@
 * mode, output held at three control voltages. Prints Gm at zero input, the
 * output current at zero input (offset) and the current at +-0.3 V.
 * ----------------------------------------------------------------------------
-.include ../../header/tt.spice
-.include ../../../circuits/wires.spice
-.include ../../../circuits/pump.spice
+.include ../build/header/tt.spice
+.include ../circuits/wires.spice
+.include ../circuits/pump.spice
 
 .param vcm=0.3 vd=0 vout=0.6
 V1    vdd  0    {vdd}

@@ -15,8 +15,8 @@ XMep  p    en   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 XMen  n1   enb  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * constant-gm core
-* K = 4; Rs sets 20 uA at tt (weak inversion: I = n Ut ln K / Rs). Long devices for matching and output
-* resistance at 1.14 V.
+* K = 4; Rs sets 20 uA at tt (weak inversion: I = n Ut ln K / Rs)
+* long devices for matching and output resistance at 1.14 V
 XM1   n1   n1   vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2a  p    n1   rs  vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2b  p    n1   rs  vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -45,15 +45,16 @@ XMo7  ta       p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XMo8  tn       p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reference dividers
-* vdd/4 for the flat current, vdd/2 for vmid; lvl's ratio suits pkdet
+* vdd/4 for the flat current, vdd/2 for vmid, 0.893 vdd for lvl (the level
+* at which pkdet trips for 0.3 V a side)
 XRd1  vdd  d3   vss rppd w=0.5u l=96u b=0
 XRd2  d3   d2   vss rppd w=0.5u l=96u b=0
 XRd3  d2   d1   vss rppd w=0.5u l=96u b=0
 XRd4  d1   vss  vss rppd w=0.5u l=96u b=0
 XCd1  d1   vss  cap_cmim w=10u l=10u
 XCd2  d2   vss  cap_cmim w=10u l=10u
-XRl1  vdd  lvl  vss rppd w=0.5u l=38.5u b=0
-XRl2  lvl  vss  vss rppd w=0.5u l=38.5u b=0
+XRl1  vdd  lvl  vss rppd w=0.5u l=4.1u b=0
+XRl2  lvl  vss  vss rppd w=0.5u l=34.3u b=0
 XCl   lvl  vss  cap_cmim w=10u l=10u
 
 * flat current: vdd/4 across Rv by a PMOS-input amplifier

@@ -6,8 +6,9 @@
 * oin and keeps its tail current. park is retimed by a chain of CML latches
 * clocked by the buffers' own inputs, and the steering moves only while that
 * channel is low: L1 (Q low), L2 (I high), L3 (I low) steers I, L4 (Q low)
-* steers Q a quarter period later. The inputs are AC-coupled down to about
-* 0.85 V so that the input pairs and latch clock pairs have headroom.
+* steers Q a quarter period later. Small pre-drivers take divq's outputs,
+* and their outputs are AC-coupled down to about 0.85 V so that the input
+* pairs and latch clock pairs have headroom.
 
 * CML latch: transparent while cp > cn, q follows d
 * The clock pair runs at low current density: its gates swing only 0.17 V a
@@ -58,6 +59,24 @@ XM7  on    vss   xn    vss  sg13_lv_nmos w=12u  l=0.13u ng=4 as=3.18p ad=2.28p p
 .ends obuf_cml
 
 
+* pre-driver: keeps divq's load near 12 fF a side; the 48 um output pairs
+* and the latch clocks hang on its 375 ohm loads instead
+.subckt obuf_pre ip in op on nb vdd vss
+
+* loads, 0.2 V a side at 0.53 mA
+XR1  vdd   op    vss  rppd w=2u l=2.6u b=0
+XR2  vdd   on    vss  rppd w=2u l=2.6u b=0
+
+* tail, 0.53 mA from 20 uA
+XM1  cs    nb    vss   vss  sg13_lv_nmos w=25u  l=0.3u  ng=4 as=6.62p ad=4.75p ps=39.6u  pd=26.5u
+
+* input pair
+XM2  on    ip    cs    vss  sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u  pd=8.76u
+XM3  op    in    cs    vss  sg13_lv_nmos w=8u   l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u  pd=8.76u
+
+.ends obuf_pre
+
+
 .subckt obuf ip in qp qn park en ib oip oin oqp oqn vdd vss
 
 * bias: ib into the mirror diode through 17 kohm; ib sits at 0.87 V and
@@ -71,12 +90,16 @@ XM2  enb   en    vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p p
 XM3  enb   en    vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 XM4  nb    enb   vss   vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
+* pre-drivers
+XPI  ip    in    pip  pin  nb  vdd  vss  obuf_pre
+XPQ  qp    qn    pqp  pqn  nb  vdd  vss  obuf_pre
+
 * input coupling, 730 fF against about 80 fF of gates, 5 kohm bias
 * feeds: 4 ns to settle, corner 40 MHz
-XC3  ip    gip   cap_cmim w=22u l=22u
-XC4  in    gin   cap_cmim w=22u l=22u
-XC5  qp    gqp   cap_cmim w=22u l=22u
-XC6  qn    gqn   cap_cmim w=22u l=22u
+XC3  pip   gip   cap_cmim w=22u l=22u
+XC4  pin   gin   cap_cmim w=22u l=22u
+XC5  pqp   gqp   cap_cmim w=22u l=22u
+XC6  pqn   gqn   cap_cmim w=22u l=22u
 XR2  ib    gip   vss  rppd w=0.5u l=9.6u b=0
 XR3  ib    gin   vss  rppd w=0.5u l=9.6u b=0
 XR4  ib    gqp   vss  rppd w=0.5u l=9.6u b=0

@@ -62,3 +62,20 @@ def test_deck_ties_the_pump_by_the_run():
     assert "Xpump   pen  vdd 0 sg13g2_tiehi" in closed
     assert "Xpump   pen  vdd 0 sg13g2_tielo" in opened
     assert "hi pen lo lo lo lo hi hi hi hi hi lo" in closed
+
+
+@pytest.mark.parametrize("slope, expected", [(0.1e-12, 0.60128), (-0.1e-12, 0.59872), (0.0, 0.6)])
+def test_holding_voltage_corrects_by_the_drift(slope, expected):
+    # a late-growing error (slow oscillator) asks for a higher vctrl: 0.1 ps a
+    # period is 2e-5, or 128 kHz at 6.4 GHz, or 1.28 mV at 100 MHz/V
+    t = np.linspace(0, 50e-9, 5001)
+    vctrl = 0.6 + 0.01 * np.sin(2 * math.pi * loop.FREF * t)
+    samples = 2e-9 + np.arange(10) / loop.FREF
+    error = -18e-12 + slope * np.arange(10)
+    assert loop.holding_voltage(t, vctrl, samples, error, 100e6) == pytest.approx(expected, abs=2e-5)
+
+
+def test_holding_voltage_needs_instants():
+    t = np.linspace(0, 50e-9, 501)
+    with pytest.raises(RuntimeError, match="sampling instants"):
+        loop.holding_voltage(t, np.full_like(t, 0.6), np.array([1e-9, 6e-9]), np.zeros(2), 100e6)

@@ -7,13 +7,13 @@
 * a positive sample, the pump raises vctrl and the VCO catches up. The
 * rising crossing repels; a start there slips to the falling one.
 
-.include /work/main/build/header/tt.spice
-.include /work/main/benches/behavioural/bias.spice
-.include /work/main/benches/behavioural/refbuf.spice
-.include /work/main/benches/behavioural/vco.spice
-.include /work/main/benches/behavioural/sampler.spice
-.include /work/main/benches/behavioural/pump.spice
-.include /work/main/benches/behavioural/lpf.spice
+.include ../../build/header/tt.spice
+.include ../../benches/behavioural/bias.spice
+.include ../../benches/behavioural/refbuf.spice
+.include ../../benches/behavioural/vco.spice
+.include ../../benches/behavioural/sampler.spice
+.include ../../benches/behavioural/pump.spice
+.include ../../benches/behavioural/lpf.spice
 
 * start and timing
 .param  f0      = 6.4g

@@ -8,13 +8,13 @@
 * The edge is read mid-hold: near the sampling instant the switch's load on
 * the tank's 100 ohm moves its zero crossing by about 0.4 ps.
 
-.include /work/main/build/header/tt.spice
-.include /work/main/benches/behavioural/bias.spice
-.include /work/main/benches/behavioural/refbuf.spice
-.include /work/main/benches/behavioural/vco.spice
-.include /work/main/benches/behavioural/sampler.spice
-.include /work/main/benches/behavioural/pump.spice
-.include /work/main/benches/behavioural/lpf.spice
+.include ../../build/header/tt.spice
+.include ../../benches/behavioural/bias.spice
+.include ../../benches/behavioural/refbuf.spice
+.include ../../benches/behavioural/vco.spice
+.include ../../benches/behavioural/sampler.spice
+.include ../../benches/behavioural/pump.spice
+.include ../../benches/behavioural/lpf.spice
 
 * start and timing
 .param  f0      = 6.4g

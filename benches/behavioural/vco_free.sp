@@ -5,8 +5,8 @@
 * nominal, vctrl 0.1 V up (kvco) and band code one up (fstep). Each frequency
 * is counted over 3800 cycles and compared with its equation.
 
-.include /work/main/build/header/tt.spice
-.include /work/main/benches/behavioural/vco.spice
+.include ../../build/header/tt.spice
+.include ../../benches/behavioural/vco.spice
 
 V1      vdd     0       {vdd}
 Vnom    vnom    0       0.6

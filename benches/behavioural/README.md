@@ -19,8 +19,9 @@ The coil has no stand-in: the behavioural vco holds its own tank, so its
 ports omit lp, ln and ct. Supply currents are the plan's power budgets drawn
 as constant currents, not measured power.
 
-Decks (run from a run folder with `SPICE_USERINIT_DIR=/work/main/build/spice ngspice -b deck`,
-after `benches/header.sh tt` in /work/main):
+Decks (run from the top after `make headers`, as
+`SPICE_USERINIT_DIR=build/spice ngspice -b benches/behavioural/deck`; they write their tables
+into the current folder):
 
 - `loop.sp`: the loop acquiring from 0.3 rad late; phase error per
   reference cycle, settling, ripple, wall time; writes loop.txt.
