@@ -74,13 +74,14 @@ def deck(setup, band, vctrl, delay, stop_ns, closed, table):
     band_bits = " ".join(bits(band, 6))
     tail_bits = " ".join(bits(TAIL, 5))
     pump = "hi" if closed else "lo"
+    # signoff's header carries the wire loads where the configuration lists them
+    wires = "" if "wires.spice" in Path(setup["header"]).read_text() else f".include {ROOT}/circuits/wires.spice\n"
     probes = "time v(xpll.outp) v(xpll.outn) v(xpll.clk_s) v(cnt) v(xpll.vctrl) v(xpll.xlpf.c1) " \
              "v(xpll.vsp) v(xpll.vsn) i(v1)"
     return f"""* pesspll loop, {setup['corner']}, band {band}, vctrl {vctrl:.4f}, {'closed' if closed else 'open'}
 .include {setup['header']}
 .include {setup['netlist']}
-.include {ROOT}/circuits/wires.spice
-.include {ROOT}/circuits/pesspll.spice
+{wires}.include {ROOT}/circuits/pesspll.spice
 .include {setup['stdcells']}
 
 * supply and reference

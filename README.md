@@ -25,7 +25,19 @@ The table lists every figure measured so far. Each names the run that made it an
 simulated on; the full list, with what is not built yet, is in the datasheet (docs/datasheet.md)
 and in signoff/pending.
 
-RESULTS_TABLE
+| row | limit | figure | run, on what |
+|---|---|---|---|
+| lock_typical: phase error peak to peak, last 20 reference periods | ≤ 2 ps | 0.216 ps at tt | loop bench, schematic |
+| lock_typical_settle | ≤ 1000 ns | 78.9 ns at tt | loop bench, schematic |
+| lock_corners, lock_corners_settle | ≤ 2 ps, ≤ 1000 ns | slow 0.534 ps, 99.1 ns; fast 0.023 ps, 68.8 ns | loop bench, schematic |
+| lock_count, lock_sign | 0, 1 | 0 and 1 at tt, slow and fast | loop bench, schematic |
+| power, analog | ≤ 33 mW at tt | 14.9 mW | loop bench, schematic |
+| reference_loss: edges with the reference stopped | 0 | 0 at tt, slow and fast | refloss bench, schematic |
+| every other row | see signoff/pesspll.limits.toml | not built yet | signoff/pending |
+
+The loop bench (benches/loop.py) runs the whole transistor deck at each corner from preset codes
+and a phase displaced 0.3 rad from lock; docs/lock_tt.png shows its run at tt. No figure comes
+from the model or from an extracted layout yet.
 
 ## Set-up and use
 

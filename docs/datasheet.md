@@ -77,7 +77,7 @@ are in benches/; their figures come from the schematic with estimated wire loads
 |---|---|---|---|
 | bias | constant-gm reference, seven 20 µA outputs, vmid buffer, lvl | 0.59 mW | benches/bias.sp (operating point) |
 | refbuf | reference input and sampling phases | 0.37 mW | benches/refbuf.sp |
-| vco | class-C core, bank, tail DAC, varactor | about 1.5 mW at tail code 12 | the loop bench's supply, less the blocks below (estimate) |
+| vco | class-C core, bank, tail DAC, varactor | about 2.0 mW at tail code 12 | estimate: the loop bench's 14.9 mW less the other rows |
 | sampler | sampling switches, dummy pair, equalisers | no static power | – |
 | pump | gated transconductor, helper currents | 0.03 mW | benches/pump.sp |
 | lpf | loop filter with preset switches | none | benches/lpf.sp |
@@ -88,14 +88,30 @@ are in benches/; their figures come from the schematic with estimated wire loads
 | div2, dummy | CML divide-by-two and CML-to-CMOS, twice | 1.21 + 1.20 mW | benches/chain.sp |
 | tspc16 | TSPC divide-by-16 | 0.10 mW | benches/chain.sp |
 | iqsamp | two comparators on I and Q | 0.008 mW | estimate from benches/cmp.sp |
-| obuf | parkable CML output buffers into 150 fF | 4.42 mW | benches/obuf.sp |
+| obuf | pre-drivers, parkable CML output buffers into 150 fF | 5.85 mW | benches/obuf.sp |
 
 ## 5. Loop parameters
 
 The table gives the loop's parameters at tt as the loop bench measured them on the schematic,
 beside the plan's first-cut numbers.
 
-LOOP_TABLE
+| parameter | loop bench, tt | plan |
+|---|---|---|
+| band code for 6.4 GHz | 36 | 32 (middle) |
+| tail code | 12 (1.2 mA) | calibrated |
+| vctrl for 6.4 GHz, open loop / refined in closed loop | 0.541 / 0.564 V | 0.6 V (vmid) |
+| Kvco at that vctrl | 72 MHz/V | 70 MHz/V |
+| sampler gain A_s (held differential voltage per radian) | 0.31 V/rad | 0.5 V/rad |
+| pump Gm (benches/pump.sp, 0.6 V) | 17.8 µS | 13 µS |
+| pump window τ (benches/refbuf.sp) | 2.24 ns | 2.3 ns |
+| K_d = A_s Gm τ f_ref | 2.5 µA/rad | 3 µA/rad |
+| R1, C1, C2 | 15 kΩ, 30 pF, 0.6 pF | same |
+| lock point: tank crossing less sampling instant | −19.2 ps (open-loop fit), −22.1 ps (closed) | – |
+
+K_d·R1·Kvco puts the open-loop crossover near 2.7 MHz at tt. The sampler's gain is below the plan's
+because the hold node carries the pump's and wincmp's gates and the switch's resistance; Gm was
+raised to keep K_d near 3 µA/rad. The model bench, not built yet, will fit the loop's response
+from these block measurements at every corner.
 
 ## 6. Results
 
@@ -103,16 +119,42 @@ The table lists every row of the specification, its limit, the figure measured a
 that made it. All figures so far come from the schematic with estimated wire loads; none comes from
 the model or from an extracted layout.
 
-RESULTS_TABLE
+| row | limit | figure at tt | run | status |
+|---|---|---|---|---|
+| lock_typical (loop.hold_pp_ps) | ≤ 2 ps | 0.216 ps | loop bench, tt, schematic | met |
+| lock_typical_settle (loop.settle_ns) | ≤ 1000 ns | 78.9 ns | loop bench, tt, schematic | met |
+| lock_corners (loop.hold_pp_ps) | ≤ 2 ps | slow 0.534 ps, fast 0.023 ps | loop bench at slow and fast, schematic | met |
+| lock_corners_settle (loop.settle_ns) | ≤ 1000 ns | slow 99.1 ns, fast 68.8 ns | loop bench at slow and fast, schematic | met |
+| lock_count (loop.count_error) | 0 | 0 (slow 0, fast 0) | loop bench, schematic | met |
+| lock_sign (loop.correction_sign) | 1 | 1 (slow 1, fast 1) | loop bench, schematic | met |
+| power (loop.power_mw) | ≤ 33 mW | 14.9 mW | loop bench, tt, schematic, last 20 reference periods | met |
+| model_agreement | ≤ 20 % | – | the model is not built | pending |
+| tuning range, overlap, stress | see limits | – | osc bench not built | pending |
+| cold lock, relock, bandwidth, peaking, invariants | see limits | – | model not built | pending |
+| jitter | ≤ 1.5 ps at slow | – | noise budget not built | pending |
+| ref_spur | ≤ −42 dBc | – | spur bench not built | pending |
+| quadrature, divider range, output swing | see limits | – | quad bench not built | pending |
+| reference_loss (refloss.edges) | 0 | 0 (slow 0, fast 0) | refloss bench, schematic | met |
+| glitch_free | ≥ 140 ps | – | glitch bench not built | pending |
+| power_logic and the logic's rows | see limits | – | logic not built | pending |
+
+The locked rows run at every corner where the specification asks; the table gives tt and names
+the other corners where they were run. The loop bench started each run from a phase displaced by
+0.3 rad from the lock point (phase_start_ps: 8.7 ps at tt, 5.8 ps at slow, 9.5 ps at fast). Loop
+power was 12.4 mW at slow and 16.6 mW at fast.
 
 ## 7. Not built yet
 
 signoff/pending holds every row, cell and fault not met or not built, with its reason. In short:
-the oscillator, spur, quadrature, glitch and reference-loss benches; the control logic, its bench
+the oscillator, spur, quadrature and glitch benches; the control logic, its bench
 and its flow; the real-number model and the noise budget; the drawn divq; and the four planted
 faults. The oscillator's range, the output buffer's park timing and swing at slow, and the vmid
 buffer's drive are known to need work before those rows can pass.
 
 ## 8. Simulation cost
 
-SIM_COST
+The loop bench's closed run at tt simulates 220 ns of the whole transistor deck in 585 s on one
+core (2.7 s a simulated ns, at most 3 ps a step); with its open-loop runs and the 50 ns run that
+refines the preset, the bench took 874 s (14.6 minutes) at tt and 846 s at slow, within the 25
+minutes a corner aimed at. A run in which divq failed to divide (before obuf's pre-driver) cost
+4.9 s a simulated ns: a chain that does not settle to clean edges costs Newton iterations.

@@ -15,11 +15,11 @@ The table lists the findings of the first review against the plan.
 | R2  | Loop gain spread about 4× over corners | major | pump gated by the reference's hold phase; Gm set by an rppd degeneration (Gm·R1 tracks); lvl an rppd ratio of vdd | the model bench prints K_d, Kvco and loop gain per corner | circuits in (pump, bias); the print is not built yet |
 | R3  | div2 loads I alone: 2.5 to 4 ps of systematic skew | major | qbuf copies on I and Q, a second div2 as the matched dummy on Q | quad bench: zero-mismatch skew beside the 20-sample worst | circuits in; the quad bench is not built yet (the design-time deck benches/chain.sp reads 0.005 ps or less without mismatch) |
 | R4  | Tank kick of the hold capacitors missed by a sampler-only spur bench | major | hold caps 12 fF (C_tank/50), dummy pair, both pairs equalised before reconnecting | spur bench with the transistor VCO, mismatch samples; unit test of the spur measurement | circuits in (sampler); the spur bench is not built yet |
-| R5  | Closed transistor loop may not fit CI | major | start near lock, print the cost; two runs where over 30 minutes | loop.wall_s and loop.closed_run_s; rows lock_count and lock_sign | loop bench runs; its cost is recorded in the datasheet |
+| R5  | Closed transistor loop may not fit CI | major | start near lock, print the cost; two runs where over 30 minutes | loop.wall_s and loop.closed_run_s; rows lock_count and lock_sign | the whole transistor deck fits: about 15 minutes a corner, lock_count and lock_sign met at every corner |
 | R6  | Preset on vctrl alone leaves C1 charging through R1 | major | vmid buffer in bias; preset switches on vctrl and on C1's node | model.relock_* at every corner | circuits in (bias, lpf); the model is not built yet |
 | R7  | Lock and loss-of-lock chatter with the sampling phase | major | lock on net rotation within a quadrant, count error ≤ 1 and settled | logic bench cases | not built yet |
 | R8  | Band search residual beyond the varactor's reach | major | end on the nearer code by the signed fine error; reach rule | logic bench case; osc bench prints reach and drift | not built yet |
-| R9  | A lost reference goes unseen | major | refbuf offset and hysteresis; watchdog against cnt; pready always 1 | row reference_loss; logic bench cases | refbuf circuit in; the refloss bench and logic are not built yet |
+| R9  | A lost reference goes unseen | major | refbuf offset and hysteresis; watchdog against cnt; pready always 1 | row reference_loss; logic bench cases | reference_loss met at every corner (refloss bench: 0 edges); the logic is not built yet |
 | R10 | Class-C tank above the kit's 1.6 V | critical | about 0.3 V a side; tail code counted up from the start-up code | row oscillator_stress | not built yet (the osc bench) |
 | R11 | Standby cuts an output pulse | major | obuf park latch clocked by divq steers the tail | row glitch_free; a model assertion | obuf circuit in; the glitch bench is not built yet |
 
