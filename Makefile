@@ -29,7 +29,7 @@ signoff:
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config 2>&1 | tee build/$$name.signoff.log || true; \
 	  verdict=$$(tail -n 1 build/$$name.signoff.log); \
-	  case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; *) status=1 ;; esac; \
+	  case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) ;; *) status=1 ;; esac; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
