@@ -27,12 +27,12 @@ and in signoff/pending.
 
 | row | limit | figure | run, on what |
 |---|---|---|---|
-| lock_typical: phase error peak to peak, last 20 reference periods | ≤ 2 ps | 0.216 ps at tt | loop bench, schematic |
-| lock_typical_settle | ≤ 1000 ns | 78.9 ns at tt | loop bench, schematic |
-| lock_corners, lock_corners_settle | ≤ 2 ps, ≤ 1000 ns | slow 0.534 ps, 99.1 ns; fast 0.023 ps, 68.8 ns | loop bench, schematic |
-| lock_count, lock_sign | 0, 1 | 0 and 1 at tt, slow and fast | loop bench, schematic |
-| power, analog | ≤ 33 mW at tt | 14.9 mW | loop bench, schematic |
-| reference_loss: edges with the reference stopped | 0 | 0 at tt, slow and fast | refloss bench, schematic |
+| lock_typical: phase error peak to peak, last 20 reference periods | ≤ 2 ps | 0.216 ps at tt | loop bench (make test), schematic |
+| lock_typical_settle | ≤ 1000 ns | 78.9 ns at tt | loop bench (make test), schematic |
+| lock_corners, lock_corners_settle | ≤ 2 ps, ≤ 1000 ns | slow 0.534 ps, 99.1 ns; fast 0.023 ps, 68.8 ns | loop bench (make test), schematic |
+| lock_count, lock_sign | 0, 1 | 0 and 1 at tt, slow and fast | loop bench (make test), schematic |
+| power, analog | ≤ 33 mW at tt | 14.9 mW | loop bench (make test), schematic |
+| reference_loss: edges with the reference stopped | 0 | 0 at tt, slow and fast | refloss bench (make test), schematic |
 | every other row | see signoff/pesspll.limits.toml | not built yet | signoff/pending |
 
 The loop bench (benches/loop.py) runs the whole transistor deck at each corner from preset codes
@@ -49,8 +49,8 @@ stands in signoff/pending.
 Two commands do all the set-up on a fresh machine:
 
 ```
-make lock    # the loop locking on transistors at typical; leaves docs/lock_tt.png
-make test    # unit tests, then signoff run on every configuration, then signoff/pending
+make lock    # the loop locking on transistors at typical (about 15 minutes); leaves docs/lock_tt.png
+make test    # unit tests, then signoff run on every configuration (about 20 minutes), then signoff/pending
 ```
 
 `.ci/run` calls `make test`. Design-time decks (benches/*.sp) take the corner headers that

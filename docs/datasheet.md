@@ -81,7 +81,7 @@ are in benches/; their figures come from the schematic with estimated wire loads
 | sampler | sampling switches, dummy pair, equalisers | no static power | – |
 | pump | gated transconductor, helper currents | 0.03 mW | benches/pump.sp |
 | lpf | loop filter with preset switches | none | benches/lpf.sp |
-| wincmp | window comparator on the held error | 0.023 mW | design-time deck (not kept) |
+| wincmp | window comparator on the held error | 0.023 mW | benches/wincmp.sp |
 | pkdet, cmp | tank peak detector and comparator | 0.045 mW | benches/pkdet.sp |
 | divq | CML divide-by-two, I and Q | 2.55 mW | benches/chain.sp |
 | qbuf | matched CML buffers on I and Q | 1.00 mW | benches/chain.sp |
@@ -108,16 +108,18 @@ beside the plan's first-cut numbers.
 | R1, C1, C2 | 15 kΩ, 30 pF, 0.6 pF | same |
 | lock point: tank crossing less sampling instant | −19.2 ps (open-loop fit), −22.1 ps (closed) | – |
 
-K_d·R1·Kvco puts the open-loop crossover near 2.7 MHz at tt. The sampler's gain is below the plan's
-because the hold node carries the pump's and wincmp's gates and the switch's resistance; Gm was
-raised to keep K_d near 3 µA/rad. The model bench, not built yet, will fit the loop's response
+K_d·R1·Kvco puts the open-loop crossover near 2.7 MHz at tt. The sampler's gain is below the plan's:
+the hold node carries the pump's and wincmp's gates, and the switch's resistance delays and damps
+the tracked signal. Gm was raised so that K_d stays near the plan's (2.5 against 3 µA/rad). The model bench, not built yet, will fit the loop's response
 from these block measurements at every corner.
 
 ## 6. Results
 
 The table lists every row of the specification, its limit, the figure measured at tt and the run
-that made it. All figures so far come from the schematic with estimated wire loads; none comes from
-the model or from an extracted layout.
+that made it. The loop and refloss figures are those of `signoff run signoff/pesspll.toml` in
+`make test`; `make lock` and separate runs of the loop bench at slow and fast gave the same figures
+to every printed digit, since every run is deterministic. All figures so far come from the
+schematic with estimated wire loads; none comes from the model or from an extracted layout.
 
 | row | limit | figure at tt | run | status |
 |---|---|---|---|---|
@@ -153,8 +155,10 @@ buffer's drive are known to need work before those rows can pass.
 
 ## 8. Simulation cost
 
-The loop bench's closed run at tt simulates 220 ns of the whole transistor deck in 585 s on one
-core (2.7 s a simulated ns, at most 3 ps a step); with its open-loop runs and the 50 ns run that
-refines the preset, the bench took 874 s (14.6 minutes) at tt and 846 s at slow, within the 25
-minutes a corner aimed at. A run in which divq failed to divide (before obuf's pre-driver) cost
-4.9 s a simulated ns: a chain that does not settle to clean edges costs Newton iterations.
+The loop bench's closed run at tt simulates 220 ns of the whole transistor deck in 585 to 622 s on
+one core (2.7 to 2.8 s a simulated ns, at most 3 ps a step); with its open-loop runs and the 50 ns
+run that refines the preset, the bench took 874 to 887 s at tt, 846 to 852 s at slow and 908 to
+956 s at fast, within the 25 minutes a corner aimed at. signoff runs the corners side by side, so
+its whole run took 16 minutes in CI. A run in which divq failed to divide (before obuf's
+pre-driver) cost 4.9 s a simulated ns: a chain that does not settle to clean edges costs Newton
+iterations.
