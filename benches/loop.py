@@ -11,8 +11,9 @@ inputs, and one kit flip-flop divides ref200 by two for clk100.
 
 Presets stand in for what start-up would leave. Short open-loop runs (pump
 off, vctrl held on its capacitors) find the band code whose window holds
-6.4 GHz, the control voltage for 6.4 GHz, and the sampler's lock point; the
-closed run then starts there with the phase displaced by START_RAD.
+6.4 GHz, the control voltage for 6.4 GHz, and the sampler's lock point. A short
+closed run from the lock point refines the control voltage, and the closed run
+then starts there with the phase displaced by START_RAD.
 """
 import math
 import os
