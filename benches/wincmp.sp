@@ -38,7 +38,6 @@ Xac   ain   ainn  clo   sac  vdd  0  wincmp
 .option method=trap
 .control
 tran 5p 1200n 0 50p
-wrdata wincmpw.txt v(dif) v(settled) v(xdut.above) v(xdut.below)
 meas tran thr_up  find v(dif) when v(xdut.above)=0.6 rise=1 td=20n
 meas tran thr_dn  find v(dif) when v(xdut.above)=0.6 fall=1 td=420n
 meas tran ivdd avg i(V1) from=5n to=795n
