@@ -300,33 +300,14 @@ def closed_loop(setup, start):
                                               RUN_NS, True, table.name)})
     data = meas.read_table(table, ["xpll.outp", "xpll.outn", "xpll.clk_s", "cnt", "xpll.vctrl",
                                    "xpll.xlpf.c1", "i(v1)"])
-    t = data["time"]
-    vdd = setup["vdd"]
-    samples = meas.crossings(t, data["xpll.clk_s"], vdd / 2, "falling")
-    falling = meas.crossings(t, data["xpll.outp"] - data["xpll.outn"], 0.0, "falling")
-    error = meas.phase_errors(samples, falling, 1 / (HARMONIC * FREF))
-    divided = meas.crossings(t, data["cnt"], vdd / 2, "rising")
-    kvco_sign = 1 if start["kvco"] > 0 else -1
-
-    def final():
-        return meas.last(error, meas.LAST, "sampling instants").mean()
-
-    figures = {
-        "hold_pp_ps": lambda: meas.hold_pp(error) * 1e12,
-        "settle_ns": lambda: meas.settle_time(samples, error, BAND_PS * 1e-12, t[0]) * 1e9,
-        "phase_start_ps": lambda: (error[0] - final()) * 1e12,
-        "phase_final_ps": lambda: final() * 1e12,
-        "count_error": lambda: meas.count_error(samples, divided, RATIO, HARMONIC),
-        "correction_sign": lambda: meas.correction_sign(samples, error - final(), t, data["xpll.xlpf.c1"],
-                                                        data["xpll.vctrl"], C1, C2, kvco_sign),
-        "power_mw": lambda: meas.power_mw(t, data["i(v1)"], vdd, meas.LAST / FREF),
-    }
-    values, problems = {"closed_run_s": seconds}, []
-    for name, figure in figures.items():
-        try:
-            values[name] = figure()
-        except ValueError as problem:
-            problems.append(f"{name}: {problem}")
+    results = meas.loop_figures(data["time"], data["xpll.outp"] - data["xpll.outn"], data["xpll.clk_s"],
+                                data["cnt"], data["xpll.vctrl"], data["xpll.xlpf.c1"], data["i(v1)"],
+                                fref=FREF, harmonic=HARMONIC, ratio=RATIO, vdd=setup["vdd"], c1=C1, c2=C2,
+                                kvco_sign=1 if start["kvco"] > 0 else -1, edge="falling",
+                                band=BAND_PS * 1e-12)
+    values = {"closed_run_s": seconds}
+    values.update({name: value for name, value in results.items() if not isinstance(value, ValueError)})
+    problems = [f"{name}: {value}" for name, value in results.items() if isinstance(value, ValueError)]
     return values, problems
 
 

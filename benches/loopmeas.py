@@ -226,38 +226,39 @@ def arguments(argv):
     return options
 
 
-def figures(options):
-    """Each figure's value, or the ValueError that stopped it."""
-    positive, negative = options.tank
-    table = read_table(options.file, [positive, negative, options.sample, options.divided,
-                                      options.vctrl, options.c1_node, options.supply],
-                       time=options.time)
-    t = table[options.time]
-    period = 1 / (options.harmonic * options.fref)
+def loop_figures(t, tank, sample, divided, vctrl, v_c1, supply, *, fref, harmonic, ratio, vdd,
+                 c1, c2, kvco_sign, edge, band):
+    """Each figure of a closed run, or the ValueError that stopped it.
 
-    t_sample = crossings(t, table[options.sample], options.vdd / 2, "falling")
-    t_tank = crossings(t, table[positive] - table[negative], 0.0, options.edge)
+    The loop settles to a lock point offset from the sampling instant, so the
+    start and the correction's sign are judged on the displacement from the
+    final error, not on the raw error.
+    """
+    t_sample = crossings(t, sample, vdd / 2, "falling")
+    t_tank = crossings(t, tank, 0.0, edge)
     try:
-        error = phase_errors(t_sample, t_tank, period)
+        error = phase_errors(t_sample, t_tank, 1 / (harmonic * fref))
     except ValueError as failure:
         error = failure
-    t_divided = crossings(t, table[options.divided], options.vdd / 2, "rising")
+    t_divided = crossings(t, divided, vdd / 2, "rising")
 
     def errors():
         if isinstance(error, ValueError):
             raise error
         return error
 
+    def final():
+        return last(errors(), LAST, "sampling instants").mean()
+
     measures = {
-        "phase_start_ps":  lambda: errors()[0] * 1e12,
-        "phase_final_ps":  lambda: last(errors(), LAST, "sampling instants").mean() * 1e12,
+        "phase_start_ps":  lambda: (errors()[0] - final()) * 1e12,
+        "phase_final_ps":  lambda: final() * 1e12,
         "hold_pp_ps":      lambda: hold_pp(errors()) * 1e12,
-        "settle_ns":       lambda: settle_time(t_sample, errors(), options.band_ps * 1e-12, t[0]) * 1e9,
-        "count_error":     lambda: count_error(t_sample, t_divided, options.ratio, options.harmonic),
-        "correction_sign": lambda: correction_sign(t_sample, errors(), t, table[options.c1_node],
-                                                   table[options.vctrl], options.c1, options.c2,
-                                                   options.kvco_sign),
-        "power_mw":        lambda: power_mw(t, table[options.supply], options.vdd, LAST / options.fref),
+        "settle_ns":       lambda: settle_time(t_sample, errors(), band, t[0]) * 1e9,
+        "count_error":     lambda: count_error(t_sample, t_divided, ratio, harmonic),
+        "correction_sign": lambda: correction_sign(t_sample, errors() - final(), t, v_c1, vctrl,
+                                                   c1, c2, kvco_sign),
+        "power_mw":        lambda: power_mw(t, supply, vdd, LAST / fref),
     }
     results = {}
     for name, measure in measures.items():
@@ -266,6 +267,19 @@ def figures(options):
         except ValueError as failure:
             results[name] = failure
     return results
+
+
+def figures(options):
+    """Each figure's value, or the ValueError that stopped it."""
+    positive, negative = options.tank
+    table = read_table(options.file, [positive, negative, options.sample, options.divided,
+                                      options.vctrl, options.c1_node, options.supply],
+                       time=options.time)
+    return loop_figures(table[options.time], table[positive] - table[negative], table[options.sample],
+                        table[options.divided], table[options.vctrl], table[options.c1_node],
+                        table[options.supply], fref=options.fref, harmonic=options.harmonic,
+                        ratio=options.ratio, vdd=options.vdd, c1=options.c1, c2=options.c2,
+                        kvco_sign=options.kvco_sign, edge=options.edge, band=options.band_ps * 1e-12)
 
 
 def main(argv=None):

@@ -429,3 +429,21 @@ def test_command_line_refuses_bad_input(arguments, message):
     assert result.returncode == 1
     assert result.stdout == ""
     assert any(re.match(message, line) for line in result.stderr.splitlines())
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_figures_judge_the_displacement_from_an_offset_lock_point(sign):
+    # The loop locks 20 ps early and starts 8 ps late of that point (or early,
+    # for sign -1): the raw error is negative throughout, the displacement
+    # carries the sign, and a filter charging with it is the right correction.
+    t = grid(50 * TREF, step=4 * PS, seed=3)
+    delay = -20 * PS + sign * 8 * PS * np.exp(-t / (10 * NS))
+    outp, outn = tank(t, FVCO, delay)
+    charge = 0.6 + sign * 2e-3 * (1 - np.exp(-t / (10 * NS)))
+    results = loopmeas.loop_figures(t, outp - outn, clock(t, TREF, 2.5 * NS), clock(t, 64 / FVCO, 1.1 * NS),
+                                    charge, charge, np.full_like(t, -15e-3), fref=FREF, harmonic=32,
+                                    ratio=64, vdd=VDD, c1=30e-12, c2=0.6e-12, kvco_sign=1,
+                                    edge="rising", band=1 * PS)
+    assert results["phase_final_ps"] == pytest.approx(-20.0, abs=0.05)
+    assert results["phase_start_ps"] == pytest.approx(sign * 8 * np.exp(-0.25), abs=0.1)
+    assert results["correction_sign"] == 1
