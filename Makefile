@@ -15,7 +15,7 @@ setup:
 # The main job: the loop locking on transistors at typical, and its plot
 lock: setup
 	signoff sim signoff/pesspll.toml loop --corner tt
-	$(PYTHON) benches/plot_lock.py $(LOCKRUN)/closed.txt docs/lock_tt.png
+	$(PYTHON) benches/plot_lock.py $(LOCKRUN)/closed.txt doc/lock_tt.png
 
 # Unit tests, then every configuration signed off whole
 test: setup unit signoff

@@ -22,7 +22,7 @@ are later work.
 ## Results
 
 The table lists every figure measured so far. Each names the run that made it and says what it was
-simulated on; the full list, with what is not built yet, is in the datasheet (docs/datasheet.md)
+simulated on; the full list, with what is not built yet, is in the datasheet (doc/datasheet.md)
 and in signoff/pending.
 
 | row | limit | figure | run, on what |
@@ -36,7 +36,7 @@ and in signoff/pending.
 | every other row | see signoff/pesspll.limits.toml | not built yet | signoff/pending |
 
 The loop bench (benches/loop.py) runs the whole transistor deck at each corner from preset codes
-and a phase displaced 0.3 rad from lock; docs/lock_tt.png shows its run at tt. No figure comes
+and a phase displaced 0.3 rad from lock; doc/lock_tt.png shows its run at tt. No figure comes
 from the model or from an extracted layout yet.
 
 ## Set-up and use
@@ -49,7 +49,7 @@ stands in signoff/pending.
 Two commands do all the set-up on a fresh machine:
 
 ```
-make lock    # the loop locking on transistors at typical (about 15 minutes); leaves docs/lock_tt.png
+make lock    # the loop locking on transistors at typical (about 15 minutes); leaves doc/lock_tt.png
 make test    # unit tests, then signoff run on every configuration (about 20 minutes), then signoff/pending
 ```
 
@@ -64,4 +64,4 @@ make test    # unit tests, then signoff run on every configuration (about 20 min
 | benches/ | the loop bench (loop.py) and its measurements (loopmeas.py); design-time decks; behavioural/ stand-ins |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests of the project's measurements; tests/cases holds their inputs |
-| docs/ | datasheet, design review, notes of design failures, plots |
+| doc/ | datasheet, design review, notes of design failures, plots |
