@@ -1,0 +1,255 @@
+# ----------------------------------------------------------------------------
+# test_model.py  model bench measurements on signals with known answers
+# ----------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import modelmeas  # noqa: E402
+
+
+# ----------------------------------------------------------------------------
+# Closed-loop response
+# ----------------------------------------------------------------------------
+def second_order(fn, zeta, frequency, zero=False):
+    """|H| in dB of wn^2 / (s^2 + 2 zeta wn s + wn^2), or of the type-II form with its zero."""
+    s = 2j * np.pi * frequency
+    wn = 2 * np.pi * fn
+    numerator = 2 * zeta * wn * s + wn ** 2 if zero else wn ** 2
+    return 20 * np.log10(np.abs(numerator / (s ** 2 + 2 * zeta * wn * s + wn ** 2)))
+
+
+FREQUENCY = np.logspace(4, 9, 4001)
+
+
+def test_butterworth_bandwidth_is_fn_without_peaking():
+    bandwidth, peaking = modelmeas.response_figures(FREQUENCY, second_order(2e6, 1 / math.sqrt(2), FREQUENCY))
+    assert bandwidth == pytest.approx(2e6, rel=0.002)
+    assert peaking == pytest.approx(0.0, abs=0.01)
+
+
+def test_underdamped_peaking_and_bandwidth():
+    zeta = 0.3
+    bandwidth, peaking = modelmeas.response_figures(FREQUENCY, second_order(1e6, zeta, FREQUENCY))
+    expected_peak = 20 * math.log10(1 / (2 * zeta * math.sqrt(1 - zeta ** 2)))
+    expected_bandwidth = 1e6 * math.sqrt(1 - 2 * zeta ** 2 + math.sqrt(4 * zeta ** 4 - 4 * zeta ** 2 + 2))
+    assert peaking == pytest.approx(expected_peak, abs=0.01)
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=0.002)
+
+
+def test_type_two_loop_matches_its_closed_form():
+    # C2, the hold's averaging and the delay made negligible: the classic type-II loop
+    c1, r1, kvco, kd = 15e-12, 20e3, 70e6, 2.5e-6
+    loop = {"kd": kd, "kvco": kvco, "r1": r1, "c1": c1, "c2": 1e-18, "tau": 1e-13, "delay": 0.0}
+    figures = modelmeas.loop_figures(loop)
+    wn = math.sqrt(kd * 2 * math.pi * kvco / c1)
+    zeta = wn * r1 * c1 / 2
+    a = 1 + 2 * zeta ** 2
+    expected = wn / (2 * math.pi) * math.sqrt(a + math.sqrt(a ** 2 + 1))
+    assert figures["zeta"] == pytest.approx(zeta, rel=1e-6)
+    assert figures["bw_mhz"] == pytest.approx(expected / 1e6, rel=0.005)
+    magnitude = second_order(wn / (2 * math.pi), zeta, FREQUENCY, zero=True)
+    assert figures["peaking_db"] == pytest.approx(magnitude.max(), abs=0.01)
+    # slower pole of the overdamped pair: wn (zeta - sqrt(zeta^2 - 1))
+    assert zeta > 1
+    assert figures["slow_pole_ns"] == pytest.approx(1e9 / (wn * (zeta - math.sqrt(zeta ** 2 - 1))), rel=0.001)
+
+
+def test_doubled_gain_moves_the_bandwidth():
+    loop = {"kd": 2.5e-6, "kvco": 70e6, "r1": 20e3, "c1": 15e-12, "c2": 0.33e-12, "tau": 2.24e-9,
+            "delay": 0.2e-9}
+    single = modelmeas.loop_figures(loop)
+    double = modelmeas.loop_figures(dict(loop, kd=5e-6))
+    assert double["bw_mhz"] / single["bw_mhz"] > 1.6
+    assert double["kd_ua_rad"] == pytest.approx(2 * single["kd_ua_rad"])
+    # the sign of Kvco is the loop's own: its magnitude sets the response
+    assert modelmeas.loop_figures(dict(loop, kvco=-70e6))["bw_mhz"] == pytest.approx(single["bw_mhz"])
+
+
+def test_delay_adds_peaking():
+    loop = {"kd": 2.5e-6, "kvco": 70e6, "r1": 20e3, "c1": 15e-12, "c2": 0.33e-12, "tau": 2.24e-9,
+            "delay": 0.0}
+    late = modelmeas.loop_figures(dict(loop, delay=20e-9))
+    assert late["peaking_db"] > modelmeas.loop_figures(loop)["peaking_db"] + 0.5
+
+
+@pytest.mark.parametrize("frequency, magnitude, message", [
+    ([1e3, 1e4], [0.0, -6.0], "at least 3"),
+    ([1e3, 1e4, 1e5], [0.0, float("nan"), -6.0], "finite"),
+    ([1e3, 1e5, 1e4], [0.0, -1.0, -6.0], "rising"),
+    ([1e3, 1e4, 1e5], [-2.0, -3.5, -6.0], "starts at"),
+    ([1e3, 1e4, 1e5], [0.0, -1.0, -2.0], "never falls"),
+])
+def test_garbled_response_fails(frequency, magnitude, message):
+    with pytest.raises(ValueError, match=message):
+        modelmeas.response_figures(frequency, magnitude)
+
+
+def test_incomplete_loop_fails():
+    loop = {"kd": 2.5e-6, "kvco": 70e6, "r1": 20e3, "c1": 15e-12, "c2": 0.3e-12, "tau": 2.2e-9, "delay": 0.2e-9}
+    with pytest.raises(ValueError, match="missing: c1"):
+        modelmeas.loop_figures({name: value for name, value in loop.items() if name != "c1"})
+    with pytest.raises(ValueError, match="finite"):
+        modelmeas.loop_figures(dict(loop, r1=float("nan")))
+    with pytest.raises(ValueError, match="open"):
+        modelmeas.loop_figures(dict(loop, kvco=0.0))
+
+
+# ----------------------------------------------------------------------------
+# Sampler
+# ----------------------------------------------------------------------------
+PHASE = np.linspace(0, 4 * np.pi, 23)
+
+
+def test_sampler_gain_and_offset():
+    held = 0.3 * np.sin(PHASE - 0.2) + 0.01
+    gain, offset = modelmeas.sampler_fit(PHASE, held)
+    assert gain == pytest.approx(math.sqrt(0.3 ** 2 - 0.01 ** 2), rel=1e-6)
+    assert offset == pytest.approx(0.2 + math.asin(-0.01 / 0.3), abs=1e-6)
+
+
+def test_sampler_gain_sign():
+    # a held voltage that falls with a late tank: the loop with positive Gm Kvco locks half a cycle away
+    held = -0.3 * np.sin(PHASE - 0.2)
+    gain, offset = modelmeas.sampler_fit(PHASE, held, 1)
+    assert gain == pytest.approx(0.3, rel=1e-6)
+    assert offset == pytest.approx(0.2 - math.pi, abs=1e-6)
+    # with the loop's sign negative it locks on the falling zero, and the gain is negative
+    gain, offset = modelmeas.sampler_fit(PHASE, held, -1)
+    assert gain == pytest.approx(-0.3, rel=1e-6)
+    assert offset == pytest.approx(0.2, abs=1e-6)
+
+
+def test_sampler_fit_fails_on_bad_samples():
+    with pytest.raises(ValueError, match="at least 6"):
+        modelmeas.sampler_fit(PHASE[:4], np.sin(PHASE[:4]))
+    with pytest.raises(ValueError, match="quadrant"):
+        narrow = np.linspace(0, 1.0, 10)
+        modelmeas.sampler_fit(narrow, np.sin(narrow))
+    with pytest.raises(ValueError, match="finite"):
+        held = np.sin(PHASE)
+        held[3] = np.nan
+        modelmeas.sampler_fit(PHASE, held)
+    with pytest.raises(ValueError, match="exceeds its swing"):
+        modelmeas.sampler_fit(PHASE, 0.1 * np.sin(PHASE) + 0.2)
+    with pytest.raises(ValueError, match="sign"):
+        modelmeas.sampler_fit(PHASE, np.sin(PHASE), 0)
+
+
+# ----------------------------------------------------------------------------
+# Pump, preset, wincmp, Kvco
+# ----------------------------------------------------------------------------
+def test_pump_transfer_picks_the_smaller_saturation_in_both_orders():
+    vd = np.linspace(-1.5, 1.5, 1501)
+    for high, low in ((5e-6, 3e-6), (3e-6, 5e-6)):
+        current = 0.2e-6 + np.where(vd > 0, high * np.tanh(18e-6 * vd / high), low * np.tanh(18e-6 * vd / low))
+        offset, gm, rise, fall, smaller = modelmeas.pump_transfer(vd, current)
+        assert offset == pytest.approx(0.2e-6, rel=1e-6)
+        assert gm == pytest.approx(18e-6, rel=0.01)
+        assert rise == pytest.approx(high, rel=0.001)
+        assert fall == pytest.approx(low, rel=0.001)
+        assert smaller == pytest.approx(3e-6, rel=0.001)
+
+
+def test_pump_transfer_fails_on_a_bad_sweep():
+    vd = np.linspace(-0.5, 0.5, 11)
+    with pytest.raises(ValueError, match="rise"):
+        modelmeas.pump_transfer(vd[::-1], vd)
+    with pytest.raises(ValueError, match="pass zero"):
+        modelmeas.pump_transfer(np.linspace(0.0, 0.5, 11), vd)
+    with pytest.raises(ValueError, match="finite"):
+        modelmeas.pump_transfer(vd, np.full(11, np.nan))
+
+
+def gated(t, start, width, amplitude, period=5e-9, delay=0.2e-9):
+    phase = np.mod(t - start, period)
+    return np.where((phase >= delay) & (phase < delay + width), amplitude, 0.0)
+
+
+def test_pump_window_and_centroid():
+    t = np.linspace(0, 20e-9, 200001)
+    instants = np.arange(4) * 5e-9
+    gm, vd, tau = 18e-6, 0.1, 2.24e-9
+    offset = 0.3e-6
+    plus = modelmeas.gated_charge(t, gated(t, 0, tau, gm * vd + offset), instants)
+    minus = modelmeas.gated_charge(t, gated(t, 0, tau, -gm * vd + offset), instants)
+    width, centroid = modelmeas.pump_window(plus, minus, gm, vd)
+    assert width == pytest.approx(tau, rel=0.002)
+    assert centroid == pytest.approx(0.2e-9 + tau / 2, rel=0.002)
+    # swapped inputs are a pump of the wrong sign
+    with pytest.raises(ValueError, match="not above"):
+        modelmeas.pump_window(minus, plus, gm, vd)
+
+
+def test_settling_constant_and_the_slower_of_two():
+    t = np.linspace(0, 100e-9, 5001)
+    start = 1e-9
+    fast = 0.6 - 0.3 * np.exp(-np.clip(t - start, 0, None) / 2e-9)
+    slow = 0.6 - 0.3 * np.exp(-np.clip(t - start, 0, None) / 5e-9)
+    first = modelmeas.settling_constant(t, fast, 0.6, start)
+    second = modelmeas.settling_constant(t, slow, 0.6, start)
+    assert first == pytest.approx(2e-9, rel=0.01)
+    assert second == pytest.approx(5e-9, rel=0.01)
+    assert modelmeas.slower([first, second]) == second
+    assert modelmeas.slower([second, first]) == second
+    with pytest.raises(ValueError, match="never comes within"):
+        modelmeas.settling_constant(t, 0.3 + 0 * t + 1e-3 * t / t[-1], 0.6, start)
+    with pytest.raises(ValueError, match="positive"):
+        modelmeas.slower([2e-9, float("nan")])
+
+
+def test_window_thresholds():
+    level = np.linspace(-0.15, 0.15, 61)
+    inside = (level > -0.062) & (level < 0.058)
+    low, high = modelmeas.thresholds(level, inside)
+    assert low == pytest.approx(-0.0625, abs=0.003)
+    assert high == pytest.approx(0.0575, abs=0.003)
+    with pytest.raises(ValueError, match="reaches an end"):
+        modelmeas.thresholds(level, level < 0.05)
+    with pytest.raises(ValueError, match="one run"):
+        broken = inside.copy()
+        broken[30] = False
+        modelmeas.thresholds(level, broken)
+    with pytest.raises(ValueError, match="rise"):
+        modelmeas.thresholds(level[::-1], inside[::-1])
+
+
+def test_slope_of_a_quadratic():
+    voltage = [0.3, 0.6, 0.9]
+    frequency = [6.30e9 + 70e6 * (v - 0.6) + 20e6 * (v - 0.6) ** 2 for v in voltage]
+    assert modelmeas.slope_at(voltage, frequency, 0.6) == pytest.approx(70e6, rel=1e-9)
+    assert modelmeas.slope_at(voltage, frequency, 0.9) == pytest.approx(70e6 + 2 * 20e6 * 0.3, rel=1e-9)
+    with pytest.raises(ValueError, match="distinct"):
+        modelmeas.slope_at([0.3, 0.3, 0.9], frequency, 0.6)
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "model.params"
+    modelmeas.write_parameters(path, {"gm_us": 18.2, "kvco_mhz_v": -70.5}, {"gm_us": "pump Gm, uS"})
+    assert modelmeas.read_parameters(path) == {"gm_us": 18.2, "kvco_mhz_v": -70.5}
+    with pytest.raises(ValueError, match="not a finite number"):
+        modelmeas.write_parameters(path, {"gm_us": float("inf")}, {})
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_params_garbled.txt", "is not a number"),
+    ("model_params_three_cells.txt", "is not 'name value'"),
+])
+def test_garbled_parameter_file_fails(case, message):
+    with pytest.raises(ValueError, match=message):
+        modelmeas.read_parameters(CASES / case)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        modelmeas.read_parameters(tmp_path / "absent.params")
