@@ -1,0 +1,628 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py  block measurements, loop response and the real-number model
+# ----------------------------------------------------------------------------
+"""The model bench at one corner.
+
+Run by signoff as the command bench 'model' (SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP). Short transistor runs
+of the blocks with their real loads give the model's parameters, written to
+model.params in the run folder; the loop's response follows from them, and
+the real-number model and the noise budget run on them where they are in the
+tree.
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopmeas  # noqa: E402
+import modelmeas as meas  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------------
+# Bench settings
+# ----------------------------------------------------------------------------
+FREF         = 200e6
+HARMONIC     = 32
+TARGET       = HARMONIC * FREF
+WINDOW       = (0.3, 0.9)     # control window, V
+BAND_ENDS    = (0, 63)
+TAIL_PROBES  = (8, 16)        # tail codes of the amplitude runs
+AMPLITUDE    = 0.30           # pkdet's trip, V a side: the calibration's target
+REACH_DRIFT  = 10e6           # oscillator drift -40 to 105 C, Hz (design review, R8)
+KVCO_PLAN    = 70e6           # Hz/V, to place the lock range before Kvco is known
+OSC_NS       = 12             # each oscillator run
+SAMPLER_NS   = 48             # the run that sweeps the sampling phase
+STEP_PS      = 3              # about 50 steps a VCO cycle
+EDGE         = 100e-12        # reference edges, through 50 ohm
+VD_WINDOW    = 0.1            # pump input for the window runs, V
+RAMP_MV      = 150            # wincmp sweep, each side of zero
+RAMP_PERIODS = 60
+
+COMMENTS = {
+    "fref_mhz":           "reference frequency, MHz",
+    "vmid_v":             "bias's vmid, V",
+    "vctrl_min_v":        "control window, low end, V",
+    "vctrl_max_v":        "control window, high end, V",
+    "f_code0_ghz":        "band code 0 at vmid, calibrated tail, GHz",
+    "band_lsb_mhz":       "mean step per code, codes 0 to 63, MHz",
+    "kvco_mhz_v":         "Kvco at vmid, MHz/V",
+    "kvco_curv":          "relative change of Kvco per volt from vmid, 1/V",
+    "temp_c":             "temperature of the run, C",
+    "amp_v_per_code":     "tank amplitude per tail code, V",
+    "amp_code0_v":        "tank amplitude extrapolated to tail code 0, V",
+    "sampler_gain_v_rad": "held differential voltage per radian, V/rad",
+    "sampler_offset_rad": "lock point from the sampling instant, rad",
+    "gm_us":              "pump transconductance at vmid, uS",
+    "pump_window_ns":     "pump on-time per reference period, ns",
+    "pump_sat_ua":        "pump saturation current, smaller side, uA",
+    "helper_ua":          "helper current, mean of up and down, uA",
+    "r1_kohm":            "loop filter R1, kohm",
+    "c1_pf":              "loop filter C1, pF",
+    "c2_pf":              "loop filter C2 with the loads on vctrl, pF",
+    "preset_ns":          "preset time constant, slower of vctrl and C1, ns",
+    "wincmp_ps":          "wincmp half-window as phase error, ps",
+}
+
+
+def progress(stage, text=""):
+    print(f"model: [{time.strftime('%H:%M:%S')}] {stage} {text}".rstrip(), file=sys.stderr, flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def preamble(setup, title):
+    wires = "" if "wires.spice" in Path(setup["header"]).read_text() else \
+        f".include {ROOT}/circuits/wires.spice\n"
+    return f"""* {title}
+.include {setup['header']}
+.include {setup['netlist']}
+{wires}
+V1      vdd  0    {{vdd}}
+Ven     en   0    {{vdd}}
+Von     hi   0    {{vdd}}
+Voff    lo   0    0
+Xbias   en vmid lvl ib_vco ib_pump ib_divq ib_qbuf ib_div2 ib_div2d ib_obuf vdd 0 bias
+"""
+
+
+def reference(period, delay=1e-9):
+    """PWL of the reference square through 50 ohm: mid level, then rising at delay, repeating."""
+    points = [(0, "{vdd/2}"), (delay - EDGE / 2, "{vdd/2}"), (delay + EDGE / 2, "{vdd}"),
+              (delay + period / 2 - EDGE / 2, "{vdd}"), (delay + period / 2 + EDGE / 2, "0"),
+              (delay + period - EDGE / 2, "0"), (delay + period + EDGE / 2, "{vdd}")]
+    text = " ".join(f"{moment:.6e} {level}" for moment, level in points)
+    return f"""Vref    src  0    pwl({text}) r={delay + EDGE / 2:.6e}
+Rref    src  refin 50
+"""
+
+
+def code_sources(name, code, count):
+    return "\n".join(f"V{name}{bit} {name}{bit} 0 {{vdd*{code >> bit & 1}}}" for bit in range(count)) + "\n"
+
+
+def oscillator_deck(setup, band, tail, vctrl, stop_ns, period, table):
+    """The tank and every block that loads it: sampler with pump and wincmp, pkdet, divq with qbuf and obuf.
+
+    The pump is disabled, so vctrl and C1 hold their start. div2, tspc16 and
+    iqsamp load qbuf's outputs only, two stages from the tank, and are left out.
+    """
+    probes = "v(outp) v(outn) v(clk_s) v(vsp) v(vsn)"
+    return preamble(setup, f"pesspll model bench: oscillator, band {band}, tail {tail}, vctrl {vctrl:.4f}") + \
+        reference(period) + code_sources("band", band, 6) + code_sources("tail", tail, 5) + f"""
+Xrefbuf  refin en clk_s clk_sb eq pgate ref200 vdd 0 refbuf
+Xcoil    outp outn vdd coil
+Xvco     outp outn vctrl band0 band1 band2 band3 band4 band5 tail0 tail1 tail2 tail3 tail4 en ib_vco vdd 0 vco
+Xsampler outp outn clk_s clk_sb eq vsp vsn vdd 0 sampler
+Xpump    vsp vsn pgate lo lo lo ib_pump vctrl vdd 0 pump
+Xlpf     vctrl lo vmid vdd 0 lpf
+Xwincmp  vsp vsn pgate settled vdd 0 wincmp
+Xpkdet   outp outn lo lvl cmp vdd 0 pkdet
+Xdivq    outp outn ip in qp qn en ib_divq vdd 0 divq
+Xqbuf    ip in qp qn bip bin bqp bqn en ib_qbuf vdd 0 qbuf
+Xobuf    ip in qp qn lo en ib_obuf clk_ip clk_in clk_qp clk_qn vdd 0 obuf
+Cip      clk_ip 0 150f
+Cin      clk_in 0 150f
+Cqp      clk_qp 0 150f
+Cqn      clk_qn 0 150f
+
+* preset voltages and the tank's start; the divider's ring starts split
+.ic v(vctrl)={vctrl:.5f} v(xlpf.c1)={vctrl:.5f} v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}}
+.ic v(ip)={{vdd-0.1}} v(in)={{vdd-0.4}}
+.option method=trap
+.save {probes}
+.tran 1p {stop_ns}n 0 {STEP_PS}p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {table} {probes}
+.endc
+.end
+"""
+
+
+def filter_deck(setup):
+    """lpf with its loads on vctrl (pump output, varactors): impedance, then preset from the window's low end."""
+    return preamble(setup, "pesspll model bench: loop filter and preset") + code_sources("band", 32, 6) + \
+        code_sources("tail", 0, 5) + f"""
+Xcoil    outp outn vdd coil
+Xvco     outp outn vctrl band0 band1 band2 band3 band4 band5 tail0 tail1 tail2 tail3 tail4 lo ib_vco vdd 0 vco
+Xpump    vmid vmid lo lo lo lo ib_pump vctrl vdd 0 pump
+Xlpf     vctrl preset vmid vdd 0 lpf
+Iac      0    vctrl  DC 0 AC 1
+Rdc      vctrl vmid  1T
+Vpre     pre_src 0   PWL(0 0 1n 0 1.1n {{vdd}})
+Rpre     pre_src preset 1k
+
+.ic v(vctrl)={WINDOW[0]} v(xlpf.c1)={WINDOW[0]}
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 50 1k 10g
+let z = mag(v(vctrl))
+let ratio = mag(v(xlpf.c1)/v(vctrl))
+meas ac f_zero when ratio=0.7071068 fall=1
+meas ac z_low  find z at=1k
+meas ac z_high find z at=1g
+let c_total = 1/(2*pi*1e3*z_low)
+let c2 = 1/(2*pi*1e9*z_high)
+let c1 = c_total - c2
+let r1 = 1/(2*pi*f_zero*c1)
+echo "filter r1 = $&r1"
+echo "filter c1 = $&c1"
+echo "filter c2 = $&c2"
+tran 20p 100n 0 20p
+wrdata preset.txt v(vctrl) v(xlpf.c1) v(vmid)
+.endc
+.end
+"""
+
+
+def pump_deck(setup, common, vmid):
+    """Pump open, output held at vmid: Gm, offset and saturation as vsp sweeps, then each helper alone."""
+    return preamble(setup, "pesspll model bench: pump") + f"""
+.param vd=0 upon=0 dnon=0
+Vp       vsp  0    {{{common:.4f} + vd/2}}
+Vn       vsn  0    {{{common:.4f} - vd/2}}
+Vup      up   0    {{vdd*upon}}
+Vdn      dn   0    {{vdd*dnon}}
+Vo       out  0    {vmid:.4f}
+Xpump    vsp vsn hi up dn en ib_pump out vdd 0 pump
+.control
+set wr_singlescale
+set wr_vecnames
+dc Vp {common - 0.45:.4f} {common + 0.45:.4f} 0.002
+wrdata pump_sweep.txt i(Vo)
+alterparam upon=1
+reset
+op
+print i(Vo) > pump_up.txt
+alterparam upon=0
+alterparam dnon=1
+reset
+op
+print i(Vo) > pump_down.txt
+.endc
+.end
+"""
+
+
+def window_deck(setup, common):
+    """refbuf gating the pump into the filter at two held inputs: charge per period and its timing."""
+    return preamble(setup, "pesspll model bench: pump window") + reference(1 / FREF) + f"""
+.param vd={VD_WINDOW}
+Vp       vsp  0    {{{common:.4f} + vd/2}}
+Vn       vsn  0    {{{common:.4f} - vd/2}}
+Xrefbuf  refin en clk_s clk_sb eq pgate ref200 vdd 0 refbuf
+Xpump    vsp vsn pgate lo lo en ib_pump out vdd 0 pump
+Vo       out  vctrl 0
+Xlpf     vctrl lo vmid vdd 0 lpf
+.ic v(vctrl)=0.6 v(xlpf.c1)=0.6
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p 31n 0 5p
+wrdata window_plus.txt i(Vo) v(clk_s) v(pgate)
+alterparam vd={-VD_WINDOW}
+reset
+tran 2p 31n 0 5p
+wrdata window_minus.txt i(Vo) v(clk_s) v(pgate)
+.endc
+.end
+"""
+
+
+def wincmp_deck(setup, common):
+    """wincmp clocked by refbuf's pump window while the held error ramps through its window."""
+    span = RAMP_PERIODS / FREF
+    start = 1e-9 + 2 / FREF
+    return preamble(setup, "pesspll model bench: wincmp window") + reference(1 / FREF) + f"""
+Vp       vsp  0    pwl(0 {common + RAMP_MV / 2000:.5f} {start:.4e} {common + RAMP_MV / 2000:.5f} {start + span:.4e} {common - RAMP_MV / 2000:.5f})
+Vn       vsn  0    pwl(0 {common - RAMP_MV / 2000:.5f} {start:.4e} {common - RAMP_MV / 2000:.5f} {start + span:.4e} {common + RAMP_MV / 2000:.5f})
+Xrefbuf  refin en clk_s clk_sb eq pgate ref200 vdd 0 refbuf
+Xwincmp  vsp vsn pgate settled vdd 0 wincmp
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p {start + span + 2 / FREF:.4e} 0 20p
+wrdata wincmp.txt v(vsp) v(vsn) v(pgate) v(settled)
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Running
+# ----------------------------------------------------------------------------
+def simulate(setup, name, text):
+    """One ngspice run in the run folder; a failed run raises. Returns its log's text."""
+    folder = setup["dir"]
+    (folder / f"{name}.sp").write_text(text)
+    begun = time.time()
+    with open(folder / f"{name}.log", "w") as stream:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    trouble = re.search(r"(?im)^\s*(error|fatal)\b.*$|timestep too small.*$|simulation\(s\) aborted.*$"
+                        r"|^.*measure.*failed.*$|^.*no such vector.*$", log)
+    if result.returncode != 0 or trouble:
+        what = trouble.group(0).strip() if trouble else f"exit {result.returncode}"
+        raise RuntimeError(f"ngspice {name}: {what}; see {folder / name}.log")
+    progress(name, f"done in {time.time() - begun:.0f} s")
+    return log
+
+
+def echoed(log, name):
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise RuntimeError(f"'{name}' missing from the log")
+    value = float(match.group(1))
+    if not math.isfinite(value):
+        raise RuntimeError(f"'{name}' is not a finite number")
+    return value
+
+
+def printed_current(path):
+    """The value of 'i(vo) = number' that ngspice's print wrote."""
+    text = Path(path).read_text()
+    match = re.search(r"i\(vo\)\s*=\s*(\S+)", text, re.I)
+    if not match:
+        raise RuntimeError(f"{path}: no current printed")
+    return float(match.group(1))
+
+
+# ----------------------------------------------------------------------------
+# Block measurements
+# ----------------------------------------------------------------------------
+def oscillator_run(setup, band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF):
+    name = f"osc_b{band}_t{tail}_v{int(round(vctrl * 1000))}"
+    progress(name, f"oscillator, {stop_ns} ns simulated")
+    simulate(setup, name, oscillator_deck(setup, band, tail, vctrl, stop_ns, period, f"{name}.txt"))
+    data = loopmeas.read_table(setup["dir"] / f"{name}.txt", ["outp", "outn", "clk_s", "vsp", "vsn"])
+    t = data["time"]
+    tank = data["outp"] - data["outn"]
+    falling = loopmeas.crossings(t, tank, 0.0, "falling")
+    late = falling[falling > t[-1] / 2]
+    if len(late) < 10:
+        raise RuntimeError(f"{name}: the oscillator did not run ({len(late)} crossings in the run's second half)")
+    frequency = (len(late) - 1) / (late[-1] - late[0])
+    tail_part = t > t[-1] / 2
+    amplitude = (tank[tail_part].max() - tank[tail_part].min()) / 4
+    return {"name": name, "t": t, "falling": falling, "frequency": frequency, "amplitude": amplitude,
+            "clk_s": data["clk_s"], "vsp": data["vsp"], "vsn": data["vsn"], "vctrl": vctrl}
+
+
+def sampler_samples(setup, run, settle):
+    """VCO phase (rad) and held differential voltage at each sampling instant after settle."""
+    t = run["t"]
+    instants = loopmeas.crossings(t, run["clk_s"], setup["vdd"] / 2, "falling")
+    instants = instants[(instants > settle) & (instants < t[-1] - 1.5e-9)]
+    period = 1 / run["frequency"]
+    error = loopmeas.phase_errors(instants, run["falling"], period)
+    held = np.interp(instants + 1e-9, t, run["vsp"] - run["vsn"])
+    common = np.interp(instants + 1e-9, t, (run["vsp"] + run["vsn"]) / 2)
+    return 2 * np.pi * error / period, held, common
+
+
+def oscillator(setup, vmid):
+    results = {}
+
+    # bank: both ends at vmid
+    ends = [oscillator_run(setup, band, TAIL_PROBES[1], vmid) for band in BAND_ENDS]
+    lsb = (ends[1]["frequency"] - ends[0]["frequency"]) / (BAND_ENDS[1] - BAND_ENDS[0])
+    # the bank adds capacitance in equal steps, so 1/f^2 is linear in the code
+    inverse = [run["frequency"] ** -2 for run in ends]
+    share = (TARGET ** -2 - inverse[0]) / (inverse[1] - inverse[0])
+    band = int(round(BAND_ENDS[0] + share * (BAND_ENDS[1] - BAND_ENDS[0])))
+    band = min(max(band, 0), 63)
+
+    # amplitude against tail code at that band, and the calibrated code
+    probes = [oscillator_run(setup, band, tail, vmid) for tail in TAIL_PROBES]
+    per_code = (probes[1]["amplitude"] - probes[0]["amplitude"]) / (TAIL_PROBES[1] - TAIL_PROBES[0])
+    if per_code <= 0:
+        raise RuntimeError(f"the tank's amplitude does not grow with the tail code ({per_code * 1e3:.3g} mV a code)")
+    code0 = probes[0]["amplitude"] - per_code * TAIL_PROBES[0]
+    tail = min(max(math.ceil((AMPLITUDE - code0) / per_code), 0), 31)
+
+    # control window at that band and tail; the middle run sweeps the sampling phase
+    # The reference is detuned so that the sampling phase steps a sixth of a
+    # VCO cycle a period; the tail moves the frequency more than vctrl's
+    # curve predicts, so the guess comes from the two amplitude runs.
+    half = (WINDOW[1] - WINDOW[0]) / 2
+    sides = [oscillator_run(setup, band, tail, vmid + sign * half) for sign in (-1, 1)]
+    guess = np.interp(tail, TAIL_PROBES, [run["frequency"] for run in probes])
+    detuned = (guess - FREF / 6) / HARMONIC
+    middle = oscillator_run(setup, band, tail, vmid, SAMPLER_NS, 1 / detuned)
+    runs = [sides[0], middle, sides[1]]
+    voltages = [run["vctrl"] for run in runs]
+    frequencies = [run["frequency"] for run in runs]
+    kvco = meas.slope_at(voltages, frequencies, vmid)
+    curve = np.polyfit(voltages, frequencies, 2)
+    phase, held, common = sampler_samples(setup, middle, 6e-9)
+    gain, offset = meas.sampler_fit(phase, held, 1 if kvco > 0 else -1)
+
+    results.update({
+        "band": band, "tail": tail, "lsb": lsb, "kvco": kvco, "curve": curve, "common": float(common.mean()),
+        # code 0 ran at the higher probe tail: moved to the calibrated tail
+        "f_code0": ends[0]["frequency"] + (middle["frequency"] - probes[1]["frequency"]),
+        "f_band_vmid": middle["frequency"], "f_code63": ends[1]["frequency"],
+        "amp_code0": code0, "amp_per_code": per_code, "amplitude": middle["amplitude"],
+        "gain": gain, "offset": offset, "kvco_curv": 2 * curve[0] / kvco,
+    })
+    return results
+
+
+def filter_and_preset(setup):
+    progress("filter", "impedance and preset, 100 ns simulated")
+    log = simulate(setup, "filter", filter_deck(setup))
+    values = {name: echoed(log, f"filter {name}") for name in ("r1", "c1", "c2")}
+    data = loopmeas.read_table(setup["dir"] / "preset.txt", ["vctrl", "xlpf.c1", "vmid"])
+    t = data["time"]
+    vmid = float(data["vmid"][-1])
+    constants = [meas.settling_constant(t, data[node], vmid, 1.1e-9) for node in ("vctrl", "xlpf.c1")]
+    values.update({"vmid": vmid, "preset": meas.slower(constants)})
+    return values
+
+
+def pump(setup, common, vmid):
+    progress("pump", "dc sweep and helpers")
+    simulate(setup, "pump", pump_deck(setup, common, vmid))
+    data = loopmeas.read_table(setup["dir"] / "pump_sweep.txt", ["i(vo)"], time="v-sweep")
+    # the sweep moves vsp alone, vsn stays at the common mode
+    vd = data["v-sweep"] - common
+    zero, gm, sat_high, sat_low, sat = meas.pump_transfer(vd, data["i(vo)"])
+    if gm <= 0:
+        raise RuntimeError(f"the pump's Gm is not positive ({gm * 1e6:.3g} uS): held error and output disagree")
+    up = printed_current(setup["dir"] / "pump_up.txt") - zero
+    down = zero - printed_current(setup["dir"] / "pump_down.txt")
+    if up <= 0 or down <= 0:
+        raise RuntimeError(f"a helper current has the wrong sign (up {up * 1e6:.3g} uA, down {down * 1e6:.3g} uA)")
+    return {"gm": gm, "offset": zero, "sat": sat, "sat_high": sat_high, "sat_low": sat_low,
+            "up": up, "down": down}
+
+
+def window(setup, common, gm):
+    progress("window", "pump gated by refbuf, 2 x 31 ns simulated")
+    simulate(setup, "window", window_deck(setup, common))
+    measured = []
+    for name in ("window_plus", "window_minus"):
+        data = loopmeas.read_table(setup["dir"] / f"{name}.txt", ["i(vo)", "clk_s", "pgate"])
+        samples = loopmeas.crossings(data["time"], data["clk_s"], setup["vdd"] / 2, "falling")
+        samples = samples[samples > 10e-9][:4]
+        if len(samples) < 4:
+            raise RuntimeError(f"{name}: {len(samples)} sampling instants after 10 ns, 4 needed")
+        measured.append(meas.gated_charge(data["time"], data["i(vo)"], samples))
+    tau, centroid = meas.pump_window(measured[0], measured[1], gm, VD_WINDOW)
+    if not 0 < tau < 1 / FREF:
+        raise RuntimeError(f"pump window {tau * 1e9:.4g} ns is outside one reference period")
+    return {"tau": tau, "delay": max(centroid - tau / 2, 0.0), "centroid": centroid}
+
+
+def wincmp(setup, common):
+    progress("wincmp", f"{RAMP_PERIODS + 3} reference periods simulated")
+    simulate(setup, "wincmp", wincmp_deck(setup, common))
+    data = loopmeas.read_table(setup["dir"] / "wincmp.txt", ["vsp", "vsn", "pgate", "settled"])
+    t = data["time"]
+    edges = loopmeas.crossings(t, data["pgate"], setup["vdd"] / 2, "rising")
+    start = 1e-9 + 2 / FREF
+    edges = edges[(edges > start) & (edges < start + RAMP_PERIODS / FREF)]
+    if len(edges) < RAMP_PERIODS / 2:
+        raise RuntimeError(f"{len(edges)} wincmp clock edges during the ramp")
+    level = np.interp(edges, t, data["vsp"] - data["vsn"])
+    decision = np.interp(edges + 0.9 / FREF, t, data["settled"]) > setup["vdd"] / 2
+    order = np.argsort(level)
+    return meas.thresholds(level[order], decision[order])
+
+
+# ----------------------------------------------------------------------------
+# Model and noise budget
+# ----------------------------------------------------------------------------
+def real_number_model(setup, parameters):
+    """Builds and runs model/scenarios.sv on the parameter file; its figures, or None when not in the tree."""
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
+    if not (ROOT / "model" / "scenarios.sv").is_file():
+        return None
+    folder = setup["dir"]
+    progress("model", "iverilog and vvp")
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "scenarios.vvp"), *map(str, sources)],
+                           cwd=folder, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise RuntimeError(f"iverilog: {build.stderr.strip()[:2000]}")
+    run = subprocess.run(["vvp", "-n", str(folder / "scenarios.vvp"), f"+params={parameters}"],
+                         cwd=folder, capture_output=True, text=True, timeout=1200)
+    (folder / "scenarios.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise RuntimeError(f"vvp exit {run.returncode}; see {folder / 'scenarios.log'}")
+    figures = {}
+    for name in ("cold_lock_us", "relock_standby_us", "relock_mode_us", "assert_failures"):
+        match = re.search(rf"^\s*{name}\s*=\s*(\S+)\s*$", run.stdout, re.M)
+        if not match:
+            raise RuntimeError(f"the model printed no {name}; see {folder / 'scenarios.log'}")
+        figures[name] = float(match.group(1))
+    return figures
+
+
+def noise_budget(setup, parameters):
+    """model/noise.py's jitter lines, relayed; None when it is not in the tree."""
+    script = ROOT / "model" / "noise.py"
+    if not script.is_file():
+        return None
+    progress("noise", "model/noise.py")
+    run = subprocess.run([sys.executable, str(script), "--header", setup["header"], "--netlist",
+                          setup["netlist"], "--dir", str(setup["dir"]), "--params", str(parameters)],
+                         cwd=ROOT, capture_output=True, text=True)
+    (setup["dir"] / "noise.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise RuntimeError(f"model/noise.py exit {run.returncode}; see {setup['dir'] / 'noise.log'}")
+    lines = re.findall(r"^\s*(jitter\w*)\s*=\s*(\S+)\s*$", run.stdout, re.M)
+    if not any(name == "jitter_ps" for name, _ in lines):
+        raise RuntimeError("model/noise.py printed no jitter_ps")
+    return {name: float(value) for name, value in lines}
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def main():
+    started = time.time()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    setup = {
+        "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": folder,
+    }
+    if shutil.which("ngspice") is None:
+        print("model: ngspice is not on the path", file=sys.stderr)
+        return 1
+
+    try:
+        lpf = filter_and_preset(setup)
+        osc = oscillator(setup, lpf["vmid"])
+        gm = pump(setup, osc["common"], lpf["vmid"])
+        gate = window(setup, osc["common"], gm["gm"])
+        low, high = wincmp(setup, osc["common"])
+    except (RuntimeError, ValueError) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        return 1
+
+    # loop at vmid and at both ends of the lock range
+    kd = abs(osc["gain"]) * gm["gm"] * gate["tau"] * FREF
+    loop = {"kd": kd, "kvco": osc["kvco"], "r1": lpf["r1"], "c1": lpf["c1"], "c2": lpf["c2"],
+            "tau": gate["tau"], "delay": gate["delay"]}
+    reach_hz = 1.25 * (abs(osc["lsb"]) / 2 + REACH_DRIFT)
+    reach_v = min(reach_hz / abs(osc["kvco"]), (WINDOW[1] - WINDOW[0]) / 2)
+    slope = np.polyder(osc["curve"])
+    ends = {"low": lpf["vmid"] - reach_v, "high": lpf["vmid"] + reach_v}
+    try:
+        figures = meas.loop_figures(loop)
+        edge_figures = {side: meas.loop_figures(dict(loop, kvco=float(np.polyval(slope, vctrl))))
+                        for side, vctrl in ends.items()}
+    except ValueError as problem:
+        print(f"model: loop: {problem}", file=sys.stderr)
+        return 1
+
+    phase_per_second = 2 * math.pi * TARGET
+    parameters = {
+        "fref_mhz":           FREF / 1e6,
+        "vmid_v":             lpf["vmid"],
+        "vctrl_min_v":        WINDOW[0],
+        "vctrl_max_v":        WINDOW[1],
+        "f_code0_ghz":        osc["f_code0"] / 1e9,
+        "band_lsb_mhz":       osc["lsb"] / 1e6,
+        "kvco_mhz_v":         osc["kvco"] / 1e6,
+        "kvco_curv":          osc["kvco_curv"],
+        "temp_c":             setup["temp"],
+        "amp_v_per_code":     osc["amp_per_code"],
+        "amp_code0_v":        osc["amp_code0"],
+        "sampler_gain_v_rad": osc["gain"],
+        "sampler_offset_rad": osc["offset"],
+        "gm_us":              gm["gm"] * 1e6,
+        "pump_window_ns":     gate["tau"] * 1e9,
+        "pump_sat_ua":        gm["sat"] * 1e6,
+        "helper_ua":          (gm["up"] + gm["down"]) / 2 * 1e6,
+        "r1_kohm":            lpf["r1"] / 1e3,
+        "c1_pf":              lpf["c1"] * 1e12,
+        "c2_pf":              lpf["c2"] * 1e12,
+        "preset_ns":          lpf["preset"] * 1e9,
+        "wincmp_ps":          (high - low) / 2 / abs(osc["gain"]) / phase_per_second * 1e12,
+    }
+    params_file = folder / "model.params"
+    meas.write_parameters(params_file, parameters, COMMENTS)
+
+    printed = {
+        **figures,
+        "bw_low_mhz":        edge_figures["low"]["bw_mhz"],
+        "bw_high_mhz":       edge_figures["high"]["bw_mhz"],
+        "peaking_low_db":    edge_figures["low"]["peaking_db"],
+        "peaking_high_db":   edge_figures["high"]["peaking_db"],
+        "kvco_mhz_v":        osc["kvco"] / 1e6,
+        "kvco_low_mhz_v":    np.polyval(slope, ends["low"]) / 1e6,
+        "kvco_high_mhz_v":   np.polyval(slope, ends["high"]) / 1e6,
+        "reach_v":           reach_v,
+        "band_code":         osc["band"],
+        "tail_code":         osc["tail"],
+        "f_band_vmid_ghz":   osc["f_band_vmid"] / 1e9,
+        "f_code63_ghz":      osc["f_code63"] / 1e9,
+        "amplitude_v":       osc["amplitude"],
+        "hold_common_v":     osc["common"],
+        "pump_offset_ua":    gm["offset"] * 1e6,
+        "pump_sat_high_ua":  gm["sat_high"] * 1e6,
+        "pump_sat_low_ua":   gm["sat_low"] * 1e6,
+        "helper_up_ua":      gm["up"] * 1e6,
+        "helper_down_ua":    gm["down"] * 1e6,
+        "helper_slew_us":    (0.5 * abs(osc["lsb"]) / abs(osc["kvco"])) * (lpf["c1"] + lpf["c2"])
+                             / (min(gm["up"], gm["down"]) * gate["tau"] * FREF) * 1e6,
+        "pump_delay_ns":     gate["delay"] * 1e9,
+        "wincmp_low_mv":     low * 1e3,
+        "wincmp_high_mv":    high * 1e3,
+        "preset_rc_ns":      lpf["preset"] * 1e9,
+        **{name: value for name, value in parameters.items() if name not in ("fref_mhz", "kvco_mhz_v")},
+    }
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+
+    # the real-number model and the noise budget, where they are in the tree
+    status = 0
+    try:
+        relayed = real_number_model(setup, params_file)
+        if relayed is None:
+            print("model: model/scenarios.sv is not in this tree: cold_lock_us, relock_standby_us, "
+                  "relock_mode_us and assert_failures are not measured", file=sys.stderr)
+        else:
+            for name, value in relayed.items():
+                print(f"{name} = {value:.6g}")
+        jitter = noise_budget(setup, params_file)
+        if jitter is None:
+            print("model: model/noise.py is not in this tree: jitter_ps is not measured", file=sys.stderr)
+        else:
+            for name, value in jitter.items():
+                print(f"{name} = {value:.6g}")
+    except (RuntimeError, ValueError, subprocess.TimeoutExpired) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        status = 1
+
+    print(f"wall_s = {time.time() - started:.1f}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
