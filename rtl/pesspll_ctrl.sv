@@ -1,9 +1,11 @@
 // ----------------------------------------------------------------------------
-// pesspll_ctrl.sv  control logic top: ports of the logic
+// pesspll_ctrl.sv  control logic top
 // ----------------------------------------------------------------------------
-// Port list fixed; the body follows in the next revision.
 
-module pesspll_ctrl (
+module pesspll_ctrl #(
+  parameter int TAIL_START = 8,
+  parameter int TAIL_MAX   = 24
+) (
   // reference, reset, register port
   input  logic       ref200,
   input  logic       rst_n,
@@ -37,18 +39,94 @@ module pesspll_ctrl (
   output logic       lol
 );
 
-  assign prdata  = 8'h00;
-  assign pready  = 1'b1;
-  assign clk100  = 1'b0;
-  assign band    = 6'd32;
-  assign tail    = 5'd8;
-  assign preset  = 1'b1;
-  assign up      = 1'b0;
-  assign dn      = 1'b0;
-  assign park    = 1'b1;
-  assign en      = 1'b0;
-  assign en_pump = 1'b0;
-  assign lock    = 1'b0;
-  assign lol     = 1'b0;
+  logic              rst100_n, rstcnt_n;
+  logic              mode_p, standby_p, helper_en_p, out_en_p, lol_clear_toggle;
+  logic              mode_req, standby_req, helper_en, out_en, lol_clear_s, lol_clear_last;
+  logic              cmp_s, settled_s, sgn_i_s, sgn_q_s;
+  logic              ref_lost, ref_lost_s;
+  logic              watchdog_arm, standby_ack;
+  logic [1:0]        ref_slow_count;
+  logic              ref_slow;
+  logic [7:0]        gray;
+  logic              restart, block_done, window_done, window_ambiguous;
+  logic signed [7:0] block_rot, window_rot;
+  logic [7:0]        window_count;
+  logic              up_q, dn_q, park_q, lock_q, lol_q;
+  logic              mode_active, cal_fail, band_fail;
+  logic [1:0]        valid;
+  logic [5:0]        band_code [2];
+  logic [4:0]        tail_code [2];
+  logic [3:0]        state_code;
+
+  // clocks and resets
+  pesspll_clkdiv u_clkdiv (.ref200(ref200), .rst_n(rst_n), .clk100(clk100), .rst100_n(rst100_n));
+  pesspll_reset_sync u_rstcnt (.clk(cnt), .rst_n(rst_n), .rst_n_out(rstcnt_n));
+
+  // register port
+  pesspll_regs u_regs (
+    .pclk(pclk), .rst_n(rst_n), .psel(psel), .penable(penable), .pwrite(pwrite),
+    .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready),
+    .mode(mode_p), .standby(standby_p), .helper_en(helper_en_p), .out_en(out_en_p),
+    .lol_clear_toggle(lol_clear_toggle),
+    .lock(lock), .lol(lol), .cal_fail(cal_fail), .band_fail(band_fail), .ref_lost(ref_lost),
+    .valid(valid), .mode_active(mode_active), .state_code(state_code),
+    .band_a(band_code[0]), .tail_a(tail_code[0]), .band_b(band_code[1]), .tail_b(tail_code[1]));
+
+  // into clk100
+  pesspll_sync #(.WIDTH(10), .RESET_VALUE(10'b0011000000)) u_sync100 (
+    .clk(clk100), .rst_n(rst100_n),
+    .d({mode_p, standby_p, helper_en_p, out_en_p, lol_clear_toggle, cmp, settled, sgn_i, sgn_q, ref_lost}),
+    .q({mode_req, standby_req, helper_en, out_en, lol_clear_s, cmp_s, settled_s, sgn_i_s, sgn_q_s, ref_lost_s}));
+
+  always_ff @(posedge clk100 or negedge rst100_n)
+    if (!rst100_n) lol_clear_last <= 1'b0;
+    else           lol_clear_last <= lol_clear_s;
+
+  // reference watchdog in cnt
+  always_ff @(posedge clk100 or negedge rst100_n)
+    if (!rst100_n) ref_slow_count <= '0;
+    else           ref_slow_count <= ref_slow_count + 2'd1;
+
+  always_ff @(posedge clk100 or negedge rst100_n)
+    if (!rst100_n)                 ref_slow <= 1'b0;
+    else if (&ref_slow_count)      ref_slow <= ~ref_slow;
+
+  pesspll_watchdog u_watchdog (
+    .cnt(cnt), .rst_n(rstcnt_n), .arm(watchdog_arm), .ref_slow(ref_slow), .ref_lost(ref_lost));
+
+  // counts and rotation
+  pesspll_gray u_gray (.cnt(cnt), .rst_n(rstcnt_n), .gray(gray));
+
+  pesspll_measure u_measure (
+    .clk(clk100), .rst_n(rst100_n), .restart(restart), .gray(gray),
+    .sgn_i(sgn_i_s), .sgn_q(sgn_q_s),
+    .block_done(block_done), .block_rot(block_rot),
+    .window_done(window_done), .window_count(window_count), .window_rot(window_rot),
+    .window_ambiguous(window_ambiguous));
+
+  pesspll_sequencer #(.TAIL_START(TAIL_START), .TAIL_MAX(TAIL_MAX)) u_sequencer (
+    .clk(clk100), .rst_n(rst100_n),
+    .mode_req(mode_req), .standby_req(standby_req), .helper_en(helper_en), .out_en(out_en),
+    .lol_clear(lol_clear_s ^ lol_clear_last),
+    .cmp(cmp_s), .settled(settled_s), .ref_lost(ref_lost_s),
+    .restart(restart), .block_done(block_done), .block_rot(block_rot),
+    .window_done(window_done), .window_count(window_count), .window_rot(window_rot),
+    .window_ambiguous(window_ambiguous),
+    .band(band), .tail(tail), .preset(preset), .up(up_q), .dn(dn_q), .park(park_q),
+    .en_pump(en_pump), .lock(lock_q), .lol(lol_q), .standby_ack(standby_ack),
+    .watchdog_arm(watchdog_arm),
+    .mode(mode_active), .cal_fail(cal_fail), .band_fail(band_fail), .valid(valid),
+    .band_code(band_code), .tail_code(tail_code), .state_code(state_code));
+
+  // A lost reference stops clk100, so the watchdog acts on the outputs directly
+  assign lock = lock_q & ~ref_lost;
+  assign lol  = lol_q | (lock_q & ref_lost);
+  assign park = park_q | ref_lost;
+  assign up   = up_q & ~ref_lost;
+  assign dn   = dn_q & ~ref_lost;
+
+  // en stays high until the sequencer has parked and disarmed, so standby
+  // can stop refbuf and clk100; clearing standby restarts them from pclk
+  assign en = rst_n & ~(standby_p & standby_ack);
 
 endmodule

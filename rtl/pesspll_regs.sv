@@ -1,0 +1,102 @@
+// ----------------------------------------------------------------------------
+// pesspll_regs.sv  APB register block in pclk
+// ----------------------------------------------------------------------------
+// Status and codes arrive from clk100 and cnt through synchronisers. Codes
+// are static while read, so bitwise synchronising them is safe. A read of
+// STATUS clears lol: the request crosses to clk100 as a toggle.
+
+module pesspll_regs (
+  input  logic       pclk,
+  input  logic       rst_n,
+  input  logic       psel,
+  input  logic       penable,
+  input  logic       pwrite,
+  input  logic [3:0] paddr,
+  input  logic [7:0] pwdata,
+  output logic [7:0] prdata,
+  output logic       pready,
+
+  // control, held in pclk
+  output logic       mode,
+  output logic       standby,
+  output logic       helper_en,
+  output logic       out_en,
+  output logic       lol_clear_toggle,
+
+  // status, from other domains
+  input  logic       lock,
+  input  logic       lol,
+  input  logic       cal_fail,
+  input  logic       band_fail,
+  input  logic       ref_lost,
+  input  logic [1:0] valid,
+  input  logic       mode_active,
+  input  logic [3:0] state_code,
+  input  logic [5:0] band_a,
+  input  logic [4:0] tail_a,
+  input  logic [5:0] band_b,
+  input  logic [4:0] tail_b
+);
+
+  localparam logic [3:0] ADDR_CTRL   = 4'h0;
+  localparam logic [3:0] ADDR_STATUS = 4'h1;
+  localparam logic [3:0] ADDR_STATE  = 4'h2;
+  localparam logic [3:0] ADDR_BAND_A = 4'h3;
+  localparam logic [3:0] ADDR_TAIL_A = 4'h4;
+  localparam logic [3:0] ADDR_BAND_B = 4'h5;
+  localparam logic [3:0] ADDR_TAIL_B = 4'h6;
+
+  logic        prst_n;
+  logic [7:0]  status_s;
+  logic [3:0]  state_s;
+  logic [21:0] codes_s;
+  logic        access;
+
+  pesspll_reset_sync u_rst (.clk(pclk), .rst_n(rst_n), .rst_n_out(prst_n));
+
+  pesspll_sync #(.WIDTH(8)) u_status (
+    .clk(pclk), .rst_n(prst_n),
+    .d({mode_active, valid[1], valid[0], ref_lost, band_fail, cal_fail, lol, lock}),
+    .q(status_s));
+
+  pesspll_sync #(.WIDTH(4)) u_state (
+    .clk(pclk), .rst_n(prst_n), .d(state_code), .q(state_s));
+
+  pesspll_sync #(.WIDTH(22)) u_codes (
+    .clk(pclk), .rst_n(prst_n), .d({band_a, tail_a, band_b, tail_b}), .q(codes_s));
+
+  assign pready = 1'b1;
+  assign access = psel && penable;
+
+  // writes
+  always_ff @(posedge pclk or negedge prst_n)
+    if (!prst_n) begin
+      mode             <= 1'b0;
+      standby          <= 1'b0;
+      helper_en        <= 1'b1;
+      out_en           <= 1'b1;
+      lol_clear_toggle <= 1'b0;
+    end else if (access) begin
+      if (pwrite && paddr == ADDR_CTRL) begin
+        mode      <= pwdata[0];
+        standby   <= pwdata[1];
+        helper_en <= pwdata[2];
+        out_en    <= pwdata[3];
+      end
+      if (!pwrite && paddr == ADDR_STATUS) lol_clear_toggle <= ~lol_clear_toggle;
+    end
+
+  // reads
+  always_comb
+    case (paddr)
+      ADDR_CTRL:   prdata = {4'b0, out_en, helper_en, standby, mode};
+      ADDR_STATUS: prdata = status_s;
+      ADDR_STATE:  prdata = {4'b0, state_s};
+      ADDR_BAND_A: prdata = {2'b0, codes_s[21:16]};
+      ADDR_TAIL_A: prdata = {3'b0, codes_s[15:11]};
+      ADDR_BAND_B: prdata = {2'b0, codes_s[10:5]};
+      ADDR_TAIL_B: prdata = {3'b0, codes_s[4:0]};
+      default:     prdata = 8'h00;
+    endcase
+
+endmodule

@@ -1,0 +1,445 @@
+// ----------------------------------------------------------------------------
+// pesspll_sequencer.sv  start-up, calibration, band search, helper, lock
+// ----------------------------------------------------------------------------
+
+module pesspll_sequencer #(
+  parameter int TAIL_START   = 8,   // start-up tail code
+  parameter int TAIL_MAX     = 24,  // highest code the stress row allows
+  parameter int WAIT_START   = 50,  // bias 0.3 us + oscillator 0.2 us
+  parameter int CAL_SETTLE   = 6,   // tail step to a settled cmp
+  parameter int BAND_SETTLE  = 4,   // band step to settled counts and signs
+  parameter int PRESET_WAIT  = 5,   // four preset time constants
+  parameter int PARK_WAIT    = 4,   // obuf retimes park within a divq cycle
+  parameter int DISARM_WAIT  = 8,   // watchdog disarmed before en falls
+  parameter int REACH        = 24   // varactor reach, quadrants in 64 cycles
+) (
+  input  logic              clk,
+  input  logic              rst_n,
+
+  // requests, static and synchronised
+  input  logic              mode_req,      // 0: 6.4 GHz, 1: 6.2 GHz
+  input  logic              standby_req,
+  input  logic              helper_en,
+  input  logic              out_en,
+  input  logic              lol_clear,     // pulse
+
+  // detectors, synchronised
+  input  logic              cmp,
+  input  logic              settled,
+  input  logic              ref_lost,
+
+  // measurements
+  output logic              restart,
+  input  logic              block_done,
+  input  logic signed [7:0] block_rot,
+  input  logic              window_done,
+  input  logic        [7:0] window_count,
+  input  logic signed [7:0] window_rot,
+  input  logic              window_ambiguous,
+
+  // to the analog side
+  output logic [5:0]        band,
+  output logic [4:0]        tail,
+  output logic              preset,
+  output logic              up,
+  output logic              dn,
+  output logic              park,
+  output logic              en_pump,
+  output logic              lock,
+  output logic              lol,
+  output logic              standby_ack,
+  output logic              watchdog_arm,
+
+  // status
+  output logic              mode,
+  output logic              cal_fail,
+  output logic              band_fail,
+  output logic [1:0]        valid,
+  output logic [5:0]        band_code [2],
+  output logic [4:0]        tail_code [2],
+  output logic [3:0]        state_code
+);
+
+  typedef enum logic [3:0] {
+    BIAS, CAL, SEARCH_SET, SEARCH_MEASURE, SEARCH_END, RECHECK, PRESET,
+    ACQUIRE, LOCKED, PARK, DISARM, STANDBY, REFLOST, FAIL
+  } state_t;
+
+  typedef enum logic [1:0] {NEXT_STANDBY, NEXT_PRESET, NEXT_CAL} next_t;
+
+  state_t            state;
+  next_t             park_next;
+  logic [7:0]        wait_count;
+  logic              search_mode;
+  logic [2:0]        search_bit;
+  logic              search_extra;
+  logic [5:0]        search_result;
+  logic              have_high, have_low;
+  logic [5:0]        high_code, low_code;
+  logic [6:0]        high_error, low_error;
+  logic              settled_all, count_ok;
+  logic signed [7:0] last_rot;
+
+  // measurement decoded
+  logic signed [8:0] count_error;
+  logic              count_near, count_far;
+  logic              fast;
+  logic [6:0]        error_size;
+  logic signed [8:0] slip_sum;
+  logic              rot_small;
+  logic              other_first;
+  logic              count_ok_now;
+  logic              pick_high;
+  logic [6:0]        picked_error;
+
+  assign count_error  = $signed({1'b0, window_count}) - (search_mode ? 9'sd62 : 9'sd64);
+  assign count_near   = count_error >= -9'sd1 && count_error <= 9'sd1;
+  assign count_far    = !count_near;
+  assign fast         = count_error > 0 || (count_error == 0 && window_rot >= 0);
+  assign error_size   = (count_error != 0 || window_ambiguous) ? 7'd127
+                      : (window_rot < 0 ? 7'(-window_rot) : 7'(window_rot));
+  assign slip_sum     = 9'(block_rot) + 9'(last_rot);
+  assign rot_small    = block_rot >= -8'sd1 && block_rot <= 8'sd1;
+  assign other_first  = !valid[~mode];
+  assign count_ok_now = window_done ? count_near : count_ok;
+  assign pick_high    = have_high && (!have_low || high_error <= low_error);
+  assign picked_error = pick_high ? high_error : low_error;
+
+  // search_mode doubles as the lock mode outside the search
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state         <= BIAS;
+      park_next     <= NEXT_CAL;
+      wait_count    <= 8'(WAIT_START);
+      mode          <= 1'b0;
+      search_mode   <= 1'b0;
+      search_bit    <= '0;
+      search_extra  <= 1'b0;
+      search_result <= '0;
+      have_high     <= 1'b0;
+      have_low      <= 1'b0;
+      high_code     <= '0;
+      low_code      <= '0;
+      high_error    <= '0;
+      low_error     <= '0;
+      settled_all   <= 1'b0;
+      count_ok      <= 1'b0;
+      last_rot      <= '0;
+      restart       <= 1'b0;
+      band          <= 6'd32;
+      tail          <= 5'(TAIL_START);
+      preset        <= 1'b1;
+      up            <= 1'b0;
+      dn            <= 1'b0;
+      park          <= 1'b1;
+      en_pump       <= 1'b0;
+      lock          <= 1'b0;
+      lol           <= 1'b0;
+      standby_ack   <= 1'b0;
+      watchdog_arm  <= 1'b0;
+      cal_fail      <= 1'b0;
+      band_fail     <= 1'b0;
+      valid         <= 2'b00;
+      band_code[0]  <= 6'd32;
+      band_code[1]  <= 6'd32;
+      tail_code[0]  <= 5'(TAIL_START);
+      tail_code[1]  <= 5'(TAIL_START);
+    end else begin
+      restart <= 1'b0;
+      if (lol_clear) lol <= 1'b0;
+      if (wait_count != 0) wait_count <= wait_count - 8'd1;
+
+      // standby first, then a lost reference
+      if (standby_req && !(state == PARK && park_next == NEXT_STANDBY)
+          && state != DISARM && state != STANDBY) begin
+        state      <= PARK;
+        park_next  <= NEXT_STANDBY;
+        wait_count <= 8'(PARK_WAIT);
+        park       <= 1'b1;
+        lock       <= 1'b0;
+        up         <= 1'b0;
+        dn         <= 1'b0;
+      end else if (ref_lost && watchdog_arm && state != REFLOST && state != FAIL) begin
+        state      <= REFLOST;
+        if (lock) lol <= 1'b1;
+        lock       <= 1'b0;
+        park       <= 1'b1;
+        en_pump    <= 1'b0;
+        preset     <= 1'b0;
+        up         <= 1'b0;
+        dn         <= 1'b0;
+      end else begin
+        case (state)
+
+          // bias and oscillator start-up
+          BIAS: if (wait_count == 0) begin
+            watchdog_arm <= 1'b1;
+            mode         <= mode_req;
+            if (&valid) begin
+              state      <= PRESET;
+              wait_count <= 8'(PRESET_WAIT);
+            end else begin
+              state      <= CAL;
+              band       <= 6'd32;
+              tail       <= 5'(TAIL_START);
+              wait_count <= 8'(CAL_SETTLE);
+              cal_fail   <= 1'b0;
+              band_fail  <= 1'b0;
+            end
+          end
+
+          // tail counts up until the amplitude passes lvl
+          CAL: if (wait_count == 0) begin
+            if (cmp) begin
+              state         <= SEARCH_SET;
+              search_mode   <= other_first ? ~mode : mode;
+              search_bit    <= 3'd5;
+              search_extra  <= 1'b0;
+              search_result <= '0;
+              have_high     <= 1'b0;
+              have_low      <= 1'b0;
+              band          <= 6'd32;
+              wait_count    <= 8'(BAND_SETTLE);
+            end else if (tail >= 5'(TAIL_MAX)) begin
+              state    <= FAIL;
+              cal_fail <= 1'b1;
+            end else begin
+              tail       <= tail + 5'd1;
+              wait_count <= 8'(CAL_SETTLE);
+            end
+          end
+
+          // binary search, one trial code a window
+          SEARCH_SET: if (wait_count == 0) begin
+            restart <= 1'b1;
+            state   <= SEARCH_MEASURE;
+          end
+
+          SEARCH_MEASURE: if (window_done && !restart) begin
+            // a fast VCO needs more bank capacitance, a higher code
+            if (fast) begin
+              have_high  <= 1'b1;
+              high_code  <= band;
+              high_error <= error_size;
+              if (!search_extra) search_result <= band;
+            end else begin
+              have_low   <= 1'b1;
+              low_code   <= band;
+              low_error  <= error_size;
+            end
+
+            if (search_extra || search_bit == 0) begin
+              // code 0 is never a trial: measure it when no trial ran fast
+              if (!search_extra && !fast && !have_high) begin
+                search_extra <= 1'b1;
+                band         <= 6'd0;
+                wait_count   <= 8'(BAND_SETTLE);
+                state        <= SEARCH_SET;
+              end else begin
+                state <= SEARCH_END;
+              end
+            end else begin
+              search_bit <= search_bit - 3'd1;
+              band       <= (fast ? band : search_result) | (6'd1 << (search_bit - 3'd1));
+              wait_count <= 8'(BAND_SETTLE);
+              state      <= SEARCH_SET;
+            end
+          end
+
+          // the nearer of the closest codes found fast and slow
+          SEARCH_END: begin
+            band <= pick_high ? high_code : low_code;
+            if (picked_error > 7'(REACH)) begin
+              state     <= FAIL;
+              band_fail <= 1'b1;
+            end else begin
+              state      <= RECHECK;
+              wait_count <= 8'(CAL_SETTLE);
+            end
+          end
+
+          // amplitude at the found code
+          RECHECK: if (wait_count == 0) begin
+            if (cmp) begin
+              band_code[search_mode] <= band;
+              tail_code[search_mode] <= tail;
+              valid[search_mode]     <= 1'b1;
+              if (search_mode != mode && !valid[mode]) begin
+                state         <= SEARCH_SET;
+                search_mode   <= mode;
+                search_bit    <= 3'd5;
+                search_extra  <= 1'b0;
+                search_result <= '0;
+                have_high     <= 1'b0;
+                have_low      <= 1'b0;
+                band          <= 6'd32;
+                wait_count    <= 8'(BAND_SETTLE);
+              end else begin
+                state      <= PRESET;
+                wait_count <= 8'(PRESET_WAIT);
+              end
+            end else if (tail >= 5'(TAIL_MAX)) begin
+              state    <= FAIL;
+              cal_fail <= 1'b1;
+            end else begin
+              tail       <= tail + 5'd1;
+              wait_count <= 8'(CAL_SETTLE);
+            end
+          end
+
+          // the selected mode's codes, vctrl and C1 at vmid
+          PRESET: begin
+            search_mode <= mode;
+            band        <= band_code[mode];
+            tail        <= tail_code[mode];
+            preset      <= 1'b1;
+            en_pump     <= 1'b0;
+            if (wait_count == 0) begin
+              state       <= ACQUIRE;
+              preset      <= 1'b0;
+              en_pump     <= 1'b1;
+              restart     <= 1'b1;
+              settled_all <= 1'b1;
+              count_ok    <= 1'b0;
+            end
+          end
+
+          // helper outside its dead zone; lock on a quiet block
+          ACQUIRE: begin
+            if (mode_req != mode) begin
+              state      <= PARK;
+              park_next  <= NEXT_PRESET;
+              wait_count <= 8'(PARK_WAIT);
+              park       <= 1'b1;
+              up         <= 1'b0;
+              dn         <= 1'b0;
+            end else if (!restart) begin
+              settled_all <= settled_all & settled;
+              if (window_done) count_ok <= count_near;
+              if (block_done) begin
+                settled_all <= settled;
+                up          <= helper_en && block_rot <= -8'sd2;
+                dn          <= helper_en && block_rot >=  8'sd2;
+                if (rot_small && settled_all && settled && count_ok_now) begin
+                  state    <= LOCKED;
+                  lock     <= 1'b1;
+                  up       <= 1'b0;
+                  dn       <= 1'b0;
+                  last_rot <= block_rot;
+                end
+              end
+            end
+          end
+
+          // loss of lock: a net slip of two quadrants, or a wrong count
+          LOCKED: begin
+            park <= !out_en;
+            if (mode_req != mode) begin
+              state      <= PARK;
+              park_next  <= NEXT_PRESET;
+              wait_count <= 8'(PARK_WAIT);
+              park       <= 1'b1;
+              lock       <= 1'b0;
+            end else if (window_done && count_far) begin
+              lol                <= 1'b1;
+              lock               <= 1'b0;
+              valid[mode]        <= 1'b0;
+              state              <= PARK;
+              park_next          <= NEXT_CAL;
+              wait_count         <= 8'(PARK_WAIT);
+              park               <= 1'b1;
+            end else if (block_done) begin
+              last_rot <= block_rot;
+              if (slip_sum >= 9'sd2 || slip_sum <= -9'sd2) begin
+                lol         <= 1'b1;
+                lock        <= 1'b0;
+                state       <= ACQUIRE;
+                restart     <= 1'b1;
+                settled_all <= 1'b1;
+                count_ok    <= 1'b0;
+              end
+            end
+          end
+
+          // obuf parked before any code change
+          PARK: if (wait_count == 0) begin
+            case (park_next)
+              NEXT_STANDBY: begin
+                state        <= DISARM;
+                wait_count   <= 8'(DISARM_WAIT);
+                watchdog_arm <= 1'b0;
+                en_pump      <= 1'b0;
+              end
+              NEXT_PRESET: begin
+                mode <= mode_req;
+                if (valid[mode_req]) begin
+                  state      <= PRESET;
+                  wait_count <= 8'(PRESET_WAIT);
+                end else begin
+                  state      <= CAL;
+                  band       <= 6'd32;
+                  tail       <= 5'(TAIL_START);
+                  preset     <= 1'b1;
+                  en_pump    <= 1'b0;
+                  wait_count <= 8'(CAL_SETTLE);
+                end
+              end
+              default: begin
+                mode       <= mode_req;
+                state      <= CAL;
+                band       <= 6'd32;
+                tail       <= 5'(TAIL_START);
+                preset     <= 1'b1;
+                en_pump    <= 1'b0;
+                wait_count <= 8'(CAL_SETTLE);
+              end
+            endcase
+          end
+
+          // en falls once the watchdog can no longer see the reference stop
+          DISARM: if (wait_count == 0) begin
+            state       <= STANDBY;
+            standby_ack <= 1'b1;
+          end
+
+          STANDBY: if (!standby_req) begin
+            standby_ack <= 1'b0;
+            mode        <= mode_req;
+            preset      <= 1'b1;
+            state       <= BIAS;
+            wait_count  <= 8'(WAIT_START);
+          end
+
+          // holdover until the watchdog sees the reference again
+          REFLOST: if (!ref_lost) begin
+            mode <= mode_req;
+            if (&valid) begin
+              state      <= PRESET;
+              wait_count <= 8'(PRESET_WAIT);
+            end else begin
+              state      <= CAL;
+              band       <= 6'd32;
+              tail       <= 5'(TAIL_START);
+              preset     <= 1'b1;
+              wait_count <= 8'(CAL_SETTLE);
+            end
+          end
+
+          // codes parked until standby or reset
+          FAIL: begin
+            valid   <= 2'b00;
+            tail    <= 5'(TAIL_START);
+            preset  <= 1'b1;
+            en_pump <= 1'b0;
+            park    <= 1'b1;
+            lock    <= 1'b0;
+          end
+
+          default: state <= FAIL;
+        endcase
+      end
+    end
+
+  assign state_code = state;
+
+endmodule

@@ -1,0 +1,51 @@
+// ----------------------------------------------------------------------------
+// pesspll_watchdog.sv  reference edges counted against cnt
+// ----------------------------------------------------------------------------
+// ref_slow toggles every fourth clk100 cycle (40 ns a level). ref200 / 2
+// itself would alias with cnt in mode A, where both run at 100 MHz.
+
+module pesspll_watchdog #(
+  parameter int WINDOW    = 64,  // cnt cycles a window
+  parameter int EDGES_MIN = 13,  // 16 expected, 15.2 to 17.5 over the bank
+  parameter int EDGES_MAX = 19
+) (
+  input  logic cnt,
+  input  logic rst_n,
+  input  logic arm,        // from clk100, static
+  input  logic ref_slow,   // from clk100
+  output logic ref_lost
+);
+
+  logic       arm_s, ref_s, ref_last;
+  logic [5:0] cycle;
+  logic [4:0] edges;
+  logic       edge_seen;
+
+  pesspll_sync #(.WIDTH(2)) u_sync (
+    .clk(cnt), .rst_n(rst_n), .d({arm, ref_slow}), .q({arm_s, ref_s}));
+
+  assign edge_seen = ref_s ^ ref_last;
+
+  always_ff @(posedge cnt or negedge rst_n)
+    if (!rst_n) begin
+      ref_last <= 1'b0;
+      cycle    <= '0;
+      edges    <= '0;
+      ref_lost <= 1'b0;
+    end else begin
+      ref_last <= ref_s;
+      if (!arm_s) begin
+        cycle    <= '0;
+        edges    <= '0;
+        ref_lost <= 1'b0;
+      end else if (cycle == 6'(WINDOW - 1)) begin
+        cycle    <= '0;
+        edges    <= '0;
+        ref_lost <= (edges < 5'(EDGES_MIN)) || (edges > 5'(EDGES_MAX));
+      end else begin
+        cycle <= cycle + 6'd1;
+        if (edge_seen && edges != 5'd31) edges <= edges + 5'd1;
+      end
+    end
+
+endmodule
