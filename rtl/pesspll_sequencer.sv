@@ -79,6 +79,8 @@ module pesspll_sequencer #(
   logic [6:0]        high_error, low_error;
   logic              settled_all, count_ok;
   logic signed [7:0] last_rot;
+  logic [5:0]        helper_count;
+  logic [7:0]        helper_width;
 
   // measurement decoded
   logic signed [8:0] count_error;
@@ -102,6 +104,7 @@ module pesspll_sequencer #(
   assign rot_small    = block_rot >= -8'sd1 && block_rot <= 8'sd1;
   assign other_first  = !valid[~mode];
   assign count_ok_now = window_done ? count_near : count_ok;
+  assign helper_width = (block_rot < 0 ? 8'(-block_rot) : 8'(block_rot)) << 2;
   assign pick_high    = have_high && (!have_low || high_error <= low_error);
   assign picked_error = pick_high ? high_error : low_error;
 
@@ -125,6 +128,7 @@ module pesspll_sequencer #(
       settled_all   <= 1'b0;
       count_ok      <= 1'b0;
       last_rot      <= '0;
+      helper_count  <= '0;
       restart       <= 1'b0;
       band          <= 6'd32;
       tail          <= 5'(TAIL_START);
@@ -176,8 +180,8 @@ module pesspll_sequencer #(
             watchdog_arm <= 1'b1;
             mode         <= mode_req;
             if (&valid) begin
-              state      <= PRESET;
-              wait_count <= 8'(PRESET_WAIT);
+              state      <= PRESET;     // preset held through the bias wait
+              wait_count <= 8'd0;
             end else begin
               state      <= CAL;
               band       <= 6'd32;
@@ -305,7 +309,14 @@ module pesspll_sequencer #(
           end
 
           // helper outside its dead zone; lock on a quiet block
+          // The helper runs 4 cycles a quadrant of the last block, at most
+          // a block: a whole block each time would overshoot the dead zone.
           ACQUIRE: begin
+            if (helper_count != 0) helper_count <= helper_count - 6'd1;
+            else begin
+              up <= 1'b0;
+              dn <= 1'b0;
+            end
             if (mode_req != mode) begin
               state      <= PARK;
               park_next  <= NEXT_PRESET;
@@ -317,9 +328,10 @@ module pesspll_sequencer #(
               settled_all <= settled_all & settled;
               if (window_done) count_ok <= count_near;
               if (block_done) begin
-                settled_all <= settled;
-                up          <= helper_en && block_rot <= -8'sd2;
-                dn          <= helper_en && block_rot >=  8'sd2;
+                settled_all  <= settled;
+                up           <= helper_en && block_rot <= -8'sd2;
+                dn           <= helper_en && block_rot >=  8'sd2;
+                helper_count <= helper_width > 8'd31 ? 6'd31 : 6'(helper_width);
                 if (rot_small && settled_all && settled && count_ok_now) begin
                   state    <= LOCKED;
                   lock     <= 1'b1;

@@ -1,0 +1,111 @@
+// ----------------------------------------------------------------------------
+// scenarios.sv  cold lock, relock and phase step of the model
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module model_scenarios;
+  import model_params::*;
+
+  localparam real LOCK_TIMEOUT_NS = 40000.0;
+
+  logic       rst_n, pclk = 1'b0, psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [3:0] paddr = '0;
+  logic [7:0] pwdata = '0, prdata;
+  logic       pready, lock, lol;
+  logic       ref_run = 1'b1;
+  real        ref_shift_ns = 0.0, temp_offset_c = 0.0, kick_mhz = 0.0;
+  real        iq_delay_ns = 0.0, iq_dither_ps = 0.0;
+
+  string defaults_path, params_path, step_path;
+  real   step_rad, t_start, t_lock, cold_us, standby_us, mode_ab_us, mode_ba_us;
+  int    step_file;
+
+  pesspll_model dut (.*);
+
+  always #10.0 pclk = ~pclk;
+
+  task automatic apb_write(input logic [3:0] address, input logic [7:0] data);
+    @(posedge pclk);
+    psel <= 1'b1; pwrite <= 1'b1; paddr <= address; pwdata <= data;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    psel <= 1'b0; penable <= 1'b0; pwrite <= 1'b0;
+  endtask
+
+  // reset or request to lock, in us; no lock at all ends the run
+  task automatic wait_lock(input string what, output real us);
+    t_start = $realtime;
+    fork : waiting
+      begin
+        @(posedge lock);
+        disable waiting;
+      end
+      begin
+        #(LOCK_TIMEOUT_NS);
+        $fatal(1, "model: no lock within %0.0f us after %s", LOCK_TIMEOUT_NS / 1000.0, what);
+      end
+    join
+    us = ($realtime - t_start) / 1000.0;
+    $display("model: %s locked after %0.3f us", what, us);
+  endtask
+
+  initial begin
+    if (!$value$plusargs("defaults=%s", defaults_path)) defaults_path = "model/params_default.txt";
+    if (!$value$plusargs("params=%s", params_path)) params_path = "";
+    load(defaults_path, params_path);
+    rst_n = 1'b0;
+
+    // cold start: mode A, both modes calibrated and searched
+    #100.0;
+    rst_n = 1'b1;
+    wait_lock("reset release", cold_us);
+
+    // standby with held codes
+    #2000.0;
+    apb_write(4'h0, 8'h0e);
+    wait (!dut.en);
+    #1000.0;
+    fork
+      apb_write(4'h0, 8'h0c);
+      wait_lock("standby exit", standby_us);
+    join
+
+    // mode change both ways
+    #2000.0;
+    fork
+      apb_write(4'h0, 8'h0d);
+      wait_lock("change to 6.2 GHz", mode_ab_us);
+    join
+    #2000.0;
+    fork
+      apb_write(4'h0, 8'h0c);
+      wait_lock("change to 6.4 GHz", mode_ba_us);
+    join
+
+    // phase step in lock
+    if ($value$plusargs("step=%f", step_rad)) begin
+      if (!$value$plusargs("stepfile=%s", step_path)) $fatal(1, "model: +step needs +stepfile=FILE");
+      step_file = $fopen(step_path, "w");
+      if (step_file == 0) $fatal(1, "model: cannot write %s", step_path);
+      #2000.0;
+      t_start      = $realtime;
+      ref_shift_ns = -step_rad / (2.0 * 3.14159265358979 * dut.freq_ghz);
+      repeat (600) begin
+        @(posedge dut.ref200);
+        #0.1;
+        $fdisplay(step_file, "%0.3f %0.6f", $realtime - t_start, dut.error_rad);
+      end
+      $fclose(step_file);
+    end
+
+    #1000.0;
+    $display("cold_lock_us = %0.3f", cold_us);
+    $display("relock_standby_us = %0.3f", standby_us);
+    $display("relock_mode_us = %0.3f", mode_ab_us > mode_ba_us ? mode_ab_us : mode_ba_us);
+    $display("assert_failures = %0d", dut.u_checks.failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,55 @@
+// ----------------------------------------------------------------------------
+// vco.sv  class-C oscillator: phase, frequency and amplitude
+// ----------------------------------------------------------------------------
+// f = (f0 + band lsb + kvco (dv + curv dv^2 / 2)) (1 + drift (T - temp_c))
+// with dv = vctrl - vmid; A = amp0 + tail amp_per_code once started. The tail
+// code does not pull the frequency in this model. Phase is in VCO cycles and
+// advances in steps of STEP_NS; others extrapolate it with freq_ghz.
+
+`timescale 1ns/1ps
+
+module model_vco #(
+  parameter real STEP_NS = 0.05
+) (
+  input  logic       en,
+  input  logic [5:0] band,
+  input  logic [4:0] tail,
+  input  real        vctrl,
+  input  real        temp_offset_c,   // from temp_c
+  input  real        kick_mhz,        // disturbance for tests
+  output real        phase,
+  output real        freq_ghz,
+  output real        t_update,
+  output real        amplitude,
+  output logic       running
+);
+  import model_params::*;
+
+  real t_enable, dv, f_mhz;
+
+  initial begin
+    phase     = 0.37;   // divider state, fixed
+    freq_ghz  = 0.0;
+    t_update  = 0.0;
+    amplitude = 0.0;
+    running   = 1'b0;
+    t_enable  = 0.0;
+    wait (loaded);
+    forever begin
+      #(STEP_NS);
+      phase    = phase + freq_ghz * ($realtime - t_update);
+      t_update = $realtime;
+      running  = en && ($realtime - t_enable) >= 1000.0 * (bias_us + osc_start_us)
+                 && (amp_code0_v + amp_v_per_code * tail) > 0.0;
+      dv       = vctrl - vmid_v;
+      f_mhz    = 1000.0 * f_code0_ghz + band_lsb_mhz * band
+                 + kvco_mhz_v * (dv + kvco_curv * dv * dv / 2.0) + kick_mhz;
+      f_mhz    = f_mhz * (1.0 + 1.0e-6 * drift_ppm_c * temp_offset_c);
+      freq_ghz  = running ? f_mhz / 1000.0 : 0.0;
+      amplitude = running ? amp_code0_v + amp_v_per_code * tail : 0.0;
+    end
+  end
+
+  always @(posedge en) t_enable = $realtime;
+
+endmodule
