@@ -9,6 +9,7 @@ module model_checks #(
   parameter int TAIL_START = 8,
   parameter int SETTLED_SAMPLES = 16   // reference cycles inside the window
 ) (
+  input  logic       rst_n,
   input  logic       ref200,
   input  logic       ref_run,
   input  logic       en,
@@ -56,11 +57,12 @@ module model_checks #(
       fail($sformatf("lock flagged after %0d settled samples", settled_samples));
 
   // park before any change of band, tail or en while the output runs
+  // a reset cuts the output at once, by intent
   always @(band or tail)
-    if (active) fail($sformatf("codes changed to band %0d tail %0d while the output runs", band, tail));
+    if (active && rst_n) fail($sformatf("codes changed to band %0d tail %0d while the output runs", band, tail));
 
   always @(negedge en)
-    if (active) fail("en fell while the output runs");
+    if (active && rst_n) fail("en fell while the output runs");
 
   // stress-safe tail
   always @(tail)

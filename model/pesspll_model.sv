@@ -79,7 +79,7 @@ module pesspll_model (
   model_obuf u_obuf (.park(park), .running(running), .parked(parked), .active(active));
 
   model_checks #(.TAIL_START(TAIL_START)) u_checks (
-    .ref200(ref200), .ref_run(ref_run), .en(en), .running(running), .active(active),
+    .rst_n(rst_n), .ref200(ref200), .ref_run(ref_run), .en(en), .running(running), .active(active),
     .lock(lock), .park(park), .up(up), .dn(dn), .band(band), .tail(tail), .vctrl(vctrl),
     .error_rad(error_rad), .freq_ghz(freq_ghz));
 

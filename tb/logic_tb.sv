@@ -1,0 +1,420 @@
+// ----------------------------------------------------------------------------
+// logic_tb.sv  self-checking bench of the logic around the model
+// ----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module logic_tb;
+  import model_params::*;
+
+  localparam real PI = 3.14159265358979;
+
+  // register map
+  localparam logic [3:0] CTRL = 4'h0, STATUS = 4'h1, BAND_A = 4'h3, BAND_B = 4'h5;
+  localparam logic [7:0] RUN_A = 8'h0c, RUN_B = 8'h0d, STANDBY_A = 8'h0e;
+  localparam int STATUS_LOCK = 0, STATUS_LOL = 1, STATUS_CAL_FAIL = 2, STATUS_BAND_FAIL = 3,
+                 STATUS_REF_LOST = 4;
+
+  logic       rst_n, pclk = 1'b0, psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [3:0] paddr = '0;
+  logic [7:0] pwdata = '0, prdata;
+  logic       pready, lock, lol;
+  logic       ref_run = 1'b1;
+  real        ref_shift_ns = 0.0, temp_offset_c = 0.0, kick_mhz = 0.0;
+  real        iq_delay_ns = 0.0, iq_dither_ps = 0.0;
+
+  string defaults_path, params_path, case_name;
+  int    failures = 0, cases = 0, case_errors, assert_base;
+  int    sign_changes = 0;
+  real   t_mark;
+
+  pesspll_model dut (.*);
+
+  always #10.0 pclk = ~pclk;
+
+  always @(dut.sgn_i or dut.sgn_q) sign_changes++;
+
+  // ---- register port ----
+  task automatic apb_write(input logic [3:0] address, input logic [7:0] data);
+    @(posedge pclk);
+    psel <= 1'b1; pwrite <= 1'b1; paddr <= address; pwdata <= data;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    psel <= 1'b0; penable <= 1'b0; pwrite <= 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [3:0] address, output logic [7:0] data);
+    @(posedge pclk);
+    psel <= 1'b1; pwrite <= 1'b0; paddr <= address;
+    @(posedge pclk);
+    penable <= 1'b1;
+    #1.0;
+    if (pready !== 1'b1) error("pready not high");
+    data = prdata;
+    @(posedge pclk);
+    psel <= 1'b0; penable <= 1'b0;
+  endtask
+
+  // ---- case bookkeeping ----
+  task automatic error(input string what);
+    case_errors++;
+    $display("  %s: %s (at %0.1f ns)", case_name, what, $realtime);
+  endtask
+
+  task automatic check(input bit condition, input string what);
+    if (!condition) error(what);
+  endtask
+
+  task automatic begin_case(input string name);
+    case_name   = name;
+    case_errors = 0;
+    $fdisplay(32'h8000_0002, "logic bench: case %s at %0.1f us", name, $realtime / 1000.0);
+    load(defaults_path, params_path);
+    ref_run       = 1'b1;
+    ref_shift_ns  = 0.0;
+    temp_offset_c = 0.0;
+    kick_mhz      = 0.0;
+    iq_delay_ns   = 0.0;
+    iq_dither_ps  = 0.0;
+    rst_n         = 1'b0;
+    #200.0;
+    assert_base   = dut.u_checks.failures;
+  endtask
+
+  task automatic end_case(input string details);
+    int new_asserts;
+    new_asserts = dut.u_checks.failures - assert_base;
+    if (new_asserts != 0) error($sformatf("%0d model assertions failed", new_asserts));
+    cases++;
+    if (case_errors != 0) failures++;
+    $display("case %-24s %s  %s", case_name, case_errors == 0 ? "PASS" : "FAIL", details);
+  endtask
+
+  // time to lock in us, or -1 after timeout_us
+  task automatic wait_lock(input real timeout_us, output real us);
+    real t0;
+    t0 = $realtime;
+    us = -1.0;
+    fork : waiting
+      begin
+        wait (lock === 1'b1);
+        us = ($realtime - t0) / 1000.0;
+        disable waiting;
+      end
+      begin
+        #(timeout_us * 1000.0);
+        disable waiting;
+      end
+    join
+  endtask
+
+  // request to the next rising lock, in us, or -1 after timeout_us
+  task automatic wait_relock(input real timeout_us, output real us);
+    real t0;
+    t0 = $realtime;
+    us = -1.0;
+    fork : waiting
+      begin
+        wait (lock !== 1'b1);
+        wait (lock === 1'b1);
+        us = ($realtime - t0) / 1000.0;
+        disable waiting;
+      end
+      begin
+        #(timeout_us * 1000.0);
+        disable waiting;
+      end
+    join
+  endtask
+
+  task automatic cold_start(input bit mode_b, output real us);
+    rst_n = 1'b1;
+    if (mode_b) apb_write(CTRL, RUN_B);
+    wait_lock(20.0, us);
+  endtask
+
+  function automatic real target_ghz(input bit mode_b);
+    return (mode_b ? 31.0 : 32.0) * fref_mhz / 1000.0;
+  endfunction
+
+  // within 0.5 MHz: the right harmonic, pulled in
+  function automatic bit on_frequency(input bit mode_b);
+    return (dut.freq_ghz - target_ghz(mode_b)) < 0.5e-3 && (dut.freq_ghz - target_ghz(mode_b)) > -0.5e-3;
+  endfunction
+
+  // VCO phase against the locked harmonic, in cycles
+  function automatic real phase_offset(input bit mode_b);
+    return dut.phase + dut.freq_ghz * ($realtime - dut.t_update) - target_ghz(mode_b) * $realtime;
+  endfunction
+
+  // ---- cases ----
+  task automatic case_cold(input bit mode_b);
+    real us;
+    logic [7:0] status;
+    begin_case(mode_b ? "cold_start_b" : "cold_start_a");
+    cold_start(mode_b, us);
+    check(us > 0.0, "no lock");
+    #20.0;
+    check(on_frequency(mode_b), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
+    check(dut.park === 1'b0, "output still parked after lock");
+    apb_read(STATUS, status);
+    check(status[STATUS_LOCK] && !status[STATUS_LOL] && status[6:5] == 2'b11,
+          $sformatf("status %b: lock, no lol, both modes valid expected", status));
+    end_case($sformatf("lock after %0.2f us", us));
+  endtask
+
+  task automatic case_no_band;
+    real us;
+    logic [7:0] status;
+    begin_case("band_not_found");
+    set("f_code0_ghz", 6.30);     // the whole bank below 6.4 GHz
+    cold_start(0, us);
+    check(us < 0.0, "locked without a band");
+    apb_read(STATUS, status);
+    check(status[STATUS_BAND_FAIL] && !status[STATUS_CAL_FAIL], $sformatf("status %b: band failure expected", status));
+    check(dut.park && !dut.en_pump && dut.preset && dut.tail == 5'd8, "codes not parked");
+    end_case("");
+  endtask
+
+  task automatic case_cal_fail;
+    real us;
+    logic [7:0] status;
+    begin_case("calibration_fails");
+    set("amp_v_per_code", 0.005);  // 0.18 V at the top code, below lvl
+    cold_start(0, us);
+    check(us < 0.0, "locked without amplitude");
+    apb_read(STATUS, status);
+    check(status[STATUS_CAL_FAIL], $sformatf("status %b: calibration failure expected", status));
+    check(dut.park && !dut.en_pump && dut.tail == 5'd8, "codes not parked");
+    end_case("");
+  endtask
+
+  task automatic case_standby;
+    real us;
+    logic [5:0] band;
+    logic [4:0] tail;
+    begin_case("standby_and_exit");
+    cold_start(0, us);
+    check(us > 0.0, "no cold lock");
+    band = dut.band;
+    tail = dut.tail;
+    apb_write(CTRL, STANDBY_A);
+    #1000.0;
+    check(!dut.en && !lock && dut.park, "not in standby");
+    check(dut.band == band && dut.tail == tail, "codes not held in standby");
+    fork
+      apb_write(CTRL, RUN_A);
+      wait_lock(5.0, us);
+    join
+    check(us > 0.0, "no relock");
+    check(dut.band == band && dut.tail == tail, "codes changed on exit");
+    #20.0;
+    check(on_frequency(0), "relocked off frequency");
+    end_case($sformatf("relock after %0.2f us", us));
+  endtask
+
+  task automatic case_mode(input bit to_b);
+    real us;
+    begin_case(to_b ? "mode_a_to_b" : "mode_b_to_a");
+    cold_start(!to_b, us);
+    check(us > 0.0, "no cold lock");
+    #1000.0;
+    fork
+      apb_write(CTRL, to_b ? RUN_B : RUN_A);
+      wait_relock(5.0, us);
+    join
+    check(us > 0.0, "no relock in the other mode");
+    #20.0;
+    check(on_frequency(to_b), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
+    end_case($sformatf("relock after %0.2f us", us));
+  endtask
+
+  task automatic case_reference_lost;
+    real us, vctrl;
+    logic [7:0] status;
+    begin_case("reference_lost");
+    cold_start(0, us);
+    check(us > 0.0, "no cold lock");
+    #1000.0;
+    vctrl   = dut.vctrl;
+    ref_run = 1'b0;
+    #1500.0;
+    check(!lock && dut.park && lol, "lock, park and lol not acted on");
+    check(dut.vctrl - vctrl < 0.01 && vctrl - dut.vctrl < 0.01, "vctrl did not hold");
+    apb_read(STATUS, status);
+    check(status[STATUS_REF_LOST] && !status[STATUS_LOCK], $sformatf("status %b: reference loss expected", status));
+    ref_shift_ns = 1.3;
+    ref_run      = 1'b1;
+    wait_lock(5.0, us);
+    check(us > 0.0, "no relock after the reference returned");
+    #20.0;
+    check(on_frequency(0), "relocked off frequency");
+    apb_read(STATUS, status);
+    check(status[STATUS_LOL], "lol not sticky");
+    #200.0;
+    apb_read(STATUS, status);
+    check(!status[STATUS_LOL], "lol not cleared by the read");
+    end_case($sformatf("relock after %0.2f us", us));
+  endtask
+
+  task automatic case_dropout_first_search;
+    real us;
+    begin_case("dropout_in_first_search");
+    rst_n = 1'b1;
+    #2500.0;
+    check(dut.u_ctrl.u_sequencer.state == 2 || dut.u_ctrl.u_sequencer.state == 3, "not searching at the dropout");
+    ref_run = 1'b0;
+    #2000.0;
+    ref_shift_ns = 2.1;
+    ref_run      = 1'b1;
+    wait_lock(25.0, us);
+    check(us > 0.0, "no lock after the dropout");
+    #20.0;
+    check(on_frequency(0), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
+    check(dut.u_ctrl.valid == 2'b11, "a mode not valid after start-up");
+    end_case("");
+  endtask
+
+  task automatic case_standby_first_search;
+    real us;
+    begin_case("standby_in_first_search");
+    rst_n = 1'b1;
+    #2500.0;
+    check(dut.u_ctrl.u_sequencer.state == 2 || dut.u_ctrl.u_sequencer.state == 3, "not searching at the request");
+    apb_write(CTRL, STANDBY_A);
+    #1000.0;
+    check(!dut.en, "standby not entered");
+    check(dut.u_ctrl.valid == 2'b00, "a half-searched mode marked valid");
+    fork
+      apb_write(CTRL, RUN_A);
+      wait_lock(25.0, us);
+    join
+    check(us > 0.0, "no lock after standby");
+    #20.0;
+    check(on_frequency(0), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
+    check(dut.u_ctrl.valid == 2'b11, "a mode not valid after start-up");
+    end_case("");
+  endtask
+
+  // target between two codes: the search must end on the nearer
+  task automatic case_bracket(input string name, input real target_code, input int expected);
+    real us;
+    logic [7:0] band;
+    begin_case(name);
+    set("f_code0_ghz", 6.4 - target_code * band_lsb_mhz / 1000.0);
+    cold_start(0, us);
+    check(us > 0.0, "no lock");
+    apb_read(BAND_A, band);
+    check(band == expected, $sformatf("band %0d, %0d expected", band, expected));
+    end_case($sformatf("target code %0.1f, band %0d", target_code, band));
+  endtask
+
+  task automatic case_phase_sweep;
+    real us;
+    logic [7:0] status;
+    begin_case("sampling_phase_sweep");
+    cold_start(0, us);
+    check(us > 0.0, "no cold lock");
+    apb_read(STATUS, status);
+    sign_changes = 0;
+    repeat (130) begin
+      #80.0;
+      iq_delay_ns = iq_delay_ns + 0.0025;   // past one 312.5 ps period
+      if (!lock || lol) break;
+    end
+    #80.0;
+    check(lock && !lol, "lock lost or lol set while the sampling phase moved");
+    check(sign_changes >= 4, $sformatf("only %0d sign changes: the sweep did not turn the quadrants", sign_changes));
+    end_case($sformatf("swept %0.1f ps, %0d sign changes", 1000.0 * iq_delay_ns, sign_changes));
+  endtask
+
+  task automatic case_slip;
+    real us, phase_before, phase_after;
+    logic [7:0] status;
+    begin_case("cycle_slip");
+    cold_start(0, us);
+    check(us > 0.0, "no cold lock");
+    #1000.0;
+    apb_read(STATUS, status);
+    check(!status[STATUS_LOL], "lol set before the slip");
+    phase_before = phase_offset(0);
+    kick_mhz = 20.0;                      // one cycle of extra phase
+    #50.0;
+    kick_mhz = 0.0;
+    #3000.0;
+    phase_after = phase_offset(0);
+    check(phase_after - phase_before > 0.9 && phase_after - phase_before < 1.1,
+          $sformatf("slip of %0.2f cycles, one expected", phase_after - phase_before));
+    apb_read(STATUS, status);
+    check(status[STATUS_LOL], "lol not set by a slip");
+    end_case($sformatf("slipped %0.2f cycles", phase_after - phase_before));
+  endtask
+
+  task automatic case_temperature;
+    real us;
+    logic [7:0] status;
+    begin_case("warm_minus40_to_105");
+    set("temp_c", -40.0);
+    cold_start(0, us);
+    check(us > 0.0, "no cold lock at -40 C");
+    apb_read(STATUS, status);
+    repeat (145) begin
+      #200.0;
+      temp_offset_c = temp_offset_c + 1.0;
+      if (!lock || lol) break;
+    end
+    check(lock && !lol, $sformatf("lock lost at %0.0f C", -40.0 + temp_offset_c));
+    end_case($sformatf("vctrl %0.3f V at 105 C", dut.vctrl));
+  endtask
+
+  task automatic case_chatter;
+    real us, angle, to_edge;
+    logic [7:0] status;
+    begin_case("chattering_signs");
+    cold_start(0, us);
+    check(us > 0.0, "no cold lock");
+    #1000.0;
+    apb_read(STATUS, status);
+    // move the sampling instant onto a quadrant edge, then dither it
+    @(posedge dut.clk100);
+    angle   = PI * (dut.phase + dut.freq_ghz * ($realtime - dut.t_update));
+    to_edge = (PI / 2.0) * $ceil(angle / (PI / 2.0)) - angle;
+    iq_delay_ns  = to_edge / (PI * dut.freq_ghz);
+    iq_dither_ps = 5.0;
+    sign_changes = 0;
+    #10000.0;
+    check(lock && !lol, "lock lost or lol set by chattering signs");
+    check(sign_changes >= 100, $sformatf("only %0d sign changes: no chatter", sign_changes));
+    end_case($sformatf("%0d sign changes in 10 us", sign_changes));
+  endtask
+
+  initial begin
+    if (!$value$plusargs("defaults=%s", defaults_path)) defaults_path = "model/params_default.txt";
+    if (!$value$plusargs("params=%s", params_path)) params_path = "";
+    load(defaults_path, params_path);
+    rst_n = 1'b0;
+
+    case_cold(0);
+    case_cold(1);
+    case_no_band();
+    case_cal_fail();
+    case_standby();
+    case_mode(1);
+    case_mode(0);
+    case_reference_lost();
+    case_dropout_first_search();
+    case_standby_first_search();
+    case_bracket("search_below_code_32", 31.9, 32);
+    case_bracket("search_above_code_28", 28.1, 28);
+    case_phase_sweep();
+    case_slip();
+    case_temperature();
+    case_chatter();
+
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish;
+  end
+
+endmodule
