@@ -49,7 +49,8 @@ module pesspll_regs (
   logic        prst_n;
   logic [7:0]  status_s;
   logic [3:0]  state_s;
-  logic [21:0] codes_s;
+  logic [5:0]  band_a_s, band_b_s;
+  logic [4:0]  tail_a_s, tail_b_s;
   logic        access;
 
   pesspll_reset_sync u_rst (.clk(pclk), .rst_n(rst_n), .rst_n_out(prst_n));
@@ -63,7 +64,8 @@ module pesspll_regs (
     .clk(pclk), .rst_n(prst_n), .d(state_code), .q(state_s));
 
   pesspll_sync #(.WIDTH(22)) u_codes (
-    .clk(pclk), .rst_n(prst_n), .d({band_a, tail_a, band_b, tail_b}), .q(codes_s));
+    .clk(pclk), .rst_n(prst_n), .d({band_a, tail_a, band_b, tail_b}),
+    .q({band_a_s, tail_a_s, band_b_s, tail_b_s}));
 
   assign pready = 1'b1;
   assign access = psel && penable;
@@ -92,10 +94,10 @@ module pesspll_regs (
       ADDR_CTRL:   prdata = {4'b0, out_en, helper_en, standby, mode};
       ADDR_STATUS: prdata = status_s;
       ADDR_STATE:  prdata = {4'b0, state_s};
-      ADDR_BAND_A: prdata = {2'b0, codes_s[21:16]};
-      ADDR_TAIL_A: prdata = {3'b0, codes_s[15:11]};
-      ADDR_BAND_B: prdata = {2'b0, codes_s[10:5]};
-      ADDR_TAIL_B: prdata = {3'b0, codes_s[4:0]};
+      ADDR_BAND_A: prdata = {2'b0, band_a_s};
+      ADDR_TAIL_A: prdata = {3'b0, tail_a_s};
+      ADDR_BAND_B: prdata = {2'b0, band_b_s};
+      ADDR_TAIL_B: prdata = {3'b0, tail_b_s};
       default:     prdata = 8'h00;
     endcase
 
