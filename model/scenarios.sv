@@ -6,6 +6,7 @@
 
 module model_scenarios;
   import model_params::*;
+  import model_measure::*;
 
   localparam real LOCK_TIMEOUT_NS = 40000.0;
 
@@ -47,7 +48,7 @@ module model_scenarios;
         $fatal(1, "model: no lock within %0.0f us after %s", LOCK_TIMEOUT_NS / 1000.0, what);
       end
     join
-    us = ($realtime - t_start) / 1000.0;
+    us = elapsed_us(t_start, $realtime);
     $display("model: %s locked after %0.3f us", what, us);
   endtask
 
@@ -89,7 +90,9 @@ module model_scenarios;
       if (!$value$plusargs("stepfile=%s", step_path)) $fatal(1, "model: +step needs +stepfile=FILE");
       step_file = $fopen(step_path, "w");
       if (step_file == 0) $fatal(1, "model: cannot write %s", step_path);
+      // the reference advances by step_rad of VCO phase from its next edge
       #2000.0;
+      @(posedge dut.ref200);
       t_start      = $realtime;
       ref_shift_ns = -step_rad / (2.0 * 3.14159265358979 * dut.freq_ghz);
       repeat (600) begin
@@ -103,7 +106,7 @@ module model_scenarios;
     #1000.0;
     $display("cold_lock_us = %0.3f", cold_us);
     $display("relock_standby_us = %0.3f", standby_us);
-    $display("relock_mode_us = %0.3f", mode_ab_us > mode_ba_us ? mode_ab_us : mode_ba_us);
+    $display("relock_mode_us = %0.3f", worse(mode_ab_us, mode_ba_us));
     $display("assert_failures = %0d", dut.u_checks.failures);
     $finish;
   end

@@ -2,6 +2,7 @@
 # sources.f  iverilog command file: logic and model, in order
 # ----------------------------------------------------------------------------
 model/params.sv
+model/measure.sv
 rtl/pesspll_sync.sv
 rtl/pesspll_reset_sync.sv
 rtl/pesspll_clkdiv.sv
