@@ -50,6 +50,7 @@ module pesspll_ctrl #(
   logic [7:0]        gray;
   logic              restart, block_done, window_done, window_ambiguous;
   logic signed [7:0] block_rot, window_rot;
+  logic signed [1:0] step;
   logic [7:0]        window_count;
   logic              up_q, dn_q, park_q, lock_q, lol_q;
   logic              mode_active, cal_fail, band_fail;
@@ -99,7 +100,7 @@ module pesspll_ctrl #(
 
   pesspll_measure u_measure (
     .clk(clk100), .rst_n(rst100_n), .restart(restart), .gray(gray),
-    .sgn_i(sgn_i_s), .sgn_q(sgn_q_s),
+    .sgn_i(sgn_i_s), .sgn_q(sgn_q_s), .step(step),
     .block_done(block_done), .block_rot(block_rot),
     .window_done(window_done), .window_count(window_count), .window_rot(window_rot),
     .window_ambiguous(window_ambiguous));
@@ -109,7 +110,7 @@ module pesspll_ctrl #(
     .mode_req(mode_req), .standby_req(standby_req), .helper_en(helper_en), .out_en(out_en),
     .lol_clear(lol_clear_s ^ lol_clear_last),
     .cmp(cmp_s), .settled(settled_s), .ref_lost(ref_lost_s),
-    .restart(restart), .block_done(block_done), .block_rot(block_rot),
+    .restart(restart), .step(step), .block_done(block_done), .block_rot(block_rot),
     .window_done(window_done), .window_count(window_count), .window_rot(window_rot),
     .window_ambiguous(window_ambiguous),
     .band(band), .tail(tail), .preset(preset), .up(up_q), .dn(dn_q), .park(park_q),

@@ -13,6 +13,7 @@ module pesspll_measure (
   input  logic [7:0]        gray,        // cnt's Gray count, asynchronous
   input  logic              sgn_i,       // synchronised
   input  logic              sgn_q,
+  output logic signed [1:0] step,        // this cycle's quadrant step
   output logic              block_done,  // a 32-cycle block just ended
   output logic signed [7:0] block_rot,
   output logic              window_done, // a 64-cycle window just ended
@@ -23,7 +24,6 @@ module pesspll_measure (
 
   logic [7:0]        gray_s, count_now, count_start;
   logic [1:0]        quadrant, quadrant_last;
-  logic signed [1:0] step;
   logic              double_step;
   logic [5:0]        phase;
   logic signed [7:0] block_acc, window_acc;

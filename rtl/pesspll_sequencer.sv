@@ -30,6 +30,7 @@ module pesspll_sequencer #(
 
   // measurements
   output logic              restart,
+  input  logic signed [1:0] step,
   input  logic              block_done,
   input  logic signed [7:0] block_rot,
   input  logic              window_done,
@@ -77,7 +78,9 @@ module pesspll_sequencer #(
   logic              have_high, have_low;
   logic [5:0]        high_code, low_code;
   logic [6:0]        high_error, low_error;
-  logic              settled_all, count_ok;
+  logic              count_ok;
+  logic [5:0]        settled_run;
+  logic signed [7:0] settled_rot;
   logic signed [7:0] last_rot;
   logic [5:0]        helper_count;
   logic [7:0]        helper_width;
@@ -88,7 +91,6 @@ module pesspll_sequencer #(
   logic              fast;
   logic [6:0]        error_size;
   logic signed [8:0] slip_sum;
-  logic              rot_small;
   logic              other_first;
   logic              count_ok_now;
   logic              pick_high;
@@ -101,7 +103,6 @@ module pesspll_sequencer #(
   assign error_size   = (count_error != 0 || window_ambiguous) ? 7'd127
                       : (window_rot < 0 ? 7'(-window_rot) : 7'(window_rot));
   assign slip_sum     = 9'(block_rot) + 9'(last_rot);
-  assign rot_small    = block_rot >= -8'sd1 && block_rot <= 8'sd1;
   assign other_first  = !valid[~mode];
   assign count_ok_now = window_done ? count_near : count_ok;
   assign helper_width = (block_rot < 0 ? 8'(-block_rot) : 8'(block_rot)) << 2;
@@ -125,7 +126,8 @@ module pesspll_sequencer #(
       low_code      <= '0;
       high_error    <= '0;
       low_error     <= '0;
-      settled_all   <= 1'b0;
+      settled_run   <= '0;
+      settled_rot   <= '0;
       count_ok      <= 1'b0;
       last_rot      <= '0;
       helper_count  <= '0;
@@ -303,8 +305,9 @@ module pesspll_sequencer #(
               preset      <= 1'b0;
               en_pump     <= 1'b1;
               restart     <= 1'b1;
-              settled_all <= 1'b1;
               count_ok    <= 1'b0;
+              settled_run <= '0;
+              settled_rot <= '0;
             end
           end
 
@@ -325,20 +328,27 @@ module pesspll_sequencer #(
               up         <= 1'b0;
               dn         <= 1'b0;
             end else if (!restart) begin
-              settled_all <= settled_all & settled;
               if (window_done) count_ok <= count_near;
-              if (block_done) begin
-                settled_all  <= settled;
+
+              // lock once settled and quiet for 32 cycles, at any cycle
+              if (!settled) begin
+                settled_run <= '0;
+                settled_rot <= '0;
+              end else begin
+                if (settled_run != 6'd32) settled_run <= settled_run + 6'd1;
+                if (settled_rot > -8'sd100 && settled_rot < 8'sd100) settled_rot <= settled_rot + 8'(step);
+              end
+              if (settled && settled_run == 6'd32 && count_ok_now
+                  && settled_rot >= -8'sd1 && settled_rot <= 8'sd1) begin
+                state    <= LOCKED;
+                lock     <= 1'b1;
+                up       <= 1'b0;
+                dn       <= 1'b0;
+                last_rot <= '0;
+              end else if (block_done) begin
                 up           <= helper_en && block_rot <= -8'sd2;
                 dn           <= helper_en && block_rot >=  8'sd2;
                 helper_count <= helper_width > 8'd31 ? 6'd31 : 6'(helper_width);
-                if (rot_small && settled_all && settled && count_ok_now) begin
-                  state    <= LOCKED;
-                  lock     <= 1'b1;
-                  up       <= 1'b0;
-                  dn       <= 1'b0;
-                  last_rot <= block_rot;
-                end
               end
             end
           end
@@ -367,8 +377,9 @@ module pesspll_sequencer #(
                 lock        <= 1'b0;
                 state       <= ACQUIRE;
                 restart     <= 1'b1;
-                settled_all <= 1'b1;
                 count_ok    <= 1'b0;
+                settled_run <= '0;
+                settled_rot <= '0;
               end
             end
           end
