@@ -61,7 +61,7 @@ COMMENTS = {
     "amp_v_per_code":     "tank amplitude per tail code, V",
     "amp_code0_v":        "tank amplitude extrapolated to tail code 0, V",
     "sampler_gain_v_rad": "held differential voltage per radian, V/rad",
-    "sampler_offset_rad": "lock point from the sampling instant, rad",
+    "sampler_offset_rad": "VCO phase past the tank's falling crossing at lock, rad",
     "gm_us":              "pump transconductance at vmid, uS",
     "pump_window_ns":     "pump on-time per reference period, ns",
     "pump_sat_ua":        "pump saturation current, smaller side, uA",
@@ -453,28 +453,31 @@ def wincmp(setup, common):
 # Model and noise budget
 # ----------------------------------------------------------------------------
 def real_number_model(setup, parameters):
-    """Builds and runs model/scenarios.sv on the parameter file; its figures, or None when not in the tree."""
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
+    """Builds model/scenarios.sv with the logic and runs it on the parameter file; None when not in the tree."""
     if not (ROOT / "model" / "scenarios.sv").is_file():
         return None
     folder = setup["dir"]
-    progress("model", "iverilog and vvp")
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "scenarios.vvp"), *map(str, sources)],
-                           cwd=folder, capture_output=True, text=True)
+    image = folder / "scenarios.vvp"
+    progress("model", "iverilog and vvp, cold start, standby exit, both mode changes")
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-c", "model/sources.f", "model/scenarios.sv"],
+                           cwd=ROOT, capture_output=True, text=True)
     if build.returncode != 0:
         raise RuntimeError(f"iverilog: {build.stderr.strip()[:2000]}")
-    run = subprocess.run(["vvp", "-n", str(folder / "scenarios.vvp"), f"+params={parameters}"],
-                         cwd=folder, capture_output=True, text=True, timeout=1200)
+    run = subprocess.run(["vvp", "-n", str(image), f"+defaults={ROOT / 'model' / 'params_default.txt'}",
+                          f"+params={parameters}"], cwd=folder, capture_output=True, text=True, timeout=1200)
     (folder / "scenarios.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise RuntimeError(f"vvp exit {run.returncode}; see {folder / 'scenarios.log'}")
     figures = {}
     for name in ("cold_lock_us", "relock_standby_us", "relock_mode_us", "assert_failures"):
         match = re.search(rf"^\s*{name}\s*=\s*(\S+)\s*$", run.stdout, re.M)
-        if not match:
-            raise RuntimeError(f"the model printed no {name}; see {folder / 'scenarios.log'}")
-        figures[name] = float(match.group(1))
-    return figures
+        if match:
+            figures[name] = float(match.group(1))
+    if len(figures) < 4 or re.search(r"(?im)^\s*(fatal|error)\b", run.stdout + run.stderr):
+        missing = [name for name in ("cold_lock_us", "relock_standby_us", "relock_mode_us", "assert_failures")
+                   if name not in figures]
+        trouble = re.search(r"(?im)^.*(fatal|error).*$", run.stdout + run.stderr)
+        raise RuntimeError(f"the model's run failed ({trouble.group(0).strip() if trouble else 'exit ' + str(run.returncode)}"
+                           f"{'; missing ' + ', '.join(missing) if missing else ''}); see {folder / 'scenarios.log'}")
+    return figures, run.returncode
 
 
 def noise_budget(setup, parameters):
@@ -553,8 +556,8 @@ def main():
         "temp_c":             setup["temp"],
         "amp_v_per_code":     osc["amp_per_code"],
         "amp_code0_v":        osc["amp_code0"],
-        "sampler_gain_v_rad": osc["gain"],
-        "sampler_offset_rad": osc["offset"],
+        "sampler_gain_v_rad": abs(osc["gain"]),
+        "sampler_offset_rad": -osc["offset"],
         "gm_us":              gm["gm"] * 1e6,
         "pump_window_ns":     gate["tau"] * 1e9,
         "pump_sat_ua":        gm["sat"] * 1e6,
@@ -608,7 +611,9 @@ def main():
             print("model: model/scenarios.sv is not in this tree: cold_lock_us, relock_standby_us, "
                   "relock_mode_us and assert_failures are not measured", file=sys.stderr)
         else:
-            for name, value in relayed.items():
+            # the scenarios exit non-zero after their figures when an assertion failed:
+            # the figures still print, and assert_failures carries the failure
+            for name, value in relayed[0].items():
                 print(f"{name} = {value:.6g}")
         jitter = noise_budget(setup, params_file)
         if jitter is None:
