@@ -480,16 +480,22 @@ def real_number_model(setup, parameters):
     return figures, run.returncode
 
 
-def noise_budget(setup, parameters):
-    """model/noise.py's jitter lines, relayed; None when it is not in the tree."""
+def noise_budget(setup, parameters, band, tail):
+    """model/noise.py's jitter lines, relayed; None when it is not in the tree.
+
+    It runs at the band and tail codes that the oscillator runs used.
+    """
     script = ROOT / "model" / "noise.py"
     if not script.is_file():
         return None
-    progress("noise", "model/noise.py")
+    progress("noise", f"model/noise.py at band {band}, tail {tail}")
+    folder = setup["dir"] / "noise"
+    folder.mkdir(exist_ok=True)
     run = subprocess.run([sys.executable, str(script), "--header", setup["header"], "--netlist",
-                          setup["netlist"], "--dir", str(setup["dir"]), "--params", str(parameters)],
-                         cwd=ROOT, capture_output=True, text=True)
-    (setup["dir"] / "noise.log").write_text(run.stdout + run.stderr)
+                          setup["netlist"], "--dir", str(folder), "--params", str(parameters),
+                          "--band", str(band), "--tail", str(tail)],
+                         cwd=ROOT, stdout=subprocess.PIPE, stderr=None, text=True)
+    (setup["dir"] / "noise.log").write_text(run.stdout)
     if run.returncode != 0:
         raise RuntimeError(f"model/noise.py exit {run.returncode}; see {setup['dir'] / 'noise.log'}")
     lines = re.findall(r"^\s*(jitter\w*)\s*=\s*(\S+)\s*$", run.stdout, re.M)
@@ -615,7 +621,7 @@ def main():
             # the figures still print, and assert_failures carries the failure
             for name, value in relayed[0].items():
                 print(f"{name} = {value:.6g}")
-        jitter = noise_budget(setup, params_file)
+        jitter = noise_budget(setup, params_file, osc["band"], osc["tail"])
         if jitter is None:
             print("model: model/noise.py is not in this tree: jitter_ps is not measured", file=sys.stderr)
         else:
