@@ -37,7 +37,8 @@ TARGET       = HARMONIC * FREF
 WINDOW       = (0.3, 0.9)     # control window, V
 BAND_ENDS    = (0, 63)
 TAIL_PROBES  = (8, 16)        # tail codes of the amplitude runs
-AMPLITUDE    = 0.30           # pkdet's trip, V a side: the calibration's target
+PKDET_RAMP   = (0.05, 0.45)   # tank amplitude swept past pkdet's trip, V a side
+PKDET_CLOCKS = 40             # clk100 periods of the sweep
 REACH_DRIFT  = 10e6           # oscillator drift -40 to 105 C, Hz (design review, R8)
 KVCO_PLAN    = 70e6           # Hz/V, to place the lock range before Kvco is known
 OSC_NS       = 12             # each oscillator run
@@ -60,6 +61,7 @@ COMMENTS = {
     "temp_c":             "temperature of the run, C",
     "amp_v_per_code":     "tank amplitude per tail code, V",
     "amp_code0_v":        "tank amplitude extrapolated to tail code 0, V",
+    "lvl_v":              "pkdet's trip, tank amplitude a side, V",
     "sampler_gain_v_rad": "held differential voltage per radian, V/rad",
     "sampler_offset_rad": "VCO phase past the tank's falling crossing at lock, rad",
     "gm_us":              "pump transconductance at vmid, uS",
@@ -266,6 +268,28 @@ wrdata wincmp.txt v(vsp) v(vsn) v(pgate) v(settled)
 """
 
 
+def pkdet_deck(setup):
+    """pkdet on a 6.4 GHz tank swing whose amplitude ramps slowly, clocked at 100 MHz, lvl from bias."""
+    low, high = PKDET_RAMP
+    span = PKDET_CLOCKS * 2 / FREF
+    slope = (high - low) / span
+    return preamble(setup, "pesspll model bench: pkdet trip") + f"""
+* tank swing about vdd; the ramp is slow against the followers' 8 ns decay
+Btp      outp 0    v={{vdd}} + ({low} + {slope:.6e}*time)*sin(2*pi*{TARGET:.6e}*time)
+Btn      outn 0    v={{vdd}} - ({low} + {slope:.6e}*time)*sin(2*pi*{TARGET:.6e}*time)
+Vclk     clk  0    pulse(0 {{vdd}} 5n 100p 100p {1 / FREF - 100e-12:.4e} {2 / FREF:.4e})
+Xpkdet   outp outn clk lvl cmp vdd 0 pkdet
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {span:.4e} 0 8p
+wrdata pkdet.txt v(clk) v(cmp)
+.endc
+.end
+"""
+
+
 # ----------------------------------------------------------------------------
 # Running
 # ----------------------------------------------------------------------------
@@ -339,7 +363,7 @@ def sampler_samples(setup, run, settle):
     return 2 * np.pi * error / period, held, common
 
 
-def oscillator(setup, vmid):
+def oscillator(setup, vmid, trip):
     results = {}
 
     # bank: both ends at vmid
@@ -357,7 +381,7 @@ def oscillator(setup, vmid):
     if per_code <= 0:
         raise RuntimeError(f"the tank's amplitude does not grow with the tail code ({per_code * 1e3:.3g} mV a code)")
     code0 = probes[0]["amplitude"] - per_code * TAIL_PROBES[0]
-    tail = min(max(math.ceil((AMPLITUDE - code0) / per_code), 0), 31)
+    tail = min(max(math.ceil((trip - code0) / per_code), 0), 31)
 
     # control window at that band and tail; the middle run sweeps the sampling phase
     # The reference is detuned so that the sampling phase steps a sixth of a
@@ -385,6 +409,18 @@ def oscillator(setup, vmid):
         "gain": gain, "offset": offset, "kvco_curv": 2 * curve[0] / kvco,
     })
     return results
+
+
+def pkdet_trip(setup):
+    """Tank amplitude, V a side, at the first clk100 edge that finds it above lvl."""
+    progress("pkdet", f"{PKDET_CLOCKS} clk100 periods simulated")
+    simulate(setup, "pkdet", pkdet_deck(setup))
+    data = loopmeas.read_table(setup["dir"] / "pkdet.txt", ["clk", "cmp"])
+    t = data["time"]
+    edges = loopmeas.crossings(t, data["clk"], setup["vdd"] / 2, "rising")
+    decision = np.interp(edges + 1 / FREF, t, data["cmp"]) > setup["vdd"] / 2
+    amplitude = PKDET_RAMP[0] + (PKDET_RAMP[1] - PKDET_RAMP[0]) * edges / (PKDET_CLOCKS * 2 / FREF)
+    return meas.first_above(amplitude, decision)
 
 
 def filter_and_preset(setup):
@@ -525,7 +561,8 @@ def main():
 
     try:
         lpf = filter_and_preset(setup)
-        osc = oscillator(setup, lpf["vmid"])
+        trip = pkdet_trip(setup)
+        osc = oscillator(setup, lpf["vmid"], trip)
         gm = pump(setup, osc["common"], lpf["vmid"])
         gate = window(setup, osc["common"], gm["gm"])
         low, high = wincmp(setup, osc["common"])
@@ -562,6 +599,7 @@ def main():
         "temp_c":             setup["temp"],
         "amp_v_per_code":     osc["amp_per_code"],
         "amp_code0_v":        osc["amp_code0"],
+        "lvl_v":              trip,
         "sampler_gain_v_rad": abs(osc["gain"]),
         "sampler_offset_rad": -osc["offset"],
         "gm_us":              gm["gm"] * 1e6,

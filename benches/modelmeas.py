@@ -286,6 +286,24 @@ def slower(constants):
     return max(constants)
 
 
+def first_above(level, decision):
+    """Level at the first True decision of a rising sweep, after at least one False."""
+    level = np.asarray(level, dtype=float)
+    decision = np.asarray(decision, dtype=bool)
+    if level.shape != decision.shape or len(level) < 2:
+        raise ValueError("levels and decisions must be equal arrays of 2 or more")
+    if (np.diff(level) <= 0).any():
+        raise ValueError("levels must rise")
+    above = np.flatnonzero(decision)
+    if len(above) == 0:
+        raise ValueError(f"no decision above up to {level[-1]:.4g}: sweep higher")
+    if above[0] == 0:
+        raise ValueError(f"the first decision at {level[0]:.4g} is already above: sweep lower")
+    if not decision[above[0]:].all():
+        raise ValueError("the decision falls back after it rose")
+    return float(level[above[0]])
+
+
 # ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------

@@ -253,3 +253,16 @@ def test_garbled_parameter_file_fails(case, message):
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         modelmeas.read_parameters(tmp_path / "absent.params")
+
+
+def test_first_above():
+    level = np.linspace(0.05, 0.45, 41)
+    assert modelmeas.first_above(level, level > 0.181) == pytest.approx(0.19)
+    with pytest.raises(ValueError, match="already above"):
+        modelmeas.first_above(level, level > 0.0)
+    with pytest.raises(ValueError, match="sweep higher"):
+        modelmeas.first_above(level, level > 1.0)
+    with pytest.raises(ValueError, match="falls back"):
+        chatter = level > 0.181
+        chatter[-3] = False
+        modelmeas.first_above(level, chatter)
