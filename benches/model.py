@@ -283,7 +283,8 @@ Xpkdet   outp outn clk lvl cmp vdd 0 pkdet
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {span:.4e} 0 8p
+tran 20p {span:.4e} 0 10p
+linearize v(clk) v(cmp)
 wrdata pkdet.txt v(clk) v(cmp)
 .endc
 .end
