@@ -8,7 +8,7 @@
 .subckt lpf in preset vmid vdd vss
 
 * R1, 12 k
-* zeta about 1.2 with C1 at K_d of 4 uA/rad and 70 MHz/V
+* zeta about 1.2 with C1 at K_d of 3 uA/rad and Kvco of 90 MHz/V
 XR1      in       c1       vss  rppd         w=2u    l=92.6u b=0           ; wide for low 1/f noise
 
 * C1, 22.5 pF as three 7.5 pF units
