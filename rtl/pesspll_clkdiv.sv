@@ -2,6 +2,8 @@
 // pesspll_clkdiv.sv  clk100 = ref200 / 2 and its reset
 // ----------------------------------------------------------------------------
 
+`timescale 1ns/1ps
+
 module pesspll_clkdiv (
   input  logic ref200,
   input  logic rst_n,

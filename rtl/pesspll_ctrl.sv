@@ -2,6 +2,8 @@
 // pesspll_ctrl.sv  control logic top
 // ----------------------------------------------------------------------------
 
+`timescale 1ns/1ps
+
 module pesspll_ctrl #(
   parameter int TAIL_START = 8,
   parameter int TAIL_MAX   = 24

@@ -2,6 +2,8 @@
 // pesspll_gray.sv  Gray counter of cnt edges
 // ----------------------------------------------------------------------------
 
+`timescale 1ns/1ps
+
 module pesspll_gray (
   input  logic       cnt,
   input  logic       rst_n,

@@ -6,6 +6,8 @@
 // runs fast. Q lags I, so a fast VCO walks the quadrants 0 1 2 3 as numbered
 // below. A two-quadrant step has no sign: it is flagged, never counted.
 
+`timescale 1ns/1ps
+
 module pesspll_measure (
   input  logic              clk,
   input  logic              rst_n,

@@ -5,6 +5,8 @@
 // are static while read, so bitwise synchronising them is safe. A read of
 // STATUS clears lol: the request crosses to clk100 as a toggle.
 
+`timescale 1ns/1ps
+
 module pesspll_regs (
   input  logic       pclk,
   input  logic       rst_n,

@@ -2,6 +2,8 @@
 // pesspll_reset_sync.sv  reset asserted at once, released on clk
 // ----------------------------------------------------------------------------
 
+`timescale 1ns/1ps
+
 module pesspll_reset_sync (
   input  logic clk,
   input  logic rst_n,

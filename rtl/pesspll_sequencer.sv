@@ -2,6 +2,8 @@
 // pesspll_sequencer.sv  start-up, calibration, band search, helper, lock
 // ----------------------------------------------------------------------------
 
+`timescale 1ns/1ps
+
 module pesspll_sequencer #(
   parameter int TAIL_START   = 8,   // start-up tail code
   parameter int TAIL_MAX     = 24,  // highest code the stress row allows
@@ -168,7 +170,6 @@ module pesspll_sequencer #(
       end else if (ref_lost && watchdog_arm && state != REFLOST && state != FAIL) begin
         state      <= REFLOST;
         if (lock) lol <= 1'b1;
-        lock       <= 1'b0;
         park       <= 1'b1;
         en_pump    <= 1'b0;
         preset     <= 1'b0;
@@ -434,17 +435,22 @@ module pesspll_sequencer #(
           end
 
           // holdover until the watchdog sees the reference again
-          REFLOST: if (!ref_lost) begin
-            mode <= mode_req;
-            if (&valid) begin
-              state      <= PRESET;
-              wait_count <= 8'(PRESET_WAIT);
-            end else begin
-              state      <= CAL;
-              band       <= 6'd32;
-              tail       <= 5'(TAIL_START);
-              preset     <= 1'b1;
-              wait_count <= 8'(CAL_SETTLE);
+          // lock falls a cycle after lol rises, so lol never dips; the
+          // watchdog holds the lock output low meanwhile
+          REFLOST: begin
+            lock <= 1'b0;
+            if (!ref_lost) begin
+              mode <= mode_req;
+              if (&valid) begin
+                state      <= PRESET;
+                wait_count <= 8'(PRESET_WAIT);
+              end else begin
+                state      <= CAL;
+                band       <= 6'd32;
+                tail       <= 5'(TAIL_START);
+                preset     <= 1'b1;
+                wait_count <= 8'(CAL_SETTLE);
+              end
             end
           end
 

@@ -2,6 +2,8 @@
 // pesspll_sync.sv  two-flop synchroniser for static signals
 // ----------------------------------------------------------------------------
 
+`timescale 1ns/1ps
+
 module pesspll_sync #(
   parameter int        WIDTH = 1,
   parameter bit [WIDTH-1:0] RESET_VALUE = '0

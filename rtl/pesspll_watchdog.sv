@@ -4,6 +4,8 @@
 // ref_slow toggles every fourth clk100 cycle (40 ns a level). ref200 / 2
 // itself would alias with cnt in mode A, where both run at 100 MHz.
 
+`timescale 1ns/1ps
+
 module pesspll_watchdog #(
   parameter int WINDOW    = 64,  // cnt cycles a window
   parameter int EDGES_MIN = 13,  // 16 expected, 15.2 to 17.5 over the bank
