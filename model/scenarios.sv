@@ -18,13 +18,19 @@ module model_scenarios;
   real        ref_shift_ns = 0.0, temp_offset_c = 0.0, kick_mhz = 0.0;
   real        iq_delay_ns = 0.0, iq_dither_ps = 0.0;
 
-  string defaults_path, params_path, step_path;
+  string defaults_path, params_path, step_path, trace_path;
   real   step_rad, t_start, t_lock, cold_us, standby_us, mode_ab_us, mode_ba_us;
-  int    step_file;
+  int    step_file, trace_file = 0;
 
   pesspll_model dut (.*);
 
   always #10.0 pclk = ~pclk;
+
+  // +trace=FILE: codes, vctrl, frequency and flags every 20 ns
+  always #20.0
+    if (trace_file != 0)
+      $fdisplay(trace_file, "%0.1f %0d %0d %0.5f %0.6f %0b %0b %0b", $realtime, dut.band, dut.tail,
+                dut.vctrl, dut.freq_ghz, dut.preset, lock, dut.park);
 
   task automatic apb_write(input logic [3:0] address, input logic [7:0] data);
     @(posedge pclk);
@@ -57,6 +63,10 @@ module model_scenarios;
     if (!$value$plusargs("params=%s", params_path)) params_path = "";
     load(defaults_path, params_path);
     rst_n = 1'b0;
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0) $fatal(1, "model: cannot write %s", trace_path);
+    end
 
     // cold start: mode A, both modes calibrated and searched
     #100.0;
@@ -104,6 +114,7 @@ module model_scenarios;
     end
 
     #1000.0;
+    if (trace_file != 0) $fclose(trace_file);
     $display("cold_lock_us = %0.3f", cold_us);
     $display("relock_standby_us = %0.3f", standby_us);
     $display("relock_mode_us = %0.3f", worse(mode_ab_us, mode_ba_us));

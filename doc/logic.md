@@ -93,7 +93,9 @@ transistors).
 | LOCKED (8) | lock high; obuf unparked the next cycle | | lock at 11.34 µs |
 
 The cold lock, from reset release to lock, is 11.235 µs in that run (model, default parameters;
-limit 12 µs). The model bench repeats it with block measurements at each corner.
+limit 12 µs). The model bench repeats it with block measurements at each corner. The plot
+doc/model_cold_lock.png shows the run's band code, frequency and vctrl; model/plot_cold.py makes
+it from the same scenario.
 
 Each search trial sets the band code, waits 5 cycles, then counts cnt edges over 64 cycles
 against 64 (mode A) or 62 (mode B), and counts the rotation of the quadrant that (sgn_i, sgn_q)
