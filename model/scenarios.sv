@@ -119,6 +119,7 @@ module model_scenarios;
     $display("relock_standby_us = %0.3f", standby_us);
     $display("relock_mode_us = %0.3f", worse(mode_ab_us, mode_ba_us));
     $display("assert_failures = %0d", dut.u_checks.failures);
+    if (dut.u_checks.failures != 0) $fatal(1, "model: %0d assertions failed", dut.u_checks.failures);
     $finish;
   end
 

@@ -102,3 +102,13 @@ def test_default_scenarios_and_step(scenarios, tmp_path):
     assert all(b[0] > a[0] for a, b in zip(rows, rows[1:]))
     assert rows[0][1] == pytest.approx(-0.5, abs=0.05)
     assert abs(rows[-1][1]) < 0.05
+
+
+def test_assertions_fail_the_run(scenarios):
+    result = run_scenarios(scenarios, f"+params={CASES / 'params_tail_start.txt'}")
+    assert result.returncode != 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    # the start code differs once; every tail code above 12 fails again
+    assert int(figures["assert_failures"]) >= 2
+    assert "tail code 13 above tail_max_safe" in result.stdout
+    assert "starts the tail at 8, the parameters at 6" in result.stdout

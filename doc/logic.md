@@ -201,8 +201,8 @@ model/scenarios.sv (module model_scenarios) runs a cold start, a standby exit an
 changes, and prints cold_lock_us, relock_standby_us, relock_mode_us (the worse direction) and
 assert_failures. With +step=RAD +stepfile=FILE it also advances the reference by RAD of VCO phase
 in lock and writes the phase error (time in ns, error in rad) at each of the next 600 reference
-edges; the error starts at −RAD. It ends with an error when the parameters are bad or lock never
-comes. Compile it with `iverilog -g2012 -c model/sources.f model/scenarios.sv`.
+edges; the error starts at −RAD. It ends with an error when the parameters are bad, when lock
+never comes, or, after printing its figures, when any assertion failed. Compile it with `iverilog -g2012 -c model/sources.f model/scenarios.sv`.
 
 ## 10. Verification
 
