@@ -68,6 +68,15 @@ module model_checks #(
   always @(tail)
     if (tail > int'(tail_max_safe)) fail($sformatf("tail code %0d above tail_max_safe", tail));
 
+  // The calibration must not count on an oscillator that has not started:
+  // the logic's fixed start-up wait has to cover bias_us + osc_start_us.
+  logic [4:0] tail_last = '0;
+  always @(tail) begin
+    if (rst_n && !running && tail > tail_last)
+      fail($sformatf("tail raised to %0d before the oscillator ran", tail));
+    tail_last = tail;
+  end
+
   // helper
   always @(up or dn)
     if (up && dn) fail("up and dn together");

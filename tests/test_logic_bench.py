@@ -112,3 +112,9 @@ def test_assertions_fail_the_run(scenarios):
     assert int(figures["assert_failures"]) >= 2
     assert "tail code 13 above tail_max_safe" in result.stdout
     assert "starts the tail at 8, the parameters at 6" in result.stdout
+
+
+def test_slow_start_fails_the_run(scenarios):
+    result = run_scenarios(scenarios, f"+params={CASES / 'params_slow_start.txt'}")
+    assert result.returncode != 0
+    assert "before the oscillator ran" in result.stdout
