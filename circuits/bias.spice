@@ -45,16 +45,17 @@ XMo7  ta       p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XMo8  tn       p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reference dividers
-* vdd/4 for the flat current, vdd/2 for vmid, 0.893 vdd for lvl (the level
-* at which pkdet trips for 0.3 V a side)
+* vdd/4 for the flat current, vdd/2 for vmid, 0.957 vdd for lvl (pkdet
+* trips at 0.18 V a side at tt, 0.15 vdd, so that vdd, the amplitude and a
+* tail step stay under 1.5 V at 1.26 V)
 XRd1  vdd  d3   vss rppd w=0.5u l=96u b=0
 XRd2  d3   d2   vss rppd w=0.5u l=96u b=0
 XRd3  d2   d1   vss rppd w=0.5u l=96u b=0
 XRd4  d1   vss  vss rppd w=0.5u l=96u b=0
 XCd1  d1   vss  cap_cmim w=10u l=10u
 XCd2  d2   vss  cap_cmim w=10u l=10u
-XRl1  vdd  lvl  vss rppd w=0.5u l=4.1u b=0
-XRl2  lvl  vss  vss rppd w=0.5u l=34.3u b=0
+XRl1  vdd  lvl  vss rppd w=0.5u l=1.75u b=0
+XRl2  lvl  vss  vss rppd w=0.5u l=44.5u b=0
 XCl   lvl  vss  cap_cmim w=10u l=10u
 
 * flat current: vdd/4 across Rv by a PMOS-input amplifier

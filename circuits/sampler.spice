@@ -2,7 +2,9 @@
 * sampler.spice  differential sampling switch with dummy and equaliser
 * ----------------------------------------------------------------------------
 * Tracks the tank while clk_s is high and holds on its fall. The dummy pair
-* tracks while the main pair holds, so the tank always sees one pair. Each
+* tracks while the main pair holds, so the tank always sees one pair, and
+* the same load: the dummy's hold nodes carry replicas of the pump's and
+* wincmp's input devices and their wires. Each
 * pair is shorted across before it reconnects: the main pair by eq, the
 * dummy pair for the whole of the main pair's track phase.
 
@@ -41,9 +43,26 @@ XCdp  dp  vss cap_cmim w=2.83u l=2.83u
 XCdn  dn  vss cap_cmim w=2.83u l=2.83u
 XMed  dp  clk_s dn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* replicas of the main hold nodes' loads
+* The tank sees a hold node's load only while that node tracks, and the
+* main nodes track while the pump and wincmp are off: their input devices
+* then have the drain low and the source left where the device stops
+* conducting, about a threshold above the gate. Each replica copies one input
+* device and is left in that same state, its source on a node of its own.
+XMrp  vss dp  rsp vdd sg13_lv_pmos w=2u   l=0.5u ng=1 as=0.68p   ad=0.68p   ps=4.68u pd=4.68u  ; pump input pair
+XMrn  vss dn  rsn vdd sg13_lv_pmos w=2u   l=0.5u ng=1 as=0.68p   ad=0.68p   ps=4.68u pd=4.68u
+XMhp  vss dp  rhp vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p  ad=0.204p  ps=1.88u pd=1.88u  ; wincmp, high side
+XMhn  vss dn  rhn vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p  ad=0.204p  ps=1.88u pd=1.88u
+XMlp  vss dp  rlp vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p  ad=0.204p  ps=1.88u pd=1.88u  ; wincmp, low side
+XMln  vss dn  rln vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p  ad=0.204p  ps=1.88u pd=1.88u
+
 * wire loads
 Cw_sp   sp  vss {cw_sampler_in}
 Cw_sn   sn  vss {cw_sampler_in}
 Cw_vsp  vsp vss {cw_sampler_hold}
 Cw_vsn  vsn vss {cw_sampler_hold}
+Cw_dp   dp  vss {cw_sampler_hold}
+Cw_dn   dn  vss {cw_sampler_hold}
+Cw_dpw  dp  vss {cw_wincmp_in}
+Cw_dnw  dn  vss {cw_wincmp_in}
 .ends sampler

@@ -39,13 +39,13 @@ XCvb  vb  vss cap_cmim w=20u l=20u
 XCt   tl vss cap_cmim w=36.5u l=36.5u
 
 * tail DAC
-* ib is 20 uA, vdd/4 across rppd. The base mirror gives 32 ib (0.64 mA)
-* whenever enabled, and each LSB adds one ib, so codes 0 to 31 give 0.64 to
-* 1.26 mA. A step moves the amplitude by about 6 mV, well inside the
-* stress margin; the range covers the calibration at every corner.
+* ib is 20 uA, vdd/4 across rppd. The base mirror gives 40 ib whenever
+* enabled, and each LSB adds one ib: codes 0 to 31 give about 0.75 to
+* 1.3 mA at tt (the outputs sit lower than the diode). A step moves the
+* amplitude by about 5 mV, well inside the stress margin.
 XMd   ib ib vss vss sg13_lv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMoff ib enb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtb  tl  ib vss vss sg13_lv_nmos w=64u  l=0.5u ng=16 as=13.4p ad=12.2p ps=78.7u pd=70.1u
+XMtb  tl  ib vss vss sg13_lv_nmos w=80u  l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
 XMt0  x0  ib vss vss sg13_lv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMt1  x1  ib vss vss sg13_lv_nmos w=4u   l=0.5u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMt2  x2  ib vss vss sg13_lv_nmos w=8u   l=0.5u ng=4  as=2.12p ad=1.52p ps=14.1u pd=9.52u

@@ -1,0 +1,201 @@
+# ----------------------------------------------------------------------------
+# test_oscmeas.py  oscillator bench measurements on known waveforms
+# ----------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import oscmeas  # noqa: E402
+
+VDD = 1.2
+NS = 1e-9
+
+
+def grid(span, step=3e-12, seed=1):
+    """Unequal time steps, as a simulator takes."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5 * step, 1.5 * step, int(span / step) + 100)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= span]
+
+
+def tank(t, frequency, amplitude):
+    phase = 2 * np.pi * frequency * t + 0.3
+    return VDD + amplitude * np.sin(phase), VDD - amplitude * np.sin(phase)
+
+
+# ----------------------------------------------------------------------------
+# Frequency and amplitude
+# ----------------------------------------------------------------------------
+def test_frequency_of_a_sine():
+    t = grid(4 * NS)
+    positive, negative = tank(t, 6.4e9, 0.2)
+    assert oscmeas.frequency(t, positive - negative, 1 * NS) == pytest.approx(6.4e9, rel=1e-5)
+
+
+def test_frequency_tells_close_tones_apart():
+    t = grid(4 * NS)
+    low = oscmeas.frequency(t, np.subtract(*tank(t, 6.400e9, 0.2)), 1 * NS)
+    high = oscmeas.frequency(t, np.subtract(*tank(t, 6.401e9, 0.2)), 1 * NS)
+    assert high - low == pytest.approx(1e6, rel=0.02)
+
+
+def test_frequency_without_oscillation_fails():
+    t = grid(4 * NS)
+    with pytest.raises(ValueError):
+        oscmeas.frequency(t, 1e-3 * np.exp(-t / 1e-10), 1 * NS)
+
+
+def test_amplitude_is_a_side():
+    t = grid(4 * NS)
+    positive, negative = tank(t, 6.4e9, 0.2)
+    assert oscmeas.amplitude(t, positive, negative, 1 * NS) == pytest.approx(0.2, rel=2e-3)
+
+
+# ----------------------------------------------------------------------------
+# Overlap of adjacent codes
+# ----------------------------------------------------------------------------
+def test_overlap_is_the_worst_pair():
+    low = [6.80, 6.78, 6.76, 6.74]
+    high = [6.83, 6.81, 6.785, 6.77]
+    worst, pair = oscmeas.overlap(low, high)
+    assert worst == pytest.approx(0.005)
+    assert pair == (1, 2)
+
+
+def test_overlap_in_both_orders():
+    low = [6.80, 6.78, 6.76, 6.74]
+    high = [6.83, 6.81, 6.785, 6.77]
+    # the same codes numbered the other way, and the window's ends swapped
+    worst, pair = oscmeas.overlap(high[::-1], low[::-1])
+    assert worst == pytest.approx(0.005)
+    assert pair == (1, 2)
+
+
+def test_overlap_gap_is_negative():
+    worst, pair = oscmeas.overlap([6.80, 6.70], [6.82, 6.75])
+    assert worst == pytest.approx(-0.05)
+    assert pair == (0, 1)
+
+
+def test_overlap_needs_two_codes():
+    with pytest.raises(ValueError):
+        oscmeas.overlap([6.8], [6.9])
+    with pytest.raises(ValueError):
+        oscmeas.overlap([6.8, 6.7], [6.9])
+
+
+# ----------------------------------------------------------------------------
+# Device stress
+# ----------------------------------------------------------------------------
+def test_stress_is_the_worst_pair_of_the_worst_device():
+    t = np.linspace(0, 1, 101)
+    voltages = {"0": 0.0, "vdd": VDD, "d": VDD + 0.3 * np.sin(2 * np.pi * t), "g": 0.6 - 0.2 * np.sin(2 * np.pi * t),
+                "s": 0.2 + 0 * t}
+    devices = {"m1": ["d", "g", "s", "0"], "m2": ["vdd", "g", "vdd", "vdd"]}
+    worst, where = oscmeas.stress(devices, voltages)
+    # drain to bulk, 1.5 V, beats drain to gate, 1.1 V
+    assert worst == pytest.approx(VDD + 0.3, rel=1e-6)
+    assert where == ("m1", "d", "0")
+    devices["m1"] = ["d", "g", "s", "s"]
+    worst, where = oscmeas.stress(devices, voltages)
+    assert worst == pytest.approx(VDD + 0.3 - 0.2, rel=1e-6)
+    assert where == ("m1", "d", "s")
+
+
+def test_stress_in_both_orders():
+    voltages = {"a": np.array([0.0, 1.5]), "b": np.array([0.0, 0.1]), "0": 0.0}
+    first, _ = oscmeas.stress({"m1": ["a", "0"], "m2": ["b", "0"]}, voltages)
+    second, _ = oscmeas.stress({"m2": ["b", "0"], "m1": ["a", "0"]}, voltages)
+    assert first == second == pytest.approx(1.5)
+    # a negative swing counts as much as a positive one
+    worst, where = oscmeas.stress({"m": ["0", "b"], "n": ["a", "b"]}, {"a": np.array([-1.7, 0.0]), "b": 0.0, "0": 0.0})
+    assert worst == pytest.approx(1.7)
+    assert where == ("n", "a", "b")
+
+
+def test_stress_without_a_waveform_fails():
+    with pytest.raises(ValueError):
+        oscmeas.stress({"m1": ["d", "x"]}, {"d": np.zeros(3)})
+    with pytest.raises(ValueError):
+        oscmeas.stress({}, {"d": np.zeros(3)})
+
+
+# ----------------------------------------------------------------------------
+# Conduction angle
+# ----------------------------------------------------------------------------
+def truncated_cosine(t, frequency, half_angle):
+    phase = 2 * np.pi * frequency * t
+    return np.maximum(np.cos(phase) - math.cos(half_angle), 0.0) / (1 - math.cos(half_angle))
+
+
+@pytest.mark.parametrize("angle", [90, 150, 240])
+def test_conduction_angle_of_truncated_cosines(angle):
+    t = grid(5 * NS, step=1e-12)
+    current = 2e-3 * truncated_cosine(t, 6.4e9, math.radians(angle / 2))
+    # the share above 5 % of the peak, in closed form
+    expected = 2 * math.degrees(math.acos(0.05 + 0.95 * math.cos(math.radians(angle / 2))))
+    measured = oscmeas.conduction_angle(t, current, 1 / 6.4e9, 1 * NS)
+    assert measured == pytest.approx(expected, abs=1.0)
+
+
+def test_conduction_angle_of_a_square_half_wave():
+    t = grid(5 * NS, step=1e-12)
+    current = np.where(np.sin(2 * np.pi * 6.4e9 * t) > 0, 1e-3, 0.0)
+    assert oscmeas.conduction_angle(t, current, 1 / 6.4e9, 1 * NS) == pytest.approx(180, abs=2.0)
+
+
+def test_conduction_angle_needs_current_and_periods():
+    t = grid(5 * NS, step=1e-12)
+    with pytest.raises(ValueError):
+        oscmeas.conduction_angle(t, np.zeros_like(t), 1 / 6.4e9, 1 * NS)
+    with pytest.raises(ValueError):
+        oscmeas.conduction_angle(t, np.ones_like(t), 1 / 6.4e9, 4.9 * NS)
+
+
+# ----------------------------------------------------------------------------
+# Kvco, spread and calibration
+# ----------------------------------------------------------------------------
+def test_slopes_and_spread():
+    middles, kvco = oscmeas.slopes([0.3, 0.5, 0.7], [6.30e9, 6.316e9, 6.328e9])
+    assert middles == pytest.approx([0.4, 0.6])
+    assert kvco == pytest.approx([80e6, 60e6])
+    assert oscmeas.spread_percent(kvco) == pytest.approx(100 * 10 / 70)
+    assert oscmeas.spread_percent(kvco[::-1]) == pytest.approx(100 * 10 / 70)
+    with pytest.raises(ValueError):
+        oscmeas.slopes([0.5, 0.3], [6.3e9, 6.31e9])
+
+
+def test_calibration_counts_up_from_the_start_code():
+    trips = {0: False, 1: False, 2: True, 3: True}
+    assert oscmeas.calibrated_code(trips, 0) == 2
+    assert oscmeas.calibrated_code(trips, 3) == 3
+    with pytest.raises(ValueError):
+        oscmeas.calibrated_code({0: False, 1: False}, 0)
+    # a code skipped by the count is never assumed
+    with pytest.raises(ValueError):
+        oscmeas.calibrated_code({0: False, 2: True}, 0)
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+def test_table_reads_its_columns(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("time v(outp) v(outn)\n0 1.2 1.2\n1e-12 1.3 1.1\n2e-12 1.25 1.15\n")
+    columns = oscmeas.read_table(path, ["v(outp)", "v(outn)"])
+    assert columns["v(outn)"] == pytest.approx([1.2, 1.1, 1.15])
+
+
+@pytest.mark.parametrize("name", ["oscmeas_garbled.txt", "oscmeas_no_outn.txt", "oscmeas_time_back.txt",
+                                  "oscmeas_short_row.txt", "oscmeas_missing.txt"])
+def test_bad_tables_fail(name):
+    with pytest.raises(ValueError):
+        oscmeas.read_table(CASES / name, ["v(outp)", "v(outn)"])
