@@ -34,12 +34,12 @@ BOLTZMANN = 1.380649e-23
 HARMONIC    = 32              # mode A, 6.4 GHz
 BAND_LOW    = 10e3            # integration band
 BAND_HIGH   = 100e6
-KICKS       = 32              # differential kicks, one every KICK_CYCLES
-KICK_CYCLES = 10
+KICKS       = 28              # differential kicks, one every KICK_CYCLES
+KICK_CYCLES = 9
 SETTLE      = 4               # cycles skipped after each kick
-START_NS    = 6               # run that measures the period for the kick spacing
-WARM_NS     = 8               # amplitude settles before the first kick
-PUSH_NS     = 12              # after the tail step, for the pushing
+START_NS    = 5               # run that measures the period for the kick spacing
+WARM_NS     = 6               # amplitude settles before the first kick
+PUSH_NS     = 10              # after the tail step, for the pushing
 KICK_EDGE   = 10e-12          # kick source edge
 STEP        = 0.75e-12        # largest time step, about 200 a cycle
 PHASES      = 24              # bias points across one cycle
@@ -809,6 +809,9 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
         "kd_ua_rad": gain[3] * 1e6,
         "runtime_s": time.time() - started,
     })
+    names = list(out)
+    np.savetxt(folder / "noise_density.txt", np.column_stack([f] + [out[name] for name in names]),
+               header="frequency_hz " + " ".join(names), comments="# output phase noise, rad^2/Hz: ")
     stage("done")
     return {"figures": figures, "frequency": f, "output": out, "free": oscillator_sources,
             "kicks": (kick_phases, kick_values), "coefficients": coefficients}
