@@ -9,11 +9,14 @@ SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD). The logic is not
 in this run: kit tie cells hold the codes, the enables and the helper's idle
 inputs, and one kit flip-flop divides ref200 by two for clk100.
 
-Presets stand in for what start-up would leave. Short open-loop runs (pump
-off, vctrl held on its capacitors) find the band code whose window holds
-6.4 GHz, the control voltage for 6.4 GHz, and the sampler's lock point. A short
-closed run from the lock point refines the control voltage, and the closed run
-then starts there with the phase displaced by START_RAD.
+The band code is the one the logic's search picks: a binary search over the
+bank at vctrl = vmid on the oscillator's measured frequencies, ending on the
+nearer of the closest codes found high and low. Short open-loop runs (pump
+off, vctrl held on its capacitors) at that code then give the control voltage
+for 6.4 GHz and the sampler's lock point. A short closed run from the lock
+point refines the control voltage, and the closed run starts there with the
+phase displaced by START_RAD. It runs on until the lock point itself has
+settled: its drift over the judged window under DRIFT_PS.
 """
 import math
 import os
@@ -38,16 +41,19 @@ FREF       = 200e6
 HARMONIC   = 32            # mode A
 RATIO      = 64            # VCO cycles per cnt cycle
 C1, C2     = 30e-12, 0.6e-12
-BAND_START = {"tt": 36, "slow": 27, "fast": 49}   # codes tried first, from earlier runs
-BAND_LSB   = 19e6          # bank step, for the next code to try
+BAND_BITS  = 6
 TAIL       = 12            # tail code: about 0.3 V a side at tt
-VCTRL_LOW, VCTRL_MID, VCTRL_HIGH = 0.45, 0.6, 0.75
+VCTRL_LOW, VCTRL_HIGH = 0.45, 0.75
 VCTRL_WINDOW = (0.3, 0.9)  # control window
 START_RAD  = 0.3           # phase displacement at the first sampling instant
-PRE_NS     = 16            # each open-loop run
+SEARCH_NS  = 10            # each open-loop run of the band search
+PRE_NS     = 16            # each open-loop run at the chosen code
 PROBE_NS   = 50            # the closed run that refines vctrl
 PROBE_PERIODS = 4          # its last periods, averaged
-RUN_NS     = 220           # the closed run
+RUN_NS     = 220           # the closed run, before any extension
+EXTEND_NS  = 100           # each extension while the lock point drifts
+EXTENSIONS = 4             # at most
+DRIFT_PS   = 0.2           # a tenth of the hold limit
 BAND_PS    = 1.0           # settling band
 STEP_PS    = 3             # largest time step: about 50 a VCO cycle
 REF_DELAY  = 1e-9          # reference start in the open-loop runs
@@ -70,15 +76,32 @@ def reference(delay, edge=100e-12):
     return f"pwl({text}) r={delay + edge / 2:.6e}"
 
 
+PROBES = ["xpll.outp", "xpll.outn", "xpll.clk_s", "cnt", "xpll.vctrl", "xpll.xlpf.c1", "xpll.vsp", "xpll.vsn",
+          "settled", "xpll.vmid"]
+
+
+def probes():
+    return " ".join(f"v({name})" for name in PROBES) + " i(v1)"
+
+
 def deck(setup, band, vctrl, delay, stop_ns, closed, table):
-    """One transient of the top level; closed=False holds the pump off."""
+    """One transient of the top level; closed=False holds the pump off.
+
+    With a table the deck runs itself and writes it; without, it is left to
+    the commands of a paused run (paused()).
+    """
     band_bits = " ".join(bits(band, 6))
     tail_bits = " ".join(bits(TAIL, 5))
     pump = "hi" if closed else "lo"
     # signoff's header carries the wire loads where the configuration lists them
     wires = "" if "wires.spice" in Path(setup["header"]).read_text() else f".include {ROOT}/circuits/wires.spice\n"
-    probes = "time v(xpll.outp) v(xpll.outn) v(xpll.clk_s) v(cnt) v(xpll.vctrl) v(xpll.xlpf.c1) " \
-             "v(xpll.vsp) v(xpll.vsn) i(v1)"
+    control = f"""
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {table} {probes()}
+.endc""" if table else ""
     return f"""* pesspll loop, {setup['corner']}, band {band}, vctrl {vctrl:.4f}, {'closed' if closed else 'open'}
 .include {setup['header']}
 .include {setup['netlist']}
@@ -117,66 +140,118 @@ Cqn     clk_qn 0 150f
 .ic v(xpll.ip)={{vdd-0.1}} v(xpll.in)={{vdd-0.4}} v(xpll.xdiv2.ap)={{vdd-0.1}} v(xpll.xdiv2.an)={{vdd-0.4}}
 +   v(xpll.xdiv2d.ap)={{vdd-0.1}} v(xpll.xdiv2d.an)={{vdd-0.4}}
 .option method=trap
-.save {probes.replace('time ', '')}
+.save {probes()}
 .tran 1p {stop_ns}n 0 {STEP_PS}p
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {table} {probes.replace('time ', '')}
-.endc
+{control}
 .end
 """
 
 
+def report(text):
+    print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
+def trouble(log, returncode):
+    """What went wrong in a run's log, or None."""
+    text = log.read_text(errors="replace")
+    found = re.search(r"(?im)^\s*(error|fatal)\b.*$|timestep too small.*$|simulation\(s\) aborted.*$", text)
+    if returncode != 0 or found:
+        return found.group(0).strip() if found else f"exit {returncode}"
+    return None
+
+
 def simulate(setup, decks):
-    """Run decks ({name: text}) side by side in the run folder; a failed run raises."""
+    """Run decks ({name: text}) one after another in the run folder; a failed run raises."""
     folder = setup["dir"]
-    started, running = time.time(), {}
+    started = time.time()
     for name, text in decks.items():
+        report(f"{name}: running ({time.time() - setup['started']:.0f} s into the bench)")
         (folder / f"{name}.sp").write_text(text)
-        stream = open(folder / f"{name}.log", "w")
-        running[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
-                                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL), stream)
-    for name, (process, stream) in running.items():
-        process.wait()
-        stream.close()
-    for name, (process, _) in running.items():
-        log = folder / f"{name}.log"
-        text = log.read_text(errors="replace")
-        trouble = re.search(r"(?im)^\s*(error|fatal)\b.*$|timestep too small.*$|simulation\(s\) aborted.*$", text)
-        if process.returncode != 0 or trouble:
-            what = trouble.group(0).strip() if trouble else f"exit {process.returncode}"
-            raise RuntimeError(f"ngspice {name}: {what}; see {log}")
+        with open(folder / f"{name}.log", "w") as stream:
+            process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
+                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        problem = trouble(folder / f"{name}.log", process.returncode)
+        if problem:
+            raise RuntimeError(f"ngspice {name}: {problem}; see {folder / name}.log")
     return time.time() - started
+
+
+class Paused:
+    """One transient in ngspice's pipe mode, paused at chosen times to read its table."""
+
+    MARK = "LOOP_PAUSED"
+
+    def __init__(self, setup, name, text):
+        self.folder, self.name = setup["dir"], name
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        for line in (f"source {name}.sp", "set wr_singlescale", "set wr_vecnames"):
+            self.command(line)
+        self.started = False
+
+    def command(self, line):
+        self.process.stdin.write(line + "\n")
+        self.process.stdin.flush()
+
+    def run_to(self, stop_ns, table):
+        """Simulate up to stop_ns and write the table of everything so far."""
+        self.command("delete all")
+        self.command(f"stop when time > {stop_ns}n")
+        self.command("resume" if self.started else "run")
+        self.started = True
+        self.command(f"wrdata {table} {probes()}")
+        self.command(f"echo {self.MARK}")
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+        else:
+            self.close()
+            raise RuntimeError(f"ngspice {self.name} ended before {stop_ns} ns; see {self.folder / self.name}.log")
+        self.log.flush()
+        problem = trouble(self.folder / f"{self.name}.log", 0)
+        if problem:
+            self.close()
+            raise RuntimeError(f"ngspice {self.name}: {problem}; see {self.folder / self.name}.log")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.command("quit")
+            try:
+                self.process.communicate(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.communicate()
+        self.log.close()
 
 
 # ----------------------------------------------------------------------------
 # Open-loop runs
 # ----------------------------------------------------------------------------
-def open_loop(setup, band, voltages):
+def open_loop(setup, band, voltages, stop_ns=PRE_NS):
     """For each control voltage, pump off: tank frequency, sampling instants, crossings, held voltages."""
-    names = {vctrl: f"open_b{band}_v{int(round(vctrl * 1000))}" for vctrl in voltages}
-    simulate(setup, {name: deck(setup, band, vctrl, REF_DELAY, PRE_NS, False, f"{name}.txt")
+    names = {vctrl: f"open_b{band}_v{int(round(vctrl * 1000))}_{stop_ns}" for vctrl in voltages}
+    simulate(setup, {name: deck(setup, band, vctrl, REF_DELAY, stop_ns, False, f"{name}.txt")
                      for vctrl, name in names.items()})
     runs = []
     for vctrl, name in names.items():
         data = meas.read_table(setup["dir"] / f"{name}.txt",
-                               ["xpll.outp", "xpll.outn", "xpll.clk_s", "xpll.vsp", "xpll.vsn"])
+                               ["xpll.outp", "xpll.outn", "xpll.clk_s", "xpll.vsp", "xpll.vsn", "xpll.vmid"])
         t = data["time"]
         tank = data["xpll.outp"] - data["xpll.outn"]
         falling = meas.crossings(t, tank, 0.0, "falling")
-        settled = falling[falling > PRE_NS * 1e-9 / 3]
+        settled = falling[falling > stop_ns * 1e-9 / 3]
         if len(settled) < 20:
             raise RuntimeError(f"{name}: the oscillator did not run ({len(settled)} crossings)")
         frequency = (len(settled) - 1) / (settled[-1] - settled[0])
 
         samples = meas.crossings(t, data["xpll.clk_s"], setup["vdd"] / 2, "falling")
-        samples = samples[(samples > PRE_NS * 1e-9 / 3) & (samples < t[-1] - 1.5e-9)]
+        samples = samples[(samples > stop_ns * 1e-9 / 3) & (samples < t[-1] - 1.5e-9)]
         held = np.interp(samples + 1e-9, t, data["xpll.vsp"] - data["xpll.vsn"])
         runs.append({"vctrl": vctrl, "frequency": frequency, "falling": falling,
-                     "samples": samples, "held": held})
+                     "samples": samples, "held": held, "vmid": data["xpll.vmid"][-1]})
     return runs
 
 
@@ -204,44 +279,55 @@ def lock_point(runs):
     return -phi / (2 * math.pi) * period, gain
 
 
+def band_search(measure, target, count=BAND_BITS):
+    """The logic's search: binary over the bank, then the nearer of the closest codes found high and low.
+
+    measure(code) gives the frequency at vctrl = vmid. A higher code adds
+    capacitance, so a code running fast keeps its bit. Returns the code and
+    every code measured with its frequency.
+    """
+    code, seen = 0, {}
+    for bit in reversed(range(count)):
+        trial = code | 1 << bit
+        seen[trial] = measure(trial)
+        if seen[trial] > target:
+            code = trial
+    high = [trial for trial in seen if seen[trial] > target]
+    low = [trial for trial in seen if seen[trial] <= target]
+    nearest = []
+    if high:
+        nearest.append(min(high, key=lambda trial: seen[trial] - target))
+    if low:
+        nearest.append(min(low, key=lambda trial: target - seen[trial]))
+    return min(nearest, key=lambda trial: abs(seen[trial] - target)), seen
+
+
 def preset(setup):
     """Band code, control voltage and reference delay for the closed run."""
     target = HARMONIC * FREF
+    vmid = setup["vdd"] / 2
 
-    # band: the code whose frequency at vmid is nearest the target
-    band, step, seen = BAND_START.get(setup["corner"], 32), BAND_LSB, {}
-    for _ in range(5):
-        seen[band] = open_loop(setup, band, [VCTRL_MID])[0]
-        error = seen[band]["frequency"] - target
-        others = [code for code in seen if code != band]
-        if others:
-            other = min(others, key=lambda code: abs(code - band))
-            step = abs((seen[other]["frequency"] - seen[band]["frequency"]) / (other - band)) or step
-        # a higher code adds capacitance, so it lowers the frequency
-        move = int(round(error / step))
-        if move == 0 or band + move in seen or not 0 <= band + move <= 63:
-            break
-        band += move
-    band = min(seen, key=lambda code: abs(seen[code]["frequency"] - target))
+    # band: the code that the logic's search picks at vmid
+    def measure(code):
+        return open_loop(setup, code, [vmid], SEARCH_NS)[0]["frequency"]
 
-    # control voltage for the target, from three points about vmid; where the
-    # window misses it, the next code towards it
-    for _ in range(3):
-        middle = seen[band] if band in seen else open_loop(setup, band, [VCTRL_MID])[0]
-        low, high = open_loop(setup, band, [VCTRL_LOW, VCTRL_HIGH])
-        runs = [low, middle, high]
-        voltages = [run["vctrl"] for run in runs]
-        frequencies = [run["frequency"] for run in runs]
-        curve = np.polyfit(voltages, frequencies, 2)
-        roots = [root.real for root in np.roots(curve - [0, 0, target])
-                 if abs(root.imag) < 1e-9 and VCTRL_WINDOW[0] <= root.real <= VCTRL_WINDOW[1]]
-        if roots:
-            break
-        band += 1 if min(frequencies) > target else -1
-    else:
+    band, seen = band_search(measure, target)
+    searched = {code: round(frequency / 1e6, 2) for code, frequency in seen.items()}
+    report(f"band search at vmid: {searched} MHz, code {band}")
+
+    # control voltage for the target, from three points about vmid; none in
+    # the window is the logic's band failure
+    low, middle, high = open_loop(setup, band, [VCTRL_LOW, vmid, VCTRL_HIGH])
+    runs = [low, middle, high]
+    voltages = [run["vctrl"] for run in runs]
+    frequencies = [run["frequency"] for run in runs]
+    curve = np.polyfit(voltages, frequencies, 2)
+    roots = [root.real for root in np.roots(curve - [0, 0, target])
+             if abs(root.imag) < 1e-9 and VCTRL_WINDOW[0] <= root.real <= VCTRL_WINDOW[1]]
+    if not roots:
         raise RuntimeError(f"band {band}: no control voltage in {VCTRL_WINDOW} V gives "
-                           f"{target / 1e9:.3f} GHz ({frequencies})")
-    vctrl = min(roots, key=lambda root: abs(root - VCTRL_MID))
+                           f"{target / 1e9:.3f} GHz ({frequencies}): the search's band failure")
+    vctrl = min(roots, key=lambda root: abs(root - vmid))
     slope = np.polyval(np.polyder(curve), vctrl)
 
     offset, gain = lock_point(runs)
@@ -256,7 +342,8 @@ def preset(setup):
     for name, displacement in (("delay", START_RAD), ("delay_lock", 0.0)):
         shift = (crossing - first) - (offset + displacement / (2 * math.pi) * period)
         delays[name] = REF_DELAY + shift - round(shift / period) * period
-    return {"band": band, "vctrl": vctrl, "kvco": slope, "offset": offset, "gain": gain, **delays}
+    return {"band": band, "vctrl": vctrl, "kvco": slope, "offset": offset, "gain": gain,
+            "start_error": middle["frequency"] - target, "vmid": middle["vmid"], **delays}
 
 
 def refine(setup, start):
@@ -294,20 +381,43 @@ def holding_voltage(t, vctrl, samples, error, kvco, periods=PROBE_PERIODS):
 # ----------------------------------------------------------------------------
 # Closed run and figures
 # ----------------------------------------------------------------------------
-def closed_loop(setup, start):
-    table = setup["dir"] / "closed.txt"
-    seconds = simulate(setup, {"closed": deck(setup, start["band"], start["vctrl"], start["delay"],
-                                              RUN_NS, True, table.name)})
+def closed_figures(setup, start, table):
     data = meas.read_table(table, ["xpll.outp", "xpll.outn", "xpll.clk_s", "cnt", "xpll.vctrl",
-                                   "xpll.xlpf.c1", "i(v1)"])
-    results = meas.loop_figures(data["time"], data["xpll.outp"] - data["xpll.outn"], data["xpll.clk_s"],
-                                data["cnt"], data["xpll.vctrl"], data["xpll.xlpf.c1"], data["i(v1)"],
-                                fref=FREF, harmonic=HARMONIC, ratio=RATIO, vdd=setup["vdd"], c1=C1, c2=C2,
-                                kvco_sign=1 if start["kvco"] > 0 else -1, edge="falling",
-                                band=BAND_PS * 1e-12)
-    values = {"closed_run_s": seconds}
+                                   "xpll.xlpf.c1", "i(v1)", "settled"])
+    return meas.loop_figures(data["time"], data["xpll.outp"] - data["xpll.outn"], data["xpll.clk_s"],
+                             data["cnt"], data["xpll.vctrl"], data["xpll.xlpf.c1"], data["i(v1)"],
+                             fref=FREF, harmonic=HARMONIC, ratio=RATIO, vdd=setup["vdd"], c1=C1, c2=C2,
+                             kvco_sign=1 if start["kvco"] > 0 else -1, edge="falling",
+                             band=BAND_PS * 1e-12, settled=data["settled"])
+
+
+def closed_loop(setup, start):
+    """The closed run, extended by EXTEND_NS while the lock point drifts by DRIFT_PS or more."""
+    table = setup["dir"] / "closed.txt"
+    started = time.time()
+    limit = RUN_NS + EXTENSIONS * EXTEND_NS
+    run = Paused(setup, "closed", deck(setup, start["band"], start["vctrl"], start["delay"], limit + 1, True, None))
+    try:
+        stop = RUN_NS
+        while True:
+            report(f"closed: running to {stop} ns ({time.time() - setup['started']:.0f} s into the bench)")
+            run.run_to(stop, table.name)
+            results = closed_figures(setup, start, table)
+            drift = results["drift_ps"]
+            report(f"closed: {stop} ns simulated in {time.time() - started:.0f} s, lock point drift "
+                   f"{drift if isinstance(drift, ValueError) else f'{drift:.3f} ps'}")
+            if isinstance(drift, ValueError) or drift < DRIFT_PS or stop >= limit:
+                break
+            stop += EXTEND_NS
+    finally:
+        run.close()
+    values = {"closed_run_s": time.time() - started, "closed_run_ns": stop}
     values.update({name: value for name, value in results.items() if not isinstance(value, ValueError)})
     problems = [f"{name}: {value}" for name, value in results.items() if isinstance(value, ValueError)]
+    if not isinstance(drift, ValueError) and drift >= DRIFT_PS:
+        problems.append(f"drift_ps: the lock point still drifts {drift:.3f} ps after {stop} ns")
+        values.pop("hold_pp_ps", None)
+        values.pop("settle_ns", None)
     return values, problems
 
 
@@ -321,6 +431,7 @@ def main():
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "stdcells": Path(os.environ["PDK_ROOT"]) / STDCELLS,
         "dir": folder,
+        "started": started,
     }
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -337,6 +448,8 @@ def main():
         print(f"loop: not measured, {problem}", file=sys.stderr)
     record = {
         "band_code": start["band"],
+        "start_error_mhz": start["start_error"] / 1e6,
+        "vmid_v": start["vmid"],
         "tail_code": TAIL,
         "vctrl_open_v": start["open_vctrl"],
         "vctrl_preset_v": start["vctrl"],

@@ -129,6 +129,40 @@ def settle_time(t_sample, error, band, t_start, count=LAST):
     return t_sample[outside[-1] + 1] - t_start
 
 
+def drift(t_sample, error, count=LAST):
+    """Movement of the lock point over the last instants: the fitted line's slope times their span."""
+    held = last(error, count, "sampling instants")
+    times = last(t_sample, count, "sampling instants")
+    slope = np.polyfit(times - times[0], held, 1)[0]
+    return abs(slope * (times[-1] - times[0]))
+
+
+def frequency_error(t_tank, start, end, target):
+    """Tank frequency from its crossings between start and end, less the target."""
+    inside = t_tank[(t_tank >= start) & (t_tank <= end)]
+    if len(inside) < 3:
+        raise ValueError(f"{len(inside)} tank crossings between {start * 1e9:.3f} and "
+                         f"{end * 1e9:.3f} ns, at least 3 needed")
+    return (len(inside) - 1) / (inside[-1] - inside[0]) - target
+
+
+def flag_time(t, flag, vdd):
+    """Time at which a logic flag rose for the last time; an error if it ends low or never rose."""
+    high = flag >= vdd / 2
+    if not high[-1]:
+        raise ValueError("the flag is low at the end of the run")
+    if high.all():
+        raise ValueError("the flag is high from the start of the run: no rise to time")
+    return crossings(t, flag, vdd / 2, "rising")[-1]
+
+
+def settled_low(t_sample, t, settled, vdd, count=LAST):
+    """Decisions of settled read low, each just before the next sampling instant, over the last instants."""
+    instants = last(t_sample, count + 1, "sampling instants")
+    reads = instants[1:] - 0.1e-9
+    return int(np.sum(np.interp(reads, t, settled) < vdd / 2))
+
+
 def count_error(t_sample, t_divided, ratio, harmonic, periods=WINDOW):
     """Distance of the VCO cycles in the last periods, from the divided clock, to the harmonic's count."""
     instants = last(t_sample, periods + 1, "sampling instants")
@@ -212,6 +246,7 @@ def arguments(argv):
     parser.add_argument("--vctrl",     default="vctrl")
     parser.add_argument("--c1-node",   default="c1")
     parser.add_argument("--supply",    default="i(vdd)")
+    parser.add_argument("--settled",   default="", help="wincmp's output, when the table has it")
     options = parser.parse_args(argv)
 
     for name in ("fref", "harmonic", "ratio", "vdd", "band_ps"):
@@ -227,7 +262,7 @@ def arguments(argv):
 
 
 def loop_figures(t, tank, sample, divided, vctrl, v_c1, supply, *, fref, harmonic, ratio, vdd,
-                 c1, c2, kvco_sign, edge, band):
+                 c1, c2, kvco_sign, edge, band, settled=None):
     """Each figure of a closed run, or the ValueError that stopped it.
 
     The loop settles to a lock point offset from the sampling instant, so the
@@ -254,12 +289,15 @@ def loop_figures(t, tank, sample, divided, vctrl, v_c1, supply, *, fref, harmoni
         "phase_start_ps":  lambda: (errors()[0] - final()) * 1e12,
         "phase_final_ps":  lambda: final() * 1e12,
         "hold_pp_ps":      lambda: hold_pp(errors()) * 1e12,
+        "drift_ps":        lambda: drift(t_sample, errors()) * 1e12,
         "settle_ns":       lambda: settle_time(t_sample, errors(), band, t[0]) * 1e9,
         "count_error":     lambda: count_error(t_sample, t_divided, ratio, harmonic),
         "correction_sign": lambda: correction_sign(t_sample, errors() - final(), t, v_c1, vctrl,
                                                    c1, c2, kvco_sign),
         "power_mw":        lambda: power_mw(t, supply, vdd, LAST / fref),
     }
+    if settled is not None:
+        measures["settled_low"] = lambda: settled_low(t_sample, t, settled, vdd)
     results = {}
     for name, measure in measures.items():
         try:
@@ -272,14 +310,15 @@ def loop_figures(t, tank, sample, divided, vctrl, v_c1, supply, *, fref, harmoni
 def figures(options):
     """Each figure's value, or the ValueError that stopped it."""
     positive, negative = options.tank
-    table = read_table(options.file, [positive, negative, options.sample, options.divided,
-                                      options.vctrl, options.c1_node, options.supply],
-                       time=options.time)
+    columns = [positive, negative, options.sample, options.divided, options.vctrl, options.c1_node,
+               options.supply] + ([options.settled] if options.settled else [])
+    table = read_table(options.file, columns, time=options.time)
     return loop_figures(table[options.time], table[positive] - table[negative], table[options.sample],
                         table[options.divided], table[options.vctrl], table[options.c1_node],
                         table[options.supply], fref=options.fref, harmonic=options.harmonic,
                         ratio=options.ratio, vdd=options.vdd, c1=options.c1, c2=options.c2,
-                        kvco_sign=options.kvco_sign, edge=options.edge, band=options.band_ps * 1e-12)
+                        kvco_sign=options.kvco_sign, edge=options.edge, band=options.band_ps * 1e-12,
+                        settled=table[options.settled] if options.settled else None)
 
 
 def main(argv=None):

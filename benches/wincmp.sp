@@ -1,65 +1,231 @@
+* wincmp.sp  window comparator decisions on a swept held error
 * ----------------------------------------------------------------------------
-* wincmp.sp  window comparator thresholds and kickback on hold caps
+* refbuf, sampler, pump, lpf, bias and wincmp as in the top level; a
+* 6.4 GHz tank stand-in behind 100 ohm a side drives the sampler. The tank
+* runs slightly slow, so its falling crossing comes a fixed step later at
+* each sampling instant. A coarse sweep (4 ps a period) finds the error at
+* which the held voltage crosses zero, where the loop locks; a fine sweep
+* (0.2 ps a period) then runs from 8 ps before that point to 8 ps after it.
+* Each decision of settled is read before the next sampling instant, beside
+* the phase error of that sample (positive: the tank's crossing is late) and
+* the held voltage. Errors are printed from the zero-held point.
 * ----------------------------------------------------------------------------
-* Run from the top after make headers: SPICE_USERINIT_DIR=build/spice ngspice -b benches/wincmp.sp
-.include ../build/header/tt.spice
-.include ../circuits/wincmp.spice
-.include ../circuits/wires.spice
-.param vcm = 0.4
-V1    vdd   0     {vdd}
-Vclk  clks  0     PULSE(0 {vdd} 5n 30p 30p 4.97n 10n)
-Rclk  clks  clk   50
-* threshold search: differential ramps 40 -> 80 mV over 40 cycles, then -40 -> -80
-Vdif  dif   0     PWL(0,26m 400n,36m 800n,26m 800.1n,-26m 1200n,-36m)
-Esp   sp    0     VOL = {vcm} + v(dif)
-Esn   sn    0     VOL = {vcm} - v(dif)
-Rp    sp    inp   1k
-Rn    sn    inn   1k
-Xdut  inp   inn   clk   settled  vdd  0  wincmp
-Xs    settled y   vdd 0 invload
-.subckt invload a y vdd vss
-XMp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends
-* kickback on 20 fF hold caps fed through 1 Mohm, 30 mV error
-Vkp   kp    0     {vcm+0.015}
-Vkn   kn    0     {vcm-0.015}
-Rkp   kp    hp    1meg
-Rkn   kn    hn    1meg
-Chp   hp    0     20f
-Chn   hn    0     20f
-Xkick hp    hn    clk   sk  vdd  0  wincmp
-* input capacitance with clk low
-Vac   ain   0     DC {vcm} AC 1
-Vacn  ainn  0     {vcm}
-Vclo  clo   0     0
-Xac   ain   ainn  clo   sac  vdd  0  wincmp
-.ic v(hp)={vcm+0.015} v(hn)={vcm-0.015}
+* signoff supplies the corner and the cells:
+*   signoff sim signoff/pesspll.toml wincmp --corner tt
+
+* tank amplitude: the calibrated target, 0.3 V a side
+.param amplitude = 0.3
+.param fvco      = 6.39488g
+.param crossing  = 3.516n
+
+* supply and reference
+V1       vdd    0      {vdd}
+Vref     src    0      PWL(0 {vdd/2} 0.95n {vdd/2} 1.05n {vdd} 3.45n {vdd} 3.55n 0 5.95n 0 6.05n {vdd}) r=1.05n
+Rref     src    refin  50
+
+* tank stand-in: v(outp) - v(outn) falls through zero at crossing
+Btp      tankp  0      V = {vdd} - {amplitude}*sin(2*pi*{fvco}*(time - {crossing}))
+Btn      tankn  0      V = {vdd} + {amplitude}*sin(2*pi*{fvco}*(time - {crossing}))
+Rtp      tankp  outp   100
+Rtn      tankn  outn   100
+
+* blocks; preset holds the filter at vmid, so the pump's output stays put
+Xbias    vdd vmid lvl ib_vco ib_pump ib_divq ib_qbuf ib_div2 ib_div2d ib_obuf vdd 0
++        bias
+Xrefbuf  refin vdd clk_s clk_sb equalize pgate ref200 vdd 0
++        refbuf
+Xsampler outp outn clk_s clk_sb equalize vsp vsn vdd 0
++        sampler
+Xpump    vsp vsn pgate 0 0 vdd ib_pump vctrl vdd 0
++        pump
+Xlpf     vctrl vdd vmid vdd 0
++        lpf
+Xwincmp  vsp vsn pgate settled vdd 0
++        wincmp
+
+* logic input on settled, and the other refbuf loads
+XMlp     sy settled vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMln     sy settled 0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Cref200  ref200 0      10f
+
 .option method=trap
 .control
-tran 5p 1200n 0 50p
-meas tran thr_up  find v(dif) when v(xdut.above)=0.6 rise=1 td=20n
-meas tran thr_dn  find v(dif) when v(xdut.above)=0.6 fall=1 td=420n
-meas tran ivdd avg i(V1) from=5n to=795n
-meas tran thr_lo find v(dif) when v(xdut.below)=0.6 rise=1 td=820n
-let vdk = v(hp)-v(hn)
-let vck = (v(hp)+v(hn))/2
-meas tran dk_before find vdk at=14.9n
-meas tran dk_after  find vdk at=16.5n
-meas tran dk_rst    find vdk at=20.9n
-meas tran pulse_w trig v(clk) val=0.6 td=14n rise=1 targ v(xdut.clkb) val=0.6 td=15n rise=1
-meas tran ck_before find vck at=14.9n
-meas tran ck_after  find vck at=15.1n
-meas tran ck_rst    find vck at=20.9n
-let threshold_up_mv = 2*thr_up*1e3
-let threshold_dn_mv = 2*thr_dn*1e3
-let threshold_lo_mv = 2*thr_lo*1e3
-let kick_dm_net_mv = (dk_after-dk_before)*1e3
-let kick_cm_clk_mv = (ck_after-ck_before)*1e3
-let power_uw = -ivdd*1.2e6/3
-print pulse_w threshold_up_mv threshold_dn_mv threshold_lo_mv kick_dm_net_mv kick_cm_clk_mv power_uw
-ac lin 1 1G 1G
-let cin_ff = -imag(i(vac))/(2*pi*1e9)*1e15
-print cin_ff
+
+* --- first sampling instant
+tran 1p 8n 0 4p
+let half = mean(v(vdd))/2
+meas tran first when v(clk_s)=$&half fall=1
+
+* --- coarse sweep: 4 ps a period from 44 ps early
+* Vectors stay with the plot of their run, so values that later runs need
+* are kept as variables.
+let start_coarse = first - 44e-12
+set start_coarse = "$&start_coarse"
+alterparam fvco = 6.39488g
+alterparam crossing = $start_coarse
+reset
+tran 1p 62n 0 4p
+let half = mean(v(vdd))/2
+let tank = v(outp) - v(outn)
+let held = v(vsp) - v(vsn)
+let coarse = 12
+let error_coarse = vector(coarse)
+let held_coarse = vector(coarse)
+let k = 1
+while k le coarse
+  meas tran sample when v(clk_s)=$&half fall=$&k
+  let from = sample - 78p
+  let hold = sample + 150p
+  meas tran late trig v(clk_s) val=$&half fall=$&k targ tank val=0 fall=1 td=$&from
+  meas tran vh find held at=$&hold
+  let error_coarse[k-1] = late
+  let held_coarse[k-1] = vh
+  let k = k + 1
+end
+
+* zero of the held voltage between two coarse samples
+let found = 0
+let zero = 0
+let k = 3
+while k lt coarse
+  if (found = 0) & (held_coarse[k-1]*held_coarse[k] le 0)
+    let share = held_coarse[k-1]/(held_coarse[k-1] - held_coarse[k])
+    let zero = error_coarse[k-1] + share*(error_coarse[k] - error_coarse[k-1])
+    let found = 1
+  end
+  let k = k + 1
+end
+if found = 0
+  echo "wincmp: the held voltage does not cross zero over the coarse sweep"
+end
+
+* --- fine sweep: 0.2 ps a period from 8 ps before the zero
+let start_fine = $start_coarse + (zero - 8e-12) - error_coarse[0]
+set zero = "$&zero"
+alterparam fvco = 6.399744g
+alterparam crossing = $&start_fine
+reset
+tran 1p 410n 0 4p
+let half      = mean(v(vdd))/2
+let tank      = v(outp) - v(outn)
+let held      = v(vsp) - v(vsn)
+let common    = (v(vsp) + v(vsn))/2
+let decisions = 80
+let error     = vector(decisions)
+let voltage   = vector(decisions)
+let state     = vector(decisions)
+let level     = vector(decisions)
+
+* each sample: phase error as one trig-targ difference (an absolute meas
+* time keeps seven digits), held voltage after the hold, settled before
+* the next sample
+let k = 1
+while k le decisions
+  meas tran sample when v(clk_s)=$&half fall=$&k
+  let from = sample - 78p
+  let hold = sample + 150p
+  let read = sample + 4.5n
+  meas tran late trig v(clk_s) val=$&half fall=$&k targ tank val=0 fall=1 td=$&from
+  meas tran vh find held at=$&hold
+  meas tran vc find common at=$&hold
+  meas tran vs find v(settled) at=$&read
+  let error[k-1]   = (late - $zero)*1e12
+  let voltage[k-1] = vh*1e3
+  let level[k-1]   = vc
+  let state[k-1]   = vs gt half
+  let k = k + 1
+end
+
+* window edges: settled must rise once and fall once
+let rises = 0
+let falls = 0
+let edge_low = 0
+let edge_high = 0
+let edge_low_mv = 0
+let edge_high_mv = 0
+let k = 1
+while k lt decisions
+  if state[k] & (state[k-1] = 0)
+    let rises = rises + 1
+    let edge_low = (error[k] + error[k-1])/2
+    let edge_low_mv = (voltage[k] + voltage[k-1])/2
+  end
+  if (state[k] = 0) & state[k-1]
+    let falls = falls + 1
+    let edge_high = (error[k] + error[k-1])/2
+    let edge_high_mv = (voltage[k] + voltage[k-1])/2
+  end
+  let k = k + 1
+end
+
+* decisions against the windows: high outside 3 ps, low inside 1 ps
+let false_settled = 0
+let missed_settled = 0
+let k = 0
+while k lt decisions
+  if state[k] & (abs(error[k]) gt 3)
+    let false_settled = false_settled + 1
+  end
+  if (state[k] = 0) & (abs(error[k]) lt 1)
+    let missed_settled = missed_settled + 1
+  end
+  let k = k + 1
+end
+
+* sampler gain about the zero-held point, from the samples within 2 ps
+let sum_xy = 0
+let sum_xx = 0
+let k = 0
+while k lt decisions
+  if abs(error[k]) lt 2
+    let radians = error[k]*1e-12*2*pi*6.4e9
+    let sum_xy = sum_xy + radians*voltage[k]*1e-3
+    let sum_xx = sum_xx + radians*radians
+  end
+  let k = k + 1
+end
+let gain_v_rad = sum_xy/sum_xx
+
+echo "decision  error_ps  held_mv  settled"
+let k = 0
+while k lt decisions
+  let e = error[k]
+  let h = voltage[k]
+  let s = state[k]
+  echo "$&k  $&e  $&h  $&s"
+  let k = k + 1
+end
+
+let window_low_ps  = -edge_low
+let window_high_ps = edge_high
+let window_ps      = max(window_low_ps, window_high_ps)
+let window_min_ps  = min(window_low_ps, window_high_ps)
+let window_low_mv  = -edge_low_mv
+let window_high_mv = edge_high_mv
+let hold_cm_v      = mean(level)
+let zero_ps        = $zero*1e12
+let first_ps       = error[0]
+let last_ps        = error[decisions-1]
+echo "zero_held_error_ps = $&zero_ps"
+echo "rises = $&rises"
+echo "falls = $&falls"
+echo "first_error_ps = $&first_ps"
+echo "last_error_ps = $&last_ps"
+echo "hold_cm_v = $&hold_cm_v"
+echo "sampler_gain_v_rad = $&gain_v_rad"
+* the window is printed only when the held voltage crossed zero and settled
+* rose once and fell once
+if (found = 1) & (rises = 1) & (falls = 1)
+  echo "window_low_mv = $&window_low_mv"
+  echo "window_high_mv = $&window_high_mv"
+  echo "window_low_ps = $&window_low_ps"
+  echo "window_high_ps = $&window_high_ps"
+  echo "window_ps = $&window_ps"
+  echo "window_min_ps = $&window_min_ps"
+else
+  echo "wincmp: settled rose $&rises and fell $&falls times; no window"
+end
+echo "false_settled = $&false_settled"
+echo "missed_settled = $&missed_settled"
 .endc
 .end

@@ -26,13 +26,14 @@ Xvco     outp outn vctrl band0 band1 band2 band3 band4 band5
 +        vco
 
 * detector, pump and filter
+* wincmp decides on the held sample inside the pump window, before eq
 Xsampler outp outn clk_s clk_sb eq vsp vsn vdd vss
 +        sampler
 Xpump    vsp vsn pgate up dn en_pump ib_pump vctrl vdd vss
 +        pump
 Xlpf     vctrl preset vmid vdd vss
 +        lpf
-Xwincmp  vsp vsn eq settled vdd vss
+Xwincmp  vsp vsn pgate settled vdd vss
 +        wincmp
 Xpkdet   outp outn clk100 lvl cmp vdd vss
 +        pkdet

@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * wincmp.spice  clocked window comparator on the held sampler error
 * ----------------------------------------------------------------------------
-* settled is high when |vsp - vsn| < vdd/20 (60 mV at 1.2 V), decided on each
-* rising clk. PMOS inputs for the 0.4 V common mode of the hold caps.
+* settled is high when |vsp - vsn| < vdd/60 (20 mV at 1.2 V), decided on each
+* rising clk. Clocked by pgate, so it decides on the held sample, after the
+* hold and before eq. PMOS inputs for the hold caps' 0.30-0.34 V common mode.
 * Threshold spread: about 11 mV one sigma from device mismatch (tt).
 
 * one side of the window: q goes high when (ap - an) > (rp - rn)
@@ -49,28 +50,12 @@ XM25 sqb   q     vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 
 .subckt wincmp vsp vsn clk settled vdd vss
 
-* threshold divider, 20 units of 5 kohm
-* vrn = 6/20 vdd, vrp = 7/20 vdd: 60 mV apart around the 0.4 V input level.
-XR1  vdd   t12   vss  rppd w=0.5u l=9.6u b=0
-XR2  t12   t11   vss  rppd w=0.5u l=9.6u b=0
-XR3  t11   t10   vss  rppd w=0.5u l=9.6u b=0
-XR4  t10   t9    vss  rppd w=0.5u l=9.6u b=0
-XR5  t9    t8    vss  rppd w=0.5u l=9.6u b=0
-XR6  t8    t7    vss  rppd w=0.5u l=9.6u b=0
-XR7  t7    t6    vss  rppd w=0.5u l=9.6u b=0
-XR8  t6    t5    vss  rppd w=0.5u l=9.6u b=0
-XR9  t5    t4    vss  rppd w=0.5u l=9.6u b=0
-XR10 t4    t3    vss  rppd w=0.5u l=9.6u b=0
-XR11 t3    t2    vss  rppd w=0.5u l=9.6u b=0
-XR12 t2    t1    vss  rppd w=0.5u l=9.6u b=0
-XR13 t1    vrp   vss  rppd w=0.5u l=9.6u b=0
-XR14 vrp   vrn   vss  rppd w=0.5u l=9.6u b=0
-XR15 vrn   b5    vss  rppd w=0.5u l=9.6u b=0
-XR16 b5    b4    vss  rppd w=0.5u l=9.6u b=0
-XR17 b4    b3    vss  rppd w=0.5u l=9.6u b=0
-XR18 b3    b2    vss  rppd w=0.5u l=9.6u b=0
-XR19 b2    b1    vss  rppd w=0.5u l=9.6u b=0
-XR20 b1    vss   vss  rppd w=0.5u l=9.6u b=0
+* threshold divider, 120 kohm
+* rn = 0.258 vdd, rp = 0.275 vdd: vdd/60 apart, centred on the hold caps'
+* common mode, so both input pairs of a side run at the same gm
+XR1  vdd   vrp   vss  rppd w=0.5u l=169.5u b=0                   ; 87 k
+XR2  vrp   vrn   vss  rppd w=0.5u l=3.66u  b=0                   ; 2 k, the window
+XR3  vrn   vss   vss  rppd w=0.5u l=60.2u  b=0                   ; 31 k
 
 * reference decoupling, holds the kick of the reference gates
 XC1  vrp   vss   cap_cmim w=15u l=15u
@@ -78,8 +63,8 @@ XC2  vrn   vss   cap_cmim w=15u l=15u
 
 * evaluation pulse after each rising clk
 * The latches evaluate only for the delay of three slow inverters (about
-* 1.2 ns), so both the evaluation kick and the reset kick on the hold caps
-* fall at the clock instant, before the caps are equalised.
+* 1.2 ns), so both kicks on the hold caps are common mode and fall inside
+* the pump window, well before eq.
 XM1  d1    clk   vdd   vdd  sg13_lv_pmos w=0.3u l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM2  d1    clk   vss   vss  sg13_lv_nmos w=0.3u l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM3  d2    d1    vdd   vdd  sg13_lv_pmos w=0.3u l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -84,3 +84,45 @@ def test_holding_voltage_needs_instants():
     t = np.linspace(0, 50e-9, 501)
     with pytest.raises(RuntimeError, match="sampling instants"):
         loop.holding_voltage(t, np.full_like(t, 0.6), np.array([1e-9, 6e-9]), np.zeros(2), 100e6)
+
+
+# ----------------------------------------------------------------------------
+# Band search by the logic's rule
+# ----------------------------------------------------------------------------
+def linear_bank(centre, step=19e6):
+    """A bank falling by step a code, at the target exactly at code centre."""
+    measured = []
+
+    def measure(code):
+        measured.append(code)
+        return FVCO + step * (centre - code)
+    return measure, measured
+
+
+@pytest.mark.parametrize("centre, expected", [(31.4, 31), (31.6, 32), (40.3, 40), (40.7, 41)])
+def test_band_search_ends_on_the_nearer_code(centre, expected):
+    measure, measured = linear_bank(centre)
+    code, seen = loop.band_search(measure, FVCO)
+    assert code == expected
+    assert len(measured) == 6 and set(seen) == set(measured)
+
+
+def test_band_search_walks_the_bits_from_the_top():
+    measure, measured = linear_bank(31.4)
+    loop.band_search(measure, FVCO)
+    assert measured == [32, 16, 24, 28, 30, 31]
+
+
+@pytest.mark.parametrize("centre, expected", [(80.0, 63), (-5.0, 1)])
+def test_band_search_beyond_the_bank_stops_at_its_end(centre, expected):
+    # every code fast: the top code; every code slow: code 1, the last tried (code 0 never is)
+    measure, _ = linear_bank(centre)
+    code, seen = loop.band_search(measure, FVCO)
+    assert code == expected
+
+
+def test_band_search_on_a_bank_rising_with_the_code():
+    # every trial runs fast, so every bit is kept; the nearest code found high is still the first
+    code, seen = loop.band_search(lambda code: FVCO + 19e6 * (code - 31.4), FVCO)
+    assert sorted(seen) == [32, 48, 56, 60, 62, 63]
+    assert code == 32

@@ -184,6 +184,119 @@ def test_error_outside_the_band_at_the_end_is_not_settled():
 
 
 # ----------------------------------------------------------------------------
+# Drift of the lock point
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("slope", [+0.004 * PS / NS, -0.004 * PS / NS])
+def test_drift_of_a_ramp_is_slope_times_span(slope):
+    # 20 instants span 19 periods, 95 ns: 0.38 ps either way
+    t_sample = sample_instants(60)
+    error = 5 * PS + slope * t_sample
+    assert loopmeas.drift(t_sample, error) == pytest.approx(0.38 * PS, rel=1e-6)
+
+
+def test_drift_looks_at_the_last_instants_only():
+    t_sample = sample_instants(60)
+    error = np.where(t_sample < t_sample[40], 50 * PS * np.exp(-t_sample / (20 * NS)), 2 * PS)
+    assert loopmeas.drift(t_sample, error) == pytest.approx(0.0, abs=1e-6 * PS)
+
+
+def test_drift_of_ripple_with_no_trend():
+    # a line fitted to n alternating values of +-a moves by 6 a / (n + 1) over its span
+    t_sample = sample_instants(20)
+    error = 0.5 * PS * (-1.0) ** np.arange(20)
+    assert loopmeas.drift(t_sample, error) == pytest.approx(6 * 0.5 * PS / 21, rel=1e-6)
+
+
+def test_drift_needs_twenty_instants():
+    with pytest.raises(ValueError, match="19 sampling instants, at least 20"):
+        loopmeas.drift(sample_instants(19), np.zeros(19))
+
+
+# ----------------------------------------------------------------------------
+# Start frequency error
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("offset", [+9e6, -4e6])
+def test_frequency_error_of_an_offset_tank(offset):
+    t = grid(30 * NS)
+    outp, outn = tank(t, FVCO + offset, 0.0)
+    t_tank = loopmeas.crossings(t, outp - outn, 0.0, "falling")
+    error = loopmeas.frequency_error(t_tank, 2 * NS, 22 * NS, FVCO)
+    assert error == pytest.approx(offset, abs=0.05e6)
+
+
+def test_frequency_error_counts_between_its_limits():
+    t_tank = np.concatenate((np.arange(0, 10 * NS, 1 / 6.3e9), np.arange(10 * NS, 20 * NS, 1 / 6.5e9)))
+    assert loopmeas.frequency_error(t_tank, 10 * NS, 20 * NS, FVCO) == pytest.approx(0.1e9, rel=1e-3)
+
+
+def test_frequency_error_needs_crossings():
+    with pytest.raises(ValueError, match="2 tank crossings between 1.000 and 2.000 ns"):
+        loopmeas.frequency_error(np.array([1.2, 1.5]) * NS, 1 * NS, 2 * NS, FVCO)
+
+
+# ----------------------------------------------------------------------------
+# Flags: the time of the last rise; settled while locked
+# ----------------------------------------------------------------------------
+def flag(t, rises, falls):
+    """A logic level rising (20 ps edges) at each time in rises and falling at each in falls."""
+    level = np.zeros_like(t)
+    for time in rises:
+        level += np.clip((t - time) / (20 * PS) + 0.5, 0, 1)
+    for time in falls:
+        level -= np.clip((t - time) / (20 * PS) + 0.5, 0, 1)
+    return VDD * level
+
+
+def test_flag_time_of_a_single_rise():
+    t = grid(400 * NS, step=10 * PS)
+    assert loopmeas.flag_time(t, flag(t, [312 * NS], []), VDD) == pytest.approx(312 * NS, abs=1 * PS)
+
+
+@pytest.mark.parametrize("rises, falls, expected", [
+    ([100 * NS, 300 * NS], [200 * NS], 300 * NS),
+    ([100 * NS, 250 * NS], [150 * NS], 250 * NS),
+])
+def test_flag_time_after_chatter_is_the_last_rise(rises, falls, expected):
+    t = grid(400 * NS, step=10 * PS)
+    assert loopmeas.flag_time(t, flag(t, rises, falls), VDD) == pytest.approx(expected, abs=1 * PS)
+
+
+@pytest.mark.parametrize("rises, falls, message", [
+    ([100 * NS], [300 * NS], "low at the end"),
+    ([], [], "low at the end"),
+    ([-1 * NS], [], "high from the start"),
+])
+def test_flag_time_fails_without_a_final_rise(rises, falls, message):
+    t = grid(400 * NS, step=10 * PS)
+    with pytest.raises(ValueError, match=message):
+        loopmeas.flag_time(t, flag(t, rises, falls), VDD)
+
+
+def test_settled_low_counts_low_decisions_in_the_last_periods():
+    # decisions hold for a period from 1.5 ns after each instant; 5 of the last 20 low
+    t = grid(40 * TREF, step=10 * PS)
+    t_sample = sample_instants(40)
+    low = set(range(5, 40, 7))
+    rises = [t_sample[k] + 1.5 * NS for k in range(40) if k not in low and (k - 1) in low or k == 0]
+    falls = [t_sample[k] + 1.5 * NS for k in range(1, 40) if k in low and (k - 1) not in low]
+    settled = flag(t, rises, falls)
+    expected = sum(1 for k in range(19, 39) if k in low)
+    assert loopmeas.settled_low(t_sample, t, settled, VDD) == expected
+
+
+@pytest.mark.parametrize("level, expected", [(VDD, 0), (0.0, 20)])
+def test_settled_low_of_a_steady_level(level, expected):
+    t = grid(30 * TREF, step=10 * PS)
+    assert loopmeas.settled_low(sample_instants(30), t, np.full_like(t, level), VDD) == expected
+
+
+def test_settled_low_needs_twenty_one_instants():
+    t = grid(30 * TREF, step=10 * PS)
+    with pytest.raises(ValueError, match="20 sampling instants, at least 21"):
+        loopmeas.settled_low(sample_instants(20), t, np.full_like(t, VDD), VDD)
+
+
+# ----------------------------------------------------------------------------
 # Count error
 # ----------------------------------------------------------------------------
 def divided_edges(frequency, start=0.3 * NS, end=200 * NS, ratio=64):
@@ -383,11 +496,12 @@ def test_command_line_on_a_locking_run(locking_run):
                  "--edge", "rising", "--band-ps", 1, "--tank", "outp,outn", "--supply", "i(vdd)")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["phase_start_ps", "phase_final_ps", "hold_pp_ps", "settle_ns",
+    assert list(values) == ["phase_start_ps", "phase_final_ps", "hold_pp_ps", "drift_ps", "settle_ns",
                             "count_error", "correction_sign", "power_mw"]
     assert values["phase_start_ps"] == pytest.approx(20 * np.exp(-0.25), abs=0.1)
     assert values["phase_final_ps"] == pytest.approx(0.0, abs=0.05)
     assert values["hold_pp_ps"] < 0.1
+    assert values["drift_ps"] < 0.01
     assert values["settle_ns"] == pytest.approx(32.5, abs=1e-3)
     assert values["count_error"] == 0
     assert values["correction_sign"] == 1
