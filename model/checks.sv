@@ -25,7 +25,6 @@ module model_checks #(
   input  real        error_rad,
   input  real        freq_ghz
 );
-  import model_params::*;
 
   localparam real PI = 3.14159265358979;
   int  failures = 0;
@@ -39,15 +38,15 @@ module model_checks #(
   endtask
 
   initial begin
-    wait (loaded);
-    if (int'(tail_start) != TAIL_START)
-      fail($sformatf("the logic starts the tail at %0d, the parameters at %0d", TAIL_START, int'(tail_start)));
+    wait (model_params.loaded);
+    if (int'(model_params.tail_start) != TAIL_START)
+      fail($sformatf("the logic starts the tail at %0d, the parameters at %0d", TAIL_START, int'(model_params.tail_start)));
   end
 
   // lock never before the sampler has settled
   always @(posedge ref200) begin
     #0.6;
-    window_rad = 2.0 * PI * freq_ghz * 1.0e-3 * wincmp_ps;
+    window_rad = 2.0 * PI * freq_ghz * 1.0e-3 * model_params.wincmp_ps;
     if (running && error_rad < window_rad && error_rad > -window_rad) settled_samples++;
     else settled_samples = 0;
   end
@@ -66,7 +65,7 @@ module model_checks #(
 
   // stress-safe tail
   always @(tail)
-    if (tail > int'(tail_max_safe)) fail($sformatf("tail code %0d above tail_max_safe", tail));
+    if (tail > int'(model_params.tail_max_safe)) fail($sformatf("tail code %0d above tail_max_safe", tail));
 
   // The calibration must not count on an oscillator that has not started:
   // the logic's fixed start-up wait has to cover bias_us + osc_start_us.
@@ -85,7 +84,7 @@ module model_checks #(
   always @(posedge lock) window_failed = 0;
 
   always #10.0
-    if (lock && !window_failed && (vctrl < vctrl_min_v || vctrl > vctrl_max_v)) begin
+    if (lock && !window_failed && (vctrl < model_params.vctrl_min_v || vctrl > model_params.vctrl_max_v)) begin
       window_failed = 1;
       fail($sformatf("vctrl %0.3f V outside the control window while locked", vctrl));
     end

@@ -17,22 +17,21 @@ module model_lpf #(
   output real  vctrl,
   output real  v_c1
 );
-  import model_params::*;
 
   real i_r1;
 
   initial begin
-    wait (loaded);
-    vctrl = vmid_v;
-    v_c1  = vmid_v;
+    wait (model_params.loaded);
+    vctrl = model_params.vmid_v;
+    v_c1  = model_params.vmid_v;
     forever begin
       #(STEP_NS);
-      i_r1  = 1000.0 * (vctrl - v_c1) / r1_kohm;
-      vctrl = vctrl + 1.0e-3 * (current_ua - i_r1) * STEP_NS / c2_pf;
-      v_c1  = v_c1 + 1.0e-3 * i_r1 * STEP_NS / c1_pf;
+      i_r1  = 1000.0 * (vctrl - v_c1) / model_params.r1_kohm;
+      vctrl = vctrl + 1.0e-3 * (current_ua - i_r1) * STEP_NS / model_params.c2_pf;
+      v_c1  = v_c1 + 1.0e-3 * i_r1 * STEP_NS / model_params.c1_pf;
       if (preset) begin
-        vctrl = vctrl + (vmid_v - vctrl) * STEP_NS / preset_ns;
-        v_c1  = v_c1 + (vmid_v - v_c1) * STEP_NS / preset_ns;
+        vctrl = vctrl + (model_params.vmid_v - vctrl) * STEP_NS / model_params.preset_ns;
+        v_c1  = v_c1 + (model_params.vmid_v - v_c1) * STEP_NS / model_params.preset_ns;
       end
       if (vctrl < 0.0) vctrl = 0.0;
       if (vctrl > VDD) vctrl = VDD;

@@ -1,8 +1,12 @@
 // ----------------------------------------------------------------------------
 // params.sv  model parameters: names, defaults file, overrides
 // ----------------------------------------------------------------------------
+// A module, not a package, so that the files compile in any order. The
+// blocks reach it by its instance name, model_params, in pesspll_model.
 
-package model_params;
+`timescale 1ns/1ps
+
+module model_params;
 
   localparam int COUNT = 28;
 
@@ -112,9 +116,20 @@ package model_params;
     return "";
   endfunction
 
-  // defaults, then the run's file; any error ends the run
+  // params_default.txt beside this file
+  function automatic string beside(input string name);
+    string here;
+    here = `__FILE__;
+    for (int i = here.len() - 1; i >= 0; i--)
+      if (here.substr(i, i) == "/") return {here.substr(0, i), name};
+    return name;
+  endfunction
+
+  // defaults (beside this file when empty), then the run's file; any error
+  // ends the run
   function automatic void load(input string defaults_path, input string params_path);
     string error;
+    if (defaults_path == "") defaults_path = beside("params_default.txt");
     declare();
     error = read_file(defaults_path, 1);
     if (error != "") $fatal(1, "model: %s", error);
@@ -135,4 +150,4 @@ package model_params;
     publish();
   endfunction
 
-endpackage
+endmodule

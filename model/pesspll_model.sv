@@ -37,6 +37,9 @@ module pesspll_model (
   logic       running, parked, active;
   real        phase, freq_ghz, t_update, amplitude, vctrl, v_c1, held_v, error_rad, current_ua;
 
+  // parameters, by this instance name
+  model_params model_params ();
+
   // logic
   pesspll_ctrl #(.TAIL_START(TAIL_START), .TAIL_MAX(TAIL_MAX)) u_ctrl (
     .ref200(ref200), .rst_n(rst_n), .pclk(pclk), .psel(psel), .penable(penable),

@@ -26,6 +26,6 @@ module model_pkdet #(
     end
   end
 
-  always @(posedge clk) cmp <= #0.2 peak > model_params::lvl_v;
+  always @(posedge clk) cmp <= #0.2 peak > model_params.lvl_v;
 
 endmodule

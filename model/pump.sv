@@ -15,7 +15,6 @@ module model_pump (
   input  real  held_v,
   output real  current_ua
 );
-  import model_params::*;
 
   real drive;
 
@@ -23,11 +22,11 @@ module model_pump (
 
   always @(posedge ref200) begin
     #0.01;
-    drive = gm_us * held_v;
-    if (drive >  pump_sat_ua) drive =  pump_sat_ua;
-    if (drive < -pump_sat_ua) drive = -pump_sat_ua;
-    current_ua = en_pump ? -drive + helper_ua * ((up ? 1.0 : 0.0) - (dn ? 1.0 : 0.0)) : 0.0;
-    #(pump_window_ns);
+    drive = model_params.gm_us * held_v;
+    if (drive >  model_params.pump_sat_ua) drive =  model_params.pump_sat_ua;
+    if (drive < -model_params.pump_sat_ua) drive = -model_params.pump_sat_ua;
+    current_ua = en_pump ? -drive + model_params.helper_ua * ((up ? 1.0 : 0.0) - (dn ? 1.0 : 0.0)) : 0.0;
+    #(model_params.pump_window_ns);
     current_ua = 0.0;
   end
 

@@ -19,8 +19,8 @@ module model_refbuf (
   initial begin
     ref200 = 1'b0;
     k      = 1;
-    wait (model_params::loaded);
-    period = 1000.0 / model_params::fref_mhz;
+    wait (model_params.loaded);
+    period = 1000.0 / model_params.fref_mhz;
     forever begin
       next_rise = k * period + shift_ns;
       if (next_rise <= $realtime) k = k + 1;

@@ -27,9 +27,9 @@ module model_sampler (
   always @(posedge ref200)
     if (running) begin
       cycles    = phase + freq_ghz * ($realtime - t_update);
-      error_rad = 2.0 * PI * (cycles - $floor(cycles)) - model_params::sampler_offset_rad;
+      error_rad = 2.0 * PI * (cycles - $floor(cycles)) - model_params.sampler_offset_rad;
       error_rad = error_rad - 2.0 * PI * $floor((error_rad + PI) / (2.0 * PI));
-      held_v    = model_params::sampler_gain_v_rad * $sin(error_rad);
+      held_v    = model_params.sampler_gain_v_rad * $sin(error_rad);
     end else begin
       held_v = 0.0;
     end

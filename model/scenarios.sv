@@ -5,7 +5,6 @@
 `timescale 1ns/1ps
 
 module model_scenarios;
-  import model_params::*;
   import model_measure::*;
 
   localparam real LOCK_TIMEOUT_NS = 40000.0;
@@ -59,9 +58,9 @@ module model_scenarios;
   endtask
 
   initial begin
-    if (!$value$plusargs("defaults=%s", defaults_path)) defaults_path = "model/params_default.txt";
+    if (!$value$plusargs("defaults=%s", defaults_path)) defaults_path = "";
     if (!$value$plusargs("params=%s", params_path)) params_path = "";
-    load(defaults_path, params_path);
+    dut.model_params.load(defaults_path, params_path);
     rst_n = 1'b0;
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace_file = $fopen(trace_path, "w");

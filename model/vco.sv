@@ -23,7 +23,6 @@ module model_vco #(
   output real        amplitude,
   output logic       running
 );
-  import model_params::*;
 
   real t_enable, dv, f_mhz;
 
@@ -34,19 +33,19 @@ module model_vco #(
     amplitude = 0.0;
     running   = 1'b0;
     t_enable  = 0.0;
-    wait (loaded);
+    wait (model_params.loaded);
     forever begin
       #(STEP_NS);
       phase    = phase + freq_ghz * ($realtime - t_update);
       t_update = $realtime;
-      running  = en && ($realtime - t_enable) >= 1000.0 * (bias_us + osc_start_us)
-                 && (amp_code0_v + amp_v_per_code * tail) > 0.0;
-      dv       = vctrl - vmid_v;
-      f_mhz    = 1000.0 * f_code0_ghz + band_lsb_mhz * band
-                 + kvco_mhz_v * (dv + kvco_curv * dv * dv / 2.0) + kick_mhz;
-      f_mhz    = f_mhz * (1.0 + 1.0e-6 * drift_ppm_c * temp_offset_c);
+      running  = en && ($realtime - t_enable) >= 1000.0 * (model_params.bias_us + model_params.osc_start_us)
+                 && (model_params.amp_code0_v + model_params.amp_v_per_code * tail) > 0.0;
+      dv       = vctrl - model_params.vmid_v;
+      f_mhz    = 1000.0 * model_params.f_code0_ghz + model_params.band_lsb_mhz * band
+                 + model_params.kvco_mhz_v * (dv + model_params.kvco_curv * dv * dv / 2.0) + kick_mhz;
+      f_mhz    = f_mhz * (1.0 + 1.0e-6 * model_params.drift_ppm_c * temp_offset_c);
       freq_ghz  = running ? f_mhz / 1000.0 : 0.0;
-      amplitude = running ? amp_code0_v + amp_v_per_code * tail : 0.0;
+      amplitude = running ? model_params.amp_code0_v + model_params.amp_v_per_code * tail : 0.0;
     end
   end
 

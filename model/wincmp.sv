@@ -20,7 +20,7 @@ module model_wincmp (
 
   always @(posedge ref200) begin
     #0.5;
-    window_v = model_params::sampler_gain_v_rad * 2.0 * PI * freq_ghz * 1.0e-3 * model_params::wincmp_ps;
+    window_v = model_params.sampler_gain_v_rad * 2.0 * PI * freq_ghz * 1.0e-3 * model_params.wincmp_ps;
     settled  = (held_v < window_v) && (held_v > -window_v);
   end
 

@@ -5,7 +5,6 @@
 `timescale 1ns/1ps
 
 module logic_tb;
-  import model_params::*;
 
   localparam real PI = 3.14159265358979;
 
@@ -70,7 +69,7 @@ module logic_tb;
     case_name   = name;
     case_errors = 0;
     $fdisplay(32'h8000_0002, "logic bench: case %s at %0.1f us", name, $realtime / 1000.0);
-    load(defaults_path, params_path);
+    dut.model_params.load(defaults_path, params_path);
     ref_run       = 1'b1;
     ref_shift_ns  = 0.0;
     temp_offset_c = 0.0;
@@ -135,7 +134,7 @@ module logic_tb;
   endtask
 
   function automatic real target_ghz(input bit mode_b);
-    return (mode_b ? 31.0 : 32.0) * fref_mhz / 1000.0;
+    return (mode_b ? 31.0 : 32.0) * dut.model_params.fref_mhz / 1000.0;
   endfunction
 
   // within 0.5 MHz: the right harmonic, pulled in
@@ -168,7 +167,7 @@ module logic_tb;
     real us;
     logic [7:0] status;
     begin_case("band_not_found");
-    set("f_code0_ghz", 6.30);     // the whole bank below 6.4 GHz
+    dut.model_params.set("f_code0_ghz", 6.30);     // the whole bank below 6.4 GHz
     cold_start(0, us);
     check(us < 0.0, "locked without a band");
     apb_read(STATUS, status);
@@ -181,7 +180,7 @@ module logic_tb;
     real us;
     logic [7:0] status;
     begin_case("calibration_fails");
-    set("amp_v_per_code", 0.005);  // 0.18 V at the top code, below lvl
+    dut.model_params.set("amp_v_per_code", 0.005);  // 0.18 V at the top code, below lvl
     cold_start(0, us);
     check(us < 0.0, "locked without amplitude");
     apb_read(STATUS, status);
@@ -302,7 +301,7 @@ module logic_tb;
     real us;
     logic [7:0] band;
     begin_case(name);
-    set("f_code0_ghz", 6.4 - target_code * band_lsb_mhz / 1000.0);
+    dut.model_params.set("f_code0_ghz", 6.4 - target_code * dut.model_params.band_lsb_mhz / 1000.0);
     cold_start(0, us);
     check(us > 0.0, "no lock");
     apb_read(BAND_A, band);
@@ -355,7 +354,7 @@ module logic_tb;
     real us;
     logic [7:0] status;
     begin_case("warm_minus40_to_105");
-    set("temp_c", -40.0);
+    dut.model_params.set("temp_c", -40.0);
     cold_start(0, us);
     check(us > 0.0, "no cold lock at -40 C");
     apb_read(STATUS, status);
@@ -390,9 +389,9 @@ module logic_tb;
   endtask
 
   initial begin
-    if (!$value$plusargs("defaults=%s", defaults_path)) defaults_path = "model/params_default.txt";
+    if (!$value$plusargs("defaults=%s", defaults_path)) defaults_path = "";
     if (!$value$plusargs("params=%s", params_path)) params_path = "";
-    load(defaults_path, params_path);
+    dut.model_params.load(defaults_path, params_path);
     rst_n = 1'b0;
 
     case_cold(0);

@@ -186,8 +186,10 @@ model/ holds one SystemVerilog module for each analog block, in Icarus, around p
 
 The oscillator's phase advances in 50 ps steps; other blocks extrapolate it to their own edges.
 The tail code does not pull the frequency, and the 10 ns of pkdet is an estimate until its bench
-gives one. The parameters are read from model/params_default.txt, then from the file that
-+params=FILE names; an unknown name, a line without a number, a name given twice, or a defaults
+gives one. The parameters live in the module model_params, which pesspll_model instantiates under
+that name, so the sources compile in any order. They are read from model/params_default.txt
+(found beside model/params.sv, or named by +defaults=FILE), then from the file that +params=FILE
+names; an unknown name, a line without a number, a name given twice, or a defaults
 file that lacks one of the model's names ends the run.
 
 The model asserts its invariants and counts every failure: lock is never flagged before the
@@ -203,7 +205,8 @@ changes, and prints cold_lock_us, relock_standby_us, relock_mode_us (the worse d
 assert_failures. With +step=RAD +stepfile=FILE it also advances the reference by RAD of VCO phase
 in lock and writes the phase error (time in ns, error in rad) at each of the next 600 reference
 edges; the error starts at −RAD. It ends with an error when the parameters are bad, when lock
-never comes, or, after printing its figures, when any assertion failed. Compile it with `iverilog -g2012 -c model/sources.f model/scenarios.sv`.
+never comes, or, after printing its figures, when any assertion failed. Compile it with `iverilog -g2012 -c model/sources.f model/scenarios.sv`, or with the
+files of rtl/ and model/ in any order.
 
 ## 10. Verification
 
