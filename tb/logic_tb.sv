@@ -388,6 +388,42 @@ module logic_tb;
     end_case($sformatf("%0d sign changes in 10 us", sign_changes));
   endtask
 
+  // every register read back, writes to read-only ones ignored
+  task automatic case_registers;
+    real us;
+    logic [7:0] value;
+    begin_case("register_map");
+    cold_start(0, us);
+    check(us > 0.0, "no cold lock");
+    apb_read(CTRL, value);
+    check(value == RUN_A, $sformatf("CTRL %h after reset", value));
+    apb_write(CTRL, 8'h04);                 // output disabled
+    #200.0;
+    check(dut.park === 1'b1, "output enable low left the output running");
+    apb_read(CTRL, value);
+    check(value == 8'h04, $sformatf("CTRL read %h, 04 written", value));
+    apb_write(CTRL, RUN_A);
+    #200.0;
+    check(dut.park === 1'b0 && lock, "output enable high did not unpark");
+    apb_read(4'h2, value);
+    check(value == 8'd8, $sformatf("STATE %0d while locked, 8 expected", value));
+    for (int address = 3; address <= 6; address++) begin
+      apb_read(4'(address), value);
+      check(value == (address == 3 ? {2'b0, dut.u_ctrl.band_code[0]} : address == 4 ? {3'b0, dut.u_ctrl.tail_code[0]}
+                    : address == 5 ? {2'b0, dut.u_ctrl.band_code[1]} : {3'b0, dut.u_ctrl.tail_code[1]}),
+            $sformatf("code register %0d read %0d", address, value));
+      apb_write(4'(address), 8'hff);
+      apb_read(4'(address), value);
+      check(value != 8'hff, $sformatf("code register %0d took a write", address));
+    end
+    for (int address = 7; address <= 15; address++) begin
+      apb_read(4'(address), value);
+      check(value == 8'h00, $sformatf("unused address %0d read %h", address, value));
+    end
+    check(lock && !lol, "register accesses disturbed the lock");
+    end_case("");
+  endtask
+
   initial begin
     if (!$value$plusargs("defaults=%s", defaults_path)) defaults_path = "";
     if (!$value$plusargs("params=%s", params_path)) params_path = "";
@@ -410,6 +446,7 @@ module logic_tb;
     case_slip();
     case_temperature();
     case_chatter();
+    case_registers();
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

@@ -210,7 +210,7 @@ files of rtl/ and model/ in any order.
 
 ## 10. Verification
 
-The logic bench (tb/logic.py, signoff bench logic) runs 16 cases in Icarus, each a reset and a
+The logic bench (tb/logic.py, signoff bench logic) runs 17 cases in Icarus, each a reset and a
 cold start around the model with model/params_default.txt, then the reset test. The table gives
 the result of the run at this revision (model, default parameters; no transistors).
 
@@ -229,8 +229,9 @@ the result of the run at this revision (model, default parameters; no transistor
 | cycle_slip | a 20 MHz, 50 ns kick slips one cycle: lol set | pass, 1.00 cycle |
 | warm_minus40_to_105 | locked at −40 °C, warmed to 105 °C at −10 ppm/°C: lock kept | pass, vctrl 0.660 V at 105 °C |
 | chattering_signs | sampling instant on a quadrant edge, dithered by 5 ps: no lol | pass, 492 sign changes |
+| register_map | CTRL read back, output enable parks and unparks, STATE, codes, read-only and unused addresses | pass |
 
-The bench printed failures = 0 and cases = 16. The reset test (tb/reset_tb.sv) checks every
+The bench printed failures = 0 and cases = 17. The reset test (tb/reset_tb.sv) checks every
 output of pesspll_ctrl for X and Z in reset and after it, with the clocks stopped and running, and
 printed reset_unknown_outputs = 0. The fault tests/faults/search_last_code.patch (the search keeps
 its last trial code) fails search_below_code_32 and search_above_code_28.
