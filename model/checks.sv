@@ -67,12 +67,15 @@ module model_checks #(
   always @(tail)
     if (tail > int'(model_params.tail_max_safe)) fail($sformatf("tail code %0d above tail_max_safe", tail));
 
-  // The calibration must not count on an oscillator that has not started:
+  // The calibration must not count while the oscillator is still starting:
   // the logic's fixed start-up wait has to cover bias_us + osc_start_us.
   logic [4:0] tail_last = '0;
+  real        t_enable = 0.0;
+  always @(posedge en) t_enable = $realtime;
   always @(tail) begin
-    if (rst_n && !running && tail > tail_last)
-      fail($sformatf("tail raised to %0d before the oscillator ran", tail));
+    if (rst_n && en && tail > tail_last
+        && $realtime - t_enable < 1000.0 * (model_params.bias_us + model_params.osc_start_us))
+      fail($sformatf("tail raised to %0d while the oscillator was starting", tail));
     tail_last = tail;
   end
 

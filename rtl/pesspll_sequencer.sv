@@ -85,12 +85,13 @@ module pesspll_sequencer #(
   logic signed [7:0] settled_rot;
   logic signed [7:0] last_rot;
   logic [5:0]        helper_count;
+  logic              helper_block;
   logic [7:0]        helper_width;
 
   // measurement decoded
   logic signed [8:0] count_error;
   logic              count_near, count_far;
-  logic              fast;
+  logic              fast, fine_valid;
   logic [6:0]        error_size;
   logic signed [8:0] slip_sum;
   logic              other_first;
@@ -102,8 +103,15 @@ module pesspll_sequencer #(
   assign count_near   = count_error >= -9'sd1 && count_error <= 9'sd1;
   assign count_far    = !count_near;
   assign fast         = count_error > 0 || (count_error == 0 && window_rot >= 0);
-  assign error_size   = (count_error != 0 || window_ambiguous) ? 7'd127
-                      : (window_rot < 0 ? 7'(-window_rot) : 7'(window_rot));
+
+  // A count reads one high or low with the window's phase, so a count error
+  // of one still lets the rotation measure, if the rotation agrees with it.
+  // A rotation against the count is aliased, 100 to 200 MHz away.
+  assign fine_valid   = !window_ambiguous
+                      && (count_error == 0
+                          || (count_error ==  9'sd1 && window_rot >= 0)
+                          || (count_error == -9'sd1 && window_rot <= 0));
+  assign error_size   = !fine_valid ? 7'd127 : (window_rot < 0 ? 7'(-window_rot) : 7'(window_rot));
   assign slip_sum     = 9'(block_rot) + 9'(last_rot);
   assign other_first  = !valid[~mode];
   assign count_ok_now = window_done ? count_near : count_ok;
@@ -133,6 +141,7 @@ module pesspll_sequencer #(
       count_ok      <= 1'b0;
       last_rot      <= '0;
       helper_count  <= '0;
+      helper_block  <= 1'b0;
       restart       <= 1'b0;
       band          <= 6'd32;
       tail          <= 5'(TAIL_START);
@@ -305,16 +314,20 @@ module pesspll_sequencer #(
               state       <= ACQUIRE;
               preset      <= 1'b0;
               en_pump     <= 1'b1;
-              restart     <= 1'b1;
-              count_ok    <= 1'b0;
-              settled_run <= '0;
-              settled_rot <= '0;
+              restart      <= 1'b1;
+              count_ok     <= 1'b0;
+              settled_run  <= '0;
+              settled_rot  <= '0;
+              helper_block <= 1'b0;
             end
           end
 
           // helper outside its dead zone; lock on a quiet block
           // The helper runs 4 cycles a quadrant of the last block, at most
           // a block: a whole block each time would overshoot the dead zone.
+          // Its current also crosses R1, which pulls the oscillator by up to a
+          // cycle while it runs, so the block that holds a helper pulse is
+          // never judged, or the helper would answer its own kick.
           ACQUIRE: begin
             if (helper_count != 0) helper_count <= helper_count - 6'd1;
             else begin
@@ -347,9 +360,13 @@ module pesspll_sequencer #(
                 dn       <= 1'b0;
                 last_rot <= '0;
               end else if (block_done) begin
-                up           <= helper_en && block_rot <= -8'sd2;
-                dn           <= helper_en && block_rot >=  8'sd2;
-                helper_count <= helper_width > 8'd31 ? 6'd31 : 6'(helper_width);
+                helper_block <= 1'b0;
+                if (!helper_block) begin
+                  up           <= helper_en && block_rot <= -8'sd2;
+                  dn           <= helper_en && block_rot >=  8'sd2;
+                  helper_count <= helper_width > 8'd31 ? 6'd31 : 6'(helper_width);
+                  helper_block <= helper_en && (block_rot <= -8'sd2 || block_rot >= 8'sd2);
+                end
               end
             end
           end

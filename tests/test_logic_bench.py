@@ -117,4 +117,4 @@ def test_assertions_fail_the_run(scenarios):
 def test_slow_start_fails_the_run(scenarios):
     result = run_scenarios(scenarios, f"+params={CASES / 'params_slow_start.txt'}")
     assert result.returncode != 0
-    assert "before the oscillator ran" in result.stdout
+    assert "while the oscillator was starting" in result.stdout

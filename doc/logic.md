@@ -101,10 +101,13 @@ Each search trial sets the band code, waits 5 cycles, then counts cnt edges over
 against 64 (mode A) or 62 (mode B), and counts the rotation of the quadrant that (sgn_i, sgn_q)
 gives. Harmonics lie 2 counts apart. A count error of one or more decides the direction; a zero
 count error leaves it to the sign of the rotation. The trial is kept (a higher code) when the
-oscillator runs fast. The search then ends on the nearer, by rotation, of the closest code found
-fast and the closest found slow; code 0 is measured as a seventh trial when no trial ran fast. A
-chosen code whose count error is not zero, whose rotation exceeds 24 quadrants in 64 cycles (about
-19 MHz, the varactor's reach) or that saw a two-quadrant step is a band failure.
+oscillator runs fast. A count reads one high or low depending on where the window falls, so the
+rotation measures the error (0.78 MHz a quadrant in 64 cycles) whenever the count error is zero,
+or one with the same sign as the rotation, and no two-quadrant step was seen. A rotation against
+a count error of one is aliased, 100 to 200 MHz away. The search then ends on the nearer, by
+rotation, of the closest code found fast and the closest found slow; code 0 is measured as a
+seventh trial when no trial ran fast. A chosen code with no valid rotation, or with a rotation
+beyond 24 quadrants (about 19 MHz, the varactor's reach), is a band failure.
 
 The calibration fails when cmp is still low with the tail at 24, the highest code the stress row
 allows. Either failure sets its STATUS bit, clears both valid bits, sets the tail back to 8, holds
@@ -117,7 +120,9 @@ Lock is flagged when, for 32 consecutive cycles, settled has been high and the n
 rotation has stayed within one quadrant, and the last 64-cycle count is within one of its target.
 The helper acts on 32-cycle blocks: a block whose rotation exceeds one quadrant drives up (a slow
 oscillator) or dn for four cycles a quadrant, at most one block. Inside the dead zone, one
-quadrant in 32 cycles or about 1.6 MHz, the helper is silent.
+quadrant in 32 cycles or about 1.6 MHz, the helper is silent. The helper's current also crosses
+R1 and pulls the oscillator by up to a cycle while it runs, so the block that holds a helper pulse
+is never judged, and the helper acts at most every other block.
 
 lol is set, and lock dropped, when the rotation over the last two blocks reaches two quadrants
 (one VCO cycle, a real slip) or a 64-cycle count is two or more from its target. A slip returns
