@@ -38,17 +38,16 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 WINDOW      = (0.3, 0.9)     # control window, V
 KVCO_POINTS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 CAL_BAND    = 32             # first code of the band search
-TAIL_START  = 0              # the logic's start-up tail code
-TAIL_TOP    = 31
+TAIL_TOP    = 31             # the DAC's top code
 STRESS_KIT  = 1.6            # the kit's stated limit, V, for tail_max_safe
 TEMPERATURES = (-40, 105)
 PROCESSES   = 3
 STEP_PS     = 3              # about 50 steps a cycle
-SETTLE_NS   = 2.0            # bank and Kvco runs: start-up, then measure
-MEASURE_NS  = 2.5
-CAL_NS      = 9.2            # calibration runs: amplitude settles, pkdet decides
+SETTLE_NS   = 1.2            # bank and Kvco runs: start-up, then measure
+MEASURE_NS  = 1.6
+CAL_NS      = 7.0            # calibration runs: amplitude settles, pkdet decides
 CAL_KICK    = 0.17           # their start, V a side: near the trip, so each code settles fast
-CLOCK_NS    = 8.0            # pkdet's deciding edge
+CLOCK_NS    = 5.8            # pkdet's deciding edge
 DECIDE_NS   = 1.0            # its comparator's decision, read this long after the edge
 START_NS    = 20.0           # start-up from a small kick
 SPLIT_NS    = 6.0
@@ -57,6 +56,19 @@ PAIR        = "@n.xvco.xm1.nsg13_lv_nmos[ids]"
 
 def log(text):
     print(f"osc: {text}", file=sys.stderr, flush=True)
+
+
+def logic_parameter(name):
+    """A parameter of the logic's sequencer, which sets the tail codes it applies."""
+    text = (ROOT / "rtl" / "pesspll_sequencer.sv").read_text()
+    found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    if not found:
+        raise RuntimeError(f"no parameter {name} in rtl/pesspll_sequencer.sv")
+    return int(found.group(1))
+
+
+TAIL_START = logic_parameter("TAIL_START")   # start-up code; the count begins here
+TAIL_MAX   = logic_parameter("TAIL_MAX")     # the count stops here, failed
 
 
 # ----------------------------------------------------------------------------
@@ -224,8 +236,8 @@ def calibrate(setup, band, vctrl, temp=None, label="cal"):
     """Count the tail code up from TAIL_START, PROCESSES codes at a time, until pkdet trips."""
     results, trips = {}, {}
     code = TAIL_START
-    while code <= TAIL_TOP:
-        batch = range(code, min(code + PROCESSES, TAIL_TOP + 1))
+    while code <= TAIL_MAX:
+        batch = range(code, min(code + PROCESSES, TAIL_MAX + 1))
         cases = {f"{label}_t{tail}": {"band": band, "tail": tail, "vctrl": vctrl, "stop_ns": CAL_NS,
                                       "save_all": True, "kick": CAL_KICK, **({"temp": temp} if temp is not None else {})}
                  for tail in batch}
@@ -233,7 +245,7 @@ def calibrate(setup, band, vctrl, temp=None, label="cal"):
             tail = int(name.rsplit("_t", 1)[1])
             results[tail] = columns
             trips[tail] = decision(columns, setup)
-        amplitudes = [f"{meas.amplitude(results[c]['time'], results[c]['v(outp)'], results[c]['v(outn)'], 6e-9) * 1e3:.0f}"
+        amplitudes = [f"{meas.amplitude(results[c]['time'], results[c]['v(outp)'], results[c]['v(outn)'], 4e-9) * 1e3:.0f}"
                       for c in batch]
         log(f"{label}: tail codes {batch.start}-{batch.stop - 1}, trips {[int(trips[c]) for c in batch]}, "
             f"amplitude {amplitudes} mV")
@@ -247,7 +259,7 @@ def calibrate_search(setup, band, vctrl, temp, label):
     """The same calibration's result by search, PROCESSES codes a round; the
     comparator's decision rises with the code, so the lowest tripping code is
     found in three rounds."""
-    low, high = TAIL_START - 1, TAIL_TOP + 1     # low never trips, high always
+    low, high = TAIL_START - 1, TAIL_MAX + 1     # low never trips, high always
     while high - low > 1:
         span = high - low
         batch = sorted({low + max(1, round(span * part / (PROCESSES + 1))) for part in range(1, PROCESSES + 1)}
@@ -263,13 +275,38 @@ def calibrate_search(setup, band, vctrl, temp, label):
             raise RuntimeError(f"{label}: pkdet's decision does not rise with the tail code")
         high = min(above) if above else high
         low = max(below) if below else low
-    if high > TAIL_TOP:
-        raise RuntimeError(f"{label}: no tail code trips the detector")
+    if high > TAIL_MAX:
+        raise RuntimeError(f"{label}: no tail code up to {TAIL_MAX} trips the detector")
     return high
 
 
+def highest_safe(setup, known):
+    """Highest tail code whose stress at band 0 stays within the kit's limit.
+
+    known maps codes already run at band 0 to their stress. The stress rises
+    with the code, so PROCESSES codes a round narrow the bracket."""
+    low = max([code for code, value in known.items() if value <= STRESS_KIT], default=-1)
+    high = min([code for code, value in known.items() if value > STRESS_KIT], default=TAIL_TOP + 1)
+    while high - low > 1:
+        span = high - low
+        batch = sorted({low + max(1, round(span * part / (PROCESSES + 1))) for part in range(1, PROCESSES + 1)}
+                       - {high})
+        cases = {f"safe_t{code}": {"band": 0, "tail": code, "vctrl": WINDOW[1], "stop_ns": 6.0,
+                                   "save_all": True, "kick": 0.25} for code in batch}
+        values = {int(name[6:]): peak_stress(columns, setup, 0, int(name[6:]), 3.0)[0]
+                  for name, columns in run_all(setup, cases).items()}
+        log(f"tail codes {batch} at band 0: stress {[round(values[c], 3) for c in batch]} V")
+        safe = [code for code in batch if values[code] <= STRESS_KIT]
+        unsafe = [code for code in batch if values[code] > STRESS_KIT]
+        if safe and unsafe and max(safe) > min(unsafe):
+            raise RuntimeError("the stress does not rise with the tail code")
+        low = max(safe) if safe else low
+        high = min(unsafe) if unsafe else high
+    return low
+
+
 def bank(setup, tail):
-    cases = {f"bank_b{band}_{end}": {"band": band, "tail": tail, "vctrl": vctrl,
+    cases = {f"bank_b{band}_{end}": {"band": band, "tail": tail, "vctrl": vctrl, "kick": CAL_KICK,
                                      "stop_ns": SETTLE_NS + MEASURE_NS}
              for band in range(64) for end, vctrl in (("low", WINDOW[0]), ("high", WINDOW[1]))}
     runs = run_all(setup, cases)
@@ -300,37 +337,35 @@ def main():
         tail, runs = calibrate(setup, CAL_BAND, vmid)
         worst = max((peak_stress(runs[code], setup, CAL_BAND, code, 3.0) + (code,) for code in runs),
                     key=lambda item: item[0])
-        calibrated = tank(runs[tail], 4.0)
+        calibrated = tank(runs[tail], 3.0)
         figures.update(tail_code=tail, amplitude_v=calibrated["amplitude"])
 
         # conduction angle of one pair device at the calibrated code
         columns = runs[tail]
         figures["conduction_deg"] = meas.conduction_angle(columns["time"], columns[PAIR],
-                                                          1 / calibrated["frequency"], 4e-9)
+                                                          1 / calibrated["frequency"], 3e-9)
 
-        # the highest tail code that stays within the kit's limit at the bank's
-        # highest frequency, where the tank's resistance and swing are largest
-        log("stress over the bank and the tail codes above the calibrated one")
-        probes = {f"safe_t{code}": {"band": 0, "tail": code, "vctrl": WINDOW[1], "stop_ns": 6.0,
-                                    "save_all": True, "kick": 0.25}
-                  for code in sorted({tail, min(tail + 1, TAIL_TOP), min(tail + 4, TAIL_TOP),
-                                      min(tail + 8, TAIL_TOP), TAIL_TOP})}
-        probes.update({f"edge_b63": {"band": 63, "tail": tail, "vctrl": WINDOW[0], "stop_ns": 6.0,
-                                     "save_all": True}})
-        probe_runs = run_all(setup, probes)
+        # the bank's highest frequency has the largest tank resistance and
+        # swing: the calibrated code there and at the band search's far end,
+        # and the code that a failed calibration leaves
+        log("stress over the bank and at the logic's top tail code")
+        probes = {"stress_b0_cal": {"band": 0, "tail": tail, "vctrl": WINDOW[1]},
+                  "stress_b63_cal": {"band": 63, "tail": tail, "vctrl": WINDOW[0]},
+                  "stress_b0_max": {"band": 0, "tail": TAIL_MAX, "vctrl": WINDOW[1]}}
+        for case in probes.values():
+            case.update(stop_ns=6.0, save_all=True, kick=0.25)
         safe = {}
-        for name, columns in probe_runs.items():
-            band, code = (0, int(name[6:])) if name.startswith("safe") else (63, tail)
+        for name, columns in run_all(setup, probes).items():
+            band, code = int(name.split("_b")[1].split("_")[0]), tail if name.endswith("cal") else TAIL_MAX
             value, where = peak_stress(columns, setup, band, code, 3.0)
-            if name.startswith("safe"):
+            if band == 0:
                 safe[code] = value
-            if code == tail and value > worst[0]:
+            if value > worst[0]:
                 worst = (value, where, code)
         figures["stress_v"] = worst[0]
+        figures["stress_tail_max_v"] = safe[TAIL_MAX]
         log(f"stress {worst[0]:.3f} V on {worst[1][0]} {worst[1][1]}-{worst[1][2]} at tail code {worst[2]}")
-        below = [code for code in sorted(safe) if safe[code] <= STRESS_KIT]
-        figures["tail_max_safe"] = max(below) if below else -1
-        figures["stress_top_code_v"] = safe[max(safe)]
+        figures["tail_max_safe"] = highest_safe(setup, safe)
 
         # every band code at both ends of the control window
         log("bank: 64 codes at both ends of the window")
@@ -344,11 +379,11 @@ def main():
 
         # Kvco along the window at the calibration band
         log("Kvco along the window")
-        cases = {f"kvco_{int(round(v * 1000))}": {"band": CAL_BAND, "tail": tail, "vctrl": v,
+        cases = {f"kvco_{int(round(v * 1000))}": {"band": CAL_BAND, "tail": tail, "vctrl": v, "kick": CAL_KICK,
                                                    "stop_ns": SETTLE_NS + MEASURE_NS}
                  for v in KVCO_POINTS}
         # drift of the calibration band at vmid from one temperature end to the other
-        cases.update({f"drift_{temp}": {"band": CAL_BAND, "tail": tail, "vctrl": vmid, "temp": temp,
+        cases.update({f"drift_{temp}": {"band": CAL_BAND, "tail": tail, "vctrl": vmid, "temp": temp, "kick": CAL_KICK,
                                         "stop_ns": SETTLE_NS + MEASURE_NS} for temp in TEMPERATURES})
         # the sampler's track-to-hold split: the main pair tracking, then holding
         cases.update({f"split_{phase}": {"band": CAL_BAND, "tail": tail, "vctrl": vmid, "phase": phase,
@@ -375,14 +410,26 @@ def main():
         codes = {}
         for temp in TEMPERATURES:
             codes[temp] = calibrate_search(setup, CAL_BAND, vmid, temp, f"cal{temp}")
-        cross = {"cross_cold": {"band": 0, "tail": codes[105], "vctrl": WINDOW[1], "temp": -40,
-                                "stop_ns": 6.0, "save_all": True, "kick": 0.25},
-                 "cross_hot": {"band": 63, "tail": codes[-40], "vctrl": WINDOW[0], "temp": 105,
-                               "stop_ns": START_NS, "kick": 0.01}}
+        other = {-40: 105, 105: -40}
+        cross = {}
+        for temp in TEMPERATURES:
+            code = codes[other[temp]]
+            cross[f"cross_stress_{temp}"] = {"band": 0, "tail": code, "vctrl": WINDOW[1], "temp": temp,
+                                             "stop_ns": 6.0, "save_all": True, "kick": 0.25}
+            cross[f"cross_start_{temp}"] = {"band": 63, "tail": code, "vctrl": WINDOW[0], "temp": temp,
+                                            "stop_ns": START_NS, "kick": 0.01}
         runs = run_all(setup, cross)
         figures["tail_code_cold"], figures["tail_code_hot"] = codes[-40], codes[105]
-        figures["stress_cold_hot_code_v"] = peak_stress(runs["cross_cold"], setup, 0, codes[105], 3.0)[0]
-        figures["start_hot_cold_code_v"] = tank(runs["cross_hot"], START_NS - 3.0)["amplitude"]
+        stresses, starts = [], []
+        for temp in TEMPERATURES:
+            stresses.append(peak_stress(runs[f"cross_stress_{temp}"], setup, 0, codes[other[temp]], 3.0)[0])
+            columns = runs[f"cross_start_{temp}"]
+            starts.append(meas.amplitude(columns["time"], columns["v(outp)"], columns["v(outn)"],
+                                         (START_NS - 3.0) * 1e-9))
+            log(f"{temp} C on the code calibrated at {other[temp]} C ({codes[other[temp]]}): "
+                f"stress {stresses[-1]:.3f} V, amplitude after start-up {starts[-1] * 1e3:.0f} mV")
+        figures["stress_cross_v"] = max(stresses)
+        figures["start_cross_v"] = min(starts)
     except (RuntimeError, ValueError) as problem:
         log(str(problem))
         return 1

@@ -2,8 +2,8 @@
 * bias.spice  constant-gm reference, mirrors, vmid buffer and lvl
 * ----------------------------------------------------------------------------
 * Six 20 uA outputs come from the constant-gm core, so each transconductance
-* tracks 1/R of rppd. ib_vco is vdd/4 across rppd instead, flat in
-* temperature, so a held tail code keeps the tank's amplitude.
+* tracks 1/R of rppd. ib_vco is half that current and half vdd/4 across
+* rppd, which is flat in temperature (see the tail current below).
 
 .subckt bias en vmid lvl ib_vco ib_pump ib_divq ib_qbuf ib_div2 ib_div2d ib_obuf
 + vdd vss
@@ -68,8 +68,16 @@ XCa   ag   vss  cap_cmim w=20u l=20u
 XMpa  pv   ag   xv  vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRv   xv   vss  vss rppd w=1u l=57.7u b=0
 XMpd  pv   pv   vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMpo  ib_vco pv vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpe  pv   en   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* tail current, 10 uA flat and 10 uA from the constant-gm core
+* At its small amplitude the tank runs near its start-up limit, where the
+* current it needs rises about 13 % from -40 to 105 C. The constant-gm half
+* follows that and the rppd corners, so one tail code range serves every
+* corner; the flat half keeps a code held through a temperature change
+* within the stress limit.
+XMpo  ib_vco pv vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMo9  ib_vco p  vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * vmid buffer: NMOS-input pair, PMOS output stage, 100 uA sink
 XMb1  tn   tn   vss vss sg13_lv_nmos w=2u  l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

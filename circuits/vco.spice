@@ -39,13 +39,13 @@ XCvb  vb  vss cap_cmim w=20u l=20u
 XCt   tl vss cap_cmim w=36.5u l=36.5u
 
 * tail DAC
-* ib is 20 uA, vdd/4 across rppd. The base mirror gives 40 ib whenever
-* enabled, and each LSB adds one ib: codes 0 to 31 give about 0.75 to
-* 1.3 mA at tt (the outputs sit lower than the diode). A step moves the
+* ib is 20 uA at tt (ib_vco of bias). The base mirror gives 38 ib whenever
+* enabled, and each LSB adds one ib: codes 0 to 31 give about 0.71 to
+* 1.29 mA at tt (the outputs sit lower than the diode). A step moves the
 * amplitude by about 5 mV, well inside the stress margin.
 XMd   ib ib vss vss sg13_lv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMoff ib enb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtb  tl  ib vss vss sg13_lv_nmos w=80u  l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+XMtb  tl  ib vss vss sg13_lv_nmos w=76u  l=0.5u ng=19 as=15.3p ad=15.3p ps=94.1u pd=94.1u
 XMt0  x0  ib vss vss sg13_lv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMt1  x1  ib vss vss sg13_lv_nmos w=4u   l=0.5u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMt2  x2  ib vss vss sg13_lv_nmos w=8u   l=0.5u ng=4  as=2.12p ad=1.52p ps=14.1u pd=9.52u
@@ -61,7 +61,7 @@ XMs4  tl  tail4 x4 vss sg13_lv_nmos w=8u   l=0.13u ng=4 as=2.12p ad=1.52p ps=14.
 * Four gate-coupled inversion-mode slices a side, channels on vctrl. Each
 * gate is biased through rppd from its own tap, 0.6, 0.73, 0.87 and 1.0
 * vdd, so the slices' C-V transitions are staggered across the control
-* window and their sum gives a Kvco within about 20 % from 0.3 to 0.9 V.
+* window and their sum gives about 72 MHz/V within 20 % from 0.3 to 0.9 V.
 XMvr  vrt  enb  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRv43 vrt  v3   vss rppd w=0.5u l=25u b=0
 XRv32 v3   v2   vss rppd w=0.5u l=27u b=0
@@ -76,30 +76,31 @@ XCp1  outp gv1p cap_cmim w=5u l=5u
 XCn1  outn gv1n cap_cmim w=5u l=5u
 XRp1  gv1p v1   vss rppd w=0.5u l=38.5u b=0
 XRn1  gv1n v1   vss rppd w=0.5u l=38.5u b=0
-XMv1p vctrl gv1p vctrl vss sg13_lv_nmos w=0.26u l=0.5u ng=1 rfmode=1 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
-XMv1n vctrl gv1n vctrl vss sg13_lv_nmos w=0.26u l=0.5u ng=1 rfmode=1 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
+XMv1p vctrl gv1p vctrl vss sg13_lv_nmos w=0.26u l=0.4u ng=1 rfmode=1 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
+XMv1n vctrl gv1n vctrl vss sg13_lv_nmos w=0.26u l=0.4u ng=1 rfmode=1 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
 
 XCp2  outp gv2p cap_cmim w=5u l=5u
 XCn2  outn gv2n cap_cmim w=5u l=5u
 XRp2  gv2p v2   vss rppd w=0.5u l=38.5u b=0
 XRn2  gv2n v2   vss rppd w=0.5u l=38.5u b=0
-XMv2p vctrl gv2p vctrl vss sg13_lv_nmos w=0.26u l=0.5u ng=1 rfmode=1 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
-XMv2n vctrl gv2n vctrl vss sg13_lv_nmos w=0.26u l=0.5u ng=1 rfmode=1 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
+XMv2p vctrl gv2p vctrl vss sg13_lv_nmos w=0.26u l=0.4u ng=1 rfmode=1 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
+XMv2n vctrl gv2n vctrl vss sg13_lv_nmos w=0.26u l=0.4u ng=1 rfmode=1 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
 
 XCp3  outp gv3p cap_cmim w=5u l=5u
 XCn3  outn gv3n cap_cmim w=5u l=5u
 XRp3  gv3p v3   vss rppd w=0.5u l=38.5u b=0
 XRn3  gv3n v3   vss rppd w=0.5u l=38.5u b=0
-XMv3p vctrl gv3p vctrl vss sg13_lv_nmos w=0.26u l=0.5u ng=1 rfmode=1 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
-XMv3n vctrl gv3n vctrl vss sg13_lv_nmos w=0.26u l=0.5u ng=1 rfmode=1 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
+XMv3p vctrl gv3p vctrl vss sg13_lv_nmos w=0.15u l=0.4u ng=1 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMv3n vctrl gv3n vctrl vss sg13_lv_nmos w=0.15u l=0.4u ng=1 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* the slice at vdd is the largest: it alone still moves above vctrl = 0.8 V
+* the slice at vdd is the largest: it alone still moves above vctrl = 0.8 V,
+* and the slice below it is the smallest, or Kvco peaks near 0.75 V
 XCp4  outp gv4p cap_cmim w=5u l=5u
 XCn4  outn gv4n cap_cmim w=5u l=5u
 XRp4  gv4p vrt  vss rppd w=0.5u l=38.5u b=0
 XRn4  gv4n vrt  vss rppd w=0.5u l=38.5u b=0
-XMv4p vctrl gv4p vctrl vss sg13_lv_nmos w=0.43u l=0.5u ng=1 rfmode=1 as=0.146p ad=0.146p ps=1.54u pd=1.54u
-XMv4n vctrl gv4n vctrl vss sg13_lv_nmos w=0.43u l=0.5u ng=1 rfmode=1 as=0.146p ad=0.146p ps=1.54u pd=1.54u
+XMv4p vctrl gv4p vctrl vss sg13_lv_nmos w=0.75u l=0.4u ng=1 rfmode=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMv4n vctrl gv4n vctrl vss sg13_lv_nmos w=0.75u l=0.4u ng=1 rfmode=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 * fixed tank capacitance
 XCp   outp outn cap_cmim w=9.8u l=9.8u
