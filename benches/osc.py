@@ -170,15 +170,22 @@ wrdata table.txt {save} {PAIR}
 
 
 def simulate(setup, name, case):
-    """Run one case in its own folder; return its table's columns. A failed run raises."""
+    """Run one case in its own folder; return its table's columns. A failed run raises.
+
+    A run that stops on a time step too small is run once more with a finer
+    largest step; a second failure raises."""
     folder = setup["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck(setup, case))
-    with open(folder / "deck.log", "w") as stream:
-        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
-                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = (folder / "deck.log").read_text(errors="replace")
-    trouble = re.search(r"(?im)^\s*(error|fatal)\b.*$|timestep too small.*$|simulation\(s\) aborted.*$", text)
+    for step in (STEP_PS, STEP_PS * 2 / 3):
+        (folder / "deck.sp").write_text(deck(setup, case).replace(f" {STEP_PS}p\n", f" {step:.3g}p\n"))
+        with open(folder / "deck.log", "w") as stream:
+            process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
+                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        text = (folder / "deck.log").read_text(errors="replace")
+        trouble = re.search(r"(?im)^\s*(error|fatal)\b.*$|timestep too small.*$|simulation\(s\) aborted.*$", text)
+        if not trouble or "timestep too small" not in trouble.group(0).lower():
+            break
+        log(f"{name}: {trouble.group(0).strip()[:60]}; again with a {step * 2 / 3:.3g} ps largest step")
     if process.returncode != 0 or trouble:
         what = trouble.group(0).strip() if trouble else f"exit {process.returncode}"
         raise RuntimeError(f"ngspice {name}: {what}; see {folder / 'deck.log'}")
@@ -376,6 +383,10 @@ def main():
                        overlap_min_mhz=overlap / 1e6, overlap_pair=pair[0],
                        lsb_max_mhz=steps.max() / 1e6, lsb_min_mhz=steps.min() / 1e6,
                        carry_step_mhz=steps[31] / 1e6)
+        # the codes whose window centres lie nearest the two modes' frequencies
+        centres = (low + high) / 2
+        figures["band_6400"] = int(np.argmin(np.abs(centres - 6.4e9)))
+        figures["band_6200"] = int(np.argmin(np.abs(centres - 6.2e9)))
 
         # Kvco along the window at the calibration band
         log("Kvco along the window")

@@ -4,7 +4,8 @@
 * cmp goes high on a rising clk when the tank amplitude is above target.
 * The tank is AC-coupled onto two followers biased at lvl; a replica pair
 * with its gates at vdd sits at the level the followers reach when the peak
-* a side is about (vdd - lvl) / 0.43 (0.3 V for lvl = 0.893 vdd). Needs cmp.spice.
+* a side is about (vdd - lvl) / 0.29 (0.18 V for lvl = 0.957 vdd; the
+* followers pass less of a small swing). Needs cmp.spice.
 
 .subckt pkdet outp outn clk lvl cmp vdd vss
 

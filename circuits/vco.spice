@@ -45,7 +45,7 @@ XCt   tl vss cap_cmim w=36.5u l=36.5u
 * amplitude by about 5 mV, well inside the stress margin.
 XMd   ib ib vss vss sg13_lv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMoff ib enb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtb  tl  ib vss vss sg13_lv_nmos w=76u  l=0.5u ng=19 as=15.3p ad=15.3p ps=94.1u pd=94.1u
+XMtb  tl  ib vss vss sg13_lv_nmos w=76u  l=0.5u ng=19 as=15p   ad=15p   ps=87.5u pd=87.5u
 XMt0  x0  ib vss vss sg13_lv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMt1  x1  ib vss vss sg13_lv_nmos w=4u   l=0.5u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMt2  x2  ib vss vss sg13_lv_nmos w=8u   l=0.5u ng=4  as=2.12p ad=1.52p ps=14.1u pd=9.52u

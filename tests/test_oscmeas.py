@@ -199,3 +199,17 @@ def test_table_reads_its_columns(tmp_path):
 def test_bad_tables_fail(name):
     with pytest.raises(ValueError):
         oscmeas.read_table(CASES / name, ["v(outp)", "v(outn)"])
+
+
+# ----------------------------------------------------------------------------
+# The bench's view of the oscillator's devices
+# ----------------------------------------------------------------------------
+def test_bench_finds_every_device_and_its_nets():
+    import osc
+    devices = osc.devices()
+    text = (ROOT / "circuits" / "vco.spice").read_text()
+    count = sum(1 for line in text.splitlines() if line.split()[5:6] and line.split()[5].startswith("sg13_lv_"))
+    assert len(devices) == count
+    assert devices["xm1"] == ["outp", "gp", "tl", "vss"]
+    assert [osc.top_net(net, 33, 5) for net in devices["xmb0"]] == ["xvco.a0", "hi", "xvco.b0", "0"]
+    assert [osc.top_net(net, 33, 5) for net in devices["xms1"]] == ["xvco.tl", "lo", "xvco.x1", "0"]
