@@ -61,12 +61,13 @@ NEEDED = [
 ]
 
 # Source groups: instance paths in the decks, by prefix
-PAIR_DEVICES = {"XM1": ("outp", "gp", "tl"), "XM2": ("outn", "gn", "tl")}
+# (a device joins the first group that it matches; the pair is counted at its bias points)
+PAIR_DEVICES = ("XM1", "XM2")
+PAIR = ["xvco.xm1.", "xvco.xm2."]
 TANK_GROUPS = {
     "coil": ["xcoil."],
-    "tank": ["xvco.xmb", "xvco.xra", "xvco.xrb", "xvco.xmk", "xvco.xmv", "xvco.xrg",
-             "xvco.xrv", "xvco.xmvb", "xvco.xcvb"],
-    "loads": ["xsampler.", "xpkdet.", "xdivq.", "xpump."],
+    "loads": ["xsampler.", "xpkdet.", "xdivq.", "xpump.", "xlpf."],
+    "tank": ["xvco."],
 }
 TAIL_GROUPS = {"tail": ["xvco.xmt", "xvco.xms", "xvco.xmd", "xvco.xmoff"], "bias": ["xbias."]}
 PUMP_GROUPS = {"pump": ["xpump."], "bias": ["xbias."]}
@@ -390,7 +391,8 @@ Rin     nin  0    1k
 set filetype=ascii
 op
 print i(vp) i(vn)
-noise v(diff) vin lin 3 {0.98 * frequency:.6e} {1.02 * frequency:.6e} 1
+{"quit" if frequency is None else ""}
+noise v(diff) vin lin 3 {0.98 * (frequency or 1):.6e} {1.02 * (frequency or 1):.6e} 1
 setplot previous
 write tank_diff.raw
 destroy all
@@ -400,6 +402,14 @@ write tank_common.raw
 .endc
 .end
 """
+
+
+def tank_current(log):
+    """Tail current (A) from the tank deck's log: what the held tank sides supply."""
+    currents = [float(x) for x in re.findall(r"(?m)^i\(v[pn]\)\s*=\s*(\S+)", log)]
+    if len(currents) != 2:
+        raise BudgetError("no tail current in the tank deck's log")
+    return -sum(currents)
 
 
 def loop_deck(setup, vmid):
@@ -461,7 +471,7 @@ def read_raw(path):
     return {name: table[:, i] for i, name in enumerate(names)}
 
 
-def group_density(vectors, groups):
+def group_density(vectors, groups, skip=()):
     """Summed noise power (A^2/Hz, as V^2/Hz of a 1 ohm sense) of each group of devices.
 
     ngspice names each device's total onoise_<type>.<instance path>; a generator of that
@@ -476,10 +486,13 @@ def group_density(vectors, groups):
             continue
         path = vector[len("onoise_"):].lower()
         path = path.split(".", 1)[1] if re.match(r"^[a-z]\.", path) else path
+        if any(path.startswith(prefix) for prefix in skip):
+            continue
         for name, prefixes in groups.items():
             if any(path.startswith(prefix) for prefix in prefixes):
                 totals[name] = totals[name] + vectors[vector] ** 2
                 found[name] += 1
+                break
     empty = [name for name, count in found.items() if count == 0]
     if empty:
         raise BudgetError(f"no devices found for {', '.join(empty)}")
@@ -693,11 +706,9 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
 
     # oscillator at its DC point: tail current, tank and tail noise
     stage(f"oscillator at its DC point, band {band_code}, tail {tail_code}")
-    log = run(folder, "tank", tank_deck(setup, band_code, tail_code, carrier))
-    currents = [float(x) for x in re.findall(r"(?m)^i\(v[pn]\)\s*=\s*(\S+)", log)]
-    if len(currents) != 2:
-        raise BudgetError("tank: no tail current in the log")
-    tail_current = -sum(currents)
+    tail_current = tank_current(run(folder, "tank", tank_deck(setup, band_code, tail_code, carrier)))
+    step_code = tail_code + (1 if tail_code % 2 == 0 else -1)
+    step_current = tank_current(run(folder, "step", tank_deck(setup, band_code, step_code, None)))
     differential = read_raw(folder / "tank_diff.raw")
     common = read_raw(folder / "tank_common.raw")
 
@@ -724,8 +735,7 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     f_before = 1 / period
     f_after = frequency_between(t, v, push + PUSH_NS * 0.5e-9, stop)
     f_middle = frequency_between(t, v, push + PUSH_NS * 0.25e-9, push + PUSH_NS * 0.5e-9)
-    step = (1 if tail_code % 2 == 0 else -1) * tail_current / tail_code
-    pushing = (f_after - f_before) / step
+    pushing = (f_after - f_before) / (step_current - tail_current)
     amplitude = 0.5 * (np.max(v[t < kicks[0]][-2000:]) - np.min(v[t < kicks[0]][-2000:]))
 
     # cross pair at the cycle's bias points
@@ -755,7 +765,7 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
         flicker += np.mean(h[:, None] * np.array(amplitudes), axis=0) ** 2
     omega2 = (2 * math.pi * f) ** 2
     oscillator_sources = {"pair": (white + flicker) / omega2}
-    tank_groups = group_density(differential, TANK_GROUPS)
+    tank_groups = group_density(differential, TANK_GROUPS, skip=PAIR)
     for name, density in tank_groups.items():
         oscillator_sources[name] = mean_square * float(density[len(density) // 2]) / omega2
     tail_groups = group_density(common, TAIL_GROUPS)

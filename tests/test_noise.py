@@ -159,6 +159,14 @@ def test_groups_sum_device_totals_only():
     assert groups["pair"] == pytest.approx([9e-24, 4e-24], rel=1e-9)
 
 
+def test_device_joins_first_matching_group_and_skip_drops_it():
+    vectors = noise.read_raw(CASES / "noise_raw_small.raw")
+    groups = noise.group_density(vectors, {"coil": ["xcoil."], "rest": [""]})
+    assert groups["rest"] == pytest.approx([9e-24, 4e-24], rel=1e-9)
+    with pytest.raises(noise.BudgetError):
+        noise.group_density(vectors, {"rest": ["xvco."]}, skip=["xvco.xm1."])
+
+
 def test_group_without_devices_fails():
     vectors = noise.read_raw(CASES / "noise_raw_small.raw")
     with pytest.raises(noise.BudgetError):
