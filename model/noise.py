@@ -72,7 +72,7 @@ TANK_GROUPS = {
 TAIL_GROUPS = {"tail": ["xvco.xmt", "xvco.xms", "xvco.xmd", "xvco.xmoff"], "bias": ["xbias."]}
 PUMP_GROUPS = {"pump": ["xpump."], "bias": ["xbias."]}
 NOT_INCLUDED = ["reference path (refbuf edge noise)", "dividers and output buffer",
-                "vb and gate-bias noise below 1 GHz"]
+                "low-frequency noise of the pair's gate bias", "tail noise near twice the carrier"]
 
 
 class BudgetError(RuntimeError):
@@ -372,44 +372,46 @@ set wr_precision=12
 """, runs
 
 
-def tank_deck(setup, band, tail, frequency):
-    """The oscillator at its DC point with the tank held at vdd: differential and common-mode
-    currents into the tank, each device's share kept (rawfile)."""
+def tank_deck(setup, band, tail, frequency, tail_node):
+    """The oscillator at its DC point, the tank held at vdd and the tail node at its mean in
+    oscillation: differential tank current and tail current, each device's share kept
+    (rawfile). Without a frequency, only the tail current is printed."""
     return preamble(setup, f"oscillator noise at its DC point, band {band}, tail {tail}") + \
         oscillator(band, tail) + f"""
-* tank held at vdd; sense (i_outp - i_outn) / 2 and i_outp + i_outn
+* tank held at vdd, tail node at {tail_node:.4f} V; sense (i_outp - i_outn) / 2 and the tail current
 Vp      outp 0    dc {{vdd}}
 Vn      outn 0    dc {{vdd}}
+Vt      xvco.tl 0 dc {tail_node:.6f}
 Hd1     d1   0    Vp 0.5
 Hd      diff d1   Vn -0.5
-Hc1     c1   0    Vp 1
-Hc      common c1 Vn 1
+Ht      tail 0    Vt 1
 Vin     nin  0    dc 0 ac 1
 Rin     nin  0    1k
 
 .control
 set filetype=ascii
 op
-print i(vp) i(vn)
+print i(vt)
 {"quit" if frequency is None else ""}
 noise v(diff) vin lin 3 {0.98 * (frequency or 1):.6e} {1.02 * (frequency or 1):.6e} 1
 setplot previous
 write tank_diff.raw
 destroy all
-noise v(common) vin dec 10 1e3 1e9 1
+noise v(tail) vin dec 10 1e3 1e9 1
 setplot previous
-write tank_common.raw
+write tank_tail.raw
 .endc
 .end
 """
 
 
 def tank_current(log):
-    """Tail current (A) from the tank deck's log: what the held tank sides supply."""
-    currents = [float(x) for x in re.findall(r"(?m)^i\(v[pn]\)\s*=\s*(\S+)", log)]
-    if len(currents) != 2:
+    """Current (A) that the held tail node delivers: the DAC's less the pair's, which a tail
+    code step leaves alone."""
+    currents = [float(x) for x in re.findall(r"(?m)^i\(vt\)\s*=\s*(\S+)", log)]
+    if len(currents) != 1:
         raise BudgetError("no tail current in the tank deck's log")
-    return -sum(currents)
+    return -currents[0]
 
 
 def loop_deck(setup, vmid):
@@ -704,14 +706,6 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     def stage(text):
         print(f"noise: {text} ({time.time() - started:.0f} s)", file=sys.stderr, flush=True)
 
-    # oscillator at its DC point: tail current, tank and tail noise
-    stage(f"oscillator at its DC point, band {band_code}, tail {tail_code}")
-    tail_current = tank_current(run(folder, "tank", tank_deck(setup, band_code, tail_code, carrier)))
-    step_code = tail_code + (1 if tail_code % 2 == 0 else -1)
-    step_current = tank_current(run(folder, "step", tank_deck(setup, band_code, step_code, None)))
-    differential = read_raw(folder / "tank_diff.raw")
-    common = read_raw(folder / "tank_common.raw")
-
     # sampler and pump
     stage("sampler and pump at their DC points")
     run(folder, "loop", loop_deck(setup, params["vmid_v"]))
@@ -737,6 +731,18 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     f_middle = frequency_between(t, v, push + PUSH_NS * 0.25e-9, push + PUSH_NS * 0.5e-9)
     pushing = (f_after - f_before) / (step_current - tail_current)
     amplitude = 0.5 * (np.max(v[t < kicks[0]][-2000:]) - np.min(v[t < kicks[0]][-2000:]))
+    warm = (t > kicks[0] - 2e-9) & (t < kicks[0])
+    tail_node = float(np.mean(wave["v(xvco.tl)"][warm]))
+
+    # oscillator at its DC point, tail node at its mean: tail current and its step, noise
+    stage(f"oscillator at its DC point, band {band_code}, tail {tail_code}")
+    tail_current = tank_current(run(folder, "tank", tank_deck(setup, band_code, tail_code, carrier,
+                                                               tail_node)))
+    step_code = tail_code + (1 if tail_code % 2 == 0 else -1)
+    step_current = tank_current(run(folder, "step", tank_deck(setup, band_code, step_code, None,
+                                                               tail_node)))
+    differential = read_raw(folder / "tank_diff.raw")
+    common = read_raw(folder / "tank_tail.raw")
 
     # cross pair at the cycle's bias points
     stage("cross pair at the bias points")
@@ -812,6 +818,7 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
         "isf_rms_rad_fc": math.sqrt(mean_square) * 1e-15,
         "isf_dc_rad_fc": float(coefficients[0]) * 1e-15,
         "kick_charge_fc": charge * 1e15,
+        "tail_step_ua": (step_current - tail_current) * 1e6,
         "pushing_mhz_ma": pushing * 1e-9,
         "pushing_settle_pct": 100 * abs(f_after - f_middle) / max(abs(f_after - f_before), 1.0),
         "vco_pn_1mhz_dbc": 10 * math.log10(at_1mhz / 2),
