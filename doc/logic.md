@@ -93,7 +93,9 @@ transistors).
 | LOCKED (8) | lock high; obuf unparked the next cycle | | lock at 11.34 µs |
 
 The cold lock, from reset release to lock, is 11.235 µs in that run (model, default parameters;
-limit 12 µs). The model bench repeats it with block measurements at each corner.
+limit 12 µs). The model bench repeats it with block measurements at each corner. The plot
+doc/model_cold_lock.png shows the run's band code, frequency and vctrl; model/plot_cold.py makes
+it from the same scenario.
 
 Each search trial sets the band code, waits 5 cycles, then counts cnt edges over 64 cycles
 against 64 (mode A) or 62 (mode B), and counts the rotation of the quadrant that (sgn_i, sgn_q)
@@ -199,8 +201,8 @@ model/scenarios.sv (module model_scenarios) runs a cold start, a standby exit an
 changes, and prints cold_lock_us, relock_standby_us, relock_mode_us (the worse direction) and
 assert_failures. With +step=RAD +stepfile=FILE it also advances the reference by RAD of VCO phase
 in lock and writes the phase error (time in ns, error in rad) at each of the next 600 reference
-edges; the error starts at −RAD. It ends with an error when the parameters are bad or lock never
-comes. Compile it with `iverilog -g2012 -c model/sources.f model/scenarios.sv`.
+edges; the error starts at −RAD. It ends with an error when the parameters are bad, when lock
+never comes, or, after printing its figures, when any assertion failed. Compile it with `iverilog -g2012 -c model/sources.f model/scenarios.sv`.
 
 ## 10. Verification
 
