@@ -574,15 +574,21 @@ def simulated(raw):
 # Loop shaping and integration
 # ----------------------------------------------------------------------------
 def loop_functions(f, params):
-    """Open-loop gain G, filter impedance Z and the R1 divider at frequencies f."""
+    """Open-loop gain G, filter impedance Z, the R1 divider, K_d and Kvco (rad/s/V) at f.
+
+    G = K_d Z(s) 2 pi Kvco D(s) / s, where D(s) holds the sample from the sampling instant
+    to the pump window (which ends on the next rising reference edge) and averages it
+    over the window."""
     s = 2j * math.pi * np.asarray(f, dtype=float)
     r1, c1, c2 = params["r1_kohm"] * 1e3, params["c1_pf"] * 1e-12, params["c2_pf"] * 1e-12
-    kd = params["sampler_gain_v_rad"] * params["gm_us"] * 1e-6 * params["pump_window_ns"] * 1e-9 \
-        * params["fref_mhz"] * 1e6
+    window, reference = params["pump_window_ns"] * 1e-9, params["fref_mhz"] * 1e6
+    kd = params["sampler_gain_v_rad"] * params["gm_us"] * 1e-6 * window * reference
     kv = 2 * math.pi * abs(params["kvco_mhz_v"]) * 1e6
+    delay = max(0.5 / reference - window, 0.0)
+    hold = np.exp(-s * delay) * (1 - np.exp(-s * window)) / (s * window)
     z = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
     divider = (1 / (s * c2)) / (1 / (s * c2) + r1 + 1 / (s * c1))
-    return kd * z * kv / s, z, divider, kd, kv
+    return kd * z * kv * hold / s, z, divider, kd, kv
 
 
 def shaped(f, params, kind, density):

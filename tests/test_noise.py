@@ -84,10 +84,11 @@ def test_fit_refuses_clustered_phases():
 # ----------------------------------------------------------------------------
 # Loop shaping: a first-order loop, computed by hand
 # ----------------------------------------------------------------------------
-# Kd = 0.5 V/rad x 20 uS x 2.5 ns x 200 MHz = 5 uA/rad; with C1 very large and C2
-# very small, G = Kd R1 Kv / s, so the loop is first order with
+# Kd = 0.5 V/rad x 20 uS x 1 fs x 5e14 Hz = 5 uA/rad, with a pump window so short and
+# a reference so fast that the hold's delay and averaging vanish; with C1 very large
+# and C2 very small, G = Kd R1 Kv / s, so the loop is first order with
 # fc = Kd R1 Kvco = 5 uA/rad x 10 kohm x 100 MHz/V = 5 MHz.
-FIRST_ORDER = {"sampler_gain_v_rad": 0.5, "gm_us": 20, "pump_window_ns": 2.5, "fref_mhz": 200,
+FIRST_ORDER = {"sampler_gain_v_rad": 0.5, "gm_us": 20, "pump_window_ns": 1e-6, "fref_mhz": 5e8,
                "kvco_mhz_v": -100, "r1_kohm": 10, "c1_pf": 1e12, "c2_pf": 1e-9}
 CORNER = 5e6
 
@@ -125,6 +126,15 @@ def test_resistor_noise_through_the_divider():
     kv = 2 * math.pi * 100e6
     expected = kv ** 2 / ((2 * math.pi * f) ** 2 + (2 * math.pi * CORNER) ** 2)
     assert output == pytest.approx(expected, rel=1e-4)
+
+
+def test_hold_averages_over_the_pump_window():
+    # a 2.5 ns window ending half a 200 MHz period after the sample: no delay, and
+    # |D| = sin(pi f tau) / (pi f tau) = 0.97450 at 50 MHz
+    held = dict(FIRST_ORDER, pump_window_ns=2.5, fref_mhz=200)
+    ideal = noise.loop_functions(np.array([50e6]), FIRST_ORDER)[0]
+    gain = noise.loop_functions(np.array([50e6]), held)[0]
+    assert abs(gain[0] / ideal[0]) == pytest.approx(0.97450, abs=2e-5)
 
 
 # ----------------------------------------------------------------------------
