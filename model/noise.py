@@ -66,7 +66,7 @@ PAIR_DEVICES = ("XM1", "XM2")
 PAIR = ["xvco.xm1.", "xvco.xm2."]
 TANK_GROUPS = {
     "coil": ["xcoil."],
-    "loads": ["xsampler.", "xpkdet.", "xdivq.", "xpump.", "xlpf."],
+    "loads": ["xsampler.", "xpkdet.", "xdivq.", "xpump.", "xwincmp.", "xlpf."],
     "tank": ["xvco."],
 }
 TAIL_GROUPS = {"tail": ["xvco.xmt", "xvco.xms", "xvco.xmd", "xvco.xmoff"], "bias": ["xbias."]}
@@ -162,6 +162,7 @@ Xlpf    vctrl hi vmid vdd 0 lpf
 * tank loads: sampler tracking, pump off, detector idle, divider running
 Xsampler outp outn hi lo lo vsp vsn vdd 0 sampler
 Xpump   vsp vsn lo lo lo lo ib_pump vctrl vdd 0 pump
+Xwincmp vsp vsn lo settled vdd 0 wincmp
 Xpkdet  outp outn lo lvl cmp vdd 0 pkdet
 Xdivq   outp outn ip in qp qn hi ib_divq vdd 0 divq
 """
@@ -423,6 +424,7 @@ Vp      outp 0    dc {{vdd}}
 Vn      outn 0    dc {{vdd}}
 Xsampler outp outn hi lo lo vsp vsn vdd 0 sampler
 Xpump   vsp vsn hi lo lo hi ib_pump out vdd 0 pump
+Xwincmp vsp vsn lo settled vdd 0 wincmp
 Vo      out  0    dc {vmid:.6f}
 Ho      sense 0   Vo 1
 Vin     nin  0    dc 0 ac 1
