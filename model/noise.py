@@ -43,6 +43,7 @@ PUSH_NS     = 10              # after the tail step, for the pushing
 KICK_EDGE   = 10e-12          # kick source edge
 STEP        = 0.75e-12        # largest time step, about 200 a cycle
 PHASES      = 24              # bias points across one cycle
+BAND_TRIES  = 3               # period runs to find the band code nearest the carrier
 HARMONICS   = 5               # Fourier terms fitted to the sensitivity
 WHITE_AT    = 1e9             # MOS white level read here
 
@@ -108,17 +109,23 @@ def read_parameters(path, defaults=None):
 
 
 def codes(params, target):
-    """Band code for the target frequency at vmid, and the tail code the calibration reaches."""
+    """Band code for the target frequency at vmid, the tail code the calibration stops at, and
+    a note when that code does not reach lvl or passes the stress row's safe code."""
     band = round((target - params["f_code0_ghz"] * 1e9) / (params["band_lsb_mhz"] * 1e6))
     if not 0 <= band <= 63:
         raise BudgetError(f"no band code reaches {target / 1e9:.3f} GHz (code {band})")
     if params["amp_v_per_code"] <= 0:
         raise BudgetError("amp_v_per_code must be positive")
-    tail = max(int(params["tail_start"]),
-               math.ceil((params["lvl_v"] - params["amp_code0_v"]) / params["amp_v_per_code"] - 1e-9))
-    if tail > params["tail_max_safe"] or tail > 31:
-        raise BudgetError(f"calibration needs tail code {tail}, above the safe {params['tail_max_safe']:.0f}")
-    return band, tail
+    needed = math.ceil((params["lvl_v"] - params["amp_code0_v"]) / params["amp_v_per_code"] - 1e-9)
+    tail = min(max(int(params["tail_start"]), needed), 31)
+    note = ""
+    if needed > 31:
+        # the model bench measures the loop's gains at the top code too
+        note = f"the calibration needs tail code {needed} to reach lvl; the budget runs at 31"
+    if tail > params["tail_max_safe"]:
+        note = (note + "; " if note else "") + \
+            f"tail code {tail} is above the stress row's safe {params['tail_max_safe']:.0f}"
+    return band, tail, note
 
 
 # ----------------------------------------------------------------------------
@@ -704,7 +711,7 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     defaults = ROOT / "model" / "params_default.txt"
     params = read_parameters(params_path, defaults if defaults.is_file() else None)
     carrier = HARMONIC * params["fref_mhz"] * 1e6
-    band_code, tail_code = codes(params, carrier)
+    band_code, tail_code, calibration = codes(params, carrier)
     band_code = band_code if band is None else band
     tail_code = tail_code if tail is None else tail
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -720,13 +727,21 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     hold = read_table(folder / "hold.txt", 2)
     pump = read_raw(folder / "pump.raw")
 
-    # period, then the kicks
-    stage("oscillator period")
-    text = kick_deck(setup, band_code, tail_code, 1 / carrier, kicks=False)[0]
-    run(folder, "start", text, stop=START_NS * 1e-9, started=started)
-    wave = read_binary_raw(folder / "start.raw")
-    start = frequency_between(wave["time"], wave["v(outp)"] - wave["v(outn)"], START_NS * 0.5e-9,
-                              START_NS * 1e-9)
+    # band code nearest the carrier (the bank's steps are not equal), then the kicks
+    lsb, tried, tries = params["band_lsb_mhz"] * 1e6, {}, 1 if band is not None else BAND_TRIES
+    while band_code not in tried:
+        stage(f"oscillator period at band {band_code}")
+        text = kick_deck(setup, band_code, tail_code, 1 / carrier, kicks=False)[0]
+        run(folder, "start", text, stop=START_NS * 1e-9, started=started)
+        wave = read_binary_raw(folder / "start.raw")
+        tried[band_code] = frequency_between(wave["time"], wave["v(outp)"] - wave["v(outn)"],
+                                             START_NS * 0.5e-9, START_NS * 1e-9)
+        move = round((carrier - tried[band_code]) / lsb)
+        if move == 0 or len(tried) == tries or not 0 <= band_code + move <= 63:
+            break
+        band_code += move
+    band_code = min(tried, key=lambda code: abs(tried[code] - carrier))
+    start = tried[band_code]
     text, kicks, push = kick_deck(setup, band_code, tail_code, 1 / start)
     stop = push + PUSH_NS * 1e-9
     stage(f"oscillator kicks, {stop * 1e9:.0f} ns")
@@ -838,15 +853,17 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     np.savetxt(folder / "noise_density.txt", np.column_stack([f] + [out[name] for name in names]),
                header="frequency_hz " + " ".join(names), comments="# output phase noise, rad^2/Hz: ")
     stage("done")
-    return {"figures": figures, "frequency": f, "output": out, "free": oscillator_sources,
+    return {"figures": figures, "notes": [calibration] if calibration else [], "frequency": f, "output": out, "free": oscillator_sources,
             "kicks": (kick_phases, kick_values), "coefficients": coefficients}
 
 
-def report(figures, stream=sys.stdout):
+def report(figures, notes=(), stream=sys.stdout):
     print("note: random jitter is an estimate from simulated sensitivities and device noise "
           "(impulse sensitivity from charge kicks in a transient, device noise from .noise); "
           "ngspice's devices are silent in transient", file=stream)
     print("note: not included: " + "; ".join(NOT_INCLUDED), file=stream)
+    for note in notes:
+        print(f"note: {note}", file=stream)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=stream)
 
@@ -867,7 +884,7 @@ def main(argv=None):
     except (BudgetError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    report(result["figures"])
+    report(result["figures"], result["notes"])
     print(f"noise: wall time {time.time() - started:.0f} s", file=sys.stderr)
     return 0
 

@@ -189,16 +189,24 @@ def test_group_without_devices_fails():
 def test_parameters_and_codes():
     params = noise.read_parameters(CASES / "noise_params_tt.txt")
     assert params["kvco_mhz_v"] == 72
-    assert noise.codes(params, 6.4e9) == (36, 12)
-    assert noise.codes(params, 6.4e9 + 3 * 19e6) == (33, 12)
+    assert noise.codes(params, 6.4e9) == (36, 12, "")
+    assert noise.codes(params, 6.4e9 + 3 * 19e6) == (33, 12, "")
     rising = dict(params, band_lsb_mhz=19, f_code0_ghz=5.9)
     assert noise.codes(rising, 6.4e9)[0] == 26
 
 
-def test_calibration_above_the_safe_code_fails():
+def test_calibration_short_of_lvl_runs_at_the_top_code_and_says_so():
+    params = noise.read_parameters(CASES / "noise_params_tt.txt")
+    band, tail, note = noise.codes(dict(params, amp_v_per_code=0.005), 6.4e9)
+    assert tail == 31 and "code 60" in note and "safe 20" in note
+    band, tail, note = noise.codes(dict(params, amp_v_per_code=0.0125), 6.4e9)
+    assert tail == 24 and "lvl" not in note and "safe 20" in note
+
+
+def test_band_out_of_reach_fails():
     params = noise.read_parameters(CASES / "noise_params_tt.txt")
     with pytest.raises(noise.BudgetError):
-        noise.codes(dict(params, amp_v_per_code=0.01), 6.4e9)
+        noise.codes(dict(params, f_code0_ghz=8.0), 6.4e9)
 
 
 # ----------------------------------------------------------------------------
