@@ -43,6 +43,7 @@ PUSH_NS     = 10              # after the tail step, for the pushing
 KICK_EDGE   = 10e-12          # kick source edge
 STEP        = 0.75e-12        # largest time step, about 200 a cycle
 PHASES      = 24              # bias points across one cycle
+BAND_TRIES  = 3               # period runs to find the band code nearest the carrier
 HARMONICS   = 5               # Fourier terms fitted to the sensitivity
 WHITE_AT    = 1e9             # MOS white level read here
 
@@ -61,17 +62,18 @@ NEEDED = [
 ]
 
 # Source groups: instance paths in the decks, by prefix
-PAIR_DEVICES = {"XM1": ("outp", "gp", "tl"), "XM2": ("outn", "gn", "tl")}
+# (a device joins the first group that it matches; the pair is counted at its bias points)
+PAIR_DEVICES = ("XM1", "XM2")
+PAIR = ["xvco.xm1.", "xvco.xm2."]
 TANK_GROUPS = {
     "coil": ["xcoil."],
-    "tank": ["xvco.xmb", "xvco.xra", "xvco.xrb", "xvco.xmk", "xvco.xmv", "xvco.xrg",
-             "xvco.xrv", "xvco.xmvb", "xvco.xcvb"],
-    "loads": ["xsampler.", "xpkdet.", "xdivq.", "xpump."],
+    "loads": ["xsampler.", "xpkdet.", "xdivq.", "xpump.", "xwincmp.", "xlpf."],
+    "tank": ["xvco."],
 }
 TAIL_GROUPS = {"tail": ["xvco.xmt", "xvco.xms", "xvco.xmd", "xvco.xmoff"], "bias": ["xbias."]}
 PUMP_GROUPS = {"pump": ["xpump."], "bias": ["xbias."]}
 NOT_INCLUDED = ["reference path (refbuf edge noise)", "dividers and output buffer",
-                "vb and gate-bias noise below 1 GHz"]
+                "low-frequency noise of the pair's gate bias", "tail noise near twice the carrier"]
 
 
 class BudgetError(RuntimeError):
@@ -107,17 +109,23 @@ def read_parameters(path, defaults=None):
 
 
 def codes(params, target):
-    """Band code for the target frequency at vmid, and the tail code the calibration reaches."""
+    """Band code for the target frequency at vmid, the tail code the calibration stops at, and
+    a note when that code does not reach lvl or passes the stress row's safe code."""
     band = round((target - params["f_code0_ghz"] * 1e9) / (params["band_lsb_mhz"] * 1e6))
     if not 0 <= band <= 63:
         raise BudgetError(f"no band code reaches {target / 1e9:.3f} GHz (code {band})")
     if params["amp_v_per_code"] <= 0:
         raise BudgetError("amp_v_per_code must be positive")
-    tail = max(int(params["tail_start"]),
-               math.ceil((params["lvl_v"] - params["amp_code0_v"]) / params["amp_v_per_code"] - 1e-9))
-    if tail > params["tail_max_safe"] or tail > 31:
-        raise BudgetError(f"calibration needs tail code {tail}, above the safe {params['tail_max_safe']:.0f}")
-    return band, tail
+    needed = math.ceil((params["lvl_v"] - params["amp_code0_v"]) / params["amp_v_per_code"] - 1e-9)
+    tail = min(max(int(params["tail_start"]), needed), 31)
+    note = ""
+    if needed > 31:
+        # the model bench measures the loop's gains at the top code too
+        note = f"the calibration needs tail code {needed} to reach lvl; the budget runs at 31"
+    if tail > params["tail_max_safe"]:
+        note = (note + "; " if note else "") + \
+            f"tail code {tail} is above the stress row's safe {params['tail_max_safe']:.0f}"
+    return band, tail, note
 
 
 # ----------------------------------------------------------------------------
@@ -161,6 +169,7 @@ Xlpf    vctrl hi vmid vdd 0 lpf
 * tank loads: sampler tracking, pump off, detector idle, divider running
 Xsampler outp outn hi lo lo vsp vsn vdd 0 sampler
 Xpump   vsp vsn lo lo lo lo ib_pump vctrl vdd 0 pump
+Xwincmp vsp vsn lo settled vdd 0 wincmp
 Xpkdet  outp outn lo lvl cmp vdd 0 pkdet
 Xdivq   outp outn ip in qp qn hi ib_divq vdd 0 divq
 """
@@ -371,35 +380,46 @@ set wr_precision=12
 """, runs
 
 
-def tank_deck(setup, band, tail, frequency):
-    """The oscillator at its DC point with the tank held at vdd: differential and common-mode
-    currents into the tank, each device's share kept (rawfile)."""
+def tank_deck(setup, band, tail, frequency, tail_node):
+    """The oscillator at its DC point, the tank held at vdd and the tail node at its mean in
+    oscillation: differential tank current and tail current, each device's share kept
+    (rawfile). Without a frequency, only the tail current is printed."""
     return preamble(setup, f"oscillator noise at its DC point, band {band}, tail {tail}") + \
         oscillator(band, tail) + f"""
-* tank held at vdd; sense (i_outp - i_outn) / 2 and i_outp + i_outn
+* tank held at vdd, tail node at {tail_node:.4f} V; sense (i_outp - i_outn) / 2 and the tail current
 Vp      outp 0    dc {{vdd}}
 Vn      outn 0    dc {{vdd}}
+Vt      xvco.tl 0 dc {tail_node:.6f}
 Hd1     d1   0    Vp 0.5
 Hd      diff d1   Vn -0.5
-Hc1     c1   0    Vp 1
-Hc      common c1 Vn 1
+Ht      tail 0    Vt 1
 Vin     nin  0    dc 0 ac 1
 Rin     nin  0    1k
 
 .control
 set filetype=ascii
 op
-print i(vp) i(vn)
-noise v(diff) vin lin 3 {0.98 * frequency:.6e} {1.02 * frequency:.6e} 1
+print i(vt)
+{"quit" if frequency is None else ""}
+noise v(diff) vin lin 3 {0.98 * (frequency or 1):.6e} {1.02 * (frequency or 1):.6e} 1
 setplot previous
 write tank_diff.raw
 destroy all
-noise v(common) vin dec 10 1e3 1e9 1
+noise v(tail) vin dec 10 1e3 1e9 1
 setplot previous
-write tank_common.raw
+write tank_tail.raw
 .endc
 .end
 """
+
+
+def tank_current(log):
+    """Current (A) that the held tail node delivers: the DAC's less the pair's, which a tail
+    code step leaves alone."""
+    currents = [float(x) for x in re.findall(r"(?m)^i\(vt\)\s*=\s*(\S+)", log)]
+    if len(currents) != 1:
+        raise BudgetError("no tail current in the tank deck's log")
+    return -currents[0]
 
 
 def loop_deck(setup, vmid):
@@ -411,6 +431,7 @@ Vp      outp 0    dc {{vdd}}
 Vn      outn 0    dc {{vdd}}
 Xsampler outp outn hi lo lo vsp vsn vdd 0 sampler
 Xpump   vsp vsn hi lo lo hi ib_pump out vdd 0 pump
+Xwincmp vsp vsn lo settled vdd 0 wincmp
 Vo      out  0    dc {vmid:.6f}
 Ho      sense 0   Vo 1
 Vin     nin  0    dc 0 ac 1
@@ -461,7 +482,7 @@ def read_raw(path):
     return {name: table[:, i] for i, name in enumerate(names)}
 
 
-def group_density(vectors, groups):
+def group_density(vectors, groups, skip=()):
     """Summed noise power (A^2/Hz, as V^2/Hz of a 1 ohm sense) of each group of devices.
 
     ngspice names each device's total onoise_<type>.<instance path>; a generator of that
@@ -476,10 +497,13 @@ def group_density(vectors, groups):
             continue
         path = vector[len("onoise_"):].lower()
         path = path.split(".", 1)[1] if re.match(r"^[a-z]\.", path) else path
+        if any(path.startswith(prefix) for prefix in skip):
+            continue
         for name, prefixes in groups.items():
             if any(path.startswith(prefix) for prefix in prefixes):
                 totals[name] = totals[name] + vectors[vector] ** 2
                 found[name] += 1
+                break
     empty = [name for name, count in found.items() if count == 0]
     if empty:
         raise BudgetError(f"no devices found for {', '.join(empty)}")
@@ -559,15 +583,21 @@ def simulated(raw):
 # Loop shaping and integration
 # ----------------------------------------------------------------------------
 def loop_functions(f, params):
-    """Open-loop gain G, filter impedance Z and the R1 divider at frequencies f."""
+    """Open-loop gain G, filter impedance Z, the R1 divider, K_d and Kvco (rad/s/V) at f.
+
+    G = K_d Z(s) 2 pi Kvco D(s) / s, where D(s) holds the sample from the sampling instant
+    to the pump window (which ends on the next rising reference edge) and averages it
+    over the window."""
     s = 2j * math.pi * np.asarray(f, dtype=float)
     r1, c1, c2 = params["r1_kohm"] * 1e3, params["c1_pf"] * 1e-12, params["c2_pf"] * 1e-12
-    kd = params["sampler_gain_v_rad"] * params["gm_us"] * 1e-6 * params["pump_window_ns"] * 1e-9 \
-        * params["fref_mhz"] * 1e6
+    window, reference = params["pump_window_ns"] * 1e-9, params["fref_mhz"] * 1e6
+    kd = params["sampler_gain_v_rad"] * params["gm_us"] * 1e-6 * window * reference
     kv = 2 * math.pi * abs(params["kvco_mhz_v"]) * 1e6
+    delay = max(0.5 / reference - window, 0.0)
+    hold = np.exp(-s * delay) * (1 - np.exp(-s * window)) / (s * window)
     z = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
     divider = (1 / (s * c2)) / (1 / (s * c2) + r1 + 1 / (s * c1))
-    return kd * z * kv / s, z, divider, kd, kv
+    return kd * z * kv * hold / s, z, divider, kd, kv
 
 
 def shaped(f, params, kind, density):
@@ -681,7 +711,7 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     defaults = ROOT / "model" / "params_default.txt"
     params = read_parameters(params_path, defaults if defaults.is_file() else None)
     carrier = HARMONIC * params["fref_mhz"] * 1e6
-    band_code, tail_code = codes(params, carrier)
+    band_code, tail_code, calibration = codes(params, carrier)
     band_code = band_code if band is None else band
     tail_code = tail_code if tail is None else tail
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -691,29 +721,27 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     def stage(text):
         print(f"noise: {text} ({time.time() - started:.0f} s)", file=sys.stderr, flush=True)
 
-    # oscillator at its DC point: tail current, tank and tail noise
-    stage(f"oscillator at its DC point, band {band_code}, tail {tail_code}")
-    log = run(folder, "tank", tank_deck(setup, band_code, tail_code, carrier))
-    currents = [float(x) for x in re.findall(r"(?m)^i\(v[pn]\)\s*=\s*(\S+)", log)]
-    if len(currents) != 2:
-        raise BudgetError("tank: no tail current in the log")
-    tail_current = -sum(currents)
-    differential = read_raw(folder / "tank_diff.raw")
-    common = read_raw(folder / "tank_common.raw")
-
     # sampler and pump
     stage("sampler and pump at their DC points")
     run(folder, "loop", loop_deck(setup, params["vmid_v"]))
     hold = read_table(folder / "hold.txt", 2)
     pump = read_raw(folder / "pump.raw")
 
-    # period, then the kicks
-    stage("oscillator period")
-    text = kick_deck(setup, band_code, tail_code, 1 / carrier, kicks=False)[0]
-    run(folder, "start", text, stop=START_NS * 1e-9, started=started)
-    wave = read_binary_raw(folder / "start.raw")
-    start = frequency_between(wave["time"], wave["v(outp)"] - wave["v(outn)"], START_NS * 0.5e-9,
-                              START_NS * 1e-9)
+    # band code nearest the carrier (the bank's steps are not equal), then the kicks
+    lsb, tried, tries = params["band_lsb_mhz"] * 1e6, {}, 1 if band is not None else BAND_TRIES
+    while band_code not in tried:
+        stage(f"oscillator period at band {band_code}")
+        text = kick_deck(setup, band_code, tail_code, 1 / carrier, kicks=False)[0]
+        run(folder, "start", text, stop=START_NS * 1e-9, started=started)
+        wave = read_binary_raw(folder / "start.raw")
+        tried[band_code] = frequency_between(wave["time"], wave["v(outp)"] - wave["v(outn)"],
+                                             START_NS * 0.5e-9, START_NS * 1e-9)
+        move = round((carrier - tried[band_code]) / lsb)
+        if move == 0 or len(tried) == tries or not 0 <= band_code + move <= 63:
+            break
+        band_code += move
+    band_code = min(tried, key=lambda code: abs(tried[code] - carrier))
+    start = tried[band_code]
     text, kicks, push = kick_deck(setup, band_code, tail_code, 1 / start)
     stop = push + PUSH_NS * 1e-9
     stage(f"oscillator kicks, {stop * 1e9:.0f} ns")
@@ -724,9 +752,20 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     f_before = 1 / period
     f_after = frequency_between(t, v, push + PUSH_NS * 0.5e-9, stop)
     f_middle = frequency_between(t, v, push + PUSH_NS * 0.25e-9, push + PUSH_NS * 0.5e-9)
-    step = (1 if tail_code % 2 == 0 else -1) * tail_current / tail_code
-    pushing = (f_after - f_before) / step
+    pushing = (f_after - f_before) / (step_current - tail_current)
     amplitude = 0.5 * (np.max(v[t < kicks[0]][-2000:]) - np.min(v[t < kicks[0]][-2000:]))
+    warm = (t > kicks[0] - 2e-9) & (t < kicks[0])
+    tail_node = float(np.mean(wave["v(xvco.tl)"][warm]))
+
+    # oscillator at its DC point, tail node at its mean: tail current and its step, noise
+    stage(f"oscillator at its DC point, band {band_code}, tail {tail_code}")
+    tail_current = tank_current(run(folder, "tank", tank_deck(setup, band_code, tail_code, carrier,
+                                                               tail_node)))
+    step_code = tail_code + (1 if tail_code % 2 == 0 else -1)
+    step_current = tank_current(run(folder, "step", tank_deck(setup, band_code, step_code, None,
+                                                               tail_node)))
+    differential = read_raw(folder / "tank_diff.raw")
+    common = read_raw(folder / "tank_tail.raw")
 
     # cross pair at the cycle's bias points
     stage("cross pair at the bias points")
@@ -755,7 +794,7 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
         flicker += np.mean(h[:, None] * np.array(amplitudes), axis=0) ** 2
     omega2 = (2 * math.pi * f) ** 2
     oscillator_sources = {"pair": (white + flicker) / omega2}
-    tank_groups = group_density(differential, TANK_GROUPS)
+    tank_groups = group_density(differential, TANK_GROUPS, skip=PAIR)
     for name, density in tank_groups.items():
         oscillator_sources[name] = mean_square * float(density[len(density) // 2]) / omega2
     tail_groups = group_density(common, TAIL_GROUPS)
@@ -802,6 +841,7 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
         "isf_rms_rad_fc": math.sqrt(mean_square) * 1e-15,
         "isf_dc_rad_fc": float(coefficients[0]) * 1e-15,
         "kick_charge_fc": charge * 1e15,
+        "tail_step_ua": (step_current - tail_current) * 1e6,
         "pushing_mhz_ma": pushing * 1e-9,
         "pushing_settle_pct": 100 * abs(f_after - f_middle) / max(abs(f_after - f_before), 1.0),
         "vco_pn_1mhz_dbc": 10 * math.log10(at_1mhz / 2),
@@ -813,15 +853,17 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     np.savetxt(folder / "noise_density.txt", np.column_stack([f] + [out[name] for name in names]),
                header="frequency_hz " + " ".join(names), comments="# output phase noise, rad^2/Hz: ")
     stage("done")
-    return {"figures": figures, "frequency": f, "output": out, "free": oscillator_sources,
+    return {"figures": figures, "notes": [calibration] if calibration else [], "frequency": f, "output": out, "free": oscillator_sources,
             "kicks": (kick_phases, kick_values), "coefficients": coefficients}
 
 
-def report(figures, stream=sys.stdout):
+def report(figures, notes=(), stream=sys.stdout):
     print("note: random jitter is an estimate from simulated sensitivities and device noise "
           "(impulse sensitivity from charge kicks in a transient, device noise from .noise); "
           "ngspice's devices are silent in transient", file=stream)
     print("note: not included: " + "; ".join(NOT_INCLUDED), file=stream)
+    for note in notes:
+        print(f"note: {note}", file=stream)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=stream)
 
@@ -842,7 +884,7 @@ def main(argv=None):
     except (BudgetError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    report(result["figures"])
+    report(result["figures"], result["notes"])
     print(f"noise: wall time {time.time() - started:.0f} s", file=sys.stderr)
     return 0
 

@@ -84,10 +84,11 @@ def test_fit_refuses_clustered_phases():
 # ----------------------------------------------------------------------------
 # Loop shaping: a first-order loop, computed by hand
 # ----------------------------------------------------------------------------
-# Kd = 0.5 V/rad x 20 uS x 2.5 ns x 200 MHz = 5 uA/rad; with C1 very large and C2
-# very small, G = Kd R1 Kv / s, so the loop is first order with
+# Kd = 0.5 V/rad x 20 uS x 1 fs x 5e14 Hz = 5 uA/rad, with a pump window so short and
+# a reference so fast that the hold's delay and averaging vanish; with C1 very large
+# and C2 very small, G = Kd R1 Kv / s, so the loop is first order with
 # fc = Kd R1 Kvco = 5 uA/rad x 10 kohm x 100 MHz/V = 5 MHz.
-FIRST_ORDER = {"sampler_gain_v_rad": 0.5, "gm_us": 20, "pump_window_ns": 2.5, "fref_mhz": 200,
+FIRST_ORDER = {"sampler_gain_v_rad": 0.5, "gm_us": 20, "pump_window_ns": 1e-6, "fref_mhz": 5e8,
                "kvco_mhz_v": -100, "r1_kohm": 10, "c1_pf": 1e12, "c2_pf": 1e-9}
 CORNER = 5e6
 
@@ -127,6 +128,15 @@ def test_resistor_noise_through_the_divider():
     assert output == pytest.approx(expected, rel=1e-4)
 
 
+def test_hold_averages_over_the_pump_window():
+    # a 2.5 ns window ending half a 200 MHz period after the sample: no delay, and
+    # |D| = sin(pi f tau) / (pi f tau) = 0.97450 at 50 MHz
+    held = dict(FIRST_ORDER, pump_window_ns=2.5, fref_mhz=200)
+    ideal = noise.loop_functions(np.array([50e6]), FIRST_ORDER)[0]
+    gain = noise.loop_functions(np.array([50e6]), held)[0]
+    assert abs(gain[0] / ideal[0]) == pytest.approx(0.97450, abs=2e-5)
+
+
 # ----------------------------------------------------------------------------
 # Integration and jitter
 # ----------------------------------------------------------------------------
@@ -159,6 +169,14 @@ def test_groups_sum_device_totals_only():
     assert groups["pair"] == pytest.approx([9e-24, 4e-24], rel=1e-9)
 
 
+def test_device_joins_first_matching_group_and_skip_drops_it():
+    vectors = noise.read_raw(CASES / "noise_raw_small.raw")
+    groups = noise.group_density(vectors, {"coil": ["xcoil."], "rest": [""]})
+    assert groups["rest"] == pytest.approx([9e-24, 4e-24], rel=1e-9)
+    with pytest.raises(noise.BudgetError):
+        noise.group_density(vectors, {"rest": ["xvco."]}, skip=["xvco.xm1."])
+
+
 def test_group_without_devices_fails():
     vectors = noise.read_raw(CASES / "noise_raw_small.raw")
     with pytest.raises(noise.BudgetError):
@@ -171,16 +189,24 @@ def test_group_without_devices_fails():
 def test_parameters_and_codes():
     params = noise.read_parameters(CASES / "noise_params_tt.txt")
     assert params["kvco_mhz_v"] == 72
-    assert noise.codes(params, 6.4e9) == (36, 12)
-    assert noise.codes(params, 6.4e9 + 3 * 19e6) == (33, 12)
+    assert noise.codes(params, 6.4e9) == (36, 12, "")
+    assert noise.codes(params, 6.4e9 + 3 * 19e6) == (33, 12, "")
     rising = dict(params, band_lsb_mhz=19, f_code0_ghz=5.9)
     assert noise.codes(rising, 6.4e9)[0] == 26
 
 
-def test_calibration_above_the_safe_code_fails():
+def test_calibration_short_of_lvl_runs_at_the_top_code_and_says_so():
+    params = noise.read_parameters(CASES / "noise_params_tt.txt")
+    band, tail, note = noise.codes(dict(params, amp_v_per_code=0.005), 6.4e9)
+    assert tail == 31 and "code 60" in note and "safe 20" in note
+    band, tail, note = noise.codes(dict(params, amp_v_per_code=0.0125), 6.4e9)
+    assert tail == 24 and "lvl" not in note and "safe 20" in note
+
+
+def test_band_out_of_reach_fails():
     params = noise.read_parameters(CASES / "noise_params_tt.txt")
     with pytest.raises(noise.BudgetError):
-        noise.codes(dict(params, amp_v_per_code=0.01), 6.4e9)
+        noise.codes(dict(params, f_code0_ghz=8.0), 6.4e9)
 
 
 # ----------------------------------------------------------------------------
