@@ -312,7 +312,7 @@ def preset(setup):
         return open_loop(setup, code, [vmid], SEARCH_NS)[0]["frequency"]
 
     band, seen = band_search(measure, target)
-    searched = {code: round(frequency / 1e6, 2) for code, frequency in seen.items()}
+    searched = {code: round(float(frequency) / 1e6, 2) for code, frequency in seen.items()}
     report(f"band search at vmid: {searched} MHz, code {band}")
 
     # control voltage for the target, from three points about vmid; none in

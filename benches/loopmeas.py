@@ -196,6 +196,57 @@ def correction_sign(t_sample, error, t, v_c1, v_vctrl, c1, c2, kvco_sign, period
     return 1 if np.sign(charge) * kvco_sign == np.sign(mean_error) else -1
 
 
+def read_trajectory(path):
+    """Times (s) and phase errors (rad) of a model step file: 'time_ns error_rad' a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    times, errors = [], []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        cells = line.split("#")[0].split()
+        if not cells:
+            continue
+        if len(cells) != 2:
+            raise ValueError(f"{path}, line {number}: {len(cells)} cells where 2 are expected")
+        try:
+            time_ns, error = float(cells[0]), float(cells[1])
+        except ValueError:
+            raise ValueError(f"{path}, line {number}: '{line.strip()}' is not two numbers") from None
+        if not (np.isfinite(time_ns) and np.isfinite(error)):
+            raise ValueError(f"{path}, line {number}: not a finite number")
+        if times and time_ns * 1e-9 <= times[-1]:
+            raise ValueError(f"{path}, line {number}: time does not increase")
+        times.append(time_ns * 1e-9)
+        errors.append(error)
+    if len(times) < LAST + 1:
+        raise ValueError(f"{path}: {len(times)} rows, at least {LAST + 1} needed")
+    return np.array(times), np.array(errors)
+
+
+def from_step(error, step):
+    """The error from the first period that shows the step on, as a displacement from its final value."""
+    displacement = error - last(error, LAST, "periods").mean()
+    shown = np.flatnonzero(np.abs(displacement) >= abs(step) / 2)
+    if len(shown) == 0:
+        raise ValueError(f"no period shows the step of {step:.4g} rad")
+    return displacement[shown[0]:]
+
+
+def model_error_pct(transistors, model, step):
+    """Largest difference of two step responses, each from its final value, over the step, in per cent.
+
+    Both are phase errors (rad) once a reference period, each starting at the
+    first period that shows the step; they are compared over the shorter.
+    """
+    if step == 0:
+        raise ValueError("a step of 0 rad has no response to compare")
+    count = min(len(transistors), len(model))
+    if count < 2:
+        raise ValueError(f"{count} periods to compare, at least 2 needed")
+    difference = np.abs(np.asarray(transistors[:count]) - np.asarray(model[:count]))
+    return difference.max() / abs(step) * 100
+
+
 def power_mw(t, current, vdd, window):
     """Supply power over the last window of the run, from the current into the supply's positive node."""
     end = t[-1]

@@ -102,6 +102,7 @@ end
 * --- fine sweep: 0.2 ps a period from 8 ps before the zero
 let start_fine = $start_coarse + (zero - 8e-12) - error_coarse[0]
 set zero = "$&zero"
+set found = "$&found"
 alterparam fvco = 6.399744g
 alterparam crossing = $&start_fine
 reset
@@ -215,7 +216,7 @@ echo "hold_cm_v = $&hold_cm_v"
 echo "sampler_gain_v_rad = $&gain_v_rad"
 * the window is printed only when the held voltage crossed zero and settled
 * rose once and fell once
-if (found = 1) & (rises = 1) & (falls = 1)
+if ($found = 1) & (rises = 1) & (falls = 1)
   echo "window_low_mv = $&window_low_mv"
   echo "window_high_mv = $&window_high_mv"
   echo "window_low_ps = $&window_low_ps"

@@ -297,6 +297,71 @@ def test_settled_low_needs_twenty_one_instants():
 
 
 # ----------------------------------------------------------------------------
+# The model's step response against the transistors'
+# ----------------------------------------------------------------------------
+def decay(step, tau, periods=300, offset=0.0, before=0):
+    k = np.arange(periods)
+    return np.concatenate((np.full(before, offset), offset + step * np.exp(-k * TREF / tau)))
+
+
+def test_model_error_of_equal_responses_is_zero():
+    response = loopmeas.from_step(decay(0.3, 40 * NS), 0.3)
+    assert loopmeas.model_error_pct(response, response, 0.3) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("fast, slow", [(40 * NS, 80 * NS), (80 * NS, 40 * NS)])
+def test_model_error_of_two_decays_in_either_order(fast, slow):
+    # exp(-t/40) - exp(-t/80) peaks at t = 80 ln 2 = 55.5 ns with 0.25; on the
+    # 5 ns grid the largest is at 55 ns: 0.2499
+    first = loopmeas.from_step(decay(0.3, fast), 0.3)
+    second = loopmeas.from_step(decay(0.3, slow), 0.3)
+    expected = 100 * max(abs(np.exp(-k * 5 / 40) - np.exp(-k * 5 / 80)) for k in range(60))
+    assert expected == pytest.approx(24.99, abs=0.01)
+    assert loopmeas.model_error_pct(first, second, 0.3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_model_error_takes_each_from_its_final_value_and_first_shown_step():
+    # the same response with another lock point and three quiet periods before the step
+    first = loopmeas.from_step(decay(0.3, 40 * NS), 0.3)
+    second = loopmeas.from_step(decay(0.3, 40 * NS, offset=-0.15, before=3), 0.3)
+    assert loopmeas.model_error_pct(first, second, 0.3) == pytest.approx(0.0, abs=0.01)
+
+
+def test_model_error_of_a_response_of_the_wrong_sign():
+    first = loopmeas.from_step(decay(0.3, 40 * NS), 0.3)
+    second = loopmeas.from_step(decay(-0.3, 40 * NS), 0.3)
+    assert loopmeas.model_error_pct(first, second, 0.3) == pytest.approx(200.0, rel=1e-3)
+
+
+def test_model_error_fails_without_a_step():
+    with pytest.raises(ValueError, match="no period shows the step"):
+        loopmeas.from_step(np.zeros(40), 0.3)
+    with pytest.raises(ValueError, match="step of 0 rad"):
+        loopmeas.model_error_pct(np.ones(5), np.ones(5), 0.0)
+
+
+def test_read_trajectory_of_a_model_step_file(tmp_path):
+    path = tmp_path / "step.txt"
+    path.write_text("".join(f"{0.1 + 5 * k:.3f} {0.3 * np.exp(-5 * k / 40):.6f}\n" for k in range(30)))
+    times, errors = loopmeas.read_trajectory(path)
+    assert times[:2] == pytest.approx([0.1 * NS, 5.1 * NS])
+    assert errors[1] == pytest.approx(0.264749)
+    assert len(errors) == 30
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.txt", "no such file"),
+    ("loopmeas_step_garbled.txt", "line 2: '5.100 0.29x000' is not two numbers"),
+    ("loopmeas_step_three_cells.txt", "line 2: 3 cells where 2"),
+    ("loopmeas_step_time_back.txt", "line 3: time does not increase"),
+    ("loopmeas_empty.txt", "0 rows, at least 21"),
+])
+def test_read_trajectory_refuses_a_bad_file(name, message):
+    with pytest.raises(ValueError, match=message):
+        loopmeas.read_trajectory(CASES / name)
+
+
+# ----------------------------------------------------------------------------
 # Count error
 # ----------------------------------------------------------------------------
 def divided_edges(frequency, start=0.3 * NS, end=200 * NS, ratio=64):
