@@ -5,7 +5,6 @@
 `timescale 1ns/1ps
 
 module logic_tb;
-  import model_params::*;
 
   localparam real PI = 3.14159265358979;
 
@@ -70,7 +69,7 @@ module logic_tb;
     case_name   = name;
     case_errors = 0;
     $fdisplay(32'h8000_0002, "logic bench: case %s at %0.1f us", name, $realtime / 1000.0);
-    load(defaults_path, params_path);
+    dut.model_params.load(defaults_path, params_path);
     ref_run       = 1'b1;
     ref_shift_ns  = 0.0;
     temp_offset_c = 0.0;
@@ -135,7 +134,7 @@ module logic_tb;
   endtask
 
   function automatic real target_ghz(input bit mode_b);
-    return (mode_b ? 31.0 : 32.0) * fref_mhz / 1000.0;
+    return (mode_b ? 31.0 : 32.0) * dut.model_params.fref_mhz / 1000.0;
   endfunction
 
   // within 0.5 MHz: the right harmonic, pulled in
@@ -168,7 +167,7 @@ module logic_tb;
     real us;
     logic [7:0] status;
     begin_case("band_not_found");
-    set("f_code0_ghz", 6.30);     // the whole bank below 6.4 GHz
+    dut.model_params.set("f_code0_ghz", 6.30);     // the whole bank below 6.4 GHz
     cold_start(0, us);
     check(us < 0.0, "locked without a band");
     apb_read(STATUS, status);
@@ -181,7 +180,7 @@ module logic_tb;
     real us;
     logic [7:0] status;
     begin_case("calibration_fails");
-    set("amp_v_per_code", 0.005);  // 0.18 V at the top code, below lvl
+    dut.model_params.set("amp_v_per_code", 0.005);  // 0.18 V at the top code, below lvl
     cold_start(0, us);
     check(us < 0.0, "locked without amplitude");
     apb_read(STATUS, status);
@@ -302,7 +301,7 @@ module logic_tb;
     real us;
     logic [7:0] band;
     begin_case(name);
-    set("f_code0_ghz", 6.4 - target_code * band_lsb_mhz / 1000.0);
+    dut.model_params.set("f_code0_ghz", 6.4 - target_code * dut.model_params.band_lsb_mhz / 1000.0);
     cold_start(0, us);
     check(us > 0.0, "no lock");
     apb_read(BAND_A, band);
@@ -355,7 +354,7 @@ module logic_tb;
     real us;
     logic [7:0] status;
     begin_case("warm_minus40_to_105");
-    set("temp_c", -40.0);
+    dut.model_params.set("temp_c", -40.0);
     cold_start(0, us);
     check(us > 0.0, "no cold lock at -40 C");
     apb_read(STATUS, status);
@@ -389,10 +388,46 @@ module logic_tb;
     end_case($sformatf("%0d sign changes in 10 us", sign_changes));
   endtask
 
+  // every register read back, writes to read-only ones ignored
+  task automatic case_registers;
+    real us;
+    logic [7:0] value;
+    begin_case("register_map");
+    cold_start(0, us);
+    check(us > 0.0, "no cold lock");
+    apb_read(CTRL, value);
+    check(value == RUN_A, $sformatf("CTRL %h after reset", value));
+    apb_write(CTRL, 8'h04);                 // output disabled
+    #200.0;
+    check(dut.park === 1'b1, "output enable low left the output running");
+    apb_read(CTRL, value);
+    check(value == 8'h04, $sformatf("CTRL read %h, 04 written", value));
+    apb_write(CTRL, RUN_A);
+    #200.0;
+    check(dut.park === 1'b0 && lock, "output enable high did not unpark");
+    apb_read(4'h2, value);
+    check(value == 8'd8, $sformatf("STATE %0d while locked, 8 expected", value));
+    for (int address = 3; address <= 6; address++) begin
+      apb_read(4'(address), value);
+      check(value == (address == 3 ? {2'b0, dut.u_ctrl.band_code[0]} : address == 4 ? {3'b0, dut.u_ctrl.tail_code[0]}
+                    : address == 5 ? {2'b0, dut.u_ctrl.band_code[1]} : {3'b0, dut.u_ctrl.tail_code[1]}),
+            $sformatf("code register %0d read %0d", address, value));
+      apb_write(4'(address), 8'hff);
+      apb_read(4'(address), value);
+      check(value != 8'hff, $sformatf("code register %0d took a write", address));
+    end
+    for (int address = 7; address <= 15; address++) begin
+      apb_read(4'(address), value);
+      check(value == 8'h00, $sformatf("unused address %0d read %h", address, value));
+    end
+    check(lock && !lol, "register accesses disturbed the lock");
+    end_case("");
+  endtask
+
   initial begin
-    if (!$value$plusargs("defaults=%s", defaults_path)) defaults_path = "model/params_default.txt";
+    if (!$value$plusargs("defaults=%s", defaults_path)) defaults_path = "";
     if (!$value$plusargs("params=%s", params_path)) params_path = "";
-    load(defaults_path, params_path);
+    dut.model_params.load(defaults_path, params_path);
     rst_n = 1'b0;
 
     case_cold(0);
@@ -411,6 +446,7 @@ module logic_tb;
     case_slip();
     case_temperature();
     case_chatter();
+    case_registers();
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

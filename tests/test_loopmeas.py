@@ -184,6 +184,184 @@ def test_error_outside_the_band_at_the_end_is_not_settled():
 
 
 # ----------------------------------------------------------------------------
+# Drift of the lock point
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("slope", [+0.004 * PS / NS, -0.004 * PS / NS])
+def test_drift_of_a_ramp_is_slope_times_span(slope):
+    # 20 instants span 19 periods, 95 ns: 0.38 ps either way
+    t_sample = sample_instants(60)
+    error = 5 * PS + slope * t_sample
+    assert loopmeas.drift(t_sample, error) == pytest.approx(0.38 * PS, rel=1e-6)
+
+
+def test_drift_looks_at_the_last_instants_only():
+    t_sample = sample_instants(60)
+    error = np.where(t_sample < t_sample[40], 50 * PS * np.exp(-t_sample / (20 * NS)), 2 * PS)
+    assert loopmeas.drift(t_sample, error) == pytest.approx(0.0, abs=1e-6 * PS)
+
+
+def test_drift_of_ripple_with_no_trend():
+    # a line fitted to n alternating values of +-a moves by 6 a / (n + 1) over its span
+    t_sample = sample_instants(20)
+    error = 0.5 * PS * (-1.0) ** np.arange(20)
+    assert loopmeas.drift(t_sample, error) == pytest.approx(6 * 0.5 * PS / 21, rel=1e-6)
+
+
+def test_drift_needs_twenty_instants():
+    with pytest.raises(ValueError, match="19 sampling instants, at least 20"):
+        loopmeas.drift(sample_instants(19), np.zeros(19))
+
+
+# ----------------------------------------------------------------------------
+# Start frequency error
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("offset", [+9e6, -4e6])
+def test_frequency_error_of_an_offset_tank(offset):
+    t = grid(30 * NS)
+    outp, outn = tank(t, FVCO + offset, 0.0)
+    t_tank = loopmeas.crossings(t, outp - outn, 0.0, "falling")
+    error = loopmeas.frequency_error(t_tank, 2 * NS, 22 * NS, FVCO)
+    assert error == pytest.approx(offset, abs=0.05e6)
+
+
+def test_frequency_error_counts_between_its_limits():
+    t_tank = np.concatenate((np.arange(0, 10 * NS, 1 / 6.3e9), np.arange(10 * NS, 20 * NS, 1 / 6.5e9)))
+    assert loopmeas.frequency_error(t_tank, 10 * NS, 20 * NS, FVCO) == pytest.approx(0.1e9, rel=1e-3)
+
+
+def test_frequency_error_needs_crossings():
+    with pytest.raises(ValueError, match="2 tank crossings between 1.000 and 2.000 ns"):
+        loopmeas.frequency_error(np.array([1.2, 1.5]) * NS, 1 * NS, 2 * NS, FVCO)
+
+
+# ----------------------------------------------------------------------------
+# Flags: the time of the last rise; settled while locked
+# ----------------------------------------------------------------------------
+def flag(t, rises, falls):
+    """A logic level rising (20 ps edges) at each time in rises and falling at each in falls."""
+    level = np.zeros_like(t)
+    for time in rises:
+        level += np.clip((t - time) / (20 * PS) + 0.5, 0, 1)
+    for time in falls:
+        level -= np.clip((t - time) / (20 * PS) + 0.5, 0, 1)
+    return VDD * level
+
+
+def test_flag_time_of_a_single_rise():
+    t = grid(400 * NS, step=10 * PS)
+    assert loopmeas.flag_time(t, flag(t, [312 * NS], []), VDD) == pytest.approx(312 * NS, abs=1 * PS)
+
+
+@pytest.mark.parametrize("rises, falls, expected", [
+    ([100 * NS, 300 * NS], [200 * NS], 300 * NS),
+    ([100 * NS, 250 * NS], [150 * NS], 250 * NS),
+])
+def test_flag_time_after_chatter_is_the_last_rise(rises, falls, expected):
+    t = grid(400 * NS, step=10 * PS)
+    assert loopmeas.flag_time(t, flag(t, rises, falls), VDD) == pytest.approx(expected, abs=1 * PS)
+
+
+@pytest.mark.parametrize("rises, falls, message", [
+    ([100 * NS], [300 * NS], "low at the end"),
+    ([], [], "low at the end"),
+    ([-1 * NS], [], "high from the start"),
+])
+def test_flag_time_fails_without_a_final_rise(rises, falls, message):
+    t = grid(400 * NS, step=10 * PS)
+    with pytest.raises(ValueError, match=message):
+        loopmeas.flag_time(t, flag(t, rises, falls), VDD)
+
+
+def test_settled_low_counts_low_decisions_in_the_last_periods():
+    # decisions hold for a period from 1.5 ns after each instant; 5 of the last 20 low
+    t = grid(40 * TREF, step=10 * PS)
+    t_sample = sample_instants(40)
+    low = set(range(5, 40, 7))
+    rises = [t_sample[k] + 1.5 * NS for k in range(40) if k not in low and (k - 1) in low or k == 0]
+    falls = [t_sample[k] + 1.5 * NS for k in range(1, 40) if k in low and (k - 1) not in low]
+    settled = flag(t, rises, falls)
+    expected = sum(1 for k in range(19, 39) if k in low)
+    assert loopmeas.settled_low(t_sample, t, settled, VDD) == expected
+
+
+@pytest.mark.parametrize("level, expected", [(VDD, 0), (0.0, 20)])
+def test_settled_low_of_a_steady_level(level, expected):
+    t = grid(30 * TREF, step=10 * PS)
+    assert loopmeas.settled_low(sample_instants(30), t, np.full_like(t, level), VDD) == expected
+
+
+def test_settled_low_needs_twenty_one_instants():
+    t = grid(30 * TREF, step=10 * PS)
+    with pytest.raises(ValueError, match="20 sampling instants, at least 21"):
+        loopmeas.settled_low(sample_instants(20), t, np.full_like(t, VDD), VDD)
+
+
+# ----------------------------------------------------------------------------
+# The model's step response against the transistors'
+# ----------------------------------------------------------------------------
+def decay(step, tau, periods=300, offset=0.0, before=0):
+    k = np.arange(periods)
+    return np.concatenate((np.full(before, offset), offset + step * np.exp(-k * TREF / tau)))
+
+
+def test_model_error_of_equal_responses_is_zero():
+    response = loopmeas.from_step(decay(0.3, 40 * NS), 0.3)
+    assert loopmeas.model_error_pct(response, response, 0.3) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("fast, slow", [(40 * NS, 80 * NS), (80 * NS, 40 * NS)])
+def test_model_error_of_two_decays_in_either_order(fast, slow):
+    # exp(-t/40) - exp(-t/80) peaks at t = 80 ln 2 = 55.5 ns with 0.25; on the
+    # 5 ns grid the largest is at 55 ns: 0.2499
+    first = loopmeas.from_step(decay(0.3, fast), 0.3)
+    second = loopmeas.from_step(decay(0.3, slow), 0.3)
+    expected = 100 * max(abs(np.exp(-k * 5 / 40) - np.exp(-k * 5 / 80)) for k in range(60))
+    assert expected == pytest.approx(24.99, abs=0.01)
+    assert loopmeas.model_error_pct(first, second, 0.3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_model_error_takes_each_from_its_final_value_and_first_shown_step():
+    # the same response with another lock point and three quiet periods before the step
+    first = loopmeas.from_step(decay(0.3, 40 * NS), 0.3)
+    second = loopmeas.from_step(decay(0.3, 40 * NS, offset=-0.15, before=3), 0.3)
+    assert loopmeas.model_error_pct(first, second, 0.3) == pytest.approx(0.0, abs=0.01)
+
+
+def test_model_error_of_a_response_of_the_wrong_sign():
+    first = loopmeas.from_step(decay(0.3, 40 * NS), 0.3)
+    second = loopmeas.from_step(decay(-0.3, 40 * NS), 0.3)
+    assert loopmeas.model_error_pct(first, second, 0.3) == pytest.approx(200.0, rel=1e-3)
+
+
+def test_model_error_fails_without_a_step():
+    with pytest.raises(ValueError, match="no period shows the step"):
+        loopmeas.from_step(np.zeros(40), 0.3)
+    with pytest.raises(ValueError, match="step of 0 rad"):
+        loopmeas.model_error_pct(np.ones(5), np.ones(5), 0.0)
+
+
+def test_read_trajectory_of_a_model_step_file(tmp_path):
+    path = tmp_path / "step.txt"
+    path.write_text("".join(f"{0.1 + 5 * k:.3f} {0.3 * np.exp(-5 * k / 40):.6f}\n" for k in range(30)))
+    times, errors = loopmeas.read_trajectory(path)
+    assert times[:2] == pytest.approx([0.1 * NS, 5.1 * NS])
+    assert errors[1] == pytest.approx(0.264749)
+    assert len(errors) == 30
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.txt", "no such file"),
+    ("loopmeas_step_garbled.txt", "line 2: '5.100 0.29x000' is not two numbers"),
+    ("loopmeas_step_three_cells.txt", "line 2: 3 cells where 2"),
+    ("loopmeas_step_time_back.txt", "line 3: time does not increase"),
+    ("loopmeas_empty.txt", "0 rows, at least 21"),
+])
+def test_read_trajectory_refuses_a_bad_file(name, message):
+    with pytest.raises(ValueError, match=message):
+        loopmeas.read_trajectory(CASES / name)
+
+
+# ----------------------------------------------------------------------------
 # Count error
 # ----------------------------------------------------------------------------
 def divided_edges(frequency, start=0.3 * NS, end=200 * NS, ratio=64):
@@ -383,11 +561,12 @@ def test_command_line_on_a_locking_run(locking_run):
                  "--edge", "rising", "--band-ps", 1, "--tank", "outp,outn", "--supply", "i(vdd)")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["phase_start_ps", "phase_final_ps", "hold_pp_ps", "settle_ns",
+    assert list(values) == ["phase_start_ps", "phase_final_ps", "hold_pp_ps", "drift_ps", "settle_ns",
                             "count_error", "correction_sign", "power_mw"]
     assert values["phase_start_ps"] == pytest.approx(20 * np.exp(-0.25), abs=0.1)
     assert values["phase_final_ps"] == pytest.approx(0.0, abs=0.05)
     assert values["hold_pp_ps"] < 0.1
+    assert values["drift_ps"] < 0.01
     assert values["settle_ns"] == pytest.approx(32.5, abs=1e-3)
     assert values["count_error"] == 0
     assert values["correction_sign"] == 1

@@ -93,16 +93,21 @@ transistors).
 | LOCKED (8) | lock high; obuf unparked the next cycle | | lock at 11.34 µs |
 
 The cold lock, from reset release to lock, is 11.235 µs in that run (model, default parameters;
-limit 12 µs). The model bench repeats it with block measurements at each corner.
+limit 12 µs). The model bench repeats it with block measurements at each corner. The plot
+doc/model_cold_lock.png shows the run's band code, frequency and vctrl; model/plot_cold.py makes
+it from the same scenario.
 
 Each search trial sets the band code, waits 5 cycles, then counts cnt edges over 64 cycles
 against 64 (mode A) or 62 (mode B), and counts the rotation of the quadrant that (sgn_i, sgn_q)
 gives. Harmonics lie 2 counts apart. A count error of one or more decides the direction; a zero
 count error leaves it to the sign of the rotation. The trial is kept (a higher code) when the
-oscillator runs fast. The search then ends on the nearer, by rotation, of the closest code found
-fast and the closest found slow; code 0 is measured as a seventh trial when no trial ran fast. A
-chosen code whose count error is not zero, whose rotation exceeds 24 quadrants in 64 cycles (about
-19 MHz, the varactor's reach) or that saw a two-quadrant step is a band failure.
+oscillator runs fast. A count reads one high or low depending on where the window falls, so the
+rotation measures the error (0.78 MHz a quadrant in 64 cycles) whenever the count error is zero,
+or one with the same sign as the rotation, and no two-quadrant step was seen. A rotation against
+a count error of one is aliased, 100 to 200 MHz away. The search then ends on the nearer, by
+rotation, of the closest code found fast and the closest found slow; code 0 is measured as a
+seventh trial when no trial ran fast. A chosen code with no valid rotation, or with a rotation
+beyond 24 quadrants (about 19 MHz, the varactor's reach), is a band failure.
 
 The calibration fails when cmp is still low with the tail at 24, the highest code the stress row
 allows. Either failure sets its STATUS bit, clears both valid bits, sets the tail back to 8, holds
@@ -115,7 +120,9 @@ Lock is flagged when, for 32 consecutive cycles, settled has been high and the n
 rotation has stayed within one quadrant, and the last 64-cycle count is within one of its target.
 The helper acts on 32-cycle blocks: a block whose rotation exceeds one quadrant drives up (a slow
 oscillator) or dn for four cycles a quadrant, at most one block. Inside the dead zone, one
-quadrant in 32 cycles or about 1.6 MHz, the helper is silent.
+quadrant in 32 cycles or about 1.6 MHz, the helper is silent. The helper's current also crosses
+R1 and pulls the oscillator by up to a cycle while it runs, so the block that holds a helper pulse
+is never judged, and the helper acts at most every other block.
 
 lol is set, and lock dropped, when the rotation over the last two blocks reaches two quadrants
 (one VCO cycle, a real slip) or a 64-cycle count is two or more from its target. A slip returns
@@ -184,27 +191,31 @@ model/ holds one SystemVerilog module for each analog block, in Icarus, around p
 
 The oscillator's phase advances in 50 ps steps; other blocks extrapolate it to their own edges.
 The tail code does not pull the frequency, and the 10 ns of pkdet is an estimate until its bench
-gives one. The parameters are read from model/params_default.txt, then from the file that
-+params=FILE names; an unknown name, a line without a number, a name given twice, or a defaults
+gives one. The parameters live in the module model_params, which pesspll_model instantiates under
+that name, so the sources compile in any order. They are read from model/params_default.txt
+(found beside model/params.sv, or named by +defaults=FILE), then from the file that +params=FILE
+names; an unknown name, a line without a number, a name given twice, or a defaults
 file that lacks one of the model's names ends the run.
 
 The model asserts its invariants and counts every failure: lock is never flagged before the
 sampler has been inside the wincmp window for 16 reference cycles; band, tail and en never change
 while obuf is unparked and the oscillator runs (a reset excepted); the codes are parked and lock
 is low within two watchdog windows of the reference stopping; no tail code exceeds tail_max_safe;
-up and dn are never high together; vctrl stays inside the control window while locked; and the
+the tail is never raised before the oscillator runs (the logic's 0.5 µs start-up wait must cover
+bias_us + osc_start_us); up and dn are never high together; vctrl stays inside the control window while locked; and the
 logic's start tail code equals tail_start.
 
 model/scenarios.sv (module model_scenarios) runs a cold start, a standby exit and both mode
 changes, and prints cold_lock_us, relock_standby_us, relock_mode_us (the worse direction) and
 assert_failures. With +step=RAD +stepfile=FILE it also advances the reference by RAD of VCO phase
 in lock and writes the phase error (time in ns, error in rad) at each of the next 600 reference
-edges; the error starts at −RAD. It ends with an error when the parameters are bad or lock never
-comes. Compile it with `iverilog -g2012 -c model/sources.f model/scenarios.sv`.
+edges; the error starts at −RAD. It ends with an error when the parameters are bad, when lock
+never comes, or, after printing its figures, when any assertion failed. Compile it with `iverilog -g2012 -c model/sources.f model/scenarios.sv`, or with the
+files of rtl/ and model/ in any order.
 
 ## 10. Verification
 
-The logic bench (tb/logic.py, signoff bench logic) runs 16 cases in Icarus, each a reset and a
+The logic bench (tb/logic.py, signoff bench logic) runs 17 cases in Icarus, each a reset and a
 cold start around the model with model/params_default.txt, then the reset test. The table gives
 the result of the run at this revision (model, default parameters; no transistors).
 
@@ -223,8 +234,9 @@ the result of the run at this revision (model, default parameters; no transistor
 | cycle_slip | a 20 MHz, 50 ns kick slips one cycle: lol set | pass, 1.00 cycle |
 | warm_minus40_to_105 | locked at −40 °C, warmed to 105 °C at −10 ppm/°C: lock kept | pass, vctrl 0.660 V at 105 °C |
 | chattering_signs | sampling instant on a quadrant edge, dithered by 5 ps: no lol | pass, 492 sign changes |
+| register_map | CTRL read back, output enable parks and unparks, STATE, codes, read-only and unused addresses | pass |
 
-The bench printed failures = 0 and cases = 16. The reset test (tb/reset_tb.sv) checks every
+The bench printed failures = 0 and cases = 17. The reset test (tb/reset_tb.sv) checks every
 output of pesspll_ctrl for X and Z in reset and after it, with the clocks stopped and running, and
 printed reset_unknown_outputs = 0. The fault tests/faults/search_last_code.patch (the search keeps
 its last trial code) fails search_below_code_32 and search_above_code_28.
