@@ -382,7 +382,9 @@ def oscillator(setup, vmid, trip):
     if per_code <= 0:
         raise RuntimeError(f"the tank's amplitude does not grow with the tail code ({per_code * 1e3:.3g} mV a code)")
     code0 = probes[0]["amplitude"] - per_code * TAIL_PROBES[0]
-    tail = min(max(math.ceil((trip - code0) / per_code), 0), 31)
+    # the calibration counts up from the logic's start-up code until pkdet trips
+    start = meas.read_parameters(ROOT / "model" / "params_default.txt")["tail_start"]
+    tail = min(max(math.ceil((trip - code0) / per_code), int(start)), 31)
 
     # control window at that band and tail; the middle run sweeps the sampling phase
     # The reference is detuned so that the sampling phase steps a sixth of a
