@@ -530,6 +530,12 @@ def noise_budget(setup, parameters, band, tail):
     progress("noise", f"model/noise.py at band {band}, tail {tail}")
     folder = setup["dir"] / "noise"
     folder.mkdir(exist_ok=True)
+
+    # the budget runs its decks in its own folder, with the corner's start-up file
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if not init.is_file():
+        raise RuntimeError("no .spiceinit in SPICE_USERINIT_DIR for the noise budget's decks")
+    shutil.copy(init, folder / ".spiceinit")
     run = subprocess.run([sys.executable, str(script), "--header", setup["header"], "--netlist",
                           setup["netlist"], "--dir", str(folder), "--params", str(parameters),
                           "--band", str(band), "--tail", str(tail)],
