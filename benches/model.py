@@ -469,7 +469,15 @@ def window(setup, common, gm):
     tau, centroid = meas.pump_window(measured[0], measured[1], gm, VD_WINDOW)
     if not 0 < tau < 1 / FREF:
         raise RuntimeError(f"pump window {tau * 1e9:.4g} ns is outside one reference period")
-    return {"tau": tau, "delay": max(centroid - tau / 2, 0.0), "centroid": centroid}
+
+    # the helpers switch at the output, so they follow pgate itself
+    data = loopmeas.read_table(setup["dir"] / "window_plus.txt", ["pgate"])
+    rises = loopmeas.crossings(data["time"], data["pgate"], setup["vdd"] / 2, "rising")
+    falls = loopmeas.crossings(data["time"], data["pgate"], setup["vdd"] / 2, "falling")
+    widths = [fall - rise for rise in rises[rises > 10e-9] for fall in falls[falls > rise][:1]]
+    if len(widths) < 2:
+        raise RuntimeError(f"{len(widths)} whole pgate pulses after 10 ns")
+    return {"tau": tau, "delay": max(centroid - tau / 2, 0.0), "centroid": centroid, "pgate": float(np.mean(widths))}
 
 
 def wincmp(setup, common):
@@ -645,8 +653,9 @@ def main():
         "pump_sat_low_ua":   gm["sat_low"] * 1e6,
         "helper_up_ua":      gm["up"] * 1e6,
         "helper_down_ua":    gm["down"] * 1e6,
+        "pgate_ns":          gate["pgate"] * 1e9,
         "helper_slew_us":    (0.5 * abs(osc["lsb"]) / abs(osc["kvco"])) * (lpf["c1"] + lpf["c2"])
-                             / (min(gm["up"], gm["down"]) * gate["tau"] * FREF) * 1e6,
+                             / (min(gm["up"], gm["down"]) * gate["pgate"] * FREF) * 1e6,
         "pump_delay_ns":     gate["delay"] * 1e9,
         "wincmp_low_mv":     low * 1e3,
         "wincmp_high_mv":    high * 1e3,

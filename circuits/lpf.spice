@@ -2,20 +2,19 @@
 * lpf.spice  passive loop filter with preset switches to vmid
 * ----------------------------------------------------------------------------
 * Z(in) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
-* zero 1 / (2 pi R1 C1) = 590 kHz, pole 35 MHz. preset closes transmission
-* gates from in and from c1 to vmid; Ron C is 1.2 ns on in and 2.5 ns on c1.
+* zero 1 / (2 pi R1 C1) = 550 kHz, pole 26 MHz. preset closes transmission
+* gates from in and from c1 to vmid; Ron C is 1.2 ns on in and 2 ns on c1.
 
 .subckt lpf in preset vmid vdd vss
 
-* R1, 12 k
-* zeta about 1.2 with C1 at K_d of 3 uA/rad and Kvco of 90 MHz/V
-XR1      in       c1       vss  rppd         w=2u    l=92.6u b=0           ; wide for low 1/f noise
+* R1, 16 k
+* zeta about 1.2 with C1 at K_d of 2.7 uA/rad and Kvco of 77 MHz/V
+XR1      in       c1       vss  rppd         w=2u    l=123.5u b=0          ; wide for low 1/f noise
 
-* C1, 22.5 pF as three 7.5 pF units
-* sets fn near 1.7 MHz, so the closed-loop -3 dB sits near 4.5 MHz
-XC1a     c1       vss           cap_cmim     w=70.7u l=70.7u
-XC1b     c1       vss           cap_cmim     w=70.7u l=70.7u
-XC1c     c1       vss           cap_cmim     w=70.7u l=70.7u
+* C1, 18 pF as two 9 pF units
+* sets fn near 1.4 MHz, so the closed-loop -3 dB sits near 4.5 MHz
+XC1a     c1       vss           cap_cmim     w=77.5u l=77.5u
+XC1b     c1       vss           cap_cmim     w=77.5u l=77.5u
 
 * C2, 0.4 pF
 * the varactors, the pump's drains, switches and wire add about 70 fF

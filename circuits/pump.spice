@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * out = Gm (vsp - vsn) while pgate is high, with Gm = 2 / (2/gm + Rdeg),
 * about 25 uS, set by the degeneration resistor so that Gm R1 tracks the
-* filter's rppd. up and dn add 12 uA through the same gate, so with no
+* filter's rppd. up and dn add 10 uA through the same gate, so with no
 * reference edges there is no current at all.
 
 .subckt pump vsp vsn pgate up dn en ib out vdd vss
@@ -49,14 +49,14 @@ XM6   p6  o2  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XM7   p6  p6  vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM8   out p6  vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* helper up: 12 uA from vdd while up and pgate
-* 12 uA at 45 % duty slews 23 pF by 0.1 V (7 MHz at 70 MHz/V) in 0.42 us
-XMu1  u1  bp  vdd vdd sg13_lv_pmos w=4.8u l=1u  ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u
+* helper up: 10 uA from vdd while up and pgate
+* 10 uA at 45 % duty slews 18.4 pF by 0.1 V (7 MHz at 70 MHz/V) in 0.41 us
+XMu1  u1  bp  vdd vdd sg13_lv_pmos w=4u l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMu2  u2  upb u1  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMu3  out pgb u2  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* helper down: 12 uA to vss while dn and pgate
-XMd1  d1  ib  vss vss sg13_lv_nmos w=1.2u l=1u  ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+* helper down: 10 uA to vss while dn and pgate
+XMd1  d1  ib  vss vss sg13_lv_nmos w=1u l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMd2  d2  dn  d1  vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMd3  out pg  d2  vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
