@@ -594,7 +594,7 @@ def main():
     reach_hz = 1.25 * (abs(osc["lsb"]) / 2 + REACH_DRIFT)
     reach_v = min(reach_hz / abs(osc["kvco"]), (WINDOW[1] - WINDOW[0]) / 2)
     slope = np.polyder(osc["curve"])
-    ends = {"low": lpf["vmid"] - reach_v, "high": lpf["vmid"] + reach_v}
+    ends = {"low": max(lpf["vmid"] - reach_v, WINDOW[0]), "high": min(lpf["vmid"] + reach_v, WINDOW[1])}
     try:
         figures = meas.loop_figures(loop)
         edge_figures = {side: meas.loop_figures(dict(loop, kvco=float(np.polyval(slope, vctrl))))
@@ -642,6 +642,8 @@ def main():
         "kvco_low_mhz_v":    np.polyval(slope, ends["low"]) / 1e6,
         "kvco_high_mhz_v":   np.polyval(slope, ends["high"]) / 1e6,
         "reach_v":           reach_v,
+        "lock_low_v":        ends["low"],
+        "lock_high_v":       ends["high"],
         "band_code":         osc["band"],
         "tail_code":         osc["tail"],
         "f_band_vmid_ghz":   osc["f_band_vmid"] / 1e9,
