@@ -45,6 +45,25 @@ At tt the model bench reads K_d 2.67 uA/rad and Kvco 77 MHz/V, flat within
 pole of 229 ns (model bench, tt, schematic). A loop gain 25 % lower or higher
 moves the -3 dB point to about 3.4 or 5.8 MHz, with at most 1.3 dB.
 
+The table gives the figures at each corner (model bench, schematic; the
+slow and fast runs were made without the noise budget, which does not run
+yet). Gm R1 holds within 3 % over the corners; the rest of the spread is the
+sampler's gain and Kvco.
+
+| corner | K_d (uA/rad) | Kvco at vmid, lock range's ends (MHz/V) | -3 dB at vmid, ends (MHz) | peaking at vmid, ends (dB) |
+|---|---|---|---|---|
+| tt | 2.67 | 77.0; 77.3, 76.6 | 4.51; 4.54, 4.49 | 1.04; 1.04, 1.05 |
+| slow | 2.18 | 71.9; 93.6, 50.1 | 3.79; 5.08, 2.64 | 1.00; 0.83, 1.31 |
+| fast | 3.72 | 78.8; 67.2, 90.1 | 5.84; 4.93, 6.78 | 1.04; 1.17, 0.94 |
+
+The lock range's high end misses the 3 to 6 MHz row at slow and at fast.
+At slow, Kvco falls from 94 to 50 MHz/V across the range. At fast, the
+calibration cannot go below the start-up tail code (8), which leaves the
+tank at 0.21 V a side against pkdet's trip of about 0.17 V, so the
+sampler's gain is 19 % above tt's. The loop gain then spans 2.5 to 1 over
+the corners and the range, more than the row's 2 to 1, and no filter moves
+both ends inside it.
+
 The helper's 10 uA, gated by pgate (2.24 ns of the 5 ns period), slews the
 18.4 pF of C1 and C2 across half a bank step (7.3 MHz at 77 MHz/V) in about
 0.4 us. The preset's slower time constant is under 2.5 ns at every corner,
