@@ -45,9 +45,9 @@ At tt the model bench reads K_d 2.67 uA/rad and Kvco 77 MHz/V, flat within
 pole of 229 ns (model bench, tt, schematic). A loop gain 25 % lower or higher
 moves the -3 dB point to about 3.4 or 5.8 MHz, with at most 1.3 dB.
 
-The table gives the figures at each corner (model bench, schematic; the
-slow and fast runs were made without the noise budget, which does not run
-yet). Gm R1 holds within 3 % over the corners; the rest of the spread is the
+The table gives the figures at each corner (model bench, schematic). The
+noise budget stops with an error in this tree, so the slow and fast runs were
+made on a copy without it; their other figures do not depend on it. Gm R1 holds within 3 % over the corners; the rest of the spread is the
 sampler's gain and Kvco.
 
 | corner | K_d (uA/rad) | Kvco at vmid, lock range's ends (MHz/V) | -3 dB at vmid, ends (MHz) | peaking at vmid, ends (dB) |
