@@ -9,7 +9,8 @@
 `timescale 1ns/1ps
 
 module model_vco #(
-  parameter real STEP_NS = 0.05
+  parameter real STEP_NS     = 0.05,
+  parameter real START_PHASE = 0.37   // divider state at start, cycles
 ) (
   input  logic       en,
   input  logic [5:0] band,
@@ -27,7 +28,7 @@ module model_vco #(
   real t_enable, dv, f_mhz;
 
   initial begin
-    phase     = 0.37;   // divider state, fixed
+    phase     = START_PHASE;
     freq_ghz  = 0.0;
     t_update  = 0.0;
     amplitude = 0.0;
@@ -49,6 +50,11 @@ module model_vco #(
     end
   end
 
-  always @(posedge en) t_enable = $realtime;
+  // every start from the same phase, so that a run does not depend on the
+  // ones before it
+  always @(posedge en) begin
+    t_enable = $realtime;
+    phase    = START_PHASE;
+  end
 
 endmodule

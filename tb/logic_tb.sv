@@ -78,6 +78,7 @@ module logic_tb;
     iq_dither_ps  = 0.0;
     rst_n         = 1'b0;
     #200.0;
+    #(100.0 - ($realtime - 100.0 * $floor($realtime / 100.0)));   // same clock phases every case
     assert_base   = dut.u_checks.failures;
   endtask
 
@@ -388,6 +389,50 @@ module logic_tb;
     end_case($sformatf("%0d sign changes in 10 us", sign_changes));
   endtask
 
+  // A second parameter set near the current circuits: a 20 MHz bank step,
+  // Kvco with curvature, a smaller filter and a strong helper. Its counts read
+  // one off near the target, and the helper's kick across R1 slips a cycle.
+  task automatic use_second_set;
+    dut.model_params.set("vmid_v", 0.610585);
+    dut.model_params.set("f_code0_ghz", 7.25019);
+    dut.model_params.set("band_lsb_mhz", -20.3715);
+    dut.model_params.set("kvco_mhz_v", 101.982);
+    dut.model_params.set("kvco_curv", 3.53573);
+    dut.model_params.set("amp_code0_v", -0.163235);
+    dut.model_params.set("amp_v_per_code", 0.0384931);
+    dut.model_params.set("lvl_v", 0.13);
+    dut.model_params.set("sampler_gain_v_rad", 0.303896);
+    dut.model_params.set("sampler_offset_rad", 0.775077);
+    dut.model_params.set("gm_us", 18.5717);
+    dut.model_params.set("pump_window_ns", 3.50969);
+    dut.model_params.set("pump_sat_ua", 7.75219);
+    dut.model_params.set("helper_ua", 12.4);
+    dut.model_params.set("r1_kohm", 12.0);
+    dut.model_params.set("c1_pf", 22.6);
+    dut.model_params.set("c2_pf", 0.39);
+    dut.model_params.set("preset_ns", 2.1);
+    dut.model_params.set("wincmp_ps", 4.70526);
+  endtask
+
+  task automatic case_second_set(input bit mode_b);
+    real us, relock_us;
+    begin_case(mode_b ? "second_set_b_then_a" : "second_set_a_then_b");
+    use_second_set();
+    cold_start(mode_b, us);
+    check(us > 0.0, "no cold lock");
+    #20.0;
+    check(on_frequency(mode_b), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
+    #1000.0;
+    fork
+      apb_write(CTRL, mode_b ? RUN_A : RUN_B);
+      wait_relock(5.0, relock_us);
+    join
+    check(relock_us > 0.0, "no relock in the other mode");
+    #20.0;
+    check(on_frequency(!mode_b), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
+    end_case($sformatf("lock after %0.2f us, relock after %0.2f us", us, relock_us));
+  endtask
+
   // every register read back, writes to read-only ones ignored
   task automatic case_registers;
     real us;
@@ -447,6 +492,8 @@ module logic_tb;
     case_temperature();
     case_chatter();
     case_registers();
+    case_second_set(0);
+    case_second_set(1);
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

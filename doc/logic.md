@@ -153,9 +153,10 @@ pclk.
 Clearing the standby bit raises en at once. When clk100 runs again the logic waits the bias and
 oscillator start-up (50 cycles, preset held), applies the selected mode's codes and acquires. A
 standby entered before both modes are valid, during the first search for instance, runs the
-start-up sequence on exit. In the model run of section 4, the exit took 2.055 µs from the write
-to lock (model, default parameters), above the 2 µs limit: 0.51 µs is the start-up wait and 1.45
-µs the loop settling from vmid through its slow pole (section 10).
+start-up sequence on exit. In the model run of section 4, the exit took 2.015 µs from the write
+to lock (model, default parameters), above the 2 µs limit: 0.51 µs is the start-up wait and 1.41
+µs the loop settling from vmid through its slow pole (section 10). With the second parameter set
+of section 10 (R1 12 kΩ, C1 22.6 pF) it took 1.43 µs.
 
 ## 8. Reference loss
 
@@ -215,8 +216,12 @@ files of rtl/ and model/ in any order.
 
 ## 10. Verification
 
-The logic bench (tb/logic.py, signoff bench logic) runs 17 cases in Icarus, each a reset and a
-cold start around the model with model/params_default.txt, then the reset test. The table gives
+The logic bench (tb/logic.py, signoff bench logic) runs 19 cases in Icarus, each a reset and a
+cold start around the model with model/params_default.txt, then the reset test. Each case starts
+at the same phase of the clocks and of the oscillator, so a case does not depend on those before
+it. Two cases use a second parameter set near the current circuits (bank step 20.4 MHz, Kvco 102
+MHz/V with a curvature of 3.5 /V, R1 12 kΩ, C1 22.6 pF, C2 0.39 pF, helper 12.4 µA, pump
+saturation 7.75 µA). The table gives
 the result of the run at this revision (model, default parameters; no transistors).
 
 | case | checks | result |
@@ -224,25 +229,27 @@ the result of the run at this revision (model, default parameters; no transistor
 | cold_start_a, cold_start_b | lock on the right harmonic, output unparked, both modes valid | pass, 11.23 and 11.44 µs |
 | band_not_found | bank below 6.4 GHz: band failure, no lock, codes parked | pass |
 | calibration_fails | amplitude short of lvl at tail 24: calibration failure, no lock, codes parked | pass |
-| standby_and_exit | en low and codes held in standby, relock on the same codes | pass, 2.03 µs |
-| mode_a_to_b, mode_b_to_a | relock on the other harmonic | pass, 1.72 and 1.70 µs |
-| reference_lost | lock low, park and lol high, vctrl held, STATUS read while lost; relock on return; lol cleared by a read | pass, relock 3.04 µs |
+| standby_and_exit | en low and codes held in standby, relock on the same codes | pass, 2.00 µs |
+| mode_a_to_b, mode_b_to_a | relock on the other harmonic | pass, 1.73 and 1.70 µs |
+| reference_lost | lock low, park and lol high, vctrl held, STATUS read while lost; relock on return; lol cleared by a read | pass, relock 2.57 µs |
 | dropout_in_first_search | reference stopped 2 µs during the first search: start-up reruns, both modes valid | pass |
 | standby_in_first_search | standby during the first search: no mode valid, start-up reruns on exit | pass |
 | search_below_code_32, search_above_code_28 | targets at codes 31.9 and 28.1 end on 32 and 28 | pass |
-| sampling_phase_sweep | iqsamp's delay swept over 325 ps in lock: no lol | pass, 12 sign changes |
+| sampling_phase_sweep | iqsamp's delay swept over 325 ps in lock: no lol | pass, 4 sign changes |
 | cycle_slip | a 20 MHz, 50 ns kick slips one cycle: lol set | pass, 1.00 cycle |
 | warm_minus40_to_105 | locked at −40 °C, warmed to 105 °C at −10 ppm/°C: lock kept | pass, vctrl 0.660 V at 105 °C |
-| chattering_signs | sampling instant on a quadrant edge, dithered by 5 ps: no lol | pass, 492 sign changes |
+| chattering_signs | sampling instant on a quadrant edge, dithered by 5 ps: no lol | pass, 493 sign changes |
 | register_map | CTRL read back, output enable parks and unparks, STATE, codes, read-only and unused addresses | pass |
+| second_set_a_then_b | second set: cold start in mode A, where counts read one off near the target, then mode B | pass, 10.16 µs, relock 1.50 µs |
+| second_set_b_then_a | second set: cold start in mode B, where a helper pulse slips a cycle, then mode A | pass, 10.20 µs, relock 0.93 µs |
 
-The bench printed failures = 0 and cases = 17. The reset test (tb/reset_tb.sv) checks every
+The bench printed failures = 0 and cases = 19. The reset test (tb/reset_tb.sv) checks every
 output of pesspll_ctrl for X and Z in reset and after it, with the clocks stopped and running, and
 printed reset_unknown_outputs = 0. The fault tests/faults/search_last_code.patch (the search keeps
 its last trial code) fails search_below_code_32 and search_above_code_28.
 
 Not run yet: the logic through the OpenROAD flow (timing, routing, power), the model with block
 measurements at the corners (the model bench), and the model against the transistors' phase-step
-response (the loop bench). The relock from standby misses 2 µs by 0.055 µs with the default
-filter (R1 15 kΩ, C1 30 pF): the loop's slow pole of about 400 ns, not the logic, sets the 1.45
+response (the loop bench). The relock from standby misses 2 µs by 0.015 µs with the default
+filter (R1 15 kΩ, C1 30 pF): the loop's slow pole of about 400 ns, not the logic, sets the 1.41
 µs of acquisition.
