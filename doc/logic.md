@@ -202,8 +202,8 @@ The model asserts its invariants and counts every failure: lock is never flagged
 sampler has been inside the wincmp window for 16 reference cycles; band, tail and en never change
 while obuf is unparked and the oscillator runs (a reset excepted); the codes are parked and lock
 is low within two watchdog windows of the reference stopping; no tail code exceeds tail_max_safe;
-the tail is never raised before the oscillator runs (the logic's 0.5 µs start-up wait must cover
-bias_us + osc_start_us); up and dn are never high together; vctrl stays inside the control window while locked; and the
+the tail is never raised while the oscillator is still starting (the logic's 0.5 µs start-up wait
+must cover bias_us + osc_start_us); up and dn are never high together; vctrl stays inside the control window while locked; and the
 logic's start tail code equals tail_start.
 
 model/scenarios.sv (module model_scenarios) runs a cold start, a standby exit and both mode

@@ -7,9 +7,10 @@ standby took 2.225 us, the cold lock 11.275 us.
 
 Fix: a counter of consecutive settled cycles with the rotation summed over
 them; lock comes at any cycle once 32 settled cycles show at most one
-quadrant and the last count is within one. The relock from standby is now
+quadrant and the last count is within one. The relock from standby became
 2.055 us and the cold lock 11.235 us (model/scenarios.sv, default
-parameters).
+parameters; 2.015 us once the model's oscillator started every run from the
+same phase).
 
 Still unmet: the relock from standby is above 2 us. The rest is the loop's
 slow pole (R1 15 kOhm, C1 30 pF, damping about 1.75): from vmid the phase
