@@ -8,8 +8,8 @@
 
 module pesspll_watchdog #(
   parameter int WINDOW    = 64,  // cnt cycles a window
-  parameter int EDGES_MIN = 13,  // 16 expected, 15.2 to 17.5 over the bank
-  parameter int EDGES_MAX = 19
+  parameter int EDGES_MIN = 11,  // 16 expected, 13.7 to 17.5 from 7.45 to 5.85 GHz
+  parameter int EDGES_MAX = 21   // a halved or doubled reference gives 8 or 32
 ) (
   input  logic cnt,
   input  logic rst_n,

@@ -161,9 +161,9 @@ of section 10 (R1 12 kΩ, C1 22.6 pF) it took 1.43 µs.
 ## 8. Reference loss
 
 The watchdog, in the cnt domain, counts the edges of a copy of the reference divided by 8
-(toggling every 4 clk100 cycles) over windows of 64 cnt cycles: 16 edges are expected, 15.2 to
-17.5 over the whole bank. Fewer than 13 or more than 19 edges in a window mark the reference
-lost. lock then falls, park rises and up and dn fall at once, without clk100, and lol is set if
+(toggling every 4 clk100 cycles) over windows of 64 cnt cycles: 16 edges are expected, 13.7 to
+17.5 with the oscillator anywhere from 7.45 to 5.85 GHz. Fewer than 11 or more than 21 edges in a
+window mark the reference lost, so a stopped, halved or doubled reference is caught. lock then falls, park rises and up and dn fall at once, without clk100, and lol is set if
 the loop was locked. The pump has no pgate edges, so vctrl holds and the oscillator runs on in
 holdover. The register port keeps answering, and STATUS shows the loss.
 
