@@ -1,8 +1,8 @@
 // ----------------------------------------------------------------------------
 // refbuf.sv  reference input: ref200 edges while enabled
 // ----------------------------------------------------------------------------
-// Rising edges fall at k / fref + shift_ns. A stopped reference or a disabled
-// buffer gives no edges and rests low.
+// Rising edges every 1 / fref, moved by shift_ns. A stopped reference or a
+// disabled buffer gives no edges and rests low.
 
 `timescale 1ns/1ps
 
@@ -13,20 +13,20 @@ module model_refbuf (
   output logic ref200
 );
 
-  real    period, next_rise;
-  longint k;
+  real period, next_rise, shift_applied;
 
+  // each edge one period after the last, moved by any change of shift_ns
   initial begin
-    ref200 = 1'b0;
-    k      = 1;
+    ref200        = 1'b0;
+    shift_applied = 0.0;
+    next_rise     = 0.0;
     wait (model_params.loaded);
-    period = 1000.0 / model_params.fref_mhz;
     forever begin
-      next_rise = k * period + shift_ns;
-      if (next_rise <= $realtime) k = k + 1;
-      else begin
+      period        = 1000.0 / model_params.fref_mhz;
+      next_rise     = next_rise + period + (shift_ns - shift_applied);
+      shift_applied = shift_ns;
+      if (next_rise > $realtime) begin
         #(next_rise - $realtime);
-        k = k + 1;
         if (en && ref_run) begin
           ref200 = 1'b1;
           #(period / 2.0);

@@ -258,6 +258,28 @@ module logic_tb;
     end_case($sformatf("relock after %0.2f us", us));
   endtask
 
+  // a reference at 1.5 times its frequency: too many edges for the watchdog
+  task automatic case_reference_fast;
+    real us;
+    logic [7:0] status;
+    begin_case("reference_too_fast");
+    cold_start(0, us);
+    check(us > 0.0, "no cold lock");
+    #1000.0;
+    dut.model_params.set("fref_mhz", 300.0);
+    #1500.0;
+    check(!lock && dut.park && lol, "lock, park and lol not acted on");
+    apb_read(STATUS, status);
+    check(status[STATUS_REF_LOST], $sformatf("status %b: reference loss expected", status));
+    // the wrong count may clear the mode's codes first: then it is searched again
+    dut.model_params.set("fref_mhz", 200.0);
+    wait_lock(20.0, us);
+    check(us > 0.0, "no relock at the right frequency");
+    #20.0;
+    check(on_frequency(0), "relocked off frequency");
+    end_case($sformatf("relock after %0.2f us", us));
+  endtask
+
   task automatic case_dropout_first_search;
     real us;
     begin_case("dropout_in_first_search");
@@ -483,6 +505,7 @@ module logic_tb;
     case_mode(1);
     case_mode(0);
     case_reference_lost();
+    case_reference_fast();
     case_dropout_first_search();
     case_standby_first_search();
     case_bracket("search_below_code_32", 31.9, 32);

@@ -169,7 +169,10 @@ holdover. The register port keeps answering, and STATUS shows the loss.
 
 When the reference returns, the logic holds the output parked until a window has the right count,
 then relocks as from standby, with no start-up wait. With a mode's valid bit clear, during the
-first search for instance, the start-up sequence runs instead. The codes are parked within two
+first search for instance, the start-up sequence runs instead. A reference that runs fast or slow
+speeds or slows clk100 too, and in lock the 64-cycle count usually sees it before the watchdog:
+lol is set, the mode's valid bit is cleared, and its calibration and search run again once the
+reference is right. The codes are parked within two
 watchdog windows (about 1.4 µs at the bank's lowest frequency) of the last reference edge.
 
 ## 9. Real-number model
@@ -216,7 +219,7 @@ files of rtl/ and model/ in any order.
 
 ## 10. Verification
 
-The logic bench (tb/logic.py, signoff bench logic) runs 19 cases in Icarus, each a reset and a
+The logic bench (tb/logic.py, signoff bench logic) runs 20 cases in Icarus, each a reset and a
 cold start around the model with model/params_default.txt, then the reset test. Each case starts
 at the same phase of the clocks and of the oscillator, so a case does not depend on those before
 it. Two cases use a second parameter set near the current circuits (bank step 20.4 MHz, Kvco 102
@@ -232,6 +235,7 @@ the result of the run at this revision (model, default parameters; no transistor
 | standby_and_exit | en low and codes held in standby, relock on the same codes | pass, 2.00 µs |
 | mode_a_to_b, mode_b_to_a | relock on the other harmonic | pass, 1.73 and 1.70 µs |
 | reference_lost | lock low, park and lol high, vctrl held, STATUS read while lost; relock on return; lol cleared by a read | pass, relock 2.57 µs |
+| reference_too_fast | reference at 300 MHz while locked: lock low, park and lol high, loss in STATUS; lock again at 200 MHz | pass, 6.97 µs (mode A searched again) |
 | dropout_in_first_search | reference stopped 2 µs during the first search: start-up reruns, both modes valid | pass |
 | standby_in_first_search | standby during the first search: no mode valid, start-up reruns on exit | pass |
 | search_below_code_32, search_above_code_28 | targets at codes 31.9 and 28.1 end on 32 and 28 | pass |
@@ -243,7 +247,7 @@ the result of the run at this revision (model, default parameters; no transistor
 | second_set_a_then_b | second set: cold start in mode A, where counts read one off near the target, then mode B | pass, 10.16 µs, relock 1.50 µs |
 | second_set_b_then_a | second set: cold start in mode B, where a helper pulse slips a cycle, then mode A | pass, 10.20 µs, relock 0.93 µs |
 
-The bench printed failures = 0 and cases = 19. The reset test (tb/reset_tb.sv) checks every
+The bench printed failures = 0 and cases = 20. The reset test (tb/reset_tb.sv) checks every
 output of pesspll_ctrl for X and Z in reset and after it, with the clocks stopped and running, and
 printed reset_unknown_outputs = 0. The fault tests/faults/search_last_code.patch (the search keeps
 its last trial code) fails search_below_code_32 and search_above_code_28.
