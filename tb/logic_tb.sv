@@ -181,7 +181,8 @@ module logic_tb;
     real us;
     logic [7:0] status;
     begin_case("calibration_fails");
-    dut.model_params.set("amp_v_per_code", 0.005);  // 0.18 V at the top code, below lvl
+    dut.model_params.set("amp_code0_v", 0.05);      // 0.122 V at the top code, below lvl
+    dut.model_params.set("amp_v_per_code", 0.003);
     cold_start(0, us);
     check(us < 0.0, "locked without amplitude");
     apb_read(STATUS, status);
@@ -411,35 +412,34 @@ module logic_tb;
     end_case($sformatf("%0d sign changes in 10 us", sign_changes));
   endtask
 
-  // A second parameter set near the current circuits: a 20 MHz bank step,
-  // Kvco with curvature, a smaller filter and a strong helper. Its counts read
-  // one off near the target, and the helper's kick across R1 slips a cycle.
-  task automatic use_second_set;
-    dut.model_params.set("vmid_v", 0.610585);
-    dut.model_params.set("f_code0_ghz", 7.25019);
-    dut.model_params.set("band_lsb_mhz", -20.3715);
-    dut.model_params.set("kvco_mhz_v", 101.982);
-    dut.model_params.set("kvco_curv", 3.53573);
-    dut.model_params.set("amp_code0_v", -0.163235);
-    dut.model_params.set("amp_v_per_code", 0.0384931);
-    dut.model_params.set("lvl_v", 0.13);
-    dut.model_params.set("sampler_gain_v_rad", 0.303896);
-    dut.model_params.set("sampler_offset_rad", 0.775077);
-    dut.model_params.set("gm_us", 18.5717);
-    dut.model_params.set("pump_window_ns", 3.50969);
-    dut.model_params.set("pump_sat_ua", 7.75219);
-    dut.model_params.set("helper_ua", 12.4);
-    dut.model_params.set("r1_kohm", 12.0);
-    dut.model_params.set("c1_pf", 22.6);
-    dut.model_params.set("c2_pf", 0.39);
-    dut.model_params.set("preset_ns", 2.1);
-    dut.model_params.set("wincmp_ps", 4.70526);
+  // The architecture's first cut: a 14 MHz bank step, a flat Kvco of 70 MHz/V,
+  // R1 15 kOhm and C1 30 pF, whose slow pole makes the loop settle slowly.
+  task automatic use_first_cut;
+    dut.model_params.set("vmid_v", 0.60);
+    dut.model_params.set("f_code0_ghz", 6.741);
+    dut.model_params.set("band_lsb_mhz", -14.0);
+    dut.model_params.set("kvco_mhz_v", 70.0);
+    dut.model_params.set("kvco_curv", 0.0);
+    dut.model_params.set("amp_code0_v", 0.06);
+    dut.model_params.set("amp_v_per_code", 0.010);
+    dut.model_params.set("lvl_v", 0.22);
+    dut.model_params.set("sampler_gain_v_rad", 0.50);
+    dut.model_params.set("sampler_offset_rad", 0.0);
+    dut.model_params.set("gm_us", 18.0);
+    dut.model_params.set("pump_window_ns", 2.3);
+    dut.model_params.set("pump_sat_ua", 20.0);
+    dut.model_params.set("helper_ua", 15.0);
+    dut.model_params.set("r1_kohm", 15.0);
+    dut.model_params.set("c1_pf", 30.0);
+    dut.model_params.set("c2_pf", 0.6);
+    dut.model_params.set("preset_ns", 12.0);
+    dut.model_params.set("wincmp_ps", 3.0);
   endtask
 
-  task automatic case_second_set(input bit mode_b);
+  task automatic case_first_cut(input bit mode_b);
     real us, relock_us;
-    begin_case(mode_b ? "second_set_b_then_a" : "second_set_a_then_b");
-    use_second_set();
+    begin_case(mode_b ? "first_cut_b_then_a" : "first_cut_a_then_b");
+    use_first_cut();
     cold_start(mode_b, us);
     check(us > 0.0, "no cold lock");
     #20.0;
@@ -453,6 +453,34 @@ module logic_tb;
     #20.0;
     check(on_frequency(!mode_b), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
     end_case($sformatf("lock after %0.2f us, relock after %0.2f us", us, relock_us));
+  endtask
+
+  // The count of a window is the floor or the ceiling of the true count, by
+  // where the window falls. This case makes it read away from the target
+  // every time: one high for any fast error, one low for any slow error.
+  logic [7:0] count_away;
+  always @(posedge dut.clk100) begin
+    real target_ghz, error_counts;
+    int  away;
+    target_ghz   = (dut.u_ctrl.u_sequencer.search_mode ? 31.0 : 32.0) * dut.model_params.fref_mhz / 1000.0;
+    error_counts = (dut.freq_ghz - target_ghz) / (dut.model_params.fref_mhz / 2000.0);
+    away         = error_counts > 0.0 ? $rtoi($ceil(error_counts)) : $rtoi($floor(error_counts));
+    count_away   = (dut.u_ctrl.u_sequencer.search_mode ? 8'd62 : 8'd64) + away[7:0];
+  end
+
+  task automatic case_counts_one_off;
+    real us;
+    logic [7:0] band;
+    begin_case("search_counts_one_off");
+    force dut.u_ctrl.u_sequencer.window_count = count_away;
+    cold_start(0, us);
+    release dut.u_ctrl.u_sequencer.window_count;
+    check(us > 0.0, "no lock");
+    #20.0;
+    check(on_frequency(0), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
+    apb_read(BAND_A, band);
+    check(band == 8'd42, $sformatf("band %0d, 42 expected", band));
+    end_case($sformatf("band %0d", band));
   endtask
 
   // every register read back, writes to read-only ones ignored
@@ -505,18 +533,19 @@ module logic_tb;
     case_mode(1);
     case_mode(0);
     case_reference_lost();
-    case_reference_fast();
     case_dropout_first_search();
     case_standby_first_search();
     case_bracket("search_below_code_32", 31.9, 32);
     case_bracket("search_above_code_28", 28.1, 28);
+    case_counts_one_off();
     case_phase_sweep();
     case_slip();
     case_temperature();
     case_chatter();
     case_registers();
-    case_second_set(0);
-    case_second_set(1);
+    case_first_cut(0);
+    case_first_cut(1);
+    case_reference_fast();     // last: it leaves the reference at another phase
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

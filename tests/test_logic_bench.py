@@ -108,9 +108,9 @@ def test_assertions_fail_the_run(scenarios):
     result = run_scenarios(scenarios, f"+params={CASES / 'params_tail_start.txt'}")
     assert result.returncode != 0
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    # the start code differs once; every tail code above 12 fails again
+    # the start code differs, and the start code itself is above the limit
     assert int(figures["assert_failures"]) >= 2
-    assert "tail code 13 above tail_max_safe" in result.stdout
+    assert "tail code 8 above tail_max_safe" in result.stdout
     assert "starts the tail at 8, the parameters at 6" in result.stdout
 
 

@@ -77,24 +77,25 @@ written to CTRL within the bias wait is the selected mode; both modes are calibr
 the other mode first, so the selected mode's codes are the last applied. vctrl and C1 stay preset to
 vmid until acquisition begins, and the output stays parked until lock.
 
-The table gives each step, its duration in clk100 cycles, and the time it took in the model's cold
-start (model/scenarios.sv with model/params_default.txt, mode A selected; model, not transistors).
+The table gives each step, its duration in clk100 cycles, and its times from reset release in the
+model's cold start (model/scenarios.sv with model/params_default.txt, mode A selected; model, not
+transistors).
 
 | state (STATE) | step | duration | model, default parameters |
 |---|---|---|---|
-| BIAS (0) | en high, band 32, tail at its start code 8; bias and oscillator start | 50 cycles | 0.10 to 0.64 µs (reset synchronisers included) |
-| CAL (1) | tail counts up by one code every 7 cycles until cmp is high | 7 cycles a code | 0.64 to 1.34 µs (tail 8 to 17) |
-| SEARCH_SET, SEARCH_MEASURE (2, 3) | binary search of mode B: six trial codes, each counted for 64 cycles | 71 cycles a trial | 1.34 to 5.60 µs |
-| SEARCH_END, RECHECK (4, 5) | the nearer code; amplitude re-checked at it, tail raised if needed | 8 cycles or more | 5.60 to 5.68 µs |
-| as above | binary search and re-check of mode A | | 5.68 to 10.02 µs |
-| PRESET (6) | the selected mode's codes, preset held | 5 cycles | 10.02 to 10.08 µs |
-| ACQUIRE (7) | preset released, pump on, helper outside its dead zone | until lock | 10.08 to 11.34 µs |
-| LOCKED (8) | lock high; obuf unparked the next cycle | | lock at 11.34 µs |
+| BIAS (0) | en high, band 32, tail at its start code 8; bias and oscillator start | 50 cycles | 0 to 0.54 µs (reset synchronisers included) |
+| CAL (1) | tail counts up by one code every 7 cycles until cmp is high | 7 cycles a code | 0.54 to 0.61 µs (tail 8 passes at once) |
+| SEARCH_SET, SEARCH_MEASURE (2, 3) | binary search of mode B: six trial codes, each counted for 64 cycles | 71 cycles a trial | 0.61 to 4.87 µs |
+| SEARCH_END, RECHECK (4, 5) | the nearer code; amplitude re-checked at it, tail raised if needed | 8 cycles or more | 4.87 to 4.95 µs |
+| as above | binary search and re-check of mode A | | 4.95 to 9.29 µs |
+| PRESET (6) | the selected mode's codes, preset held | 5 cycles | 9.29 to 9.35 µs |
+| ACQUIRE (7) | preset released, pump on, helper outside its dead zone | until lock | 9.35 to 10.16 µs |
+| LOCKED (8) | lock high; obuf unparked the next cycle | | lock at 10.155 µs |
 
-The cold lock, from reset release to lock, is 11.235 µs in that run (model, default parameters;
+The cold lock, from reset release to lock, is 10.155 µs in that run (model, default parameters;
 limit 12 µs). The model bench repeats it with block measurements at each corner. The plot
-doc/model_cold_lock.png shows the run's band code, frequency and vctrl; model/plot_cold.py makes it
-from the same scenario.
+doc/model_cold_lock.png shows the run's band code, frequency and vctrl; model/plot_cold.py makes
+it from the same scenario.
 
 Each search trial sets the band code, waits 5 cycles, then counts cnt edges over 64 cycles against
 64 (mode A) or 62 (mode B), and counts the rotation of the quadrant that (sgn_i, sgn_q) gives.
@@ -139,7 +140,7 @@ Mode A locks to the 32nd harmonic (6.4 GHz, outputs at 3.2 GHz), mode B to the 3
 GHz). Writing the other mode to CTRL while locked or acquiring parks the output, waits 4 cycles,
 applies that mode's codes with preset for 5 cycles, and acquires. With that mode's valid bit clear,
 the start-up sequence runs from the calibration instead. In the model run of section 4, a mode
-change took 1.720 µs from 6.4 to 6.2 GHz and 1.700 µs back (model, default parameters; limit 2 µs).
+change took 1.500 µs from 6.4 to 6.2 GHz and 0.930 µs back (model, default parameters; limit 2 µs).
 
 ## 7. Standby
 
@@ -149,12 +150,12 @@ clock. Band and tail codes of both modes are held. The register port keeps worki
 
 Clearing the standby bit raises en at once. When clk100 runs again the logic waits the bias and
 oscillator start-up (50 cycles, preset held), applies the selected mode's codes and acquires. A
-standby entered before both modes are valid, during the first search for instance, runs the start-up
-sequence on exit. In the model run of section 4, the exit took 2.015 µs from the write to lock
-(model, default parameters), above the 2 µs limit: 0.51 µs is the start-up wait and 1.41 µs the loop
-settling from vmid through its slow pole (section 10). On the second parameter set of section 10 (R1
-12 kΩ, C1 22.6 pF) the same scenarios gave a cold lock of 10.165 µs, a standby exit of 1.415 µs and
-a mode change of 1.500 µs at worst (model).
+standby entered before both modes are valid, during the first search for instance, runs the
+start-up sequence on exit. In the model run of section 4, the exit took 1.415 µs from the write to
+lock (model, default parameters; limit 2 µs): 0.51 µs is the start-up wait and 0.81 µs the loop
+settling from vmid. With the architecture's first-cut loop (R1 15 kΩ, C1 30 pF, the first-cut set
+of section 10) the same scenarios gave 2.015 µs, above the limit, because that loop's slow pole
+of about 400 ns needs 1.41 µs to settle from vmid.
 
 ## 8. Reference loss
 
@@ -218,44 +219,44 @@ model/sources.f model/scenarios.sv`, or with the files of rtl/ and model/ in any
 
 ## 10. Verification
 
-The logic bench (tb/logic.py, signoff bench logic) runs 20 cases in Icarus, each a reset and a cold
+The logic bench (tb/logic.py, signoff bench logic) runs 21 cases in Icarus, each a reset and a cold
 start around the model with model/params_default.txt, then the reset test. Each case starts at the
-same phase of the clocks and of the oscillator, so a case does not depend on those before it. Two
-cases use a second parameter set near the current circuits (bank step 20.4 MHz, Kvco 102 MHz/V with
-a curvature of 3.5 /V, R1 12 kΩ, C1 22.6 pF, C2 0.39 pF, helper 12.4 µA, pump saturation 7.75 µA).
-The table gives the result of the run at this revision (model; no transistors).
+same phase of the clocks and of the oscillator, so a case does not depend on those before it; the
+case with a fast reference runs last, since it leaves the reference at another phase. Two cases use
+the architecture's first-cut set instead (bank step 14 MHz, a flat Kvco of 70 MHz/V, R1 15 kΩ, C1
+30 pF, C2 0.6 pF, helper 15 µA). The table gives the result of the run at this revision (model; no
+transistors).
 
 | case | checks | result |
 |---|---|---|
-| cold_start_a, cold_start_b | lock on the right harmonic, output unparked, both modes valid | pass, 11.23 and 11.44 µs |
+| cold_start_a, cold_start_b | lock on the right harmonic, output unparked, both modes valid | pass, 10.15 and 10.45 µs |
 | band_not_found | bank below 6.4 GHz: band failure, no lock, codes parked | pass |
 | calibration_fails | amplitude short of lvl at tail 24: calibration failure, no lock, codes parked | pass |
-| standby_and_exit | en low and codes held in standby, relock on the same codes | pass, 2.00 µs |
-| mode_a_to_b, mode_b_to_a | relock on the other harmonic | pass, 1.73 and 1.70 µs |
-| reference_lost | lock low, park and lol high, vctrl held, STATUS read while lost; relock on return; lol cleared by a read | pass, relock 2.57 µs |
-| reference_too_fast | reference at 300 MHz while locked: lock low, park and lol high, loss in STATUS; lock again at 200 MHz | pass, 6.97 µs (mode A searched again) |
+| standby_and_exit | en low and codes held in standby, relock on the same codes | pass, 1.40 µs |
+| mode_a_to_b, mode_b_to_a | relock on the other harmonic | pass, 1.51 and 0.94 µs |
+| reference_lost | lock low, park and lol high, vctrl held, STATUS read while lost; relock on return; lol cleared by a read | pass, relock 1.58 µs |
 | dropout_in_first_search | reference stopped 2 µs during the first search: start-up reruns, both modes valid | pass |
 | standby_in_first_search | standby during the first search: no mode valid, start-up reruns on exit | pass |
 | search_below_code_32, search_above_code_28 | targets at codes 31.9 and 28.1 end on 32 and 28 | pass |
+| search_counts_one_off | every count read one away from its target: the search still ends on the nearer code, 42 | pass |
 | sampling_phase_sweep | iqsamp's delay swept over 325 ps in lock: no lol | pass, 4 sign changes |
 | cycle_slip | a 20 MHz, 50 ns kick slips one cycle: lol set | pass, 1.00 cycle |
-| warm_minus40_to_105 | locked at −40 °C, warmed to 105 °C at −10 ppm/°C: lock kept | pass, vctrl 0.660 V at 105 °C |
-| chattering_signs | sampling instant on a quadrant edge, dithered by 5 ps: no lol | pass, 493 sign changes |
+| warm_minus40_to_105 | locked at −40 °C, warmed to 105 °C at −10 ppm/°C: lock kept | pass, vctrl 0.730 V at 105 °C |
+| chattering_signs | sampling instant on a quadrant edge, dithered by 5 ps: no lol | pass, 515 sign changes |
 | register_map | CTRL read back, output enable parks and unparks, STATE, codes, read-only and unused addresses | pass |
-| second_set_a_then_b | second set: cold start in mode A, where counts read one off near the target, then mode B | pass, 10.16 µs, relock 1.50 µs |
-| second_set_b_then_a | second set: cold start in mode B, where a helper pulse slips a cycle, then mode A | pass, 10.20 µs, relock 0.93 µs |
+| first_cut_a_then_b, first_cut_b_then_a | first-cut set: cold start, then the other mode | pass, 11.23 and 11.44 µs, relock 1.73 and 1.70 µs |
+| reference_too_fast | reference at 300 MHz while locked: lock low, park and lol high, loss in STATUS; lock again at 200 MHz | pass, 5.94 µs (mode A searched again) |
 
-The bench printed failures = 0 and cases = 20. The reset test (tb/reset_tb.sv) checks every output
+The bench printed failures = 0 and cases = 21. The reset test (tb/reset_tb.sv) checks every output
 of pesspll_ctrl for X and Z in reset and after it, with the clocks stopped and running, and printed
 reset_unknown_outputs = 0. The fault tests/faults/search_last_code.patch (the search keeps its last
 trial code) fails search_below_code_32 and search_above_code_28.
 
 The scenarios were also run on the parameter files that the model bench wrote from its block
-measurements at slow and at fast during design: cold lock 10.735 and 10.005 µs, standby exit 1.495
-and 1.265 µs, mode change 1.010 and 1.500 µs, no assertion failed (model). The model bench itself
-and its corner runs are the model bench's, and are not repeated here.
+measurements at slow and at fast during design, which lack lvl_v and take this file's: cold lock
+10.505 and 10.005 µs, standby exit 1.535 and 1.305 µs, mode change 1.010 and 1.500 µs, no assertion
+failed (model). The model bench itself and its corner runs are the model bench's, and are not
+repeated here.
 
 Not run: the logic through the OpenROAD flow (timing, routing, power), and the model against the
-transistors' phase-step response (the loop bench). The relock from standby misses 2 µs by 0.015 µs
-with the default filter (R1 15 kΩ, C1 30 pF): the loop's slow pole of about 400 ns, not the logic,
-sets the 1.41 µs of acquisition.
+transistors' phase-step response (the loop bench).
