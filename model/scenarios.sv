@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// scenarios.sv  cold lock, relock and phase step of the model
+// scenarios.sv  cold lock, relock and phase step
 // ----------------------------------------------------------------------------
 
 `timescale 1ns/1ps

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_logic_bench.py  tests of the logic bench's figures and the model's inputs
+# test_logic_bench.py  tests of the logic bench and the model's inputs
 # ----------------------------------------------------------------------------
 import subprocess
 import sys
