@@ -352,28 +352,6 @@ def main():
         figures["conduction_deg"] = meas.conduction_angle(columns["time"], columns[PAIR],
                                                           1 / calibrated["frequency"], 3e-9)
 
-        # the bank's highest frequency has the largest tank resistance and
-        # swing: the calibrated code there and at the band search's far end,
-        # and the code that a failed calibration leaves
-        log("stress over the bank and at the logic's top tail code")
-        probes = {"stress_b0_cal": {"band": 0, "tail": tail, "vctrl": WINDOW[1]},
-                  "stress_b63_cal": {"band": 63, "tail": tail, "vctrl": WINDOW[0]},
-                  "stress_b0_max": {"band": 0, "tail": TAIL_MAX, "vctrl": WINDOW[1]}}
-        for case in probes.values():
-            case.update(stop_ns=6.0, save_all=True, kick=0.25)
-        safe = {}
-        for name, columns in run_all(setup, probes).items():
-            band, code = int(name.split("_b")[1].split("_")[0]), tail if name.endswith("cal") else TAIL_MAX
-            value, where = peak_stress(columns, setup, band, code, 3.0)
-            if band == 0:
-                safe[code] = value
-            if value > worst[0]:
-                worst = (value, where, code)
-        figures["stress_v"] = worst[0]
-        figures["stress_tail_max_v"] = safe[TAIL_MAX]
-        log(f"stress {worst[0]:.3f} V on {worst[1][0]} {worst[1][1]}-{worst[1][2]} at tail code {worst[2]}")
-        figures["tail_max_safe"] = highest_safe(setup, safe)
-
         # every band code at both ends of the control window
         log("bank: 64 codes at both ends of the window")
         low, high = bank(setup, tail)
@@ -387,6 +365,32 @@ def main():
         centres = (low + high) / 2
         figures["band_6400"] = int(np.argmin(np.abs(centres - 6.4e9)))
         figures["band_6200"] = int(np.argmin(np.abs(centres - 6.2e9)))
+
+        # The logic applies the calibrated code over the whole bank during the
+        # search, and TAIL_MAX where a calibration fails: at band 32, or at the
+        # found code when the re-check fails.
+        log("stress over the bank and at the logic's top tail code")
+        probes = {"stress_b0_cal": {"band": 0, "tail": tail, "vctrl": WINDOW[1]},
+                  "stress_b63_cal": {"band": 63, "tail": tail, "vctrl": WINDOW[0]},
+                  f"stress_b{CAL_BAND}_max": {"band": CAL_BAND, "tail": TAIL_MAX, "vctrl": WINDOW[1]}}
+        for mode in sorted({figures["band_6400"], figures["band_6200"]} - {CAL_BAND}):
+            probes[f"stress_b{mode}_max"] = {"band": mode, "tail": TAIL_MAX, "vctrl": WINDOW[1]}
+        for case in probes.values():
+            case.update(stop_ns=6.0, save_all=True, kick=0.25)
+        safe = {}
+        for name, columns in run_all(setup, probes).items():
+            band, code = int(name.split("_b")[1].split("_")[0]), tail if name.endswith("cal") else TAIL_MAX
+            value, where = peak_stress(columns, setup, band, code, 3.0)
+            if band == 0:
+                safe[code] = value
+            if value > worst[0]:
+                worst = (value, where, code)
+        figures["stress_v"] = worst[0]
+        log(f"stress {worst[0]:.3f} V on {worst[1][0]} {worst[1][1]}-{worst[1][2]} at tail code {worst[2]}")
+
+        # the highest code within the kit's limit even at the bank's highest
+        # frequency, where the tank's resistance and swing are largest
+        figures["tail_max_safe"] = highest_safe(setup, safe)
 
         # Kvco along the window at the calibration band
         log("Kvco along the window")
@@ -425,15 +429,16 @@ def main():
         cross = {}
         for temp in TEMPERATURES:
             code = codes[other[temp]]
-            cross[f"cross_stress_{temp}"] = {"band": 0, "tail": code, "vctrl": WINDOW[1], "temp": temp,
-                                             "stop_ns": 6.0, "save_all": True, "kick": 0.25}
-            cross[f"cross_start_{temp}"] = {"band": 63, "tail": code, "vctrl": WINDOW[0], "temp": temp,
-                                            "stop_ns": START_NS, "kick": 0.01}
+            cross[f"cross_stress_{temp}"] = {"band": figures["band_6400"], "tail": code, "vctrl": WINDOW[1],
+                                             "temp": temp, "stop_ns": 6.0, "save_all": True, "kick": 0.25}
+            cross[f"cross_start_{temp}"] = {"band": figures["band_6400"], "tail": code, "vctrl": WINDOW[0],
+                                            "temp": temp, "stop_ns": START_NS, "kick": 0.01}
         runs = run_all(setup, cross)
         figures["tail_code_cold"], figures["tail_code_hot"] = codes[-40], codes[105]
         stresses, starts = [], []
         for temp in TEMPERATURES:
-            stresses.append(peak_stress(runs[f"cross_stress_{temp}"], setup, 0, codes[other[temp]], 3.0)[0])
+            stresses.append(peak_stress(runs[f"cross_stress_{temp}"], setup, figures["band_6400"],
+                                        codes[other[temp]], 3.0)[0])
             columns = runs[f"cross_start_{temp}"]
             starts.append(meas.amplitude(columns["time"], columns["v(outp)"], columns["v(outn)"],
                                          (START_NS - 3.0) * 1e-9))

@@ -70,14 +70,14 @@ XRv   xv   vss  vss rppd w=1u l=57.7u b=0
 XMpd  pv   pv   vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpe  pv   en   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* tail current, 10 uA flat and 10 uA from the constant-gm core
-* At its small amplitude the tank runs near its start-up limit, where the
-* current it needs rises about 13 % from -40 to 105 C. The constant-gm half
-* follows that and the rppd corners, so one tail code range serves every
-* corner; the flat half keeps a code held through a temperature change
-* within the stress limit.
-XMpo  ib_vco pv vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMo9  ib_vco p  vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tail current, 17 uA from the constant-gm core and 3 uA flat
+* At its small amplitude the tank runs near its start-up limit, and the
+* current it needs rises from fast to slow by about a fifth. The
+* constant-gm part follows that and the rppd corners, so the logic's tail
+* codes 8 to 24 serve every corner; the flat part keeps a code held through
+* a temperature change within the stress limit.
+XMpo  ib_vco pv vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMo9  ib_vco p  vdd vdd sg13_lv_pmos w=3.4u l=1u ng=1 as=1.16p ad=1.16p ps=7.48u pd=7.48u
 
 * vmid buffer: NMOS-input pair, PMOS output stage, 100 uA sink
 XMb1  tn   tn   vss vss sg13_lv_nmos w=2u  l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -26,13 +26,13 @@ XCc1  outn gp cap_cmim w=13u l=13u
 XCc2  outp gn cap_cmim w=13u l=13u
 
 * gate bias below the drains
-* vb at 0.63 vdd keeps the tail node near 0.2 V at slow, so the DAC's
+* vb at 0.7 vdd keeps the tail node above 0.2 V at slow, so the DAC's
 * mirrors stay saturated; 20 kohm is far above the gate's reactance
 XRg1  gp vb vss rppd w=0.5u l=38.5u b=0
 XRg2  gn vb vss rppd w=0.5u l=38.5u b=0
 XMvb  vbt enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRvt  vbt vb  vss rppd w=0.5u l=34.3u b=0
-XRvb  vb  vss vss rppd w=0.5u l=58u b=0
+XRvt  vbt vb  vss rppd w=0.5u l=27.7u b=0
+XRvb  vb  vss vss rppd w=0.5u l=64.6u b=0
 XCvb  vb  vss cap_cmim w=20u l=20u
 
 * tail capacitor
