@@ -41,7 +41,7 @@ CAL_BAND    = 32             # first code of the band search
 TAIL_TOP    = 31             # the DAC's top code
 STRESS_KIT  = 1.6            # the kit's stated limit, V, for tail_max_safe
 TEMPERATURES = (-40, 105)
-PROCESSES   = 3
+PROCESSES   = int(os.environ.get("OSC_PROCESSES", 3))   # ngspice runs side by side
 STEP_PS     = 3              # about 50 steps a cycle
 SETTLE_NS   = 1.2            # bank and Kvco runs: start-up, then measure
 MEASURE_NS  = 1.6
@@ -410,10 +410,13 @@ def main():
             figures[f"kvco_{int(round(middle * 100)):03d}_mhz_v"] = value / 1e6
         drift = abs(tank(runs["drift_105"], SETTLE_NS)["frequency"] - tank(runs["drift_-40"], SETTLE_NS)["frequency"])
         need = 1.25 * (steps.max() / 2 + drift)
-        # reach: the part of the window about vmid that the lock needs, in volts
+        # reach: the part of the window about vmid that the lock needs, in
+        # volts; Kvco is judged on the segments whose middles lie inside it
         mean_kvco = float(np.mean(kvco))
         reach_v = need / mean_kvco
-        inside = np.abs(middles - vmid) <= reach_v + 0.05
+        inside = np.abs(middles - vmid) <= reach_v
+        if inside.sum() < 2:
+            raise RuntimeError(f"fewer than two Kvco segments within vmid +- {reach_v:.3f} V")
         figures.update(kvco_mhz_v=mean_kvco / 1e6, drift_mhz=drift / 1e6, reach_need_mhz=need / 1e6,
                        reach_v=reach_v, kvco_spread_pct=meas.spread_percent(kvco[inside]),
                        kvco_spread_window_pct=meas.spread_percent(kvco))
