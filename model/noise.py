@@ -40,6 +40,7 @@ SETTLE      = 4               # cycles skipped after each kick
 START_NS    = 5               # run that measures the period for the kick spacing
 WARM_NS     = 6               # amplitude settles before the first kick
 PUSH_NS     = 10              # after the tail step, for the pushing
+STEP_BIT    = 2               # tail bit flipped for the pushing: four LSBs stand above the drift
 KICK_EDGE   = 10e-12          # kick source edge
 STEP        = 0.75e-12        # largest time step, about 200 a cycle
 PHASES      = 24              # bias points across one cycle
@@ -150,12 +151,12 @@ Xlo     lo   vdd 0 sg13g2_tielo
 """
 
 
-def oscillator(band, tail, tail0="", coil=True):
+def oscillator(band, tail, stepped="", coil=True):
     """The oscillator with its bias, its filter held at vmid and its loads on the tank."""
     band_bits = " ".join(bits(band, 6))
     tail_bits = bits(tail, 5)
-    if tail0:
-        tail_bits[0] = tail0
+    if stepped:
+        tail_bits[STEP_BIT] = stepped
     coil_line = "Xcoil   outp outn vdd coil\n" if coil else ""
     return f"""
 * bias; unused mirror outputs sink to ground
@@ -201,20 +202,20 @@ def kick_deck(setup, band, tail, period, kicks=True):
     stop = push + PUSH_NS * 1e-9
     if not kicks:
         times, push, stop = np.array([]), 1.0, START_NS * 1e-9
-    # the tail step: bit 0 of the code flips, one LSB up from an even code, down from an odd one
-    start, end = ("{vdd}", "0") if tail % 2 == 0 else ("0", "{vdd}")
+    # the tail step: one bit of the code flips, up when it was clear, down when it was set
+    start, end = ("0", "{vdd}") if int(tail) >> STEP_BIT & 1 else ("{vdd}", "0")
     step = f"pwl(0 {start} {push - KICK_EDGE / 2:.6e} {start} {push + KICK_EDGE / 2:.6e} {end})"
     probes = "v(outp) v(outn) i(vkp) i(vkn) v(xvco.gp) v(xvco.gn) v(xvco.tl)"
-    return preamble(setup, f"oscillator kicks, band {band}, tail {tail}") + oscillator(band, tail, "tail0") + f"""
+    return preamble(setup, f"oscillator kicks, band {band}, tail {tail}") + oscillator(band, tail, "stepped") + f"""
 * kicks: about 6 fF from each tank side to a source stepping by vdd
 Vkp     kp   0    {kick_source(times, True)}
 Vkn     kn   0    {kick_source(times, False)}
 XCkp    outp kp   cap_cmim w=2u l=2u
 XCkn    outn kn   cap_cmim w=2u l=2u
 
-* tail bit 0 through a kit inverter
-Vstep   tail0_n 0 {step}
-Xstep   tail0 tail0_n vdd 0 sg13g2_inv_1
+* tail bit {STEP_BIT} through a kit inverter
+Vstep   stepped_n 0 {step}
+Xstep   stepped stepped_n vdd 0 sg13g2_inv_1
 
 .ic v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}}
 .option method=trap
@@ -752,7 +753,6 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     f_before = 1 / period
     f_after = frequency_between(t, v, push + PUSH_NS * 0.5e-9, stop)
     f_middle = frequency_between(t, v, push + PUSH_NS * 0.25e-9, push + PUSH_NS * 0.5e-9)
-    pushing = (f_after - f_before) / (step_current - tail_current)
     amplitude = 0.5 * (np.max(v[t < kicks[0]][-2000:]) - np.min(v[t < kicks[0]][-2000:]))
     warm = (t > kicks[0] - 2e-9) & (t < kicks[0])
     tail_node = float(np.mean(wave["v(xvco.tl)"][warm]))
@@ -761,11 +761,12 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     stage(f"oscillator at its DC point, band {band_code}, tail {tail_code}")
     tail_current = tank_current(run(folder, "tank", tank_deck(setup, band_code, tail_code, carrier,
                                                                tail_node)))
-    step_code = tail_code + (1 if tail_code % 2 == 0 else -1)
+    step_code = tail_code ^ (1 << STEP_BIT)
     step_current = tank_current(run(folder, "step", tank_deck(setup, band_code, step_code, None,
                                                                tail_node)))
     differential = read_raw(folder / "tank_diff.raw")
     common = read_raw(folder / "tank_tail.raw")
+    pushing = (f_after - f_before) / (step_current - tail_current)
 
     # cross pair at the cycle's bias points
     stage("cross pair at the bias points")
