@@ -779,7 +779,10 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     run(folder, "pair", text)
     pair = read_pair(folder, runs)
 
-    # open-loop oscillator densities, rad^2/Hz at offset f
+    # free-running phase noise, rad^2/Hz at offset f, h the differential sensitivity:
+    #   pair           ( <h^2 S_white(x)> + sum over devices <h sqrt(S_flicker(x, f))>^2 ) / (2 pi f)^2
+    #   tank, loads    <h^2> S(f0) / (2 pi f)^2
+    #   tail, bias     K_push^2 S_tail(f) / f^2
     f = np.logspace(math.log10(BAND_LOW), math.log10(BAND_HIGH), 801)
     grid = np.linspace(0, 2 * math.pi, 720, endpoint=False)
     mean_square = float(np.mean(evaluate(coefficients, grid) ** 2))
@@ -803,7 +806,8 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
         oscillator_sources[name if name == "tail" else "bias_oscillator"] = \
             pushing ** 2 * log_interpolate(f, common["frequency"], density) / f ** 2
 
-    # loop sources
+    # loop sources: sampler 2 sigma^2 / (A_s^2 f_ref) in rad^2/Hz at the detector,
+    # pump D S_white + D^2 S_flicker in A^2/Hz (D the pump's duty), R1 4 k T R1 in V^2/Hz
     duty = params["pump_window_ns"] * 1e-9 * params["fref_mhz"] * 1e6
     variance = integrate(hold[:, 0], hold[:, 1] ** 2, hold[0, 0], hold[-1, 0])
     detector = 2 * variance / params["sampler_gain_v_rad"] ** 2 / (params["fref_mhz"] * 1e6)
