@@ -523,15 +523,16 @@ def read_binary_raw(path):
     head = blob[:mark].decode(errors="replace")
     try:
         count = int(re.search(r"No\. Variables:\s*(\d+)", head).group(1))
+        points = int(re.search(r"No\. Points:\s*(\d+)", head).group(1))
     except AttributeError:
-        raise BudgetError(f"{path}: no variable count") from None
+        raise BudgetError(f"{path}: no variable or point count") from None
     names = [line.split("\t")[2] for line in head.split("Variables:")[-1].strip("\n").splitlines()
              if line.count("\t") >= 3]
-    data = np.frombuffer(blob[mark + 8:], dtype="<f8")
-    points = data.size // count
-    if len(names) != count or points < 2 or "complex" in head.split("Flags:")[-1].splitlines()[0]:
-        raise BudgetError(f"{path}: {len(names)} names for {count} variables, {points} points")
-    table = data[:points * count].reshape(points, count)
+    size = len(blob) - mark - 8
+    if len(names) != count or points < 2 or size != 8 * count * points or "complex" in head:
+        raise BudgetError(f"{path}: {len(names)} names for {count} variables, {size} bytes for "
+                          f"{points} points")
+    table = np.frombuffer(blob[mark + 8:], dtype="<f8").reshape(points, count)
     if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
         raise BudgetError(f"{path}: values not finite or time not rising")
     return {name.lower(): table[:, i] for i, name in enumerate(names)}

@@ -231,10 +231,29 @@ def test_bad_tables_fail(name):
         noise.read_table(CASES / name, 2)
 
 
-def test_truncated_transient_rawfile_fails(tmp_path):
+def binary_raw(path, rows, points):
+    head = (b"Title: x\nFlags: real\nNo. Variables: 2\nNo. Points: %d\nVariables:\n"
+            b"\t0\ttime\ttime\n\t1\tv(outp)\tvoltage\nBinary:\n" % points)
+    path.write_bytes(head + np.array(rows, dtype="<f8").tobytes())
+
+
+def test_transient_rawfile_and_its_last_time(tmp_path):
     path = tmp_path / "kicks.raw"
-    path.write_bytes(b"Title: x\nNo. Variables: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(outp)\tvoltage\n"
-                     b"Binary:\n" + np.array([0.0, 1.0], dtype="<f8").tobytes())
+    binary_raw(path, [0.0, 1.2, 1e-12, 1.25, 2e-12, 1.3], 3)
+    wave = noise.read_binary_raw(path)
+    assert wave["time"] == pytest.approx([0.0, 1e-12, 2e-12])
+    assert wave["v(outp)"] == pytest.approx([1.2, 1.25, 1.3])
+    assert noise.simulated(path) == pytest.approx(2e-12)
+
+
+@pytest.mark.parametrize("rows, points", [([0.0, 1.2, 1e-12, 1.25, 2e-12], 3),   # cut short
+                                          ([0.0, 1.2, 1e-12, 1.25], 3),           # fewer points
+                                          ([0.0, 1.0], 1),                        # one point
+                                          ([0.0, 1.2, 1e-12, float("nan")], 2),   # not finite
+                                          ([1e-12, 1.2, 0.0, 1.25], 2)])          # time falls
+def test_bad_transient_rawfiles_fail(tmp_path, rows, points):
+    path = tmp_path / "kicks.raw"
+    binary_raw(path, rows, points)
     with pytest.raises(noise.BudgetError):
         noise.read_binary_raw(path)
 
