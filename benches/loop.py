@@ -53,6 +53,7 @@ PROBE_PERIODS = 4          # its last periods, averaged
 RUN_NS     = 220           # the closed run, before any extension
 EXTEND_NS  = 100           # each extension while the lock point drifts
 EXTENSIONS = 4             # at most
+REPORT_NS  = 50            # progress on stderr
 DRIFT_PS   = 0.2           # a tenth of the hold limit
 BAND_PS    = 1.0           # settling band
 STEP_PS    = 3             # largest time step: about 50 a VCO cycle
@@ -305,7 +306,10 @@ def band_search(measure, target, count=BAND_BITS):
 def preset(setup):
     """Band code, control voltage and reference delay for the closed run."""
     target = HARMONIC * FREF
-    vmid = setup["vdd"] / 2
+
+    # vmid as bias makes it, from a first run with vctrl at half the supply
+    vmid = round(float(open_loop(setup, 1 << BAND_BITS - 1, [setup["vdd"] / 2], SEARCH_NS)[0]["vmid"]), 4)
+    report(f"vmid {vmid:.4f} V")
 
     # band: the code that the logic's search picks at vmid
     def measure(code):
@@ -398,9 +402,12 @@ def closed_loop(setup, start):
     limit = RUN_NS + EXTENSIONS * EXTEND_NS
     run = Paused(setup, "closed", deck(setup, start["band"], start["vctrl"], start["delay"], limit + 1, True, None))
     try:
+        # pauses on the way, so that the log shows the simulated time
+        for stop in range(REPORT_NS, RUN_NS, REPORT_NS):
+            run.run_to(stop, table.name)
+            report(f"closed: {stop} ns simulated in {time.time() - started:.0f} s")
         stop = RUN_NS
         while True:
-            report(f"closed: running to {stop} ns ({time.time() - setup['started']:.0f} s into the bench)")
             run.run_to(stop, table.name)
             results = closed_figures(setup, start, table)
             drift = results["drift_ps"]

@@ -14,3 +14,9 @@ threshold taps sit at 0.258 vdd and 0.275 vdd, centred on the hold caps'
 common mode, and the window is vdd/60. benches/wincmp.sp drives the real
 sampler from a tank stand-in and sweeps the held error through the zero-held
 point in 0.2 ps steps at every corner.
+
+Result (wincmp bench, schematic, tank 0.3 V a side): the window is -1.63 to
++1.94 ps at tt (22.3 and 23.4 mV), -1.73 to +1.99 ps at slow (20.9 and
+20.8 mV) and -1.72 to +2.02 ps at fast (24.4 and 23.3 mV), with no decision
+high beyond 3 ps and none low within 1 ps. The loop bench reads settled high
+over the last 20 periods of its closed run at slow and fast.
