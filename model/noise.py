@@ -41,6 +41,7 @@ START_NS    = 4               # run that measures the period for the kick spacin
 WARM_NS     = 6               # amplitude settles before the first kick
 PUSH_NS     = 10              # after the tail step, for the pushing
 STEP_BIT    = 2               # tail bit flipped for the pushing: four LSBs stand above the drift
+GATE_STEP   = 0.02            # gate bias step for its sensitivity, V
 KICK_EDGE   = 10e-12          # kick source edge
 STEP        = 0.75e-12        # largest time step, about 200 a cycle
 PHASES      = 24              # bias points across one cycle
@@ -74,7 +75,7 @@ TANK_GROUPS = {
 TAIL_GROUPS = {"tail": ["xvco.xmt", "xvco.xms", "xvco.xmd", "xvco.xmoff"], "bias": ["xbias."]}
 PUMP_GROUPS = {"pump": ["xpump."], "bias": ["xbias."]}
 NOT_INCLUDED = ["reference path (refbuf edge noise)", "dividers and output buffer",
-                "low-frequency noise of the pair's gate bias", "tail noise near twice the carrier"]
+                "tail noise near twice the carrier"]
 
 
 class BudgetError(RuntimeError):
@@ -193,7 +194,7 @@ def kick_source(times, rising_first):
     return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
 
 
-def kick_deck(setup, band, tail, period, kicks=True):
+def kick_deck(setup, band, tail, period, kicks=True, gate=None):
     """Transient: warm-up, differential kicks, then one tail LSB step for the pushing.
 
     Without kicks, a short run with the kick capacitors held still, for the period."""
@@ -205,7 +206,7 @@ def kick_deck(setup, band, tail, period, kicks=True):
     # the tail step: one bit of the code flips, up when it was clear, down when it was set
     start, end = ("0", "{vdd}") if int(tail) >> STEP_BIT & 1 else ("{vdd}", "0")
     step = f"pwl(0 {start} {push - KICK_EDGE / 2:.6e} {start} {push + KICK_EDGE / 2:.6e} {end})"
-    probes = "v(outp) v(outn) i(vkp) i(vkn) v(xvco.gp) v(xvco.gn) v(xvco.tl)"
+    probes = "v(outp) v(outn) i(vkp) i(vkn) v(xvco.gp) v(xvco.gn) v(xvco.tl) v(xvco.vb)"
     return preamble(setup, f"oscillator kicks, band {band}, tail {tail}") + oscillator(band, tail, "stepped") + f"""
 * kicks: about 6 fF from each tank side to a source stepping by vdd
 Vkp     kp   0    {kick_source(times, True)}
@@ -213,6 +214,7 @@ Vkn     kn   0    {kick_source(times, False)}
 XCkp    outp kp   cap_cmim w=2u l=2u
 XCkn    outn kn   cap_cmim w=2u l=2u
 
+{"" if gate is None else f"* gate bias held, for its sensitivity{chr(10)}Vgate   xvco.vb 0 dc {gate:.6f}{chr(10)}"}
 * tail bit {STEP_BIT} through a kit inverter
 Vstep   stepped_n 0 {step}
 Xstep   stepped stepped_n vdd 0 sg13g2_inv_1
@@ -394,6 +396,8 @@ Vt      xvco.tl 0 dc {tail_node:.6f}
 Hd1     d1   0    Vp 0.5
 Hd      diff d1   Vn -0.5
 Ht      tail 0    Vt 1
+Eg1     g1   0    xvco.gp 0 0.5
+Eg      gate g1   xvco.gn 0 0.5
 Vin     nin  0    dc 0 ac 1
 Rin     nin  0    1k
 
@@ -409,6 +413,10 @@ destroy all
 noise v(tail) vin dec 10 1e3 1e9 1
 setplot previous
 write tank_tail.raw
+destroy all
+noise v(gate) vin dec 10 1e3 1e9 1
+setplot previous
+write tank_gate.raw
 .endc
 .end
 """
@@ -744,6 +752,15 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
         band_code += move
     band_code = min(tried, key=lambda code: abs(tried[code] - carrier))
     start = tried[band_code]
+    gate_bias = float(np.mean(wave["v(xvco.vb)"][wave["time"] > START_NS * 0.5e-9]))
+
+    # gate bias held GATE_STEP above its own level: the frequency's sensitivity to it
+    stage(f"oscillator period with the gate bias {GATE_STEP * 1e3:.0f} mV up")
+    text = kick_deck(setup, band_code, tail_code, 1 / carrier, kicks=False, gate=gate_bias + GATE_STEP)[0]
+    run(folder, "gate", text, stop=START_NS * 1e-9, started=started)
+    wave = read_binary_raw(folder / "gate.raw")
+    gate_sensitivity = (frequency_between(wave["time"], wave["v(outp)"] - wave["v(outn)"],
+                                          START_NS * 0.5e-9, START_NS * 1e-9) - start) / GATE_STEP
     text, kicks, push = kick_deck(setup, band_code, tail_code, 1 / start)
     stop = push + PUSH_NS * 1e-9
     stage(f"oscillator kicks, {stop * 1e9:.0f} ns")
@@ -767,6 +784,7 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
                                                                tail_node)))
     differential = read_raw(folder / "tank_diff.raw")
     common = read_raw(folder / "tank_tail.raw")
+    gate_noise = read_raw(folder / "tank_gate.raw")
     pushing = (f_after - f_before) / (step_current - tail_current)
 
     # cross pair at the cycle's bias points
@@ -784,6 +802,7 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     #   pair           ( <h^2 S_white(x)> + sum over devices <h sqrt(S_flicker(x, f))>^2 ) / (2 pi f)^2
     #   tank, loads    <h^2> S(f0) / (2 pi f)^2
     #   tail, bias     K_push^2 S_tail(f) / f^2
+    #   gate bias      K_gate^2 S_gate(f) / f^2, S_gate of the gates' common mode
     f = np.logspace(math.log10(BAND_LOW), math.log10(BAND_HIGH), 801)
     grid = np.linspace(0, 2 * math.pi, 720, endpoint=False)
     mean_square = float(np.mean(evaluate(coefficients, grid) ** 2))
@@ -802,6 +821,9 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     tank_groups = group_density(differential, TANK_GROUPS, skip=PAIR)
     for name, density in tank_groups.items():
         oscillator_sources[name] = mean_square * float(density[len(density) // 2]) / omega2
+    gate = group_density(gate_noise, {"gate": ["xvco."]}, skip=PAIR)["gate"]
+    oscillator_sources["gate_bias"] = gate_sensitivity ** 2 * \
+        log_interpolate(f, gate_noise["frequency"], gate) / f ** 2
     tail_groups = group_density(common, TAIL_GROUPS)
     for name, density in tail_groups.items():
         oscillator_sources[name if name == "tail" else "bias_oscillator"] = \
@@ -829,7 +851,7 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
 
     variances = {name: integrate(f, density) for name, density in out.items()}
     groups = {
-        "vco": ["pair", "coil", "tank", "loads", "tail"],
+        "vco": ["pair", "coil", "tank", "loads", "tail", "gate_bias"],
         "loop": ["sampler", "pump", "r1"],
         "bias": ["bias_oscillator", "bias_pump"],
     }
@@ -849,6 +871,7 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
         "kick_charge_fc": charge * 1e15,
         "tail_step_ua": (step_current - tail_current) * 1e6,
         "pushing_mhz_ma": pushing * 1e-9,
+        "gate_mhz_v": gate_sensitivity * 1e-6,
         "pushing_settle_pct": 100 * abs(f_after - f_middle) / max(abs(f_after - f_before), 1.0),
         "vco_pn_1mhz_dbc": 10 * math.log10(at_1mhz / 2),
         "hold_noise_mv": math.sqrt(variance) * 1e3,
