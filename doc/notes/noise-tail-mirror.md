@@ -4,7 +4,7 @@ At slow the budget gives 0.40 ps in all, of which the bias block's current
 into the oscillator takes 0.27 ps and the tail DAC 0.18 ps, against shares of
 0.2 ps for the bias and 0.3 ps for the whole oscillator. Run: model/noise.py
 at slow on the schematic (band 8, tail code 31, the model bench's parameter
-file at slow), 411 s. The first oscillator (tail code 12) gave 0.37 ps for
+file at slow), 371 s. The first oscillator (tail code 12) gave 0.37 ps for
 the bias and 0.25 ps for the tail in the same run at slow.
 
 Cause: the tail DAC mirrors ib_vco (20 µA) up to the tail current, 71 times
