@@ -16,6 +16,7 @@ is an estimate from simulated sensitivities and device noise.
 """
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -716,8 +717,10 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     """Run the corner's simulations in folder and return the figures and the densities."""
     started = time.time()
     folder = Path(folder)
-    if not (folder / ".spiceinit").is_file():
-        raise BudgetError(f"{folder}: no .spiceinit (models and one thread)")
+    places = [folder] + [Path(os.environ[name]) for name in ("SPICE_USERINIT_DIR", "HOME") if name in os.environ]
+    found = [place / ".spiceinit" for place in places if (place / ".spiceinit").is_file()]
+    if not found or "num_threads=1" not in found[0].read_text().replace(" ", ""):
+        raise BudgetError(f"no .spiceinit with num_threads=1 in {', '.join(map(str, places))}")
     defaults = ROOT / "model" / "params_default.txt"
     params = read_parameters(params_path, defaults if defaults.is_file() else None)
     carrier = HARMONIC * params["fref_mhz"] * 1e6
@@ -726,7 +729,7 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     tail_code = tail_code if tail is None else tail
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     setup = {"header": header, "netlist": netlist,
-             "pdk": pdk or __import__("os").environ.get("PDK_ROOT", "/opt/pdk")}
+             "pdk": pdk or os.environ.get("PDK_ROOT", "/opt/pdk")}
 
     def stage(text):
         print(f"noise: {text} ({time.time() - started:.0f} s)", file=sys.stderr, flush=True)
