@@ -4,8 +4,9 @@
 # ----------------------------------------------------------------------------
 """Usage: plot_lock.py CLOSED_TABLE PNG
 
-Draws the phase error at each sampling instant and the control voltage of
-the loop bench's closed run (benches/loop.py writes closed.txt).
+Draws the phase error at each sampling instant, the control voltage and
+wincmp's settled of the loop bench's closed run (benches/loop.py writes
+closed.txt).
 """
 import sys
 from pathlib import Path
@@ -22,19 +23,24 @@ FVCO = 6.4e9
 
 
 def main(table, picture):
-    data = meas.read_table(table, ["xpll.outp", "xpll.outn", "xpll.clk_s", "xpll.vctrl"])
+    data = meas.read_table(table, ["xpll.outp", "xpll.outn", "xpll.clk_s", "xpll.vctrl", "settled"])
     t = data["time"]
     vdd = data["xpll.clk_s"].max()
     samples = meas.crossings(t, data["xpll.clk_s"], vdd / 2, "falling")
     falling = meas.crossings(t, data["xpll.outp"] - data["xpll.outn"], 0.0, "falling")
     error = meas.phase_errors(samples, falling, 1 / FVCO)
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 5.6), sharex=True,
+                                                 gridspec_kw={"height_ratios": [3, 3, 1]})
     top.plot(samples * 1e9, error * 1e12, ".-", markersize=3)
     top.set_ylabel("phase error (ps)")
     top.grid(True, alpha=0.3)
-    bottom.plot(t * 1e9, data["xpll.vctrl"] * 1e3, linewidth=0.8)
-    bottom.set_ylabel("vctrl (mV)")
+    middle.plot(t * 1e9, data["xpll.vctrl"] * 1e3, linewidth=0.8)
+    middle.set_ylabel("vctrl (mV)")
+    middle.grid(True, alpha=0.3)
+    bottom.plot(t * 1e9, data["settled"] > vdd / 2, linewidth=0.8)
+    bottom.set_ylabel("settled")
+    bottom.set_yticks([0, 1])
     bottom.set_xlabel("time (ns)")
     bottom.grid(True, alpha=0.3)
     figure.suptitle("pesspll lock at tt, schematic (loop bench)", fontsize=10)

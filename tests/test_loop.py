@@ -126,3 +126,39 @@ def test_band_search_on_a_bank_rising_with_the_code():
     code, seen = loop.band_search(lambda code: FVCO + 19e6 * (code - 31.4), FVCO)
     assert sorted(seen) == [32, 48, 56, 60, 62, 63]
     assert code == 32
+
+
+# ----------------------------------------------------------------------------
+# Paused runs in ngspice's pipe mode
+# ----------------------------------------------------------------------------
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def paused(tmp_path, name, monkeypatch):
+    monkeypatch.setattr(loop, "PROBES", ["b"])
+    return loop.Paused({"dir": tmp_path}, "rc", (CASES / name).read_text())
+
+
+def last_time(path):
+    return float(path.read_text().splitlines()[-1].split()[0])
+
+
+def test_paused_run_writes_its_table_at_each_stop(tmp_path, monkeypatch):
+    run = paused(tmp_path, "loop_rc.sp", monkeypatch)
+    try:
+        run.run_to(50, "rc.txt")
+        assert 50e-9 <= last_time(tmp_path / "rc.txt") < 50.2e-9
+        run.run_to(120, "rc.txt")
+        assert 120e-9 <= last_time(tmp_path / "rc.txt") < 120.2e-9
+    finally:
+        run.close()
+    assert (tmp_path / "rc.txt").read_text().split()[:2] == ["time", "v(b)"]
+
+
+def test_paused_run_of_a_broken_deck_fails(tmp_path, monkeypatch):
+    run = paused(tmp_path, "loop_rc_broken.sp", monkeypatch)
+    with pytest.raises(RuntimeError, match="ngspice rc"):
+        try:
+            run.run_to(50, "rc.txt")
+        finally:
+            run.close()
