@@ -5,7 +5,6 @@
 `timescale 1ns/1ps
 
 module logic_tb;
-  import model_params::*;
 
   localparam real PI = 3.14159265358979;
 
@@ -70,7 +69,7 @@ module logic_tb;
     case_name   = name;
     case_errors = 0;
     $fdisplay(32'h8000_0002, "logic bench: case %s at %0.1f us", name, $realtime / 1000.0);
-    load(defaults_path, params_path);
+    dut.model_params.load(defaults_path, params_path);
     ref_run       = 1'b1;
     ref_shift_ns  = 0.0;
     temp_offset_c = 0.0;
@@ -79,6 +78,7 @@ module logic_tb;
     iq_dither_ps  = 0.0;
     rst_n         = 1'b0;
     #200.0;
+    #(100.0 - ($realtime - 100.0 * $floor($realtime / 100.0)));   // same clock phases every case
     assert_base   = dut.u_checks.failures;
   endtask
 
@@ -135,7 +135,7 @@ module logic_tb;
   endtask
 
   function automatic real target_ghz(input bit mode_b);
-    return (mode_b ? 31.0 : 32.0) * fref_mhz / 1000.0;
+    return (mode_b ? 31.0 : 32.0) * dut.model_params.fref_mhz / 1000.0;
   endfunction
 
   // within 0.5 MHz: the right harmonic, pulled in
@@ -168,7 +168,7 @@ module logic_tb;
     real us;
     logic [7:0] status;
     begin_case("band_not_found");
-    set("f_code0_ghz", 6.30);     // the whole bank below 6.4 GHz
+    dut.model_params.set("f_code0_ghz", 6.30);     // the whole bank below 6.4 GHz
     cold_start(0, us);
     check(us < 0.0, "locked without a band");
     apb_read(STATUS, status);
@@ -181,7 +181,8 @@ module logic_tb;
     real us;
     logic [7:0] status;
     begin_case("calibration_fails");
-    set("amp_v_per_code", 0.005);  // 0.18 V at the top code, below lvl
+    dut.model_params.set("amp_code0_v", 0.05);      // 0.122 V at the top code, below lvl
+    dut.model_params.set("amp_v_per_code", 0.003);
     cold_start(0, us);
     check(us < 0.0, "locked without amplitude");
     apb_read(STATUS, status);
@@ -258,6 +259,28 @@ module logic_tb;
     end_case($sformatf("relock after %0.2f us", us));
   endtask
 
+  // a reference at 1.5 times its frequency: too many edges for the watchdog
+  task automatic case_reference_fast;
+    real us;
+    logic [7:0] status;
+    begin_case("reference_too_fast");
+    cold_start(0, us);
+    check(us > 0.0, "no cold lock");
+    #1000.0;
+    dut.model_params.set("fref_mhz", 300.0);
+    #1500.0;
+    check(!lock && dut.park && lol, "lock, park and lol not acted on");
+    apb_read(STATUS, status);
+    check(status[STATUS_REF_LOST], $sformatf("status %b: reference loss expected", status));
+    // the wrong count may clear the mode's codes first: then it is searched again
+    dut.model_params.set("fref_mhz", 200.0);
+    wait_lock(20.0, us);
+    check(us > 0.0, "no relock at the right frequency");
+    #20.0;
+    check(on_frequency(0), "relocked off frequency");
+    end_case($sformatf("relock after %0.2f us", us));
+  endtask
+
   task automatic case_dropout_first_search;
     real us;
     begin_case("dropout_in_first_search");
@@ -302,7 +325,7 @@ module logic_tb;
     real us;
     logic [7:0] band;
     begin_case(name);
-    set("f_code0_ghz", 6.4 - target_code * band_lsb_mhz / 1000.0);
+    dut.model_params.set("f_code0_ghz", 6.4 - target_code * dut.model_params.band_lsb_mhz / 1000.0);
     cold_start(0, us);
     check(us > 0.0, "no lock");
     apb_read(BAND_A, band);
@@ -355,7 +378,7 @@ module logic_tb;
     real us;
     logic [7:0] status;
     begin_case("warm_minus40_to_105");
-    set("temp_c", -40.0);
+    dut.model_params.set("temp_c", -40.0);
     cold_start(0, us);
     check(us > 0.0, "no cold lock at -40 C");
     apb_read(STATUS, status);
@@ -389,10 +412,117 @@ module logic_tb;
     end_case($sformatf("%0d sign changes in 10 us", sign_changes));
   endtask
 
+  // The architecture's first cut: a 14 MHz bank step, a flat Kvco of 70 MHz/V,
+  // R1 15 kOhm and C1 30 pF, whose slow pole makes the loop settle slowly.
+  task automatic use_first_cut;
+    dut.model_params.set("vmid_v", 0.60);
+    dut.model_params.set("f_code0_ghz", 6.741);
+    dut.model_params.set("band_lsb_mhz", -14.0);
+    dut.model_params.set("kvco_mhz_v", 70.0);
+    dut.model_params.set("kvco_curv", 0.0);
+    dut.model_params.set("amp_code0_v", 0.06);
+    dut.model_params.set("amp_v_per_code", 0.010);
+    dut.model_params.set("lvl_v", 0.22);
+    dut.model_params.set("sampler_gain_v_rad", 0.50);
+    dut.model_params.set("sampler_offset_rad", 0.0);
+    dut.model_params.set("gm_us", 18.0);
+    dut.model_params.set("pump_window_ns", 2.3);
+    dut.model_params.set("pump_sat_ua", 20.0);
+    dut.model_params.set("helper_ua", 15.0);
+    dut.model_params.set("r1_kohm", 15.0);
+    dut.model_params.set("c1_pf", 30.0);
+    dut.model_params.set("c2_pf", 0.6);
+    dut.model_params.set("preset_ns", 12.0);
+    dut.model_params.set("wincmp_ps", 3.0);
+  endtask
+
+  task automatic case_first_cut(input bit mode_b);
+    real us, relock_us;
+    begin_case(mode_b ? "first_cut_b_then_a" : "first_cut_a_then_b");
+    use_first_cut();
+    cold_start(mode_b, us);
+    check(us > 0.0, "no cold lock");
+    #20.0;
+    check(on_frequency(mode_b), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
+    #1000.0;
+    fork
+      apb_write(CTRL, mode_b ? RUN_A : RUN_B);
+      wait_relock(5.0, relock_us);
+    join
+    check(relock_us > 0.0, "no relock in the other mode");
+    #20.0;
+    check(on_frequency(!mode_b), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
+    end_case($sformatf("lock after %0.2f us, relock after %0.2f us", us, relock_us));
+  endtask
+
+  // The count of a window is the floor or the ceiling of the true count, by
+  // where the window falls. This case makes it read away from the target
+  // every time: one high for any fast error, one low for any slow error.
+  logic [7:0] count_away;
+  always @(posedge dut.clk100) begin
+    real target_ghz, error_counts;
+    int  away;
+    target_ghz   = (dut.u_ctrl.u_sequencer.search_mode ? 31.0 : 32.0) * dut.model_params.fref_mhz / 1000.0;
+    error_counts = (dut.freq_ghz - target_ghz) / (dut.model_params.fref_mhz / 2000.0);
+    away         = error_counts > 0.0 ? $rtoi($ceil(error_counts)) : $rtoi($floor(error_counts));
+    count_away   = (dut.u_ctrl.u_sequencer.search_mode ? 8'd62 : 8'd64) + away[7:0];
+  end
+
+  task automatic case_counts_one_off;
+    real us;
+    logic [7:0] band;
+    begin_case("search_counts_one_off");
+    force dut.u_ctrl.u_sequencer.window_count = count_away;
+    cold_start(0, us);
+    release dut.u_ctrl.u_sequencer.window_count;
+    check(us > 0.0, "no lock");
+    #20.0;
+    check(on_frequency(0), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
+    apb_read(BAND_A, band);
+    check(band == 8'd42, $sformatf("band %0d, 42 expected", band));
+    end_case($sformatf("band %0d", band));
+  endtask
+
+  // every register read back, writes to read-only ones ignored
+  task automatic case_registers;
+    real us;
+    logic [7:0] value;
+    begin_case("register_map");
+    cold_start(0, us);
+    check(us > 0.0, "no cold lock");
+    apb_read(CTRL, value);
+    check(value == RUN_A, $sformatf("CTRL %h after reset", value));
+    apb_write(CTRL, 8'h04);                 // output disabled
+    #200.0;
+    check(dut.park === 1'b1, "output enable low left the output running");
+    apb_read(CTRL, value);
+    check(value == 8'h04, $sformatf("CTRL read %h, 04 written", value));
+    apb_write(CTRL, RUN_A);
+    #200.0;
+    check(dut.park === 1'b0 && lock, "output enable high did not unpark");
+    apb_read(4'h2, value);
+    check(value == 8'd8, $sformatf("STATE %0d while locked, 8 expected", value));
+    for (int address = 3; address <= 6; address++) begin
+      apb_read(4'(address), value);
+      check(value == (address == 3 ? {2'b0, dut.u_ctrl.band_code[0]} : address == 4 ? {3'b0, dut.u_ctrl.tail_code[0]}
+                    : address == 5 ? {2'b0, dut.u_ctrl.band_code[1]} : {3'b0, dut.u_ctrl.tail_code[1]}),
+            $sformatf("code register %0d read %0d", address, value));
+      apb_write(4'(address), 8'hff);
+      apb_read(4'(address), value);
+      check(value != 8'hff, $sformatf("code register %0d took a write", address));
+    end
+    for (int address = 7; address <= 15; address++) begin
+      apb_read(4'(address), value);
+      check(value == 8'h00, $sformatf("unused address %0d read %h", address, value));
+    end
+    check(lock && !lol, "register accesses disturbed the lock");
+    end_case("");
+  endtask
+
   initial begin
-    if (!$value$plusargs("defaults=%s", defaults_path)) defaults_path = "model/params_default.txt";
+    if (!$value$plusargs("defaults=%s", defaults_path)) defaults_path = "";
     if (!$value$plusargs("params=%s", params_path)) params_path = "";
-    load(defaults_path, params_path);
+    dut.model_params.load(defaults_path, params_path);
     rst_n = 1'b0;
 
     case_cold(0);
@@ -407,10 +537,15 @@ module logic_tb;
     case_standby_first_search();
     case_bracket("search_below_code_32", 31.9, 32);
     case_bracket("search_above_code_28", 28.1, 28);
+    case_counts_one_off();
     case_phase_sweep();
     case_slip();
     case_temperature();
     case_chatter();
+    case_registers();
+    case_first_cut(0);
+    case_first_cut(1);
+    case_reference_fast();     // last: it leaves the reference at another phase
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
