@@ -9,9 +9,12 @@ SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD). The logic is not
 in this run: kit tie cells hold the codes, the enables and the helper's idle
 inputs, and one kit flip-flop divides ref200 by two for clk100.
 
-The band code is the one the logic's search picks: a binary search over the
-bank at vctrl = vmid on the oscillator's measured frequencies, ending on the
-nearer of the closest codes found high and low. Short open-loop runs (pump
+The codes are those the logic would pick. The tail code is the first from
+the start-up code whose amplitude trips pkdet (from the model bench's
+pkdet and oscillator runs); the band code comes from a binary search over
+the bank at vctrl = vmid on the oscillator's measured frequencies, ending on
+the nearer of the closest codes found high and low, and the amplitude is
+re-checked there. Short open-loop runs (pump
 off, vctrl held on its capacitors) at that code then give the control voltage
 for 6.4 GHz and the sampler's lock point. A short closed run from the lock
 point refines the control voltage, and the closed run starts there with the
@@ -30,6 +33,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas as meas  # noqa: E402
+import model as blocks  # noqa: E402
+from osc import TAIL_MAX, TAIL_START  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -40,9 +45,8 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FREF       = 200e6
 HARMONIC   = 32            # mode A
 RATIO      = 64            # VCO cycles per cnt cycle
-C1, C2     = 30e-12, 0.6e-12
 BAND_BITS  = 6
-TAIL       = 12            # tail code: about 0.3 V a side at tt
+CAL_BAND   = 32            # the calibration runs at the bank's middle code
 VCTRL_LOW, VCTRL_HIGH = 0.45, 0.75
 VCTRL_WINDOW = (0.3, 0.9)  # control window
 START_RAD  = 0.3           # phase displacement at the first sampling instant
@@ -85,14 +89,14 @@ def probes():
     return " ".join(f"v({name})" for name in PROBES) + " i(v1)"
 
 
-def deck(setup, band, vctrl, delay, stop_ns, closed, table):
+def deck(setup, band, tail, vctrl, delay, stop_ns, closed, table):
     """One transient of the top level; closed=False holds the pump off.
 
     With a table the deck runs itself and writes it; without, it is left to
     the commands of a paused run (paused()).
     """
     band_bits = " ".join(bits(band, 6))
-    tail_bits = " ".join(bits(TAIL, 5))
+    tail_bits = " ".join(bits(tail, 5))
     pump = "hi" if closed else "lo"
     # signoff's header carries the wire loads where the configuration lists them
     wires = "" if "wires.spice" in Path(setup["header"]).read_text() else f".include {ROOT}/circuits/wires.spice\n"
@@ -103,7 +107,7 @@ set wr_vecnames
 run
 wrdata {table} {probes()}
 .endc""" if table else ""
-    return f"""* pesspll loop, {setup['corner']}, band {band}, vctrl {vctrl:.4f}, {'closed' if closed else 'open'}
+    return f"""* pesspll loop, {setup['corner']}, band {band}, tail {tail}, vctrl {vctrl:.4f}, {'closed' if closed else 'open'}
 .include {setup['header']}
 .include {setup['netlist']}
 {wires}.include {ROOT}/circuits/pesspll.spice
@@ -231,10 +235,10 @@ class Paused:
 # ----------------------------------------------------------------------------
 # Open-loop runs
 # ----------------------------------------------------------------------------
-def open_loop(setup, band, voltages, stop_ns=PRE_NS):
-    """For each control voltage, pump off: tank frequency, sampling instants, crossings, held voltages."""
-    names = {vctrl: f"open_b{band}_v{int(round(vctrl * 1000))}_{stop_ns}" for vctrl in voltages}
-    simulate(setup, {name: deck(setup, band, vctrl, REF_DELAY, stop_ns, False, f"{name}.txt")
+def open_loop(setup, band, tail, voltages, stop_ns=PRE_NS):
+    """For each control voltage, pump off: tank frequency and amplitude, sampling instants, crossings, held voltages."""
+    names = {vctrl: f"open_b{band}_t{tail}_v{int(round(vctrl * 1000))}_{stop_ns}" for vctrl in voltages}
+    simulate(setup, {name: deck(setup, band, tail, vctrl, REF_DELAY, stop_ns, False, f"{name}.txt")
                      for vctrl, name in names.items()})
     runs = []
     for vctrl, name in names.items():
@@ -251,7 +255,9 @@ def open_loop(setup, band, voltages, stop_ns=PRE_NS):
         samples = meas.crossings(t, data["xpll.clk_s"], setup["vdd"] / 2, "falling")
         samples = samples[(samples > stop_ns * 1e-9 / 3) & (samples < t[-1] - 1.5e-9)]
         held = np.interp(samples + 1e-9, t, data["xpll.vsp"] - data["xpll.vsn"])
-        runs.append({"vctrl": vctrl, "frequency": frequency, "falling": falling,
+        second_half = t > t[-1] / 2
+        amplitude = (tank[second_half].max() - tank[second_half].min()) / 4
+        runs.append({"vctrl": vctrl, "frequency": frequency, "falling": falling, "amplitude": amplitude,
                      "samples": samples, "held": held, "vmid": data["xpll.vmid"][-1]})
     return runs
 
@@ -303,25 +309,56 @@ def band_search(measure, target, count=BAND_BITS):
     return min(nearest, key=lambda trial: abs(seen[trial] - target)), seen
 
 
+def calibrated_tail(setup, vmid):
+    """The tail code the logic's calibration stops at: the first from TAIL_START whose amplitude trips pkdet.
+
+    The model bench's own runs give pkdet's trip and the amplitude per code
+    at the calibration's band.
+    """
+    trip = blocks.pkdet_trip(setup)
+    probes = [blocks.oscillator_run(setup, CAL_BAND, tail, vmid) for tail in blocks.TAIL_PROBES]
+    per_code = (probes[1]["amplitude"] - probes[0]["amplitude"]) / (blocks.TAIL_PROBES[1] - blocks.TAIL_PROBES[0])
+    if per_code <= 0:
+        raise RuntimeError(f"the tank's amplitude does not grow with the tail code ({per_code * 1e3:.3g} mV a code)")
+    code0 = probes[0]["amplitude"] - per_code * blocks.TAIL_PROBES[0]
+    tail = max(math.ceil((trip - code0) / per_code), TAIL_START)
+    if tail > TAIL_MAX:
+        raise RuntimeError(f"no tail code up to {TAIL_MAX} reaches pkdet's trip of {trip * 1e3:.1f} mV: "
+                           f"the calibration's failure")
+    return tail, trip
+
+
 def preset(setup):
-    """Band code, control voltage and reference delay for the closed run."""
+    """Band and tail codes, control voltage and reference delay for the closed run."""
     target = HARMONIC * FREF
 
-    # vmid as bias makes it, from a first run with vctrl at half the supply
-    vmid = round(float(open_loop(setup, 1 << BAND_BITS - 1, [setup["vdd"] / 2], SEARCH_NS)[0]["vmid"]), 4)
-    report(f"vmid {vmid:.4f} V")
+    # vmid and the filter as the model bench measures them; the tail code by the calibration's rule
+    lpf = blocks.filter_and_preset(setup)
+    vmid = round(float(lpf["vmid"]), 4)
+    tail, trip = calibrated_tail(setup, vmid)
+    report(f"vmid {vmid:.4f} V, tail code {tail} (pkdet trips at {trip * 1e3:.1f} mV a side)")
 
     # band: the code that the logic's search picks at vmid
     def measure(code):
-        return open_loop(setup, code, [vmid], SEARCH_NS)[0]["frequency"]
+        return open_loop(setup, code, tail, [vmid], SEARCH_NS)[0]["frequency"]
 
     band, seen = band_search(measure, target)
     searched = {code: round(float(frequency) / 1e6, 2) for code, frequency in seen.items()}
     report(f"band search at vmid: {searched} MHz, code {band}")
 
+    # the amplitude re-checked at the found code: the tail counts on while it is short
+    while True:
+        low, middle, high = open_loop(setup, band, tail, [VCTRL_LOW, vmid, VCTRL_HIGH])
+        if middle["amplitude"] >= trip:
+            break
+        if tail >= TAIL_MAX:
+            raise RuntimeError(f"band {band}: amplitude {middle['amplitude'] * 1e3:.1f} mV at tail code {tail}, "
+                               f"below pkdet's trip: the calibration's failure")
+        tail += 1
+        report(f"band {band}: amplitude short of the trip, tail code {tail}")
+
     # control voltage for the target, from three points about vmid; none in
     # the window is the logic's band failure
-    low, middle, high = open_loop(setup, band, [VCTRL_LOW, vmid, VCTRL_HIGH])
     runs = [low, middle, high]
     voltages = [run["vctrl"] for run in runs]
     frequencies = [run["frequency"] for run in runs]
@@ -346,8 +383,9 @@ def preset(setup):
     for name, displacement in (("delay", START_RAD), ("delay_lock", 0.0)):
         shift = (crossing - first) - (offset + displacement / (2 * math.pi) * period)
         delays[name] = REF_DELAY + shift - round(shift / period) * period
-    return {"band": band, "vctrl": vctrl, "kvco": slope, "offset": offset, "gain": gain,
-            "start_error": middle["frequency"] - target, "vmid": middle["vmid"], **delays}
+    return {"band": band, "tail": tail, "vctrl": vctrl, "kvco": slope, "offset": offset, "gain": gain,
+            "start_error": middle["frequency"] - target, "vmid": vmid, "amplitude": middle["amplitude"],
+            "c1": lpf["c1"], "c2": lpf["c2"], **delays}
 
 
 def refine(setup, start):
@@ -359,7 +397,7 @@ def refine(setup, start):
     periods; the phase's drift over the same periods corrects what is left.
     """
     name = "probe"
-    simulate(setup, {name: deck(setup, start["band"], start["vctrl"], start["delay_lock"], PROBE_NS, True,
+    simulate(setup, {name: deck(setup, start["band"], start["tail"], start["vctrl"], start["delay_lock"], PROBE_NS, True,
                                 f"{name}.txt")})
     data = meas.read_table(setup["dir"] / f"{name}.txt", ["xpll.outp", "xpll.outn", "xpll.clk_s", "xpll.vctrl"])
     t = data["time"]
@@ -390,7 +428,7 @@ def closed_figures(setup, start, table):
                                    "xpll.xlpf.c1", "i(v1)", "settled"])
     return meas.loop_figures(data["time"], data["xpll.outp"] - data["xpll.outn"], data["xpll.clk_s"],
                              data["cnt"], data["xpll.vctrl"], data["xpll.xlpf.c1"], data["i(v1)"],
-                             fref=FREF, harmonic=HARMONIC, ratio=RATIO, vdd=setup["vdd"], c1=C1, c2=C2,
+                             fref=FREF, harmonic=HARMONIC, ratio=RATIO, vdd=setup["vdd"], c1=start["c1"], c2=start["c2"],
                              kvco_sign=1 if start["kvco"] > 0 else -1, edge="falling",
                              band=BAND_PS * 1e-12, settled=data["settled"])
 
@@ -400,7 +438,8 @@ def closed_loop(setup, start):
     table = setup["dir"] / "closed.txt"
     started = time.time()
     limit = RUN_NS + EXTENSIONS * EXTEND_NS
-    run = Paused(setup, "closed", deck(setup, start["band"], start["vctrl"], start["delay"], limit + 1, True, None))
+    run = Paused(setup, "closed", deck(setup, start["band"], start["tail"], start["vctrl"], start["delay"],
+                                      limit + 1, True, None))
     try:
         # pauses on the way, so that the log shows the simulated time
         for stop in range(REPORT_NS, RUN_NS, REPORT_NS):
@@ -436,6 +475,7 @@ def main():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
         "stdcells": Path(os.environ["PDK_ROOT"]) / STDCELLS,
         "dir": folder,
         "started": started,
@@ -457,7 +497,8 @@ def main():
         "band_code": start["band"],
         "start_error_mhz": start["start_error"] / 1e6,
         "vmid_v": start["vmid"],
-        "tail_code": TAIL,
+        "tail_code": start["tail"],
+        "amplitude_v": start["amplitude"],
         "vctrl_open_v": start["open_vctrl"],
         "vctrl_preset_v": start["vctrl"],
         "kvco_mhz_v": start["kvco"] / 1e6,

@@ -59,14 +59,14 @@ def test_deck_ties_the_pump_by_the_run(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
     setup = {"corner": "tt", "header": header, "netlist": "n.spice", "stdcells": "s.spice"}
-    closed = loop.deck(setup, 31, 0.6, 1e-9, 10, True, "t.txt")
-    opened = loop.deck(setup, 31, 0.6, 1e-9, 10, False, "t.txt")
+    closed = loop.deck(setup, 31, 12, 0.6, 1e-9, 10, True, "t.txt")
+    opened = loop.deck(setup, 31, 12, 0.6, 1e-9, 10, False, "t.txt")
     assert "Xpump   pen  vdd 0 sg13g2_tiehi" in closed
     assert "Xpump   pen  vdd 0 sg13g2_tielo" in opened
     assert "hi pen lo lo lo lo hi hi hi hi hi lo" in closed
     assert "circuits/wires.spice" in closed
     header.write_text('.include "circuits/wires.spice"\n')
-    assert "circuits/wires.spice" not in loop.deck(setup, 31, 0.6, 1e-9, 10, True, "t.txt")
+    assert "circuits/wires.spice" not in loop.deck(setup, 31, 12, 0.6, 1e-9, 10, True, "t.txt")
 
 
 @pytest.mark.parametrize("slope, expected", [(0.1e-12, 0.60128), (-0.1e-12, 0.59872), (0.0, 0.6)])
