@@ -385,7 +385,7 @@ def preset(setup):
         delays[name] = REF_DELAY + shift - round(shift / period) * period
     return {"band": band, "tail": tail, "vctrl": vctrl, "kvco": slope, "offset": offset, "gain": gain,
             "start_error": middle["frequency"] - target, "vmid": vmid, "amplitude": middle["amplitude"],
-            "c1": lpf["c1"], "c2": lpf["c2"], **delays}
+            "c1": lpf["c1"], "c2": lpf["c2"], "lpf": lpf, "trip": trip, **delays}
 
 
 def refine(setup, start):
@@ -467,6 +467,81 @@ def closed_loop(setup, start):
     return values, problems
 
 
+# ----------------------------------------------------------------------------
+# The real-number model on the same phase step
+# ----------------------------------------------------------------------------
+def model_parameters(setup, lpf, trip):
+    """The model's parameter file at this corner, from the model bench's block runs."""
+    vmid = lpf["vmid"]
+    osc = blocks.oscillator(setup, vmid, trip)
+    gm = blocks.pump(setup, osc["common"], vmid)
+    gate = blocks.window(setup, osc["common"], gm["gm"])
+    low, high = blocks.wincmp(setup, osc["common"])
+    phase_per_second = 2 * math.pi * blocks.TARGET
+    values = {
+        "fref_mhz":           FREF / 1e6,
+        "vmid_v":             vmid,
+        "vctrl_min_v":        blocks.WINDOW[0],
+        "vctrl_max_v":        blocks.WINDOW[1],
+        "f_code0_ghz":        osc["f_code0"] / 1e9,
+        "band_lsb_mhz":       osc["lsb"] / 1e6,
+        "kvco_mhz_v":         osc["kvco"] / 1e6,
+        "kvco_curv":          osc["kvco_curv"],
+        "temp_c":             setup["temp"],
+        "amp_v_per_code":     osc["amp_per_code"],
+        "amp_code0_v":        osc["amp_code0"],
+        "lvl_v":              trip,
+        "sampler_gain_v_rad": abs(osc["gain"]),
+        "sampler_offset_rad": -osc["offset"],
+        "gm_us":              gm["gm"] * 1e6,
+        "pump_window_ns":     gate["tau"] * 1e9,
+        "pump_sat_ua":        gm["sat"] * 1e6,
+        "helper_ua":          (gm["up"] + gm["down"]) / 2 * 1e6,
+        "r1_kohm":            lpf["r1"] / 1e3,
+        "c1_pf":              lpf["c1"] * 1e12,
+        "c2_pf":              lpf["c2"] * 1e12,
+        "preset_ns":          lpf["preset"] * 1e9,
+        "wincmp_ps":          (high - low) / 2 / abs(osc["gain"]) / phase_per_second * 1e12,
+    }
+    path = setup["dir"] / "model.params"
+    blocks.meas.write_parameters(path, values, blocks.COMMENTS)
+    return path
+
+
+def model_step(setup, parameters, step):
+    """The model's phase error (rad, VCO ahead positive) once a period after a step of the reference."""
+    folder = setup["dir"]
+    image, trajectory = folder / "scenarios.vvp", folder / "model_step.txt"
+    report(f"model: iverilog and vvp, a {step:.4f} rad step")
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-c", "model/sources.f", "model/scenarios.sv"],
+                           cwd=ROOT, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise RuntimeError(f"iverilog: {build.stderr.strip()[:2000]}")
+    run = subprocess.run(["vvp", "-n", str(image), f"+defaults={ROOT / 'model' / 'params_default.txt'}",
+                          f"+params={parameters}", f"+step={step:.6f}", f"+stepfile={trajectory}"],
+                         cwd=folder, capture_output=True, text=True, timeout=1200)
+    (folder / "model_step.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"(?im)^\s*(fatal|error)\b", run.stdout + run.stderr):
+        raise RuntimeError(f"the model's step run failed (exit {run.returncode}); see {folder / 'model_step.log'}")
+    return meas.read_trajectory(trajectory)[1]
+
+
+def transistor_step(error):
+    """The closed run's phase errors (s, VCO late positive) in the model's sign and unit."""
+    return -2 * math.pi * HARMONIC * FREF * np.asarray(error)
+
+
+def model_agreement(setup, lpf, trip, table):
+    """loop.model_err_pct: the model on the closed run's own step, against the transistors."""
+    data = meas.read_table(table, ["xpll.outp", "xpll.outn", "xpll.clk_s"])
+    samples = meas.crossings(data["time"], data["xpll.clk_s"], setup["vdd"] / 2, "falling")
+    falling = meas.crossings(data["time"], data["xpll.outp"] - data["xpll.outn"], 0.0, "falling")
+    transistors = transistor_step(meas.phase_errors(samples, falling, 1 / (HARMONIC * FREF)))
+    step = -meas.from_step(transistors, 0.1)[0]
+    model = model_step(setup, model_parameters(setup, lpf, trip), step)
+    return meas.model_error_pct(meas.from_step(transistors, step), meas.from_step(model, step), step)
+
+
 def main():
     started = time.time()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -488,6 +563,12 @@ def main():
     except (RuntimeError, ValueError) as problem:
         print(f"loop: {problem}", file=sys.stderr)
         return 1
+
+    # the model on the same step; without it the row stays unmeasured
+    try:
+        figures["model_err_pct"] = model_agreement(setup, start["lpf"], start["trip"], setup["dir"] / "closed.txt")
+    except (RuntimeError, ValueError, subprocess.TimeoutExpired) as problem:
+        problems.append(f"model_err_pct: {problem}")
 
     # A figure that can't be measured is left out, so that its row fails as
     # not measured; the reason goes to the log.

@@ -162,3 +162,12 @@ def test_paused_run_of_a_broken_deck_fails(tmp_path, monkeypatch):
             run.run_to(50, "rc.txt")
         finally:
             run.close()
+
+
+# ----------------------------------------------------------------------------
+# The transistors' step in the model's terms
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("late, expected", [(7.8125e-12, -math.pi / 10), (-7.8125e-12, math.pi / 10)])
+def test_transistor_step_is_vco_phase_ahead_in_radians(late, expected):
+    # 7.8125 ps is a twentieth of the 156.25 ps VCO period: pi/10; a late VCO is behind
+    assert loop.transistor_step(np.array([late]))[0] == pytest.approx(expected)
