@@ -39,13 +39,14 @@ XCvb  vb  vss cap_cmim w=20u l=20u
 XCt   tl vss cap_cmim w=36.5u l=36.5u
 
 * tail DAC
-* ib is 20 uA at tt (ib_vco of bias). The base mirror gives 38 ib whenever
-* enabled, and each LSB adds one ib: codes 0 to 31 give about 0.71 to
-* 1.29 mA at tt (the outputs sit lower than the diode). A step moves the
-* amplitude by about 5 mV, well inside the stress margin.
+* ib is 20 uA at tt (ib_vco of bias). The base mirror gives 44 ib whenever
+* enabled, and each LSB adds one ib: the logic's codes 8 to 24 give about
+* 1.1 to 1.4 mA at tt. The base is set so that cold corners still trip pkdet
+* by code 24; fast then trips at the start-up code, about 25 mV above its
+* threshold. A step moves the amplitude by about 5 mV.
 XMd   ib ib vss vss sg13_lv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMoff ib enb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtb  tl  ib vss vss sg13_lv_nmos w=76u  l=0.5u ng=19 as=15p   ad=15p   ps=87.5u pd=87.5u
+XMtb  tl  ib vss vss sg13_lv_nmos w=88u  l=0.5u ng=22 as=18.1p ad=16.7p ps=105u  pd=94.6u
 XMt0  x0  ib vss vss sg13_lv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMt1  x1  ib vss vss sg13_lv_nmos w=4u   l=0.5u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMt2  x2  ib vss vss sg13_lv_nmos w=8u   l=0.5u ng=4  as=2.12p ad=1.52p ps=14.1u pd=9.52u
