@@ -12,9 +12,9 @@ plan's, and the filter first sized here (20 kohm, 15 pF) gave a closed-loop
 -3 dB of 13 MHz at tt (Kvco 102 MHz/V at vmid) instead of 4.5 MHz.
 
 Fix: the filter is sized on the measured on-time (now 16 kohm, 18 pF, 0.4 pF
-with Gm 25 uS, note loop-dynamics), and the model takes pump_window_ns from
+with Gm 20 uS, note loop-dynamics), and the model takes pump_window_ns from
 that measurement at each corner, with the centroid's delay in the loop's
-phase. With the 25 uS pump the on-time reads 3.16 ns at tt, 3.08 ns at slow
-and 3.15 ns at fast (model bench, schematic). The on-time now depends on the
+phase. With the 20 uS pump the on-time reads 3.44 ns at tt, 3.30 ns at slow
+and 3.44 ns at fast (model bench, schematic). The on-time now depends on the
 mirrors' speed as well as on the reference, so its spread over corners is
 printed by the model bench (pump_window_ns) and enters the loop-gain spread.
