@@ -62,8 +62,7 @@ that lets the calibration reach pkdet's trip, brings the ends inside; no
 filter moves both corners' ends inside alone.
 
 The model's relock from standby takes 2.015 us at slow with this loop
-(1.905 us with Gm at 25 uS), above the 2 us row; most of it is the logic's
-fixed start-up wait. A Gm of 25 uS instead puts the -3 dB point at vmid at
+(1.905 us with Gm at 25 uS), above the 2 us row. A Gm of 25 uS instead puts the -3 dB point at vmid at
 6.67 MHz at fast.
 
 The helper's 10 uA, gated by pgate (2.24 ns of the 5 ns period), slews the
