@@ -184,6 +184,32 @@ def test_group_without_devices_fails():
 
 
 # ----------------------------------------------------------------------------
+# The pair's instances, held at a bias point
+# ----------------------------------------------------------------------------
+def test_pair_instances_are_found_through_includes():
+    lines = noise.subckt_lines(CASES / "noise_netlist_top.spice", "vco")
+    assert sorted(lines) == ["XM1", "XM2", "XRG1"]
+    copy = noise.pinned_device(lines["XM1"], "XP1_0", ("d1_0", "g1_0", "s1_0", "0"))
+    assert copy == "XP1_0 d1_0 g1_0 s1_0 0 sg13_lv_nmos w=48u l=0.13u ng=16 as=10.3p ad=9.12p"
+
+
+def test_pair_deck_senses_half_of_each_drain_current():
+    lines = noise.subckt_lines(CASES / "noise_netlist_top.spice", "vco")
+    setup = {"header": CASES / "noise_netlist_top.spice", "netlist": "n.spice", "pdk": "/pdk"}
+    text, runs = noise.pair_deck(setup, lines, [(1.4, 1.0, 0.9, 0.6, 0.35)])
+    assert runs == ["1_0", "2_0"]
+    assert "Vd1_0 d1_0 0 dc 1.400000" in text and "Vd2_0 d2_0 0 dc 1.000000" in text
+    assert "H1_0 o1_0 0 Vd1_0 0.5" in text and "H2_0 o2_0 0 Vd2_0 -0.5" in text
+
+
+def test_missing_block_fails():
+    with pytest.raises(noise.BudgetError):
+        noise.subckt_lines(CASES / "noise_netlist_top.spice", "divq")
+    with pytest.raises(noise.BudgetError):
+        noise.subckt_lines(CASES / "absent.spice", "vco")
+
+
+# ----------------------------------------------------------------------------
 # Parameters and codes
 # ----------------------------------------------------------------------------
 def test_parameters_and_codes():
