@@ -9,9 +9,12 @@ SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD). The logic is not
 in this run: kit tie cells hold the codes, the enables and the helper's idle
 inputs, and one kit flip-flop divides ref200 by two for clk100.
 
-The band code is the one the logic's search picks: a binary search over the
-bank at vctrl = vmid on the oscillator's measured frequencies, ending on the
-nearer of the closest codes found high and low. Short open-loop runs (pump
+The codes are those the logic would pick. The tail code is the first from
+the start-up code whose amplitude trips pkdet (from the model bench's
+pkdet and oscillator runs); the band code comes from a binary search over
+the bank at vctrl = vmid on the oscillator's measured frequencies, ending on
+the nearer of the closest codes found high and low, and the amplitude is
+re-checked there. Short open-loop runs (pump
 off, vctrl held on its capacitors) at that code then give the control voltage
 for 6.4 GHz and the sampler's lock point. A short closed run from the lock
 point refines the control voltage, and the closed run starts there with the
@@ -30,6 +33,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas as meas  # noqa: E402
+import model as blocks  # noqa: E402
+from osc import TAIL_MAX, TAIL_START  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -40,9 +45,8 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FREF       = 200e6
 HARMONIC   = 32            # mode A
 RATIO      = 64            # VCO cycles per cnt cycle
-C1, C2     = 30e-12, 0.6e-12
 BAND_BITS  = 6
-TAIL       = 12            # tail code: about 0.3 V a side at tt
+CAL_BAND   = 32            # the calibration runs at the bank's middle code
 VCTRL_LOW, VCTRL_HIGH = 0.45, 0.75
 VCTRL_WINDOW = (0.3, 0.9)  # control window
 START_RAD  = 0.3           # phase displacement at the first sampling instant
@@ -53,6 +57,7 @@ PROBE_PERIODS = 4          # its last periods, averaged
 RUN_NS     = 220           # the closed run, before any extension
 EXTEND_NS  = 100           # each extension while the lock point drifts
 EXTENSIONS = 4             # at most
+REPORT_NS  = 50            # progress on stderr
 DRIFT_PS   = 0.2           # a tenth of the hold limit
 BAND_PS    = 1.0           # settling band
 STEP_PS    = 3             # largest time step: about 50 a VCO cycle
@@ -84,14 +89,14 @@ def probes():
     return " ".join(f"v({name})" for name in PROBES) + " i(v1)"
 
 
-def deck(setup, band, vctrl, delay, stop_ns, closed, table):
+def deck(setup, band, tail, vctrl, delay, stop_ns, closed, table):
     """One transient of the top level; closed=False holds the pump off.
 
     With a table the deck runs itself and writes it; without, it is left to
     the commands of a paused run (paused()).
     """
     band_bits = " ".join(bits(band, 6))
-    tail_bits = " ".join(bits(TAIL, 5))
+    tail_bits = " ".join(bits(tail, 5))
     pump = "hi" if closed else "lo"
     # signoff's header carries the wire loads where the configuration lists them
     wires = "" if "wires.spice" in Path(setup["header"]).read_text() else f".include {ROOT}/circuits/wires.spice\n"
@@ -102,7 +107,7 @@ set wr_vecnames
 run
 wrdata {table} {probes()}
 .endc""" if table else ""
-    return f"""* pesspll loop, {setup['corner']}, band {band}, vctrl {vctrl:.4f}, {'closed' if closed else 'open'}
+    return f"""* pesspll loop, {setup['corner']}, band {band}, tail {tail}, vctrl {vctrl:.4f}, {'closed' if closed else 'open'}
 .include {setup['header']}
 .include {setup['netlist']}
 {wires}.include {ROOT}/circuits/pesspll.spice
@@ -230,10 +235,10 @@ class Paused:
 # ----------------------------------------------------------------------------
 # Open-loop runs
 # ----------------------------------------------------------------------------
-def open_loop(setup, band, voltages, stop_ns=PRE_NS):
-    """For each control voltage, pump off: tank frequency, sampling instants, crossings, held voltages."""
-    names = {vctrl: f"open_b{band}_v{int(round(vctrl * 1000))}_{stop_ns}" for vctrl in voltages}
-    simulate(setup, {name: deck(setup, band, vctrl, REF_DELAY, stop_ns, False, f"{name}.txt")
+def open_loop(setup, band, tail, voltages, stop_ns=PRE_NS):
+    """For each control voltage, pump off: tank frequency and amplitude, sampling instants, crossings, held voltages."""
+    names = {vctrl: f"open_b{band}_t{tail}_v{int(round(vctrl * 1000))}_{stop_ns}" for vctrl in voltages}
+    simulate(setup, {name: deck(setup, band, tail, vctrl, REF_DELAY, stop_ns, False, f"{name}.txt")
                      for vctrl, name in names.items()})
     runs = []
     for vctrl, name in names.items():
@@ -250,7 +255,9 @@ def open_loop(setup, band, voltages, stop_ns=PRE_NS):
         samples = meas.crossings(t, data["xpll.clk_s"], setup["vdd"] / 2, "falling")
         samples = samples[(samples > stop_ns * 1e-9 / 3) & (samples < t[-1] - 1.5e-9)]
         held = np.interp(samples + 1e-9, t, data["xpll.vsp"] - data["xpll.vsn"])
-        runs.append({"vctrl": vctrl, "frequency": frequency, "falling": falling,
+        second_half = t > t[-1] / 2
+        amplitude = (tank[second_half].max() - tank[second_half].min()) / 4
+        runs.append({"vctrl": vctrl, "frequency": frequency, "falling": falling, "amplitude": amplitude,
                      "samples": samples, "held": held, "vmid": data["xpll.vmid"][-1]})
     return runs
 
@@ -302,22 +309,56 @@ def band_search(measure, target, count=BAND_BITS):
     return min(nearest, key=lambda trial: abs(seen[trial] - target)), seen
 
 
+def calibrated_tail(setup, vmid):
+    """The tail code the logic's calibration stops at: the first from TAIL_START whose amplitude trips pkdet.
+
+    The model bench's own runs give pkdet's trip and the amplitude per code
+    at the calibration's band.
+    """
+    trip = blocks.pkdet_trip(setup)
+    probes = [blocks.oscillator_run(setup, CAL_BAND, tail, vmid) for tail in blocks.TAIL_PROBES]
+    per_code = (probes[1]["amplitude"] - probes[0]["amplitude"]) / (blocks.TAIL_PROBES[1] - blocks.TAIL_PROBES[0])
+    if per_code <= 0:
+        raise RuntimeError(f"the tank's amplitude does not grow with the tail code ({per_code * 1e3:.3g} mV a code)")
+    code0 = probes[0]["amplitude"] - per_code * blocks.TAIL_PROBES[0]
+    tail = max(math.ceil((trip - code0) / per_code), TAIL_START)
+    if tail > TAIL_MAX:
+        raise RuntimeError(f"no tail code up to {TAIL_MAX} reaches pkdet's trip of {trip * 1e3:.1f} mV: "
+                           f"the calibration's failure")
+    return tail, trip
+
+
 def preset(setup):
-    """Band code, control voltage and reference delay for the closed run."""
+    """Band and tail codes, control voltage and reference delay for the closed run."""
     target = HARMONIC * FREF
-    vmid = setup["vdd"] / 2
+
+    # vmid and the filter as the model bench measures them; the tail code by the calibration's rule
+    lpf = blocks.filter_and_preset(setup)
+    vmid = round(float(lpf["vmid"]), 4)
+    tail, trip = calibrated_tail(setup, vmid)
+    report(f"vmid {vmid:.4f} V, tail code {tail} (pkdet trips at {trip * 1e3:.1f} mV a side)")
 
     # band: the code that the logic's search picks at vmid
     def measure(code):
-        return open_loop(setup, code, [vmid], SEARCH_NS)[0]["frequency"]
+        return open_loop(setup, code, tail, [vmid], SEARCH_NS)[0]["frequency"]
 
     band, seen = band_search(measure, target)
-    searched = {code: round(frequency / 1e6, 2) for code, frequency in seen.items()}
+    searched = {code: round(float(frequency) / 1e6, 2) for code, frequency in seen.items()}
     report(f"band search at vmid: {searched} MHz, code {band}")
+
+    # the amplitude re-checked at the found code: the tail counts on while it is short
+    while True:
+        low, middle, high = open_loop(setup, band, tail, [VCTRL_LOW, vmid, VCTRL_HIGH])
+        if middle["amplitude"] >= trip:
+            break
+        if tail >= TAIL_MAX:
+            raise RuntimeError(f"band {band}: amplitude {middle['amplitude'] * 1e3:.1f} mV at tail code {tail}, "
+                               f"below pkdet's trip: the calibration's failure")
+        tail += 1
+        report(f"band {band}: amplitude short of the trip, tail code {tail}")
 
     # control voltage for the target, from three points about vmid; none in
     # the window is the logic's band failure
-    low, middle, high = open_loop(setup, band, [VCTRL_LOW, vmid, VCTRL_HIGH])
     runs = [low, middle, high]
     voltages = [run["vctrl"] for run in runs]
     frequencies = [run["frequency"] for run in runs]
@@ -342,8 +383,9 @@ def preset(setup):
     for name, displacement in (("delay", START_RAD), ("delay_lock", 0.0)):
         shift = (crossing - first) - (offset + displacement / (2 * math.pi) * period)
         delays[name] = REF_DELAY + shift - round(shift / period) * period
-    return {"band": band, "vctrl": vctrl, "kvco": slope, "offset": offset, "gain": gain,
-            "start_error": middle["frequency"] - target, "vmid": middle["vmid"], **delays}
+    return {"band": band, "tail": tail, "vctrl": vctrl, "kvco": slope, "offset": offset, "gain": gain,
+            "start_error": middle["frequency"] - target, "vmid": vmid, "amplitude": middle["amplitude"],
+            "c1": lpf["c1"], "c2": lpf["c2"], "lpf": lpf, "trip": trip, **delays}
 
 
 def refine(setup, start):
@@ -355,7 +397,7 @@ def refine(setup, start):
     periods; the phase's drift over the same periods corrects what is left.
     """
     name = "probe"
-    simulate(setup, {name: deck(setup, start["band"], start["vctrl"], start["delay_lock"], PROBE_NS, True,
+    simulate(setup, {name: deck(setup, start["band"], start["tail"], start["vctrl"], start["delay_lock"], PROBE_NS, True,
                                 f"{name}.txt")})
     data = meas.read_table(setup["dir"] / f"{name}.txt", ["xpll.outp", "xpll.outn", "xpll.clk_s", "xpll.vctrl"])
     t = data["time"]
@@ -386,7 +428,7 @@ def closed_figures(setup, start, table):
                                    "xpll.xlpf.c1", "i(v1)", "settled"])
     return meas.loop_figures(data["time"], data["xpll.outp"] - data["xpll.outn"], data["xpll.clk_s"],
                              data["cnt"], data["xpll.vctrl"], data["xpll.xlpf.c1"], data["i(v1)"],
-                             fref=FREF, harmonic=HARMONIC, ratio=RATIO, vdd=setup["vdd"], c1=C1, c2=C2,
+                             fref=FREF, harmonic=HARMONIC, ratio=RATIO, vdd=setup["vdd"], c1=start["c1"], c2=start["c2"],
                              kvco_sign=1 if start["kvco"] > 0 else -1, edge="falling",
                              band=BAND_PS * 1e-12, settled=data["settled"])
 
@@ -396,11 +438,15 @@ def closed_loop(setup, start):
     table = setup["dir"] / "closed.txt"
     started = time.time()
     limit = RUN_NS + EXTENSIONS * EXTEND_NS
-    run = Paused(setup, "closed", deck(setup, start["band"], start["vctrl"], start["delay"], limit + 1, True, None))
+    run = Paused(setup, "closed", deck(setup, start["band"], start["tail"], start["vctrl"], start["delay"],
+                                      limit + 1, True, None))
     try:
+        # pauses on the way, so that the log shows the simulated time
+        for stop in range(REPORT_NS, RUN_NS, REPORT_NS):
+            run.run_to(stop, table.name)
+            report(f"closed: {stop} ns simulated in {time.time() - started:.0f} s")
         stop = RUN_NS
         while True:
-            report(f"closed: running to {stop} ns ({time.time() - setup['started']:.0f} s into the bench)")
             run.run_to(stop, table.name)
             results = closed_figures(setup, start, table)
             drift = results["drift_ps"]
@@ -421,6 +467,81 @@ def closed_loop(setup, start):
     return values, problems
 
 
+# ----------------------------------------------------------------------------
+# The real-number model on the same phase step
+# ----------------------------------------------------------------------------
+def model_parameters(setup, lpf, trip):
+    """The model's parameter file at this corner, from the model bench's block runs."""
+    vmid = lpf["vmid"]
+    osc = blocks.oscillator(setup, vmid, trip)
+    gm = blocks.pump(setup, osc["common"], vmid)
+    gate = blocks.window(setup, osc["common"], gm["gm"])
+    low, high = blocks.wincmp(setup, osc["common"])
+    phase_per_second = 2 * math.pi * blocks.TARGET
+    values = {
+        "fref_mhz":           FREF / 1e6,
+        "vmid_v":             vmid,
+        "vctrl_min_v":        blocks.WINDOW[0],
+        "vctrl_max_v":        blocks.WINDOW[1],
+        "f_code0_ghz":        osc["f_code0"] / 1e9,
+        "band_lsb_mhz":       osc["lsb"] / 1e6,
+        "kvco_mhz_v":         osc["kvco"] / 1e6,
+        "kvco_curv":          osc["kvco_curv"],
+        "temp_c":             setup["temp"],
+        "amp_v_per_code":     osc["amp_per_code"],
+        "amp_code0_v":        osc["amp_code0"],
+        "lvl_v":              trip,
+        "sampler_gain_v_rad": abs(osc["gain"]),
+        "sampler_offset_rad": -osc["offset"],
+        "gm_us":              gm["gm"] * 1e6,
+        "pump_window_ns":     gate["tau"] * 1e9,
+        "pump_sat_ua":        gm["sat"] * 1e6,
+        "helper_ua":          (gm["up"] + gm["down"]) / 2 * 1e6,
+        "r1_kohm":            lpf["r1"] / 1e3,
+        "c1_pf":              lpf["c1"] * 1e12,
+        "c2_pf":              lpf["c2"] * 1e12,
+        "preset_ns":          lpf["preset"] * 1e9,
+        "wincmp_ps":          (high - low) / 2 / abs(osc["gain"]) / phase_per_second * 1e12,
+    }
+    path = setup["dir"] / "model.params"
+    blocks.meas.write_parameters(path, values, blocks.COMMENTS)
+    return path
+
+
+def model_step(setup, parameters, step):
+    """The model's phase error (rad, VCO ahead positive) once a period after a step of the reference."""
+    folder = setup["dir"]
+    image, trajectory = folder / "scenarios.vvp", folder / "model_step.txt"
+    report(f"model: iverilog and vvp, a {step:.4f} rad step")
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-c", "model/sources.f", "model/scenarios.sv"],
+                           cwd=ROOT, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise RuntimeError(f"iverilog: {build.stderr.strip()[:2000]}")
+    run = subprocess.run(["vvp", "-n", str(image), f"+defaults={ROOT / 'model' / 'params_default.txt'}",
+                          f"+params={parameters}", f"+step={step:.6f}", f"+stepfile={trajectory}"],
+                         cwd=folder, capture_output=True, text=True, timeout=1200)
+    (folder / "model_step.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"(?im)^\s*(fatal|error)\b", run.stdout + run.stderr):
+        raise RuntimeError(f"the model's step run failed (exit {run.returncode}); see {folder / 'model_step.log'}")
+    return meas.read_trajectory(trajectory)[1]
+
+
+def transistor_step(error):
+    """The closed run's phase errors (s, VCO late positive) in the model's sign and unit."""
+    return -2 * math.pi * HARMONIC * FREF * np.asarray(error)
+
+
+def model_agreement(setup, lpf, trip, table):
+    """loop.model_err_pct: the model on the closed run's own step, against the transistors."""
+    data = meas.read_table(table, ["xpll.outp", "xpll.outn", "xpll.clk_s"])
+    samples = meas.crossings(data["time"], data["xpll.clk_s"], setup["vdd"] / 2, "falling")
+    falling = meas.crossings(data["time"], data["xpll.outp"] - data["xpll.outn"], 0.0, "falling")
+    transistors = transistor_step(meas.phase_errors(samples, falling, 1 / (HARMONIC * FREF)))
+    step = -meas.from_step(transistors, 0.1)[0]
+    model = model_step(setup, model_parameters(setup, lpf, trip), step)
+    return meas.model_error_pct(meas.from_step(transistors, step), meas.from_step(model, step), step)
+
+
 def main():
     started = time.time()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -429,6 +550,7 @@ def main():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
         "stdcells": Path(os.environ["PDK_ROOT"]) / STDCELLS,
         "dir": folder,
         "started": started,
@@ -442,6 +564,12 @@ def main():
         print(f"loop: {problem}", file=sys.stderr)
         return 1
 
+    # the model on the same step; without it the row stays unmeasured
+    try:
+        figures["model_err_pct"] = model_agreement(setup, start["lpf"], start["trip"], setup["dir"] / "closed.txt")
+    except (RuntimeError, ValueError, subprocess.TimeoutExpired) as problem:
+        problems.append(f"model_err_pct: {problem}")
+
     # A figure that can't be measured is left out, so that its row fails as
     # not measured; the reason goes to the log.
     for problem in problems:
@@ -450,7 +578,8 @@ def main():
         "band_code": start["band"],
         "start_error_mhz": start["start_error"] / 1e6,
         "vmid_v": start["vmid"],
-        "tail_code": TAIL,
+        "tail_code": start["tail"],
+        "amplitude_v": start["amplitude"],
         "vctrl_open_v": start["open_vctrl"],
         "vctrl_preset_v": start["vctrl"],
         "kvco_mhz_v": start["kvco"] / 1e6,

@@ -37,7 +37,8 @@ TARGET       = HARMONIC * FREF
 WINDOW       = (0.3, 0.9)     # control window, V
 BAND_ENDS    = (0, 63)
 TAIL_PROBES  = (8, 16)        # tail codes of the amplitude runs
-AMPLITUDE    = 0.30           # pkdet's trip, V a side: the calibration's target
+PKDET_RAMP   = (0.05, 0.45)   # tank amplitude swept past pkdet's trip, V a side
+PKDET_CLOCKS = 40             # clk100 periods of the sweep
 REACH_DRIFT  = 10e6           # oscillator drift -40 to 105 C, Hz (design review, R8)
 KVCO_PLAN    = 70e6           # Hz/V, to place the lock range before Kvco is known
 OSC_NS       = 12             # each oscillator run
@@ -60,8 +61,9 @@ COMMENTS = {
     "temp_c":             "temperature of the run, C",
     "amp_v_per_code":     "tank amplitude per tail code, V",
     "amp_code0_v":        "tank amplitude extrapolated to tail code 0, V",
+    "lvl_v":              "pkdet's trip, tank amplitude a side, V",
     "sampler_gain_v_rad": "held differential voltage per radian, V/rad",
-    "sampler_offset_rad": "lock point from the sampling instant, rad",
+    "sampler_offset_rad": "VCO phase past the tank's falling crossing at lock, rad",
     "gm_us":              "pump transconductance at vmid, uS",
     "pump_window_ns":     "pump on-time per reference period, ns",
     "pump_sat_ua":        "pump saturation current, smaller side, uA",
@@ -266,6 +268,29 @@ wrdata wincmp.txt v(vsp) v(vsn) v(pgate) v(settled)
 """
 
 
+def pkdet_deck(setup):
+    """pkdet on a 6.4 GHz tank swing whose amplitude ramps slowly, clocked at 100 MHz, lvl from bias."""
+    low, high = PKDET_RAMP
+    span = PKDET_CLOCKS * 2 / FREF
+    slope = (high - low) / span
+    return preamble(setup, "pesspll model bench: pkdet trip") + f"""
+* tank swing about vdd; the ramp is slow against the followers' 8 ns decay
+Btp      outp 0    v={{vdd}} + ({low} + {slope:.6e}*time)*sin(2*pi*{TARGET:.6e}*time)
+Btn      outn 0    v={{vdd}} - ({low} + {slope:.6e}*time)*sin(2*pi*{TARGET:.6e}*time)
+Vclk     clk  0    pulse(0 {{vdd}} 5n 100p 100p {1 / FREF - 100e-12:.4e} {2 / FREF:.4e})
+Xpkdet   outp outn clk lvl cmp vdd 0 pkdet
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p {span:.4e} 0 10p
+linearize v(clk) v(cmp)
+wrdata pkdet.txt v(clk) v(cmp)
+.endc
+.end
+"""
+
+
 # ----------------------------------------------------------------------------
 # Running
 # ----------------------------------------------------------------------------
@@ -339,7 +364,7 @@ def sampler_samples(setup, run, settle):
     return 2 * np.pi * error / period, held, common
 
 
-def oscillator(setup, vmid):
+def oscillator(setup, vmid, trip):
     results = {}
 
     # bank: both ends at vmid
@@ -357,7 +382,9 @@ def oscillator(setup, vmid):
     if per_code <= 0:
         raise RuntimeError(f"the tank's amplitude does not grow with the tail code ({per_code * 1e3:.3g} mV a code)")
     code0 = probes[0]["amplitude"] - per_code * TAIL_PROBES[0]
-    tail = min(max(math.ceil((AMPLITUDE - code0) / per_code), 0), 31)
+    # the calibration counts up from the logic's start-up code until pkdet trips
+    start = meas.read_parameters(ROOT / "model" / "params_default.txt")["tail_start"]
+    tail = min(max(math.ceil((trip - code0) / per_code), int(start)), 31)
 
     # control window at that band and tail; the middle run sweeps the sampling phase
     # The reference is detuned so that the sampling phase steps a sixth of a
@@ -385,6 +412,18 @@ def oscillator(setup, vmid):
         "gain": gain, "offset": offset, "kvco_curv": 2 * curve[0] / kvco,
     })
     return results
+
+
+def pkdet_trip(setup):
+    """Tank amplitude, V a side, at the first clk100 edge that finds it above lvl."""
+    progress("pkdet", f"{PKDET_CLOCKS} clk100 periods simulated")
+    simulate(setup, "pkdet", pkdet_deck(setup))
+    data = loopmeas.read_table(setup["dir"] / "pkdet.txt", ["clk", "cmp"])
+    t = data["time"]
+    edges = loopmeas.crossings(t, data["clk"], setup["vdd"] / 2, "rising")
+    decision = np.interp(edges + 1 / FREF, t, data["cmp"]) > setup["vdd"] / 2
+    amplitude = PKDET_RAMP[0] + (PKDET_RAMP[1] - PKDET_RAMP[0]) * edges / (PKDET_CLOCKS * 2 / FREF)
+    return meas.first_above(amplitude, decision)
 
 
 def filter_and_preset(setup):
@@ -430,7 +469,15 @@ def window(setup, common, gm):
     tau, centroid = meas.pump_window(measured[0], measured[1], gm, VD_WINDOW)
     if not 0 < tau < 1 / FREF:
         raise RuntimeError(f"pump window {tau * 1e9:.4g} ns is outside one reference period")
-    return {"tau": tau, "delay": max(centroid - tau / 2, 0.0), "centroid": centroid}
+
+    # the helpers switch at the output, so they follow pgate itself
+    data = loopmeas.read_table(setup["dir"] / "window_plus.txt", ["pgate"])
+    rises = loopmeas.crossings(data["time"], data["pgate"], setup["vdd"] / 2, "rising")
+    falls = loopmeas.crossings(data["time"], data["pgate"], setup["vdd"] / 2, "falling")
+    widths = [fall - rise for rise in rises[rises > 10e-9] for fall in falls[falls > rise][:1]]
+    if len(widths) < 2:
+        raise RuntimeError(f"{len(widths)} whole pgate pulses after 10 ns")
+    return {"tau": tau, "delay": max(centroid - tau / 2, 0.0), "centroid": centroid, "pgate": float(np.mean(widths))}
 
 
 def wincmp(setup, common):
@@ -453,40 +500,55 @@ def wincmp(setup, common):
 # Model and noise budget
 # ----------------------------------------------------------------------------
 def real_number_model(setup, parameters):
-    """Builds and runs model/scenarios.sv on the parameter file; its figures, or None when not in the tree."""
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
+    """Builds model/scenarios.sv with the logic and runs it on the parameter file; None when not in the tree."""
     if not (ROOT / "model" / "scenarios.sv").is_file():
         return None
     folder = setup["dir"]
-    progress("model", "iverilog and vvp")
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "scenarios.vvp"), *map(str, sources)],
-                           cwd=folder, capture_output=True, text=True)
+    image = folder / "scenarios.vvp"
+    progress("model", "iverilog and vvp, cold start, standby exit, both mode changes")
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-c", "model/sources.f", "model/scenarios.sv"],
+                           cwd=ROOT, capture_output=True, text=True)
     if build.returncode != 0:
         raise RuntimeError(f"iverilog: {build.stderr.strip()[:2000]}")
-    run = subprocess.run(["vvp", "-n", str(folder / "scenarios.vvp"), f"+params={parameters}"],
-                         cwd=folder, capture_output=True, text=True, timeout=1200)
+    run = subprocess.run(["vvp", "-n", str(image), f"+defaults={ROOT / 'model' / 'params_default.txt'}",
+                          f"+params={parameters}"], cwd=folder, capture_output=True, text=True, timeout=1200)
     (folder / "scenarios.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise RuntimeError(f"vvp exit {run.returncode}; see {folder / 'scenarios.log'}")
     figures = {}
     for name in ("cold_lock_us", "relock_standby_us", "relock_mode_us", "assert_failures"):
         match = re.search(rf"^\s*{name}\s*=\s*(\S+)\s*$", run.stdout, re.M)
-        if not match:
-            raise RuntimeError(f"the model printed no {name}; see {folder / 'scenarios.log'}")
-        figures[name] = float(match.group(1))
-    return figures
+        if match:
+            figures[name] = float(match.group(1))
+    if len(figures) < 4 or re.search(r"(?im)^\s*(fatal|error)\b", run.stdout + run.stderr):
+        missing = [name for name in ("cold_lock_us", "relock_standby_us", "relock_mode_us", "assert_failures")
+                   if name not in figures]
+        trouble = re.search(r"(?im)^.*(fatal|error).*$", run.stdout + run.stderr)
+        raise RuntimeError(f"the model's run failed ({trouble.group(0).strip() if trouble else 'exit ' + str(run.returncode)}"
+                           f"{'; missing ' + ', '.join(missing) if missing else ''}); see {folder / 'scenarios.log'}")
+    return figures, run.returncode
 
 
-def noise_budget(setup, parameters):
-    """model/noise.py's jitter lines, relayed; None when it is not in the tree."""
+def noise_budget(setup, parameters, band, tail):
+    """model/noise.py's jitter lines, relayed; None when it is not in the tree.
+
+    It runs at the band and tail codes that the oscillator runs used.
+    """
     script = ROOT / "model" / "noise.py"
     if not script.is_file():
         return None
-    progress("noise", "model/noise.py")
+    progress("noise", f"model/noise.py at band {band}, tail {tail}")
+    folder = setup["dir"] / "noise"
+    folder.mkdir(exist_ok=True)
+
+    # the budget runs its decks in its own folder, with the corner's start-up file
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if not init.is_file():
+        raise RuntimeError("no .spiceinit in SPICE_USERINIT_DIR for the noise budget's decks")
+    shutil.copy(init, folder / ".spiceinit")
     run = subprocess.run([sys.executable, str(script), "--header", setup["header"], "--netlist",
-                          setup["netlist"], "--dir", str(setup["dir"]), "--params", str(parameters)],
-                         cwd=ROOT, capture_output=True, text=True)
-    (setup["dir"] / "noise.log").write_text(run.stdout + run.stderr)
+                          setup["netlist"], "--dir", str(folder), "--params", str(parameters),
+                          "--band", str(band), "--tail", str(tail)],
+                         cwd=ROOT, stdout=subprocess.PIPE, stderr=None, text=True)
+    (setup["dir"] / "noise.log").write_text(run.stdout)
     if run.returncode != 0:
         raise RuntimeError(f"model/noise.py exit {run.returncode}; see {setup['dir'] / 'noise.log'}")
     lines = re.findall(r"^\s*(jitter\w*)\s*=\s*(\S+)\s*$", run.stdout, re.M)
@@ -516,7 +578,8 @@ def main():
 
     try:
         lpf = filter_and_preset(setup)
-        osc = oscillator(setup, lpf["vmid"])
+        trip = pkdet_trip(setup)
+        osc = oscillator(setup, lpf["vmid"], trip)
         gm = pump(setup, osc["common"], lpf["vmid"])
         gate = window(setup, osc["common"], gm["gm"])
         low, high = wincmp(setup, osc["common"])
@@ -553,8 +616,9 @@ def main():
         "temp_c":             setup["temp"],
         "amp_v_per_code":     osc["amp_per_code"],
         "amp_code0_v":        osc["amp_code0"],
-        "sampler_gain_v_rad": osc["gain"],
-        "sampler_offset_rad": osc["offset"],
+        "lvl_v":              trip,
+        "sampler_gain_v_rad": abs(osc["gain"]),
+        "sampler_offset_rad": -osc["offset"],
         "gm_us":              gm["gm"] * 1e6,
         "pump_window_ns":     gate["tau"] * 1e9,
         "pump_sat_ua":        gm["sat"] * 1e6,
@@ -589,8 +653,9 @@ def main():
         "pump_sat_low_ua":   gm["sat_low"] * 1e6,
         "helper_up_ua":      gm["up"] * 1e6,
         "helper_down_ua":    gm["down"] * 1e6,
+        "pgate_ns":          gate["pgate"] * 1e9,
         "helper_slew_us":    (0.5 * abs(osc["lsb"]) / abs(osc["kvco"])) * (lpf["c1"] + lpf["c2"])
-                             / (min(gm["up"], gm["down"]) * gate["tau"] * FREF) * 1e6,
+                             / (min(gm["up"], gm["down"]) * gate["pgate"] * FREF) * 1e6,
         "pump_delay_ns":     gate["delay"] * 1e9,
         "wincmp_low_mv":     low * 1e3,
         "wincmp_high_mv":    high * 1e3,
@@ -608,9 +673,11 @@ def main():
             print("model: model/scenarios.sv is not in this tree: cold_lock_us, relock_standby_us, "
                   "relock_mode_us and assert_failures are not measured", file=sys.stderr)
         else:
-            for name, value in relayed.items():
+            # the scenarios exit non-zero after their figures when an assertion failed:
+            # the figures still print, and assert_failures carries the failure
+            for name, value in relayed[0].items():
                 print(f"{name} = {value:.6g}")
-        jitter = noise_budget(setup, params_file)
+        jitter = noise_budget(setup, params_file, osc["band"], osc["tail"])
         if jitter is None:
             print("model: model/noise.py is not in this tree: jitter_ps is not measured", file=sys.stderr)
         else:

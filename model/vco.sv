@@ -9,7 +9,8 @@
 `timescale 1ns/1ps
 
 module model_vco #(
-  parameter real STEP_NS = 0.05
+  parameter real STEP_NS     = 0.05,
+  parameter real START_PHASE = 0.37   // divider state at start, cycles
 ) (
   input  logic       en,
   input  logic [5:0] band,
@@ -23,33 +24,37 @@ module model_vco #(
   output real        amplitude,
   output logic       running
 );
-  import model_params::*;
 
   real t_enable, dv, f_mhz;
 
   initial begin
-    phase     = 0.37;   // divider state, fixed
+    phase     = START_PHASE;
     freq_ghz  = 0.0;
     t_update  = 0.0;
     amplitude = 0.0;
     running   = 1'b0;
     t_enable  = 0.0;
-    wait (loaded);
+    wait (model_params.loaded);
     forever begin
       #(STEP_NS);
       phase    = phase + freq_ghz * ($realtime - t_update);
       t_update = $realtime;
-      running  = en && ($realtime - t_enable) >= 1000.0 * (bias_us + osc_start_us)
-                 && (amp_code0_v + amp_v_per_code * tail) > 0.0;
-      dv       = vctrl - vmid_v;
-      f_mhz    = 1000.0 * f_code0_ghz + band_lsb_mhz * band
-                 + kvco_mhz_v * (dv + kvco_curv * dv * dv / 2.0) + kick_mhz;
-      f_mhz    = f_mhz * (1.0 + 1.0e-6 * drift_ppm_c * temp_offset_c);
+      running  = en && ($realtime - t_enable) >= 1000.0 * (model_params.bias_us + model_params.osc_start_us)
+                 && (model_params.amp_code0_v + model_params.amp_v_per_code * tail) > 0.0;
+      dv       = vctrl - model_params.vmid_v;
+      f_mhz    = 1000.0 * model_params.f_code0_ghz + model_params.band_lsb_mhz * band
+                 + model_params.kvco_mhz_v * (dv + model_params.kvco_curv * dv * dv / 2.0) + kick_mhz;
+      f_mhz    = f_mhz * (1.0 + 1.0e-6 * model_params.drift_ppm_c * temp_offset_c);
       freq_ghz  = running ? f_mhz / 1000.0 : 0.0;
-      amplitude = running ? amp_code0_v + amp_v_per_code * tail : 0.0;
+      amplitude = running ? model_params.amp_code0_v + model_params.amp_v_per_code * tail : 0.0;
     end
   end
 
-  always @(posedge en) t_enable = $realtime;
+  // every start from the same phase, so that a run does not depend on the
+  // ones before it
+  always @(posedge en) begin
+    t_enable = $realtime;
+    phase    = START_PHASE;
+  end
 
 endmodule

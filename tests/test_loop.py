@@ -59,14 +59,14 @@ def test_deck_ties_the_pump_by_the_run(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
     setup = {"corner": "tt", "header": header, "netlist": "n.spice", "stdcells": "s.spice"}
-    closed = loop.deck(setup, 31, 0.6, 1e-9, 10, True, "t.txt")
-    opened = loop.deck(setup, 31, 0.6, 1e-9, 10, False, "t.txt")
+    closed = loop.deck(setup, 31, 12, 0.6, 1e-9, 10, True, "t.txt")
+    opened = loop.deck(setup, 31, 12, 0.6, 1e-9, 10, False, "t.txt")
     assert "Xpump   pen  vdd 0 sg13g2_tiehi" in closed
     assert "Xpump   pen  vdd 0 sg13g2_tielo" in opened
     assert "hi pen lo lo lo lo hi hi hi hi hi lo" in closed
     assert "circuits/wires.spice" in closed
     header.write_text('.include "circuits/wires.spice"\n')
-    assert "circuits/wires.spice" not in loop.deck(setup, 31, 0.6, 1e-9, 10, True, "t.txt")
+    assert "circuits/wires.spice" not in loop.deck(setup, 31, 12, 0.6, 1e-9, 10, True, "t.txt")
 
 
 @pytest.mark.parametrize("slope, expected", [(0.1e-12, 0.60128), (-0.1e-12, 0.59872), (0.0, 0.6)])
@@ -126,3 +126,48 @@ def test_band_search_on_a_bank_rising_with_the_code():
     code, seen = loop.band_search(lambda code: FVCO + 19e6 * (code - 31.4), FVCO)
     assert sorted(seen) == [32, 48, 56, 60, 62, 63]
     assert code == 32
+
+
+# ----------------------------------------------------------------------------
+# Paused runs in ngspice's pipe mode
+# ----------------------------------------------------------------------------
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def paused(tmp_path, name, monkeypatch):
+    monkeypatch.setattr(loop, "PROBES", ["b"])
+    return loop.Paused({"dir": tmp_path}, "rc", (CASES / name).read_text())
+
+
+def last_time(path):
+    return float(path.read_text().splitlines()[-1].split()[0])
+
+
+def test_paused_run_writes_its_table_at_each_stop(tmp_path, monkeypatch):
+    run = paused(tmp_path, "loop_rc.sp", monkeypatch)
+    try:
+        run.run_to(50, "rc.txt")
+        assert 50e-9 <= last_time(tmp_path / "rc.txt") < 50.2e-9
+        run.run_to(120, "rc.txt")
+        assert 120e-9 <= last_time(tmp_path / "rc.txt") < 120.2e-9
+    finally:
+        run.close()
+    assert (tmp_path / "rc.txt").read_text().split()[:2] == ["time", "v(b)"]
+
+
+def test_paused_run_of_a_broken_deck_fails(tmp_path, monkeypatch):
+    run = paused(tmp_path, "loop_rc_broken.sp", monkeypatch)
+    with pytest.raises(RuntimeError, match="ngspice rc"):
+        try:
+            run.run_to(50, "rc.txt")
+        finally:
+            run.close()
+
+
+# ----------------------------------------------------------------------------
+# The transistors' step in the model's terms
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("late, expected", [(7.8125e-12, -math.pi / 10), (-7.8125e-12, math.pi / 10)])
+def test_transistor_step_is_vco_phase_ahead_in_radians(late, expected):
+    # 7.8125 ps is a twentieth of the 156.25 ps VCO period: pi/10; a late VCO is behind
+    assert loop.transistor_step(np.array([late]))[0] == pytest.approx(expected)
