@@ -114,9 +114,17 @@ def read_parameters(path, defaults=None):
 def codes(params, target):
     """Band code for the target frequency at vmid, the tail code the calibration stops at, and
     a note when that code does not reach lvl or passes the stress row's safe code."""
+    return (band_for(params, target),) + tail_for(params)
+
+
+def band_for(params, target):
     band = round((target - params["f_code0_ghz"] * 1e9) / (params["band_lsb_mhz"] * 1e6))
     if not 0 <= band <= 63:
         raise BudgetError(f"no band code reaches {target / 1e9:.3f} GHz (code {band})")
+    return band
+
+
+def tail_for(params):
     if params["amp_v_per_code"] <= 0:
         raise BudgetError("amp_v_per_code must be positive")
     needed = math.ceil((params["lvl_v"] - params["amp_code0_v"]) / params["amp_v_per_code"] - 1e-9)
@@ -128,7 +136,7 @@ def codes(params, target):
     if tail > params["tail_max_safe"]:
         note = (note + "; " if note else "") + \
             f"tail code {tail} is above the stress row's safe {params['tail_max_safe']:.0f}"
-    return band, tail, note
+    return tail, note
 
 
 # ----------------------------------------------------------------------------
@@ -724,9 +732,8 @@ def budget(header, netlist, folder, params_path, band=None, tail=None, pdk=None)
     defaults = ROOT / "model" / "params_default.txt"
     params = read_parameters(params_path, defaults if defaults.is_file() else None)
     carrier = HARMONIC * params["fref_mhz"] * 1e6
-    band_code, tail_code, calibration = codes(params, carrier)
-    band_code = band_code if band is None else band
-    tail_code = tail_code if tail is None else tail
+    band_code = band_for(params, carrier) if band is None else band
+    tail_code, calibration = tail_for(params) if tail is None else (tail, "")
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     setup = {"header": header, "netlist": netlist,
              "pdk": pdk or os.environ.get("PDK_ROOT", "/opt/pdk")}
