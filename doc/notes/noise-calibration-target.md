@@ -1,16 +1,13 @@
 # noise: tail code differs from the model bench's
 
-The budget runs the oscillator at the tail code that the calibration stops
-at, computed from the parameter file (amp_code0_v, amp_v_per_code, lvl_v,
-tail_start). The model bench measures the loop's gains at its own code,
-calibrated to 0.30 V a side, but writes no lvl_v, tail_start or
-tail_max_safe, so the model and the budget take params_default.txt's lvl_v
-of 0.22 V. At tt the bench measured at tail code 31 and the budget ran at 21
-(0.21 V a side); at slow both reach the top code, 31, short of either
-target (0.17 V a side).
+The budget first took its tail code from the parameter file (amp_code0_v,
+amp_v_per_code, lvl_v, tail_start). The model bench then measured the loop's
+gains at its own code, calibrated to 0.30 V a side, but wrote no lvl_v, so the
+budget took params_default.txt's 0.22 V: at tt the bench measured at tail code
+31 and the budget ran at 21 (0.21 V a side). The two figures then described
+different oscillators.
 
-Fix, proposed for the model bench: write lvl_v (pkdet's trip in tank
-amplitude, from bias and pkdet), tail_start and tail_max_safe with the other
-measured names, so that the bench, the model and the budget calibrate to the
-same level. The budget prints a note whenever its code falls short of lvl_v
-or passes tail_max_safe.
+Fix: the model bench passes its band and tail codes to the budget (--band,
+--tail), and writes pkdet's measured trip as lvl_v. The budget computes codes
+from the parameter file only when it runs alone, and then prints a note when
+the calibration falls short of lvl_v or passes tail_max_safe.
