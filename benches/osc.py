@@ -45,10 +45,11 @@ PROCESSES   = int(os.environ.get("OSC_PROCESSES", 3))   # ngspice runs side by s
 STEP_PS     = 3              # about 50 steps a cycle
 SETTLE_NS   = 1.2            # bank and Kvco runs: start-up, then measure
 MEASURE_NS  = 1.6
-CAL_NS      = 7.0            # calibration runs: amplitude settles, pkdet decides
-CAL_KICK    = 0.17           # their start, V a side: near the trip, so each code settles fast
-CLOCK_NS    = 5.8            # pkdet's deciding edge
-DECIDE_NS   = 1.0            # its comparator's decision, read this long after the edge
+CAL_NS      = 8.2            # calibration runs: amplitude settles, pkdet decides
+CAL_KICK    = 0.12           # their start, V a side: below the trip, as the last code left it
+BANK_KICK   = 0.17           # bank and Kvco runs' start, near the calibrated amplitude
+CLOCK_NS    = 6.0            # pkdet's deciding edge
+DECIDE_NS   = 2.0            # its comparator's decision, read this long after the edge
 START_NS    = 20.0           # start-up from a small kick
 SPLIT_NS    = 6.0
 PAIR        = "@n.xvco.xm1.nsg13_lv_nmos[ids]"
@@ -313,7 +314,7 @@ def highest_safe(setup, known):
 
 
 def bank(setup, tail):
-    cases = {f"bank_b{band}_{end}": {"band": band, "tail": tail, "vctrl": vctrl, "kick": CAL_KICK,
+    cases = {f"bank_b{band}_{end}": {"band": band, "tail": tail, "vctrl": vctrl, "kick": BANK_KICK,
                                      "stop_ns": SETTLE_NS + MEASURE_NS}
              for band in range(64) for end, vctrl in (("low", WINDOW[0]), ("high", WINDOW[1]))}
     runs = run_all(setup, cases)
@@ -394,11 +395,11 @@ def main():
 
         # Kvco along the window at the calibration band
         log("Kvco along the window")
-        cases = {f"kvco_{int(round(v * 1000))}": {"band": CAL_BAND, "tail": tail, "vctrl": v, "kick": CAL_KICK,
+        cases = {f"kvco_{int(round(v * 1000))}": {"band": CAL_BAND, "tail": tail, "vctrl": v, "kick": BANK_KICK,
                                                    "stop_ns": SETTLE_NS + MEASURE_NS}
                  for v in KVCO_POINTS}
         # drift of the calibration band at vmid from one temperature end to the other
-        cases.update({f"drift_{temp}": {"band": CAL_BAND, "tail": tail, "vctrl": vmid, "temp": temp, "kick": CAL_KICK,
+        cases.update({f"drift_{temp}": {"band": CAL_BAND, "tail": tail, "vctrl": vmid, "temp": temp, "kick": BANK_KICK,
                                         "stop_ns": SETTLE_NS + MEASURE_NS} for temp in TEMPERATURES})
         # the sampler's track-to-hold split: the main pair tracking, then holding
         cases.update({f"split_{phase}": {"band": CAL_BAND, "tail": tail, "vctrl": vmid, "phase": phase,
