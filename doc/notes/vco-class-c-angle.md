@@ -1,8 +1,8 @@
 # vco: the pair does not reach class C at the stress-limited amplitude
 
 At the calibrated tail code the pair's devices carry more than 5 % of their
-peak current for 323 degrees of the cycle (osc bench, tt, schematic), not
-well under 180 degrees.
+peak current for 322 degrees of the cycle at tt, 266 at fast and 343 at
+slow (osc bench, schematic), not well under 180 degrees.
 
 Cause: the stress limit holds the tank to about 0.18 V a side, so the gates
 swing about 0.15 V. The pair carries about 0.5 mA a side in 48 um and sits in
