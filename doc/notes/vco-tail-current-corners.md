@@ -24,6 +24,9 @@ start-up code, 8, about 40 mV above its threshold, still within the stress
 limit.
 
 What is left: no linear DAC over the logic's codes 8 to 24 spans the need
-from ss cold to fast while code 24 stays within the stress limit at fast;
-the osc bench's runs at each corner and crossing show where the calibration
-trips and what code 24 does.
+from ss cold to ff hot while code 24 stays within the stress limit at fast.
+At ss, 1.26 V, -40 C code 24 reaches 168 mV a side against a threshold
+near 190 mV and the calibration fails; at ff, 1.14 V, 105 C the start-up
+code already gives 319 mV against 171 mV (osc bench at both crossings,
+schematic). A wider code range in the logic, or a tail reference that
+follows the tank's need over process as well as temperature, is needed.
