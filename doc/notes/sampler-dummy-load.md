@@ -12,5 +12,9 @@ it, and the same wire loads (cw_sampler_hold, cw_wincmp_in). The main nodes
 track while the pump and wincmp are idle: the input devices then have their
 drains low and their sources floating about a threshold above the gate. The
 replicas are left in that same state, drain on vss and source on a node of
-their own. The osc bench prints the split (split_mhz), and benches/split.sp
-shows it by hand at each corner.
+their own. The split (tank frequency with the main pair tracking less that
+with it holding) is now -0.72 MHz at tt, -1.18 MHz at fast and -0.23 MHz at
+slow on the calibrated tail code (osc bench, schematic). benches/split.sp,
+on band 32 and tail code 16, reads -1.12, -2.02 and -0.39 MHz at tt, fast
+and slow: at fast that code runs well above the calibrated amplitude, and
+the main nodes still load the tank slightly more than the replicas do.
