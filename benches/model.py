@@ -469,7 +469,15 @@ def window(setup, common, gm):
     tau, centroid = meas.pump_window(measured[0], measured[1], gm, VD_WINDOW)
     if not 0 < tau < 1 / FREF:
         raise RuntimeError(f"pump window {tau * 1e9:.4g} ns is outside one reference period")
-    return {"tau": tau, "delay": max(centroid - tau / 2, 0.0), "centroid": centroid}
+
+    # the helpers switch at the output, so they follow pgate itself
+    data = loopmeas.read_table(setup["dir"] / "window_plus.txt", ["pgate"])
+    rises = loopmeas.crossings(data["time"], data["pgate"], setup["vdd"] / 2, "rising")
+    falls = loopmeas.crossings(data["time"], data["pgate"], setup["vdd"] / 2, "falling")
+    widths = [fall - rise for rise in rises[rises > 10e-9] for fall in falls[falls > rise][:1]]
+    if len(widths) < 2:
+        raise RuntimeError(f"{len(widths)} whole pgate pulses after 10 ns")
+    return {"tau": tau, "delay": max(centroid - tau / 2, 0.0), "centroid": centroid, "pgate": float(np.mean(widths))}
 
 
 def wincmp(setup, common):
@@ -530,6 +538,12 @@ def noise_budget(setup, parameters, band, tail):
     progress("noise", f"model/noise.py at band {band}, tail {tail}")
     folder = setup["dir"] / "noise"
     folder.mkdir(exist_ok=True)
+
+    # the budget runs its decks in its own folder, with the corner's start-up file
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if not init.is_file():
+        raise RuntimeError("no .spiceinit in SPICE_USERINIT_DIR for the noise budget's decks")
+    shutil.copy(init, folder / ".spiceinit")
     run = subprocess.run([sys.executable, str(script), "--header", setup["header"], "--netlist",
                           setup["netlist"], "--dir", str(folder), "--params", str(parameters),
                           "--band", str(band), "--tail", str(tail)],
@@ -580,7 +594,7 @@ def main():
     reach_hz = 1.25 * (abs(osc["lsb"]) / 2 + REACH_DRIFT)
     reach_v = min(reach_hz / abs(osc["kvco"]), (WINDOW[1] - WINDOW[0]) / 2)
     slope = np.polyder(osc["curve"])
-    ends = {"low": lpf["vmid"] - reach_v, "high": lpf["vmid"] + reach_v}
+    ends = {"low": max(lpf["vmid"] - reach_v, WINDOW[0]), "high": min(lpf["vmid"] + reach_v, WINDOW[1])}
     try:
         figures = meas.loop_figures(loop)
         edge_figures = {side: meas.loop_figures(dict(loop, kvco=float(np.polyval(slope, vctrl))))
@@ -628,6 +642,8 @@ def main():
         "kvco_low_mhz_v":    np.polyval(slope, ends["low"]) / 1e6,
         "kvco_high_mhz_v":   np.polyval(slope, ends["high"]) / 1e6,
         "reach_v":           reach_v,
+        "lock_low_v":        ends["low"],
+        "lock_high_v":       ends["high"],
         "band_code":         osc["band"],
         "tail_code":         osc["tail"],
         "f_band_vmid_ghz":   osc["f_band_vmid"] / 1e9,
@@ -639,8 +655,9 @@ def main():
         "pump_sat_low_ua":   gm["sat_low"] * 1e6,
         "helper_up_ua":      gm["up"] * 1e6,
         "helper_down_ua":    gm["down"] * 1e6,
+        "pgate_ns":          gate["pgate"] * 1e9,
         "helper_slew_us":    (0.5 * abs(osc["lsb"]) / abs(osc["kvco"])) * (lpf["c1"] + lpf["c2"])
-                             / (min(gm["up"], gm["down"]) * gate["tau"] * FREF) * 1e6,
+                             / (min(gm["up"], gm["down"]) * gate["pgate"] * FREF) * 1e6,
         "pump_delay_ns":     gate["delay"] * 1e9,
         "wincmp_low_mv":     low * 1e3,
         "wincmp_high_mv":    high * 1e3,
