@@ -13,8 +13,9 @@
 * signoff supplies the corner and the cells:
 *   signoff sim signoff/pesspll.toml wincmp --corner tt
 
-* tank amplitude: the calibrated target, 0.3 V a side
-.param amplitude = 0.3
+* tank amplitude: where the calibration leaves it, at pkdet's trip (about
+* 0.2 V a side; the loop bench reads 0.19 to 0.21 V)
+.param amplitude = 0.2
 .param fvco      = 6.39488g
 .param crossing  = 3.516n
 

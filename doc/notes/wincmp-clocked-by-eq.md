@@ -15,8 +15,14 @@ common mode, and the window is vdd/60. benches/wincmp.sp drives the real
 sampler from a tank stand-in and sweeps the held error through the zero-held
 point in 0.2 ps steps at every corner.
 
-Result (wincmp bench, schematic, tank 0.3 V a side): the window is -1.63 to
-+1.94 ps at tt (22.3 and 23.4 mV), -1.73 to +1.99 ps at slow (20.9 and
-20.8 mV) and -1.72 to +2.02 ps at fast (24.4 and 23.3 mV), with no decision
-high beyond 3 ps and none low within 1 ps. The loop bench reads settled high
-over the last 20 periods of its closed run at slow and fast.
+Result (wincmp bench, schematic, the merged sampler and pump, tank 0.2 V a
+side as the calibration leaves it): the window is -2.79 to +2.76 ps at tt
+(24.1 and 22.5 mV), -2.87 to +2.79 ps at slow (22.2 and 20.7 mV) and -2.88
+to +3.18 ps at fast (25.5 and 24.6 mV), so the fast corner is 0.18 ps over
+and one decision is high beyond 3 ps. With a 0.3 V tank the same window is
+-1.81 to +2.23 ps at every corner. The loop bench reads settled high over
+the last 20 periods of its closed run at tt, slow and fast.
+
+The window can't simply narrow by a tenth: the loop holds lock at -14.1 mV
+at tt (loop-settled-offset.md), 8 mV inside the edge. A narrower window
+waits for a smaller pump offset.
