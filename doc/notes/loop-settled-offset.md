@@ -13,8 +13,10 @@ error of offset / Gm. The window can't absorb that: at the sampler gain the
 loop measured at slow (0.175 V/rad) the window was already 3.0 ps wide, the
 limit.
 
-Fix: the pump's Gm went to 25 uS with the calibrated oscillator. The loop now
-holds at -14.1 mV at tt, +12.2 mV at slow and -5.1 mV at fast, inside the
-window, and settled is high over the last 20 periods at every corner. The
+Fix: the pump's Gm went to 25 uS with the calibrated oscillator. The loop then
+held at -14.1 mV at tt, +12.2 mV at slow and -5.1 mV at fast, inside the
+window, and settled was high over the last 20 periods at every corner. The pump has
+since gone back to 20 uS; the loop has not been rerun on it, and offset / Gm
+grows by a quarter. The
 margin at tt is about 8 mV: the row lock_settled keeps it watched, and a
 pump offset below 0.1 uA would centre the lock in the window.
