@@ -43,6 +43,7 @@ STRESS_KIT  = 1.6            # the kit's stated limit, V, for tail_max_safe
 TEMPERATURES = (-40, 105)
 PROCESSES   = int(os.environ.get("OSC_PROCESSES", 3))   # ngspice runs side by side
 STEP_PS     = 3              # about 50 steps a cycle
+STRESS_STEP_PS = 2           # the stress runs' largest step
 SETTLE_NS   = 1.2            # bank and Kvco runs: start-up, then measure
 MEASURE_NS  = 1.6
 CAL_NS      = 8.2            # calibration runs: amplitude settles, pkdet decides
@@ -174,10 +175,12 @@ def simulate(setup, name, case):
     """Run one case in its own folder; return its table's columns. A failed run raises.
 
     A run that stops on a time step too small is run once more with a finer
-    largest step; a second failure raises."""
+    largest step; a second failure raises. The stress runs start on a finer
+    step, because at the top tail codes 3 ps stalled at tt, slow and fast."""
     folder = setup["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
-    for step in (STEP_PS, STEP_PS * 2 / 3):
+    first = STRESS_STEP_PS if "stress" in name else STEP_PS
+    for step in (first, first * 2 / 3):
         (folder / "deck.sp").write_text(deck(setup, case).replace(f" {STEP_PS}p\n", f" {step:.3g}p\n"))
         with open(folder / "deck.log", "w") as stream:
             process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
