@@ -477,32 +477,7 @@ def model_parameters(setup, lpf, trip):
     gm = blocks.pump(setup, osc["common"], vmid)
     gate = blocks.window(setup, osc["common"], gm["gm"])
     low, high = blocks.wincmp(setup, osc["common"])
-    phase_per_second = 2 * math.pi * blocks.TARGET
-    values = {
-        "fref_mhz":           FREF / 1e6,
-        "vmid_v":             vmid,
-        "vctrl_min_v":        blocks.WINDOW[0],
-        "vctrl_max_v":        blocks.WINDOW[1],
-        "f_code0_ghz":        osc["f_code0"] / 1e9,
-        "band_lsb_mhz":       osc["lsb"] / 1e6,
-        "kvco_mhz_v":         osc["kvco"] / 1e6,
-        "kvco_curv":          osc["kvco_curv"],
-        "temp_c":             setup["temp"],
-        "amp_v_per_code":     osc["amp_per_code"],
-        "amp_code0_v":        osc["amp_code0"],
-        "lvl_v":              trip,
-        "sampler_gain_v_rad": abs(osc["gain"]),
-        "sampler_offset_rad": -osc["offset"],
-        "gm_us":              gm["gm"] * 1e6,
-        "pump_window_ns":     gate["tau"] * 1e9,
-        "pump_sat_ua":        gm["sat"] * 1e6,
-        "helper_ua":          (gm["up"] + gm["down"]) / 2 * 1e6,
-        "r1_kohm":            lpf["r1"] / 1e3,
-        "c1_pf":              lpf["c1"] * 1e12,
-        "c2_pf":              lpf["c2"] * 1e12,
-        "preset_ns":          lpf["preset"] * 1e9,
-        "wincmp_ps":          (high - low) / 2 / abs(osc["gain"]) / phase_per_second * 1e12,
-    }
+    values = blocks.parameter_values(setup, lpf, osc, gm, gate, trip, (low, high))
     path = setup["dir"] / "model.params"
     blocks.meas.write_parameters(path, values, blocks.COMMENTS)
     return path

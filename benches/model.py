@@ -560,6 +560,37 @@ def noise_budget(setup, parameters, band, tail):
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
+def parameter_values(setup, lpf, osc, gm, gate, trip, window):
+    """The model's parameter file's values at this corner, from the block runs."""
+    low, high = window
+    phase_per_second = 2 * math.pi * TARGET
+    return {
+        "fref_mhz":           FREF / 1e6,
+        "vmid_v":             lpf["vmid"],
+        "vctrl_min_v":        WINDOW[0],
+        "vctrl_max_v":        WINDOW[1],
+        "f_code0_ghz":        osc["f_code0"] / 1e9,
+        "band_lsb_mhz":       osc["lsb"] / 1e6,
+        "kvco_mhz_v":         osc["kvco"] / 1e6,
+        "kvco_curv":          osc["kvco_curv"],
+        "temp_c":             setup["temp"],
+        "amp_v_per_code":     osc["amp_per_code"],
+        "amp_code0_v":        osc["amp_code0"],
+        "lvl_v":              trip,
+        "sampler_gain_v_rad": abs(osc["gain"]),
+        "sampler_offset_rad": -osc["offset"],
+        "gm_us":              gm["gm"] * 1e6,
+        "pump_window_ns":     gate["tau"] * 1e9,
+        "pump_sat_ua":        gm["sat"] * 1e6,
+        "helper_ua":          (gm["up"] + gm["down"]) / 2 * 1e6,
+        "r1_kohm":            lpf["r1"] / 1e3,
+        "c1_pf":              lpf["c1"] * 1e12,
+        "c2_pf":              lpf["c2"] * 1e12,
+        "preset_ns":          lpf["preset"] * 1e9,
+        "wincmp_ps":          (high - low) / 2 / abs(osc["gain"]) / phase_per_second * 1e12,
+    }
+
+
 def main():
     started = time.time()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -603,32 +634,7 @@ def main():
         print(f"model: loop: {problem}", file=sys.stderr)
         return 1
 
-    phase_per_second = 2 * math.pi * TARGET
-    parameters = {
-        "fref_mhz":           FREF / 1e6,
-        "vmid_v":             lpf["vmid"],
-        "vctrl_min_v":        WINDOW[0],
-        "vctrl_max_v":        WINDOW[1],
-        "f_code0_ghz":        osc["f_code0"] / 1e9,
-        "band_lsb_mhz":       osc["lsb"] / 1e6,
-        "kvco_mhz_v":         osc["kvco"] / 1e6,
-        "kvco_curv":          osc["kvco_curv"],
-        "temp_c":             setup["temp"],
-        "amp_v_per_code":     osc["amp_per_code"],
-        "amp_code0_v":        osc["amp_code0"],
-        "lvl_v":              trip,
-        "sampler_gain_v_rad": abs(osc["gain"]),
-        "sampler_offset_rad": -osc["offset"],
-        "gm_us":              gm["gm"] * 1e6,
-        "pump_window_ns":     gate["tau"] * 1e9,
-        "pump_sat_ua":        gm["sat"] * 1e6,
-        "helper_ua":          (gm["up"] + gm["down"]) / 2 * 1e6,
-        "r1_kohm":            lpf["r1"] / 1e3,
-        "c1_pf":              lpf["c1"] * 1e12,
-        "c2_pf":              lpf["c2"] * 1e12,
-        "preset_ns":          lpf["preset"] * 1e9,
-        "wincmp_ps":          (high - low) / 2 / abs(osc["gain"]) / phase_per_second * 1e12,
-    }
+    parameters = parameter_values(setup, lpf, osc, gm, gate, trip, (low, high))
     params_file = folder / "model.params"
     meas.write_parameters(params_file, parameters, COMMENTS)
 

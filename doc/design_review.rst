@@ -9,7 +9,8 @@ pesspll design review
 The plan was reviewed twice before design work, by reading, and the first transistor loop was
 reviewed once more by running its blocks open and closed at tt, slow, fast and two crossings. Each
 finding below names the failing case, its severity, the fix taken in the design and the test or run
-that must show it fixed. The status column says what exists today. "Not built yet" means that the
+that must show it fixed. The status column says what exists today; its figures come from the
+sign-off run of this revision, on the schematic, or from the model where the row is the model's. "Not built yet" means that the
 part or its test does not exist, and the item stands in signoff/pending.
 
 1. First review of the plan
@@ -30,15 +31,15 @@ The table lists the findings of the first review against the plan.
    * - R1
      - Loop sized on the crossover: the −3 dB point lands near 6 MHz with 1.5 dB peaking
      - major
-     - R1 15 kΩ, C1 30 pF, C2 0.6 pF, sized on the closed-loop magnitude
+     - sized on the closed-loop magnitude with the measured pump on-time: R1 16 kΩ, C1 18 pF, C2 0.4 pF, Gm 20 µS
      - model.bw_mhz and model.peaking_db at every corner; a unit test of the measurement
-     - not built yet
+     - met at every corner: model.bw_mhz 4.84, 4.21, 5.66 MHz and model.peaking_db 0.99, 0.93, 1.06 dB at tt, slow, fast (model bench); the lock range's high end at fast reads 6.61 MHz and stays open; the measurement has unit tests
    * - R2
      - Loop gain spread about 4× over corners
      - major
      - pump gated by the reference's hold phase; Gm set by an rppd degeneration; lvl an rppd ratio of vdd
      - the model bench prints K_d, Kvco and loop gain per corner
-     - circuits in (pump, bias); the print is not built yet
+     - printed: K_d 2.94, 2.44, 3.73 µA/rad and Kvco 74.7, 70.7, 76.4 MHz/V at tt, slow, fast (model bench); the spread is the sampler gain and Kvco, since the tank sits on the start-up tail code
    * - R3
      - div2 loads I alone: 2.5 to 4 ps of systematic skew
      - major
@@ -56,43 +57,43 @@ The table lists the findings of the first review against the plan.
      - major
      - start near lock, print the cost; two runs where over 30 minutes
      - loop.wall_s and loop.closed_run_s; rows lock_count and lock_sign
-     - the whole transistor deck fits in about 15 minutes a corner
+     - the closed run now lasts 420 ns and the loop bench 47 to 54 minutes a corner in CI, past the aim; the two-run form is not built (loop-honest-start, ci-time)
    * - R6
      - Preset on vctrl alone leaves C1 charging through R1
      - major
      - vmid buffer in bias; preset switches on vctrl and on C1's node
      - model.relock_* at every corner
-     - circuits in (bias, lpf); the model is not built yet
+     - met: preset time constant 1.0 to 2.8 ns (model bench, from the window's low end); model.relock_mode_us 1.51, 1.86, 0.85 µs; model.relock_standby_us 2.015 µs at slow stays open
    * - R7
      - Lock and loss-of-lock chatter with the sampling phase
      - major
      - lock on net rotation within a quadrant, count error ≤ 1 and settled; lol on a real slip
      - logic bench cases
-     - not built yet
+     - met in the logic bench: sampling_phase_sweep, cycle_slip and chattering_signs pass (logic bench, RTL and model)
    * - R8
      - Band search residual beyond the varactor's reach
      - major
      - end on the nearer code by the signed fine error; reach rule
      - logic bench case; osc bench prints reach and drift; model case warmed from −40 to 105 °C
-     - not built yet
+     - met in the logic bench: search_below_code_32, search_above_code_28 and warm_minus40_to_105 pass; the osc bench prints reach and drift
    * - R9
      - A lost reference goes unseen
      - major
      - refbuf offset and hysteresis; watchdog against cnt; pready always 1
      - row reference_loss; logic bench cases
-     - reference_loss met at every corner (refloss bench); the logic is not built yet
+     - reference_loss met at every corner (refloss bench); reference_lost and reference_too_fast pass in the logic bench
    * - R10
      - Class-C tank above the kit's 1.6 V
      - critical
      - about 0.3 V a side; tail code counted up from the start-up code
      - row oscillator_stress
-     - not built yet
+     - met at tt, slow, fast and ff, 1.14 V, 105 °C: osc.stress_v 1.474, 1.409, 1.546, 1.539 V (osc bench); not measured at ss, 1.26 V, −40 °C, where the calibration fails
    * - R11
      - Standby cuts an output pulse
      - major
      - obuf park latch clocked by divq steers the tail
      - row glitch_free; a model assertion
-     - obuf circuit in; the glitch bench is not built yet
+     - obuf circuit in; the model asserts no code change while unparked (model_invariants met); the glitch bench is not built yet
 
 2. Second review of the plan
 ============================
@@ -114,19 +115,19 @@ The second review added three cases. Each held for the plan.
      - critical
      - the tail DAC is fed from vdd/4 across rppd (bias output ib_vco), flat in temperature
      - osc bench: stress, start-up and bandwidth at each temperature end with the tail code calibrated at the other
-     - circuit in (bias, vco); the bench is not built yet
+     - rows tail_temperature_stress and tail_temperature_start on the osc bench; the loop bandwidth on the other end's code is not run
    * - S2
      - A reference dropout or standby request during the first search relocks on codes never found
      - major
      - a valid bit for each mode; with the bit clear, standby exit, reference return and mode change rerun start-up
      - logic bench: dropout during the first search, standby during the first search
-     - not built yet
+     - met in the logic bench: dropout_in_first_search and standby_in_first_search pass
    * - S3
      - The band search ends on one of the last two codes tried, which often do not bracket the target
      - major
      - keep the signed fine errors of the closest code found low and the closest found high, and end on the smaller
      - logic bench: targets just below code 32 and just above a multiple of four
-     - not built yet
+     - met in the logic bench: search_below_code_32 and search_above_code_28 end on the nearer code; the fault search_last_code fails them
 
 3. Review of the first transistor loop
 ======================================
@@ -149,40 +150,40 @@ The first loop on transistors was run open and closed at tt, slow, fast and the 
      - critical
      - clock wincmp inside the pump window, after the hold and before eq
      - wincmp decisions on a swept held error at the hold nodes' common mode at every corner; the loop bench prints settled while locked
-     - not built yet
+     - wincmp clocked by pgate; wincmp bench at every corner: window 2.79, 2.87, 3.18 ps at tt, slow, fast, so fast misses the 3 ps row; the loop bench reads settled low in 16 of 20 periods at tt (lock_settled open)
    * - L2
      - The dummy pair's hold nodes lack the pump's and wincmp's gates and wire, so the tank runs 12.4 MHz lower while the main pair tracks, a −34 dBc spur at 6.4 GHz
      - major
      - replicas of every gate and wire of the main hold nodes on the dummy's
      - a short deck at each corner (track-to-hold split under 2 MHz); later the spur bench
-     - not built yet
+     - dummy hold nodes carry replicas of the pump's and wincmp's input devices; split −0.70, −0.22, −0.86 MHz at tt, slow and ff, 1.14 V, 105 °C (osc bench); the spur bench is not built yet
    * - L3
      - The bank spans 5.94 to 7.30 GHz at tt and misses 6.15 GHz at fast; a 50 MHz step at the carry from 31 to 32
      - major
      - recentre and narrow the bank to about 0.9 GHz with equal steps at the carries, covering the crossings
      - osc rows at every corner; the crossings as rows of the project's configuration
-     - not built yet
+     - met at tt, slow, fast and ff, 1.14 V, 105 °C: the bank spans 5.82 to 6.77 GHz at tt with the carry step 18.0 MHz (osc bench); at ss, 1.26 V, −40 °C the calibration fails first
    * - L4
      - Kvco changes tenfold across the control window (17.6 to 181 MHz/V at tt)
      - major
      - centre the varactor's C–V transition on vmid; Kvco within ±20 % over the window that lock uses
      - osc bench prints Kvco along the window; model bench bandwidth and peaking at both ends of the lock range
-     - not built yet
+     - open: four staggered varactor slices give 62 to 76 MHz/V at vmid, but the spread within the reach is 66.5 % at tt and 32.7 % at ff, 1.14 V, 105 °C (row kvco_flatness)
    * - L5
      - The drain reaches 1.77 V to bulk at fast on tail code 12; the pair conducts for about 250° at tt
      - critical
      - amplitude with vdd + A + one tail LSB ≤ 1.5 V at 1.26 V, a finer tail LSB, a lower gate bias
      - oscillator_stress at every corner and tail code; osc bench prints amplitude and conduction angle
-     - not built yet
+     - stress met (osc.stress_v ≤ 1.546 V at fast); the pair still conducts for 251 to 343 degrees, so class C is open (review-class-c)
    * - L6
      - The loop bench starts from the holding voltage of a closed probe run, with the helper tied off
      - major
      - start from vmid on vctrl and C1, the band search's code and a phase error, with the RTL's helper and lock detection in the run
      - the lock rows from that start; the bench prints the start's frequency error
-     - not built yet
+     - partial: band code by the search rule at vmid, tail code by the calibration rule, start error printed (2.8, 6.9, 0.55 MHz); the start from vmid with the RTL through d_cosim is not built (loop-honest-start)
    * - L7
      - The closed run ends while the slow pole (about 400 ns) still moves, so hold_pp measures drift
      - major
      - judge hold against a settled lock point; set ζ near 1.1 with the zero higher
      - the lock runs print their final drift; the model bench prints ζ, the slow pole and the bandwidth at every corner
-     - not built yet
+     - met: the closed run extends until the lock point drifts under 0.2 ps (0.024, 0.159, 0.173 ps); ζ 1.25, 1.30, 1.21 and slow pole 234, 294, 183 ns at tt, slow, fast (model bench)

@@ -3,21 +3,41 @@
 ## 1. Description
 
 pesspll is a sub-sampling PLL that gives the DRAM PHY quadrature clocks of 3.2 GHz (mode A) or
-3.1 GHz (mode B) from a 200 MHz reference, on IHP SG13G2 at 1.2 V ±5 % over −40 to 105 °C. A class-C
-LC oscillator runs at 6.4 or 6.2 GHz, the 32nd or 31st harmonic of the reference. Its tank is
-sampled directly on the reference's falling edge, and the held differential voltage drives a gated
+3.1 GHz (mode B) from a 200 MHz reference, on IHP SG13G2 at 1.2 V ±5 % over −40 to 105 °C. An LC
+oscillator with a class-C style core (an NMOS pair with capacitively coupled gates and a tail
+capacitor) runs at 6.4 or 6.2 GHz, the 32nd or 31st harmonic of the reference. Its tank is sampled
+directly on the reference's falling edge, and the held differential voltage drives a gated
 transconductance pump into a passive second-order filter. No divider is in the phase path, so the
-divider's and pump's noise are not multiplied by N². A CML divide-by-two makes the quadrature
+dividers' and pump's noise are not multiplied by N². A CML divide-by-two makes the quadrature
 outputs, and a second divide-by-two and a TSPC divide-by-16 give the control logic a 100 MHz count.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices. The control logic, the
-real-number model, the drawn divider and the remaining benches are not built yet; section 7 lists
-them.
+The control logic (rtl/, synthesisable SystemVerilog) starts the PLL, calibrates the oscillator's
+tail current, searches the band of both modes, helps the loop pull in, flags lock and loss of lock,
+parks the outputs around every code change and keeps both modes' codes through standby. A
+real-number model of the analog blocks (model/) runs around the same RTL in Icarus.
 
-## 2. Ports
+Every analog block is a hand-written SPICE subcircuit on the kit's devices (sg13_lv_nmos,
+sg13_lv_pmos, rppd, cap_cmim), simulated with junction areas and the estimated wire loads of
+circuits/wires.spice. No block is drawn yet, so no figure in this datasheet comes from an extracted
+layout. Each figure names its run and says whether it comes from the schematic or the model.
 
-The table lists the ports of the top-level subcircuit pesspll (circuits/pesspll.spice). The IP's
-own pins are refin, the four clock outputs and the supply; the others face the control logic.
+## 2. Block diagram
+
+```
+ refin ─50Ω─► refbuf ─clk_s, clk_sb, eq─► sampler ─vsp,vsn─► pump ─► lpf ─vctrl─► vco ◄── coil (pi, Q 10)
+                │        pgate ─────────────┬────────────────┘  ▲              │ outp, outn
+                │                           └─► wincmp ─settled─┼──► logic     ├─► pkdet ─cmp────► logic
+                │                                    bias ──────┘ vmid, ib_*   │
+                └─ ref200 ─► logic (clk100 = ref200 / 2)                       └─► divq ─I,Q─┬─► obuf ─► clk_i±, clk_q±
+                                                   logic ◄── cnt ◄── tspc16 ◄── div2 ◄── qbuf ◄┘
+                                                   logic ◄── sgn_i, sgn_q ◄── iqsamp ◄── qbuf (dummy div2 on Q)
+   logic ─► band[5:0], tail[4:0], preset, up, dn, park, en, en_pump; lock, lol; APB register port
+```
+
+## 3. Ports
+
+The IP's own pins are refin, the four clock outputs and the supply. The table lists the ports of the
+analog top level (circuits/pesspll.spice) that face the control logic as well.
 
 | port | direction | function |
 |---|---|---|
@@ -28,60 +48,243 @@ own pins are refin, the four clock outputs and the supply; the others face the c
 | en_pump | in | enables the pump; low during band search and standby |
 | park | in | parks obuf with the I and Q outputs low (retimed inside by divq's clocks) |
 | preset | in | ties vctrl and C1's node to vmid |
-| up, dn | in | helper currents of 5 µA into or out of vctrl, during the pump window only |
+| up, dn | in | helper currents of 10 µA into or out of vctrl, during the pump window only |
 | band0 … band5 | in | bank code, binary; a higher code adds capacitance and lowers the frequency |
-| tail0 … tail4 | in | tail current code, about 100 µA a step |
+| tail0 … tail4 | in | tail current code: a base of 44 ib_vco plus one ib_vco (20 µA at tt) a code |
 | clk100 | in | the logic's 100 MHz clock (reference / 2), clocking pkdet and iqsamp |
 | ref200 | out | buffered reference for the logic |
 | cnt | out | oscillator / 64: 100 MHz in mode A, 96.875 MHz in mode B |
-| cmp | out | high when the tank's amplitude is above 0.3 V a side (pkdet against lvl) |
-| settled | out | high when the held phase error is within ±60 mV (about ±3 ps), decided at the end of each pump window |
+| cmp | out | high when the tank's amplitude is above lvl (about 0.18 V a side at tt) |
+| settled | out | high when the held phase error lies within wincmp's window (about ±22 mV, ±2.8 ps), decided inside the pump window |
 | sgn_i, sgn_q | out | signs of the I and Q clocks, sampled on clk100 |
 | vdd, vss | supply | 1.2 V ±5 %; analog and logic share it |
 
-## 3. Operation
+The control logic's top module is pesspll_ctrl (rtl/pesspll_ctrl.sv). Its clock domains are given
+below, followed by its ports.
+
+| domain | clock | holds |
+|---|---|---|
+| control | clk100 = ref200 / 2, made in the logic | sequencer, calibration, band search, helper, lock detector |
+| counter | cnt, the oscillator / 64 from tspc16 | Gray counter of cnt edges, reference watchdog |
+| register | pclk | APB register port |
+
+Signals cross between domains only through two-flop synchronisers: static control bits, the Gray
+count, toggles for single events, and the codes, which are static while they are read. The divider
+that makes clk100 has its reset released on ref200, and the clk100 domain's reset is released on
+clk100. With neither clock running, every output keeps its reset value.
+
+The table lists the ports of pesspll_ctrl. The analog names match circuits/pesspll.spice, where
+band[5:0] and tail[4:0] appear as band0 … band5 and tail0 … tail4.
+
+| port | direction | domain | function |
+|---|---|---|---|
+| ref200 | in | – | buffered reference from refbuf |
+| rst_n | in | async | reset, active low; holds en low |
+| pclk, psel, penable, pwrite, paddr[3:0], pwdata[7:0] | in | pclk | APB register port |
+| prdata[7:0] | out | pclk | read data, valid in the access phase |
+| pready | out | – | tied high: no wait states |
+| cnt | in | – | oscillator / 64 from tspc16 |
+| cmp | in | clk100 | pkdet: tank amplitude above lvl |
+| settled | in | async | wincmp: held phase error inside its window |
+| sgn_i, sgn_q | in | clk100 | iqsamp: signs of the I and Q clocks |
+| clk100 | out | – | 100 MHz, the logic's clock, also clocking pkdet and iqsamp |
+| band[5:0] | out | clk100 | bank code; a higher code lowers the frequency |
+| tail[4:0] | out | clk100 | tail current code |
+| preset | out | clk100 | vctrl and C1 to vmid |
+| up, dn | out | clk100 | helper current into or out of vctrl |
+| park | out | clk100, cnt | parks obuf |
+| en | out | pclk, clk100 | enables bias, refbuf, oscillator, dividers and obuf |
+| en_pump | out | clk100 | enables the pump |
+| lock | out | clk100, cnt | locked |
+| lol | out | clk100, cnt | loss of lock, sticky until STATUS is read |
+
+The analog side shares en between refbuf and the blocks that standby stops, so the logic's own clock
+stops in standby. en is therefore formed outside clk100: it falls when the sequencer has parked the
+output and disarmed the watchdog while the standby bit is set, and it rises as soon as the standby
+bit is cleared from pclk. lock, lol, park, up and dn are also gated directly by the watchdog, since
+a lost reference stops clk100.
+
+## 4. Register map
+
+The register port is APB with a 4-bit address and 8-bit data. Writes to read-only registers and
+reads of unused addresses (0x7 to 0xF) have no effect and return 0. Status and codes are
+synchronised into pclk, so a read shows them two pclk cycles late, and as 0 until pclk has run two
+cycles after reset.
+
+| address | name | access | reset | bits |
+|---|---|---|---|---|
+| 0x0 | CTRL | read, write | 0x0C | 0 mode (0: 6.4 GHz, 1: 6.2 GHz), 1 standby, 2 helper enable, 3 output enable |
+| 0x1 | STATUS | read; a read clears lol | 0x00 | 0 lock, 1 lol, 2 calibration failure, 3 band failure, 4 reference lost, 5 mode A valid, 6 mode B valid, 7 mode in use |
+| 0x2 | STATE | read | 0x00 | 3:0 sequencer state: 0 to 8 as in section 5, 9 park, 10 disarm, 11 standby, 12 reference lost, 13 failure |
+| 0x3 | BAND_A | read | 0x20 | 5:0 band code of mode A |
+| 0x4 | TAIL_A | read | 0x08 | 4:0 tail code of mode A |
+| 0x5 | BAND_B | read | 0x20 | 5:0 band code of mode B |
+| 0x6 | TAIL_B | read | 0x08 | 4:0 tail code of mode B |
+
+Output enable low keeps obuf parked after lock. Helper enable low leaves the loop to pull in alone.
+
+## 5. Start-up sequence
+
+After reset is released the logic runs the whole sequence below without any register access. A mode
+written to CTRL within the bias wait is the selected mode; both modes are calibrated and searched,
+the other mode first, so the selected mode's codes are the last applied. vctrl and C1 stay preset to
+vmid until acquisition begins, and the output stays parked until lock.
+
+The table gives each step, its duration in clk100 cycles, and its times from reset release in the
+model's cold start (model/scenarios.sv with model/params_default.txt, mode A selected; model, not
+transistors).
+
+| state (STATE) | step | duration | model, default parameters |
+|---|---|---|---|
+| BIAS (0) | en high, band 32, tail at its start code 8; bias and oscillator start | 50 cycles | 0 to 0.54 µs (reset synchronisers included) |
+| CAL (1) | tail counts up by one code every 7 cycles until cmp is high | 7 cycles a code | 0.54 to 0.61 µs (tail 8 passes at once) |
+| SEARCH_SET, SEARCH_MEASURE (2, 3) | binary search of mode B: six trial codes, each counted for 64 cycles | 71 cycles a trial | 0.61 to 4.87 µs |
+| SEARCH_END, RECHECK (4, 5) | the nearer code; amplitude re-checked at it, tail raised if needed | 8 cycles or more | 4.87 to 4.95 µs |
+| as above | binary search and re-check of mode A | | 4.95 to 9.29 µs |
+| PRESET (6) | the selected mode's codes, preset held | 5 cycles | 9.29 to 9.35 µs |
+| ACQUIRE (7) | preset released, pump on, helper outside its dead zone | until lock | 9.35 to 10.16 µs |
+| LOCKED (8) | lock high; obuf unparked the next cycle | | lock at 10.155 µs |
+
+The cold lock, from reset release to lock, is 10.155 µs in that run (model, default parameters;
+limit 12 µs). The model bench repeats it with block measurements at each corner. The plot
+doc/model_cold_lock.png shows the run's band code, frequency and vctrl; model/plot_cold.py makes
+it from the same scenario.
+
+Each search trial sets the band code, waits 5 cycles, then counts cnt edges over 64 cycles against
+64 (mode A) or 62 (mode B), and counts the rotation of the quadrant that (sgn_i, sgn_q) gives.
+Harmonics lie 2 counts apart. A count error of one or more decides the direction; a zero count error
+leaves it to the sign of the rotation. The trial is kept (a higher code) when the oscillator runs
+fast. A count reads one high or low depending on where the window falls, so the rotation measures
+the error (0.78 MHz a quadrant in 64 cycles) whenever the count error is zero, or one with the same
+sign as the rotation, and no two-quadrant step was seen. A rotation against a count error of one is
+aliased, 100 to 200 MHz away. The search then ends on the nearer, by rotation, of the closest code
+found fast and the closest found slow; code 0 is measured as a seventh trial when no trial ran fast.
+A chosen code with no valid rotation, or with a rotation beyond 24 quadrants (about 19 MHz, the
+varactor's reach), is a band failure.
+
+The calibration fails when cmp is still low with the tail at 24, the highest code the stress row
+allows. Either failure sets its STATUS bit, clears both valid bits, sets the tail back to 8, holds
+preset, turns the pump off and keeps the output parked. Setting and clearing standby starts the
+sequence again.
+
+## 6. Lock, loss of lock and the helper
+
+Lock is flagged when, for 32 consecutive cycles, settled has been high and the net quadrant rotation
+has stayed within one quadrant, and the last 64-cycle count is within one of its target. The helper
+acts on 32-cycle blocks: a block whose rotation exceeds one quadrant drives up (a slow oscillator)
+or dn for four cycles a quadrant, at most one block. Inside the dead zone, one quadrant in 32 cycles
+or about 1.6 MHz, the helper is silent. The helper's current also crosses R1 and pulls the
+oscillator by up to a cycle while it runs, so the block that holds a helper pulse is never judged,
+and the helper acts at most every other block.
+
+lol is set, and lock dropped, when the rotation over the last two blocks reaches two quadrants (one
+VCO cycle, a real slip) or a 64-cycle count is two or more from its target. A slip returns to
+ACQUIRE with the codes kept and the output running. A wrong count clears the mode's valid bit and
+runs the start-up sequence for it, with the output parked. One-quadrant chatter of the signs and a
+slow drift of iqsamp's sampling phase, which turns the quadrants, set neither flag. lol stays high
+until STATUS is read.
+
+A two-quadrant step between two samples has no sign. It is never counted, so a slip faster than two
+clk100 cycles would not be seen by the rotation.
+
+## 7. Modes, standby and reference loss
+
+### 7.1 Modes
+
+Mode A locks to the 32nd harmonic (6.4 GHz, outputs at 3.2 GHz), mode B to the 31st (6.2 GHz, 3.1
+GHz). Writing the other mode to CTRL while locked or acquiring parks the output, waits 4 cycles,
+applies that mode's codes with preset for 5 cycles, and acquires. With that mode's valid bit clear,
+the start-up sequence runs from the calibration instead. In the model run of section 5, a mode
+change took 1.500 µs from 6.4 to 6.2 GHz and 0.930 µs back (model, default parameters; limit 2 µs).
+
+### 7.2 Standby
+
+Setting the standby bit parks the output, waits 4 cycles, disarms the watchdog for 8 cycles, and
+then lets en fall. The oscillator, dividers, pump, bias and refbuf stop, and with refbuf the logic's
+clock. Band and tail codes of both modes are held. The register port keeps working on pclk.
+
+Clearing the standby bit raises en at once. When clk100 runs again the logic waits the bias and
+oscillator start-up (50 cycles, preset held), applies the selected mode's codes and acquires. A
+standby entered before both modes are valid, during the first search for instance, runs the
+start-up sequence on exit. In the model run of section 5, the exit took 1.415 µs from the write to
+lock (model, default parameters; limit 2 µs): 0.51 µs is the start-up wait and 0.81 µs the loop
+settling from vmid. With the architecture's first-cut loop (R1 15 kΩ, C1 30 pF, the first-cut set
+of section 15) the same scenarios gave 2.015 µs, above the limit, because that loop's slow pole
+of about 400 ns needs 1.41 µs to settle from vmid.
+
+### 7.3 Reference loss
+
+The watchdog, in the cnt domain, counts the edges of a copy of the reference divided by 8 (toggling
+every 4 clk100 cycles) over windows of 64 cnt cycles: 16 edges are expected, 13.7 to 17.5 with the
+oscillator anywhere from 7.45 to 5.85 GHz. Fewer than 11 or more than 21 edges in a window mark the
+reference lost, so a stopped, halved or doubled reference is caught. lock then falls, park rises and
+up and dn fall at once, without clk100, and lol is set if the loop was locked. The pump has no pgate
+edges, so vctrl holds and the oscillator runs on in holdover. The register port keeps answering, and
+STATUS shows the loss.
+
+When the reference returns, the logic holds the output parked until a window has the right count,
+then relocks as from standby, with no start-up wait. With a mode's valid bit clear, during the first
+search for instance, the start-up sequence runs instead. A reference that runs fast or slow speeds
+or slows clk100 too, and in lock the 64-cycle count usually sees it before the watchdog: lol is set,
+the mode's valid bit is cleared, and its calibration and search run again once the reference is
+right. The codes are parked within two watchdog windows (about 1.4 µs at the bank's lowest
+frequency) of the last reference edge.
+
+## 8. Analog operation
 
 The reference enters refbuf through a coupling capacitor onto a comparator with about 50 mV of
 offset and 30 mV of hysteresis, so a stopped reference leaves every output still. refbuf makes four
 phases in each 5 ns period: eq shorts the sampler's hold pair for about 0.2 ns after the reference
 rises, clk_s then tracks the tank until the reference falls (the sampling instant), and pgate opens
 the pump from 0.2 ns after that instant until the reference rises again. The pump's pulse width is
-thus the reference's half period less a guard, and the loop's gain does not depend on gate delays.
+thus the reference's half period less a guard, so the loop's gain does not depend on gate delays.
+The pump's mirrors keep it conducting for about 3.2 to 3.5 ns in all (doc/notes/pump-window-memory.md),
+and the loop is sized on that measured on-time.
 
 The sampler is coupled to the tank by 60 fF a side and holds on 12 fF (C_tank/50). A dummy pair
 tracks while the main pair holds, so the tank always sees one pair, and each pair is shorted across
-before it reconnects. In lock the sampling instant sits on the falling zero crossing of
-v(outp) − v(outn), offset by the switch's turn-off and tracking delays (section 5).
+before it reconnects. The dummy's hold nodes carry replicas of the pump's input device and of
+wincmp's two input devices with their wire loads, so the tank sees the same load in both phases.
+wincmp decides on the held error inside the pump window, after the hold and before eq, and raises
+settled when the error lies within its window.
 
-The pump is a PMOS pair degenerated by rppd, so Gm·R1 tracks the filter's resistor; both of its
-output devices are mirrors, so it works over the whole control window (0.3 to 0.9 V). The filter is
-R1 = 15 kΩ in series with C1 = 30 pF, with C2 = 0.6 pF across, on rppd and cap_cmim.
+The pump is a PMOS pair degenerated by rppd (Gm about 20 µS), so Gm·R1 tracks the filter's resistor;
+both of its output devices are mirrors, so it works over the whole control window (0.3 to 0.9 V).
+The helper's up and dn currents of 10 µA pass through the same gate, so with no reference edges there
+is no current at all. The filter is R1 = 16 kΩ in series with C1 = 18 pF, with C2 = 0.4 pF across
+(plus about 70 fF of loads), on rppd and cap_cmim. preset closes transmission gates from vctrl and
+from C1's node to vmid, with Ron·C of 1.2 and 2 ns.
 
-The oscillator is an NMOS cross-coupled pair whose gates are coupled from the opposite drains by
-cap_cmim and biased at 0.75 vdd through rppd, over a tail DAC with a 2 pF tail capacitor. The tail
-DAC is fed from vdd/4 across rppd (ib_vco), which is flat in temperature, so a tail code held
-through a temperature change keeps the tank's amplitude. The bank has six binary bits of about
-4.65 fF a unit across the tank; one small inversion-mode NMOS varactor on each side (rfmode=1) tunes
-the loop. The coil is a 2 nH pi model with a Q of 10 at 6.4 GHz.
+The oscillator is an NMOS cross-coupled pair (48 µm a side) whose gates are coupled from the opposite
+drains by 250 fF of cap_cmim and biased at 0.7 vdd through rppd, over a tail DAC with a 2 pF tail
+capacitor. The tail DAC mirrors ib_vco (20 µA at tt: 17 µA from the constant-gm core and 3 µA from
+vdd/4 across rppd) with a base of 44 ib and one ib a code. The bank has six binary bits of 3.6 fF a
+unit across the tank, with bits 0 to 4 drawn larger than binary so that the carry from code 31 to 32
+is never the largest step. Four gate-coupled inversion-mode varactor slices a side (sg13_lv_nmos with
+rfmode=1), biased from taps at 0.6, 0.73, 0.87 and 1.0 vdd, stagger their C–V transitions across the
+control window. The coil is a 2 nH pi model with a Q of 10 at 6.4 GHz and its centre tap at vdd.
 
-The start-up sequence, calibration, band search, lock detection, standby and register port belong
-to the control logic, which is not built yet. Until it is, the loop bench holds the codes and
-enables with kit tie cells and divides ref200 by two with one kit flip-flop.
+The tank's amplitude is held to about 0.18 V a side at tt by the device-stress limit: vdd plus the
+amplitude plus one tail step must stay within 1.5 V at the fast corner. At that amplitude the pair
+conducts for most of the cycle (section 12), so the core is not yet in class C; the cause and the
+candidate fixes are in doc/notes/vco-class-c-angle.md.
 
-## 4. Blocks
+## 9. Blocks
 
-The table gives each block, its supply power at tt and the run that measured it. Design-time decks
-are in benches/; their figures come from the schematic with estimated wire loads.
+The table gives each block with its supply power at tt and the run that measured it. Design-time
+decks are in benches/; their figures come from the schematic with estimated wire loads. The blocks
+changed in this revision (vco, pump, lpf, sampler, wincmp, bias) were not measured one by one again;
+the whole analog supply power is the loop bench's 14.48 mW at tt.
 
 | block | function | power at tt | run |
 |---|---|---|---|
-| bias | constant-gm reference, seven 20 µA outputs, vmid buffer, lvl | 0.59 mW | benches/bias.sp (operating point) |
+| bias | constant-gm reference, 20 µA outputs, vmid buffer, lvl | 0.59 mW | benches/bias.sp, before this revision's ib_vco change |
 | refbuf | reference input and sampling phases | 0.37 mW | benches/refbuf.sp |
-| vco | class-C core, bank, tail DAC, varactor | about 2.0 mW at tail code 12 | estimate: the loop bench's 14.9 mW less the other rows |
-| sampler | sampling switches, dummy pair, equalisers | no static power | – |
-| pump | gated transconductor, helper currents | 0.03 mW | benches/pump.sp |
-| lpf | loop filter with preset switches | none | benches/lpf.sp |
-| wincmp | window comparator on the held error | 0.023 mW | benches/wincmp.sp |
+| vco | core, bank, tail DAC (about 1.0 mA at code 8), varactor slices | not measured alone | – |
+| sampler | sampling switches, dummy pair with replica loads, equalisers | no static power | – |
+| pump | gated transconductor, helper currents | not measured alone | – |
+| lpf | loop filter with preset switches | none | – |
+| wincmp | window comparator on the held error, clocked by pgate | not measured alone | – |
 | pkdet, cmp | tank peak detector and comparator | 0.045 mW | benches/pkdet.sp |
 | divq | CML divide-by-two, I and Q | 2.55 mW | benches/chain.sp |
 | qbuf | matched CML buffers on I and Q | 1.00 mW | benches/chain.sp |
@@ -90,75 +293,229 @@ are in benches/; their figures come from the schematic with estimated wire loads
 | iqsamp | two comparators on I and Q | 0.008 mW | estimate from benches/cmp.sp |
 | obuf | pre-drivers, parkable CML output buffers into 150 fF | 5.85 mW | benches/obuf.sp |
 
-## 5. Loop parameters
+## 10. Loop parameters
 
-The table gives the loop's parameters at tt as the loop bench measured them on the schematic,
-beside the plan's first-cut numbers.
+The model bench (benches/model.py) measures the blocks with short transistor runs at each corner and
+fits the loop from them. The table gives its figures from the sign-off run of this revision
+(model bench, schematic with estimated wire loads). K_d = A_s·Gm·τ·f_ref, with A_s the sampler's gain
+and τ the pump's measured on-time. The loop is modelled in the oscillator's phase with the pump's
+on-time and delay (doc/notes/loop-dynamics.md).
 
-| parameter | loop bench, tt | plan |
-|---|---|---|
-| band code for 6.4 GHz | 36 | 32 (middle) |
-| tail code | 12 (1.2 mA) | calibrated |
-| vctrl for 6.4 GHz, open loop / refined in closed loop | 0.541 / 0.564 V | 0.6 V (vmid) |
-| Kvco at that vctrl | 72 MHz/V | 70 MHz/V |
-| sampler gain A_s (held differential voltage per radian) | 0.31 V/rad | 0.5 V/rad |
-| pump Gm (benches/pump.sp, 0.6 V) | 17.8 µS | 13 µS |
-| pump window τ (benches/refbuf.sp) | 2.24 ns | 2.3 ns |
-| K_d = A_s Gm τ f_ref | 2.5 µA/rad | 3 µA/rad |
-| R1, C1, C2 | 15 kΩ, 30 pF, 0.6 pF | same |
-| lock point: tank crossing less sampling instant | −19.2 ps (open-loop fit), −22.1 ps (closed) | – |
+| parameter | tt | slow | fast |
+|---|---|---|---|
+| band code for 6.4 GHz, tail code | 23, 8 | 11, 8 | 38, 8 |
+| tank amplitude a side | 0.229 V | 0.219 V | 0.245 V |
+| sampler gain A_s | 0.215 V/rad | 0.200 V/rad | 0.237 V/rad |
+| pump Gm, on-time τ | 19.9 µS, 3.44 ns | 18.4 µS, 3.30 ns | 22.9 µS, 3.44 ns |
+| K_d | 2.94 µA/rad | 2.44 µA/rad | 3.73 µA/rad |
+| Kvco at vmid | 74.7 MHz/V | 70.7 MHz/V | 76.4 MHz/V |
+| R1, C1, C2 as measured at tt | 16.0 kΩ, 18.1 pF, 0.39 pF | – | – |
+| fn, ζ, zero | 1.37 MHz, 1.25, 0.55 MHz | 1.16 MHz, 1.30, 0.45 MHz | 1.65 MHz, 1.21, 0.68 MHz |
+| slow pole | 234 ns | 294 ns | 183 ns |
+| −3 dB of \|H\| at vmid | 4.84 MHz | 4.21 MHz | 5.66 MHz |
+| peaking at vmid | 0.99 dB | 0.93 dB | 1.06 dB |
+| −3 dB at the lock range's low and high ends | 4.75, 4.94 MHz | 5.37, 3.10 MHz | 4.70, 6.61 MHz |
+| peaking at the ends | 1.01, 0.98 dB | 0.80, 1.16 dB | 1.20, 0.96 dB |
 
-K_d·R1·Kvco puts the open-loop crossover near 2.7 MHz at tt. The sampler's gain is below the plan's:
-the hold node carries the pump's and wincmp's gates, and the switch's resistance delays and damps
-the tracked signal. Gm was raised so that K_d stays near the plan's (2.5 against 3 µA/rad). The model bench, not built yet, will fit the loop's response
-from these block measurements at every corner.
+The lock range's high end at fast misses the 3 to 6 MHz row (6.61 MHz). Kvco rises to 88 MHz/V
+there, and the tank sits at 0.245 V a side because pkdet already trips at the start-up tail code, so
+the loop gain spreads about 2.5 to 1 over the corners and the lock range.
 
-## 6. Results
+## 11. Electrical figures
 
-The table lists every row of the specification, its limit, the figure measured at tt and the run
-that made it. The loop and refloss figures are those of `signoff run signoff/pesspll.toml` in
-`make test`; `make lock` and separate runs of the loop bench at slow and fast gave the same figures
-to every printed digit, since every run is deterministic. All figures so far come from the
-schematic with estimated wire loads; none comes from the model or from an extracted layout.
+The table lists every row of the specification with its figure at each corner, the run that made it
+and its source. "Sign-off run" is `signoff run signoff/pesspll.toml` of this revision in a clean
+clone, as CI runs it. No figure comes from an extracted layout.
 
-| row | limit | figure at tt | run | status |
+| row | limit | tt | slow | fast | run, source |
+|---|---|---|---|---|---|
+| tuning_low (osc.fmin_ghz) | ≤ 6.15 GHz | 5.818 | 5.633 | 6.031 | osc bench, schematic |
+| tuning_high (osc.fmax_ghz) | ≥ 6.45 GHz | 6.769 | 6.597 | 6.965 | osc bench, schematic |
+| band_overlap (osc.overlap_min_mhz) | ≥ 0 MHz | 19.3 | 15.8 | 22.6 | osc bench, schematic |
+| oscillator_stress (osc.stress_v) | ≤ 1.6 V | 1.474 | 1.409 | 1.546 | osc bench, schematic |
+| cold_lock (model.cold_lock_us) | ≤ 12 µs | 10.37 | 10.91 | 10.24 | model bench, model |
+| relock_standby (model.relock_standby_us) | ≤ 2 µs | 1.635 | 2.015 (missed) | 1.265 | model bench, model |
+| relock_mode (model.relock_mode_us) | ≤ 2 µs | 1.51 | 1.86 | 0.85 | model bench, model |
+| model_invariants (model.assert_failures) | 0 | 0 | 0 | 0 | model bench, model |
+| loop_bandwidth (model.bw_mhz) | 3 to 6 MHz | 4.84 | 4.21 | 5.66 | model bench, model fitted to the schematic |
+| loop_peaking (model.peaking_db) | ≤ 1.5 dB | 0.99 | 0.93 | 1.06 | model bench, model fitted to the schematic |
+| jitter (model.jitter_ps) | ≤ 1.5 ps at slow | 0.313 | 0.327 | 0.256 | model bench, noise budget on the schematic (estimate) |
+| lock_typical, lock_corners (loop.hold_pp_ps) | ≤ 2 ps | 0.039 | 0.156 | 0.182 | loop bench, schematic |
+| lock_typical_settle, lock_corners_settle (loop.settle_ns) | ≤ 1000 ns | 153.9 | 134.1 | 178.8 | loop bench, schematic |
+| lock_count (loop.count_error) | 0 | 0 | 0 | 0 | loop bench, schematic |
+| lock_sign (loop.correction_sign) | 1 | 1 | 1 | 1 | loop bench, schematic |
+| power (loop.power_mw) | ≤ 33 mW at tt | 14.48 | 12.42 | 15.40 | loop bench, schematic |
+| model_agreement (loop.model_err_pct) | ≤ 20 % | 40.2 (missed) | 168.7 (missed) | 36.8 (missed) | loop bench, schematic against model |
+| reference_loss (refloss.edges) | 0 | 0 | 0 | 0 | refloss bench, schematic |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 21, 0 | | | logic bench, RTL and model in Icarus |
+| ref_spur, quadrature, divider range, output_swing, glitch_free | see limits | not built | | | – |
+| power_logic and the logic's flow rows | see limits | not built | | | – |
+
+The osc rows at fast, and every osc figure of this table, come from `signoff sim signoff/pesspll.toml
+osc --corner tt,slow,fast` of this revision, because the sign-off run's osc bench was voided by a
+stalled time step in its stress runs and stopped by its time-out at fast; the stress runs now start
+on a finer step. The project's own rows add the crossings of the ranges, the tail code calibrated at
+one temperature end and run at the other, Kvco's flatness, the sampler's track-to-hold split, the
+loop response at the ends of the lock range, wincmp's window, and settled and drift in lock; the
+sign-off report (build/signoff/pesspll/spec/table.md) lists them all, and signoff/pending lists those
+missed.
+
+The loop bench runs the whole transistor deck at each corner. It picks the band code by the logic's
+search rule from open-loop runs at vmid (start error 2.8 MHz at tt, 6.9 MHz at slow, 0.55 MHz at
+fast), takes the tail code by the calibration's rule, refines vctrl with a 50 ns probe run, and
+starts the closed run from a phase displaced 0.3 rad. The closed run lasts until the lock point moves
+less than 0.2 ps over the judged window (420 ns at every corner; drift 0.024, 0.159 and 0.173 ps).
+The start from vmid with the logic acting in the deck is not built (signoff/pending, loop-honest-start).
+doc/lock_tt.png shows the run at tt. Loop power is the analog blocks' supply power over the last 20
+reference periods.
+
+## 12. Oscillator
+
+The osc bench (benches/osc.py) runs every band code at both ends of the control window with the
+oscillator's real loads (sampler with dummy, pump and wincmp inputs, pkdet, divq, qbuf), after a
+calibration by the logic's rule. The table gives its figures (osc bench, schematic).
+
+| figure | tt | slow | fast | ff, 1.14 V, 105 °C |
 |---|---|---|---|---|
-| lock_typical (loop.hold_pp_ps) | ≤ 2 ps | 0.216 ps | loop bench, tt, schematic | met |
-| lock_typical_settle (loop.settle_ns) | ≤ 1000 ns | 78.9 ns | loop bench, tt, schematic | met |
-| lock_corners (loop.hold_pp_ps) | ≤ 2 ps | slow 0.534 ps, fast 0.023 ps | loop bench at slow and fast, schematic | met |
-| lock_corners_settle (loop.settle_ns) | ≤ 1000 ns | slow 99.1 ns, fast 68.8 ns | loop bench at slow and fast, schematic | met |
-| lock_count (loop.count_error) | 0 | 0 (slow 0, fast 0) | loop bench, schematic | met |
-| lock_sign (loop.correction_sign) | 1 | 1 (slow 1, fast 1) | loop bench, schematic | met |
-| power (loop.power_mw) | ≤ 33 mW | 14.9 mW | loop bench, tt, schematic, last 20 reference periods | met |
-| model_agreement | ≤ 20 % | – | the model is not built | pending |
-| tuning range, overlap, stress | see limits | – | osc bench not built | pending |
-| cold lock, relock, bandwidth, peaking, invariants | see limits | – | model not built | pending |
-| jitter | ≤ 1.5 ps at slow | – | noise budget not built | pending |
-| ref_spur | ≤ −42 dBc | – | spur bench not built | pending |
-| quadrature, divider range, output swing | see limits | – | quad bench not built | pending |
-| reference_loss (refloss.edges) | 0 | 0 (slow 0, fast 0) | refloss bench, schematic | met |
-| glitch_free | ≥ 140 ps | – | glitch bench not built | pending |
-| power_logic and the logic's rows | see limits | – | logic not built | pending |
+| calibrated tail code | 8 | 12 | 8 | 8 |
+| amplitude a side | 0.194 V | 0.174 V | @@FASTAMP@@ | 0.319 V |
+| conduction angle (above 5 % of the peak current) | 288° | 343° | @@FASTCOND@@ | 251° |
+| bank step, largest and smallest | 19.7, 11.2 MHz | 18.5, 11.6 MHz | @@FASTSTEP@@ | 19.8, 10.9 MHz |
+| step at the carry from 31 to 32 | 18.0 MHz | 16.2 MHz | @@FASTCARRY@@ | 19.5 MHz |
+| Kvco mean along the window | 62.3 MHz/V | 56.4 MHz/V | @@FASTKVCO@@ | 69.5 MHz/V |
+| Kvco spread within the needed reach | 66.5 % | 14.0 % | @@FASTSPREAD@@ | 32.7 % |
+| drift of a held code, −40 to 105 °C | 11.6 MHz | 3.0 MHz | @@FASTDRIFT@@ | – |
+| sampler track-to-hold split | −0.70 MHz | −0.22 MHz | @@FASTSPLIT@@ | −0.86 MHz |
+| stress on the other temperature end's tail code | 1.498 V | 1.339 V | @@FASTCROSS@@ | 1.418 V |
 
-The locked rows run at every corner where the specification asks; the table gives tt and names
-the other corners where they were run. The loop bench started each run from a phase displaced by
-0.3 rad from the lock point (phase_start_ps: 8.7 ps at tt, 5.8 ps at slow, 9.5 ps at fast). Loop
-power was 12.4 mW at slow and 16.6 mW at fast.
+At ss, 1.26 V, −40 °C no tail code from 8 to 24 trips pkdet (168 mV a side at code 24), so the
+calibration fails there and the bench gives no figure; doc/notes/vco-tail-current-corners.md gives
+the cause. Kvco is flat within ±20 % only at slow, and the pair conducts for most of the cycle at
+every corner, so the core is not yet in class C (doc/notes/vco-class-c-angle.md).
 
-## 7. Not built yet
+## 13. Noise
+
+The noise budget (model/noise.py) takes the oscillator's impulse sensitivity function from 28 small
+charge kicks in one transient, the device noise from .noise at the cycle's bias points, and shapes
+each source through the loop with the corner's measured parameters. The result is an estimate from
+simulated sensitivities and device noise: ngspice's devices are silent in transient. The table gives
+the rms jitter from 10 kHz to 100 MHz by source (model bench, schematic).
+
+| source | tt | slow | fast |
+|---|---|---|---|
+| total | 0.313 ps | 0.327 ps | 0.256 ps |
+| oscillator: cross pair | 0.112 ps | 0.137 ps | 0.088 ps |
+| oscillator: coil | 0.074 ps | 0.095 ps | 0.057 ps |
+| oscillator: tail DAC | 0.114 ps | 0.113 ps | 0.098 ps |
+| oscillator: tank devices, loads, gate bias | 0.031, 0.030, 0.017 ps | 0.040, 0.041, 0.006 ps | 0.025, 0.021, 0.015 ps |
+| bias current into the oscillator | 0.246 ps | 0.242 ps | 0.201 ps |
+| loop: sampler, pump, R1 | 0.019, 0.059, 0.021 ps | 0.021, 0.063, 0.025 ps | 0.017, 0.050, 0.020 ps |
+
+The bias current's flicker noise, multiplied by the tail DAC, is the largest source and exceeds its
+0.2 ps share. The reference path, the dividers and obuf are not in the budget yet, and no part of it
+is extracted. doc/noise_slow.png shows the phase noise by source at slow.
+
+## 14. Real-number model
+
+model/ holds one SystemVerilog module for each analog block, in Icarus, around pesspll_ctrl (top
+module pesspll_model):
+
+| block | model |
+|---|---|
+| refbuf | ref200 edges every 1 / fref, moved by a shift; none while stopped or disabled |
+| vco | f = (f_code0 + band·band_lsb + kvco·(dv + kvco_curv·dv²/2))·(1 + drift·ΔT), dv = vctrl − vmid; amplitude = amp_code0 + tail·amp_v_per_code after bias_us + osc_start_us |
+| dividers | cnt high in the second half of each 64 VCO cycles |
+| iqsamp | signs of cos and sin of half the VCO phase at clk100's edge plus a delay |
+| pkdet | peak following the amplitude with 10 ns, compared with lvl_v at clk100's edge |
+| sampler | held = gain·sin(2π·frac(VCO phase) − offset) at each reference edge |
+| wincmp | settled = \|held\| < gain · 2π·f·wincmp_ps |
+| pump | −clamp(Gm·held, pump_sat) + helper·(up − dn), for pump_window_ns after each reference edge |
+| lpf | R1, C1, C2 and the preset to vmid, integrated in steps of 50 ps |
+| obuf | park retimed, so the output runs while not parked |
+
+The oscillator's phase advances in 50 ps steps; other blocks extrapolate it to their own edges. The
+tail code does not pull the frequency, and the 10 ns of pkdet is an estimate until its bench gives
+one. The parameters live in the module model_params, which pesspll_model instantiates under that
+name, so the sources compile in any order. They are read from model/params_default.txt (found beside
+model/params.sv, or named by +defaults=FILE), then from the file that +params=FILE names; an unknown
+name, a line without a number, a name given twice, or a defaults file that lacks one of the model's
+names ends the run.
+
+The model asserts its invariants and counts every failure: lock is never flagged before the sampler
+has been inside the wincmp window for 16 reference cycles; band, tail and en never change while obuf
+is unparked and the oscillator runs (a reset excepted); the codes are parked and lock is low within
+two watchdog windows of the reference stopping; no tail code exceeds tail_max_safe; the tail is
+never raised while the oscillator is still starting (the logic's 0.5 µs start-up wait must cover
+bias_us + osc_start_us); up and dn are never high together; vctrl stays inside the control window
+while locked; and the logic's start tail code equals tail_start.
+
+model/scenarios.sv (module model_scenarios) runs a cold start, a standby exit and both mode changes,
+and prints cold_lock_us, relock_standby_us, relock_mode_us (the worse direction) and
+assert_failures. With +step=RAD +stepfile=FILE it also advances the reference by RAD of VCO phase in
+lock and writes the phase error (time in ns, error in rad) at each of the next 600 reference edges;
+the error starts at −RAD. It ends with an error when the parameters are bad, when lock never comes,
+or, after printing its figures, when any assertion failed. Compile it with `iverilog -g2012 -c
+model/sources.f model/scenarios.sv`, or with the files of rtl/ and model/ in any order.
+
+## 15. Verification of the logic
+
+The logic bench (tb/logic.py, signoff bench logic) runs 21 cases in Icarus, each a reset and a cold
+start around the model with model/params_default.txt, then the reset test. Each case starts at the
+same phase of the clocks and of the oscillator, so a case does not depend on those before it; the
+case with a fast reference runs last, since it leaves the reference at another phase. Two cases use
+the architecture's first-cut set instead (bank step 14 MHz, a flat Kvco of 70 MHz/V, R1 15 kΩ, C1
+30 pF, C2 0.6 pF, helper 15 µA). The table gives the result of the run at this revision (model; no
+transistors).
+
+| case | checks | result |
+|---|---|---|
+| cold_start_a, cold_start_b | lock on the right harmonic, output unparked, both modes valid | pass, 10.15 and 10.45 µs |
+| band_not_found | bank below 6.4 GHz: band failure, no lock, codes parked | pass |
+| calibration_fails | amplitude short of lvl at tail 24: calibration failure, no lock, codes parked | pass |
+| standby_and_exit | en low and codes held in standby, relock on the same codes | pass, 1.40 µs |
+| mode_a_to_b, mode_b_to_a | relock on the other harmonic | pass, 1.51 and 0.94 µs |
+| reference_lost | lock low, park and lol high, vctrl held, STATUS read while lost; relock on return; lol cleared by a read | pass, relock 1.58 µs |
+| dropout_in_first_search | reference stopped 2 µs during the first search: start-up reruns, both modes valid | pass |
+| standby_in_first_search | standby during the first search: no mode valid, start-up reruns on exit | pass |
+| search_below_code_32, search_above_code_28 | targets at codes 31.9 and 28.1 end on 32 and 28 | pass |
+| search_counts_one_off | every count read one away from its target: the search still ends on the nearer code, 42 | pass |
+| sampling_phase_sweep | iqsamp's delay swept over 325 ps in lock: no lol | pass, 4 sign changes |
+| cycle_slip | a 20 MHz, 50 ns kick slips one cycle: lol set | pass, 1.00 cycle |
+| warm_minus40_to_105 | locked at −40 °C, warmed to 105 °C at −10 ppm/°C: lock kept | pass, vctrl 0.730 V at 105 °C |
+| chattering_signs | sampling instant on a quadrant edge, dithered by 5 ps: no lol | pass, 515 sign changes |
+| register_map | CTRL read back, output enable parks and unparks, STATE, codes, read-only and unused addresses | pass |
+| first_cut_a_then_b, first_cut_b_then_a | first-cut set: cold start, then the other mode | pass, 11.23 and 11.44 µs, relock 1.73 and 1.70 µs |
+| reference_too_fast | reference at 300 MHz while locked: lock low, park and lol high, loss in STATUS; lock again at 200 MHz | pass, 5.94 µs (mode A searched again) |
+
+The bench printed failures = 0 and cases = 21. The reset test (tb/reset_tb.sv) checks every output
+of pesspll_ctrl for X and Z in reset and after it, with the clocks stopped and running, and printed
+reset_unknown_outputs = 0. The fault tests/faults/search_last_code.patch (the search keeps its last
+trial code) fails search_below_code_32 and search_above_code_28.
+
+The scenarios were also run on the parameter files that the model bench wrote from its block
+measurements at slow and at fast during design, which lack lvl_v and take this file's: cold lock
+10.505 and 10.005 µs, standby exit 1.535 and 1.305 µs, mode change 1.010 and 1.500 µs, no assertion
+failed (model). The model bench itself and its corner runs are the model bench's, and are not
+repeated here.
+
+Not run: the logic through the OpenROAD flow (timing, routing, power), and the model against the
+transistors' phase-step response (the loop bench).
+
+## 16. What is not covered
 
 signoff/pending holds every row, cell and fault not met or not built, with its reason. In short:
-the oscillator, spur, quadrature and glitch benches; the control logic, its bench
-and its flow; the real-number model and the noise budget; the drawn divq; and the four planted
-faults. The oscillator's range, the output buffer's park timing and swing at slow, and the vmid
-buffer's drive are known to need work before those rows can pass.
+the spur, quadrature and glitch benches; the logic's OpenROAD flow; the drawn divq and its layout
+fault; a second circuit fault; the settling run from vmid with the logic acting in the deck; the
+model's agreement with the transistors' phase step; the calibration at ss, 1.26 V, −40 °C; Kvco's
+flatness; class-C conduction; the bandwidth at the fast corner's high end of the lock range; and the
+standby relock at slow. The crossings of the ranges were run for the oscillator alone; the other
+blocks' shortest benches have not been run there.
 
-## 8. Simulation cost
+## 17. Simulation cost
 
-The loop bench's closed run at tt simulates 220 ns of the whole transistor deck in 585 to 622 s on
-one core (2.7 to 2.8 s a simulated ns, at most 3 ps a step); with its open-loop runs and the 50 ns
-run that refines the preset, the bench took 874 to 887 s at tt, 846 to 852 s at slow and 908 to
-956 s at fast, within the 25 minutes a corner aimed at. signoff runs the corners side by side, so
-its whole run took 16 minutes in CI. A run in which divq failed to divide (before obuf's
-pre-driver) cost 4.9 s a simulated ns: a chain that does not settle to clean edges costs Newton
-iterations.
+In the sign-off run of this revision on 8 cores, the loop bench took 54, 51 and 47 minutes at tt,
+slow and fast (its closed run simulates 420 ns of the whole transistor deck at about 3.9 s a
+simulated ns), the model bench 24 minutes a corner (the noise budget is about 7 of them), the osc
+bench 18 minutes at tt and slow, and the logic bench under a minute. The whole sign-off took about
+90 minutes, past the 60 minutes that CI may take; shortening the loop bench's closed run is open
+(signoff/pending, ci-time).
