@@ -10,7 +10,7 @@ The plan was reviewed twice before design work, by reading, and the first transi
 reviewed once more by running its blocks open and closed at tt, slow, fast and two crossings. Each
 finding below names the failing case, its severity, the fix taken in the design and the test or run
 that must show it fixed. The status column says what exists today; its figures come from the
-sign-off run of this revision, on the schematic, or from the model where the row is the model's. "Not built yet" means that the
+sign-off run of commit 55e48c7 and the osc bench's run on the final commit, on the schematic, or from the model where the row is the model's. "Not built yet" means that the
 part or its test does not exist, and the item stands in signoff/pending.
 
 1. First review of the plan

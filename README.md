@@ -24,9 +24,10 @@ doc/datasheet.md.
 ## Results
 
 The table lists each row of the specification with its worst figure over tt, slow and fast, from the
-sign-off run of this revision on the schematic (or the model, where the row is the model's). The
-datasheet (doc/datasheet.md, section 11) gives every corner; signoff/pending lists what is missed or
-not built, with its reason.
+sign-off run of commit 55e48c7 on the schematic (or the model, where the row is the model's), and
+the osc rows from `signoff sim` of the osc bench on this revision, whose stress runs take a finer
+step. The datasheet (doc/datasheet.md, section 11) gives every corner, and signoff/pending lists what
+is missed or not built, with its reason.
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|

@@ -296,7 +296,7 @@ the whole analog supply power is the loop bench's 14.48 mW at tt.
 ## 10. Loop parameters
 
 The model bench (benches/model.py) measures the blocks with short transistor runs at each corner and
-fits the loop from them. The table gives its figures from the sign-off run of this revision
+fits the loop from them. The table gives its figures from the sign-off run of commit 55e48c7
 (model bench, schematic with estimated wire loads). K_d = A_s·Gm·τ·f_ref, with A_s the sampler's gain
 and τ the pump's measured on-time. The loop is modelled in the oscillator's phase with the pump's
 on-time and delay (doc/notes/loop-dynamics.md).
@@ -324,8 +324,10 @@ the loop gain spreads about 2.5 to 1 over the corners and the lock range.
 ## 11. Electrical figures
 
 The table lists every row of the specification with its figure at each corner, the run that made it
-and its source. "Sign-off run" is `signoff run signoff/pesspll.toml` of this revision in a clean
-clone, as CI runs it. No figure comes from an extracted layout.
+and its source. "Sign-off run" is `signoff run signoff/pesspll.toml` of commit 55e48c7, through .ci/run in a clean
+clone, as CI runs it. That commit holds every design change of this revision; the later ones are
+the wincmp deck's tank amplitude (0.2 V a side, as the calibration leaves it), the osc bench's finer
+step in its stress runs, and documents. No figure comes from an extracted layout.
 
 | row | limit | tt | slow | fast | run, source |
 |---|---|---|---|---|---|
@@ -352,7 +354,7 @@ clone, as CI runs it. No figure comes from an extracted layout.
 | power_logic and the logic's flow rows | see limits | not built | | | – |
 
 The osc rows at fast, and every osc figure of this table, come from `signoff sim signoff/pesspll.toml
-osc --corner tt,slow,fast` of this revision, because the sign-off run's osc bench was voided by a
+osc --corner tt,slow,fast` of the final commit, because the sign-off run's osc bench was voided by a
 stalled time step in its stress runs and stopped by its time-out at fast; the stress runs now start
 on a finer step. The project's own rows add the crossings of the ranges, the tail code calibrated at
 one temperature end and run at the other, Kvco's flatness, the sampler's track-to-hold split, the
@@ -513,9 +515,10 @@ blocks' shortest benches have not been run there.
 
 ## 17. Simulation cost
 
-In the sign-off run of this revision on 8 cores, the loop bench took 54, 51 and 47 minutes at tt,
-slow and fast (its closed run simulates 420 ns of the whole transistor deck at about 3.9 s a
-simulated ns), the model bench 24 minutes a corner (the noise budget is about 7 of them), the osc
-bench 18 minutes at tt and slow, and the logic bench under a minute. The whole sign-off took about
-90 minutes, past the 60 minutes that CI may take; shortening the loop bench's closed run is open
-(signoff/pending, ci-time).
+In the sign-off run of commit 55e48c7 on 8 cores, with design runs beside it, the loop bench took
+54, 51 and 47 minutes at tt, slow and fast. Its closed run simulates 420 ns of the whole transistor
+deck at about 3.9 s a simulated ns. The model bench took 24 minutes a corner, about 7 of them in the
+noise budget, the osc bench 18 minutes at tt and slow, and the logic bench under a minute. The whole
+run took 95 minutes, past the 60 minutes that CI may take. The circuit fault's model runs reached
+their 30-minute time-out in it, so that fault is kept out of the configuration until the model bench
+is shorter (signoff/pending, fault-circuit-model and ci-time).
