@@ -87,7 +87,7 @@ The table lists the findings of the first review against the plan.
      - critical
      - about 0.3 V a side; tail code counted up from the start-up code
      - row oscillator_stress
-     - met at tt, slow, fast and ff, 1.14 V, 105 °C: osc.stress_v 1.474, 1.409, 1.546, 1.539 V (osc bench); not measured at ss, 1.26 V, −40 °C, where the calibration fails
+     - met at tt, slow and ff, 1.14 V, 105 °C: osc.stress_v 1.474, 1.408, 1.539 V (osc bench); at fast the bench hangs in a Kvco run and gives no figure (1.546 V logged before it); not measured at ss, 1.26 V, −40 °C, where the calibration fails
    * - R11
      - Standby cuts an output pulse
      - major
@@ -162,7 +162,7 @@ The first loop on transistors was run open and closed at tt, slow, fast and the 
      - major
      - recentre and narrow the bank to about 0.9 GHz with equal steps at the carries, covering the crossings
      - osc rows at every corner; the crossings as rows of the project's configuration
-     - met at tt, slow, fast and ff, 1.14 V, 105 °C: the bank spans 5.82 to 6.77 GHz at tt with the carry step 18.0 MHz (osc bench); at ss, 1.26 V, −40 °C the calibration fails first
+     - met at tt, slow and ff, 1.14 V, 105 °C (no figure at fast, where the bench hangs in a Kvco run): the bank spans 5.82 to 6.77 GHz at tt with the carry step 18.0 MHz (osc bench); at ss, 1.26 V, −40 °C the calibration fails first
    * - L4
      - Kvco changes tenfold across the control window (17.6 to 181 MHz/V at tt)
      - major
@@ -174,7 +174,7 @@ The first loop on transistors was run open and closed at tt, slow, fast and the 
      - critical
      - amplitude with vdd + A + one tail LSB ≤ 1.5 V at 1.26 V, a finer tail LSB, a lower gate bias
      - oscillator_stress at every corner and tail code; osc bench prints amplitude and conduction angle
-     - stress met (osc.stress_v ≤ 1.546 V at fast); the pair still conducts for 251 to 343 degrees, so class C is open (review-class-c)
+     - stress met where measured (osc.stress_v 1.474 V at tt, 1.539 V at ff, 1.14 V, 105 °C); the pair still conducts for 251 to 343 degrees, so class C is open (review-class-c)
    * - L6
      - The loop bench starts from the holding voltage of a closed probe run, with the helper tied off
      - major

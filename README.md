@@ -25,15 +25,15 @@ doc/datasheet.md.
 
 The table lists each row of the specification with its worst figure over tt, slow and fast, from the
 sign-off run of commit 55e48c7 on the schematic (or the model, where the row is the model's), and
-the osc rows from `signoff sim` of the osc bench on this revision, whose stress runs take a finer
-step. The datasheet (doc/datasheet.md, section 11) gives every corner, and signoff/pending lists what
+the osc rows from `signoff sim` of the osc bench on the final commit, whose stress runs take a finer
+step. At fast the osc bench's Kvco run at vctrl 0.8 V hangs, so the osc rows give no figure there. The datasheet (doc/datasheet.md, section 11) gives every corner, and signoff/pending lists what
 is missed or not built, with its reason.
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| tuning_low, tuning_high | ≤ 6.15, ≥ 6.45 GHz | 6.031, 6.597 GHz | fast, slow | osc bench, schematic |
-| band_overlap | ≥ 0 MHz | 15.8 MHz | slow | osc bench, schematic |
-| oscillator_stress | ≤ 1.6 V | 1.546 V | fast | osc bench, schematic |
+| tuning_low, tuning_high | ≤ 6.15, ≥ 6.45 GHz | 5.818, 6.597 GHz | tt, slow | osc bench, schematic; no figure at fast, pending |
+| band_overlap | ≥ 0 MHz | 15.8 MHz | slow | osc bench, schematic; no figure at fast, pending |
+| oscillator_stress | ≤ 1.6 V | 1.474 V | tt | osc bench, schematic; no figure at fast, pending |
 | cold_lock | ≤ 12 µs | 10.91 µs | slow | model bench, model |
 | relock_standby | ≤ 2 µs | 2.015 µs, missed | slow | model bench, model |
 | relock_mode | ≤ 2 µs | 1.86 µs | slow | model bench, model |

@@ -331,10 +331,10 @@ step in its stress runs, and documents. No figure comes from an extracted layout
 
 | row | limit | tt | slow | fast | run, source |
 |---|---|---|---|---|---|
-| tuning_low (osc.fmin_ghz) | ≤ 6.15 GHz | 5.818 | 5.633 | 6.031 | osc bench, schematic |
-| tuning_high (osc.fmax_ghz) | ≥ 6.45 GHz | 6.769 | 6.597 | 6.965 | osc bench, schematic |
-| band_overlap (osc.overlap_min_mhz) | ≥ 0 MHz | 19.3 | 15.8 | 22.6 | osc bench, schematic |
-| oscillator_stress (osc.stress_v) | ≤ 1.6 V | 1.474 | 1.409 | 1.546 | osc bench, schematic |
+| tuning_low (osc.fmin_ghz) | ≤ 6.15 GHz | 5.818 | 5.633 | 6.031, design-time, pending | osc bench, schematic |
+| tuning_high (osc.fmax_ghz) | ≥ 6.45 GHz | 6.769 | 6.597 | 6.965, design-time, pending | osc bench, schematic |
+| band_overlap (osc.overlap_min_mhz) | ≥ 0 MHz | 19.3 | 15.8 | 22.6, design-time, pending | osc bench, schematic |
+| oscillator_stress (osc.stress_v) | ≤ 1.6 V | 1.474 | 1.408 | 1.546, design-time, pending | osc bench, schematic |
 | cold_lock (model.cold_lock_us) | ≤ 12 µs | 10.37 | 10.91 | 10.24 | model bench, model |
 | relock_standby (model.relock_standby_us) | ≤ 2 µs | 1.635 | 2.015 (missed) | 1.265 | model bench, model |
 | relock_mode (model.relock_mode_us) | ≤ 2 µs | 1.51 | 1.86 | 0.85 | model bench, model |
@@ -353,10 +353,12 @@ step in its stress runs, and documents. No figure comes from an extracted layout
 | ref_spur, quadrature, divider range, output_swing, glitch_free | see limits | not built | | | – |
 | power_logic and the logic's flow rows | see limits | not built | | | – |
 
-The osc rows at fast, and every osc figure of this table, come from `signoff sim signoff/pesspll.toml
-osc --corner tt,slow,fast` of the final commit, because the sign-off run's osc bench was voided by a
-stalled time step in its stress runs and stopped by its time-out at fast; the stress runs now start
-on a finer step. The project's own rows add the crossings of the ranges, the tail code calibrated at
+The osc figures at tt and slow come from `signoff sim signoff/pesspll.toml osc` on the final commit,
+because the sign-off run's osc bench was voided by a stalled time step in its stress runs; those
+runs now start on a finer step. At fast the bench's Kvco run at vctrl 0.8 V finds no operating point
+and hangs until the time-out, in both runs, so the fast figures of the osc rows are from a
+design-time run of benches/osc.py with the corner's header before the last merges of the loop filter
+and pump (schematic), and the rows stand in signoff/pending at fast. The project's own rows add the crossings of the ranges, the tail code calibrated at
 one temperature end and run at the other, Kvco's flatness, the sampler's track-to-hold split, the
 loop response at the ends of the lock range, wincmp's window, and settled and drift in lock; the
 sign-off report (build/signoff/pesspll/spec/table.md) lists them all, and signoff/pending lists those
@@ -375,20 +377,22 @@ reference periods.
 
 The osc bench (benches/osc.py) runs every band code at both ends of the control window with the
 oscillator's real loads (sampler with dummy, pump and wincmp inputs, pkdet, divq, qbuf), after a
-calibration by the logic's rule. The table gives its figures (osc bench, schematic).
+calibration by the logic's rule. The table gives its figures (osc bench, schematic: tt and slow from
+`signoff sim` on the final commit, fast from the design-time run named in section 11, and ff,
+1.14 V, 105 °C from the sign-off run of commit 55e48c7).
 
 | figure | tt | slow | fast | ff, 1.14 V, 105 °C |
 |---|---|---|---|---|
 | calibrated tail code | 8 | 12 | 8 | 8 |
-| amplitude a side | 0.194 V | 0.174 V | @@FASTAMP@@ | 0.319 V |
-| conduction angle (above 5 % of the peak current) | 288° | 343° | @@FASTCOND@@ | 251° |
-| bank step, largest and smallest | 19.7, 11.2 MHz | 18.5, 11.6 MHz | @@FASTSTEP@@ | 19.8, 10.9 MHz |
-| step at the carry from 31 to 32 | 18.0 MHz | 16.2 MHz | @@FASTCARRY@@ | 19.5 MHz |
-| Kvco mean along the window | 62.3 MHz/V | 56.4 MHz/V | @@FASTKVCO@@ | 69.5 MHz/V |
-| Kvco spread within the needed reach | 66.5 % | 14.0 % | @@FASTSPREAD@@ | 32.7 % |
-| drift of a held code, −40 to 105 °C | 11.6 MHz | 3.0 MHz | @@FASTDRIFT@@ | – |
-| sampler track-to-hold split | −0.70 MHz | −0.22 MHz | @@FASTSPLIT@@ | −0.86 MHz |
-| stress on the other temperature end's tail code | 1.498 V | 1.339 V | @@FASTCROSS@@ | 1.418 V |
+| amplitude a side | 0.194 V | 0.174 V | 0.231 V | 0.319 V |
+| conduction angle (above 5 % of the peak current) | 288° | 343° | 266° | 251° |
+| bank step, largest and smallest | 19.7, 11.2 MHz | 18.5, 11.6 MHz | 20.9, 10.8 MHz | 19.8, 10.9 MHz |
+| step at the carry from 31 to 32 | 18.0 MHz | 16.2 MHz | 20.3 MHz | 19.5 MHz |
+| Kvco mean along the window | 62.3 MHz/V | 56.4 MHz/V | 73.6 MHz/V | 69.5 MHz/V |
+| Kvco spread within the needed reach | 66.5 % | 14.0 % | 36 % | 32.7 % |
+| drift of a held code, −40 to 105 °C | 11.6 MHz | 3.0 MHz | 19.4 MHz | – |
+| sampler track-to-hold split | −0.70 MHz | −0.22 MHz | −1.18 MHz | −0.86 MHz |
+| stress on the other temperature end's tail code | 1.497 V | 1.339 V | 1.580 V | 1.418 V |
 
 At ss, 1.26 V, −40 °C no tail code from 8 to 24 trips pkdet (168 mV a side at code 24), so the
 calibration fails there and the bench gives no figure; doc/notes/vco-tail-current-corners.md gives
