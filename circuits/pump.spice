@@ -33,21 +33,41 @@ XMs2  s2  pgb t2  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * input pair
 * small PMOS, so the hold capacitors see only about 5 fF more; the input
 * sits near 0.25 V after the sampler's charge injection. 2/gm (about
-* 40 kohm) plus Rdeg (60 kohm) sets Gm near 20 uS, which holds K_d near
+* 40 kohm) plus Rdeg (59 kohm) sets Gm near 20 uS, which holds K_d near
 * 2.7 uA/rad at the calibrated amplitude (about 0.23 V a side)
 XM1   o1  vsp s1 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2   o2  vsn s2 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRdeg s1  s2  vss  rppd w=0.5u l=116u b=0
+XRdeg s1  s2  vss  rppd w=0.5u l=113u b=0
 
-* mirror load
-* both output devices are mirrors, so out works from 0.15 V to vdd - 0.15 V
-* over the whole control window
-XM3   o1  o1  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4   out o1  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM5   o2  o2  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM6   p6  o2  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM7   p6  p6  vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM8   out p6  vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* mirror load: wide-swing cascodes
+* Each mirror's reference and output devices sit at the same drain voltage,
+* Rcas times 5 uA (0.2 V), held by cascodes on fixed gates. Without them
+* the output devices' drains follow vctrl and the references' do not, and
+* channel-length modulation gave 0.4 uA of offset across the lock range.
+* The references stay diodes at their gates, so o1, o2 and p6 (and the input
+* pair's headroom and the mirrors' memory) are as before.
+XM3c  o1  vcn z3  vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM3   z3  o1  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4   z4  o1  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4c  out vcn z4  vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM5c  o2  vcn z5  vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM5   z5  o2  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM6   z6  o2  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM6c  p6  vcn z6  vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM7c  p6  vcp z7  vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM7   z7  p6  vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM8   z8  p6  vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM8c  out vcp z8  vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* cascode gates, always on
+* A cascode's replica on Rcas: its gate sits one Vgs above Rcas times 5 uA,
+* with the same body effect, so the mirror devices' drains sit at that drop.
+XMn1  vcn bp  vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMn2  vcn vcn rn  vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRn   rn  vss vss rppd w=0.5u l=77u b=0
+XRp   vdd rp  vss rppd w=0.5u l=77u b=0
+XMp2  vcp vcp rp  vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMp1  vcp ib  vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * helper up: 10 uA from vdd while up and pgate
 * 10 uA at 45 % duty slews 18.4 pF by 0.1 V (7 MHz at 70 MHz/V) in 0.41 us
