@@ -18,3 +18,7 @@ phase. With the 20 uS pump the on-time reads 3.44 ns at tt, 3.30 ns at slow
 and 3.44 ns at fast (model bench, schematic). The on-time now depends on the
 mirrors' speed as well as on the reference, so its spread over corners is
 printed by the model bench (pump_window_ns) and enters the loop-gain spread.
+
+With the cascoded mirrors (pump-offset.md) the pump bench's gated runs read
+an on-time of 3.35 ns at tt, 3.22 ns at slow and 3.35 ns at fast (pump
+bench, schematic); the model bench has not been rerun on that pump.
