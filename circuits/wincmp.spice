@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * wincmp.spice  clocked window comparator on the held sampler error
 * ----------------------------------------------------------------------------
-* settled is high when |vsp - vsn| < vdd/60 (20 mV at 1.2 V), decided on each
+* settled is high when |vsp - vsn| < vdd/70 (17 mV at 1.2 V), decided on each
 * rising clk. Clocked by pgate, so it decides on the held sample, after the
 * hold and before eq. PMOS inputs for the hold caps' 0.30-0.34 V common mode.
 * Threshold spread: about 11 mV one sigma from device mismatch (tt).
@@ -51,11 +51,12 @@ XM25 sqb   q     vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 .subckt wincmp vsp vsn clk settled vdd vss
 
 * threshold divider, 120 kohm
-* rn = 0.258 vdd, rp = 0.275 vdd: vdd/60 apart, centred on the hold caps'
-* common mode, so both input pairs of a side run at the same gm
+* rn = 0.259 vdd, rp = 0.274 vdd: vdd/70 apart, centred on the hold caps'
+* common mode, so both input pairs of a side run at the same gm. The latch
+* adds about 3.5 mV to each side, so the window reads about 21 mV at fast.
 XR1  vdd   vrp   vss  rppd w=0.5u l=169.5u b=0                   ; 87 k
-XR2  vrp   vrn   vss  rppd w=0.5u l=3.66u  b=0                   ; 2 k, the window
-XR3  vrn   vss   vss  rppd w=0.5u l=60.2u  b=0                   ; 31 k
+XR2  vrp   vrn   vss  rppd w=0.5u l=3.1u   b=0                   ; 1.7 k, the window
+XR3  vrn   vss   vss  rppd w=0.5u l=60.5u  b=0                   ; 31 k
 
 * reference decoupling, holds the kick of the reference gates
 XC1  vrp   vss   cap_cmim w=15u l=15u
