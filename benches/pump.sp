@@ -46,7 +46,9 @@ Xlpf  vctrl lo vmid2 vdd 0 lpf
 
 .control
 * the lock range's points; vectors stay with their run's plot, so values
-* that later runs need are kept as variables
+* that later runs need are kept as variables. A figure that a run could not
+* give counts as a failure, and the deck then exits with 1.
+set failures = 0
 op
 let vmid = v(vmid)
 let p1 = vmid - 0.1
@@ -59,6 +61,7 @@ set p3 = "$&vmid"
 set p4 = "$&p4"
 set p5 = "$&p5"
 set worst = 0
+set gm_vmid = 0
 
 echo "vctrl_v  offset_ua  gm_us  sat_high_ua  sat_low_ua"
 foreach vo $p1 $p2 $p3 $p4 $p5 0.3 0.9
@@ -67,22 +70,30 @@ foreach vo $p1 $p2 $p3 $p4 $p5 0.3 0.9
   dc Vp -0.13 0.77 0.002
   let iout = i(Vo)
   let gm = deriv(iout)
+  let i0 = 1
+  let g0 = 0
   meas dc i0 find iout when v(vsp)=0.32
   meas dc g0 find gm when v(vsp)=0.32
-  let ihigh = iout[length(iout) - 1]
-  let ilow = iout[0]
-  let offset_ua = i0*1e6
-  let gm_us = g0*1e6
-  let high_ua = (ihigh - i0)*1e6
-  let low_ua = (i0 - ilow)*1e6
-  echo "$vo  $&offset_ua  $&gm_us  $&high_ua  $&low_ua"
-  if $vo eq $p3
-    set gm_vmid = "$&g0"
-  end
-  let inside = (abs($vo - $p3) lt 0.11) & (abs(offset_ua) gt $worst)
-  if inside
-    let worst = abs(offset_ua)
-    set worst = "$&worst"
+  if (abs(i0) ge 1e-3) | (g0 le 1e-7) | (length(iout) ne 451)
+    let count = $failures + 1
+    set failures = "$&count"
+    echo "pump bench: no Gm or offset at vctrl $vo V"
+  else
+    let ihigh = iout[length(iout) - 1]
+    let ilow = iout[0]
+    let offset_ua = i0*1e6
+    let gm_us = g0*1e6
+    let high_ua = (ihigh - i0)*1e6
+    let low_ua = (i0 - ilow)*1e6
+    echo "$vo  $&offset_ua  $&gm_us  $&high_ua  $&low_ua"
+    if $vo eq $p3
+      set gm_vmid = "$&g0"
+    end
+    let inside = (abs($vo - $p3) lt 0.11) & (abs(offset_ua) gt $worst)
+    if inside
+      let worst = abs(offset_ua)
+      set worst = "$&worst"
+    end
   end
 end
 echo "lock_range_offset_ua = $worst"
@@ -109,16 +120,34 @@ foreach input 0.1 -0.1 0
   reset
   tran 2p 31n 0 5p
   let half = mean(v(vdd))/2
+  let from = 0
+  let to = 0
+  let charge = 1
   meas tran from when v(clk_s)=$&half fall=4
   meas tran to when v(clk_s)=$&half fall=6
   meas tran charge integ i(Vg2) from=$&from to=$&to
+  if (to le from) | (abs(charge) ge 1e-12)
+    let count = $failures + 1
+    set failures = "$&count"
+    echo "pump bench: no charge at $input V"
+  end
   let fc = charge/2*1e15
   set charge_$input = "$&fc"
   echo "input $input V: charge_fc = $&fc"
 end
-let on_ns = ($charge_0.1 - $charge_-0.1)*1e-15/(0.2*$gm_vmid)*1e9
-let switched_ua = $charge_0*1e-15/(on_ns*1e-9)*1e6
-echo "on_time_ns = $&on_ns"
-echo "switched_offset_ua = $&switched_ua"
+let on_ns = ($charge_0.1 - $charge_-0.1)*1e-15/(0.2*max($gm_vmid, 1e-9))*1e9
+if (on_ns le 0.5) | (on_ns ge 10)
+  let count = $failures + 1
+  set failures = "$&count"
+  echo "pump bench: no on-time ($&on_ns ns)"
+else
+  let switched_ua = $charge_0*1e-15/(on_ns*1e-9)*1e6
+  echo "on_time_ns = $&on_ns"
+  echo "switched_offset_ua = $&switched_ua"
+end
+if $failures gt 0
+  echo "pump bench: $failures figures missing"
+  quit 1
+end
 .endc
 .end
