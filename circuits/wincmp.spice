@@ -51,9 +51,9 @@ XM25 sqb   q     vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 .subckt wincmp vsp vsn clk settled vdd vss
 
 * threshold divider, 120 kohm
-* rn = 0.259 vdd, rp = 0.274 vdd: vdd/70 apart, centred on the hold caps'
-* common mode, so both input pairs of a side run at the same gm. The latch
-* adds about 3.5 mV to each side, so the window reads about 21 mV at fast.
+* rn = 0.260 vdd, rp = 0.274 vdd: vdd/70 apart, centred on the hold caps'
+* common mode, so both input pairs of a side run at the same gm. The
+* latches add 2 to 4 mV a side: the window reads 18 to 22 mV.
 XR1  vdd   vrp   vss  rppd w=0.5u l=169.5u b=0                   ; 87 k
 XR2  vrp   vrn   vss  rppd w=0.5u l=3.1u   b=0                   ; 1.7 k, the window
 XR3  vrn   vss   vss  rppd w=0.5u l=60.5u  b=0                   ; 31 k
