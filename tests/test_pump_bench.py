@@ -16,12 +16,12 @@ HIGH = 8e-6 * math.tanh(GM * 0.45 / 8e-6)
 LOW = 6e-6 * math.tanh(GM * 0.45 / 6e-6)
 
 
-def run_bench(tmp_path, pump, offset=0.05e-6, slope=0.2e-6):
-    """The pump bench on a stand-in pump, in a copy of the project's layout."""
+def run_bench(tmp_path, pump, offset=0.05e-6, slope=0.2e-6, deck="pump.sp"):
+    """A pump bench on a stand-in pump, in a copy of the project's layout."""
     (tmp_path / "benches").mkdir()
     (tmp_path / "circuits").mkdir()
-    shutil.copy(ROOT / "benches" / "pump.sp", tmp_path / "benches")
-    for cell in ("wires", "bias", "refbuf", "lpf"):
+    shutil.copy(ROOT / "benches" / deck, tmp_path / "benches")
+    for cell in ("wires", "bias", "refbuf", "lpf", "sampler", "wincmp"):
         shutil.copy(ROOT / "circuits" / f"{cell}.spice", tmp_path / "circuits")
     if pump is not None:
         text = (CASES / pump).read_text()
@@ -30,7 +30,7 @@ def run_bench(tmp_path, pump, offset=0.05e-6, slope=0.2e-6):
         (tmp_path / "circuits" / "pump.spice").write_text(text)
     subprocess.run(["bash", str(ROOT / "benches" / "header.sh"), "tt"], cwd=tmp_path, check=True,
                    capture_output=True)
-    return subprocess.run(["ngspice", "-b", "../../benches/pump.sp"], cwd=tmp_path / "build" / "spice",
+    return subprocess.run(["ngspice", "-b", f"../../benches/{deck}"], cwd=tmp_path / "build" / "spice",
                           capture_output=True, text=True, timeout=600)
 
 
@@ -78,3 +78,21 @@ def test_dead_pump_fails(tmp_path):
     run = run_bench(tmp_path, "pump_dead.spice")
     assert run.returncode != 0
     assert "pump bench: " in run.stdout
+
+
+@pytest.mark.parametrize("offset", [0.1e-6, -0.2e-6])
+def test_track_finds_the_lock_point(tmp_path, offset):
+    # zero charge where Gm times the held error cancels the offset
+    run = run_bench(tmp_path, "pump_linear.spice", offset, 0.0, deck="pump_track.sp")
+    assert run.returncode == 0, run.stdout[-2000:]
+    named, _ = figures(run.stdout)
+    assert named["lock_held_mv"] == pytest.approx(-offset / GM * 1e3, rel=0.08)
+    # charge per period: the stand-in's gate is open about pgate's 2.2 ns
+    assert named["offset_fc"] * 1e-15 / offset == pytest.approx(2.2e-9, rel=0.25)
+    assert named["fc_per_mv"] == pytest.approx(GM * 2.2e-9 * 1e15 / 1e3, rel=0.25)
+
+
+def test_track_missing_pump_fails(tmp_path):
+    run = run_bench(tmp_path, None, deck="pump_track.sp")
+    assert run.returncode != 0
+    assert "lock_held_mv" not in run.stdout

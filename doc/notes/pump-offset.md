@@ -49,3 +49,16 @@ output still works from 0.3 to 0.9 V, the control window (offset +0.10 and
 -0.08 uA at its ends at tt, -0.28 uA at 0.9 V at slow). Gm at slow and fast
 is 8 % under and 10 % over 20 uS: that spread is ib_pump's over the
 corners, not the pump's, and it is narrower than before.
+
+In the loop (loop bench at tt, schematic, this pump and the vdd/70 wincmp):
+settled was high over all of the last 20 periods (settled_low 0), and the
+held error averaged -10 to -12 mV through the pump window, 9 mV inside
+wincmp's -20.9 mV edge. That remainder is not the offset above:
+benches/pump_track.sp drives the pump from the real sampler and a tank
+stand-in at lock, and finds zero charge at -11.8 mV of held error at tt,
++6.4 mV at slow and +0.7 mV at fast (offset charge +0.54, -0.27 and -0.03
+fC a period, or +0.16, -0.08 and -0.01 uA over the on-time). With the tank's
+swing taken away (amplitude 0.1 mV) the charge at tt is +0.06 fC, so the
+remainder comes from the inputs swinging with the tank while they track,
+with the tails off; it is not removed yet. The previous pump held at -30 mV
+at tt in the same deck.
