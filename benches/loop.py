@@ -17,9 +17,12 @@ the nearer of the closest codes found high and low, and the amplitude is
 re-checked there. Short open-loop runs (pump
 off, vctrl held on its capacitors) at that code then give the control voltage
 for 6.4 GHz and the sampler's lock point. A short closed run from the lock
-point refines the control voltage, and the closed run starts there with the
-phase displaced by START_RAD. It runs on until the lock point itself has
-settled: its drift over the judged window under DRIFT_PS.
+point refines the control voltage and gives the phase at which the closed
+loop holds; the closed run starts there with the phase displaced by
+START_RAD from that held phase (the open-loop fit leaves out the pump's own
+offset, so a displacement from it alone can shrink to a picosecond or two).
+It runs on until the lock point itself has settled: its drift over the
+judged window under DRIFT_PS.
 """
 import math
 import os
@@ -373,19 +376,18 @@ def preset(setup):
 
     offset, gain = lock_point(runs)
 
-    # Place the first closed-loop sampling instant START_RAD from the lock point
-    # (the oscillator late), from the middle run's tank, whose start is the same.
+    # Place the probe's first sampling instant at the open-loop lock point,
+    # from the middle run's tank, whose start is the same; the closed run's
+    # start is placed from the probe's held phase (start_delay).
     period = 1 / target
     first = middle["samples"][0]
     crossing = middle["falling"][np.argmin(abs(middle["falling"] - first))]
     crossing = middle["falling"][0] + (crossing - middle["falling"][0]) * middle["frequency"] / target
-    delays = {}
-    for name, displacement in (("delay", START_RAD), ("delay_lock", 0.0)):
-        shift = (crossing - first) - (offset + displacement / (2 * math.pi) * period)
-        delays[name] = REF_DELAY + shift - round(shift / period) * period
+    shift = (crossing - first) - offset
+    delay_lock = REF_DELAY + shift - round(shift / period) * period
     return {"band": band, "tail": tail, "vctrl": vctrl, "kvco": slope, "offset": offset, "gain": gain,
             "start_error": middle["frequency"] - target, "vmid": vmid, "amplitude": middle["amplitude"],
-            "c1": lpf["c1"], "c2": lpf["c2"], "lpf": lpf, "trip": trip, **delays}
+            "c1": lpf["c1"], "c2": lpf["c2"], "lpf": lpf, "trip": trip, "delay_lock": delay_lock}
 
 
 def refine(setup, start):
@@ -404,7 +406,28 @@ def refine(setup, start):
     samples = meas.crossings(t, data["xpll.clk_s"], setup["vdd"] / 2, "falling")
     falling = meas.crossings(t, data["xpll.outp"] - data["xpll.outn"], 0.0, "falling")
     error = meas.phase_errors(samples, falling, 1 / (HARMONIC * FREF))
-    return holding_voltage(t, data["xpll.vctrl"], samples, error, start["kvco"])
+    return holding_voltage(t, data["xpll.vctrl"], samples, error, start["kvco"]), held_phase(t, samples, error)
+
+
+def held_phase(t, samples, error, periods=PROBE_PERIODS):
+    """Mean phase error (s, VCO late positive) at the sampling instants of the last periods."""
+    recent = samples >= t[-1] - periods / FREF
+    if recent.sum() < 3:
+        raise RuntimeError(f"{recent.sum()} sampling instants in the probe's last {periods} periods")
+    return float(np.mean(error[recent]))
+
+
+def start_delay(start, held, displacement=START_RAD):
+    """Reference delay that puts the first sampling instant displacement (rad) from the held phase.
+
+    preset() placed the probe's first instant at the open-loop lock point
+    (start["offset"]) with start["delay_lock"]; a later reference samples
+    earlier, so the error (VCO late positive) grows as the delay shrinks.
+    """
+    period = 1 / (HARMONIC * FREF)
+    shift = start["offset"] - (held + displacement / (2 * math.pi) * period)
+    shift -= round(shift / period) * period
+    return start["delay_lock"] + shift
 
 
 def holding_voltage(t, vctrl, samples, error, kvco, periods=PROBE_PERIODS):
@@ -533,7 +556,11 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         start = preset(setup)
-        start["open_vctrl"], start["vctrl"] = start["vctrl"], refine(setup, start)
+        start["open_vctrl"] = start["vctrl"]
+        start["vctrl"], start["held"] = refine(setup, start)
+        start["delay"] = start_delay(start, start["held"])
+        report(f"probe: held phase {start['held'] * 1e12:.3f} ps against {start['offset'] * 1e12:.3f} ps "
+               f"from the open-loop fit; the closed run starts {START_RAD} rad from it")
         figures, problems = closed_loop(setup, start)
     except (RuntimeError, ValueError) as problem:
         print(f"loop: {problem}", file=sys.stderr)
@@ -560,6 +587,7 @@ def main():
         "kvco_mhz_v": start["kvco"] / 1e6,
         "sampler_gain_v_rad": start["gain"],
         "lock_offset_ps": start["offset"] * 1e12,
+        "probe_held_ps": start["held"] * 1e12,
     }
     for name, value in {**record, **figures, "wall_s": time.time() - started}.items():
         print(f"{name} = {value:.6g}")

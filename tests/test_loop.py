@@ -86,6 +86,38 @@ def test_holding_voltage_needs_instants():
         loop.holding_voltage(t, np.full_like(t, 0.6), np.array([1e-9, 6e-9]), np.zeros(2), 100e6)
 
 
+def test_held_phase_is_the_mean_of_the_last_periods():
+    # ten instants: the first six far off, the last four at -3, -2, -1, 0 ps
+    t = np.linspace(0, 50e-9, 501)
+    samples = 1e-9 + np.arange(10) / loop.FREF
+    error = np.array([40, 30, 20, 10, 5, 1, -3, -2, -1, 0]) * 1e-12
+    assert loop.held_phase(t, samples, error) == pytest.approx(-1.5e-12, abs=1e-16)
+
+
+def test_held_phase_needs_instants():
+    t = np.linspace(0, 50e-9, 501)
+    with pytest.raises(RuntimeError, match="sampling instants"):
+        loop.held_phase(t, np.array([1e-9, 6e-9]), np.zeros(2))
+
+
+@pytest.mark.parametrize("held, expected_ps", [(-4e-12, 1000 + 10 + 4 - 7.4604),
+                                               (6e-12, 1000 + 10 - 6 - 7.4604)])
+def test_start_delay_places_the_start_from_the_held_phase(held, expected_ps):
+    # the probe's first instant sat at the open-loop point, +10 ps, with a
+    # 1 ns delay; a start 0.3 rad (7.46 ps at 6.4 GHz) late of the held phase
+    # needs a shorter delay, by the held phase's distance below that point
+    start = {"offset": 10e-12, "delay_lock": 1e-9}
+    assert loop.start_delay(start, held, 0.3) * 1e12 == pytest.approx(expected_ps, abs=1e-3)
+
+
+def test_start_delay_wraps_by_a_vco_period():
+    # a held phase 150 ps from the open-loop point is 6.25 ps the other way round
+    start = {"offset": 0.0, "delay_lock": 1e-9}
+    delay = loop.start_delay(start, 150e-12, 0.0)
+    assert delay * 1e12 == pytest.approx(1000 + PERIOD * 1e12 - 150, abs=1e-3)
+    assert abs(delay - 1e-9) <= PERIOD / 2
+
+
 # ----------------------------------------------------------------------------
 # Band search by the logic's rule
 # ----------------------------------------------------------------------------
