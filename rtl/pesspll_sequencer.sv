@@ -7,7 +7,7 @@
 module pesspll_sequencer #(
   parameter int TAIL_START   = 8,   // start-up tail code
   parameter int TAIL_MAX     = 24,  // highest code the stress row allows
-  parameter int WAIT_START   = 50,  // bias 0.3 us + oscillator 0.2 us
+  parameter int WAIT_START   = 30,  // 0.3 us: the tank settles 0.2 us after en at worst
   parameter int CAL_SETTLE   = 6,   // tail step to a settled cmp
   parameter int BAND_SETTLE  = 4,   // band step to settled counts and signs
   parameter int PRESET_WAIT  = 5,   // four preset time constants
