@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOCKRUN := build/signoff/pesspll.sim.loop/spec/loop/tt
 
-.PHONY: setup lock test unit signoff headers clean
+.PHONY: setup lock test unit signoff headers startup clean
 
 # Python packages the benches, tests and plots import
 setup:
@@ -36,6 +36,11 @@ signoff:
 # Corner headers for decks run by hand (build/header, build/spice)
 headers:
 	for corner in tt slow fast; do benches/header.sh $$corner; done
+
+# Bias and oscillator start-up after en, at each corner (design-time, about
+# 20 minutes a corner; figures printed, runs in build/startup/)
+startup: setup headers
+	for corner in tt slow fast; do $(PYTHON) benches/startup.py $$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -136,16 +136,16 @@ transistors).
 
 | state (STATE) | step | duration | model, default parameters |
 |---|---|---|---|
-| BIAS (0) | en high, band 32, tail at its start code 8; bias and oscillator start | 50 cycles | 0 to 0.54 µs (reset synchronisers included) |
-| CAL (1) | tail counts up by one code every 7 cycles until cmp is high | 7 cycles a code | 0.54 to 0.61 µs (tail 8 passes at once) |
-| SEARCH_SET, SEARCH_MEASURE (2, 3) | binary search of mode B: six trial codes, each counted for 64 cycles | 71 cycles a trial | 0.61 to 4.87 µs |
-| SEARCH_END, RECHECK (4, 5) | the nearer code; amplitude re-checked at it, tail raised if needed | 8 cycles or more | 4.87 to 4.95 µs |
-| as above | binary search and re-check of mode A | | 4.95 to 9.29 µs |
-| PRESET (6) | the selected mode's codes, preset held | 5 cycles | 9.29 to 9.35 µs |
-| ACQUIRE (7) | preset released, pump on, helper outside its dead zone | until lock | 9.35 to 10.16 µs |
-| LOCKED (8) | lock high; obuf unparked the next cycle | | lock at 10.155 µs |
+| BIAS (0) | en high, band 32, tail at its start code 8; bias and oscillator start | 30 cycles | 0 to 0.335 µs (reset synchronisers included) |
+| CAL (1) | tail counts up by one code every 7 cycles until cmp is high | 7 cycles a code | 0.335 to 0.405 µs (tail 8 passes at once) |
+| SEARCH_SET, SEARCH_MEASURE (2, 3) | binary search of mode B: six trial codes, each counted for 64 cycles | 71 cycles a trial | 0.405 to 4.665 µs |
+| SEARCH_END, RECHECK (4, 5) | the nearer code; amplitude re-checked at it, tail raised if needed | 8 cycles or more | 4.665 to 4.745 µs |
+| as above | binary search and re-check of mode A | | 4.745 to 9.085 µs |
+| PRESET (6) | the selected mode's codes, preset held | 5 cycles | 9.085 to 9.145 µs |
+| ACQUIRE (7) | preset released, pump on, helper outside its dead zone | until lock | 9.145 to 9.915 µs |
+| LOCKED (8) | lock high; obuf unparked the next cycle | | lock at 9.915 µs |
 
-The cold lock, from reset release to lock, is 10.155 µs in that run (model, default parameters;
+The cold lock, from reset release to lock, is 9.915 µs in that run (model, default parameters;
 limit 12 µs). The model bench repeats it with block measurements at each corner. The plot
 doc/model_cold_lock.png shows the run's band code, frequency and vctrl; model/plot_cold.py makes
 it from the same scenario.
@@ -204,11 +204,13 @@ then lets en fall. The oscillator, dividers, pump, bias and refbuf stop, and wit
 clock. Band and tail codes of both modes are held. The register port keeps working on pclk.
 
 Clearing the standby bit raises en at once. When clk100 runs again the logic waits the bias and
-oscillator start-up (50 cycles, preset held), applies the selected mode's codes and acquires. A
+oscillator start-up (30 cycles, preset held), applies the selected mode's codes and acquires. A
 standby entered before both modes are valid, during the first search for instance, runs the
-start-up sequence on exit. In the model run of section 5, the exit took 1.415 µs from the write to
-lock (model, default parameters; limit 2 µs): 0.51 µs is the start-up wait and 0.81 µs the loop
-settling from vmid. With the architecture's first-cut loop (R1 15 kΩ, C1 30 pF, the first-cut set
+start-up sequence on exit. In the model run of section 5, the exit took 1.295 µs from the write to
+lock (model, default parameters; limit 2 µs): 0.31 µs is the start-up wait and 0.89 µs the loop
+settling from vmid, with its qualification. The wait covers the start-up bench's (benches/startup.py,
+schematic) 0.2 µs from en to the tank within 0.5 MHz of its final frequency at slow, the slowest
+corner (section 12). With the architecture's first-cut loop (R1 15 kΩ, C1 30 pF, the first-cut set
 of section 15) the same scenarios gave 2.015 µs, above the limit, because that loop's slow pole
 of about 400 ns needs 1.41 µs to settle from vmid.
 
@@ -451,7 +453,7 @@ The model asserts its invariants and counts every failure: lock is never flagged
 has been inside the wincmp window for 16 reference cycles; band, tail and en never change while obuf
 is unparked and the oscillator runs (a reset excepted); the codes are parked and lock is low within
 two watchdog windows of the reference stopping; no tail code exceeds tail_max_safe; the tail is
-never raised while the oscillator is still starting (the logic's 0.5 µs start-up wait must cover
+never raised while the oscillator is still starting (the logic's 0.3 µs start-up wait must cover
 bias_us + osc_start_us); up and dn are never high together; vctrl stays inside the control window
 while locked; and the logic's start tail code equals tail_start.
 
@@ -475,12 +477,12 @@ transistors).
 
 | case | checks | result |
 |---|---|---|
-| cold_start_a, cold_start_b | lock on the right harmonic, output unparked, both modes valid | pass, 10.15 and 10.45 µs |
+| cold_start_a, cold_start_b | lock on the right harmonic, output unparked, both modes valid | pass, 9.91 and 10.13 µs |
 | band_not_found | bank below 6.4 GHz: band failure, no lock, codes parked | pass |
 | calibration_fails | amplitude short of lvl at tail 24: calibration failure, no lock, codes parked | pass |
-| standby_and_exit | en low and codes held in standby, relock on the same codes | pass, 1.40 µs |
-| mode_a_to_b, mode_b_to_a | relock on the other harmonic | pass, 1.51 and 0.94 µs |
-| reference_lost | lock low, park and lol high, vctrl held, STATUS read while lost; relock on return; lol cleared by a read | pass, relock 1.58 µs |
+| standby_and_exit | en low and codes held in standby, relock on the same codes | pass, 1.28 µs |
+| mode_a_to_b, mode_b_to_a | relock on the other harmonic | pass, 1.51 and 0.93 µs |
+| reference_lost | lock low, park and lol high, vctrl held, STATUS read while lost; relock on return; lol cleared by a read | pass, relock 1.61 µs |
 | dropout_in_first_search | reference stopped 2 µs during the first search: start-up reruns, both modes valid | pass |
 | standby_in_first_search | standby during the first search: no mode valid, start-up reruns on exit | pass |
 | search_below_code_32, search_above_code_28 | targets at codes 31.9 and 28.1 end on 32 and 28 | pass |
@@ -488,10 +490,10 @@ transistors).
 | sampling_phase_sweep | iqsamp's delay swept over 325 ps in lock: no lol | pass, 4 sign changes |
 | cycle_slip | a 20 MHz, 50 ns kick slips one cycle: lol set | pass, 1.00 cycle |
 | warm_minus40_to_105 | locked at −40 °C, warmed to 105 °C at −10 ppm/°C: lock kept | pass, vctrl 0.730 V at 105 °C |
-| chattering_signs | sampling instant on a quadrant edge, dithered by 5 ps: no lol | pass, 515 sign changes |
+| chattering_signs | sampling instant on a quadrant edge, dithered by 5 ps: no lol | pass, 525 sign changes |
 | register_map | CTRL read back, output enable parks and unparks, STATE, codes, read-only and unused addresses | pass |
-| first_cut_a_then_b, first_cut_b_then_a | first-cut set: cold start, then the other mode | pass, 11.23 and 11.44 µs, relock 1.73 and 1.70 µs |
-| reference_too_fast | reference at 300 MHz while locked: lock low, park and lol high, loss in STATUS; lock again at 200 MHz | pass, 5.94 µs (mode A searched again) |
+| first_cut_a_then_b, first_cut_b_then_a | first-cut set: cold start, then the other mode | pass, 11.22 and 11.07 µs, relock 1.72 and 1.70 µs |
+| reference_too_fast | reference at 300 MHz while locked: lock low, park and lol high, loss in STATUS; lock again at 200 MHz | pass, 5.98 µs (mode A searched again) |
 
 The bench printed failures = 0 and cases = 21. The reset test (tb/reset_tb.sv) checks every output
 of pesspll_ctrl for X and Z in reset and after it, with the clocks stopped and running, and printed
