@@ -24,27 +24,26 @@ doc/datasheet.md.
 ## Results
 
 The table lists each row of the specification with its worst figure over tt, slow and fast, from the
-sign-off run of commit 55e48c7 on the schematic (or the model, where the row is the model's), and
-the osc rows from `signoff sim` of the osc bench on the final commit, whose stress runs take a finer
-step. At fast the osc bench's Kvco run at vctrl 0.8 V hangs, so the osc rows give no figure there. The datasheet (doc/datasheet.md, section 11) gives every corner, and signoff/pending lists what
-is missed or not built, with its reason.
+sign-off run of commit c113292 on the schematic (or the model, where the row is the model's),
+through .ci/run in a clean clone. The datasheet (doc/datasheet.md, section 11) gives every corner,
+and signoff/pending lists what is missed or not built, with its reason.
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| tuning_low, tuning_high | ≤ 6.15, ≥ 6.45 GHz | 5.818, 6.597 GHz | tt, slow | osc bench, schematic; no figure at fast, pending |
-| band_overlap | ≥ 0 MHz | 15.8 MHz | slow | osc bench, schematic; no figure at fast, pending |
-| oscillator_stress | ≤ 1.6 V | 1.474 V | tt | osc bench, schematic; no figure at fast, pending |
-| cold_lock | ≤ 12 µs | 10.91 µs | slow | model bench, model |
-| relock_standby | ≤ 2 µs | 2.015 µs, missed | slow | model bench, model |
-| relock_mode | ≤ 2 µs | 1.86 µs | slow | model bench, model |
+| tuning_low, tuning_high | ≤ 6.15, ≥ 6.45 GHz | 6.031, 6.597 GHz | fast, slow | osc bench, schematic |
+| band_overlap | ≥ 0 MHz | 15.8 MHz | slow | osc bench, schematic |
+| oscillator_stress | ≤ 1.6 V | 1.546 V | fast | osc bench, schematic |
+| cold_lock | ≤ 12 µs | 10.395 µs | tt | model bench, model |
+| relock_standby | ≤ 2 µs | 1.665 µs | slow | model bench, model |
+| relock_mode | ≤ 2 µs | 1.91 µs | slow | model bench, model |
 | model_invariants | 0 | 0 | all | model bench, model |
-| loop_bandwidth, loop_peaking | 3 to 6 MHz, ≤ 1.5 dB | 4.21 to 5.66 MHz, 1.06 dB | slow, fast | model bench, model fitted to the schematic |
-| jitter | ≤ 1.5 ps at slow | 0.327 ps | slow | noise budget, an estimate from the schematic's sensitivities and device noise |
-| lock_typical, lock_corners | ≤ 2 ps | 0.182 ps | fast | loop bench, schematic |
-| lock_typical_settle, lock_corners_settle | ≤ 1000 ns | 178.8 ns | fast | loop bench, schematic |
+| loop_bandwidth, loop_peaking | 3 to 6 MHz, ≤ 1.5 dB | 4.34 to 5.33 MHz, 1.11 dB | slow, fast | model bench, model fitted to the schematic |
+| jitter | ≤ 1.5 ps at slow | 0.325 ps | slow | noise budget, an estimate from the schematic's sensitivities and device noise |
+| lock_typical, lock_corners | ≤ 2 ps | 0.156 ps | slow | loop bench, schematic |
+| lock_typical_settle, lock_corners_settle | ≤ 1000 ns | 183.9 ns | tt | loop bench, schematic |
 | lock_count, lock_sign | 0, 1 | 0, 1 | all | loop bench, schematic |
-| power | ≤ 33 mW at tt | 14.48 mW | tt | loop bench, schematic |
-| model_agreement | ≤ 20 % | 168.7 %, missed | slow | loop bench, schematic against model |
+| power | ≤ 33 mW at tt | 14.49 mW | tt | loop bench, schematic |
+| model_agreement | ≤ 20 % | 88.2 %, missed | slow | loop bench, schematic against model |
 | reference_loss | 0 edges | 0 | all | refloss bench, schematic |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 21, 0 | – | logic bench, RTL and model in Icarus |
 | ref_spur, quadrature, divider range, output_swing, glitch_free | see limits | not built | – | – |
@@ -63,12 +62,13 @@ stands in signoff/pending.
 Two commands do all the set-up on a fresh machine:
 
 ```
-make lock    # the loop locking on transistors at typical (about 55 minutes); leaves doc/lock_tt.png
-make test    # unit tests, then signoff run on every configuration (about 90 minutes), then signoff/pending
+make lock    # the loop locking on transistors at typical (about 75 minutes); leaves doc/lock_tt.png
+make test    # unit tests, then signoff run on every configuration (about 2 hours), then signoff/pending
 ```
 
 `.ci/run` calls `make test`. Design-time decks (benches/*.sp) take the corner headers that
-`make headers` writes under build/.
+`make headers` writes under build/; `make startup` runs the start-up bench (benches/startup.py) at
+each corner.
 
 ## Layout of the repository
 

@@ -55,7 +55,7 @@ analog top level (circuits/pesspll.spice) that face the control logic as well.
 | ref200 | out | buffered reference for the logic |
 | cnt | out | oscillator / 64: 100 MHz in mode A, 96.875 MHz in mode B |
 | cmp | out | high when the tank's amplitude is above lvl (about 0.18 V a side at tt) |
-| settled | out | high when the held phase error lies within wincmp's window (about ±22 mV, ±2.8 ps), decided inside the pump window |
+| settled | out | high when the held phase error lies within wincmp's window (about ±20 mV; 2.4 to 2.6 ps on its wider side over corners, wincmp bench), decided inside the pump window |
 | sgn_i, sgn_q | out | signs of the I and Q clocks, sampled on clk100 |
 | vdd, vss | supply | 1.2 V ±5 %; analog and logic share it |
 
@@ -276,7 +276,7 @@ candidate fixes are in doc/notes/vco-class-c-angle.md.
 The table gives each block with its supply power at tt and the run that measured it. Design-time
 decks are in benches/; their figures come from the schematic with estimated wire loads. The blocks
 changed in this revision (vco, pump, lpf, sampler, wincmp, bias) were not measured one by one again;
-the whole analog supply power is the loop bench's 14.48 mW at tt.
+the whole analog supply power is the loop bench's 14.49 mW at tt (sign-off run of commit c113292).
 
 | block | function | power at tt | run |
 |---|---|---|---|
@@ -284,9 +284,9 @@ the whole analog supply power is the loop bench's 14.48 mW at tt.
 | refbuf | reference input and sampling phases | 0.37 mW | benches/refbuf.sp |
 | vco | core, bank, tail DAC (about 1.0 mA at code 8), varactor slices | not measured alone | – |
 | sampler | sampling switches, dummy pair with replica loads, equalisers | no static power | – |
-| pump | gated transconductor, helper currents | not measured alone | – |
+| pump | gated transconductor with wide-swing cascode mirrors, helper currents | not measured | benches/pump.sp: Gm 19.4 µS and offset under 0.05 µA at tt (doc/notes/pump-offset.md) |
 | lpf | loop filter with preset switches | none | – |
-| wincmp | window comparator on the held error, clocked by pgate | not measured alone | – |
+| wincmp | window comparator on the held error, clocked by pgate | not measured | wincmp bench (signoff): window 2.40 to 2.62 ps over corners |
 | pkdet, cmp | tank peak detector and comparator | 0.045 mW | benches/pkdet.sp |
 | divq | CML divide-by-two, I and Q | 2.55 mW | benches/chain.sp |
 | qbuf | matched CML buffers on I and Q | 1.00 mW | benches/chain.sp |
@@ -298,7 +298,7 @@ the whole analog supply power is the loop bench's 14.48 mW at tt.
 ## 10. Loop parameters
 
 The model bench (benches/model.py) measures the blocks with short transistor runs at each corner and
-fits the loop from them. The table gives its figures from the sign-off run of commit 55e48c7
+fits the loop from them. The table gives its figures from the sign-off run of commit c113292
 (model bench, schematic with estimated wire loads). K_d = A_s·Gm·τ·f_ref, with A_s the sampler's gain
 and τ the pump's measured on-time. The loop is modelled in the oscillator's phase with the pump's
 on-time and delay (doc/notes/loop-dynamics.md).
@@ -308,59 +308,53 @@ on-time and delay (doc/notes/loop-dynamics.md).
 | band code for 6.4 GHz, tail code | 23, 8 | 11, 8 | 38, 8 |
 | tank amplitude a side | 0.229 V | 0.219 V | 0.245 V |
 | sampler gain A_s | 0.215 V/rad | 0.200 V/rad | 0.237 V/rad |
-| pump Gm, on-time τ | 19.9 µS, 3.44 ns | 18.4 µS, 3.30 ns | 22.9 µS, 3.44 ns |
-| K_d | 2.94 µA/rad | 2.44 µA/rad | 3.73 µA/rad |
+| pump Gm, on-time τ | 19.8 µS, 3.41 ns | 18.7 µS, 3.33 ns | 22.1 µS, 3.36 ns |
+| K_d | 2.90 µA/rad | 2.50 µA/rad | 3.52 µA/rad |
 | Kvco at vmid | 74.7 MHz/V | 70.7 MHz/V | 76.4 MHz/V |
 | R1, C1, C2 as measured at tt | 16.0 kΩ, 18.1 pF, 0.39 pF | – | – |
-| fn, ζ, zero | 1.37 MHz, 1.25, 0.55 MHz | 1.16 MHz, 1.30, 0.45 MHz | 1.65 MHz, 1.21, 0.68 MHz |
-| slow pole | 234 ns | 294 ns | 183 ns |
-| −3 dB of \|H\| at vmid | 4.84 MHz | 4.21 MHz | 5.66 MHz |
-| peaking at vmid | 0.99 dB | 0.93 dB | 1.06 dB |
-| −3 dB at the lock range's low and high ends | 4.75, 4.94 MHz | 5.37, 3.10 MHz | 4.70, 6.61 MHz |
-| peaking at the ends | 1.01, 0.98 dB | 0.80, 1.16 dB | 1.20, 0.96 dB |
+| fn, ζ, zero | 1.36 MHz, 1.24, 0.55 MHz | 1.17 MHz, 1.31, 0.45 MHz | 1.60 MHz, 1.17, 0.68 MHz |
+| slow pole | 233 ns | 296 ns | 179 ns |
+| −3 dB of \|H\| at vmid | 4.79 MHz | 4.34 MHz | 5.33 MHz |
+| peaking at vmid | 1.00 dB | 0.92 dB | 1.11 dB |
+| −3 dB at the lock range's low and high ends | 4.69, 4.88 MHz | 5.54, 3.18 MHz | 4.44, 6.22 MHz |
+| peaking at the ends | 1.02, 0.99 dB | 0.78, 1.14 dB | 1.26, 1.00 dB |
 
-The lock range's high end at fast misses the 3 to 6 MHz row (6.61 MHz). Kvco rises to 88 MHz/V
+The lock range's high end at fast misses the 3 to 6 MHz row (6.22 MHz). Kvco rises to 88 MHz/V
 there, and the tank sits at 0.245 V a side because pkdet already trips at the start-up tail code, so
 the loop gain spreads about 2.5 to 1 over the corners and the lock range.
 
 ## 11. Electrical figures
 
 The table lists every row of the specification with its figure at each corner, the run that made it
-and its source. "Sign-off run" is `signoff run signoff/pesspll.toml` of commit 55e48c7, through .ci/run in a clean
+and its source. "Sign-off run" is `signoff run signoff/pesspll.toml` of commit c113292, through .ci/run in a clean
 clone, as CI runs it. That commit holds every design change of this revision; the later ones are
-the wincmp deck's tank amplitude (0.2 V a side, as the calibration leaves it), the osc bench's finer
-step in its stress runs, and documents. No figure comes from an extracted layout.
+documents, plots and the reasons in signoff/pending. No figure comes from an extracted layout.
 
 | row | limit | tt | slow | fast | run, source |
 |---|---|---|---|---|---|
-| tuning_low (osc.fmin_ghz) | ≤ 6.15 GHz | 5.818 | 5.633 | 6.031, design-time, pending | osc bench, schematic |
-| tuning_high (osc.fmax_ghz) | ≥ 6.45 GHz | 6.769 | 6.597 | 6.965, design-time, pending | osc bench, schematic |
-| band_overlap (osc.overlap_min_mhz) | ≥ 0 MHz | 19.3 | 15.8 | 22.6, design-time, pending | osc bench, schematic |
-| oscillator_stress (osc.stress_v) | ≤ 1.6 V | 1.474 | 1.408 | 1.546, design-time, pending | osc bench, schematic |
-| cold_lock (model.cold_lock_us) | ≤ 12 µs | 10.37 | 10.91 | 10.24 | model bench, model |
-| relock_standby (model.relock_standby_us) | ≤ 2 µs | 1.635 | 2.015 (missed) | 1.265 | model bench, model |
-| relock_mode (model.relock_mode_us) | ≤ 2 µs | 1.51 | 1.86 | 0.85 | model bench, model |
+| tuning_low (osc.fmin_ghz) | ≤ 6.15 GHz | 5.818 | 5.633 | 6.031 | osc bench, schematic |
+| tuning_high (osc.fmax_ghz) | ≥ 6.45 GHz | 6.769 | 6.597 | 6.965 | osc bench, schematic |
+| band_overlap (osc.overlap_min_mhz) | ≥ 0 MHz | 19.3 | 15.8 | 22.7 | osc bench, schematic |
+| oscillator_stress (osc.stress_v) | ≤ 1.6 V | 1.474 | 1.408 | 1.546 | osc bench, schematic |
+| cold_lock (model.cold_lock_us) | ≤ 12 µs | 10.395 | 10.345 | 9.875 | model bench, model |
+| relock_standby (model.relock_standby_us) | ≤ 2 µs | 1.625 | 1.665 | 1.225 | model bench, model |
+| relock_mode (model.relock_mode_us) | ≤ 2 µs | 1.53 | 1.91 | 0.88 | model bench, model |
 | model_invariants (model.assert_failures) | 0 | 0 | 0 | 0 | model bench, model |
-| loop_bandwidth (model.bw_mhz) | 3 to 6 MHz | 4.84 | 4.21 | 5.66 | model bench, model fitted to the schematic |
-| loop_peaking (model.peaking_db) | ≤ 1.5 dB | 0.99 | 0.93 | 1.06 | model bench, model fitted to the schematic |
-| jitter (model.jitter_ps) | ≤ 1.5 ps at slow | 0.313 | 0.327 | 0.256 | model bench, noise budget on the schematic (estimate) |
-| lock_typical, lock_corners (loop.hold_pp_ps) | ≤ 2 ps | 0.039 | 0.156 | 0.182 | loop bench, schematic |
-| lock_typical_settle, lock_corners_settle (loop.settle_ns) | ≤ 1000 ns | 153.9 | 134.1 | 178.8 | loop bench, schematic |
+| loop_bandwidth (model.bw_mhz) | 3 to 6 MHz | 4.79 | 4.34 | 5.33 | model bench, model fitted to the schematic |
+| loop_peaking (model.peaking_db) | ≤ 1.5 dB | 1.00 | 0.92 | 1.11 | model bench, model fitted to the schematic |
+| jitter (model.jitter_ps) | ≤ 1.5 ps at slow | 0.314 | 0.325 | 0.263 | model bench, noise budget on the schematic (estimate) |
+| lock_typical, lock_corners (loop.hold_pp_ps) | ≤ 2 ps | 0.036 | 0.156 | 0.038 | loop bench, schematic |
+| lock_typical_settle, lock_corners_settle (loop.settle_ns) | ≤ 1000 ns | 183.9 | 179.1 | 183.7 | loop bench, schematic |
 | lock_count (loop.count_error) | 0 | 0 | 0 | 0 | loop bench, schematic |
 | lock_sign (loop.correction_sign) | 1 | 1 | 1 | 1 | loop bench, schematic |
-| power (loop.power_mw) | ≤ 33 mW at tt | 14.48 | 12.42 | 15.40 | loop bench, schematic |
-| model_agreement (loop.model_err_pct) | ≤ 20 % | 40.2 (missed) | 168.7 (missed) | 36.8 (missed) | loop bench, schematic against model |
+| power (loop.power_mw) | ≤ 33 mW at tt | 14.49 | 12.43 | 15.41 | loop bench, schematic |
+| model_agreement (loop.model_err_pct) | ≤ 20 % | 37.9 (missed) | 88.2 (missed) | 34.7 (missed) | loop bench, schematic against model |
 | reference_loss (refloss.edges) | 0 | 0 | 0 | 0 | refloss bench, schematic |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 21, 0 | | | logic bench, RTL and model in Icarus |
 | ref_spur, quadrature, divider range, output_swing, glitch_free | see limits | not built | | | – |
 | power_logic and the logic's flow rows | see limits | not built | | | – |
 
-The osc figures at tt and slow come from `signoff sim signoff/pesspll.toml osc` on the final commit,
-because the sign-off run's osc bench was voided by a stalled time step in its stress runs; those
-runs now start on a finer step. At fast the bench's Kvco run at vctrl 0.8 V finds no operating point
-and hangs until the time-out, in both runs, so the fast figures of the osc rows are from a
-design-time run of benches/osc.py with the corner's header before the last merges of the loop filter
-and pump (schematic), and the rows stand in signoff/pending at fast. The project's own rows add the crossings of the ranges, the tail code calibrated at
+The project's own rows add the crossings of the ranges, the tail code calibrated at
 one temperature end and run at the other, Kvco's flatness, the sampler's track-to-hold split, the
 loop response at the ends of the lock range, wincmp's window, and settled and drift in lock; the
 sign-off report (build/signoff/pesspll/spec/table.md) lists them all, and signoff/pending lists those
@@ -368,9 +362,12 @@ missed.
 
 The loop bench runs the whole transistor deck at each corner. It picks the band code by the logic's
 search rule from open-loop runs at vmid (start error 2.8 MHz at tt, 6.9 MHz at slow, 0.55 MHz at
-fast), takes the tail code by the calibration's rule, refines vctrl with a 50 ns probe run, and
-starts the closed run from a phase displaced 0.3 rad. The closed run lasts until the lock point moves
-less than 0.2 ps over the judged window (420 ns at every corner; drift 0.024, 0.159 and 0.173 ps).
+fast), takes the tail code by the calibration's rule, refines vctrl with a 50 ns closed probe run,
+and starts the closed run 0.3 rad from the phase that the probe holds (doc/notes/loop-start-from-open-fit.md):
+steps of 12.3, 4.6 and 15.3 ps from the final lock point at tt, slow and fast, with the filter's
+charge opposing the error at each (lock_sign). The closed run lasts until the lock point moves
+less than 0.2 ps over the judged window (420 ns at every corner; drift 0.031, 0.158 and 0.029 ps),
+and wincmp reads settled in all of the last 20 periods at every corner.
 The start from vmid with the logic acting in the deck is not built (signoff/pending, loop-honest-start).
 doc/lock_tt.png shows the run at tt. Loop power is the analog blocks' supply power over the last 20
 reference periods.
@@ -379,22 +376,21 @@ reference periods.
 
 The osc bench (benches/osc.py) runs every band code at both ends of the control window with the
 oscillator's real loads (sampler with dummy, pump and wincmp inputs, pkdet, divq, qbuf), after a
-calibration by the logic's rule. The table gives its figures (osc bench, schematic: tt and slow from
-`signoff sim` on the final commit, fast from the design-time run named in section 11, and ff,
-1.14 V, 105 °C from the sign-off run of commit 55e48c7).
+calibration by the logic's rule. The table gives its figures from the sign-off run of commit
+c113292 (osc bench, schematic).
 
 | figure | tt | slow | fast | ff, 1.14 V, 105 °C |
 |---|---|---|---|---|
 | calibrated tail code | 8 | 12 | 8 | 8 |
-| amplitude a side | 0.194 V | 0.174 V | 0.231 V | 0.319 V |
-| conduction angle (above 5 % of the peak current) | 288° | 343° | 266° | 251° |
+| amplitude a side | 0.194 V | 0.174 V | 0.234 V | 0.319 V |
+| conduction angle (above 5 % of the peak current) | 288° | 343° | 257° | 251° |
 | bank step, largest and smallest | 19.7, 11.2 MHz | 18.5, 11.6 MHz | 20.9, 10.8 MHz | 19.8, 10.9 MHz |
 | step at the carry from 31 to 32 | 18.0 MHz | 16.2 MHz | 20.3 MHz | 19.5 MHz |
-| Kvco mean along the window | 62.3 MHz/V | 56.4 MHz/V | 73.6 MHz/V | 69.5 MHz/V |
-| Kvco spread within the needed reach | 66.5 % | 14.0 % | 36 % | 32.7 % |
-| drift of a held code, −40 to 105 °C | 11.6 MHz | 3.0 MHz | 19.4 MHz | – |
-| sampler track-to-hold split | −0.70 MHz | −0.22 MHz | −1.18 MHz | −0.86 MHz |
-| stress on the other temperature end's tail code | 1.497 V | 1.339 V | 1.580 V | 1.418 V |
+| Kvco mean along the window | 62.3 MHz/V | 56.4 MHz/V | 73.7 MHz/V | 69.6 MHz/V |
+| Kvco spread within the needed reach | 66.5 % | 13.9 % | 35.9 % | 32.8 % |
+| drift of a held code, −40 to 105 °C | 11.6 MHz | 3.0 MHz | 19.4 MHz | 18.7 MHz |
+| sampler track-to-hold split | −0.72 MHz | −0.23 MHz | −1.18 MHz | −0.83 MHz |
+| stress on the other temperature end's tail code | 1.498 V | 1.339 V | 1.579 V | 1.418 V |
 
 At ss, 1.26 V, −40 °C no tail code from 8 to 24 trips pkdet (168 mV a side at code 24), so the
 calibration fails there and the bench gives no figure; doc/notes/vco-tail-current-corners.md gives
@@ -407,17 +403,18 @@ The noise budget (model/noise.py) takes the oscillator's impulse sensitivity fun
 charge kicks in one transient, the device noise from .noise at the cycle's bias points, and shapes
 each source through the loop with the corner's measured parameters. The result is an estimate from
 simulated sensitivities and device noise: ngspice's devices are silent in transient. The table gives
-the rms jitter from 10 kHz to 100 MHz by source (model bench, schematic).
+the rms jitter from 10 kHz to 100 MHz by source (model bench in the sign-off run of commit c113292,
+schematic).
 
 | source | tt | slow | fast |
 |---|---|---|---|
-| total | 0.313 ps | 0.327 ps | 0.256 ps |
-| oscillator: cross pair | 0.112 ps | 0.137 ps | 0.088 ps |
-| oscillator: coil | 0.074 ps | 0.095 ps | 0.057 ps |
-| oscillator: tail DAC | 0.114 ps | 0.113 ps | 0.098 ps |
-| oscillator: tank devices, loads, gate bias | 0.031, 0.030, 0.017 ps | 0.040, 0.041, 0.006 ps | 0.025, 0.021, 0.015 ps |
-| bias current into the oscillator | 0.246 ps | 0.242 ps | 0.201 ps |
-| loop: sampler, pump, R1 | 0.019, 0.059, 0.021 ps | 0.021, 0.063, 0.025 ps | 0.017, 0.050, 0.020 ps |
+| total | 0.314 ps | 0.325 ps | 0.263 ps |
+| oscillator: cross pair | 0.112 ps | 0.136 ps | 0.090 ps |
+| oscillator: coil | 0.075 ps | 0.094 ps | 0.058 ps |
+| oscillator: tail DAC | 0.115 ps | 0.111 ps | 0.102 ps |
+| oscillator: tank devices, loads, gate bias | 0.031, 0.030, 0.016 ps | 0.039, 0.041, 0.036 ps | 0.025, 0.022, 0.016 ps |
+| bias current into the oscillator | 0.248 ps | 0.238 ps | 0.208 ps |
+| loop: sampler, pump, R1 | 0.019, 0.055, 0.021 ps | 0.021, 0.060, 0.024 ps | 0.016, 0.047, 0.017 ps |
 
 The bias current's flicker noise, multiplied by the tail DAC, is the largest source and exceeds its
 0.2 ps share. The reference path, the dividers and obuf are not in the budget yet, and no part of it
@@ -501,7 +498,8 @@ reset_unknown_outputs = 0. The fault tests/faults/search_last_code.patch (the se
 trial code) fails search_below_code_32 and search_above_code_28.
 
 The scenarios were also run on the parameter files that the model bench wrote from its block
-measurements at slow and at fast during design, which lack lvl_v and take this file's: cold lock
+measurements at slow and at fast during design, with the logic's earlier 50-cycle start-up wait,
+which lack lvl_v and take this file's: cold lock
 10.505 and 10.005 µs, standby exit 1.535 and 1.305 µs, mode change 1.010 and 1.500 µs, no assertion
 failed (model). The model bench itself and its corner runs are the model bench's, and are not
 repeated here.
@@ -514,17 +512,21 @@ transistors' phase-step response (the loop bench).
 signoff/pending holds every row, cell and fault not met or not built, with its reason. In short:
 the spur, quadrature and glitch benches; the logic's OpenROAD flow; the drawn divq and its layout
 fault; a second circuit fault; the settling run from vmid with the logic acting in the deck; the
-model's agreement with the transistors' phase step; the calibration at ss, 1.26 V, −40 °C; Kvco's
-flatness; class-C conduction; the bandwidth at the fast corner's high end of the lock range; and the
-standby relock at slow. The crossings of the ranges were run for the oscillator alone; the other
+model's agreement with the transistors' phase step; the oscillator at ss, 1.26 V, −40 °C, where the
+osc bench finds no operating point; Kvco's flatness; class-C conduction; and the bandwidth at the
+fast corner's high end of the lock range. The crossings of the ranges were run for the oscillator alone; the other
 blocks' shortest benches have not been run there.
 
 ## 17. Simulation cost
 
-In the sign-off run of commit 55e48c7 on 8 cores, with design runs beside it, the loop bench took
-54, 51 and 47 minutes at tt, slow and fast. Its closed run simulates 420 ns of the whole transistor
-deck at about 3.9 s a simulated ns. The model bench took 24 minutes a corner, about 7 of them in the
-noise budget, the osc bench 18 minutes at tt and slow, and the logic bench under a minute. The whole
-run took 95 minutes, past the 60 minutes that CI may take. The circuit fault's model runs reached
-their 30-minute time-out in it, so that fault is kept out of the configuration until the model bench
-is shorter (signoff/pending, fault-circuit-model and ci-time).
+In the sign-off run of commit c113292 on 8 cores (four benches at once, nothing else beside them),
+the loop bench took 98, 93 and 88 minutes at tt, slow and fast. Its closed run simulates 420 ns of
+the whole transistor deck at 6 to 10 s a simulated ns under that load (6.2 s on average in a design-time run of
+the slow corner beside two other decks). The
+model bench took 40 minutes a corner, the osc bench 27 minutes at tt, slow and fast and 23 minutes
+at ff, 1.14 V, 105 °C, and ran to its 45-minute time-out at ss, 1.26 V, −40 °C, where its
+calibration runs find no operating point. The logic bench and the logic fault took about two
+minutes each. The sign-off run took 115 minutes and the whole of CI about 2 hours, far past the
+30 minutes aimed at (signoff/pending, ci-time). The circuit fault's model runs would add three
+model benches, so that fault is kept out of the configuration until the model bench is shorter
+(signoff/pending, fault-circuit-model).

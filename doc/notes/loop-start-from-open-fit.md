@@ -20,11 +20,17 @@ slow pole's own drift rather than by the step.
 Fix: the probe run (closed, 50 ns from the open-loop point) also gives the
 phase it holds over its last four periods, and the closed run starts 0.3 rad
 from that (benches/loop.py, held_phase and start_delay; tests in
-tests/test_loop.py). At slow the closed run then started at -18.50 ps and
-ended at -22.82 ps, a step of 4.3 ps, and over the first ten periods the
-mean error was +6.2 ps against +3.8 fC of filter charge: sign 1 (loop bench
-at slow, signoff sim, schematic, partial table at 320 ns).
+tests/test_loop.py). In the sign-off run of commit c113292 (loop bench,
+schematic) the open-loop fit and the probe's held phase were -22.2 and
+-16.6 ps at tt, -26.9 and -24.8 ps at slow, -12.3 and -4.4 ps at fast, so the
+old start at fast sat almost on the lock point. The closed runs' steps from
+their final lock points were 12.3, 4.6 and 15.3 ps, and lock_sign read 1 at
+every corner; at slow the mean error over the first ten periods was +6.2 ps
+against +3.8 fC of filter charge.
 
-Still open: the start's phase moves up by 2.9 ps in the first 20 ns before
-it turns, because the refined vctrl leaves about 1 MHz of frequency error;
-the step is therefore not clean, and model_agreement stays pending.
+Still open: the probe's 50 ns do not reach the settled lock point (at tt it
+holds at -16.6 ps and the closed run ends at -22.6 ps), and the refined vctrl
+leaves about 1 MHz of frequency error that moves the phase by a few ps before
+the loop turns it (up by 2.9 ps in the first 20 ns at slow). The step is
+therefore not a clean in-lock step, and model_agreement stays pending
+(37.9, 88.2 and 34.7 % at tt, slow and fast).
