@@ -383,8 +383,7 @@ def preset(setup):
     first = middle["samples"][0]
     crossing = middle["falling"][np.argmin(abs(middle["falling"] - first))]
     crossing = middle["falling"][0] + (crossing - middle["falling"][0]) * middle["frequency"] / target
-    shift = (crossing - first) - offset
-    delay_lock = REF_DELAY + shift - round(shift / period) * period
+    delay_lock = REF_DELAY + wrapped((crossing - first) - offset, period)
     return {"band": band, "tail": tail, "vctrl": vctrl, "kvco": slope, "offset": offset, "gain": gain,
             "start_error": middle["frequency"] - target, "vmid": vmid, "amplitude": middle["amplitude"],
             "c1": lpf["c1"], "c2": lpf["c2"], "lpf": lpf, "trip": trip, "delay_lock": delay_lock}
@@ -411,10 +410,15 @@ def refine(setup, start):
 
 def held_phase(t, samples, error, periods=PROBE_PERIODS):
     """Mean phase error (s, VCO late positive) at the sampling instants of the last periods."""
+    return float(np.mean(error[last_instants(t, samples, periods)]))
+
+
+def last_instants(t, samples, periods):
+    """Which sampling instants lie in the run's last periods; at least 3 are needed."""
     recent = samples >= t[-1] - periods / FREF
     if recent.sum() < 3:
         raise RuntimeError(f"{recent.sum()} sampling instants in the probe's last {periods} periods")
-    return float(np.mean(error[recent]))
+    return recent
 
 
 def start_delay(start, held, displacement=START_RAD):
@@ -425,9 +429,12 @@ def start_delay(start, held, displacement=START_RAD):
     earlier, so the error (VCO late positive) grows as the delay shrinks.
     """
     period = 1 / (HARMONIC * FREF)
-    shift = start["offset"] - (held + displacement / (2 * math.pi) * period)
-    shift -= round(shift / period) * period
-    return start["delay_lock"] + shift
+    return start["delay_lock"] + wrapped(start["offset"] - (held + displacement / (2 * math.pi) * period), period)
+
+
+def wrapped(shift, period):
+    """shift less whole VCO periods, into half a period either way: the harmonic lock does not see them."""
+    return shift - round(shift / period) * period
 
 
 def holding_voltage(t, vctrl, samples, error, kvco, periods=PROBE_PERIODS):
@@ -435,9 +442,7 @@ def holding_voltage(t, vctrl, samples, error, kvco, periods=PROBE_PERIODS):
     begin = t[-1] - periods / FREF
     inside = t >= begin
     average = np.sum(np.diff(t[inside]) * (vctrl[inside][1:] + vctrl[inside][:-1]) / 2) / (t[inside][-1] - t[inside][0])
-    recent = samples >= begin
-    if recent.sum() < 3:
-        raise RuntimeError(f"{recent.sum()} sampling instants in the probe's last {periods} periods")
+    recent = last_instants(t, samples, periods)
     # a growing error is a slow oscillator: raise vctrl by the frequency it lacks
     drift = np.polyfit(samples[recent], error[recent], 1)[0]
     return average + drift * HARMONIC * FREF / kvco

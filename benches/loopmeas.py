@@ -117,16 +117,24 @@ def hold_pp(error, count=LAST):
     return held.max() - held.min()
 
 
+def band_entry(t, x, band, final):
+    """First time after which x stays within band of final (t[0] if it never leaves); t and x alike."""
+    outside = np.flatnonzero(np.abs(np.asarray(x) - final) > band)
+    if len(outside) == 0:
+        return float(t[0])
+    if outside[-1] == len(x) - 1:
+        raise ValueError("not settled: the last value lies outside the band")
+    return float(t[outside[-1] + 1])
+
+
 def settle_time(t_sample, error, band, t_start, count=LAST):
     """Time from t_start to the first instant after which every error stays within band of its final value."""
     final = last(error, count, "sampling instants").mean()
-    outside = np.flatnonzero(np.abs(error - final) > band)
-    if len(outside) == 0:
-        return t_sample[0] - t_start
-    if outside[-1] == len(error) - 1:
+    try:
+        return band_entry(t_sample, error, band, final) - t_start
+    except ValueError:
         raise ValueError(f"not settled: the last phase error is {error[-1] * 1e12:.3f} ps, "
-                         f"the final value {final * 1e12:.3f} ps, the band {band * 1e12:.3f} ps")
-    return t_sample[outside[-1] + 1] - t_start
+                         f"the final value {final * 1e12:.3f} ps, the band {band * 1e12:.3f} ps") from None
 
 
 def drift(t_sample, error, count=LAST):

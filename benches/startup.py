@@ -43,16 +43,6 @@ AMPLITUDE_WINDOW = 2e-9
 FINAL = 100e-9        # the last stretch, taken as final
 
 
-def settle_time(t, x, band, final):
-    """Last time at which x lies outside final +- band, or t[0] if never; t and x sampled alike."""
-    outside = np.nonzero(np.abs(np.asarray(x) - final) > band)[0]
-    if len(outside) == 0:
-        return float(t[0])
-    if outside[-1] == len(x) - 1:
-        raise ValueError("the signal is outside its band at the end of the run: not settled")
-    return float(t[outside[-1] + 1])
-
-
 def windows(t, width):
     edges = np.arange(t[0], t[-1] + width / 2, width)
     if len(edges) < 3:
@@ -92,18 +82,18 @@ def figures(t, tank, vmid, en_s):
     if t[-1] - en_s < 2 * FINAL:
         raise ValueError(f"the run ends {(t[-1] - en_s) * 1e9:.0f} ns after en, at least {2 * FINAL * 1e9:.0f} needed")
     last = t >= t[-1] - FINAL
-    bias = settle_time(t, vmid, VMID_BAND, np.mean(vmid[last]))
+    bias = loopmeas.band_entry(t, vmid, VMID_BAND, np.mean(vmid[last]))
 
     starts, amplitude = amplitude_track(t, tank)
     final = np.median(amplitude[starts >= t[-1] - FINAL])
     if final < 0.02:
         raise ValueError(f"the tank's final amplitude is {final * 1e3:.1f} mV a side: it did not start")
-    grown = settle_time(starts, amplitude, AMPLITUDE_BAND * final, final)
+    grown = loopmeas.band_entry(starts, amplitude, AMPLITUDE_BAND * final, final)
 
     starts, frequency = frequency_track(t, tank)
     final_frequency = np.mean(frequency[starts >= t[-1] - FINAL - WINDOW / 2][:-1])
     frequency = np.where(np.isnan(frequency), 0.0, frequency)
-    tuned = settle_time(starts[:-1], frequency[:-1], FREQUENCY_BAND, final_frequency)
+    tuned = loopmeas.band_entry(starts[:-1], frequency[:-1], FREQUENCY_BAND, final_frequency)
     return {"bias_start_ns": (bias - en_s) * 1e9, "amplitude_start_ns": (grown - en_s) * 1e9,
             "frequency_start_ns": (tuned - en_s) * 1e9, "amplitude_v": final,
             "frequency_mhz": final_frequency / 1e6}

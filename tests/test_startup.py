@@ -29,18 +29,18 @@ def test_settle_time_of_an_exponential():
     # 1 - exp(-t/tau) is within 2 % of 1 from tau ln 50 on
     t = np.arange(0, 100e-9, 1e-12)
     x = 1 - np.exp(-t / 10e-9)
-    assert startup.settle_time(t, x, 0.02, 1.0) == pytest.approx(10e-9 * math.log(50), abs=2e-12)
+    assert startup.loopmeas.band_entry(t, x, 0.02, 1.0) == pytest.approx(10e-9 * math.log(50), abs=2e-12)
 
 
 def test_settle_time_never_outside():
     t = np.arange(0, 10e-9, 1e-12)
-    assert startup.settle_time(t, np.full_like(t, 0.6), 0.002, 0.6) == 0.0
+    assert startup.loopmeas.band_entry(t, np.full_like(t, 0.6), 0.002, 0.6) == 0.0
 
 
 def test_settle_time_outside_at_the_end_fails():
     t = np.arange(0, 10e-9, 1e-12)
     with pytest.raises(ValueError, match="not settled"):
-        startup.settle_time(t, t * 1e8, 0.002, 0.0)
+        startup.loopmeas.band_entry(t, t * 1e8, 0.002, 0.0)
 
 
 def test_figures_of_a_known_start():
