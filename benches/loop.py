@@ -30,6 +30,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -62,6 +63,7 @@ EXTEND_NS  = 100           # each extension while the lock point drifts
 EXTENSIONS = 4             # at most
 REPORT_NS  = 50            # progress on stderr
 DRIFT_PS   = 0.2           # a tenth of the hold limit
+COMPARE_NS = 20            # the model comparison starts at the first sampling instant after this
 BAND_PS    = 1.0           # settling band
 STEP_PS    = 3             # largest time step: about 50 a VCO cycle
 REF_DELAY  = 1e-9          # reference start in the open-loop runs
@@ -169,16 +171,21 @@ def trouble(log, returncode):
 
 
 def simulate(setup, decks):
-    """Run decks ({name: text}) one after another in the run folder; a failed run raises."""
+    """Run decks ({name: text}) in the run folder, all at once (one ngspice each); a failed run raises."""
     folder = setup["dir"]
     started = time.time()
-    for name, text in decks.items():
+
+    def one(name, text):
         report(f"{name}: running ({time.time() - setup['started']:.0f} s into the bench)")
         (folder / f"{name}.sp").write_text(text)
         with open(folder / f"{name}.log", "w") as stream:
             process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
                                      stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        problem = trouble(folder / f"{name}.log", process.returncode)
+        return trouble(folder / f"{name}.log", process.returncode)
+
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        problems = dict(zip(decks, pool.map(one, decks, decks.values())))
+    for name, problem in problems.items():
         if problem:
             raise RuntimeError(f"ngspice {name}: {problem}; see {folder / name}.log")
     return time.time() - started
@@ -318,8 +325,9 @@ def calibrated_tail(setup, vmid):
     The model bench's own runs give pkdet's trip and the amplitude per code
     at the calibration's band.
     """
-    trip = blocks.pkdet_trip(setup)
-    probes = [blocks.oscillator_run(setup, CAL_BAND, tail, vmid) for tail in blocks.TAIL_PROBES]
+    trip, *probes = blocks.together(lambda: blocks.pkdet_trip(setup),
+                                    *[lambda tail=tail: blocks.oscillator_run(setup, CAL_BAND, tail, vmid)
+                                      for tail in blocks.TAIL_PROBES])
     per_code = (probes[1]["amplitude"] - probes[0]["amplitude"]) / (blocks.TAIL_PROBES[1] - blocks.TAIL_PROBES[0])
     if per_code <= 0:
         raise RuntimeError(f"the tank's amplitude does not grow with the tail code ({per_code * 1e3:.3g} mV a code)")
@@ -503,25 +511,30 @@ def model_parameters(setup, lpf, trip):
     vmid = lpf["vmid"]
     osc = blocks.oscillator(setup, vmid, trip)
     gm = blocks.pump(setup, osc["common"], vmid)
-    gate = blocks.window(setup, osc["common"], gm["gm"])
-    low, high = blocks.wincmp(setup, osc["common"])
+    gate, (low, high) = blocks.together(lambda: blocks.window(setup, osc["common"], gm["gm"]),
+                                        lambda: blocks.wincmp(setup, osc["common"]))
     values = blocks.parameter_values(setup, lpf, osc, gm, gate, trip, (low, high))
     path = setup["dir"] / "model.params"
     blocks.meas.write_parameters(path, values, blocks.COMMENTS)
     return path
 
 
-def model_step(setup, parameters, step):
-    """The model's phase error (rad, VCO ahead positive) once a period after a step of the reference."""
+def model_step(setup, parameters, step, displacement=0.0):
+    """The model's phase error (rad, VCO ahead positive) once a period after a step of the reference.
+
+    displacement (V) is added to C1 and C2 at the first shifted reference
+    edge, so that the model starts from the state of the transistor run.
+    """
     folder = setup["dir"]
     image, trajectory = folder / "scenarios.vvp", folder / "model_step.txt"
-    report(f"model: iverilog and vvp, a {step:.4f} rad step")
+    report(f"model: iverilog and vvp, a {step:.4f} rad step with C1 and C2 {displacement * 1e3:+.2f} mV from lock")
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-c", "model/sources.f", "model/scenarios.sv"],
                            cwd=ROOT, capture_output=True, text=True)
     if build.returncode != 0:
         raise RuntimeError(f"iverilog: {build.stderr.strip()[:2000]}")
     run = subprocess.run(["vvp", "-n", str(image), f"+defaults={ROOT / 'model' / 'params_default.txt'}",
-                          f"+params={parameters}", f"+step={step:.6f}", f"+stepfile={trajectory}"],
+                          f"+params={parameters}", f"+step={step:.6f}", f"+step_dv={displacement:.6f}",
+                          f"+stepfile={trajectory}"],
                          cwd=folder, capture_output=True, text=True, timeout=1200)
     (folder / "model_step.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"(?im)^\s*(fatal|error)\b", run.stdout + run.stderr):
@@ -534,15 +547,51 @@ def transistor_step(error):
     return -2 * math.pi * HARMONIC * FREF * np.asarray(error)
 
 
-def model_agreement(setup, lpf, trip, table):
-    """loop.model_err_pct: the model on the closed run's own step, against the transistors."""
-    data = meas.read_table(table, ["xpll.outp", "xpll.outn", "xpll.clk_s"])
+def control_displacement(t, v_c1, instant, periods=meas.LAST):
+    """C1 at the instant less the voltage that it settles at (V): a frequency step beside the phase.
+
+    The settled value is C1's time average over the run's last periods.
+    """
+    t, v_c1 = np.asarray(t), np.asarray(v_c1)
+    inside = t >= t[-1] - periods / FREF
+    if inside.sum() < 3 or t[-1] - instant < 2 * periods / FREF or instant < t[0]:
+        raise ValueError(f"a run from {t[0] * 1e9:.1f} to {t[-1] * 1e9:.1f} ns has no settled C1 over its "
+                         f"last {periods} periods after {instant * 1e9:.1f} ns")
+    times, values = t[inside], v_c1[inside]
+    settled = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (times[-1] - times[0])
+    return float(np.interp(instant, t, v_c1)) - settled
+
+
+def compared_from(samples, after=COMPARE_NS * 1e-9):
+    """Index of the first sampling instant after the blocks' own start-up."""
+    later = np.flatnonzero(np.asarray(samples) > after)
+    if len(later) == 0:
+        raise ValueError(f"no sampling instant after {after * 1e9:.1f} ns")
+    return int(later[0])
+
+
+def model_agreement(setup, parameters, table):
+    """loop.model_err_pct: the model from the closed run's own state, against the transistors.
+
+    The blocks start together at 0 s, and over the first periods vctrl runs
+    against the held error while the tank's amplitude builds up
+    (doc/notes/loop-start-transient.md), which the model does not hold; so
+    both responses start at the first sampling instant after COMPARE_NS, from
+    the phase and the C1 that the transistors have there, each measured from
+    its own final value.
+    """
+    data = meas.read_table(table, ["xpll.outp", "xpll.outn", "xpll.clk_s", "xpll.xlpf.c1"])
     samples = meas.crossings(data["time"], data["xpll.clk_s"], setup["vdd"] / 2, "falling")
     falling = meas.crossings(data["time"], data["xpll.outp"] - data["xpll.outn"], 0.0, "falling")
     transistors = transistor_step(meas.phase_errors(samples, falling, 1 / (HARMONIC * FREF)))
-    step = -meas.from_step(transistors, 0.1)[0]
-    model = model_step(setup, model_parameters(setup, lpf, trip), step)
-    return meas.model_error_pct(meas.from_step(transistors, step), meas.from_step(model, step), step)
+    first = compared_from(samples)
+    transistors = transistors[first:] - meas.last(transistors, meas.LAST, "periods").mean()
+    step = -transistors[0]
+    displacement = control_displacement(data["time"], data["xpll.xlpf.c1"], samples[first])
+    report(f"model: from {samples[first] * 1e9:.2f} ns, {-step:+.4f} rad and C1 {displacement * 1e3:+.2f} mV "
+           f"from where the transistors settle")
+    model = model_step(setup, parameters, step, displacement)
+    return meas.model_error_pct(transistors, meas.from_step(model, step), step), displacement
 
 
 def main():
@@ -566,14 +615,20 @@ def main():
         start["delay"] = start_delay(start, start["held"])
         report(f"probe: held phase {start['held'] * 1e12:.3f} ps against {start['offset'] * 1e12:.3f} ps "
                f"from the open-loop fit; the closed run starts {START_RAD} rad from it")
-        figures, problems = closed_loop(setup, start)
+        # the model's block runs need only the filter and pkdet's trip: they
+        # run beside the closed run, a second ngspice on the machine's cores
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            parameters = pool.submit(model_parameters, setup, start["lpf"], start["trip"])
+            figures, problems = closed_loop(setup, start)
     except (RuntimeError, ValueError) as problem:
         print(f"loop: {problem}", file=sys.stderr)
         return 1
 
-    # the model on the same step; without it the row stays unmeasured
+    # the model from the same start; without it the row stays unmeasured
     try:
-        figures["model_err_pct"] = model_agreement(setup, start["lpf"], start["trip"], setup["dir"] / "closed.txt")
+        figures["model_err_pct"], figures["compare_dv_mv"] = model_agreement(
+            setup, parameters.result(), setup["dir"] / "closed.txt")
+        figures["compare_dv_mv"] *= 1e3
     except (RuntimeError, ValueError, subprocess.TimeoutExpired) as problem:
         problems.append(f"model_err_pct: {problem}")
 

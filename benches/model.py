@@ -18,6 +18,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -312,6 +313,16 @@ def simulate(setup, name, text):
     return log
 
 
+def together(*calls):
+    """Run the calls (each a function of no argument) side by side; their results in order.
+
+    Each runs its own ngspice, one thread each; the first failure raises.
+    """
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
+
+
 def echoed(log, name):
     match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
     if not match:
@@ -368,7 +379,7 @@ def oscillator(setup, vmid, trip):
     results = {}
 
     # bank: both ends at vmid
-    ends = [oscillator_run(setup, band, TAIL_PROBES[1], vmid) for band in BAND_ENDS]
+    ends = together(*[lambda band=band: oscillator_run(setup, band, TAIL_PROBES[1], vmid) for band in BAND_ENDS])
     lsb = (ends[1]["frequency"] - ends[0]["frequency"]) / (BAND_ENDS[1] - BAND_ENDS[0])
     # the bank adds capacitance in equal steps, so 1/f^2 is linear in the code
     inverse = [run["frequency"] ** -2 for run in ends]
@@ -377,7 +388,7 @@ def oscillator(setup, vmid, trip):
     band = min(max(band, 0), 63)
 
     # amplitude against tail code at that band, and the calibrated code
-    probes = [oscillator_run(setup, band, tail, vmid) for tail in TAIL_PROBES]
+    probes = together(*[lambda tail=tail: oscillator_run(setup, band, tail, vmid) for tail in TAIL_PROBES])
     per_code = (probes[1]["amplitude"] - probes[0]["amplitude"]) / (TAIL_PROBES[1] - TAIL_PROBES[0])
     if per_code <= 0:
         raise RuntimeError(f"the tank's amplitude does not grow with the tail code ({per_code * 1e3:.3g} mV a code)")
@@ -391,10 +402,12 @@ def oscillator(setup, vmid, trip):
     # VCO cycle a period; the tail moves the frequency more than vctrl's
     # curve predicts, so the guess comes from the two amplitude runs.
     half = (WINDOW[1] - WINDOW[0]) / 2
-    sides = [oscillator_run(setup, band, tail, vmid + sign * half) for sign in (-1, 1)]
     guess = np.interp(tail, TAIL_PROBES, [run["frequency"] for run in probes])
     detuned = (guess - FREF / 6) / HARMONIC
-    middle = oscillator_run(setup, band, tail, vmid, SAMPLER_NS, 1 / detuned)
+    low, middle, high = together(lambda: oscillator_run(setup, band, tail, vmid - half),
+                                 lambda: oscillator_run(setup, band, tail, vmid, SAMPLER_NS, 1 / detuned),
+                                 lambda: oscillator_run(setup, band, tail, vmid + half))
+    sides = [low, high]
     runs = [sides[0], middle, sides[1]]
     voltages = [run["vctrl"] for run in runs]
     frequencies = [run["frequency"] for run in runs]
@@ -608,12 +621,11 @@ def main():
         return 1
 
     try:
-        lpf = filter_and_preset(setup)
-        trip = pkdet_trip(setup)
+        lpf, trip = together(lambda: filter_and_preset(setup), lambda: pkdet_trip(setup))
         osc = oscillator(setup, lpf["vmid"], trip)
         gm = pump(setup, osc["common"], lpf["vmid"])
-        gate = window(setup, osc["common"], gm["gm"])
-        low, high = wincmp(setup, osc["common"])
+        gate, (low, high) = together(lambda: window(setup, osc["common"], gm["gm"]),
+                                     lambda: wincmp(setup, osc["common"]))
     except (RuntimeError, ValueError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1

@@ -157,7 +157,11 @@ Xqbuf   ip in qp qn oip oin oqp oqn hi ib_qbuf vdd 0 qbuf
 * control voltage held on the filter; the tank and the divider ring start split
 .ic v(vctrl)={case['vctrl']:.4f} v(xlpf.c1)={case['vctrl']:.4f}
 .ic v(outp)={{vdd+{kick}}} v(outn)={{vdd-{kick}}} v(ip)={{vdd-0.1}} v(in)={{vdd-0.4}}
-.option method=trap
+* 1 Tohm from every node to ground (rshunt): with the pump, the preset and
+* the sampler's switches off, vctrl, C1 and the hold nodes have no DC path,
+* and at ss, 1.26 V, -40 C ngspice finds no operating point without it (1 pA
+* at 1 V: 0.25 uV on a 20 fF hold cap over a reference period)
+.option method=trap rshunt=1e12
 .save {save} {PAIR}
 .tran 1p {stop}n 0 {STEP_PS}p
 

@@ -87,7 +87,7 @@ The table lists the findings of the first review against the plan.
      - critical
      - about 0.3 V a side; tail code counted up from the start-up code
      - row oscillator_stress
-     - met at tt, slow, fast and ff, 1.14 V, 105 °C: osc.stress_v 1.474, 1.408, 1.546, 1.538 V (osc bench); at ss, 1.26 V, −40 °C the bench finds no operating point and gives no figure
+     - met at tt, slow, fast and ff, 1.14 V, 105 °C: osc.stress_v 1.474, 1.408, 1.546, 1.538 V (osc bench); at ss, 1.26 V, −40 °C the tail calibration fails (168 mV a side at code 24, pkdet not tripped; osc bench by signoff sim at that crossing) and the bench gives no figure
    * - R11
      - Standby cuts an output pulse
      - major
@@ -162,7 +162,7 @@ The first loop on transistors was run open and closed at tt, slow, fast and the 
      - major
      - recentre and narrow the bank to about 0.9 GHz with equal steps at the carries, covering the crossings
      - osc rows at every corner; the crossings as rows of the project's configuration
-     - met at tt, slow, fast and ff, 1.14 V, 105 °C: the bank spans 5.82 to 6.77 GHz at tt with the carry step 18.0 MHz, and 6.03 to 6.96 GHz at fast (osc bench); at ss, 1.26 V, −40 °C the osc bench finds no operating point and gives no figure
+     - met at tt, slow, fast and ff, 1.14 V, 105 °C: the bank spans 5.82 to 6.77 GHz at tt with the carry step 18.0 MHz, and 6.03 to 6.96 GHz at fast (osc bench); at ss, 1.26 V, −40 °C the tail calibration fails (168 mV a side at code 24; osc bench by signoff sim at that crossing) and the bench gives no figure
    * - L4
      - Kvco changes tenfold across the control window (17.6 to 181 MHz/V at tt)
      - major

@@ -18,7 +18,7 @@ module model_scenarios;
   real        iq_delay_ns = 0.0, iq_dither_ps = 0.0;
 
   string defaults_path, params_path, step_path, trace_path;
-  real   step_rad, t_start, t_lock, cold_us, standby_us, mode_ab_us, mode_ba_us;
+  real   step_rad, step_dv = 0.0, t_start, t_lock, cold_us, standby_us, mode_ab_us, mode_ba_us;
   int    step_file, trace_file = 0;
 
   pesspll_model dut (.*);
@@ -94,9 +94,11 @@ module model_scenarios;
       wait_lock("change to 6.4 GHz", mode_ba_us);
     join
 
-    // phase step in lock
+    // phase step in lock; +step_dv=V also displaces C1 and C2 by V at the
+    // first shifted edge, so that the step can start from a transistor run's state
     if ($value$plusargs("step=%f", step_rad)) begin
       if (!$value$plusargs("stepfile=%s", step_path)) $fatal(1, "model: +step needs +stepfile=FILE");
+      if (!$value$plusargs("step_dv=%f", step_dv)) step_dv = 0.0;
       step_file = $fopen(step_path, "w");
       if (step_file == 0) $fatal(1, "model: cannot write %s", step_path);
       // the reference advances by step_rad of VCO phase from its next edge
@@ -104,6 +106,14 @@ module model_scenarios;
       @(posedge dut.ref200);
       t_start      = $realtime;
       ref_shift_ns = -step_rad / (2.0 * 3.14159265358979 * dut.freq_ghz);
+      fork
+        begin
+          // the first shifted edge comes a reference period and the shift after t_start
+          #(1000.0 / dut.model_params.fref_mhz + ref_shift_ns);
+          dut.u_lpf.vctrl = dut.u_lpf.vctrl + step_dv;
+          dut.u_lpf.v_c1  = dut.u_lpf.v_c1 + step_dv;
+        end
+      join_none
       repeat (600) begin
         @(posedge dut.ref200);
         #0.1;

@@ -175,6 +175,27 @@ def last_time(path):
     return float(path.read_text().splitlines()[-1].split()[0])
 
 
+def batch(name):
+    # the cases run in pipe mode; in batch mode they need to write their table
+    return (CASES / name).read_text().replace(".end", ".control\nrun\nwrdata rc.txt v(b)\n.endc\n.end")
+
+
+def test_simulate_runs_every_deck(tmp_path):
+    setup = {"dir": tmp_path, "started": 0.0}
+    loop.simulate(setup, {"first": batch("loop_rc.sp").replace("rc.txt", "first.txt"),
+                          "second": batch("loop_rc.sp").replace("rc.txt", "second.txt")})
+    assert last_time(tmp_path / "first.txt") == pytest.approx(200e-9, rel=1e-3)
+    assert last_time(tmp_path / "second.txt") == pytest.approx(200e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [("good", "broken"), ("broken", "good")])
+def test_simulate_names_the_broken_deck_in_either_place(tmp_path, order):
+    setup = {"dir": tmp_path, "started": 0.0}
+    texts = {"good": batch("loop_rc.sp"), "broken": batch("loop_rc_broken.sp")}
+    with pytest.raises(RuntimeError, match="ngspice broken"):
+        loop.simulate(setup, {name: texts[name] for name in order})
+
+
 def test_paused_run_writes_its_table_at_each_stop(tmp_path, monkeypatch):
     run = paused(tmp_path, "loop_rc.sp", monkeypatch)
     try:
@@ -203,3 +224,59 @@ def test_paused_run_of_a_broken_deck_fails(tmp_path, monkeypatch):
 def test_transistor_step_is_vco_phase_ahead_in_radians(late, expected):
     # 7.8125 ps is a twentieth of the 156.25 ps VCO period: pi/10; a late VCO is behind
     assert loop.transistor_step(np.array([late]))[0] == pytest.approx(expected)
+
+
+# ----------------------------------------------------------------------------
+# The state that the model comparison starts from, and the model started there
+# ----------------------------------------------------------------------------
+def settling_c1(start, settled, tau=40e-9, stop=400e-9):
+    t = np.linspace(0, stop, 4001)
+    return t, settled + (start - settled) * np.exp(-t / tau)
+
+
+@pytest.mark.parametrize("start, settled", [(0.62, 0.60), (0.58, 0.60), (0.61, 0.575)])
+def test_control_displacement_is_c1_less_settled(start, settled):
+    t, v_c1 = settling_c1(start, settled)
+    assert loop.control_displacement(t, v_c1, 0.0) == pytest.approx(start - settled, abs=2e-5)
+    # 40 ns on, a time constant later, the displacement is a factor e smaller
+    assert loop.control_displacement(t, v_c1, 40e-9) == pytest.approx((start - settled) / math.e, abs=2e-5)
+
+
+def test_control_displacement_averages_the_ripple():
+    t, v_c1 = settling_c1(0.62, 0.60)
+    ripple = 5e-3 * np.sin(2 * math.pi * loop.FREF * t)
+    assert loop.control_displacement(t, v_c1 + ripple, 0.0) == pytest.approx(0.02, abs=1e-4)
+
+
+def test_control_displacement_needs_a_settled_stretch():
+    t, v_c1 = settling_c1(0.62, 0.60, stop=150e-9)
+    with pytest.raises(ValueError, match="no settled C1"):
+        loop.control_displacement(t, v_c1, 0.0)
+
+
+def test_compared_from_is_the_first_instant_after_the_start_up():
+    samples = np.arange(4.1e-9, 100e-9, 5e-9)
+    assert loop.compared_from(samples, 20e-9) == 4
+    assert loop.compared_from(samples, 3e-9) == 0
+
+
+def test_compared_from_needs_a_later_instant():
+    with pytest.raises(ValueError, match="no sampling instant"):
+        loop.compared_from(np.array([4.1e-9, 9.1e-9]), 20e-9)
+
+
+def model_run(tmp_path, displacement):
+    setup = {"dir": tmp_path}
+    return loop.model_step(setup, loop.ROOT / "model" / "params_default.txt", 0.3, displacement)
+
+
+def test_model_step_raises_the_vco_with_the_control(tmp_path):
+    # a control voltage above lock runs the VCO fast (Kvco > 0): its phase pulls ahead
+    # of the plain step's, and a displacement of the other sign pulls it behind; the
+    # first instant is the same, since the displacement starts there
+    plain = model_run(tmp_path, 0.0)
+    high = model_run(tmp_path, 0.017)
+    low = model_run(tmp_path, -0.017)
+    assert high[0] == pytest.approx(plain[0], abs=1e-6)
+    assert high[1] - plain[1] > 0.03
+    assert low[1] - plain[1] < -0.03

@@ -266,3 +266,33 @@ def test_first_above():
         chatter = level > 0.181
         chatter[-3] = False
         modelmeas.first_above(level, chatter)
+
+
+# ----------------------------------------------------------------------------
+# Runs side by side
+# ----------------------------------------------------------------------------
+import time  # noqa: E402
+
+import model as bench  # noqa: E402
+
+
+def later(value, seconds):
+    def call():
+        time.sleep(seconds)
+        return value
+    return call
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.05), (0.05, 0.3)])
+def test_together_keeps_the_order_of_the_calls(first, second):
+    # the slower call may come first or second: the results stay in call order
+    begun = time.time()
+    assert bench.together(later("a", first), later("b", second)) == ["a", "b"]
+    assert time.time() - begun < first + second
+
+
+def test_together_raises_a_failure():
+    def broken():
+        raise RuntimeError("ngspice osc: timestep too small")
+    with pytest.raises(RuntimeError, match="timestep too small"):
+        bench.together(later("a", 0.01), broken)

@@ -394,7 +394,9 @@ c113292 (osc bench, schematic).
 
 At ss, 1.26 V, −40 °C no tail code from 8 to 24 trips pkdet (168 mV a side at code 24), so the
 calibration fails there and the bench gives no figure; doc/notes/vco-tail-current-corners.md gives
-the cause. Kvco is flat within ±20 % only at slow, and the pair conducts for most of the cycle at
+the cause. The bench's decks carry a 1 TΩ shunt from every node to ground, without which ngspice
+found no operating point at that crossing (vctrl, C1 and the hold nodes have no DC path with the
+pump and the sampler's switches off; doc/notes/osc-floating-nodes.md). Kvco is flat within ±20 % only at slow, and the pair conducts for most of the cycle at
 every corner, so the core is not yet in class C (doc/notes/vco-class-c-angle.md).
 
 ## 13. Noise
@@ -458,7 +460,11 @@ model/scenarios.sv (module model_scenarios) runs a cold start, a standby exit an
 and prints cold_lock_us, relock_standby_us, relock_mode_us (the worse direction) and
 assert_failures. With +step=RAD +stepfile=FILE it also advances the reference by RAD of VCO phase in
 lock and writes the phase error (time in ns, error in rad) at each of the next 600 reference edges;
-the error starts at −RAD. It ends with an error when the parameters are bad, when lock never comes,
+the error starts at −RAD. +step_dv=V also moves C1 and C2 by V at the first shifted edge, so that
+the step starts from a transistor run's state: the loop bench starts both at the first sampling
+instant after 20 ns of its closed run, from the phase and the C1 displacement that the transistors
+have there, since over the first three periods vctrl runs against the held error while the tank's
+amplitude builds up (doc/notes/loop-start-transient.md). It ends with an error when the parameters are bad, when lock never comes,
 or, after printing its figures, when any assertion failed. Compile it with `iverilog -g2012 -c
 model/sources.f model/scenarios.sv`, or with the files of rtl/ and model/ in any order.
 
@@ -512,8 +518,8 @@ transistors' phase-step response (the loop bench).
 signoff/pending holds every row, cell and fault not met or not built, with its reason. In short:
 the spur, quadrature and glitch benches; the logic's OpenROAD flow; the drawn divq and its layout
 fault; a second circuit fault; the settling run from vmid with the logic acting in the deck; the
-model's agreement with the transistors' phase step; the oscillator at ss, 1.26 V, −40 °C, where the
-osc bench finds no operating point; Kvco's flatness; class-C conduction; and the bandwidth at the
+model's agreement with the transistors' phase step where signoff/pending lists it; the oscillator at
+ss, 1.26 V, −40 °C, where the tail calibration fails; Kvco's flatness; class-C conduction; and the bandwidth at the
 fast corner's high end of the lock range. The crossings of the ranges were run for the oscillator alone; the other
 blocks' shortest benches have not been run there.
 
