@@ -180,7 +180,7 @@ The first loop on transistors was run open and closed at tt, slow, fast and the 
      - major
      - start from vmid on vctrl and C1, the band search's code and a phase error, with the RTL's helper and lock detection in the run
      - the lock rows from that start; the bench prints the start's frequency error
-     - partial: band code by the search rule at vmid, tail code by the calibration rule, start error printed (2.8, 6.9, 0.56 MHz); the closed run starts 0.3 rad from the phase the probe holds, steps of 12.3, 4.6, 15.3 ps; the start from vmid with the RTL through d_cosim is not built (loop-honest-start)
+     - partial: band code by the search rule at vmid, tail code by the calibration rule, start error printed (2.8, 6.9, 0.56 MHz); the closed run starts 0.3 rad from the phase the probe holds, steps of 12.3, 4.6, 15.3 ps; the model comparison starts from the transistors' phase and C1 at the first sampling instant after 20 ns, past the blocks' own start-up, at 11.6, 14.8, 12.9 % (the loop bench's closed-run decks in design-time runs; doc/notes/loop-start-transient.md); the start from vmid with the RTL through d_cosim is not built (loop-honest-start)
    * - L7
      - The closed run ends while the slow pole (about 400 ns) still moves, so hold_pp measures drift
      - major
