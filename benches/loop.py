@@ -233,7 +233,10 @@ class Paused:
 
     def close(self):
         if self.process.poll() is None:
-            self.command("quit")
+            try:
+                self.command("quit")
+            except BrokenPipeError:
+                pass                    # ngspice ended between the poll and the write
             try:
                 self.process.communicate(timeout=60)
             except subprocess.TimeoutExpired:

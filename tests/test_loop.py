@@ -217,6 +217,20 @@ def test_paused_run_of_a_broken_deck_fails(tmp_path, monkeypatch):
             run.close()
 
 
+def test_paused_close_after_ngspice_ended_unseen(tmp_path, monkeypatch):
+    # ngspice may end between close()'s poll and its quit: the write then
+    # meets a broken pipe, which close() must take as the end it is
+    run = paused(tmp_path, "loop_rc.sp", monkeypatch)
+    run.command("quit")
+    run.process.wait(timeout=60)
+    monkeypatch.setattr(run.process, "poll", lambda: None)
+
+    def broken(line):
+        raise BrokenPipeError(32, "Broken pipe")
+    monkeypatch.setattr(run, "command", broken)
+    run.close()
+
+
 # ----------------------------------------------------------------------------
 # The transistors' step in the model's terms
 # ----------------------------------------------------------------------------
