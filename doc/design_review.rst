@@ -10,7 +10,7 @@ The plan was reviewed twice before design work, by reading, and the first transi
 reviewed once more by running its blocks open and closed at tt, slow, fast and two crossings. Each
 finding below names the failing case, its severity, the fix taken in the design and the test or run
 that must show it fixed. The status column says what exists today; its figures come from the
-sign-off run of commit c113292 (.ci/run in a clean clone), on the schematic, or from the model where the row is the model's. "Not built yet" means that the
+sign-off run of commit 403f2af (.ci/run in a clean clone), on the schematic, or from the model where the row is the model's. "Not built yet" means that the
 part or its test does not exist, and the item stands in signoff/pending.
 
 1. First review of the plan
@@ -180,7 +180,7 @@ The first loop on transistors was run open and closed at tt, slow, fast and the 
      - major
      - start from vmid on vctrl and C1, the band search's code and a phase error, with the RTL's helper and lock detection in the run
      - the lock rows from that start; the bench prints the start's frequency error
-     - partial: band code by the search rule at vmid, tail code by the calibration rule, start error printed (2.8, 6.9, 0.56 MHz); the closed run starts 0.3 rad from the phase the probe holds, steps of 12.3, 4.6, 15.3 ps; the model comparison starts from the transistors' phase and C1 at the first sampling instant after 20 ns, past the blocks' own start-up, at 11.6, 14.8, 12.9 % (the loop bench's closed-run decks in design-time runs; doc/notes/loop-start-transient.md); the start from vmid with the RTL through d_cosim is not built (loop-honest-start)
+     - partial: band code by the search rule at vmid, tail code by the calibration rule, start error printed (2.8, 6.9, 0.56 MHz); the closed run starts 0.3 rad from the phase the probe holds, steps of 12.3, 4.6, 15.3 ps; the model comparison starts from the transistors' phase and C1 at the first sampling instant after 20 ns, past the blocks' own start-up, at 11.6, 14.8, 12.9 % (loop bench; doc/notes/loop-start-transient.md); the start from vmid with the RTL through d_cosim is not built (loop-honest-start)
    * - L7
      - The closed run ends while the slow pole (about 400 ns) still moves, so hold_pp measures drift
      - major

@@ -24,7 +24,7 @@ doc/datasheet.md.
 ## Results
 
 The table lists each row of the specification with its worst figure over tt, slow and fast, from the
-sign-off run of commit c113292 on the schematic (or the model, where the row is the model's),
+sign-off run of commit 403f2af on the schematic (or the model, where the row is the model's),
 through .ci/run in a clean clone. The datasheet (doc/datasheet.md, section 11) gives every corner,
 and signoff/pending lists what is missed or not built, with its reason.
 
@@ -43,7 +43,7 @@ and signoff/pending lists what is missed or not built, with its reason.
 | lock_typical_settle, lock_corners_settle | ≤ 1000 ns | 183.9 ns | tt | loop bench, schematic |
 | lock_count, lock_sign | 0, 1 | 0, 1 | all | loop bench, schematic |
 | power | ≤ 33 mW at tt | 14.49 mW | tt | loop bench, schematic |
-| model_agreement | ≤ 20 % | 14.8 % | slow | loop bench's closed-run decks in design-time runs, schematic against model, from 20 ns into the run |
+| model_agreement | ≤ 20 % | 14.8 % | slow | loop bench, schematic against model, from 20 ns into the closed run |
 | reference_loss | 0 edges | 0 | all | refloss bench, schematic |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 21, 0 | – | logic bench, RTL and model in Icarus |
 | ref_spur, quadrature, divider range, output_swing, glitch_free | see limits | not built | – | – |
@@ -62,8 +62,8 @@ stands in signoff/pending.
 Two commands do all the set-up on a fresh machine:
 
 ```
-make lock    # the loop locking on transistors at typical (about 75 minutes); leaves doc/lock_tt.png
-make test    # unit tests, then signoff run on every configuration (about 2 hours), then signoff/pending
+make lock    # the loop locking on transistors at typical (about 80 minutes); leaves doc/lock_tt.png
+make test    # unit tests, then signoff run on every configuration (about 110 minutes), then signoff/pending
 ```
 
 `.ci/run` calls `make test`. Design-time decks (benches/*.sp) take the corner headers that

@@ -276,7 +276,7 @@ candidate fixes are in doc/notes/vco-class-c-angle.md.
 The table gives each block with its supply power at tt and the run that measured it. Design-time
 decks are in benches/; their figures come from the schematic with estimated wire loads. The blocks
 changed in this revision (vco, pump, lpf, sampler, wincmp, bias) were not measured one by one again;
-the whole analog supply power is the loop bench's 14.49 mW at tt (sign-off run of commit c113292).
+the whole analog supply power is the loop bench's 14.49 mW at tt (sign-off run of commit 403f2af).
 
 | block | function | power at tt | run |
 |---|---|---|---|
@@ -298,7 +298,7 @@ the whole analog supply power is the loop bench's 14.49 mW at tt (sign-off run o
 ## 10. Loop parameters
 
 The model bench (benches/model.py) measures the blocks with short transistor runs at each corner and
-fits the loop from them. The table gives its figures from the sign-off run of commit c113292
+fits the loop from them. The table gives its figures from the sign-off run of commit 403f2af
 (model bench, schematic with estimated wire loads). K_d = A_s·Gm·τ·f_ref, with A_s the sampler's gain
 and τ the pump's measured on-time. The loop is modelled in the oscillator's phase with the pump's
 on-time and delay (doc/notes/loop-dynamics.md).
@@ -326,7 +326,7 @@ the loop gain spreads about 2.5 to 1 over the corners and the lock range.
 ## 11. Electrical figures
 
 The table lists every row of the specification with its figure at each corner, the run that made it
-and its source. "Sign-off run" is `signoff run signoff/pesspll.toml` of commit c113292, through .ci/run in a clean
+and its source. "Sign-off run" is `signoff run signoff/pesspll.toml` of commit 403f2af, through .ci/run in a clean
 clone, as CI runs it. That commit holds every design change of this revision; the later ones are
 documents, plots and the reasons in signoff/pending. No figure comes from an extracted layout.
 
@@ -348,7 +348,7 @@ documents, plots and the reasons in signoff/pending. No figure comes from an ext
 | lock_count (loop.count_error) | 0 | 0 | 0 | 0 | loop bench, schematic |
 | lock_sign (loop.correction_sign) | 1 | 1 | 1 | 1 | loop bench, schematic |
 | power (loop.power_mw) | ≤ 33 mW at tt | 14.49 | 12.43 | 15.41 | loop bench, schematic |
-| model_agreement (loop.model_err_pct) | ≤ 20 % | 11.6 | 14.8 | 12.9 | loop bench's closed-run decks at commit 244096e, design-time runs, schematic against model, compared from 20 ns (doc/notes/loop-start-transient.md); the sign-off run of c113292 read 37.9, 88.2, 34.7 from 0 s |
+| model_agreement (loop.model_err_pct) | ≤ 20 % | 11.6 | 14.8 | 12.9 | loop bench, schematic against model, compared from 20 ns into the closed run (doc/notes/loop-start-transient.md) |
 | reference_loss (refloss.edges) | 0 | 0 | 0 | 0 | refloss bench, schematic |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 21, 0 | | | logic bench, RTL and model in Icarus |
 | ref_spur, quadrature, divider range, output_swing, glitch_free | see limits | not built | | | – |
@@ -377,7 +377,7 @@ reference periods.
 The osc bench (benches/osc.py) runs every band code at both ends of the control window with the
 oscillator's real loads (sampler with dummy, pump and wincmp inputs, pkdet, divq, qbuf), after a
 calibration by the logic's rule. The table gives its figures from the sign-off run of commit
-c113292 (osc bench, schematic).
+403f2af (osc bench, schematic).
 
 | figure | tt | slow | fast | ff, 1.14 V, 105 °C |
 |---|---|---|---|---|
@@ -389,7 +389,7 @@ c113292 (osc bench, schematic).
 | Kvco mean along the window | 62.3 MHz/V | 56.4 MHz/V | 73.7 MHz/V | 69.6 MHz/V |
 | Kvco spread within the needed reach | 66.5 % | 13.9 % | 35.9 % | 32.8 % |
 | drift of a held code, −40 to 105 °C | 11.6 MHz | 3.0 MHz | 19.4 MHz | 18.7 MHz |
-| sampler track-to-hold split | −0.72 MHz | −0.23 MHz | −1.18 MHz | −0.83 MHz |
+| sampler track-to-hold split | −0.74 MHz | −0.23 MHz | −1.20 MHz | −0.83 MHz |
 | stress on the other temperature end's tail code | 1.498 V | 1.339 V | 1.579 V | 1.418 V |
 
 At ss, 1.26 V, −40 °C no tail code from 8 to 24 trips pkdet (168 mV a side at code 24), so the
@@ -405,7 +405,7 @@ The noise budget (model/noise.py) takes the oscillator's impulse sensitivity fun
 charge kicks in one transient, the device noise from .noise at the cycle's bias points, and shapes
 each source through the loop with the corner's measured parameters. The result is an estimate from
 simulated sensitivities and device noise: ngspice's devices are silent in transient. The table gives
-the rms jitter from 10 kHz to 100 MHz by source (model bench in the sign-off run of commit c113292,
+the rms jitter from 10 kHz to 100 MHz by source (model bench in the sign-off run of commit 403f2af,
 schematic).
 
 | source | tt | slow | fast |
@@ -525,14 +525,14 @@ blocks' shortest benches have not been run there.
 
 ## 17. Simulation cost
 
-In the sign-off run of commit c113292 on 8 cores (four benches at once, nothing else beside them),
-the loop bench took 98, 93 and 88 minutes at tt, slow and fast. Its closed run simulates 420 ns of
-the whole transistor deck at 6 to 10 s a simulated ns under that load (6.2 s on average in a design-time run of
-the slow corner beside two other decks). The
-model bench took 40 minutes a corner, the osc bench 27 minutes at tt, slow and fast and 23 minutes
-at ff, 1.14 V, 105 °C, and ran to its 45-minute time-out at ss, 1.26 V, −40 °C, where its
-calibration runs find no operating point. The logic bench and the logic fault took about two
-minutes each. The sign-off run took 115 minutes and the whole of CI about 2 hours, far past the
-30 minutes aimed at (signoff/pending, ci-time). The circuit fault's model runs would add three
-model benches, so that fault is kept out of the configuration until the model bench is shorter
-(signoff/pending, fault-circuit-model).
+In the sign-off run of commit 403f2af on 8 cores (signoff runs four benches at once; the osc, model and
+loop benches run some of their own ngspice runs side by side, so the load reached 14 to 16 at
+times), the loop bench took 83, 77 and 69 minutes at tt, slow and fast (98, 93 and 88 minutes in the
+sign-off run of commit c113292, whose model block runs came after the closed run). Its closed run
+simulates 420 ns of the whole transistor deck in 44 to 52 minutes, 6 to 12 s a simulated ns. The
+model bench took 36 to 37 minutes a corner, the osc bench 30 to 31 minutes at tt, slow and fast, 21
+minutes at ff, 1.14 V, 105 °C and 5.5 minutes at ss, 1.26 V, −40 °C, where it stops at the failed
+calibration (it ran to its 45-minute time-out before the shunt of section 12). The sign-off run took
+99 minutes and the whole of CI 108 minutes, far past the 30 minutes aimed at (signoff/pending,
+ci-time). The circuit fault's model runs would add three model benches, so that fault is kept out
+of the configuration until the model bench is shorter (signoff/pending, fault-circuit-model).

@@ -27,7 +27,8 @@ takes the phase as its reference step and the C1 displacement on C1 and C2
 (model/scenarios.sv, +step_dv). At slow that reads 14.8 % (the closed run of
 a design-time loop bench at slow, commit 244096e's deck, with the model's
 parameters from the same run). Started at 0 s with the C1 displacement alone
-it read 76 %.
+it read 76 %. The sign-off run of commit 403f2af reads 11.6, 14.8 and 12.9 %
+at tt, slow and fast (loop bench, schematic against the model).
 
 What is left: the model decays faster than the transistors (at slow, -0.084
 rad against -0.044 rad 100 ns after the start), so its loop gain at that
