@@ -183,8 +183,8 @@ def simulate(setup, decks):
                                      stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         return trouble(folder / f"{name}.log", process.returncode)
 
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        problems = dict(zip(decks, pool.map(one, decks, decks.values())))
+    problems = dict(zip(decks, blocks.together(*[lambda name=name, text=text: one(name, text)
+                                                 for name, text in decks.items()])))
     for name, problem in problems.items():
         if problem:
             raise RuntimeError(f"ngspice {name}: {problem}; see {folder / name}.log")
@@ -448,11 +448,16 @@ def wrapped(shift, period):
     return shift - round(shift / period) * period
 
 
+def last_average(t, v, periods):
+    """v's time average (trapezoids) over the run's last periods."""
+    inside = t >= t[-1] - periods / FREF
+    times, values = t[inside], v[inside]
+    return np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (times[-1] - times[0])
+
+
 def holding_voltage(t, vctrl, samples, error, kvco, periods=PROBE_PERIODS):
     """vctrl's time average over the last periods, corrected by the phase's drift there."""
-    begin = t[-1] - periods / FREF
-    inside = t >= begin
-    average = np.sum(np.diff(t[inside]) * (vctrl[inside][1:] + vctrl[inside][:-1]) / 2) / (t[inside][-1] - t[inside][0])
+    average = last_average(t, vctrl, periods)
     recent = last_instants(t, samples, periods)
     # a growing error is a slow oscillator: raise vctrl by the frequency it lacks
     drift = np.polyfit(samples[recent], error[recent], 1)[0]
@@ -560,9 +565,7 @@ def control_displacement(t, v_c1, instant, periods=meas.LAST):
     if inside.sum() < 3 or t[-1] - instant < 2 * periods / FREF or instant < t[0]:
         raise ValueError(f"a run from {t[0] * 1e9:.1f} to {t[-1] * 1e9:.1f} ns has no settled C1 over its "
                          f"last {periods} periods after {instant * 1e9:.1f} ns")
-    times, values = t[inside], v_c1[inside]
-    settled = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (times[-1] - times[0])
-    return float(np.interp(instant, t, v_c1)) - settled
+    return float(np.interp(instant, t, v_c1)) - last_average(t, v_c1, periods)
 
 
 def compared_from(samples, after=COMPARE_NS * 1e-9):

@@ -407,8 +407,7 @@ def oscillator(setup, vmid, trip):
     low, middle, high = together(lambda: oscillator_run(setup, band, tail, vmid - half),
                                  lambda: oscillator_run(setup, band, tail, vmid, SAMPLER_NS, 1 / detuned),
                                  lambda: oscillator_run(setup, band, tail, vmid + half))
-    sides = [low, high]
-    runs = [sides[0], middle, sides[1]]
+    runs = [low, middle, high]
     voltages = [run["vctrl"] for run in runs]
     frequencies = [run["frequency"] for run in runs]
     kvco = meas.slope_at(voltages, frequencies, vmid)
