@@ -5,6 +5,9 @@
 // Rotation counts quadrant steps of (sgn_i, sgn_q), positive when the VCO
 // runs fast. Q lags I, so a fast VCO walks the quadrants 0 1 2 3 as numbered
 // below. A two-quadrant step has no sign: it is flagged, never counted.
+// cnt advances 0 to 2 a cycle with the oscillator anywhere from 5.85 to
+// 7.45 GHz. A step of 3 or more, or two cycles without a step, means clk100
+// missed or gained reference edges: the window is flagged as disturbed.
 
 `timescale 1ns/1ps
 
@@ -21,21 +24,27 @@ module pesspll_measure (
   output logic              window_done, // a 64-cycle window just ended
   output logic        [7:0] window_count,
   output logic signed [7:0] window_rot,
-  output logic              window_ambiguous
+  output logic              window_ambiguous,
+  output logic              window_disturbed
 );
 
-  logic [7:0]        gray_s, count_now, count_start;
+  logic [7:0]        gray_s, count_now, count_start, count_last, count_step;
+  logic              still_last, jump;
   logic [1:0]        quadrant, quadrant_last;
   logic              double_step;
   logic [5:0]        phase;
   logic signed [7:0] block_acc, window_acc;
-  logic              ambiguous_acc;
+  logic              ambiguous_acc, disturbed_acc;
 
   pesspll_sync #(.WIDTH(8)) u_sync (.clk(clk), .rst_n(rst_n), .d(gray), .q(gray_s));
 
   // Gray to binary
   always_comb
     for (int i = 0; i < 8; i++) count_now[i] = ^(gray_s >> i);
+
+  // reference edges missed or gained
+  assign count_step = count_now - count_last;
+  assign jump       = count_step >= 8'd3 || (count_step == 8'd0 && still_last);
 
   // quadrant steps
   always_comb begin
@@ -57,18 +66,24 @@ module pesspll_measure (
     if (!rst_n) begin
       quadrant_last    <= '0;
       count_start      <= '0;
+      count_last       <= '0;
+      still_last       <= 1'b0;
       phase            <= '0;
       block_acc        <= '0;
       window_acc       <= '0;
       ambiguous_acc    <= 1'b0;
+      disturbed_acc    <= 1'b0;
       block_done       <= 1'b0;
       block_rot        <= '0;
       window_done      <= 1'b0;
       window_count     <= '0;
       window_rot       <= '0;
       window_ambiguous <= 1'b0;
+      window_disturbed <= 1'b0;
     end else begin
       quadrant_last <= quadrant;
+      count_last    <= count_now;
+      still_last    <= count_step == 8'd0;
       block_done    <= 1'b0;
       window_done   <= 1'b0;
 
@@ -78,6 +93,7 @@ module pesspll_measure (
         block_acc     <= '0;
         window_acc    <= '0;
         ambiguous_acc <= 1'b0;
+        disturbed_acc <= 1'b0;
       end else begin
         phase <= phase + 6'd1;
 
@@ -96,12 +112,15 @@ module pesspll_measure (
           window_count     <= count_now - count_start;
           window_rot       <= window_acc + 8'(step);
           window_ambiguous <= ambiguous_acc | double_step;
+          window_disturbed <= disturbed_acc | jump;
           count_start      <= count_now;
           window_acc       <= '0;
           ambiguous_acc    <= 1'b0;
+          disturbed_acc    <= 1'b0;
         end else begin
           window_acc    <= window_acc + 8'(step);
           ambiguous_acc <= ambiguous_acc | double_step;
+          disturbed_acc <= disturbed_acc | jump;
         end
       end
     end
