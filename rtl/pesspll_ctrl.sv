@@ -43,22 +43,24 @@ module pesspll_ctrl #(
 
   logic              rst100_n, rstcnt_n;
   logic              mode_p, standby_p, helper_en_p, out_en_p, lol_clear_toggle;
-  logic              mode_req, standby_req, helper_en, out_en, lol_clear_s, lol_clear_last;
+  logic              mode_req, standby_req, helper_en, out_en, lol_clear_s, lol_clear_last, lol_clear;
+  logic [1:0]        lol_clear_count_p, lol_clear_count, lol_count;
   logic              cmp_s, settled_s, sgn_i_s, sgn_q_s;
   logic              ref_lost, ref_lost_s;
+  logic              ref_disturbed, ref_disturbed_s, ref_disturbed_last;
   logic              watchdog_arm, standby_ack;
   logic [1:0]        ref_slow_count;
   logic              ref_slow;
   logic [7:0]        gray;
-  logic              restart, block_done, window_done, window_ambiguous;
+  logic              restart, block_done, window_done, window_ambiguous, window_disturbed;
   logic signed [7:0] block_rot, window_rot;
   logic signed [1:0] step;
   logic [7:0]        window_count;
   logic              up_q, dn_q, park_q, lock_q, lol_q;
   logic              mode_active, cal_fail, band_fail;
   logic [1:0]        valid;
-  logic [5:0]        band_code [2];
-  logic [4:0]        tail_code [2];
+  logic [5:0]        band_a, band_b;
+  logic [4:0]        tail_a, tail_b;
   logic [3:0]        state_code;
 
   // clocks and resets
@@ -70,20 +72,31 @@ module pesspll_ctrl #(
     .pclk(pclk), .rst_n(rst_n), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready),
     .mode(mode_p), .standby(standby_p), .helper_en(helper_en_p), .out_en(out_en_p),
-    .lol_clear_toggle(lol_clear_toggle),
-    .lock(lock), .lol(lol), .cal_fail(cal_fail), .band_fail(band_fail), .ref_lost(ref_lost),
-    .valid(valid), .mode_active(mode_active), .state_code(state_code),
-    .band_a(band_code[0]), .tail_a(tail_code[0]), .band_b(band_code[1]), .tail_b(tail_code[1]));
+    .lol_clear_toggle(lol_clear_toggle), .lol_clear_count(lol_clear_count_p),
+    .lock(lock), .lol(lol), .lol_count(lol_count), .cal_fail(cal_fail), .band_fail(band_fail),
+    .ref_lost(ref_lost), .valid(valid), .mode_active(mode_active), .state_code(state_code),
+    .band_a(band_a), .tail_a(tail_a), .band_b(band_b), .tail_b(tail_b));
 
   // into clk100
-  pesspll_sync #(.WIDTH(10), .RESET_VALUE(10'b0011000000)) u_sync100 (
+  pesspll_sync #(.WIDTH(13), .RESET_VALUE(13'b0011000000000)) u_sync100 (
     .clk(clk100), .rst_n(rst100_n),
-    .d({mode_p, standby_p, helper_en_p, out_en_p, lol_clear_toggle, cmp, settled, sgn_i, sgn_q, ref_lost}),
-    .q({mode_req, standby_req, helper_en, out_en, lol_clear_s, cmp_s, settled_s, sgn_i_s, sgn_q_s, ref_lost_s}));
+    .d({mode_p, standby_p, helper_en_p, out_en_p, lol_clear_toggle, lol_clear_count_p,
+        cmp, settled, sgn_i, sgn_q, ref_lost, ref_disturbed}),
+    .q({mode_req, standby_req, helper_en, out_en, lol_clear_s, lol_clear_count,
+        cmp_s, settled_s, sgn_i_s, sgn_q_s, ref_lost_s, ref_disturbed_s}));
 
+  // The clear's count is read a cycle after its toggle, when both have
+  // passed the synchroniser
   always_ff @(posedge clk100 or negedge rst100_n)
-    if (!rst100_n) lol_clear_last <= 1'b0;
-    else           lol_clear_last <= lol_clear_s;
+    if (!rst100_n) begin
+      lol_clear_last     <= 1'b0;
+      lol_clear          <= 1'b0;
+      ref_disturbed_last <= 1'b0;
+    end else begin
+      lol_clear_last     <= lol_clear_s;
+      lol_clear          <= lol_clear_s ^ lol_clear_last;
+      ref_disturbed_last <= ref_disturbed_s;
+    end
 
   // reference watchdog in cnt
   always_ff @(posedge clk100 or negedge rst100_n)
@@ -95,7 +108,8 @@ module pesspll_ctrl #(
     else if (&ref_slow_count)      ref_slow <= ~ref_slow;
 
   pesspll_watchdog u_watchdog (
-    .cnt(cnt), .rst_n(rstcnt_n), .arm(watchdog_arm), .ref_slow(ref_slow), .ref_lost(ref_lost));
+    .cnt(cnt), .rst_n(rstcnt_n), .arm(watchdog_arm), .ref_slow(ref_slow), .ref_lost(ref_lost),
+    .disturbed(ref_disturbed));
 
   // counts and rotation
   pesspll_gray u_gray (.cnt(cnt), .rst_n(rstcnt_n), .gray(gray));
@@ -105,21 +119,22 @@ module pesspll_ctrl #(
     .sgn_i(sgn_i_s), .sgn_q(sgn_q_s), .step(step),
     .block_done(block_done), .block_rot(block_rot),
     .window_done(window_done), .window_count(window_count), .window_rot(window_rot),
-    .window_ambiguous(window_ambiguous));
+    .window_ambiguous(window_ambiguous), .window_disturbed(window_disturbed));
 
   pesspll_sequencer #(.TAIL_START(TAIL_START), .TAIL_MAX(TAIL_MAX)) u_sequencer (
     .clk(clk100), .rst_n(rst100_n),
     .mode_req(mode_req), .standby_req(standby_req), .helper_en(helper_en), .out_en(out_en),
-    .lol_clear(lol_clear_s ^ lol_clear_last),
+    .lol_clear(lol_clear), .lol_clear_count(lol_clear_count),
     .cmp(cmp_s), .settled(settled_s), .ref_lost(ref_lost_s),
+    .ref_disturbed(ref_disturbed_s ^ ref_disturbed_last),
     .restart(restart), .step(step), .block_done(block_done), .block_rot(block_rot),
     .window_done(window_done), .window_count(window_count), .window_rot(window_rot),
-    .window_ambiguous(window_ambiguous),
+    .window_ambiguous(window_ambiguous), .window_disturbed(window_disturbed),
     .band(band), .tail(tail), .preset(preset), .up(up_q), .dn(dn_q), .park(park_q),
-    .en_pump(en_pump), .lock(lock_q), .lol(lol_q), .standby_ack(standby_ack),
+    .en_pump(en_pump), .lock(lock_q), .lol(lol_q), .lol_count(lol_count), .standby_ack(standby_ack),
     .watchdog_arm(watchdog_arm),
     .mode(mode_active), .cal_fail(cal_fail), .band_fail(band_fail), .valid(valid),
-    .band_code(band_code), .tail_code(tail_code), .state_code(state_code));
+    .band_a(band_a), .tail_a(tail_a), .band_b(band_b), .tail_b(tail_b), .state_code(state_code));
 
   // A lost reference stops clk100, so the watchdog acts on the outputs directly
   assign lock = lock_q & ~ref_lost;

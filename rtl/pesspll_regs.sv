@@ -3,7 +3,9 @@
 // ----------------------------------------------------------------------------
 // Status and codes arrive from clk100 and cnt through synchronisers. Codes
 // are static while read, so bitwise synchronising them is safe. A read of
-// STATUS clears lol: the request crosses to clk100 as a toggle.
+// STATUS that returns lol clears it: the request crosses to clk100 as a
+// toggle, with the count of lol's rises that the read saw, so a rise after
+// the read's sample survives the clear.
 
 `timescale 1ns/1ps
 
@@ -24,10 +26,12 @@ module pesspll_regs (
   output logic       helper_en,
   output logic       out_en,
   output logic       lol_clear_toggle,
+  output logic [1:0] lol_clear_count,
 
   // status, from other domains
   input  logic       lock,
   input  logic       lol,
+  input  logic [1:0] lol_count,   // Gray
   input  logic       cal_fail,
   input  logic       band_fail,
   input  logic       ref_lost,
@@ -47,9 +51,11 @@ module pesspll_regs (
   localparam logic [3:0] ADDR_TAIL_A = 4'h4;
   localparam logic [3:0] ADDR_BAND_B = 4'h5;
   localparam logic [3:0] ADDR_TAIL_B = 4'h6;
+  localparam int         STATUS_LOL  = 1;
 
   logic        prst_n;
   logic [7:0]  status_s;
+  logic [1:0]  lol_count_s;
   logic [3:0]  state_s;
   logic [5:0]  band_a_s, band_b_s;
   logic [4:0]  tail_a_s, tail_b_s;
@@ -57,10 +63,10 @@ module pesspll_regs (
 
   pesspll_reset_sync u_rst (.clk(pclk), .rst_n(rst_n), .rst_n_out(prst_n));
 
-  pesspll_sync #(.WIDTH(8)) u_status (
+  pesspll_sync #(.WIDTH(10)) u_status (
     .clk(pclk), .rst_n(prst_n),
-    .d({mode_active, valid[1], valid[0], ref_lost, band_fail, cal_fail, lol, lock}),
-    .q(status_s));
+    .d({lol_count, mode_active, valid[1], valid[0], ref_lost, band_fail, cal_fail, lol, lock}),
+    .q({lol_count_s, status_s}));
 
   pesspll_sync #(.WIDTH(4)) u_state (
     .clk(pclk), .rst_n(prst_n), .d(state_code), .q(state_s));
@@ -80,6 +86,7 @@ module pesspll_regs (
       helper_en        <= 1'b1;
       out_en           <= 1'b1;
       lol_clear_toggle <= 1'b0;
+      lol_clear_count  <= '0;
     end else if (access) begin
       if (pwrite && paddr == ADDR_CTRL) begin
         mode      <= pwdata[0];
@@ -87,7 +94,10 @@ module pesspll_regs (
         helper_en <= pwdata[2];
         out_en    <= pwdata[3];
       end
-      if (!pwrite && paddr == ADDR_STATUS) lol_clear_toggle <= ~lol_clear_toggle;
+      if (!pwrite && paddr == ADDR_STATUS && status_s[STATUS_LOL]) begin
+        lol_clear_toggle <= ~lol_clear_toggle;
+        lol_clear_count  <= lol_count_s;
+      end
     end
 
   // reads

@@ -24,11 +24,13 @@ module pesspll_sequencer #(
   input  logic              helper_en,
   input  logic              out_en,
   input  logic              lol_clear,     // pulse
+  input  logic        [1:0] lol_clear_count,
 
   // detectors, synchronised
   input  logic              cmp,
   input  logic              settled,
   input  logic              ref_lost,
+  input  logic              ref_disturbed, // pulse
 
   // measurements
   output logic              restart,
@@ -39,6 +41,7 @@ module pesspll_sequencer #(
   input  logic        [7:0] window_count,
   input  logic signed [7:0] window_rot,
   input  logic              window_ambiguous,
+  input  logic              window_disturbed,
 
   // to the analog side
   output logic [5:0]        band,
@@ -50,6 +53,7 @@ module pesspll_sequencer #(
   output logic              en_pump,
   output logic              lock,
   output logic              lol,
+  output logic        [1:0] lol_count,     // Gray, one step a rise of lol
   output logic              standby_ack,
   output logic              watchdog_arm,
 
@@ -58,8 +62,10 @@ module pesspll_sequencer #(
   output logic              cal_fail,
   output logic              band_fail,
   output logic [1:0]        valid,
-  output logic [5:0]        band_code [2],
-  output logic [4:0]        tail_code [2],
+  output logic [5:0]        band_a,
+  output logic [4:0]        tail_a,
+  output logic [5:0]        band_b,
+  output logic [4:0]        tail_b,
   output logic [3:0]        state_code
 );
 
@@ -76,6 +82,9 @@ module pesspll_sequencer #(
   logic              search_mode;
   logic [2:0]        search_bit;
   logic              search_extra;
+  logic              search_retried;
+  logic              trial_disturbed;
+  logic [1:0]        trial_repeats;
   logic [5:0]        search_result;
   logic              have_high, have_low;
   logic [5:0]        high_code, low_code;
@@ -98,6 +107,10 @@ module pesspll_sequencer #(
   logic              count_ok_now;
   logic              pick_high;
   logic [6:0]        picked_error;
+  logic              repeat_trial;
+  logic [5:0]        band_held;
+  logic [4:0]        tail_held;
+  logic [1:0]        lol_count_next;
 
   assign count_error  = $signed({1'b0, window_count}) - (search_mode ? 9'sd62 : 9'sd64);
   assign count_near   = count_error >= -9'sd1 && count_error <= 9'sd1;
@@ -118,6 +131,26 @@ module pesspll_sequencer #(
   assign helper_width = (block_rot < 0 ? 8'(-block_rot) : 8'(block_rot)) << 2;
   assign pick_high    = have_high && (!have_low || high_error <= low_error);
   assign picked_error = pick_high ? high_error : low_error;
+  assign band_held    = mode ? band_b : band_a;
+  assign tail_held    = mode ? tail_b : tail_a;
+  assign lol_count_next = {lol_count[0], ~lol_count[1]};
+
+  // A trial whose window lost or gained reference edges is measured again,
+  // at most three times in a row
+  assign repeat_trial = (window_disturbed || trial_disturbed || ref_disturbed) && trial_repeats != 2'd3;
+
+  // a binary search of search_mode from band 32
+  task automatic begin_search;
+    search_bit    <= 3'd5;
+    search_extra  <= 1'b0;
+    search_result <= '0;
+    have_high     <= 1'b0;
+    have_low      <= 1'b0;
+    trial_repeats <= '0;
+    band          <= 6'd32;
+    wait_count    <= 8'(BAND_SETTLE);
+    state         <= SEARCH_SET;
+  endtask
 
   // search_mode doubles as the lock mode outside the search
   always_ff @(posedge clk or negedge rst_n)
@@ -129,6 +162,9 @@ module pesspll_sequencer #(
       search_mode   <= 1'b0;
       search_bit    <= '0;
       search_extra  <= 1'b0;
+      search_retried  <= 1'b0;
+      trial_disturbed <= 1'b0;
+      trial_repeats   <= '0;
       search_result <= '0;
       have_high     <= 1'b0;
       have_low      <= 1'b0;
@@ -152,18 +188,20 @@ module pesspll_sequencer #(
       en_pump       <= 1'b0;
       lock          <= 1'b0;
       lol           <= 1'b0;
+      lol_count     <= '0;
       standby_ack   <= 1'b0;
       watchdog_arm  <= 1'b0;
       cal_fail      <= 1'b0;
       band_fail     <= 1'b0;
       valid         <= 2'b00;
-      band_code[0]  <= 6'd32;
-      band_code[1]  <= 6'd32;
-      tail_code[0]  <= 5'(TAIL_START);
-      tail_code[1]  <= 5'(TAIL_START);
+      band_a        <= 6'd32;
+      band_b        <= 6'd32;
+      tail_a        <= 5'(TAIL_START);
+      tail_b        <= 5'(TAIL_START);
     end else begin
       restart <= 1'b0;
-      if (lol_clear) lol <= 1'b0;
+      // a clear takes only the rise of lol that the read returned
+      if (lol_clear && lol_clear_count == lol_count) lol <= 1'b0;
       if (wait_count != 0) wait_count <= wait_count - 8'd1;
 
       // standby first, then a lost reference
@@ -178,7 +216,10 @@ module pesspll_sequencer #(
         dn         <= 1'b0;
       end else if (ref_lost && watchdog_arm && state != REFLOST && state != FAIL) begin
         state      <= REFLOST;
-        if (lock) lol <= 1'b1;
+        if (lock) begin
+          lol       <= 1'b1;
+          lol_count <= lol_count_next;
+        end
         park       <= 1'b1;
         en_pump    <= 1'b0;
         preset     <= 1'b0;
@@ -207,15 +248,9 @@ module pesspll_sequencer #(
           // tail counts up until the amplitude passes lvl
           CAL: if (wait_count == 0) begin
             if (cmp) begin
-              state         <= SEARCH_SET;
-              search_mode   <= other_first ? ~mode : mode;
-              search_bit    <= 3'd5;
-              search_extra  <= 1'b0;
-              search_result <= '0;
-              have_high     <= 1'b0;
-              have_low      <= 1'b0;
-              band          <= 6'd32;
-              wait_count    <= 8'(BAND_SETTLE);
+              search_mode    <= other_first ? ~mode : mode;
+              search_retried <= 1'b0;
+              begin_search();
             end else if (tail >= 5'(TAIL_MAX)) begin
               state    <= FAIL;
               cal_fail <= 1'b1;
@@ -227,45 +262,57 @@ module pesspll_sequencer #(
 
           // binary search, one trial code a window
           SEARCH_SET: if (wait_count == 0) begin
-            restart <= 1'b1;
-            state   <= SEARCH_MEASURE;
+            restart         <= 1'b1;
+            trial_disturbed <= 1'b0;
+            state           <= SEARCH_MEASURE;
           end
 
-          SEARCH_MEASURE: if (window_done && !restart) begin
-            // a fast VCO needs more bank capacitance, a higher code
-            if (fast) begin
-              have_high  <= 1'b1;
-              high_code  <= band;
-              high_error <= error_size;
-              if (!search_extra) search_result <= band;
-            end else begin
-              have_low   <= 1'b1;
-              low_code   <= band;
-              low_error  <= error_size;
-            end
-
-            if (search_extra || search_bit == 0) begin
-              // code 0 is never a trial: measure it when no trial ran fast
-              if (!search_extra && !fast && !have_high) begin
-                search_extra <= 1'b1;
-                band         <= 6'd0;
-                wait_count   <= 8'(BAND_SETTLE);
-                state        <= SEARCH_SET;
+          SEARCH_MEASURE: begin
+            if (ref_disturbed) trial_disturbed <= 1'b1;
+            if (window_done && !restart && repeat_trial) begin
+              trial_repeats <= trial_repeats + 2'd1;
+              wait_count    <= 8'(BAND_SETTLE);
+              state         <= SEARCH_SET;
+            end else if (window_done && !restart) begin
+              trial_repeats <= '0;
+              // a fast VCO needs more bank capacitance, a higher code
+              if (fast) begin
+                have_high  <= 1'b1;
+                high_code  <= band;
+                high_error <= error_size;
+                if (!search_extra) search_result <= band;
               end else begin
-                state <= SEARCH_END;
+                have_low   <= 1'b1;
+                low_code   <= band;
+                low_error  <= error_size;
               end
-            end else begin
-              search_bit <= search_bit - 3'd1;
-              band       <= (fast ? band : search_result) | (6'd1 << (search_bit - 3'd1));
-              wait_count <= 8'(BAND_SETTLE);
-              state      <= SEARCH_SET;
+
+              if (search_extra || search_bit == 0) begin
+                // code 0 is never a trial: measure it when no trial ran fast
+                if (!search_extra && !fast && !have_high) begin
+                  search_extra <= 1'b1;
+                  band         <= 6'd0;
+                  wait_count   <= 8'(BAND_SETTLE);
+                  state        <= SEARCH_SET;
+                end else begin
+                  state <= SEARCH_END;
+                end
+              end else begin
+                search_bit <= search_bit - 3'd1;
+                band       <= (fast ? band : search_result) | (6'd1 << (search_bit - 3'd1));
+                wait_count <= 8'(BAND_SETTLE);
+                state      <= SEARCH_SET;
+              end
             end
           end
 
           // the nearer of the closest codes found fast and slow
           SEARCH_END: begin
             band <= pick_high ? high_code : low_code;
-            if (picked_error > 7'(REACH)) begin
+            if (picked_error > 7'(REACH) && !search_retried) begin
+              search_retried <= 1'b1;
+              begin_search();
+            end else if (picked_error > 7'(REACH)) begin
               state     <= FAIL;
               band_fail <= 1'b1;
             end else begin
@@ -277,19 +324,18 @@ module pesspll_sequencer #(
           // amplitude at the found code
           RECHECK: if (wait_count == 0) begin
             if (cmp) begin
-              band_code[search_mode] <= band;
-              tail_code[search_mode] <= tail;
-              valid[search_mode]     <= 1'b1;
+              if (search_mode) begin
+                band_b <= band;
+                tail_b <= tail;
+              end else begin
+                band_a <= band;
+                tail_a <= tail;
+              end
+              valid[search_mode] <= 1'b1;
               if (search_mode != mode && !valid[mode]) begin
-                state         <= SEARCH_SET;
-                search_mode   <= mode;
-                search_bit    <= 3'd5;
-                search_extra  <= 1'b0;
-                search_result <= '0;
-                have_high     <= 1'b0;
-                have_low      <= 1'b0;
-                band          <= 6'd32;
-                wait_count    <= 8'(BAND_SETTLE);
+                search_mode    <= mode;
+                search_retried <= 1'b0;
+                begin_search();
               end else begin
                 state      <= PRESET;
                 wait_count <= 8'(PRESET_WAIT);
@@ -306,8 +352,8 @@ module pesspll_sequencer #(
           // the selected mode's codes, vctrl and C1 at vmid
           PRESET: begin
             search_mode <= mode;
-            band        <= band_code[mode];
-            tail        <= tail_code[mode];
+            band        <= band_held;
+            tail        <= tail_held;
             preset      <= 1'b1;
             en_pump     <= 1'b0;
             if (wait_count == 0) begin
@@ -382,6 +428,7 @@ module pesspll_sequencer #(
               lock       <= 1'b0;
             end else if (window_done && count_far) begin
               lol                <= 1'b1;
+              lol_count          <= lol_count_next;
               lock               <= 1'b0;
               valid[mode]        <= 1'b0;
               state              <= PARK;
@@ -392,6 +439,7 @@ module pesspll_sequencer #(
               last_rot <= block_rot;
               if (slip_sum >= 9'sd2 || slip_sum <= -9'sd2) begin
                 lol         <= 1'b1;
+                lol_count   <= lol_count_next;
                 lock        <= 1'b0;
                 state       <= ACQUIRE;
                 restart     <= 1'b1;
