@@ -25,7 +25,7 @@ module logic_tb;
   string defaults_path, params_path, case_name;
   int    failures = 0, cases = 0, case_errors, assert_base;
   int    sign_changes = 0;
-  real   t_mark;
+  real   t_mark, read_time;
 
   pesspll_model dut (.*);
 
@@ -50,7 +50,8 @@ module logic_tb;
     penable <= 1'b1;
     #1.0;
     if (pready !== 1'b1) error("pready not high");
-    data = prdata;
+    data      = prdata;
+    read_time = $realtime;
     @(posedge pclk);
     psel <= 1'b0; penable <= 1'b0;
   endtask
@@ -299,6 +300,53 @@ module logic_tb;
     end_case("");
   endtask
 
+  // 150 ns without reference inside a trial window of mode A's search: the
+  // watchdog sees 11 or 12 of its 16 edges and stays quiet, while the window
+  // counts about 15 extra cnt cycles
+  task automatic case_dropout_second_search(input bit unflagged);
+    real us;
+    logic [7:0] status;
+    bit retried = 0;
+    begin_case(unflagged ? "dropout_unflagged_retried" : "dropout_in_second_search");
+    if (unflagged) begin
+      // detectors silenced: the search fails, and its one retry must find the band
+      force dut.u_ctrl.u_sequencer.window_disturbed = 1'b0;
+      force dut.u_ctrl.u_sequencer.ref_disturbed    = 1'b0;
+    end
+    rst_n = 1'b1;
+    fork : searching
+      begin
+        wait (dut.u_ctrl.valid[1] === 1'b1 && dut.u_ctrl.u_sequencer.state == 3 && dut.band == 6'd48);
+        disable searching;
+      end
+      begin
+        #15000.0;
+        error("no trial at band 48 in mode A's search");
+        disable searching;
+      end
+    join
+    #200.0;
+    ref_run = 1'b0;
+    #150.0;
+    ref_run = 1'b1;
+    fork : relocking
+      wait_lock(20.0, us);
+      forever @(posedge dut.u_ctrl.u_sequencer.search_retried) retried = 1;
+    join_any
+    disable relocking;
+    release dut.u_ctrl.u_sequencer.window_disturbed;
+    release dut.u_ctrl.u_sequencer.ref_disturbed;
+    check(us > 0.0, "no lock after the dropout");
+    check(retried == unflagged, retried ? "the search retried" : "the search not retried");
+    #20.0;
+    check(on_frequency(0), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
+    apb_read(STATUS, status);
+    check(status[6:5] == 2'b11 && !status[STATUS_BAND_FAIL] && !status[STATUS_CAL_FAIL] && !status[STATUS_REF_LOST],
+          $sformatf("status %b: both modes valid, no failure expected", status));
+    if (retried) end_case($sformatf("lock %0.2f us after the dropout, search retried", us));
+    else         end_case($sformatf("lock %0.2f us after the dropout", us));
+  endtask
+
   task automatic case_standby_first_search;
     real us;
     begin_case("standby_in_first_search");
@@ -372,6 +420,93 @@ module logic_tb;
     apb_read(STATUS, status);
     check(status[STATUS_LOL], "lol not set by a slip");
     end_case($sformatf("slipped %0.2f cycles", phase_after - phase_before));
+  endtask
+
+  // A slip kicked at the start of a 32-cycle block is judged at the block's
+  // end, so lol rises a fixed time after the kick
+  task automatic kick_slip(output real kick_time, output real lol_time);
+    @(posedge dut.u_ctrl.block_done);
+    kick_time = $realtime;
+    lol_time  = -1.0;
+    kick_mhz  = 20.0;                     // one cycle of extra phase
+    #50.0;
+    kick_mhz  = 0.0;
+    fork : slipping
+      begin
+        wait (lock !== 1'b1);
+        lol_time = $realtime;
+        disable slipping;
+      end
+      begin
+        #1000.0;
+        disable slipping;
+      end
+    join
+  endtask
+
+  // One STATUS read swept from before to after a slip's lol rises, with lol
+  // already set by an earlier slip and with lol clear. The slip is lost when
+  // a later read finds lol clear and the swept read did not return it after
+  // it rose.
+  task automatic case_read_around_slip;
+    real        us, kick_time, lol_time, kick_to_lol, offset, target;
+    logic [7:0] status, swept, later;
+    int         early = 0, late = 0, timings = 0;
+    begin_case("status_read_around_slip");
+    cold_start(0, us);
+    check(us > 0.0, "no cold lock");
+    #1000.0;
+    apb_read(STATUS, status);
+
+    kick_slip(kick_time, lol_time);
+    kick_to_lol = lol_time - kick_time;
+    check(lock !== 1'b1 && lol_time > kick_time, "lock not dropped by the first slip");
+    wait_lock(5.0, us);
+    check(us > 0.0, "no relock after the first slip");
+    #300.0;
+    apb_read(STATUS, status);
+    check(status[STATUS_LOL], "lol not set by the first slip");
+
+    for (int k = 0; k < 12 && case_errors == 0; k++) begin
+      offset = -75.0 + 15.0 * k;
+      if (k % 2 == 1) begin
+        // an unread lol from an earlier slip
+        kick_slip(kick_time, lol_time);
+        wait_lock(5.0, us);
+        check(us > 0.0, "no relock after a slip");
+        #300.0;
+      end else begin
+        apb_read(STATUS, status);
+        apb_read(STATUS, status);
+        check(!status[STATUS_LOL], "lol not cleared by a read that returned it");
+      end
+
+      fork
+        kick_slip(kick_time, lol_time);
+        begin
+          @(posedge dut.u_ctrl.block_done);
+          target = $realtime + kick_to_lol + offset - 41.0;
+          if (target > $realtime) #(target - $realtime);
+          apb_read(STATUS, swept);
+        end
+      join
+      target = read_time;
+      check(lol_time > kick_time, "lock not dropped by a slip");
+      wait_lock(5.0, us);
+      check(us > 0.0, "no relock after a slip");
+      #300.0;
+      apb_read(STATUS, later);
+
+      if (k % 2 == 1) check(swept[STATUS_LOL], "lol of the earlier slip lost before the swept read");
+      if (!later[STATUS_LOL] && !(swept[STATUS_LOL] && target > lol_time))
+        error($sformatf("slip lost: read %0.1f ns from lol returned %b, the next read %b",
+                        target - lol_time, swept[STATUS_LOL], later[STATUS_LOL]));
+      if (target < lol_time) early++;
+      else                   late++;
+      timings++;
+    end
+    check(early >= 3 && late >= 3, $sformatf("%0d reads before lol rose and %0d after", early, late));
+    end_case($sformatf("%0d reads, %0d before lol rose, %0d after", timings, early, late));
   endtask
 
   task automatic case_temperature;
@@ -504,8 +639,8 @@ module logic_tb;
     check(value == 8'd8, $sformatf("STATE %0d while locked, 8 expected", value));
     for (int address = 3; address <= 6; address++) begin
       apb_read(4'(address), value);
-      check(value == (address == 3 ? {2'b0, dut.u_ctrl.band_code[0]} : address == 4 ? {3'b0, dut.u_ctrl.tail_code[0]}
-                    : address == 5 ? {2'b0, dut.u_ctrl.band_code[1]} : {3'b0, dut.u_ctrl.tail_code[1]}),
+      check(value == (address == 3 ? {2'b0, dut.u_ctrl.band_a} : address == 4 ? {3'b0, dut.u_ctrl.tail_a}
+                    : address == 5 ? {2'b0, dut.u_ctrl.band_b} : {3'b0, dut.u_ctrl.tail_b}),
             $sformatf("code register %0d read %0d", address, value));
       apb_write(4'(address), 8'hff);
       apb_read(4'(address), value);
@@ -535,11 +670,14 @@ module logic_tb;
     case_reference_lost();
     case_dropout_first_search();
     case_standby_first_search();
+    case_dropout_second_search(0);
+    case_dropout_second_search(1);
     case_bracket("search_below_code_32", 31.9, 32);
     case_bracket("search_above_code_28", 28.1, 28);
     case_counts_one_off();
     case_phase_sweep();
     case_slip();
+    case_read_around_slip();
     case_temperature();
     case_chatter();
     case_registers();

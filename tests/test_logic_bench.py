@@ -118,3 +118,56 @@ def test_slow_start_fails_the_run(scenarios):
     result = run_scenarios(scenarios, f"+params={CASES / 'params_slow_start.txt'}")
     assert result.returncode != 0
     assert "while the oscillator was starting" in result.stdout
+
+
+# ---- the logic's reference disturbance detectors ----
+def test_disturbance_known_answers(tmp_path):
+    image = tmp_path / "disturbance.vvp"
+    sources = [f"rtl/pesspll_{name}.sv" for name in ("sync", "gray", "measure", "watchdog")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources
+                   + [str(CASES / "logic_disturbance_tb.sv")], cwd=ROOT, check=True)
+    output = subprocess.run(["vvp", "-n", str(image)], cwd=ROOT, capture_output=True,
+                            text=True, check=True).stdout
+    figures = {name: int(value) for name, value in
+               (line.split(" = ") for line in output.splitlines() if " = " in line)}
+
+    # 64 clk100 cycles of cnt at 116.4 and 91.4 MHz, and with clk100 held 30 ns
+    assert figures["measure_fast_count"] in (74, 75)
+    assert figures["measure_slow_count"] in (58, 59)
+    assert figures["measure_gap_count"] in (66, 67, 68)
+    assert figures["measure_fast_flagged"] == 0
+    assert figures["measure_slow_flagged"] == 0
+    assert figures["measure_gap_flagged"] == 1
+    assert figures["measure_extra_flagged"] == 1
+
+    # 40 levels of 40 ns: quiet at both ends of cnt's range, one toggle for a
+    # 120 ns level and one for a 6 ns level
+    assert figures["watchdog_fast_toggles"] == 0
+    assert figures["watchdog_slow_toggles"] == 0
+    assert figures["watchdog_missing_toggles"] == 1
+    assert figures["watchdog_extra_toggles"] == 1
+
+
+# ---- the RTL through both of yosys's readers ----
+def rtl_modules():
+    return sorted(path.stem for path in (ROOT / "rtl").glob("*.sv"))
+
+
+def test_yosys_reads_every_module():
+    files = " ".join(f"rtl/{name}.sv" for name in rtl_modules())
+    result = subprocess.run(["yosys", "-p", f"read_verilog -sv {files}; hierarchy -check -top pesspll_ctrl; "
+                             "proc; opt; stat"], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    hierarchy = result.stdout.split("=== design hierarchy ===")[-1]
+    for name in rtl_modules():
+        assert name in hierarchy, f"{name} not in the design"
+
+
+def test_slang_reads_every_module():
+    files = [f"rtl/{name}.sv" for name in rtl_modules()]
+    result = subprocess.run(["yosys", "-p", f"read_slang {' '.join(files)} --top pesspll_ctrl; "
+                             "hierarchy -check -top pesspll_ctrl; proc; opt; stat"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "Build succeeded: 0 errors, 0 warnings" in result.stdout
+    assert "=== pesspll_ctrl ===" in result.stdout
