@@ -114,7 +114,7 @@ cycles after reset.
 | address | name | access | reset | bits |
 |---|---|---|---|---|
 | 0x0 | CTRL | read, write | 0x0C | 0 mode (0: 6.4 GHz, 1: 6.2 GHz), 1 standby, 2 helper enable, 3 output enable |
-| 0x1 | STATUS | read; a read clears lol | 0x00 | 0 lock, 1 lol, 2 calibration failure, 3 band failure, 4 reference lost, 5 mode A valid, 6 mode B valid, 7 mode in use |
+| 0x1 | STATUS | read; a read that returns lol clears it | 0x00 | 0 lock, 1 lol, 2 calibration failure, 3 band failure, 4 reference lost, 5 mode A valid, 6 mode B valid, 7 mode in use |
 | 0x2 | STATE | read | 0x00 | 3:0 sequencer state: 0 to 8 as in section 5, 9 park, 10 disarm, 11 standby, 12 reference lost, 13 failure |
 | 0x3 | BAND_A | read | 0x20 | 5:0 band code of mode A |
 | 0x4 | TAIL_A | read | 0x08 | 4:0 tail code of mode A |
@@ -122,6 +122,11 @@ cycles after reset.
 | 0x6 | TAIL_B | read | 0x08 | 4:0 tail code of mode B |
 
 Output enable low keeps obuf parked after lock. Helper enable low leaves the loop to pull in alone.
+
+lol is sticky. A STATUS read clears only the lol that it returned: a read that returns lol low
+clears nothing, and a loss of lock that sets lol again after the read's sample survives the clear
+and is returned by the next read, so a loss of lock is never cleared unread. The clear reaches
+the logic within four clk100 cycles of the access.
 
 ## 5. Start-up sequence
 
