@@ -112,32 +112,32 @@ module pesspll_sequencer #(
   logic [4:0]        tail_held;
   logic [1:0]        lol_count_next;
 
-  assign count_error  = $signed({1'b0, window_count}) - (search_mode ? 9'sd62 : 9'sd64);
-  assign count_near   = count_error >= -9'sd1 && count_error <= 9'sd1;
-  assign count_far    = !count_near;
-  assign fast         = count_error > 0 || (count_error == 0 && window_rot >= 0);
+  assign count_error    = $signed({1'b0, window_count}) - (search_mode ? 9'sd62 : 9'sd64);
+  assign count_near     = count_error >= -9'sd1 && count_error <= 9'sd1;
+  assign count_far      = !count_near;
+  assign fast           = count_error > 0 || (count_error == 0 && window_rot >= 0);
 
   // A count reads one high or low with the window's phase, so a count error
   // of one still lets the rotation measure, if the rotation agrees with it.
   // A rotation against the count is aliased, 100 to 200 MHz away.
-  assign fine_valid   = !window_ambiguous
-                      && (count_error == 0
-                          || (count_error ==  9'sd1 && window_rot >= 0)
-                          || (count_error == -9'sd1 && window_rot <= 0));
-  assign error_size   = !fine_valid ? 7'd127 : (window_rot < 0 ? 7'(-window_rot) : 7'(window_rot));
-  assign slip_sum     = 9'(block_rot) + 9'(last_rot);
-  assign other_first  = !valid[~mode];
-  assign count_ok_now = window_done ? count_near : count_ok;
-  assign helper_width = (block_rot < 0 ? 8'(-block_rot) : 8'(block_rot)) << 2;
-  assign pick_high    = have_high && (!have_low || high_error <= low_error);
-  assign picked_error = pick_high ? high_error : low_error;
-  assign band_held    = mode ? band_b : band_a;
-  assign tail_held    = mode ? tail_b : tail_a;
+  assign fine_valid     = !window_ambiguous
+                        && (count_error == 0
+                            || (count_error ==  9'sd1 && window_rot >= 0)
+                            || (count_error == -9'sd1 && window_rot <= 0));
+  assign error_size     = !fine_valid ? 7'd127 : (window_rot < 0 ? 7'(-window_rot) : 7'(window_rot));
+  assign slip_sum       = 9'(block_rot) + 9'(last_rot);
+  assign other_first    = !valid[~mode];
+  assign count_ok_now   = window_done ? count_near : count_ok;
+  assign helper_width   = (block_rot < 0 ? 8'(-block_rot) : 8'(block_rot)) << 2;
+  assign pick_high      = have_high && (!have_low || high_error <= low_error);
+  assign picked_error   = pick_high ? high_error : low_error;
+  assign band_held      = mode ? band_b : band_a;
+  assign tail_held      = mode ? tail_b : tail_a;
   assign lol_count_next = {lol_count[0], ~lol_count[1]};
 
   // A trial whose window lost or gained reference edges is measured again,
   // at most three times in a row
-  assign repeat_trial = (window_disturbed || trial_disturbed || ref_disturbed) && trial_repeats != 2'd3;
+  assign repeat_trial   = (window_disturbed || trial_disturbed || ref_disturbed) && trial_repeats != 2'd3;
 
   // a binary search of search_mode from band 32
   task automatic begin_search;
@@ -155,49 +155,49 @@ module pesspll_sequencer #(
   // search_mode doubles as the lock mode outside the search
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state         <= BIAS;
-      park_next     <= NEXT_CAL;
-      wait_count    <= 8'(WAIT_START);
-      mode          <= 1'b0;
-      search_mode   <= 1'b0;
-      search_bit    <= '0;
-      search_extra  <= 1'b0;
+      state           <= BIAS;
+      park_next       <= NEXT_CAL;
+      wait_count      <= 8'(WAIT_START);
+      mode            <= 1'b0;
+      search_mode     <= 1'b0;
+      search_bit      <= '0;
+      search_extra    <= 1'b0;
       search_retried  <= 1'b0;
       trial_disturbed <= 1'b0;
       trial_repeats   <= '0;
-      search_result <= '0;
-      have_high     <= 1'b0;
-      have_low      <= 1'b0;
-      high_code     <= '0;
-      low_code      <= '0;
-      high_error    <= '0;
-      low_error     <= '0;
-      settled_run   <= '0;
-      settled_rot   <= '0;
-      count_ok      <= 1'b0;
-      last_rot      <= '0;
-      helper_count  <= '0;
-      helper_block  <= 1'b0;
-      restart       <= 1'b0;
-      band          <= 6'd32;
-      tail          <= 5'(TAIL_START);
-      preset        <= 1'b1;
-      up            <= 1'b0;
-      dn            <= 1'b0;
-      park          <= 1'b1;
-      en_pump       <= 1'b0;
-      lock          <= 1'b0;
-      lol           <= 1'b0;
-      lol_count     <= '0;
-      standby_ack   <= 1'b0;
-      watchdog_arm  <= 1'b0;
-      cal_fail      <= 1'b0;
-      band_fail     <= 1'b0;
-      valid         <= 2'b00;
-      band_a        <= 6'd32;
-      band_b        <= 6'd32;
-      tail_a        <= 5'(TAIL_START);
-      tail_b        <= 5'(TAIL_START);
+      search_result   <= '0;
+      have_high       <= 1'b0;
+      have_low        <= 1'b0;
+      high_code       <= '0;
+      low_code        <= '0;
+      high_error      <= '0;
+      low_error       <= '0;
+      settled_run     <= '0;
+      settled_rot     <= '0;
+      count_ok        <= 1'b0;
+      last_rot        <= '0;
+      helper_count    <= '0;
+      helper_block    <= 1'b0;
+      restart         <= 1'b0;
+      band            <= 6'd32;
+      tail            <= 5'(TAIL_START);
+      preset          <= 1'b1;
+      up              <= 1'b0;
+      dn              <= 1'b0;
+      park            <= 1'b1;
+      en_pump         <= 1'b0;
+      lock            <= 1'b0;
+      lol             <= 1'b0;
+      lol_count       <= '0;
+      standby_ack     <= 1'b0;
+      watchdog_arm    <= 1'b0;
+      cal_fail        <= 1'b0;
+      band_fail       <= 1'b0;
+      valid           <= 2'b00;
+      band_a          <= 6'd32;
+      band_b          <= 6'd32;
+      tail_a          <= 5'(TAIL_START);
+      tail_b          <= 5'(TAIL_START);
     end else begin
       restart <= 1'b0;
       // a clear takes only the rise of lol that the read returned

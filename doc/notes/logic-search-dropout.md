@@ -30,7 +30,8 @@ flagged.
 
 In the same case the spoiled trial is now repeated, the search ends on band
 42 as in an undisturbed cold start, and the part locks 4.95 us after the
-dropout with both modes valid. With
+dropout with both modes valid (python3 tb/logic.py, model with its default
+parameters). With
 both detectors forced silent (case dropout_unflagged_retried) the first
 search fails and its retry locks 8.58 us after the dropout. A bank below the
 target (case band_not_found) is searched twice before the band failure.

@@ -25,4 +25,5 @@ read's round trip (a few hundred ns at any pclk above 5 MHz) to alias,
 while a rise needs a relock of at least 32 cycles after the last.
 
 The same case now passes at all 12 timings, 6 before lol rose and 6 after,
-with lol set by an earlier slip at half of them and clear at the others.
+with lol set by an earlier slip at half of them and clear at the others
+(python3 tb/logic.py, model with its default parameters).
