@@ -26,6 +26,7 @@ module logic_tb;
   int    failures = 0, cases = 0, case_errors, assert_base;
   int    sign_changes = 0;
   real   t_mark, read_time;
+  real   dropout_ns [4] = '{20.0, 60.0, 150.0, 400.0};
 
   pesspll_model dut (.*);
 
@@ -300,14 +301,16 @@ module logic_tb;
     end_case("");
   endtask
 
-  // 150 ns without reference inside a trial window of mode A's search: the
-  // watchdog sees 11 or 12 of its 16 edges and stays quiet, while the window
-  // counts about 15 extra cnt cycles
-  task automatic case_dropout_second_search(input bit unflagged);
+  // The reference stopped inside the window of mode A's trial at band 48. At
+  // 150 ns the watchdog sees 11 or 12 of its 16 edges and stays quiet, while
+  // the window counts about 15 extra cnt cycles. retry_expected is 1 or 0
+  // when the search must or must not run again, -1 when either will do.
+  task automatic case_dropout_second_search(input string name, input real offset_ns, input real length_ns,
+                                            input bit unflagged, input int retry_expected);
     real us;
     logic [7:0] status;
     bit retried = 0;
-    begin_case(unflagged ? "dropout_unflagged_retried" : "dropout_in_second_search");
+    begin_case(name);
     if (unflagged) begin
       // detectors silenced: the search fails, and its one retry must find the band
       force dut.u_ctrl.u_sequencer.window_disturbed = 1'b0;
@@ -325,9 +328,9 @@ module logic_tb;
         disable searching;
       end
     join
-    #200.0;
+    #(offset_ns);
     ref_run = 1'b0;
-    #150.0;
+    #(length_ns);
     ref_run = 1'b1;
     fork : relocking
       wait_lock(20.0, us);
@@ -337,7 +340,8 @@ module logic_tb;
     release dut.u_ctrl.u_sequencer.window_disturbed;
     release dut.u_ctrl.u_sequencer.ref_disturbed;
     check(us > 0.0, "no lock after the dropout");
-    check(retried == unflagged, retried ? "the search retried" : "the search not retried");
+    if (retry_expected >= 0)
+      check(retried == retry_expected, retried ? "the search retried" : "the search not retried");
     #20.0;
     check(on_frequency(0), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
     apb_read(STATUS, status);
@@ -660,6 +664,18 @@ module logic_tb;
     dut.model_params.load(defaults_path, params_path);
     rst_n = 1'b0;
 
+    // design-time sweep, not part of the bench: dropouts of four lengths at
+    // twelve points of the trial at band 48
+    if ($test$plusargs("dropout_sweep")) begin
+      foreach (dropout_ns[length])
+        for (int offset = 5; offset < 720; offset += 60)
+          case_dropout_second_search($sformatf("dropout_%0dns_at_%0dns", int'(dropout_ns[length]), offset),
+                                     real'(offset), dropout_ns[length], 0, -1);
+      $display("failures = %0d", failures);
+      $display("cases = %0d", cases);
+      $finish;
+    end
+
     case_cold(0);
     case_cold(1);
     case_no_band();
@@ -670,8 +686,8 @@ module logic_tb;
     case_reference_lost();
     case_dropout_first_search();
     case_standby_first_search();
-    case_dropout_second_search(0);
-    case_dropout_second_search(1);
+    case_dropout_second_search("dropout_in_second_search", 200.0, 150.0, 0, 0);
+    case_dropout_second_search("dropout_unflagged_retried", 200.0, 150.0, 1, 1);
     case_bracket("search_below_code_32", 31.9, 32);
     case_bracket("search_above_code_28", 28.1, 28);
     case_counts_one_off();
