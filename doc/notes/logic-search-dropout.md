@@ -39,8 +39,9 @@ target (case band_not_found) is searched twice before the band failure.
 A design-time sweep of the same case (tb/logic_tb.sv run with +dropout_sweep,
 model with its default parameters) stopped the reference for 20, 60, 150
 and 400 ns at 12 points from 5 to 665 ns into that trial. All 48 runs
-locked in mode A with both modes valid and no failure flag. The 400 ns
-dropouts trip the watchdog and rerun the start-up. One 20 ns dropout, 365 ns
+locked in mode A with both modes valid and no failure flag. A 400 ns
+dropout trips the watchdog and reruns the start-up (checked at 5 and 365
+ns). One 20 ns dropout, 365 ns
 into the window, escaped both detectors: its stretched clk100 period held
 a cnt step of 2, and its level of 60 ns lay within the watchdog's limits.
 Its extra 2 counts turned the search the wrong way, and the retry found band
