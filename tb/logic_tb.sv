@@ -7,6 +7,7 @@
 module logic_tb;
 
   localparam real PI = 3.14159265358979;
+  localparam real PCLK_HALF_NS = 10.0;
 
   // register map
   localparam logic [3:0] CTRL = 4'h0, STATUS = 4'h1, BAND_A = 4'h3, BAND_B = 4'h5;
@@ -30,7 +31,7 @@ module logic_tb;
 
   pesspll_model dut (.*);
 
-  always #10.0 pclk = ~pclk;
+  always #(PCLK_HALF_NS) pclk = ~pclk;
 
   always @(dut.sgn_i or dut.sgn_q) sign_changes++;
 
@@ -489,7 +490,8 @@ module logic_tb;
         kick_slip(kick_time, lol_time);
         begin
           @(posedge dut.u_ctrl.block_done);
-          target = $realtime + kick_to_lol + offset - 41.0;
+          // apb_read takes its data 2 pclk cycles and 1 ns after it starts
+          target = $realtime + kick_to_lol + offset - 4.0 * PCLK_HALF_NS - 1.0;
           if (target > $realtime) #(target - $realtime);
           apb_read(STATUS, swept);
         end

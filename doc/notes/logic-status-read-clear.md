@@ -26,4 +26,7 @@ while a rise needs a relock of at least 32 cycles after the last.
 
 The same case now passes at all 12 timings, 6 before lol rose and 6 after,
 with lol set by an earlier slip at half of them and clear at the others
-(python3 tb/logic.py, model with its default parameters).
+(python3 tb/logic.py, model with its default parameters). A copy of the
+bench with pclk at 15 MHz instead of 50 (PCLK_HALF_NS 33.3) passed the same
+case, 9 reads before lol rose and 3 after, and one at 48.2 MHz passed it
+with the cycle_slip and reference_lost cases.
