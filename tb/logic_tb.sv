@@ -454,7 +454,7 @@ module logic_tb;
   // a later read finds lol clear and the swept read did not return it after
   // it rose.
   task automatic case_read_around_slip;
-    real        us, kick_time, lol_time, kick_to_lol, offset, target;
+    real        us, kick_time, lol_time, kick_to_lol, offset, target, swept_time;
     logic [7:0] status, swept, later;
     int         early = 0, late = 0, timings = 0;
     begin_case("status_read_around_slip");
@@ -490,13 +490,13 @@ module logic_tb;
         kick_slip(kick_time, lol_time);
         begin
           @(posedge dut.u_ctrl.block_done);
-          // apb_read takes its data 2 pclk cycles and 1 ns after it starts
+          // apb_read takes its data 1 ns after the second pclk edge from its start
           target = $realtime + kick_to_lol + offset - 4.0 * PCLK_HALF_NS - 1.0;
           if (target > $realtime) #(target - $realtime);
           apb_read(STATUS, swept);
         end
       join
-      target = read_time;
+      swept_time = read_time;
       check(lol_time > kick_time, "lock not dropped by a slip");
       wait_lock(5.0, us);
       check(us > 0.0, "no relock after a slip");
@@ -504,11 +504,11 @@ module logic_tb;
       apb_read(STATUS, later);
 
       if (k % 2 == 1) check(swept[STATUS_LOL], "lol of the earlier slip lost before the swept read");
-      if (!later[STATUS_LOL] && !(swept[STATUS_LOL] && target > lol_time))
+      if (!later[STATUS_LOL] && !(swept[STATUS_LOL] && swept_time > lol_time))
         error($sformatf("slip lost: read %0.1f ns from lol returned %b, the next read %b",
-                        target - lol_time, swept[STATUS_LOL], later[STATUS_LOL]));
-      if (target < lol_time) early++;
-      else                   late++;
+                        swept_time - lol_time, swept[STATUS_LOL], later[STATUS_LOL]));
+      if (swept_time < lol_time) early++;
+      else                       late++;
       timings++;
     end
     check(early >= 3 && late >= 3, $sformatf("%0d reads before lol rose and %0d after", early, late));
