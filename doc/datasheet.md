@@ -164,8 +164,20 @@ the error (0.78 MHz a quadrant in 64 cycles) whenever the count error is zero, o
 sign as the rotation, and no two-quadrant step was seen. A rotation against a count error of one is
 aliased, 100 to 200 MHz away. The search then ends on the nearer, by rotation, of the closest code
 found fast and the closest found slow; code 0 is measured as a seventh trial when no trial ran fast.
+
+A trial whose window saw the reference disturbed is measured again at the same code, up to three
+times in a row, and its fourth measurement is taken as it is. A repeat takes a trial's 71 cycles.
+Two detectors report a disturbance. The measure block flags a window in which cnt advanced 3 or
+more in one clk100 cycle (a clk100 period stretched by missing reference edges) or not at all in
+two cycles in a row (periods shortened by extra edges), since the oscillator's range of 5.85 to
+7.45 GHz allows only 0 to 2 a cycle. This evidence comes from the window's own count, so it falls in
+the window that it spoils. The watchdog's level timing (section 7.3) reports the reference's
+missing or extra edges as well.
+
 A chosen code with no valid rotation, or with a rotation beyond 24 quadrants (about 19 MHz, the
-varactor's reach), is a band failure.
+varactor's reach), starts that mode's search once more from band 32. Only a second search that ends
+so is a band failure. A trial spoiled without either detector's report thus leads at worst to one
+more search, of about 4.3 µs like mode B's in the table (case dropout_unflagged_retried, section 15).
 
 The calibration fails when cmp is still low with the tail at 24, the highest code the stress row
 allows. Either failure sets its STATUS bit, clears both valid bits, sets the tail back to 8, holds
@@ -228,6 +240,18 @@ reference lost, so a stopped, halved or doubled reference is caught. lock then f
 up and dn fall at once, without clk100, and lol is set if the loop was locked. The pump has no pgate
 edges, so vctrl holds and the oscillator runs on in holdover. The register port keeps answering, and
 STATUS shows the loss.
+
+The watchdog also times every level of the divided reference in cnt cycles. A level lasts 3.7 to 4.7
+cnt cycles with the oscillator anywhere in its range, and one shorter than 2 or longer than 7
+toggles a disturbance line to the sequencer, which then measures its current search trial again
+(section 5). A few missing or extra reference edges stay inside a window's limits of 11 to 21 edges
+but move a level well outside 2 to 7 cnt cycles. A reference stopped for 150 ns, for instance, takes
+about 4 of a window's 16 edges and raises no alarm, while it stretches one level to 190 ns, 17 to 22
+cnt cycles. The report crosses into clk100 through a synchroniser and reaches the sequencer a few
+cycles late, so a disturbance at a window's end can cost a repeat of the next trial as well. The
+measure block's own evidence (section 5) falls in the window that the disturbance spoils. Outside
+the search the report is not used: in lock, the 64-cycle count and the rotation judge the loop
+(section 6).
 
 When the reference returns, the logic holds the output parked until a window has the right count,
 then relocks as from standby, with no start-up wait. With a mode's valid bit clear, during the first
@@ -475,13 +499,13 @@ model/sources.f model/scenarios.sv`, or with the files of rtl/ and model/ in any
 
 ## 15. Verification of the logic
 
-The logic bench (tb/logic.py, signoff bench logic) runs 21 cases in Icarus, each a reset and a cold
+The logic bench (tb/logic.py, signoff bench logic) runs 24 cases in Icarus, each a reset and a cold
 start around the model with model/params_default.txt, then the reset test. Each case starts at the
 same phase of the clocks and of the oscillator, so a case does not depend on those before it; the
 case with a fast reference runs last, since it leaves the reference at another phase. Two cases use
 the architecture's first-cut set instead (bank step 14 MHz, a flat Kvco of 70 MHz/V, R1 15 kΩ, C1
-30 pF, C2 0.6 pF, helper 15 µA). The table gives the result of the run at this revision (model; no
-transistors).
+30 pF, C2 0.6 pF, helper 15 µA). The table gives the result of one run of `python3 tb/logic.py` at
+commit f5a3fa4 (the logic bench, RTL and real-number model in Icarus; model, no transistors).
 
 | case | checks | result |
 |---|---|---|
@@ -493,20 +517,29 @@ transistors).
 | reference_lost | lock low, park and lol high, vctrl held, STATUS read while lost; relock on return; lol cleared by a read | pass, relock 1.61 µs |
 | dropout_in_first_search | reference stopped 2 µs during the first search: start-up reruns, both modes valid | pass |
 | standby_in_first_search | standby during the first search: no mode valid, start-up reruns on exit | pass |
+| dropout_in_second_search | reference stopped for 150 ns, 200 ns into mode A's trial at band 48: the trial is measured again, lock in mode A without a second search, both modes valid, no failure or loss in STATUS | pass, lock 4.95 µs after the dropout |
+| dropout_unflagged_retried | the same with both disturbance detectors forced silent: the search fails, its one retry finds the band, lock in mode A, both modes valid, no failure or loss in STATUS | pass, search retried, lock 8.58 µs after the dropout |
 | search_below_code_32, search_above_code_28 | targets at codes 31.9 and 28.1 end on 32 and 28 | pass |
 | search_counts_one_off | every count read one away from its target: the search still ends on the nearer code, 42 | pass |
 | sampling_phase_sweep | iqsamp's delay swept over 325 ps in lock: no lol | pass, 4 sign changes |
 | cycle_slip | a 20 MHz, 50 ns kick slips one cycle: lol set | pass, 1.00 cycle |
+| status_read_around_slip | one STATUS read at 12 timings from 75 ns before to 90 ns after a slip's lol rises, with lol already set by an earlier slip at every other timing: no slip is lost, each is returned by the swept read or by the next | pass, 6 reads before lol rose and 6 after |
 | warm_minus40_to_105 | locked at −40 °C, warmed to 105 °C at −10 ppm/°C: lock kept | pass, vctrl 0.730 V at 105 °C |
-| chattering_signs | sampling instant on a quadrant edge, dithered by 5 ps: no lol | pass, 525 sign changes |
+| chattering_signs | sampling instant on a quadrant edge, dithered by 5 ps: no lol | pass, 509 sign changes |
 | register_map | CTRL read back, output enable parks and unparks, STATE, codes, read-only and unused addresses | pass |
 | first_cut_a_then_b, first_cut_b_then_a | first-cut set: cold start, then the other mode | pass, 11.22 and 11.07 µs, relock 1.72 and 1.70 µs |
 | reference_too_fast | reference at 300 MHz while locked: lock low, park and lol high, loss in STATUS; lock again at 200 MHz | pass, 5.98 µs (mode A searched again) |
 
-The bench printed failures = 0 and cases = 21. The reset test (tb/reset_tb.sv) checks every output
+The bench printed failures = 0 and cases = 24. The reset test (tb/reset_tb.sv) checks every output
 of pesspll_ctrl for X and Z in reset and after it, with the clocks stopped and running, and printed
-reset_unknown_outputs = 0. The fault tests/faults/search_last_code.patch (the search keeps its last
-trial code) fails search_below_code_32 and search_above_code_28.
+reset_unknown_outputs = 0.
+
+The fault tests/faults/search_last_code.patch (the search keeps its last trial code) was applied to
+a copy of the same commit and the bench run there the same way: it printed failures = 19 and
+cases = 24. With the default parameters the fault ends mode A's search on band 41 instead of 42,
+where the part did not lock within the bench's wait, so every case that locks in mode A on the
+default set failed. search_below_code_32 and search_above_code_28 ended on bands 31 and 29.
+cold_start_b, band_not_found, calibration_fails and both first-cut cases passed.
 
 The scenarios were also run on the parameter files that the model bench wrote from its block
 measurements at slow and at fast during design, with the logic's earlier 50-cycle start-up wait,
