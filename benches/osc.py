@@ -8,8 +8,10 @@ Run by signoff as the command bench 'osc' (SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP). Every run is a short
 transient from .ic of bias, coil, vco, the sampler with its dummy and the
 pump and wincmp inputs on its hold nodes, pkdet, the loop filter (holding
-vctrl, pump off), divq and qbuf. Kit tie cells hold the codes; pkdet is
-clocked through 50 ohm as the logic's clock would.
+vctrl, pump off), divq and qbuf. Kit tie cells hold the codes, each bit
+through 1 ohm to one and 1 Tohm to the other, so that a code changes by
+alter between runs of one ngspice session; pkdet is clocked through 50 ohm
+as the logic's clock would. One ngspice runs at a time.
 
 The calibration is emulated as the logic does it: tail codes from the
 start-up code upwards at the first band code of the search, each read by
@@ -21,7 +23,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,14 +42,21 @@ CAL_BAND    = 32             # first code of the band search
 TAIL_TOP    = 31             # the DAC's top code
 STRESS_KIT  = 1.6            # the kit's stated limit, V, for tail_max_safe
 TEMPERATURES = (-40, 105)
-PROCESSES   = int(os.environ.get("OSC_PROCESSES", 3))   # ngspice runs side by side
+PROCESSES   = 1              # one ngspice at a time: signoff gives the bench one core
 STEP_PS     = 3              # about 50 steps a cycle
 STRESS_STEP_PS = 2           # the stress runs' largest step
-SETTLE_NS   = 1.2            # bank and Kvco runs: start-up, then measure
-MEASURE_NS  = 1.6
+# The .ic holds outp and outn split by twice the kick, so each coil half
+# carries kick / 4.02 ohm at the start and rings the tank to about 11 times
+# the kick a side. Bank, Kvco and drift runs start at a kick of KICK_PER_V
+# times the calibrated amplitude, at the tank's own swing, and their
+# frequency has settled within 0.2 ns (doc/notes/osc-bench-cost.md).
+KICK_PER_V  = 0.09
+BANK_AFTER_NS = 0.2          # bank and drift runs: start, then 5 cycles measured
+BANK_NS     = 1.0
+KVCO_AFTER_NS = 0.4          # Kvco runs: 10 cycles, for 0.1 V segments
+KVCO_NS     = 2.0
 CAL_NS      = 8.2            # calibration runs: amplitude settles, pkdet decides
 CAL_KICK    = 0.12           # their start, V a side: below the trip, as the last code left it
-BANK_KICK   = 0.17           # bank and Kvco runs' start, near the calibrated amplitude
 CLOCK_NS    = 6.0            # pkdet's deciding edge
 DECIDE_NS   = 2.0            # its comparator's decision, read this long after the edge
 START_NS    = 20.0           # start-up from a small kick
@@ -110,26 +118,56 @@ def top_net(net, band, tail):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def deck(setup, case):
-    """One transient. case: band, tail, vctrl, stop_ns, and optionally temp,
-    kick (V a side at the start), phase ('hold' or 'track'), save_all."""
-    band, tail = case["band"], case["tail"]
-    band_bits = " ".join("hi" if band >> bit & 1 else "lo" for bit in range(6))
-    tail_bits = " ".join("hi" if tail >> bit & 1 else "lo" for bit in range(5))
+def ties(case):
+    """1 ohm to the tie cell a code bit takes, 1 Tohm to the other: {resistor: ohms}."""
+    values = {}
+    for prefix, code, count in (("band", case["band"], 6), ("tail", case["tail"], 5)):
+        for bit in range(count):
+            high = code >> bit & 1
+            values[f"r{prefix}{bit}h"] = 1 if high else 1e12
+            values[f"r{prefix}{bit}l"] = 1e12 if high else 1
+    return values
+
+
+def saved(setup, case):
+    nets = ["outp", "outn", "vctrl", "cmp", "xvco.tl"]
+    if case.get("save_all"):
+        nets += sorted({top_net(net, case["band"], case["tail"]) for nets_ in setup["devices"].values()
+                        for net in nets_} - {"0", "hi", "lo", "vdd"})
+        nets = list(dict.fromkeys(nets))
+    return " ".join(f"v({net})" for net in nets) + f" {PAIR}"
+
+
+def deck(setup, case, runs=None, step_ps=STEP_PS):
+    """One deck. case: band, tail, vctrl, stop_ns, and optionally temp,
+    kick (V a side at the start), phase ('hold' or 'track'), save_all.
+
+    runs, when given, lists cases that differ from case only in band, tail,
+    vctrl, kick and stop_ns: the deck runs each in turn in one session, the
+    codes changed by alter and the start by alterparam and reset, and writes
+    table0.txt, table1.txt and so on."""
     track = case.get("phase", "hold") == "track"
     clk_s, clk_sb = ("hi", "lo") if track else ("lo", "hi")
-    kick = case.get("kick", 0.15)
     temp = f".temp {case['temp']}\n" if "temp" in case else ""
     wires = "" if "wires.spice" in Path(setup["header"]).read_text() else \
         f".include {ROOT}/circuits/wires.spice\n"
-    nets = ["outp", "outn", "vctrl", "cmp", "xvco.tl"]
-    if case.get("save_all"):
-        nets += sorted({top_net(net, band, tail) for nets_ in setup["devices"].values() for net in nets_}
-                       - {"0", "hi", "lo", "vdd"})
-        nets = list(dict.fromkeys(nets))
-    save = " ".join(f"v({net})" for net in nets)
-    stop = case["stop_ns"]
-    return f"""* pesspll osc bench, {setup['corner']}, band {band}, tail {tail}, vctrl {case['vctrl']:.3f}
+    save = saved(setup, case)
+    code_lines = "\n".join(f"{name.capitalize():8} {name[1:-1]} {'hi' if name.endswith('h') else 'lo'} {value:g}"
+                            for name, value in ties(case).items())
+    control = []
+    # the first run starts from the deck's own parameters
+    before = {"vctrl": case["vctrl"], "kick": case.get("kick", 0.15)}
+    for index, run in enumerate(runs if runs is not None else [case]):
+        start = {"vctrl": run["vctrl"], "kick": run.get("kick", 0.15)}
+        if start != before:
+            control += [f"alterparam vc={start['vctrl']:.5f}", f"alterparam kick={start['kick']:.5f}", "reset"]
+            before = start
+        if runs is not None:
+            control += [f"alter {name} = {value:g}" for name, value in ties(run).items()]
+        control += [f"tran 1p {run['stop_ns']}n 0 {step_ps:.3g}p",
+                    f"wrdata {'table.txt' if runs is None else f'table{index}.txt'} {save}"]
+    control = "\n".join(control)
+    return f"""* pesspll osc bench, {setup['corner']}, band {case['band']}, tail {case['tail']}, vctrl {case['vctrl']:.3f}
 .include {setup['header']}
 .include {setup['netlist']}
 {wires}.include {setup['stdcells']}
@@ -141,11 +179,12 @@ Xhi     hi   vdd 0 sg13g2_tiehi
 Xlo     lo   vdd 0 sg13g2_tielo
 Vclk    clks 0    pulse(0 {{vdd}} {CLOCK_NS:.3f}n 30p 30p 4.97n 10n)
 Rclk    clks clk  50
+{code_lines}
 
 * oscillator and its loads
 Xbias   hi vmid lvl ib_vco ib_pump ib_divq ib_qbuf ib_div2 ib_div2d ib_obuf vdd 0 bias
 Xcoil   outp outn vdd coil
-Xvco    outp outn vctrl {band_bits} {tail_bits} hi ib_vco vdd 0 vco
+Xvco    outp outn vctrl band0 band1 band2 band3 band4 band5 tail0 tail1 tail2 tail3 tail4 hi ib_vco vdd 0 vco
 Xsamp   outp outn {clk_s} {clk_sb} lo vsp vsn vdd 0 sampler
 Xpump   vsp vsn lo lo lo lo ib_pump vctrl vdd 0 pump
 Xwin    vsp vsn lo settled vdd 0 wincmp
@@ -155,28 +194,28 @@ Xdivq   outp outn ip in qp qn hi ib_divq vdd 0 divq
 Xqbuf   ip in qp qn oip oin oqp oqn hi ib_qbuf vdd 0 qbuf
 
 * control voltage held on the filter; the tank and the divider ring start split
-.ic v(vctrl)={case['vctrl']:.4f} v(xlpf.c1)={case['vctrl']:.4f}
-.ic v(outp)={{vdd+{kick}}} v(outn)={{vdd-{kick}}} v(ip)={{vdd-0.1}} v(in)={{vdd-0.4}}
+.param vc={case['vctrl']:.5f} kick={case.get('kick', 0.15):.5f}
+.ic v(vctrl)={{vc}} v(xlpf.c1)={{vc}}
+.ic v(outp)={{vdd+kick}} v(outn)={{vdd-kick}} v(ip)={{vdd-0.1}} v(in)={{vdd-0.4}}
 * 1 Tohm from every node to ground (rshunt): with the pump, the preset and
 * the sampler's switches off, vctrl, C1 and the hold nodes have no DC path,
 * and at ss, 1.26 V, -40 C ngspice finds no operating point without it (1 pA
 * at 1 V: 0.25 uV on a 20 fF hold cap over a reference period)
 .option method=trap rshunt=1e12
-.save {save} {PAIR}
-.tran 1p {stop}n 0 {STEP_PS}p
+.save {save}
 
 .control
 set wr_singlescale
 set wr_vecnames
-run
-wrdata table.txt {save} {PAIR}
+{control}
 .endc
 .end
 """
 
 
-def simulate(setup, name, case):
-    """Run one case in its own folder; return its table's columns. A failed run raises.
+def simulate(setup, name, case, runs=None):
+    """Run one case, or a session of runs, in its own folder; their tables'
+    columns (a list for a session). A failed run raises.
 
     A run that stops on a time step too small is run once more with a finer
     largest step; a second failure raises. The stress runs start on a finer
@@ -184,8 +223,10 @@ def simulate(setup, name, case):
     folder = setup["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     first = STRESS_STEP_PS if "stress" in name else STEP_PS
+    simulated = sum(run["stop_ns"] for run in (runs if runs is not None else [case]))
+    begun = time.time()
     for step in (first, first * 2 / 3):
-        (folder / "deck.sp").write_text(deck(setup, case).replace(f" {STEP_PS}p\n", f" {step:.3g}p\n"))
+        (folder / "deck.sp").write_text(deck(setup, case, runs, step))
         with open(folder / "deck.log", "w") as stream:
             process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
                                      stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -197,18 +238,23 @@ def simulate(setup, name, case):
     if process.returncode != 0 or trouble:
         what = trouble.group(0).strip() if trouble else f"exit {process.returncode}"
         raise RuntimeError(f"ngspice {name}: {what}; see {folder / 'deck.log'}")
-    table = folder / "table.txt"
-    header = table.read_text().split("\n", 1)[0].split() if table.is_file() else []
-    columns = meas.read_table(table, [name_ for name_ in header if name_ != "time"])
-    (folder / "table.txt").unlink()
-    return columns
+    log(f"{name}: {simulated:.3g} ns simulated in {time.time() - begun:.0f} s")
+    tables = [folder / "table.txt"] if runs is None else [folder / f"table{index}.txt" for index in range(len(runs))]
+    results = []
+    for table, run in zip(tables, runs if runs is not None else [case]):
+        header = table.read_text().split("\n", 1)[0].split() if table.is_file() else []
+        columns = meas.read_table(table, [name_ for name_ in header if name_ != "time"])
+        # a session's run that stopped short would leave the last whole run's table
+        if columns["time"][-1] < 0.999 * run["stop_ns"] * 1e-9:
+            raise RuntimeError(f"ngspice {name}: {table.name} ends at {columns['time'][-1] * 1e9:.3g} ns")
+        table.unlink()
+        results.append(columns)
+    return results if runs is not None else results[0]
 
 
 def run_all(setup, cases):
-    """{name: case} side by side, PROCESSES at a time; {name: columns}."""
-    with ThreadPoolExecutor(PROCESSES) as pool:
-        futures = {name: pool.submit(simulate, setup, name, case) for name, case in cases.items()}
-        return {name: future.result() for name, future in futures.items()}
+    """{name: case}, one after another; {name: columns}."""
+    return {name: simulate(setup, name, case) for name, case in cases.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -248,51 +294,37 @@ def peak_stress(columns, setup, band, tail, after_ns):
 # Steps
 # ----------------------------------------------------------------------------
 def calibrate(setup, band, vctrl, temp=None, label="cal"):
-    """Count the tail code up from TAIL_START, PROCESSES codes at a time, until pkdet trips."""
+    """Count the tail code up from TAIL_START, one code a run, until pkdet trips."""
     results, trips = {}, {}
     code = TAIL_START
     while code <= TAIL_MAX:
-        batch = range(code, min(code + PROCESSES, TAIL_MAX + 1))
-        cases = {f"{label}_t{tail}": {"band": band, "tail": tail, "vctrl": vctrl, "stop_ns": CAL_NS,
-                                      "save_all": True, "kick": CAL_KICK, **({"temp": temp} if temp is not None else {})}
-                 for tail in batch}
-        for name, columns in run_all(setup, cases).items():
-            tail = int(name.rsplit("_t", 1)[1])
-            results[tail] = columns
-            trips[tail] = decision(columns, setup)
-        amplitudes = [f"{meas.amplitude(results[c]['time'], results[c]['v(outp)'], results[c]['v(outn)'], 4e-9) * 1e3:.0f}"
-                      for c in batch]
-        log(f"{label}: tail codes {batch.start}-{batch.stop - 1}, trips {[int(trips[c]) for c in batch]}, "
-            f"amplitude {amplitudes} mV")
-        if any(trips[c] for c in batch):
+        case = {"band": band, "tail": code, "vctrl": vctrl, "stop_ns": CAL_NS, "save_all": True,
+                "kick": CAL_KICK, **({"temp": temp} if temp is not None else {})}
+        columns = simulate(setup, f"{label}_t{code}", case)
+        results[code] = columns
+        trips[code] = decision(columns, setup)
+        amplitude = meas.amplitude(columns["time"], columns["v(outp)"], columns["v(outn)"], 4e-9)
+        log(f"{label}: tail code {code}, trip {int(trips[code])}, amplitude {amplitude * 1e3:.0f} mV")
+        if trips[code]:
             break
-        code = batch.stop
+        code += 1
     return meas.calibrated_code(trips, TAIL_START), results
 
 
-def calibrate_search(setup, band, vctrl, temp, label):
-    """The same calibration's result by search, PROCESSES codes a round; the
-    comparator's decision rises with the code, so the lowest tripping code is
-    found in three rounds."""
-    low, high = TAIL_START - 1, TAIL_MAX + 1     # low never trips, high always
-    while high - low > 1:
-        span = high - low
-        batch = sorted({low + max(1, round(span * part / (PROCESSES + 1))) for part in range(1, PROCESSES + 1)}
-                       - {high})
-        cases = {f"{label}_t{tail}": {"band": band, "tail": tail, "vctrl": vctrl, "stop_ns": CAL_NS,
-                                      "kick": CAL_KICK, "temp": temp} for tail in batch}
-        trips = {int(name.rsplit("_t", 1)[1]): decision(columns, setup)
-                 for name, columns in run_all(setup, cases).items()}
-        log(f"{label}: tail codes {batch}, trips {[int(trips[c]) for c in batch]}")
-        above = [code for code in batch if trips[code]]
-        below = [code for code in batch if not trips[code]]
-        if above and below and max(below) > min(above):
-            raise RuntimeError(f"{label}: pkdet's decision does not rise with the tail code")
-        high = min(above) if above else high
-        low = max(below) if below else low
-    if high > TAIL_MAX:
-        raise RuntimeError(f"{label}: no tail code up to {TAIL_MAX} trips the detector")
-    return high
+def calibrate_near(setup, band, vctrl, temp, label, guess):
+    """The same calibration's result, found from a guess (the corner's own
+    code): the comparator's decision rises with the code, so the count runs
+    down from a tripping guess or up from one that does not trip, and the
+    lowest tripping code from TAIL_START is the boundary it meets."""
+    trips = {}
+
+    def trial(code):
+        case = {"band": band, "tail": code, "vctrl": vctrl, "stop_ns": CAL_NS, "kick": CAL_KICK, "temp": temp}
+        trips[code] = decision(simulate(setup, f"{label}_t{code}", case), setup)
+        log(f"{label}: tail code {code}, trip {int(trips[code])}")
+        return trips[code]
+
+    return meas.boundary_code(trial, min(max(guess, TAIL_START), TAIL_MAX), TAIL_START, TAIL_MAX)
 
 
 def highest_safe(setup, known):
@@ -320,14 +352,22 @@ def highest_safe(setup, known):
     return low
 
 
-def bank(setup, tail):
-    cases = {f"bank_b{band}_{end}": {"band": band, "tail": tail, "vctrl": vctrl, "kick": BANK_KICK,
-                                     "stop_ns": SETTLE_NS + MEASURE_NS}
-             for band in range(64) for end, vctrl in (("low", WINDOW[0]), ("high", WINDOW[1]))}
-    runs = run_all(setup, cases)
-    low = [tank(runs[f"bank_b{band}_low"], SETTLE_NS)["frequency"] for band in range(64)]
-    high = [tank(runs[f"bank_b{band}_high"], SETTLE_NS)["frequency"] for band in range(64)]
-    return np.array(low), np.array(high)
+def kick(amplitude):
+    """The .ic's split that starts the tank at amplitude a side (KICK_PER_V)."""
+    return KICK_PER_V * amplitude
+
+
+def bank(setup, tail, amplitude):
+    """Every band code at both ends of the window: one session an end, the
+    codes changed between runs by alter."""
+    frequencies = []
+    for end, vctrl in (("low", WINDOW[0]), ("high", WINDOW[1])):
+        runs = [{"band": band, "tail": tail, "vctrl": vctrl, "kick": kick(amplitude), "stop_ns": BANK_NS}
+                for band in range(64)]
+        log(f"bank at vctrl {vctrl} V: 64 codes, {BANK_NS} ns each")
+        tables = simulate(setup, f"bank_{end}", runs[0], runs)
+        frequencies.append(np.array([tank(columns, BANK_AFTER_NS)["frequency"] for columns in tables]))
+    return frequencies[0], frequencies[1]
 
 
 def main():
@@ -362,7 +402,7 @@ def main():
 
         # every band code at both ends of the control window
         log("bank: 64 codes at both ends of the window")
-        low, high = bank(setup, tail)
+        low, high = bank(setup, tail, calibrated["amplitude"])
         overlap, pair = meas.overlap(low, high)
         steps = np.abs(np.diff((low + high) / 2))
         figures.update(fmin_ghz=min(low.min(), high.min()) / 1e9, fmax_ghz=max(low.max(), high.max()) / 1e9,
@@ -400,23 +440,24 @@ def main():
         # frequency, where the tank's resistance and swing are largest
         figures["tail_max_safe"] = highest_safe(setup, safe)
 
-        # Kvco along the window at the calibration band
+        # Kvco along the window at the calibration band, one session
         log("Kvco along the window")
-        cases = {f"kvco_{int(round(v * 1000))}": {"band": CAL_BAND, "tail": tail, "vctrl": v, "kick": BANK_KICK,
-                                                   "stop_ns": SETTLE_NS + MEASURE_NS}
-                 for v in KVCO_POINTS}
+        runs = [{"band": CAL_BAND, "tail": tail, "vctrl": v, "kick": kick(calibrated["amplitude"]),
+                 "stop_ns": KVCO_NS} for v in KVCO_POINTS]
+        tables = simulate(setup, "kvco", runs[0], runs)
+        frequencies = [tank(columns, KVCO_AFTER_NS)["frequency"] for columns in tables]
         # drift of the calibration band at vmid from one temperature end to the other
-        cases.update({f"drift_{temp}": {"band": CAL_BAND, "tail": tail, "vctrl": vmid, "temp": temp, "kick": BANK_KICK,
-                                        "stop_ns": SETTLE_NS + MEASURE_NS} for temp in TEMPERATURES})
+        drifts = {temp: tank(simulate(setup, f"drift_{temp}", {"band": CAL_BAND, "tail": tail, "vctrl": vmid,
+                                                                "temp": temp, "kick": kick(calibrated["amplitude"]),
+                                                                "stop_ns": BANK_NS}), BANK_AFTER_NS)["frequency"]
+                  for temp in TEMPERATURES}
         # the sampler's track-to-hold split: the main pair tracking, then holding
-        cases.update({f"split_{phase}": {"band": CAL_BAND, "tail": tail, "vctrl": vmid, "phase": phase,
-                                         "stop_ns": SPLIT_NS} for phase in ("track", "hold")})
-        runs = run_all(setup, cases)
-        frequencies = [tank(runs[f"kvco_{int(round(v * 1000))}"], SETTLE_NS)["frequency"] for v in KVCO_POINTS]
+        runs = run_all(setup, {f"split_{phase}": {"band": CAL_BAND, "tail": tail, "vctrl": vmid, "phase": phase,
+                                                  "stop_ns": SPLIT_NS} for phase in ("track", "hold")})
         middles, kvco = meas.slopes(KVCO_POINTS, frequencies)
         for middle, value in zip(middles, kvco):
             figures[f"kvco_{int(round(middle * 100)):03d}_mhz_v"] = value / 1e6
-        drift = abs(tank(runs["drift_105"], SETTLE_NS)["frequency"] - tank(runs["drift_-40"], SETTLE_NS)["frequency"])
+        drift = abs(drifts[105] - drifts[-40])
         need = 1.25 * (steps.max() / 2 + drift)
         # reach: the part of the window about vmid that the lock needs, in
         # volts; Kvco is judged on the segments whose middles lie inside it
@@ -435,7 +476,7 @@ def main():
         log("tail codes calibrated at each temperature end")
         codes = {}
         for temp in TEMPERATURES:
-            codes[temp] = calibrate_search(setup, CAL_BAND, vmid, temp, f"cal{temp}")
+            codes[temp] = calibrate_near(setup, CAL_BAND, vmid, temp, f"cal{temp}", tail)
         other = {-40: 105, 105: -40}
         cross = {}
         for temp in TEMPERATURES:

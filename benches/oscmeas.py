@@ -147,3 +147,24 @@ def calibrated_code(trips, start):
             return code
         code += 1
     raise ValueError(f"no tail code from {start} to {code - 1} trips the detector")
+
+
+def boundary_code(trial, guess, start, top):
+    """Lowest code from start to top whose trial(code) is True, found from guess.
+
+    trial rises with the code (False below the boundary, True from it on): a
+    guess that trips is followed down while the code below it trips too, one
+    that does not is followed up to the first that trips. Raises ValueError
+    when no code up to top trips or the guess lies outside start to top.
+    """
+    if not start <= guess <= top:
+        raise ValueError(f"guess {guess} outside {start} to {top}")
+    if trial(guess):
+        code = guess
+        while code > start and trial(code - 1):
+            code -= 1
+        return code
+    for code in range(guess + 1, top + 1):
+        if trial(code):
+            return code
+    raise ValueError(f"no tail code from {guess} to {top} trips the detector")

@@ -184,6 +184,30 @@ def test_calibration_counts_up_from_the_start_code():
         oscmeas.calibrated_code({0: False, 2: True}, 0)
 
 
+@pytest.mark.parametrize("boundary", [8, 9, 12, 24])
+@pytest.mark.parametrize("guess", [8, 10, 12, 20, 24])
+def test_boundary_code_from_any_guess(boundary, guess):
+    tried = []
+
+    def trial(code):
+        tried.append(code)
+        return code >= boundary
+    assert oscmeas.boundary_code(trial, guess, 8, 24) == boundary
+    # the count runs one way from the guess, and no code is tried twice
+    if guess >= boundary:
+        expected = list(range(guess, boundary - 1, -1)) + ([boundary - 1] if boundary > 8 else [])
+    else:
+        expected = list(range(guess, boundary + 1))
+    assert tried == expected
+
+
+def test_boundary_code_fails_without_a_trip_or_outside():
+    with pytest.raises(ValueError):
+        oscmeas.boundary_code(lambda code: False, 10, 8, 24)
+    with pytest.raises(ValueError):
+        oscmeas.boundary_code(lambda code: True, 7, 8, 24)
+
+
 # ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
@@ -213,3 +237,64 @@ def test_bench_finds_every_device_and_its_nets():
     assert devices["xm1"] == ["outp", "gp", "tl", "vss"]
     assert [osc.top_net(net, 33, 5) for net in devices["xmb0"]] == ["xvco.a0", "hi", "xvco.b0", "0"]
     assert [osc.top_net(net, 33, 5) for net in devices["xms1"]] == ["xvco.tl", "lo", "xvco.x1", "0"]
+
+
+def test_ties_hold_each_bit_on_one_side():
+    import osc
+    values = osc.ties({"band": 5, "tail": 18})
+    assert values["rband0h"] == 1 and values["rband0l"] == 1e12
+    assert values["rband1h"] == 1e12 and values["rband1l"] == 1
+    assert values["rband2h"] == 1 and values["rband5l"] == 1
+    assert values["rtail1h"] == 1 and values["rtail4h"] == 1 and values["rtail0l"] == 1
+    assert len(values) == 22
+
+
+def test_session_deck_alters_codes_and_resets_only_for_a_new_start(tmp_path):
+    import osc
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    setup = {"corner": "tt", "header": str(header), "netlist": "cells.spice", "stdcells": "cells.spice",
+             "devices": osc.devices()}
+    runs = [{"band": 0, "tail": 8, "vctrl": 0.3, "kick": 0.02, "stop_ns": 1.0},
+            {"band": 1, "tail": 8, "vctrl": 0.3, "kick": 0.02, "stop_ns": 1.0},
+            {"band": 1, "tail": 8, "vctrl": 0.9, "kick": 0.02, "stop_ns": 2.0}]
+    text = osc.deck(setup, runs[0], runs)
+    control = text[text.index(".control"):]
+    assert control.count("\nreset") == 1
+    assert "alterparam vc=0.90000" in control and ".param vc=0.30000 kick=0.02000" in text
+    assert [line.split()[2] for line in control.splitlines() if line.startswith("tran")] == ["1.0n", "1.0n", "2.0n"]
+    assert [line.split()[1] for line in control.splitlines() if line.startswith("wrdata")] == \
+        ["table0.txt", "table1.txt", "table2.txt"]
+    # the second run's alters set band bit 0 high; the reset comes before the third run's alters
+    second = control.split("wrdata table0.txt")[1].split("wrdata table1.txt")[0]
+    assert "alter rband0h = 1\n" in second and "alter rband0l = 1e+12\n" in second
+    third = control.split("wrdata table1.txt")[1]
+    assert third.index("reset") < third.index("alter rband0h")
+
+
+@pytest.mark.parametrize("short", [None, 0, 1])
+def test_session_refuses_a_run_that_stopped_short(tmp_path, monkeypatch, short):
+    import subprocess
+    import osc
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    setup = {"corner": "tt", "header": str(header), "netlist": "cells.spice", "stdcells": "cells.spice",
+             "devices": osc.devices(), "dir": tmp_path}
+    runs = [{"band": band, "tail": 8, "vctrl": 0.3, "kick": 0.02, "stop_ns": 1.0} for band in (0, 1)]
+
+    def fake(command, cwd, stdout, **_):
+        stdout.write("ngspice done\n")
+        for index in range(2):
+            end = 0.5e-9 if index == short else 1e-9
+            t = np.linspace(0, end, 50)
+            rows = "\n".join(f"{x:.6e} {1.2 + 0.1 * np.sin(4e10 * x):.6f} {1.2 - 0.1 * np.sin(4e10 * x):.6f}"
+                             for x in t)
+            (cwd / f"table{index}.txt").write_text("time v(outp) v(outn)\n" + rows + "\n")
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(osc.subprocess, "run", fake)
+    if short is None:
+        tables = osc.simulate(setup, "bank_low", runs[0], runs)
+        assert len(tables) == 2 and tables[1]["time"][-1] == pytest.approx(1e-9)
+    else:
+        with pytest.raises(RuntimeError, match=f"table{short}.txt ends at 0.5 ns"):
+            osc.simulate(setup, "bank_low", runs[0], runs)
