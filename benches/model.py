@@ -18,7 +18,6 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -40,15 +39,23 @@ BAND_ENDS    = (0, 63)
 TAIL_PROBES  = (8, 16)        # tail codes of the amplitude runs
 PKDET_RAMP   = (0.05, 0.45)   # tank amplitude swept past pkdet's trip, V a side
 PKDET_CLOCKS = 40             # clk100 periods of the sweep
-REACH_DRIFT  = 10e6           # oscillator drift -40 to 105 C, Hz (design review, R8)
+TEMPERATURES = (-40, 105)      # the oscillator's drift runs, C
+RELOCK_PHASES = 8             # reference start phases of each relock row (model/scenarios.sv)
 KVCO_PLAN    = 70e6           # Hz/V, to place the lock range before Kvco is known
 OSC_NS       = 12             # each oscillator run
 SAMPLER_NS   = 48             # the run that sweeps the sampling phase
+DRIFT_NS     = 4              # drift runs at each temperature end
+BIAS_EN_NS   = 2              # en rises here in the bias start-up run
+BIAS_NS      = 200            # its length
+BIAS_FINAL_NS = 40            # its last stretch, taken as final
+BIAS_BAND    = 0.01           # vmid within 1 % of its final value
+DRIFT_KICK   = 0.02           # their start, V a side: the tank near its own swing
 STEP_PS      = 3              # about 50 steps a VCO cycle
 EDGE         = 100e-12        # reference edges, through 50 ohm
 VD_WINDOW    = 0.1            # pump input for the window runs, V
 RAMP_MV      = 150            # wincmp sweep, each side of zero
 RAMP_PERIODS = 60
+NOISE_CORNER = "slow"         # the jitter row's only corner (signoff/pesspll.limits.toml)
 
 COMMENTS = {
     "fref_mhz":           "reference frequency, MHz",
@@ -59,6 +66,7 @@ COMMENTS = {
     "band_lsb_mhz":       "mean step per code, codes 0 to 63, MHz",
     "kvco_mhz_v":         "Kvco at vmid, MHz/V",
     "kvco_curv":          "relative change of Kvco per volt from vmid, 1/V",
+    "drift_ppm_c":        "frequency drift of the calibrated codes at vmid, -40 to 105 C, ppm/C",
     "temp_c":             "temperature of the run, C",
     "amp_v_per_code":     "tank amplitude per tail code, V",
     "amp_code0_v":        "tank amplitude extrapolated to tail code 0, V",
@@ -74,6 +82,7 @@ COMMENTS = {
     "c2_pf":              "loop filter C2 with the loads on vctrl, pF",
     "preset_ns":          "preset time constant, slower of vctrl and C1, ns",
     "wincmp_ps":          "wincmp half-window as phase error, ps",
+    "bias_us":            "bias start-up: vmid within 1 % of its final value after en rises, us",
 }
 
 
@@ -114,14 +123,17 @@ def code_sources(name, code, count):
     return "\n".join(f"V{name}{bit} {name}{bit} 0 {{vdd*{code >> bit & 1}}}" for bit in range(count)) + "\n"
 
 
-def oscillator_deck(setup, band, tail, vctrl, stop_ns, period, table):
+def oscillator_deck(setup, band, tail, vctrl, stop_ns, period, table, temp=None, kick=0.05):
     """The tank and every block that loads it: sampler with pump and wincmp, pkdet, divq with qbuf and obuf.
 
     The pump is disabled, so vctrl and C1 hold their start. div2, tspc16 and
     iqsamp load qbuf's outputs only, two stages from the tank, and are left out.
+    temp, when given, replaces the corner's temperature; kick is the tank's
+    split at the start, V a side.
     """
     probes = "v(outp) v(outn) v(clk_s) v(vsp) v(vsn)"
-    return preamble(setup, f"pesspll model bench: oscillator, band {band}, tail {tail}, vctrl {vctrl:.4f}") + \
+    title = f"pesspll model bench: oscillator, band {band}, tail {tail}, vctrl {vctrl:.4f}"
+    return preamble(setup, title) + ("" if temp is None else f".temp {temp}\n") + \
         reference(period) + code_sources("band", band, 6) + code_sources("tail", tail, 5) + f"""
 Xrefbuf  refin en clk_s clk_sb eq pgate ref200 vdd 0 refbuf
 Xcoil    outp outn vdd coil
@@ -140,7 +152,7 @@ Cqp      clk_qp 0 150f
 Cqn      clk_qn 0 150f
 
 * preset voltages and the tank's start; the divider's ring starts split
-.ic v(vctrl)={vctrl:.5f} v(xlpf.c1)={vctrl:.5f} v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}}
+.ic v(vctrl)={vctrl:.5f} v(xlpf.c1)={vctrl:.5f} v(outp)={{vdd+{kick}}} v(outn)={{vdd-{kick}}}
 .ic v(ip)={{vdd-0.1}} v(in)={{vdd-0.4}}
 .option method=trap
 .save {probes}
@@ -292,6 +304,32 @@ wrdata pkdet.txt v(clk) v(cmp)
 """
 
 
+def bias_start_deck(setup):
+    """bias from en rising, with the loop filter on vmid and the pump on ib_pump, for bias_us.
+
+    The tank and the blocks on its other current lines are left out, so the
+    run takes large steps; their mirror inputs hold their lines at a diode's
+    drop, which 1 Tohm to ground (rshunt) stands for while they are out."""
+    text = preamble(setup, "pesspll model bench: bias start-up")
+    if "Ven     en   0    {vdd}" not in text:
+        raise RuntimeError("the bench's preamble has no en source")
+    text = text.replace("Ven     en   0    {vdd}",
+                        f"Ven     en   0    pwl(0 0 {BIAS_EN_NS}n 0 {BIAS_EN_NS + 0.1}n {{vdd}})")
+    return text + f"""
+Xpump    vmid vmid lo lo lo lo ib_pump vctrl vdd 0 pump
+Xlpf     vctrl lo vmid vdd 0 lpf
+.ic v(vctrl)=0 v(xlpf.c1)=0
+.option method=trap rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p {BIAS_NS}n 0 50p
+wrdata bias_start.txt v(vmid)
+.endc
+.end
+"""
+
+
 # ----------------------------------------------------------------------------
 # Running
 # ----------------------------------------------------------------------------
@@ -314,13 +352,12 @@ def simulate(setup, name, text):
 
 
 def together(*calls):
-    """Run the calls (each a function of no argument) side by side; their results in order.
+    """Run the calls (each a function of no argument) one after another; their results in order.
 
-    Each runs its own ngspice, one thread each; the first failure raises.
+    signoff gives a command bench one core, so no two ngspice runs overlap;
+    the first failure raises.
     """
-    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
-        futures = [pool.submit(call) for call in calls]
-        return [future.result() for future in futures]
+    return [call() for call in calls]
 
 
 def echoed(log, name):
@@ -345,10 +382,10 @@ def printed_current(path):
 # ----------------------------------------------------------------------------
 # Block measurements
 # ----------------------------------------------------------------------------
-def oscillator_run(setup, band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF):
-    name = f"osc_b{band}_t{tail}_v{int(round(vctrl * 1000))}"
+def oscillator_run(setup, band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF, temp=None, kick=0.05):
+    name = f"osc_b{band}_t{tail}_v{int(round(vctrl * 1000))}" + ("" if temp is None else f"_{temp}c")
     progress(name, f"oscillator, {stop_ns} ns simulated")
-    simulate(setup, name, oscillator_deck(setup, band, tail, vctrl, stop_ns, period, f"{name}.txt"))
+    simulate(setup, name, oscillator_deck(setup, band, tail, vctrl, stop_ns, period, f"{name}.txt", temp, kick))
     data = loopmeas.read_table(setup["dir"] / f"{name}.txt", ["outp", "outn", "clk_s", "vsp", "vsn"])
     t = data["time"]
     tank = data["outp"] - data["outn"]
@@ -407,6 +444,9 @@ def oscillator(setup, vmid, trip):
     low, middle, high = together(lambda: oscillator_run(setup, band, tail, vmid - half),
                                  lambda: oscillator_run(setup, band, tail, vmid, SAMPLER_NS, 1 / detuned),
                                  lambda: oscillator_run(setup, band, tail, vmid + half))
+    # drift of the calibrated codes at vmid from one temperature end to the other
+    cold, hot = [oscillator_run(setup, band, tail, vmid, DRIFT_NS, temp=temp, kick=DRIFT_KICK)
+                 for temp in TEMPERATURES]
     runs = [low, middle, high]
     voltages = [run["vctrl"] for run in runs]
     frequencies = [run["frequency"] for run in runs]
@@ -422,6 +462,8 @@ def oscillator(setup, vmid, trip):
         "f_band_vmid": middle["frequency"], "f_code63": ends[1]["frequency"],
         "amp_code0": code0, "amp_per_code": per_code, "amplitude": middle["amplitude"],
         "gain": gain, "offset": offset, "kvco_curv": 2 * curve[0] / kvco,
+        "drift": hot["frequency"] - cold["frequency"],
+        "drift_ppm_c": meas.drift_ppm_c(cold["frequency"], hot["frequency"], *TEMPERATURES),
     })
     return results
 
@@ -436,6 +478,14 @@ def pkdet_trip(setup):
     decision = np.interp(edges + 1 / FREF, t, data["cmp"]) > setup["vdd"] / 2
     amplitude = PKDET_RAMP[0] + (PKDET_RAMP[1] - PKDET_RAMP[0]) * edges / (PKDET_CLOCKS * 2 / FREF)
     return meas.first_above(amplitude, decision)
+
+
+def bias_start(setup):
+    """Time from en rising to vmid within BIAS_BAND of its final value, us."""
+    progress("bias_start", f"bias from en rising, {BIAS_NS} ns simulated")
+    simulate(setup, "bias_start", bias_start_deck(setup))
+    data = loopmeas.read_table(setup["dir"] / "bias_start.txt", ["vmid"])
+    return meas.start_time(data["time"], data["vmid"], BIAS_BAND, (BIAS_EN_NS + 0.05) * 1e-9, BIAS_FINAL_NS * 1e-9) * 1e6
 
 
 def filter_and_preset(setup):
@@ -526,13 +576,19 @@ def real_number_model(setup, parameters):
                           f"+params={parameters}"], cwd=folder, capture_output=True, text=True, timeout=1200)
     (folder / "scenarios.log").write_text(run.stdout + run.stderr)
     figures = {}
-    for name in ("cold_lock_us", "relock_standby_us", "relock_mode_us", "assert_failures"):
+    for name in ("cold_lock_us", "assert_failures"):
         match = re.search(rf"^\s*{name}\s*=\s*(\S+)\s*$", run.stdout, re.M)
         if match:
             figures[name] = float(match.group(1))
-    if len(figures) < 4 or re.search(r"(?im)^\s*(fatal|error)\b", run.stdout + run.stderr):
-        missing = [name for name in ("cold_lock_us", "relock_standby_us", "relock_mode_us", "assert_failures")
-                   if name not in figures]
+    # each relock row is the worst of its start phases, printed with its phase
+    for name in ("relock_standby", "relock_mode"):
+        try:
+            figures[f"{name}_us"], figures[f"{name}_phase_rad"] = meas.worst_relock(run.stdout, name, RELOCK_PHASES)
+        except ValueError as problem:
+            progress("model", str(problem))
+    names = ("cold_lock_us", "relock_standby_us", "relock_mode_us", "assert_failures")
+    if any(name not in figures for name in names) or re.search(r"(?im)^\s*(fatal|error)\b", run.stdout + run.stderr):
+        missing = [name for name in names if name not in figures]
         trouble = re.search(r"(?im)^.*(fatal|error).*$", run.stdout + run.stderr)
         raise RuntimeError(f"the model's run failed ({trouble.group(0).strip() if trouble else 'exit ' + str(run.returncode)}"
                            f"{'; missing ' + ', '.join(missing) if missing else ''}); see {folder / 'scenarios.log'}")
@@ -585,6 +641,7 @@ def parameter_values(setup, lpf, osc, gm, gate, trip, window):
         "band_lsb_mhz":       osc["lsb"] / 1e6,
         "kvco_mhz_v":         osc["kvco"] / 1e6,
         "kvco_curv":          osc["kvco_curv"],
+        "drift_ppm_c":        osc["drift_ppm_c"],
         "temp_c":             setup["temp"],
         "amp_v_per_code":     osc["amp_per_code"],
         "amp_code0_v":        osc["amp_code0"],
@@ -620,7 +677,8 @@ def main():
         return 1
 
     try:
-        lpf, trip = together(lambda: filter_and_preset(setup), lambda: pkdet_trip(setup))
+        lpf, trip, bias_us = together(lambda: filter_and_preset(setup), lambda: pkdet_trip(setup),
+                                      lambda: bias_start(setup))
         osc = oscillator(setup, lpf["vmid"], trip)
         gm = pump(setup, osc["common"], lpf["vmid"])
         gate, (low, high) = together(lambda: window(setup, osc["common"], gm["gm"]),
@@ -633,7 +691,7 @@ def main():
     kd = abs(osc["gain"]) * gm["gm"] * gate["tau"] * FREF
     loop = {"kd": kd, "kvco": osc["kvco"], "r1": lpf["r1"], "c1": lpf["c1"], "c2": lpf["c2"],
             "tau": gate["tau"], "delay": gate["delay"]}
-    reach_hz = 1.25 * (abs(osc["lsb"]) / 2 + REACH_DRIFT)
+    reach_hz = 1.25 * (abs(osc["lsb"]) / 2 + abs(osc["drift"]))
     reach_v = min(reach_hz / abs(osc["kvco"]), (WINDOW[1] - WINDOW[0]) / 2)
     slope = np.polyder(osc["curve"])
     ends = {"low": max(lpf["vmid"] - reach_v, WINDOW[0]), "high": min(lpf["vmid"] + reach_v, WINDOW[1])}
@@ -646,6 +704,7 @@ def main():
         return 1
 
     parameters = parameter_values(setup, lpf, osc, gm, gate, trip, (low, high))
+    parameters["bias_us"] = bias_us
     params_file = folder / "model.params"
     meas.write_parameters(params_file, parameters, COMMENTS)
 
@@ -659,6 +718,7 @@ def main():
         "kvco_low_mhz_v":    np.polyval(slope, ends["low"]) / 1e6,
         "kvco_high_mhz_v":   np.polyval(slope, ends["high"]) / 1e6,
         "reach_v":           reach_v,
+        "drift_mhz":         osc["drift"] / 1e6,
         "lock_low_v":        ends["low"],
         "lock_high_v":       ends["high"],
         "band_code":         osc["band"],
@@ -696,7 +756,12 @@ def main():
             # the figures still print, and assert_failures carries the failure
             for name, value in relayed[0].items():
                 print(f"{name} = {value:.6g}")
-        jitter = noise_budget(setup, params_file, osc["band"], osc["tail"])
+        if setup["corner"] != NOISE_CORNER:
+            print(f"model: the noise budget runs at {NOISE_CORNER} only, where the jitter row is judged; "
+                  f"jitter_ps is not measured at {setup['corner']}", file=sys.stderr)
+            jitter = {}
+        else:
+            jitter = noise_budget(setup, params_file, osc["band"], osc["tail"])
         if jitter is None:
             print("model: model/noise.py is not in this tree: jitter_ps is not measured", file=sys.stderr)
         else:

@@ -3,6 +3,7 @@
 # modelmeas.py  loop response and block fits for the model bench
 # ----------------------------------------------------------------------------
 import math
+import re
 
 import numpy as np
 
@@ -302,6 +303,63 @@ def first_above(level, decision):
     if not decision[above[0]:].all():
         raise ValueError("the decision falls back after it rose")
     return float(level[above[0]])
+
+
+def worst_relock(text, name, phases=8):
+    """The longest relock of the lines 'NAME phase_rad = P us = T' in text, and its phase.
+
+    At least phases distinct start phases within one turn must be there; a
+    line that starts with NAME but does not read as one fails, and so does a
+    relock that is not a positive number. Returns (us, phase_rad); of equal
+    relocks, the first.
+    """
+    found = []
+    for line in text.splitlines():
+        if not re.match(rf"^\s*{re.escape(name)}\b", line):
+            continue
+        match = re.fullmatch(rf"\s*{re.escape(name)} phase_rad = (\S+) us = (\S+)\s*", line)
+        if not match:
+            raise ValueError(f"{name}: unreadable line '{line.strip()}'")
+        try:
+            phase, us = float(match.group(1)), float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{name}: not a number in '{line.strip()}'") from None
+        if not (math.isfinite(us) and us > 0 and 0 <= phase < 2 * math.pi):
+            raise ValueError(f"{name}: relock {us} us at phase {phase} rad is out of range")
+        found.append((us, phase))
+    distinct = {round(phase, 6) for _, phase in found}
+    if len(distinct) < phases:
+        raise ValueError(f"{name}: {len(distinct)} start phases, {phases} needed")
+    worst = max(found, key=lambda item: item[0])
+    return worst[0], worst[1]
+
+
+def start_time(t, v, band, since, final_span):
+    """Time from since until v enters, and stays within, band (a fraction) of its
+    final value, the mean over the last final_span of the run."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or len(t) < 3:
+        raise ValueError("times and values must be equal arrays of 3 or more")
+    if not (np.isfinite(t).all() and np.isfinite(v).all()) or (np.diff(t) <= 0).any():
+        raise ValueError("times must rise and every value must be finite")
+    if t[-1] - final_span <= since:
+        raise ValueError("the run ends before its final stretch begins after the start")
+    final = float(v[t >= t[-1] - final_span].mean())
+    if final == 0:
+        raise ValueError("the final value is zero: no band to enter")
+    outside = np.flatnonzero((np.abs(v - final) > band * abs(final)) & (t >= since))
+    if len(outside) == 0:
+        return 0.0
+    if t[outside[-1]] >= t[-1] - final_span:
+        raise ValueError("not settled: the final stretch leaves the band")
+    return float(t[outside[-1] + 1] - since)
+
+
+def drift_ppm_c(f_cold, f_hot, t_cold, t_hot):
+    """Relative frequency drift per degree between two runs, ppm/C, from the mean of the two."""
+    if not (f_cold > 0 and f_hot > 0) or t_hot <= t_cold:
+        raise ValueError("drift needs two positive frequencies and a rising temperature")
+    return (f_hot - f_cold) / ((f_hot + f_cold) / 2) / (t_hot - t_cold) * 1e6
 
 
 # ----------------------------------------------------------------------------

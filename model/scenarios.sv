@@ -8,6 +8,7 @@ module model_scenarios;
   import model_measure::*;
 
   localparam real LOCK_TIMEOUT_NS = 40000.0;
+  localparam int  RELOCK_PHASES   = 8;      // reference start phases of each relock
 
   logic       rst_n, pclk = 1'b0, psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [3:0] paddr = '0;
@@ -19,6 +20,7 @@ module model_scenarios;
 
   string defaults_path, params_path, step_path, trace_path;
   real   step_rad, step_dv = 0.0, t_start, t_lock, cold_us, standby_us, mode_ab_us, mode_ba_us;
+  real   phase_rad;
   int    step_file, trace_file = 0;
 
   pesspll_model dut (.*);
@@ -72,27 +74,38 @@ module model_scenarios;
     rst_n = 1'b1;
     wait_lock("reset release", cold_us);
 
-    // standby with held codes
-    #2000.0;
-    apb_write(4'h0, 8'h0e);
-    wait (!dut.en);
-    #1000.0;
-    fork
-      apb_write(4'h0, 8'h0c);
-      wait_lock("standby exit", standby_us);
-    join
-
-    // mode change both ways
-    #2000.0;
-    fork
-      apb_write(4'h0, 8'h0d);
-      wait_lock("change to 6.2 GHz", mode_ab_us);
-    join
-    #2000.0;
-    fork
-      apb_write(4'h0, 8'h0c);
-      wait_lock("change to 6.4 GHz", mode_ba_us);
-    join
+    // relocks from RELOCK_PHASES start phases of the reference: step k moves
+    // it by k / RELOCK_PHASES of a reference period and of a 6.4 GHz cycle,
+    // so the start spreads over the period and over the sampled phase
+    // (phase_rad, of the 6.4 GHz cycle). The reference moves while the blocks
+    // stand by; each standby exit and both mode changes follow at that phase.
+    // The last step is 0, so the reference ends where it began.
+    for (int k = 1; k <= RELOCK_PHASES; k++) begin
+      phase_rad = 2.0 * 3.14159265358979 * (k % RELOCK_PHASES) / RELOCK_PHASES;
+      #2000.0;
+      apb_write(4'h0, 8'h0e);
+      wait (!dut.en);
+      ref_shift_ns = (k % RELOCK_PHASES) * (1000.0 / dut.model_params.fref_mhz) * (1.0 + 1.0 / 32.0)
+                     / RELOCK_PHASES;
+      #1000.0;
+      fork
+        apb_write(4'h0, 8'h0c);
+        wait_lock("standby exit", standby_us);
+      join
+      $display("relock_standby phase_rad = %0.4f us = %0.3f", phase_rad, standby_us);
+      #2000.0;
+      fork
+        apb_write(4'h0, 8'h0d);
+        wait_lock("change to 6.2 GHz", mode_ab_us);
+      join
+      $display("relock_mode phase_rad = %0.4f us = %0.3f", phase_rad, mode_ab_us);
+      #2000.0;
+      fork
+        apb_write(4'h0, 8'h0c);
+        wait_lock("change to 6.4 GHz", mode_ba_us);
+      join
+      $display("relock_mode phase_rad = %0.4f us = %0.3f", phase_rad, mode_ba_us);
+    end
 
     // phase step in lock; +step_dv=V also displaces C1 and C2 by V at the
     // first shifted edge, so that the step can start from a transistor run's state
@@ -125,8 +138,6 @@ module model_scenarios;
     #1000.0;
     if (trace_file != 0) $fclose(trace_file);
     $display("cold_lock_us = %0.3f", cold_us);
-    $display("relock_standby_us = %0.3f", standby_us);
-    $display("relock_mode_us = %0.3f", worse(mode_ab_us, mode_ba_us));
     $display("assert_failures = %0d", dut.u_checks.failures);
     if (dut.u_checks.failures != 0) $fatal(1, "model: %0d assertions failed", dut.u_checks.failures);
     $finish;

@@ -269,30 +269,127 @@ def test_first_above():
 
 
 # ----------------------------------------------------------------------------
-# Runs side by side
+# Runs one after another
 # ----------------------------------------------------------------------------
 import time  # noqa: E402
 
 import model as bench  # noqa: E402
 
 
-def later(value, seconds):
+def later(value, seconds, log):
     def call():
+        log.append(("start", value, time.time()))
         time.sleep(seconds)
+        log.append(("end", value, time.time()))
         return value
     return call
 
 
-@pytest.mark.parametrize("first, second", [(0.3, 0.05), (0.05, 0.3)])
-def test_together_keeps_the_order_of_the_calls(first, second):
-    # the slower call may come first or second: the results stay in call order
-    begun = time.time()
-    assert bench.together(later("a", first), later("b", second)) == ["a", "b"]
-    assert time.time() - begun < first + second
+@pytest.mark.parametrize("first, second", [(0.2, 0.05), (0.05, 0.2)])
+def test_together_runs_one_call_at_a_time_in_order(first, second):
+    # the slower call may come first or second: the results stay in call order,
+    # and the second starts only when the first has ended (one ngspice at a time)
+    log = []
+    assert bench.together(later("a", first, log), later("b", second, log)) == ["a", "b"]
+    assert [(kind, value) for kind, value, _ in log] == [("start", "a"), ("end", "a"), ("start", "b"), ("end", "b")]
+    assert log[2][2] >= log[1][2]
 
 
 def test_together_raises_a_failure():
     def broken():
         raise RuntimeError("ngspice osc: timestep too small")
     with pytest.raises(RuntimeError, match="timestep too small"):
-        bench.together(later("a", 0.01), broken)
+        bench.together(later("a", 0.01, []), broken)
+
+
+# ----------------------------------------------------------------------------
+# Relocks over start phases, drift
+# ----------------------------------------------------------------------------
+def relock_lines(name, values):
+    phases = [2 * math.pi * k / len(values) for k in range(len(values))]
+    return "".join(f"{name} phase_rad = {phase:.4f} us = {value:.3f}\n" for phase, value in zip(phases, values))
+
+
+def test_worst_relock_and_its_phase():
+    values = [1.2, 1.3, 1.1, 1.5, 1.25, 1.0, 1.05, 1.45]
+    text = "model: cold\n" + relock_lines("relock_standby", values) + "cold_lock_us = 9.9\n"
+    us, phase = modelmeas.worst_relock(text, "relock_standby")
+    assert us == pytest.approx(1.5)
+    assert phase == pytest.approx(2 * math.pi * 3 / 8, abs=1e-4)
+    # the same values in the other order: the worst follows its phase
+    us, phase = modelmeas.worst_relock(relock_lines("relock_standby", values[::-1]), "relock_standby")
+    assert us == pytest.approx(1.5)
+    assert phase == pytest.approx(2 * math.pi * 4 / 8, abs=1e-4)
+    # lines of the other relock are not counted
+    mixed = relock_lines("relock_mode", [9.0] * 8) + relock_lines("relock_standby", values)
+    assert modelmeas.worst_relock(mixed, "relock_standby")[0] == pytest.approx(1.5)
+    assert modelmeas.worst_relock(mixed, "relock_mode")[0] == pytest.approx(9.0)
+
+
+def test_worst_relock_over_two_directions_a_phase():
+    # a mode relock prints both directions at each phase: 16 lines, 8 phases
+    text = relock_lines("relock_mode", [1.0] * 8) + relock_lines("relock_mode", [1.2, 1.9] + [0.9] * 6)
+    assert modelmeas.worst_relock(text, "relock_mode") == pytest.approx((1.9, 2 * math.pi / 8), abs=1e-4)
+
+
+@pytest.mark.parametrize("text, message", [
+    (relock_lines("relock_standby", [1.2] * 7), "7 start phases"),
+    (relock_lines("relock_standby", [1.2] * 8).replace("us = 1.200", "us = nan", 1), "out of range"),
+    (relock_lines("relock_standby", [1.2] * 8).replace("us = 1.200", "us = -1.2", 1), "out of range"),
+    (relock_lines("relock_standby", [1.2] * 8) + "relock_standby phase_rad = 0.1 us =\n", "unreadable"),
+    (relock_lines("relock_standby", [1.2] * 8).replace("1.200", "1.2x", 1), "unreadable|not a number"),
+    (relock_lines("relock_standby", [1.2] * 8).replace("phase_rad = 0.0000", "phase_rad = 7.0000"), "out of range"),
+    ("", "0 start phases"),
+])
+def test_garbled_relock_lines_fail(text, message):
+    with pytest.raises(ValueError, match=message):
+        modelmeas.worst_relock(text, "relock_standby")
+
+
+def test_drift_per_degree():
+    # 6.4 GHz rising 14.5 MHz over 145 C: 15.6 ppm/C
+    assert modelmeas.drift_ppm_c(6.39275e9, 6.40725e9, -40, 105) == pytest.approx(15.625, rel=1e-4)
+    # falling with temperature in the other order gives the opposite sign
+    assert modelmeas.drift_ppm_c(6.40725e9, 6.39275e9, -40, 105) == pytest.approx(-15.625, rel=1e-4)
+    with pytest.raises(ValueError):
+        modelmeas.drift_ppm_c(6.4e9, 6.41e9, 105, -40)
+    with pytest.raises(ValueError):
+        modelmeas.drift_ppm_c(0.0, 6.41e9, -40, 105)
+
+
+# ----------------------------------------------------------------------------
+# Start-up time
+# ----------------------------------------------------------------------------
+def test_start_time_of_a_known_exponential():
+    # 0.6 (1 - exp(-(t - 2 ns) / 5 ns)) enters 1 % of 0.6 at 5 ln(100) ns after 2 ns
+    t = np.linspace(0, 200e-9, 20001)
+    v = np.where(t > 2e-9, 0.6 * (1 - np.exp(-(t - 2e-9) / 5e-9)), 0.0)
+    assert modelmeas.start_time(t, v, 0.01, 2e-9, 40e-9) == pytest.approx(5e-9 * math.log(100), rel=2e-3)
+    # a band twice as wide is entered ln(2) time constants earlier
+    assert modelmeas.start_time(t, v, 0.02, 2e-9, 40e-9) == pytest.approx(5e-9 * math.log(50), rel=2e-3)
+
+
+def test_start_time_counts_the_last_exit_of_a_ringing_start():
+    t = np.linspace(0, 100e-9, 10001)
+    v = 0.6 + 0.1 * np.exp(-t / 5e-9) * np.cos(2 * np.pi * t / 4e-9)
+    settled = modelmeas.start_time(t, v, 0.01, 0.0, 20e-9)
+    # the envelope reaches 6 mV at 5 ln(100 / 6) ns; the last exit lies within a period before
+    assert 5e-9 * math.log(100 / 6) - 4e-9 < settled <= 5e-9 * math.log(100 / 6) + 1e-10
+
+
+@pytest.mark.parametrize("case", ["unsettled", "nan", "time_back", "short", "zero"])
+def test_start_time_fails_on_bad_runs(case):
+    t = np.linspace(0, 100e-9, 1001)
+    v = 0.6 * (1 - np.exp(-t / 5e-9))
+    if case == "unsettled":
+        v = 0.6 * t / t[-1]
+    elif case == "nan":
+        v[500] = np.nan
+    elif case == "time_back":
+        t[500] = t[499]
+    elif case == "short":
+        t, v = t[:2], v[:2]
+    elif case == "zero":
+        v = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        modelmeas.start_time(t, v, 0.01, 0.0, 20e-9)
