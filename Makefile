@@ -8,9 +8,10 @@ LOCKRUN := build/signoff/pesspll.sim.loop/spec/loop/tt
 
 .PHONY: setup lock test unit signoff headers startup clean
 
-# Python packages the benches, tests and plots import
+# Python packages the benches, tests and plots import, and pytest-xdist,
+# which runs the unit tests side by side
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest pytest-xdist numpy matplotlib
 
 # The main job: the loop locking on transistors at typical, and its plot
 lock: setup
@@ -20,8 +21,10 @@ lock: setup
 # Unit tests, then every configuration signed off whole
 test: setup unit signoff
 
+# one pytest worker a core (JOBS=2 on a shared machine)
+JOBS ?= $(shell nproc)
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) tests
 
 signoff:
 	@mkdir -p build

@@ -152,19 +152,44 @@ def calibrated_code(trips, start):
 def boundary_code(trial, guess, start, top):
     """Lowest code from start to top whose trial(code) is True, found from guess.
 
-    trial rises with the code (False below the boundary, True from it on): a
-    guess that trips is followed down while the code below it trips too, one
-    that does not is followed up to the first that trips. Raises ValueError
-    when no code up to top trips or the guess lies outside start to top.
+    trial rises with the code (False below the boundary, True from it on).
+    From the guess the search steps away by 1, 2, 4 and so on codes until the
+    trial changes, then halves the bracket; no code is tried twice. Raises
+    ValueError when no code up to top trips or the guess lies outside start
+    to top.
     """
     if not start <= guess <= top:
         raise ValueError(f"guess {guess} outside {start} to {top}")
-    if trial(guess):
-        code = guess
-        while code > start and trial(code - 1):
-            code -= 1
-        return code
-    for code in range(guess + 1, top + 1):
-        if trial(code):
-            return code
-    raise ValueError(f"no tail code from {guess} to {top} trips the detector")
+    seen = {}
+
+    def tried(code):
+        if code not in seen:
+            seen[code] = bool(trial(code))
+        return seen[code]
+
+    # low never trips (or lies below start), high trips
+    if tried(guess):
+        high, step, low = guess, 1, start - 1
+        while high > start:
+            code = max(high - step, start)
+            if not tried(code):
+                low = code
+                break
+            high, step = code, step * 2
+    else:
+        low, step, high = guess, 1, None
+        while high is None:
+            if low == top:
+                raise ValueError(f"no tail code from {guess} to {top} trips the detector")
+            code = min(low + step, top)
+            if tried(code):
+                high = code
+            else:
+                low, step = code, step * 2
+    while high - low > 1:
+        middle = (low + high) // 2
+        if tried(middle):
+            high = middle
+        else:
+            low = middle
+    return high

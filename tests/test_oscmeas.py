@@ -184,8 +184,8 @@ def test_calibration_counts_up_from_the_start_code():
         oscmeas.calibrated_code({0: False, 2: True}, 0)
 
 
-@pytest.mark.parametrize("boundary", [8, 9, 12, 24])
-@pytest.mark.parametrize("guess", [8, 10, 12, 20, 24])
+@pytest.mark.parametrize("boundary", [8, 9, 12, 15, 24])
+@pytest.mark.parametrize("guess", [8, 9, 10, 12, 20, 24])
 def test_boundary_code_from_any_guess(boundary, guess):
     tried = []
 
@@ -193,12 +193,12 @@ def test_boundary_code_from_any_guess(boundary, guess):
         tried.append(code)
         return code >= boundary
     assert oscmeas.boundary_code(trial, guess, 8, 24) == boundary
-    # the count runs one way from the guess, and no code is tried twice
-    if guess >= boundary:
-        expected = list(range(guess, boundary - 1, -1)) + ([boundary - 1] if boundary > 8 else [])
-    else:
-        expected = list(range(guess, boundary + 1))
-    assert tried == expected
+    # no code is tried twice, and the search grows only with the log of the distance
+    assert len(tried) == len(set(tried))
+    assert len(tried) <= 2 * math.ceil(math.log2(abs(boundary - guess) + 1)) + 2
+    # a boundary next to the guess costs the guess and its neighbour
+    if boundary == guess + 1 or (boundary == guess and guess > 8):
+        assert len(tried) == 2
 
 
 def test_boundary_code_fails_without_a_trip_or_outside():

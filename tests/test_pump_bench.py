@@ -16,22 +16,41 @@ HIGH = 8e-6 * math.tanh(GM * 0.45 / 8e-6)
 LOW = 6e-6 * math.tanh(GM * 0.45 / 6e-6)
 
 
+STANDIN_CELLS = ("bias", "refbuf", "lpf", "sampler", "wincmp")
+
+
+def standin(cell):
+    """One subcircuit of the stand-in blocks, as its own file's text."""
+    text = (CASES / "pump_standin_blocks.spice").read_text()
+    found = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends {cell}$", text)
+    assert found, f"no stand-in {cell}"
+    return found.group(0) + "\n"
+
+
 def run_bench(tmp_path, pump, offset=0.05e-6, slope=0.2e-6, deck="pump.sp"):
-    """A pump bench on a stand-in pump, in a copy of the project's layout."""
+    """A pump bench on a stand-in pump, in a copy of the project's layout.
+
+    The bench's other blocks and the corner header are stand-ins with known
+    behaviour and no kit device (tests/cases/pump_standin_*.spice): the tests
+    are about the bench's arithmetic, and the sign-off runs the deck on the
+    transistors."""
     (tmp_path / "benches").mkdir()
     (tmp_path / "circuits").mkdir()
     shutil.copy(ROOT / "benches" / deck, tmp_path / "benches")
-    for cell in ("wires", "bias", "refbuf", "lpf", "sampler", "wincmp"):
-        shutil.copy(ROOT / "circuits" / f"{cell}.spice", tmp_path / "circuits")
+    shutil.copy(ROOT / "circuits" / "wires.spice", tmp_path / "circuits")
+    for cell in STANDIN_CELLS:
+        (tmp_path / "circuits" / f"{cell}.spice").write_text(standin(cell))
     if pump is not None:
         text = (CASES / pump).read_text()
         text = text.replace("offset_known=0.05u", f"offset_known={offset:.6e}")
         text = text.replace("slope_known=0.2u", f"slope_known={slope:.6e}")
         (tmp_path / "circuits" / "pump.spice").write_text(text)
-    subprocess.run(["bash", str(ROOT / "benches" / "header.sh"), "tt"], cwd=tmp_path, check=True,
-                   capture_output=True)
+    (tmp_path / "build" / "header").mkdir(parents=True)
+    (tmp_path / "build" / "spice").mkdir()
+    shutil.copy(CASES / "pump_standin_header.spice", tmp_path / "build" / "header" / "tt.spice")
+    (tmp_path / "build" / "spice" / ".spiceinit").write_text("set num_threads=1\n")
     return subprocess.run(["ngspice", "-b", f"../../benches/{deck}"], cwd=tmp_path / "build" / "spice",
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True, timeout=120)
 
 
 def figures(text):
@@ -63,8 +82,9 @@ def test_known_pump(tmp_path, slope):
     level = offset + slope * (vmid - 0.6)
     assert named["helper_up_ua"] == pytest.approx((10e-6 + level) * 1e6, rel=0.01)
     assert named["helper_down_ua"] == pytest.approx((-7e-6 + level) * 1e6, rel=0.01)
-    # gated runs: the tanh limit reads 3 % low at 0.1 V, the on-time the gate's
-    assert 1.5 < named["on_time_ns"] < 3.5
+    # gated runs: the stand-in refbuf's pgate is high for refin's low half,
+    # 2.5 ns; the tanh limit reads 2.8 % low at +-0.1 V
+    assert named["on_time_ns"] == pytest.approx(2.5 * 0.972, rel=0.03)
     assert named["switched_offset_ua"] == pytest.approx(offset * 1e6 / 0.972, rel=0.05)
 
 
@@ -87,9 +107,9 @@ def test_track_finds_the_lock_point(tmp_path, offset):
     assert run.returncode == 0, run.stdout[-2000:]
     named, _ = figures(run.stdout)
     assert named["lock_held_mv"] == pytest.approx(-offset / GM * 1e3, rel=0.08)
-    # charge per period: the stand-in's gate is open about pgate's 2.2 ns
-    assert named["offset_fc"] * 1e-15 / offset == pytest.approx(2.2e-9, rel=0.25)
-    assert named["fc_per_mv"] == pytest.approx(GM * 2.2e-9 * 1e15 / 1e3, rel=0.25)
+    # charge per period: the stand-in refbuf's pgate is open 2.5 ns
+    assert named["offset_fc"] * 1e-15 / offset == pytest.approx(2.5e-9, rel=0.05)
+    assert named["fc_per_mv"] == pytest.approx(GM * 2.5e-9 * 1e15 / 1e3, rel=0.05)
 
 
 def test_track_missing_pump_fails(tmp_path):
