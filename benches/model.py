@@ -37,24 +37,23 @@ TARGET       = HARMONIC * FREF
 WINDOW       = (0.3, 0.9)     # control window, V
 BAND_ENDS    = (0, 63)
 TAIL_PROBES  = (8, 16)        # tail codes of the amplitude runs
-PKDET_RAMP   = (0.05, 0.45)   # tank amplitude swept past pkdet's trip, V a side
-PKDET_CLOCKS = 40             # clk100 periods of the sweep
+PKDET_RAMP   = (0.09, 0.29)   # tank amplitude swept past pkdet's trip, V a side
+PKDET_CLOCKS = 20             # clk100 periods of the sweep: 10 mV a clock
 TEMPERATURES = (-40, 105)      # the oscillator's drift runs, C
 RELOCK_PHASES = 8             # reference start phases of each relock row (model/scenarios.sv)
 KVCO_PLAN    = 70e6           # Hz/V, to place the lock range before Kvco is known
-OSC_NS       = 12             # each oscillator run
-SAMPLER_NS   = 48             # the run that sweeps the sampling phase
-DRIFT_NS     = 4              # drift runs at each temperature end
+OSC_NS       = 6              # each oscillator run, measured over its second half
+OSC_KICK     = 0.02           # the tank's split at the start, V a side: it then rings near its own swing
+SAMPLER_NS   = 37             # the run that sweeps the sampling phase: 6 samples after 6 ns
 BIAS_EN_NS   = 2              # en rises here in the bias start-up run
 BIAS_NS      = 200            # its length
 BIAS_FINAL_NS = 40            # its last stretch, taken as final
 BIAS_BAND    = 0.01           # vmid within 1 % of its final value
-DRIFT_KICK   = 0.02           # their start, V a side: the tank near its own swing
 STEP_PS      = 3              # about 50 steps a VCO cycle
 EDGE         = 100e-12        # reference edges, through 50 ohm
 VD_WINDOW    = 0.1            # pump input for the window runs, V
-RAMP_MV      = 150            # wincmp sweep, each side of zero
-RAMP_PERIODS = 60
+RAMP_MV      = 60             # wincmp sweep, each side of zero: 5 mV a period
+RAMP_PERIODS = 24
 NOISE_CORNER = "slow"         # the jitter row's only corner (signoff/pesspll.limits.toml)
 
 COMMENTS = {
@@ -382,7 +381,7 @@ def printed_current(path):
 # ----------------------------------------------------------------------------
 # Block measurements
 # ----------------------------------------------------------------------------
-def oscillator_run(setup, band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF, temp=None, kick=0.05):
+def oscillator_run(setup, band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF, temp=None, kick=OSC_KICK):
     name = f"osc_b{band}_t{tail}_v{int(round(vctrl * 1000))}" + ("" if temp is None else f"_{temp}c")
     progress(name, f"oscillator, {stop_ns} ns simulated")
     simulate(setup, name, oscillator_deck(setup, band, tail, vctrl, stop_ns, period, f"{name}.txt", temp, kick))
@@ -445,7 +444,7 @@ def oscillator(setup, vmid, trip):
                                  lambda: oscillator_run(setup, band, tail, vmid, SAMPLER_NS, 1 / detuned),
                                  lambda: oscillator_run(setup, band, tail, vmid + half))
     # drift of the calibrated codes at vmid from one temperature end to the other
-    cold, hot = [oscillator_run(setup, band, tail, vmid, DRIFT_NS, temp=temp, kick=DRIFT_KICK)
+    cold, hot = [oscillator_run(setup, band, tail, vmid, temp=temp)
                  for temp in TEMPERATURES]
     runs = [low, middle, high]
     voltages = [run["vctrl"] for run in runs]

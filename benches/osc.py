@@ -51,8 +51,10 @@ STRESS_STEP_PS = 2           # the stress runs' largest step
 # times the calibrated amplitude, at the tank's own swing, and their
 # frequency has settled within 0.2 ns (doc/notes/osc-bench-cost.md).
 KICK_PER_V  = 0.09
-BANK_AFTER_NS = 0.2          # bank and drift runs: start, then 5 cycles measured
+BANK_AFTER_NS = 0.2          # bank runs: start, then 5 cycles measured
 BANK_NS     = 1.0
+DRIFT_AFTER_NS = 2.0         # drift runs: the amplitude at each temperature end
+DRIFT_NS    = 4.0            # departs from the corner's, and settles by 2 ns
 KVCO_AFTER_NS = 0.4          # Kvco runs: 10 cycles, for 0.1 V segments
 KVCO_NS     = 2.0
 CAL_NS      = 8.2            # calibration runs: amplitude settles, pkdet decides
@@ -449,7 +451,7 @@ def main():
         # drift of the calibration band at vmid from one temperature end to the other
         drifts = {temp: tank(simulate(setup, f"drift_{temp}", {"band": CAL_BAND, "tail": tail, "vctrl": vmid,
                                                                 "temp": temp, "kick": kick(calibrated["amplitude"]),
-                                                                "stop_ns": BANK_NS}), BANK_AFTER_NS)["frequency"]
+                                                                "stop_ns": DRIFT_NS}), DRIFT_AFTER_NS)["frequency"]
                   for temp in TEMPERATURES}
         # the sampler's track-to-hold split: the main pair tracking, then holding
         runs = run_all(setup, {f"split_{phase}": {"band": CAL_BAND, "tail": tail, "vctrl": vmid, "phase": phase,
