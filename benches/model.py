@@ -585,6 +585,13 @@ def real_number_model(setup, parameters):
             figures[f"{name}_us"], figures[f"{name}_phase_rad"] = meas.worst_relock(run.stdout, name, RELOCK_PHASES)
         except ValueError as problem:
             progress("model", str(problem))
+            continue
+        # the scenarios' own worst must be the same relock
+        own = re.search(rf"^\s*{name}_us\s*=\s*(\S+)\s*$", run.stdout, re.M)
+        if not own or abs(float(own.group(1)) - figures[f"{name}_us"]) > 1.5e-3:
+            progress("model", f"{name}: the scenarios' worst ({own.group(1) if own else 'none'} us) is not the "
+                              f"worst of their phases ({figures[f'{name}_us']:.3f} us)")
+            del figures[f"{name}_us"]
     names = ("cold_lock_us", "relock_standby_us", "relock_mode_us", "assert_failures")
     if any(name not in figures for name in names) or re.search(r"(?im)^\s*(fatal|error)\b", run.stdout + run.stderr):
         missing = [name for name in names if name not in figures]

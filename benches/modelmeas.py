@@ -306,7 +306,7 @@ def first_above(level, decision):
 
 
 def worst_relock(text, name, phases=8):
-    """The longest relock of the lines 'NAME phase_rad = P us = T' in text, and its phase.
+    """The longest relock of the lines 'NAME at phase_rad P: T us' in text, and its phase.
 
     At least phases distinct start phases within one turn must be there; a
     line that starts with NAME but does not read as one fails, and so does a
@@ -317,7 +317,7 @@ def worst_relock(text, name, phases=8):
     for line in text.splitlines():
         if not re.match(rf"^\s*{re.escape(name)}\b", line):
             continue
-        match = re.fullmatch(rf"\s*{re.escape(name)} phase_rad = (\S+) us = (\S+)\s*", line)
+        match = re.fullmatch(rf"\s*{re.escape(name)} at phase_rad (\S+): (\S+) us\s*", line)
         if not match:
             raise ValueError(f"{name}: unreadable line '{line.strip()}'")
         try:

@@ -35,16 +35,17 @@ BOLTZMANN = 1.380649e-23
 HARMONIC    = 32              # mode A, 6.4 GHz
 BAND_LOW    = 10e3            # integration band
 BAND_HIGH   = 100e6
-KICKS       = 28              # differential kicks, one every KICK_CYCLES
-KICK_CYCLES = 9
-SETTLE      = 4               # cycles skipped after each kick
+KICKS       = 20              # differential kicks, one every KICK_CYCLES (the specification's least)
+KICK_CYCLES = 6
+SETTLE      = 3               # cycles skipped after each kick
 START_NS    = 4               # run that measures the period for the kick spacing
 WARM_NS     = 6               # amplitude settles before the first kick
 PUSH_NS     = 10              # after the tail step, for the pushing
 STEP_BIT    = 2               # tail bit flipped for the pushing: four LSBs stand above the drift
 GATE_STEP   = 0.02            # gate bias step for its sensitivity, V
 KICK_EDGE   = 10e-12          # kick source edge
-STEP        = 0.75e-12        # largest time step, about 200 a cycle
+STEP        = 1.0e-12         # largest time step of the kick run, about 150 a cycle
+PERIOD_STEP = 3e-12           # and of the period runs, about 50 a cycle
 PHASES      = 24              # bias points across one cycle
 BAND_TRIES  = 3               # period runs to find the band code nearest the carrier
 HARMONICS   = 5               # Fourier terms fitted to the sensitivity
@@ -231,7 +232,7 @@ Xstep   stepped stepped_n vdd 0 sg13g2_inv_1
 .ic v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}}
 .option method=trap
 .save {probes}
-.tran 0.1p {stop * 1e9:.4f}n 0 {STEP * 1e12:.3f}p
+.tran 0.1p {stop * 1e9:.4f}n 0 {(STEP if kicks else PERIOD_STEP) * 1e12:.3f}p
 .end
 """, times, push
 

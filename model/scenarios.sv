@@ -20,7 +20,8 @@ module model_scenarios;
 
   string defaults_path, params_path, step_path, trace_path;
   real   step_rad, step_dv = 0.0, t_start, t_lock, cold_us, standby_us, mode_ab_us, mode_ba_us;
-  real   phase_rad;
+  real   phase_rad, worst_standby_us = 0.0, worst_standby_phase = 0.0, worst_mode_us = 0.0,
+         worst_mode_phase = 0.0;
   int    step_file, trace_file = 0;
 
   pesspll_model dut (.*);
@@ -92,19 +93,31 @@ module model_scenarios;
         apb_write(4'h0, 8'h0c);
         wait_lock("standby exit", standby_us);
       join
-      $display("relock_standby phase_rad = %0.4f us = %0.3f", phase_rad, standby_us);
+      $display("relock_standby at phase_rad %0.4f: %0.3f us", phase_rad, standby_us);
+      if (standby_us > worst_standby_us) begin
+        worst_standby_us    = standby_us;
+        worst_standby_phase = phase_rad;
+      end
       #2000.0;
       fork
         apb_write(4'h0, 8'h0d);
         wait_lock("change to 6.2 GHz", mode_ab_us);
       join
-      $display("relock_mode phase_rad = %0.4f us = %0.3f", phase_rad, mode_ab_us);
+      $display("relock_mode at phase_rad %0.4f: %0.3f us", phase_rad, mode_ab_us);
+      if (mode_ab_us > worst_mode_us) begin
+        worst_mode_us    = mode_ab_us;
+        worst_mode_phase = phase_rad;
+      end
       #2000.0;
       fork
         apb_write(4'h0, 8'h0c);
         wait_lock("change to 6.4 GHz", mode_ba_us);
       join
-      $display("relock_mode phase_rad = %0.4f us = %0.3f", phase_rad, mode_ba_us);
+      $display("relock_mode at phase_rad %0.4f: %0.3f us", phase_rad, mode_ba_us);
+      if (mode_ba_us > worst_mode_us) begin
+        worst_mode_us    = mode_ba_us;
+        worst_mode_phase = phase_rad;
+      end
     end
 
     // phase step in lock; +step_dv=V also displaces C1 and C2 by V at the
@@ -138,6 +151,10 @@ module model_scenarios;
     #1000.0;
     if (trace_file != 0) $fclose(trace_file);
     $display("cold_lock_us = %0.3f", cold_us);
+    $display("relock_standby_us = %0.3f", worst_standby_us);
+    $display("relock_standby_phase_rad = %0.4f", worst_standby_phase);
+    $display("relock_mode_us = %0.3f", worst_mode_us);
+    $display("relock_mode_phase_rad = %0.4f", worst_mode_phase);
     $display("assert_failures = %0d", dut.u_checks.failures);
     if (dut.u_checks.failures != 0) $fatal(1, "model: %0d assertions failed", dut.u_checks.failures);
     $finish;

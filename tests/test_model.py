@@ -307,12 +307,13 @@ def test_together_raises_a_failure():
 # ----------------------------------------------------------------------------
 def relock_lines(name, values):
     phases = [2 * math.pi * k / len(values) for k in range(len(values))]
-    return "".join(f"{name} phase_rad = {phase:.4f} us = {value:.3f}\n" for phase, value in zip(phases, values))
+    return "".join(f"{name} at phase_rad {phase:.4f}: {value:.3f} us\n" for phase, value in zip(phases, values))
 
 
 def test_worst_relock_and_its_phase():
     values = [1.2, 1.3, 1.1, 1.5, 1.25, 1.0, 1.05, 1.45]
-    text = "model: cold\n" + relock_lines("relock_standby", values) + "cold_lock_us = 9.9\n"
+    # the scenarios' own summary lines (relock_standby_us = ...) are not phases
+    text = "model: cold\n" + relock_lines("relock_standby", values) + "relock_standby_us = 9.9\n"
     us, phase = modelmeas.worst_relock(text, "relock_standby")
     assert us == pytest.approx(1.5)
     assert phase == pytest.approx(2 * math.pi * 3 / 8, abs=1e-4)
@@ -334,11 +335,11 @@ def test_worst_relock_over_two_directions_a_phase():
 
 @pytest.mark.parametrize("text, message", [
     (relock_lines("relock_standby", [1.2] * 7), "7 start phases"),
-    (relock_lines("relock_standby", [1.2] * 8).replace("us = 1.200", "us = nan", 1), "out of range"),
-    (relock_lines("relock_standby", [1.2] * 8).replace("us = 1.200", "us = -1.2", 1), "out of range"),
-    (relock_lines("relock_standby", [1.2] * 8) + "relock_standby phase_rad = 0.1 us =\n", "unreadable"),
+    (relock_lines("relock_standby", [1.2] * 8).replace(": 1.200 us", ": nan us", 1), "out of range"),
+    (relock_lines("relock_standby", [1.2] * 8).replace(": 1.200 us", ": -1.2 us", 1), "out of range"),
+    (relock_lines("relock_standby", [1.2] * 8) + "relock_standby at phase_rad 0.1:\n", "unreadable"),
     (relock_lines("relock_standby", [1.2] * 8).replace("1.200", "1.2x", 1), "unreadable|not a number"),
-    (relock_lines("relock_standby", [1.2] * 8).replace("phase_rad = 0.0000", "phase_rad = 7.0000"), "out of range"),
+    (relock_lines("relock_standby", [1.2] * 8).replace("phase_rad 0.0000", "phase_rad 7.0000"), "out of range"),
     ("", "0 start phases"),
 ])
 def test_garbled_relock_lines_fail(text, message):
