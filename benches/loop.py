@@ -1,28 +1,25 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loop.py  closed loop on transistors, from preset codes
+# loop.py  lock from the preset: block runs, settling and in-lock runs
 # ----------------------------------------------------------------------------
-"""The whole PLL on transistors at one corner, locking from a phase error.
+"""The loop bench at one corner, one ngspice at a time.
 
 Run by signoff as the command bench 'loop' (it sets SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD). The logic is not
-in this run: kit tie cells hold the codes, the enables and the helper's idle
-inputs, and one kit flip-flop divides ref200 by two for clk100.
+SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP).
+The whole transistor deck from vmid costs far over 30 minutes a corner, so
+the specification's two runs stand in for it:
 
-The codes are those the logic would pick. The tail code is the first from
-the start-up code whose amplitude trips pkdet (from the model bench's
-pkdet and oscillator runs); the band code comes from a binary search over
-the bank at vctrl = vmid on the oscillator's measured frequencies, ending on
-the nearer of the closest codes found high and low, and the amplitude is
-re-checked there. Short open-loop runs (pump
-off, vctrl held on its capacitors) at that code then give the control voltage
-for 6.4 GHz and the sampler's lock point. A short closed run from the lock
-point refines the control voltage and gives the phase at which the closed
-loop holds; the closed run starts there with the phase displaced by
-START_RAD from that held phase (the open-loop fit leaves out the pump's own
-offset, so a displacement from it alone can shrink to a picosecond or two).
-It runs on until the lock point itself has settled: its drift over the
-judged window under DRIFT_PS.
+1. The model bench's block runs at the corner (benches/model.py), which also
+   write the model's parameter file.
+2. The tail code by the calibration's rule and the band code by the logic's
+   search at vctrl = vmid, on transistor oscillator runs; three runs about
+   vmid at that code fit the behavioural oscillator.
+3. The settling run (benches/settle.sp): refbuf, sampler, pump, lpf, wincmp
+   and bias on transistors, the fitted oscillator and dividers, and the
+   logic in d_cosim, from the preset with a phase error, until its lock
+   point has settled.
+4. The in-lock runs on the whole transistor deck and the model comparison
+   (benches/inlock.py), from the state where the settling run holds.
 """
 import math
 import os
@@ -30,7 +27,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,167 +38,68 @@ from osc import TAIL_MAX, TAIL_START  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+DECK = ROOT / "benches" / "settle.sp"
+LOGIC = ["rtl/pesspll_sync.sv", "rtl/pesspll_reset_sync.sv", "rtl/pesspll_clkdiv.sv", "rtl/pesspll_gray.sv",
+         "rtl/pesspll_watchdog.sv", "rtl/pesspll_measure.sv", "rtl/pesspll_sequencer.sv", "rtl/pesspll_regs.sv",
+         "rtl/pesspll_ctrl.sv", "benches/settle_ctrl.sv"]
 
 # ----------------------------------------------------------------------------
 # Loop and bench settings
 # ----------------------------------------------------------------------------
-FREF       = 200e6
-HARMONIC   = 32            # mode A
-RATIO      = 64            # VCO cycles per cnt cycle
-BAND_BITS  = 6
-CAL_BAND   = 32            # the calibration runs at the bank's middle code
-VCTRL_LOW, VCTRL_HIGH = 0.45, 0.75
-VCTRL_WINDOW = (0.3, 0.9)  # control window
-START_RAD  = 0.3           # phase displacement at the first sampling instant
-SEARCH_NS  = 10            # each open-loop run of the band search
-PRE_NS     = 16            # each open-loop run at the chosen code
-PROBE_NS   = 50            # the closed run that refines vctrl
-PROBE_PERIODS = 4          # its last periods, averaged
-RUN_NS     = 220           # the closed run, before any extension
-EXTEND_NS  = 100           # each extension while the lock point drifts
-EXTENSIONS = 4             # at most
-REPORT_NS  = 50            # progress on stderr
-DRIFT_PS   = 0.2           # a tenth of the hold limit
-COMPARE_NS = 20            # the model comparison starts at the first sampling instant after this
-BAND_PS    = 1.0           # settling band
-STEP_PS    = 3             # largest time step: about 50 a VCO cycle
-REF_DELAY  = 1e-9          # reference start in the open-loop runs
+FREF        = 200e6
+HARMONIC    = 32           # mode A
+TARGET      = HARMONIC * FREF
+BAND_BITS   = 6
+CAL_BAND    = 32           # the calibration runs at the bank's middle code
+FIT_HALF    = 0.15         # fit points about vmid, V: the lock range with margin
+SURE_LSB    = 5            # a trial predicted this many steps off the target keeps its side
+COIL_Q      = 10           # the specification's coil
+COIL_L      = 1e-9         # a side, circuits/coil.spice
+START_RAD   = 0.8          # phase error at the first sampling instant after release
+START_MIN   = 0.5          # least start phase error the run accepts, rad
+RELEASE_NS  = 43.0         # preset release after the run's start, as the logic times it
+REF_DELAY   = 1e-9         # first reference edge
+STEP_PS     = 10           # largest time step (doc/notes/loop-run-cost.md)
+RUN_NS      = 850          # the settling run, before any extension
+EXTEND_NS   = 100          # each extension while the lock point drifts or lock is not flagged
+EXTENSIONS  = 2            # at most
+REPORT_NS   = 100          # progress on stderr
+DRIFT_PS    = 0.2          # a tenth of the hold limit
+BAND_PS     = 1.0          # settling band
 
-
-# ----------------------------------------------------------------------------
-# Deck
-# ----------------------------------------------------------------------------
-def bits(code, count):
-    return ["hi" if code >> bit & 1 else "lo" for bit in range(count)]
-
-
-def reference(delay, edge=100e-12):
-    """PWL of the reference square: mid level, then rising at delay, repeating each period."""
-    period, low, high = 1 / FREF, "0", "{vdd}"
-    points = [(0, "{vdd/2}"), (delay - edge / 2, "{vdd/2}"), (delay + edge / 2, high),
-              (delay + period / 2 - edge / 2, high), (delay + period / 2 + edge / 2, low),
-              (delay + period - edge / 2, low), (delay + period + edge / 2, high)]
-    text = " ".join(f"{time:.6e} {level}" for time, level in points)
-    return f"pwl({text}) r={delay + edge / 2:.6e}"
-
-
-PROBES = ["xpll.outp", "xpll.outn", "xpll.clk_s", "cnt", "xpll.vctrl", "xpll.xlpf.c1", "xpll.vsp", "xpll.vsn",
-          "settled", "xpll.vmid"]
-
-
-def probes():
-    return " ".join(f"v({name})" for name in PROBES) + " i(v1)"
-
-
-def deck(setup, band, tail, vctrl, delay, stop_ns, closed, table):
-    """One transient of the top level; closed=False holds the pump off.
-
-    With a table the deck runs itself and writes it; without, it is left to
-    the commands of a paused run (paused()).
-    """
-    band_bits = " ".join(bits(band, 6))
-    tail_bits = " ".join(bits(tail, 5))
-    pump = "hi" if closed else "lo"
-    # signoff's header carries the wire loads where the configuration lists them
-    wires = "" if "wires.spice" in Path(setup["header"]).read_text() else f".include {ROOT}/circuits/wires.spice\n"
-    control = f"""
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {table} {probes()}
-.endc""" if table else ""
-    return f"""* pesspll loop, {setup['corner']}, band {band}, tail {tail}, vctrl {vctrl:.4f}, {'closed' if closed else 'open'}
-.include {setup['header']}
-.include {setup['netlist']}
-{wires}.include {ROOT}/circuits/pesspll.spice
-.include {setup['stdcells']}
-
-* supply and reference
-* the reference arrives through 50 ohm with 100 ps edges; it rests at mid
-* level until its first edge, so that refbuf's input coupling starts settled
-V1      vdd  0    {{vdd}}
-Vref    src  0    {reference(delay)}
-Rref    src  refin 50
-
-* logic stand-ins: kit tie cells and a kit flip-flop for clk100
-Xhi     hi   vdd 0 sg13g2_tiehi
-Xlo     lo   vdd 0 sg13g2_tielo
-Xpump   pen  vdd 0 sg13g2_tie{pump}
-Xdiv    clk100 clk100b ref200 clk100b hi vdd 0 sg13g2_dfrbp_1
-
-* IP
-Xpll    refin clk_ip clk_in clk_qp clk_qn
-+       hi pen lo lo lo lo {band_bits}
-+       {tail_bits} clk100
-+       ref200 cnt cmp settled sgn_i sgn_q vdd 0
-+       pesspll
-
-* PHY load, 150 fF a side
-Cip     clk_ip 0 150f
-Cin     clk_in 0 150f
-Cqp     clk_qp 0 150f
-Cqn     clk_qn 0 150f
-
-* preset voltages and the tank's start
-.ic v(xpll.vctrl)={vctrl:.5f} v(xpll.xlpf.c1)={vctrl:.5f} v(xpll.outp)={{vdd+0.05}} v(xpll.outn)={{vdd-0.05}}
-* the latch rings start split, or a symmetric simulation can hold them balanced
-.ic v(xpll.ip)={{vdd-0.1}} v(xpll.in)={{vdd-0.4}} v(xpll.xdiv2.ap)={{vdd-0.1}} v(xpll.xdiv2.an)={{vdd-0.4}}
-+   v(xpll.xdiv2d.ap)={{vdd-0.1}} v(xpll.xdiv2d.an)={{vdd-0.4}}
-.option method=trap
-.save {probes()}
-.tran 1p {stop_ns}n 0 {STEP_PS}p
-{control}
-.end
-"""
+PROBES = ["outp", "outn", "clk_s", "vctrl", "xlpf.c1", "vsp", "vsn", "settled", "preset", "up", "dn",
+          "lock", "lol", "clk100", "theta"]
 
 
 def report(text):
-    print(f"loop: {text}", file=sys.stderr, flush=True)
+    print(f"loop: [{time.strftime('%H:%M:%S')}] {text}", file=sys.stderr, flush=True)
 
 
 def trouble(log, returncode):
     """What went wrong in a run's log, or None."""
     text = log.read_text(errors="replace")
-    found = re.search(r"(?im)^\s*(error|fatal)\b.*$|timestep too small.*$|simulation\(s\) aborted.*$", text)
+    found = re.search(r"(?im)^\s*(error|fatal)\b.*$|timestep too small.*$|simulation\(s\) aborted.*$"
+                      r"|^.*mismatched XSPICE/co-simulator.*$", text)
     if returncode != 0 or found:
         return found.group(0).strip() if found else f"exit {returncode}"
     return None
 
 
-def simulate(setup, decks):
-    """Run decks ({name: text}) in the run folder, all at once (one ngspice each); a failed run raises."""
-    folder = setup["dir"]
-    started = time.time()
-
-    def one(name, text):
-        report(f"{name}: running ({time.time() - setup['started']:.0f} s into the bench)")
-        (folder / f"{name}.sp").write_text(text)
-        with open(folder / f"{name}.log", "w") as stream:
-            process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
-                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        return trouble(folder / f"{name}.log", process.returncode)
-
-    problems = dict(zip(decks, blocks.together(*[lambda name=name, text=text: one(name, text)
-                                                 for name, text in decks.items()])))
-    for name, problem in problems.items():
-        if problem:
-            raise RuntimeError(f"ngspice {name}: {problem}; see {folder / name}.log")
-    return time.time() - started
-
-
 class Paused:
-    """One transient in ngspice's pipe mode, paused at chosen times to read its table."""
+    """One transient in ngspice's pipe mode, paused at chosen times to read its table.
+
+    The deck's own control block is skipped (the variable 'paused' is set),
+    so that the bench runs and resumes it.
+    """
 
     MARK = "LOOP_PAUSED"
 
-    def __init__(self, setup, name, text):
-        self.folder, self.name = setup["dir"], name
-        (self.folder / f"{name}.sp").write_text(text)
+    def __init__(self, setup, name, deck, probes):
+        self.folder, self.name, self.probes = setup["dir"], name, probes
         self.log = open(self.folder / f"{name}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        for line in (f"source {name}.sp", "set wr_singlescale", "set wr_vecnames"):
+        for line in ("set paused", f"source {deck}", "set wr_singlescale", "set wr_vecnames"):
             self.command(line)
         self.started = False
 
@@ -216,7 +113,7 @@ class Paused:
         self.command(f"stop when time > {stop_ns}n")
         self.command("resume" if self.started else "run")
         self.started = True
-        self.command(f"wrdata {table} {probes()}")
+        self.command(f"wrdata {table} " + " ".join(f"v({name})" for name in self.probes))
         self.command(f"echo {self.MARK}")
         for line in self.process.stdout:
             self.log.write(line)
@@ -246,59 +143,8 @@ class Paused:
 
 
 # ----------------------------------------------------------------------------
-# Open-loop runs
+# Codes by the logic's rules
 # ----------------------------------------------------------------------------
-def open_loop(setup, band, tail, voltages, stop_ns=PRE_NS):
-    """For each control voltage, pump off: tank frequency and amplitude, sampling instants, crossings, held voltages."""
-    names = {vctrl: f"open_b{band}_t{tail}_v{int(round(vctrl * 1000))}_{stop_ns}" for vctrl in voltages}
-    simulate(setup, {name: deck(setup, band, tail, vctrl, REF_DELAY, stop_ns, False, f"{name}.txt")
-                     for vctrl, name in names.items()})
-    runs = []
-    for vctrl, name in names.items():
-        data = meas.read_table(setup["dir"] / f"{name}.txt",
-                               ["xpll.outp", "xpll.outn", "xpll.clk_s", "xpll.vsp", "xpll.vsn", "xpll.vmid"])
-        t = data["time"]
-        tank = data["xpll.outp"] - data["xpll.outn"]
-        falling = meas.crossings(t, tank, 0.0, "falling")
-        settled = falling[falling > stop_ns * 1e-9 / 3]
-        if len(settled) < 20:
-            raise RuntimeError(f"{name}: the oscillator did not run ({len(settled)} crossings)")
-        frequency = (len(settled) - 1) / (settled[-1] - settled[0])
-
-        samples = meas.crossings(t, data["xpll.clk_s"], setup["vdd"] / 2, "falling")
-        samples = samples[(samples > stop_ns * 1e-9 / 3) & (samples < t[-1] - 1.5e-9)]
-        held = np.interp(samples + 1e-9, t, data["xpll.vsp"] - data["xpll.vsn"])
-        second_half = t > t[-1] / 2
-        amplitude = (tank[second_half].max() - tank[second_half].min()) / 4
-        runs.append({"vctrl": vctrl, "frequency": frequency, "falling": falling, "amplitude": amplitude,
-                     "samples": samples, "held": held, "vmid": data["xpll.vmid"][-1]})
-    return runs
-
-
-def lock_point(runs):
-    """Phase error (s) where the held voltage crosses zero rising: the stable point.
-
-    Fits held = a sin(w e) + b cos(w e) + c over the open-loop runs' samples,
-    with e each instant's distance to the nearest falling tank crossing.
-    """
-    rows, values = [], []
-    for run in runs:
-        period = 1 / run["frequency"]
-        error = meas.phase_errors(run["samples"], run["falling"], period)
-        w = 2 * math.pi / period
-        for e, v in zip(error, run["held"]):
-            rows.append([math.sin(w * e), math.cos(w * e), 1.0])
-            values.append(v)
-    a, b, _ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)[0]
-    gain = math.hypot(a, b)
-    if gain < 0.02:
-        raise RuntimeError(f"the sampler's held voltage does not follow the phase (gain {gain:.3g} V/rad)")
-    # a sin(x) + b cos(x) = gain sin(x + phi): zero, rising in x, at x = -phi
-    phi = math.atan2(b, a)
-    period = 1 / (HARMONIC * FREF)
-    return -phi / (2 * math.pi) * period, gain
-
-
 def band_search(measure, target, count=BAND_BITS):
     """The logic's search: binary over the bank, then the nearer of the closest codes found high and low.
 
@@ -322,282 +168,287 @@ def band_search(measure, target, count=BAND_BITS):
     return min(nearest, key=lambda trial: abs(seen[trial] - target)), seen
 
 
-def calibrated_tail(setup, vmid):
-    """The tail code the logic's calibration stops at: the first from TAIL_START whose amplitude trips pkdet.
+def bank_prediction(f_code0, f_code63, codes=63):
+    """Frequency of each code from the bank's ends: the bank adds equal steps of capacitance, so 1/f^2 is linear."""
+    if not 0 < f_code63 < f_code0:
+        raise ValueError(f"the bank's ends run at {f_code0 / 1e9:.4f} and {f_code63 / 1e9:.4f} GHz: "
+                         f"code 63 must run slower than code 0")
+    low, high = f_code0 ** -2, f_code63 ** -2
 
-    The model bench's own runs give pkdet's trip and the amplitude per code
-    at the calibration's band.
-    """
-    trip, *probes = blocks.together(lambda: blocks.pkdet_trip(setup),
-                                    *[lambda tail=tail: blocks.oscillator_run(setup, CAL_BAND, tail, vmid)
-                                      for tail in blocks.TAIL_PROBES])
-    per_code = (probes[1]["amplitude"] - probes[0]["amplitude"]) / (blocks.TAIL_PROBES[1] - blocks.TAIL_PROBES[0])
+    def predict(code):
+        return (low + (high - low) * code / codes) ** -0.5
+    return predict
+
+
+def sure_side(predict, target, lsb, margin=SURE_LSB):
+    """measure() for band_search: a code predicted margin steps or more off target keeps its predicted
+    frequency; None for a code that a run must decide."""
+    def side(code):
+        frequency = predict(code)
+        return frequency if abs(frequency - target) >= margin * abs(lsb) else None
+    return side
+
+
+def calibrated_tail(amplitudes, trip, start=TAIL_START, top=TAIL_MAX):
+    """The first code from start whose amplitude reaches pkdet's trip, from amplitudes at two codes {code: V}."""
+    (code_a, amp_a), (code_b, amp_b) = sorted(amplitudes.items())
+    per_code = (amp_b - amp_a) / (code_b - code_a)
     if per_code <= 0:
-        raise RuntimeError(f"the tank's amplitude does not grow with the tail code ({per_code * 1e3:.3g} mV a code)")
-    code0 = probes[0]["amplitude"] - per_code * blocks.TAIL_PROBES[0]
-    tail = max(math.ceil((trip - code0) / per_code), TAIL_START)
-    if tail > TAIL_MAX:
-        raise RuntimeError(f"no tail code up to {TAIL_MAX} reaches pkdet's trip of {trip * 1e3:.1f} mV: "
-                           f"the calibration's failure")
-    return tail, trip
+        raise ValueError(f"the tank's amplitude does not grow with the tail code ({per_code * 1e3:.3g} mV a code)")
+    tail = max(math.ceil((trip - (amp_a - per_code * code_a)) / per_code - 1e-9), start)
+    if tail > top:
+        raise ValueError(f"no tail code up to {top} reaches pkdet's trip of {trip * 1e3:.1f} mV: "
+                         f"the calibration's failure")
+    return tail
 
 
-def preset(setup):
-    """Band and tail codes, control voltage and reference delay for the closed run."""
-    target = HARMONIC * FREF
+# ----------------------------------------------------------------------------
+# Oscillator runs and the behavioural fit
+# ----------------------------------------------------------------------------
+def tank_run(setup, band, tail, vctrl):
+    """One transistor oscillator run of the model bench: frequency, amplitude and common mode a side."""
+    run = blocks.oscillator_run(setup, band, tail, vctrl)
+    data = meas.read_table(setup["dir"] / f"{run['name']}.txt", ["outp", "outn"])
+    return {"band": band, "tail": tail, "vctrl": vctrl, "frequency": run["frequency"],
+            "amplitude": run["amplitude"], "common": tank_common(data["time"], data["outp"], data["outn"]),
+            "samples": meas.crossings(run["t"], run["clk_s"], setup["vdd"] / 2, "falling")}
 
-    # vmid and the filter as the model bench measures them; the tail code by the calibration's rule
+
+def tank_common(t, outp, outn):
+    """Mean of the tank's two sides over the run's second half."""
+    later = np.asarray(t) > t[-1] / 2
+    if later.sum() < 10:
+        raise ValueError("fewer than 10 points in the run's second half")
+    return float(np.mean((np.asarray(outp)[later] + np.asarray(outn)[later]) / 2))
+
+
+def oscillator_fit(runs, vmid):
+    """f_mid, k1, k2 of f = f_mid + k1 (v - vmid) + k2 (v - vmid)^2 through three runs at one code."""
+    voltages = np.array([run["vctrl"] for run in runs], dtype=float) - vmid
+    frequencies = np.array([run["frequency"] for run in runs], dtype=float)
+    if len(runs) != 3 or len(set(np.round(voltages, 6))) != 3:
+        raise ValueError(f"the fit needs three runs at distinct control voltages, not {list(voltages + vmid)}")
+    if not (np.isfinite(frequencies).all() and (frequencies > 0).all()):
+        raise ValueError(f"a run's frequency is not a positive number ({list(frequencies)})")
+    k2, k1, f_mid = np.polyfit(voltages, frequencies, 2)
+    return {"f_mid": float(f_mid), "k1": float(k1), "k2": float(k2)}
+
+
+def fitted_frequency(fit, vctrl, vmid):
+    offset = vctrl - vmid
+    return fit["f_mid"] + fit["k1"] * offset + fit["k2"] * offset ** 2
+
+
+def tank_resistance(frequency, q=COIL_Q, inductance=COIL_L):
+    """The coil's parallel loss resistance a side at the frequency: Q w L."""
+    return q * 2 * math.pi * frequency * inductance
+
+
+def load_deck(setup):
+    """lpf and pump on vctrl without the oscillator: C2 as the model bench measures it, less the varactor."""
+    return blocks.preamble(setup, "pesspll loop bench: the filter's C2 without the oscillator") + f"""
+Xpump    vmid vmid lo lo lo lo ib_pump vctrl vdd 0 pump
+Xlpf     vctrl lo vmid vdd 0 lpf
+Iac      0    vctrl  DC 0 AC 1
+Rdc      vctrl vmid  1T
+.control
+op
+ac lin 1 1g 1g
+let z_high = mag(v(vctrl))
+let c2 = 1/(2*pi*1e9*z_high)
+echo "filter c2 = $&c2"
+.endc
+.end
+"""
+
+
+def varactor_load(setup, c2_with):
+    """The oscillator's capacitance on vctrl: the filter's C2 with it (model bench) less C2 without it."""
+    log = blocks.simulate(setup, "filter_load", load_deck(setup))
+    load = c2_with - blocks.echoed(log, "filter c2")
+    if not 0 <= load < c2_with:
+        raise ValueError(f"the oscillator's load on vctrl comes out at {load * 1e15:.1f} fF")
+    return load
+
+
+# ----------------------------------------------------------------------------
+# The settling run
+# ----------------------------------------------------------------------------
+def first_instant(samples, after, period=1 / FREF):
+    """The first sampling instant after a time, from instants a whole number of periods apart."""
+    samples = np.asarray(samples)
+    if len(samples) == 0:
+        raise ValueError("no sampling instant to place the start")
+    return float(samples[0] + max(math.ceil((after - samples[0]) / period), 0) * period)
+
+
+def start_phase(instant, start_error, offset, displacement=START_RAD, target=TARGET):
+    """phase0 of the fitted oscillator for a start displacement (rad, VCO late) from the lock offset.
+
+    The tank's phase is 2 pi target t + phase0 + theta, with theta growing at
+    2 pi start_error while the preset holds vctrl at vmid. Its falling zero
+    crossing is at phase pi, so a VCO late by e rad has phase pi - e at the
+    sampling instant; the sampler holds zero at e = offset.
+    """
+    phase = math.pi - (offset + displacement) - 2 * math.pi * (target + start_error) * instant
+    return math.remainder(phase, 2 * math.pi)
+
+
+def values_file(setup, values):
+    """settle.inc: the corner's includes, the fitted values, the start and the run's length."""
+    lines = [f"* settling run values, {setup['corner']}",
+             f".include {setup['header']}",
+             f".include {setup['netlist']}"]
+    if "wires.spice" not in Path(setup["header"]).read_text():
+        lines.append(f".include {ROOT / 'circuits' / 'wires.spice'}")
+    lines += [f".include {setup['stdcells']}",
+              f".include {ROOT / 'benches' / 'behavioural' / 'settle_vco.spice'}",
+              f".include {ROOT / 'benches' / 'behavioural' / 'settle_dividers.spice'}",
+              f'.model logic d_cosim simulation="ivlng" sim_args=["{values["logic"]}"] delay=100p',
+              ""]
+    width = max(len(name) for name in values if name != "logic")
+    for name, value in values.items():
+        if name == "logic":
+            continue
+        comment = VALUE_COMMENTS.get(name, "")
+        lines.append(f".param {name:<{width}} = {value:.10g}" + (f"   $ {comment}" if comment else ""))
+    return "\n".join(lines) + "\n"
+
+
+VALUE_COMMENTS = {
+    "band":      "band code, the search's",
+    "tail":      "tail code, the calibration's",
+    "f_target":  "Hz",
+    "f_mid":     "fitted frequency at vmid, Hz",
+    "vmid":      "bias's vmid, V",
+    "k1":        "Hz/V",
+    "k2":        "Hz/V^2",
+    "amplitude": "tank amplitude a side, V",
+    "common":    "tank common mode, V",
+    "rtank":     "tank resistance a side, ohm",
+    "cvar":      "oscillator's load on vctrl, F",
+    "phase0":    "oscillator phase at time 0, rad",
+    "vctrl0":    "preset, V",
+    "c1_0":      "preset, V",
+    "ref_delay": "first reference edge, s",
+    "stop":      "s",
+    "step":      "largest time step, s",
+}
+
+
+def compile_logic(setup, band, tail):
+    """The logic with its settling-run wrapper, compiled for d_cosim; the path of the image."""
+    image = setup["dir"] / "settle_ctrl.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), f"-Psettle_ctrl.BAND={band}",
+                            f"-Psettle_ctrl.TAIL={tail}", *LOGIC], cwd=ROOT, capture_output=True, text=True)
+    if build.returncode != 0 or not image.is_file():
+        raise RuntimeError(f"iverilog of the logic: {build.stderr.strip()[:2000]}")
+    return image
+
+
+def settle_run(setup, values):
+    """The settling run, extended while its lock point drifts or lock is not flagged; figures and trajectory."""
+    table = setup["dir"] / "settle.txt"
+    started = time.time()
+    limit = RUN_NS + EXTENSIONS * EXTEND_NS
+    values = dict(values, stop=(limit + 1) * 1e-9)
+    (setup["dir"] / "settle.inc").write_text(values_file(setup, values))
+    run = Paused(setup, "settle", DECK, PROBES)
+    try:
+        stop = REPORT_NS
+        while True:
+            run.run_to(stop, table.name)
+            spent = time.time() - started
+            if stop < RUN_NS:
+                report(f"settle: {stop} ns simulated in {spent:.0f} s ({spent / stop:.2f} s a ns)")
+                stop = min(stop + REPORT_NS, RUN_NS)
+                continue
+            data = meas.read_table(table, PROBES, repeats=True)
+            results = meas.settle_figures(data, fref=FREF, harmonic=HARMONIC, vdd=setup["vdd"], band=BAND_PS * 1e-12)
+            drift, flag = results["drift_ps"], results["lock_flag_ns"]
+            report(f"settle: {stop} ns simulated in {spent:.0f} s ({spent / stop:.2f} s a ns), lock point drift "
+                   f"{drift if isinstance(drift, ValueError) else f'{drift:.3f} ps'}, lock "
+                   f"{flag if isinstance(flag, ValueError) else f'flagged {flag:.1f} ns after release'}")
+            done = not isinstance(drift, ValueError) and drift < DRIFT_PS and not isinstance(flag, ValueError)
+            if done or stop >= limit or isinstance(results["release_ns"], ValueError):
+                break
+            stop += EXTEND_NS
+    finally:
+        run.close()
+    figures = {"settle_run_s": time.time() - started, "settle_run_ns": stop}
+    figures.update({name: value for name, value in results.items() if not isinstance(value, ValueError)})
+    problems = [f"{name}: {value}" for name, value in results.items() if isinstance(value, ValueError)]
+    if not isinstance(drift, ValueError) and drift >= DRIFT_PS:
+        problems.append(f"hold_pp_ps, settle_ns: the lock point still drifts {drift:.3f} ps after {stop} ns")
+        figures.pop("hold_pp_ps", None)
+        figures.pop("settle_ns", None)
+    if "start_phase_rad" in figures and abs(figures["start_phase_rad"]) < START_MIN:
+        problems.append(f"settle_ns: the start's phase error is {figures['start_phase_rad']:.3f} rad, "
+                        f"under {START_MIN} rad")
+        figures.pop("settle_ns", None)
+    trajectory = None
+    if not isinstance(results["release_ns"], ValueError):
+        try:
+            trajectory = meas.settle_trajectory(data, fref=FREF, harmonic=HARMONIC, vdd=setup["vdd"])
+        except ValueError as problem:
+            problems.append(f"trajectory: {problem}")
+    return figures, problems, trajectory
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def block_runs(setup):
+    """The model bench's block runs at this corner and the model's parameter file."""
     lpf = blocks.filter_and_preset(setup)
-    vmid = round(float(lpf["vmid"]), 4)
-    tail, trip = calibrated_tail(setup, vmid)
-    report(f"vmid {vmid:.4f} V, tail code {tail} (pkdet trips at {trip * 1e3:.1f} mV a side)")
+    trip = blocks.pkdet_trip(setup)
+    osc = blocks.oscillator(setup, lpf["vmid"], trip)
+    gm = blocks.pump(setup, osc["common"], lpf["vmid"])
+    gate = blocks.window(setup, osc["common"], gm["gm"])
+    window = blocks.wincmp(setup, osc["common"])
+    path = setup["dir"] / "model.params"
+    blocks.meas.write_parameters(path, blocks.parameter_values(setup, lpf, osc, gm, gate, trip, window),
+                                 blocks.COMMENTS)
+    return lpf, trip, osc, path
 
-    # band: the code that the logic's search picks at vmid
+
+def codes_and_fit(setup, vmid, trip, osc):
+    """Tail and band codes by the logic's rules and the fitted oscillator at them."""
+    amplitudes = {tail: tank_run(setup, CAL_BAND, tail, vmid)["amplitude"] for tail in blocks.TAIL_PROBES}
+    tail = calibrated_tail(amplitudes, trip)
+    report(f"calibration at band {CAL_BAND}: tail code {tail} (pkdet trips at {trip * 1e3:.1f} mV a side)")
+
+    predict = bank_prediction(osc["f_code0"], osc["f_code63"])
+    sure = sure_side(predict, TARGET, osc["lsb"])
+    runs = {}
+
     def measure(code):
-        return open_loop(setup, code, tail, [vmid], SEARCH_NS)[0]["frequency"]
+        if sure(code) is not None:
+            return sure(code)
+        runs[code] = tank_run(setup, code, tail, vmid)
+        return runs[code]["frequency"]
 
-    band, seen = band_search(measure, target)
-    searched = {code: round(float(frequency) / 1e6, 2) for code, frequency in seen.items()}
-    report(f"band search at vmid: {searched} MHz, code {band}")
+    band, seen = band_search(measure, TARGET)
+    report("band search at vmid: " + ", ".join(
+        f"{code}: {frequency / 1e6:.1f} MHz ({'run' if code in runs else 'predicted'})"
+        for code, frequency in seen.items()) + f"; code {band}")
+    if band not in runs:
+        raise RuntimeError(f"the search ended on code {band}, which no run measured")
 
     # the amplitude re-checked at the found code: the tail counts on while it is short
-    while True:
-        low, middle, high = open_loop(setup, band, tail, [VCTRL_LOW, vmid, VCTRL_HIGH])
-        if middle["amplitude"] >= trip:
-            break
+    middle = runs[band]
+    while middle["amplitude"] < trip:
         if tail >= TAIL_MAX:
             raise RuntimeError(f"band {band}: amplitude {middle['amplitude'] * 1e3:.1f} mV at tail code {tail}, "
                                f"below pkdet's trip: the calibration's failure")
         tail += 1
         report(f"band {band}: amplitude short of the trip, tail code {tail}")
+        middle = tank_run(setup, band, tail, vmid)
 
-    # control voltage for the target, from three points about vmid; none in
-    # the window is the logic's band failure
-    runs = [low, middle, high]
-    voltages = [run["vctrl"] for run in runs]
-    frequencies = [run["frequency"] for run in runs]
-    curve = np.polyfit(voltages, frequencies, 2)
-    roots = [root.real for root in np.roots(curve - [0, 0, target])
-             if abs(root.imag) < 1e-9 and VCTRL_WINDOW[0] <= root.real <= VCTRL_WINDOW[1]]
-    if not roots:
-        raise RuntimeError(f"band {band}: no control voltage in {VCTRL_WINDOW} V gives "
-                           f"{target / 1e9:.3f} GHz ({frequencies}): the search's band failure")
-    vctrl = min(roots, key=lambda root: abs(root - vmid))
-    slope = np.polyval(np.polyder(curve), vctrl)
-
-    offset, gain = lock_point(runs)
-
-    # Place the probe's first sampling instant at the open-loop lock point,
-    # from the middle run's tank, whose start is the same; the closed run's
-    # start is placed from the probe's held phase (start_delay).
-    period = 1 / target
-    first = middle["samples"][0]
-    crossing = middle["falling"][np.argmin(abs(middle["falling"] - first))]
-    crossing = middle["falling"][0] + (crossing - middle["falling"][0]) * middle["frequency"] / target
-    delay_lock = REF_DELAY + wrapped((crossing - first) - offset, period)
-    return {"band": band, "tail": tail, "vctrl": vctrl, "kvco": slope, "offset": offset, "gain": gain,
-            "start_error": middle["frequency"] - target, "vmid": vmid, "amplitude": middle["amplitude"],
-            "c1": lpf["c1"], "c2": lpf["c2"], "lpf": lpf, "trip": trip, "delay_lock": delay_lock}
-
-
-def refine(setup, start):
-    """Control voltage that holds the target in closed loop.
-
-    The open-loop runs see the sampler pull the tank by an amount that depends on
-    the phase at which it samples, so they leave the preset about 1 MHz off. A
-    short closed run from the lock point gives vctrl's time average over its last
-    periods; the phase's drift over the same periods corrects what is left.
-    """
-    name = "probe"
-    simulate(setup, {name: deck(setup, start["band"], start["tail"], start["vctrl"], start["delay_lock"], PROBE_NS, True,
-                                f"{name}.txt")})
-    data = meas.read_table(setup["dir"] / f"{name}.txt", ["xpll.outp", "xpll.outn", "xpll.clk_s", "xpll.vctrl"])
-    t = data["time"]
-    samples = meas.crossings(t, data["xpll.clk_s"], setup["vdd"] / 2, "falling")
-    falling = meas.crossings(t, data["xpll.outp"] - data["xpll.outn"], 0.0, "falling")
-    error = meas.phase_errors(samples, falling, 1 / (HARMONIC * FREF))
-    return holding_voltage(t, data["xpll.vctrl"], samples, error, start["kvco"]), held_phase(t, samples, error)
-
-
-def held_phase(t, samples, error, periods=PROBE_PERIODS):
-    """Mean phase error (s, VCO late positive) at the sampling instants of the last periods."""
-    return float(np.mean(error[last_instants(t, samples, periods)]))
-
-
-def last_instants(t, samples, periods):
-    """Which sampling instants lie in the run's last periods; at least 3 are needed."""
-    recent = samples >= t[-1] - periods / FREF
-    if recent.sum() < 3:
-        raise RuntimeError(f"{recent.sum()} sampling instants in the probe's last {periods} periods")
-    return recent
-
-
-def start_delay(start, held, displacement=START_RAD):
-    """Reference delay that puts the first sampling instant displacement (rad) from the held phase.
-
-    preset() placed the probe's first instant at the open-loop lock point
-    (start["offset"]) with start["delay_lock"]; a later reference samples
-    earlier, so the error (VCO late positive) grows as the delay shrinks.
-    """
-    period = 1 / (HARMONIC * FREF)
-    return start["delay_lock"] + wrapped(start["offset"] - (held + displacement / (2 * math.pi) * period), period)
-
-
-def wrapped(shift, period):
-    """shift less whole VCO periods, into half a period either way: the harmonic lock does not see them."""
-    return shift - round(shift / period) * period
-
-
-def last_average(t, v, periods):
-    """v's time average (trapezoids) over the run's last periods."""
-    inside = t >= t[-1] - periods / FREF
-    times, values = t[inside], v[inside]
-    return np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (times[-1] - times[0])
-
-
-def holding_voltage(t, vctrl, samples, error, kvco, periods=PROBE_PERIODS):
-    """vctrl's time average over the last periods, corrected by the phase's drift there."""
-    average = last_average(t, vctrl, periods)
-    recent = last_instants(t, samples, periods)
-    # a growing error is a slow oscillator: raise vctrl by the frequency it lacks
-    drift = np.polyfit(samples[recent], error[recent], 1)[0]
-    return average + drift * HARMONIC * FREF / kvco
-
-
-# ----------------------------------------------------------------------------
-# Closed run and figures
-# ----------------------------------------------------------------------------
-def closed_figures(setup, start, table):
-    data = meas.read_table(table, ["xpll.outp", "xpll.outn", "xpll.clk_s", "cnt", "xpll.vctrl",
-                                   "xpll.xlpf.c1", "i(v1)", "settled"])
-    return meas.loop_figures(data["time"], data["xpll.outp"] - data["xpll.outn"], data["xpll.clk_s"],
-                             data["cnt"], data["xpll.vctrl"], data["xpll.xlpf.c1"], data["i(v1)"],
-                             fref=FREF, harmonic=HARMONIC, ratio=RATIO, vdd=setup["vdd"], c1=start["c1"], c2=start["c2"],
-                             kvco_sign=1 if start["kvco"] > 0 else -1, edge="falling",
-                             band=BAND_PS * 1e-12, settled=data["settled"])
-
-
-def closed_loop(setup, start):
-    """The closed run, extended by EXTEND_NS while the lock point drifts by DRIFT_PS or more."""
-    table = setup["dir"] / "closed.txt"
-    started = time.time()
-    limit = RUN_NS + EXTENSIONS * EXTEND_NS
-    run = Paused(setup, "closed", deck(setup, start["band"], start["tail"], start["vctrl"], start["delay"],
-                                      limit + 1, True, None))
-    try:
-        # pauses on the way, so that the log shows the simulated time
-        for stop in range(REPORT_NS, RUN_NS, REPORT_NS):
-            run.run_to(stop, table.name)
-            report(f"closed: {stop} ns simulated in {time.time() - started:.0f} s")
-        stop = RUN_NS
-        while True:
-            run.run_to(stop, table.name)
-            results = closed_figures(setup, start, table)
-            drift = results["drift_ps"]
-            report(f"closed: {stop} ns simulated in {time.time() - started:.0f} s, lock point drift "
-                   f"{drift if isinstance(drift, ValueError) else f'{drift:.3f} ps'}")
-            if isinstance(drift, ValueError) or drift < DRIFT_PS or stop >= limit:
-                break
-            stop += EXTEND_NS
-    finally:
-        run.close()
-    values = {"closed_run_s": time.time() - started, "closed_run_ns": stop}
-    values.update({name: value for name, value in results.items() if not isinstance(value, ValueError)})
-    problems = [f"{name}: {value}" for name, value in results.items() if isinstance(value, ValueError)]
-    if not isinstance(drift, ValueError) and drift >= DRIFT_PS:
-        problems.append(f"drift_ps: the lock point still drifts {drift:.3f} ps after {stop} ns")
-        values.pop("hold_pp_ps", None)
-        values.pop("settle_ns", None)
-    return values, problems
-
-
-# ----------------------------------------------------------------------------
-# The real-number model on the same phase step
-# ----------------------------------------------------------------------------
-def model_parameters(setup, lpf, trip):
-    """The model's parameter file at this corner, from the model bench's block runs."""
-    vmid = lpf["vmid"]
-    osc = blocks.oscillator(setup, vmid, trip)
-    gm = blocks.pump(setup, osc["common"], vmid)
-    gate, (low, high) = blocks.together(lambda: blocks.window(setup, osc["common"], gm["gm"]),
-                                        lambda: blocks.wincmp(setup, osc["common"]))
-    values = blocks.parameter_values(setup, lpf, osc, gm, gate, trip, (low, high))
-    path = setup["dir"] / "model.params"
-    blocks.meas.write_parameters(path, values, blocks.COMMENTS)
-    return path
-
-
-def model_step(setup, parameters, step, displacement=0.0):
-    """The model's phase error (rad, VCO ahead positive) once a period after a step of the reference.
-
-    displacement (V) is added to C1 and C2 at the first shifted reference
-    edge, so that the model starts from the state of the transistor run.
-    """
-    folder = setup["dir"]
-    image, trajectory = folder / "scenarios.vvp", folder / "model_step.txt"
-    report(f"model: iverilog and vvp, a {step:.4f} rad step with C1 and C2 {displacement * 1e3:+.2f} mV from lock")
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-c", "model/sources.f", "model/scenarios.sv"],
-                           cwd=ROOT, capture_output=True, text=True)
-    if build.returncode != 0:
-        raise RuntimeError(f"iverilog: {build.stderr.strip()[:2000]}")
-    run = subprocess.run(["vvp", "-n", str(image), f"+defaults={ROOT / 'model' / 'params_default.txt'}",
-                          f"+params={parameters}", f"+step={step:.6f}", f"+step_dv={displacement:.6f}",
-                          f"+stepfile={trajectory}"],
-                         cwd=folder, capture_output=True, text=True, timeout=1200)
-    (folder / "model_step.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"(?im)^\s*(fatal|error)\b", run.stdout + run.stderr):
-        raise RuntimeError(f"the model's step run failed (exit {run.returncode}); see {folder / 'model_step.log'}")
-    return meas.read_trajectory(trajectory)[1]
-
-
-def transistor_step(error):
-    """The closed run's phase errors (s, VCO late positive) in the model's sign and unit."""
-    return -2 * math.pi * HARMONIC * FREF * np.asarray(error)
-
-
-def control_displacement(t, v_c1, instant, periods=meas.LAST):
-    """C1 at the instant less the voltage that it settles at (V): a frequency step beside the phase.
-
-    The settled value is C1's time average over the run's last periods.
-    """
-    t, v_c1 = np.asarray(t), np.asarray(v_c1)
-    inside = t >= t[-1] - periods / FREF
-    if inside.sum() < 3 or t[-1] - instant < 2 * periods / FREF or instant < t[0]:
-        raise ValueError(f"a run from {t[0] * 1e9:.1f} to {t[-1] * 1e9:.1f} ns has no settled C1 over its "
-                         f"last {periods} periods after {instant * 1e9:.1f} ns")
-    return float(np.interp(instant, t, v_c1)) - last_average(t, v_c1, periods)
-
-
-def compared_from(samples, after=COMPARE_NS * 1e-9):
-    """Index of the first sampling instant after the blocks' own start-up."""
-    later = np.flatnonzero(np.asarray(samples) > after)
-    if len(later) == 0:
-        raise ValueError(f"no sampling instant after {after * 1e9:.1f} ns")
-    return int(later[0])
-
-
-def model_agreement(setup, parameters, table):
-    """loop.model_err_pct: the model from the closed run's own state, against the transistors.
-
-    The blocks start together at 0 s, and over the first periods vctrl runs
-    against the held error while the tank's amplitude builds up
-    (doc/notes/loop-start-transient.md), which the model does not hold; so
-    both responses start at the first sampling instant after COMPARE_NS, from
-    the phase and the C1 that the transistors have there, each measured from
-    its own final value.
-    """
-    data = meas.read_table(table, ["xpll.outp", "xpll.outn", "xpll.clk_s", "xpll.xlpf.c1"])
-    samples = meas.crossings(data["time"], data["xpll.clk_s"], setup["vdd"] / 2, "falling")
-    falling = meas.crossings(data["time"], data["xpll.outp"] - data["xpll.outn"], 0.0, "falling")
-    transistors = transistor_step(meas.phase_errors(samples, falling, 1 / (HARMONIC * FREF)))
-    first = compared_from(samples)
-    transistors = transistors[first:] - meas.last(transistors, meas.LAST, "periods").mean()
-    step = -transistors[0]
-    displacement = control_displacement(data["time"], data["xpll.xlpf.c1"], samples[first])
-    report(f"model: from {samples[first] * 1e9:.2f} ns, {-step:+.4f} rad and C1 {displacement * 1e3:+.2f} mV "
-           f"from where the transistors settle")
-    model = model_step(setup, parameters, step, displacement)
-    return meas.model_error_pct(transistors, meas.from_step(model, step), step), displacement
+    fit_runs = [tank_run(setup, band, tail, vmid - FIT_HALF), middle, tank_run(setup, band, tail, vmid + FIT_HALF)]
+    fit = oscillator_fit(fit_runs, vmid)
+    return {"band": band, "tail": tail, "fit": fit, "middle": middle, "runs": fit_runs,
+            "start_error": middle["frequency"] - TARGET}
 
 
 def main():
@@ -614,47 +465,68 @@ def main():
         "started": started,
     }
     folder.mkdir(parents=True, exist_ok=True)
+    import inlock
+
     try:
-        start = preset(setup)
-        start["open_vctrl"] = start["vctrl"]
-        start["vctrl"], start["held"] = refine(setup, start)
-        start["delay"] = start_delay(start, start["held"])
-        report(f"probe: held phase {start['held'] * 1e12:.3f} ps against {start['offset'] * 1e12:.3f} ps "
-               f"from the open-loop fit; the closed run starts {START_RAD} rad from it")
-        # the model's block runs need only the filter and pkdet's trip: they
-        # run beside the closed run, a second ngspice on the machine's cores
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            parameters = pool.submit(model_parameters, setup, start["lpf"], start["trip"])
-            figures, problems = closed_loop(setup, start)
+        report("block runs (benches/model.py)")
+        lpf, trip, osc, params_file = block_runs(setup)
+        vmid = float(lpf["vmid"])
+        report(f"codes and the oscillator's fit at vmid {vmid:.4f} V")
+        codes = codes_and_fit(setup, vmid, trip, osc)
+        cvar = varactor_load(setup, lpf["c2"])
+        middle, fit = codes["middle"], codes["fit"]
+        kvco = fit["k1"]
+
+        # the start: the first sampling instant after release, START_RAD late of the lock offset
+        instant = first_instant(middle["samples"], RELEASE_NS * 1e-9)
+        phase0 = start_phase(instant, fitted_frequency(fit, vmid, vmid) - TARGET, osc["offset"])
+        values = {
+            "band": codes["band"], "tail": codes["tail"], "f_target": TARGET, "f_mid": fit["f_mid"],
+            "vmid": vmid, "k1": fit["k1"], "k2": fit["k2"], "amplitude": middle["amplitude"],
+            "common": middle["common"], "rtank": tank_resistance(fit["f_mid"]), "cvar": cvar,
+            "phase0": phase0, "vctrl0": vmid, "c1_0": vmid, "ref_delay": REF_DELAY, "step": STEP_PS * 1e-12,
+            "logic": compile_logic(setup, codes["band"], codes["tail"]),
+        }
+        report(f"settling run: band {codes['band']}, tail {codes['tail']}, start error "
+               f"{codes['start_error'] / 1e6:+.2f} MHz, Kvco {kvco / 1e6:.1f} MHz/V at vmid, "
+               f"C_var {cvar * 1e15:.1f} fF")
+        figures, problems, trajectory = settle_run(setup, values)
     except (RuntimeError, ValueError) as problem:
         print(f"loop: {problem}", file=sys.stderr)
         return 1
 
-    # the model from the same start; without it the row stays unmeasured
-    try:
-        figures["model_err_pct"], figures["compare_dv_mv"] = model_agreement(
-            setup, parameters.result(), setup["dir"] / "closed.txt")
-        figures["compare_dv_mv"] *= 1e3
-    except (RuntimeError, ValueError, subprocess.TimeoutExpired) as problem:
-        problems.append(f"model_err_pct: {problem}")
+    record = {
+        "band_code": codes["band"],
+        "tail_code": codes["tail"],
+        "start_error_mhz": codes["start_error"] / 1e6,
+        "vmid_v": vmid,
+        "amplitude_v": middle["amplitude"],
+        "kvco_mhz_v": kvco / 1e6,
+        "fit_k2_mhz_v2": fit["k2"] / 1e6,
+    }
+
+    # in-lock runs and the model comparison, from where the settling run holds
+    if trajectory is not None and "held_phase_ps" in figures:
+        state = {"band": codes["band"], "tail": codes["tail"], "vctrl_v": figures["vctrl_v"],
+                 "c1_v": figures["c1_v"], "vmid_v": vmid, "held_phase_s": figures["held_phase_ps"] * 1e-12,
+                 "amplitude_v": middle["amplitude"], "kvco_hz_v": kvco, "c1_f": lpf["c1"], "c2_f": lpf["c2"]}
+        try:
+            report("in-lock runs (benches/inlock.py)")
+            held, inlock_trajectory = inlock.run(setup, state)
+            figures.update(held)
+            settle = {"band": codes["band"], "tail": codes["tail"], "start_error_hz": codes["start_error"],
+                      "start_phase_rad": figures.get("start_phase_rad"), "trajectory": trajectory}
+            report("model comparison (benches/inlock.py)")
+            figures.update(inlock.model_agreement(setup, params_file, settle, inlock_trajectory))
+        except (RuntimeError, ValueError, subprocess.TimeoutExpired) as problem:
+            problems.append(f"in-lock runs: {problem}")
+    else:
+        problems.append("in-lock runs: not started, the settling run holds no lock point")
 
     # A figure that can't be measured is left out, so that its row fails as
     # not measured; the reason goes to the log.
     for problem in problems:
         print(f"loop: not measured, {problem}", file=sys.stderr)
-    record = {
-        "band_code": start["band"],
-        "start_error_mhz": start["start_error"] / 1e6,
-        "vmid_v": start["vmid"],
-        "tail_code": start["tail"],
-        "amplitude_v": start["amplitude"],
-        "vctrl_open_v": start["open_vctrl"],
-        "vctrl_preset_v": start["vctrl"],
-        "kvco_mhz_v": start["kvco"] / 1e6,
-        "sampler_gain_v_rad": start["gain"],
-        "lock_offset_ps": start["offset"] * 1e12,
-        "probe_held_ps": start["held"] * 1e12,
-    }
     for name, value in {**record, **figures, "wall_s": time.time() - started}.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -26,8 +26,12 @@ def find_column(header, name):
     raise ValueError(f"column '{name}' not in the table's header ({' '.join(header)})")
 
 
-def read_table(path, names, time="time"):
-    """Columns of a wrdata table with a header line, as arrays keyed by the names asked."""
+def read_table(path, names, time="time", repeats=False):
+    """Columns of a wrdata table with a header line, as arrays keyed by the names asked.
+
+    With repeats, a row at the same time as the one before replaces it: a
+    run with XSPICE events writes a time point again after an event there.
+    """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -61,6 +65,9 @@ def read_table(path, names, time="time"):
         row, column = np.argwhere(bad)[0]
         raise ValueError(f"{path}, line {rows[row][0]}: '{rows[row][1][column]}' is not a finite number")
 
+    if repeats:
+        keep = np.append(values[1:, wanted[time]] != values[:-1, wanted[time]], True)
+        values, rows = values[keep], [row for row, kept in zip(rows, keep) if kept]
     table = {name: values[:, index] for name, index in wanted.items()}
     steps = np.diff(table[time])
     if (steps <= 0).any():
@@ -364,6 +371,143 @@ def loop_figures(t, tank, sample, divided, vctrl, v_c1, supply, *, fref, harmoni
         except ValueError as failure:
             results[name] = failure
     return results
+
+
+def release_time(t, preset, vdd):
+    """Time at which preset fell for the last time: the loop's start; an error if it never fell or ends high."""
+    high = np.asarray(preset) >= vdd / 2
+    if high[-1]:
+        raise ValueError("preset is high at the end of the run: the logic never released the filter")
+    falls = crossings(np.asarray(t), np.asarray(preset), vdd / 2, "falling")
+    if len(falls) == 0:
+        raise ValueError("preset never fell: the logic in d_cosim did not act (its outputs are dead)")
+    return float(falls[-1])
+
+
+def logic_alive(t, clock, vdd, period=10e-9):
+    """The logic's clock toggles at its period over the run's second half, or the co-simulation is dead."""
+    t, clock = np.asarray(t), np.asarray(clock)
+    later = t >= t[0] + (t[-1] - t[0]) / 2
+    rises = crossings(t[later], clock[later], vdd / 2, "rising")
+    expected = (t[-1] - t[later][0]) / period
+    if len(rises) < 2 or abs(len(rises) - expected) > 2:
+        raise ValueError(f"the logic's clock rose {len(rises)} times in the run's second half where "
+                         f"{expected:.0f} are expected: the logic in d_cosim is not running")
+    return True
+
+
+def lock_missing(t, lock, lol, settled, t_sample, vdd, count=32):
+    """Why lock is not high at the end of the run, from the last flags and wincmp's decisions."""
+    t = np.asarray(t)
+    reasons = []
+    if not (np.asarray(lock) >= vdd / 2).any():
+        reasons.append("lock never rose")
+    else:
+        reasons.append(f"lock fell at {crossings(t, np.asarray(lock), vdd / 2, 'falling')[-1] * 1e9:.1f} ns")
+    if (np.asarray(lol) >= vdd / 2).any():
+        reasons.append(f"lol rose at {crossings(t, np.asarray(lol), vdd / 2, 'rising')[0] * 1e9:.1f} ns")
+    if len(t_sample) > count:
+        reads = np.asarray(t_sample)[-count:] - 0.1e-9
+        high = int(np.sum(np.interp(reads, t, settled) >= vdd / 2))
+        reasons.append(f"settled read high in {high} of the last {count} periods (lock needs {count} in a row)")
+    return "; ".join(reasons)
+
+
+def settle_figures(data, *, fref, harmonic, vdd, band, count=LAST):
+    """Each figure of the settling run, or the ValueError that stopped it.
+
+    data holds the run's table: time, outp, outn, clk_s, vctrl, xlpf.c1,
+    settled, preset, lock, lol and clk100. Times count from the preset's
+    release; phases are the falling tank crossing less the sampling instant,
+    late positive, as in loop_figures; start_phase_rad is the first instant
+    after release, from the final value, in the model's sign (VCO ahead
+    positive).
+    """
+    t = data["time"]
+    period = 1 / (harmonic * fref)
+    t_sample = crossings(t, data["clk_s"], vdd / 2, "falling")
+    t_tank = crossings(t, data["outp"] - data["outn"], 0.0, "falling")
+    results = {}
+    try:
+        logic_alive(t, data["clk100"], vdd)
+        release = release_time(t, data["preset"], vdd)
+    except ValueError as failure:
+        release = failure
+    results["release_ns"] = release if isinstance(release, ValueError) else release * 1e9
+    if isinstance(release, ValueError):
+        for name in ("start_phase_rad", "settle_ns", "hold_pp_ps", "drift_ps", "held_phase_ps", "lock_flag_ns",
+                     "settled_low", "vctrl_v", "c1_v"):
+            results[name] = release
+        return results
+
+    after = t_sample > release
+    try:
+        error = phase_errors(t_sample[after], t_tank, period)
+    except ValueError as failure:
+        error = failure
+    instants = t_sample[after]
+
+    def errors():
+        if isinstance(error, ValueError):
+            raise error
+        return error
+
+    def final():
+        return last(errors(), count, "sampling instants after release").mean()
+
+    def flag():
+        high = np.asarray(data["lock"]) >= vdd / 2
+        if not high[-1]:
+            raise ValueError("never flagged: " + lock_missing(t, data["lock"], data["lol"], data["settled"],
+                                                                instants, vdd))
+        return (flag_time(t, data["lock"], vdd) - release) * 1e9
+
+    def settled_in_lock():
+        window = last(instants, count + 1, "sampling instants after release")[0]
+        rose = flag() * 1e-9 + release
+        if rose > window:
+            raise ValueError(f"lock rose {(rose - window) * 1e9:.1f} ns into the last {count} periods: "
+                             f"wincmp's decisions there are not all in lock")
+        return settled_low(instants, t, data["settled"], vdd, count)
+
+    measures = {
+        "start_phase_rad": lambda: -2 * np.pi * (errors()[0] - final()) / period,
+        "settle_ns":       lambda: settle_time(instants, errors(), band, release, count) * 1e9,
+        "hold_pp_ps":      lambda: hold_pp(errors(), count) * 1e12,
+        "drift_ps":        lambda: drift(instants, errors(), count) * 1e12,
+        "held_phase_ps":   lambda: final() * 1e12,
+        "lock_flag_ns":    flag,
+        "settled_low":     settled_in_lock,
+        "vctrl_v":         lambda: last_mean(t, data["vctrl"], count / fref),
+        "c1_v":            lambda: last_mean(t, data["xlpf.c1"], count / fref),
+    }
+    for name, measure in measures.items():
+        try:
+            results[name] = measure()
+        except ValueError as failure:
+            results[name] = failure
+    return results
+
+
+def last_mean(t, v, span):
+    """v's time average (trapezoids) over the run's last span."""
+    t, v = np.asarray(t), np.asarray(v)
+    if t[-1] - t[0] < span:
+        raise ValueError(f"a run of {(t[-1] - t[0]) * 1e9:.1f} ns is shorter than {span * 1e9:.1f} ns")
+    inside = t >= t[-1] - span
+    times, values = t[inside], v[inside]
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (times[-1] - times[0]))
+
+
+def settle_trajectory(data, *, fref, harmonic, vdd):
+    """Sampling instants after the release (s) and their phase errors (rad, VCO ahead positive)."""
+    t = data["time"]
+    period = 1 / (harmonic * fref)
+    release = release_time(t, data["preset"], vdd)
+    t_sample = crossings(t, data["clk_s"], vdd / 2, "falling")
+    instants = t_sample[t_sample > release]
+    error = phase_errors(instants, crossings(t, data["outp"] - data["outn"], 0.0, "falling"), period)
+    return instants, -2 * np.pi * error / period
 
 
 def figures(options):

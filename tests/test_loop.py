@@ -2,6 +2,8 @@
 # test_loop.py  tests of the loop bench's own measurements
 # ----------------------------------------------------------------------------
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,112 +12,11 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
+import loopmeas  # noqa: E402
 
 FVCO = loop.HARMONIC * loop.FREF
 PERIOD = 1 / FVCO
-
-
-def open_run(offset, gain, first_error, frequency=FVCO, count=12):
-    """An open-loop run whose phase slips by frequency - FVCO: held = gain sin(w (e - offset))."""
-    samples = 10e-9 + np.arange(count) / loop.FREF
-    # phase error of each instant, wrapped into half a period
-    error = first_error + (frequency - FVCO) / FVCO * (samples - samples[0])
-    error = (error + PERIOD / 2) % PERIOD - PERIOD / 2
-    falling = np.sort(np.concatenate([samples + error, samples + error + PERIOD, samples + error - PERIOD]))
-    held = gain * np.sin(2 * math.pi * (error - offset) / PERIOD)
-    return {"vctrl": 0.6, "frequency": frequency, "falling": falling, "samples": samples, "held": held}
-
-
-def sweep(offset, gain):
-    return [open_run(offset, gain, -30e-12, FVCO - 12e6),
-            open_run(offset, gain, 5e-12, FVCO),
-            open_run(offset, gain, 40e-12, FVCO + 15e6)]
-
-
-@pytest.mark.parametrize("offset", [-21e-12, 14e-12])
-def test_lock_point_finds_offset_and_gain(offset):
-    found, gain = loop.lock_point(sweep(offset, 0.31))
-    assert found == pytest.approx(offset, abs=0.3e-12)
-    assert gain == pytest.approx(0.31, rel=0.03)
-
-
-def test_lock_point_is_the_rising_zero():
-    # held = -gain sin(...) crosses zero rising half a period away
-    found, _ = loop.lock_point(sweep(-21e-12, -0.31))
-    assert abs(found - (-21e-12 + PERIOD / 2)) < 0.3e-12 or abs(found - (-21e-12 - PERIOD / 2)) < 0.3e-12
-
-
-def test_lock_point_refuses_a_dead_sampler():
-    with pytest.raises(RuntimeError, match="does not follow"):
-        loop.lock_point(sweep(0.0, 0.0))
-
-
-def test_bits_are_least_significant_first():
-    assert loop.bits(5, 6) == ["hi", "lo", "hi", "lo", "lo", "lo"]
-    assert loop.bits(32, 6) == ["lo"] * 5 + ["hi"]
-
-
-def test_deck_ties_the_pump_by_the_run(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n")
-    setup = {"corner": "tt", "header": header, "netlist": "n.spice", "stdcells": "s.spice"}
-    closed = loop.deck(setup, 31, 12, 0.6, 1e-9, 10, True, "t.txt")
-    opened = loop.deck(setup, 31, 12, 0.6, 1e-9, 10, False, "t.txt")
-    assert "Xpump   pen  vdd 0 sg13g2_tiehi" in closed
-    assert "Xpump   pen  vdd 0 sg13g2_tielo" in opened
-    assert "hi pen lo lo lo lo hi hi hi hi hi lo" in closed
-    assert "circuits/wires.spice" in closed
-    header.write_text('.include "circuits/wires.spice"\n')
-    assert "circuits/wires.spice" not in loop.deck(setup, 31, 12, 0.6, 1e-9, 10, True, "t.txt")
-
-
-@pytest.mark.parametrize("slope, expected", [(0.1e-12, 0.60128), (-0.1e-12, 0.59872), (0.0, 0.6)])
-def test_holding_voltage_corrects_by_the_drift(slope, expected):
-    # a late-growing error (slow oscillator) asks for a higher vctrl: 0.1 ps a
-    # period is 2e-5, or 128 kHz at 6.4 GHz, or 1.28 mV at 100 MHz/V
-    t = np.linspace(0, 50e-9, 5001)
-    vctrl = 0.6 + 0.01 * np.sin(2 * math.pi * loop.FREF * t)
-    samples = 2e-9 + np.arange(10) / loop.FREF
-    error = -18e-12 + slope * np.arange(10)
-    assert loop.holding_voltage(t, vctrl, samples, error, 100e6) == pytest.approx(expected, abs=2e-5)
-
-
-def test_holding_voltage_needs_instants():
-    t = np.linspace(0, 50e-9, 501)
-    with pytest.raises(RuntimeError, match="sampling instants"):
-        loop.holding_voltage(t, np.full_like(t, 0.6), np.array([1e-9, 6e-9]), np.zeros(2), 100e6)
-
-
-def test_held_phase_is_the_mean_of_the_last_periods():
-    # ten instants: the first six far off, the last four at -3, -2, -1, 0 ps
-    t = np.linspace(0, 50e-9, 501)
-    samples = 1e-9 + np.arange(10) / loop.FREF
-    error = np.array([40, 30, 20, 10, 5, 1, -3, -2, -1, 0]) * 1e-12
-    assert loop.held_phase(t, samples, error) == pytest.approx(-1.5e-12, abs=1e-16)
-
-
-def test_held_phase_needs_instants():
-    t = np.linspace(0, 50e-9, 501)
-    with pytest.raises(RuntimeError, match="sampling instants"):
-        loop.held_phase(t, np.array([1e-9, 6e-9]), np.zeros(2))
-
-
-@pytest.mark.parametrize("held, expected_ps", [(-4e-12, 1000 + 10 + 4 - 7.4604),
-                                               (6e-12, 1000 + 10 - 6 - 7.4604)])
-def test_start_delay_places_the_start_from_the_held_phase(held, expected_ps):
-    # the probe's first instant sat at the open-loop point, +10 ps, with a
-    # 1 ns delay; a start 0.3 rad (7.46 ps at 6.4 GHz) late of the held phase
-    # needs a shorter delay, by the held phase's distance below that point
-    start = {"offset": 10e-12, "delay_lock": 1e-9}
-    assert loop.start_delay(start, held, 0.3) * 1e12 == pytest.approx(expected_ps, abs=1e-3)
-
-
-def test_start_delay_wraps_by_a_vco_period():
-    # a held phase 150 ps from the open-loop point is 6.25 ps the other way round
-    start = {"offset": 0.0, "delay_lock": 1e-9}
-    delay = loop.start_delay(start, 150e-12, 0.0)
-    assert delay * 1e12 == pytest.approx(1000 + PERIOD * 1e12 - 150, abs=1e-3)
-    assert abs(delay - 1e-9) <= PERIOD / 2
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 # ----------------------------------------------------------------------------
@@ -161,39 +62,233 @@ def test_band_search_on_a_bank_rising_with_the_code():
 
 
 # ----------------------------------------------------------------------------
+# The bank predicted from its ends, and the trials the search runs
+# ----------------------------------------------------------------------------
+def test_bank_prediction_from_equal_capacitance_steps():
+    # 1/f^2 linear in the code: the middle code sits at the ends' 1/f^2 mean
+    predict = loop.bank_prediction(7.0e9, 6.0e9)
+    assert predict(0) == pytest.approx(7.0e9)
+    assert predict(63) == pytest.approx(6.0e9)
+    assert predict(31.5) == pytest.approx(((7.0e9 ** -2 + 6.0e9 ** -2) / 2) ** -0.5)
+
+
+@pytest.mark.parametrize("ends", [(6.0e9, 7.0e9), (0.0, 6.0e9), (7.0e9, 7.0e9)])
+def test_bank_prediction_refuses_ends_in_the_wrong_order(ends):
+    with pytest.raises(ValueError, match="code 63 must run slower"):
+        loop.bank_prediction(*ends)
+
+
+def test_sure_side_runs_only_the_codes_near_the_target():
+    predict = loop.bank_prediction(7.0e9, 6.0e9)
+    side = loop.sure_side(predict, FVCO, -16e6, margin=5)
+    near = [code for code in range(64) if side(code) is None]
+    assert all(abs(predict(code) - FVCO) < 80e6 for code in near)
+    assert all(abs(predict(code) - FVCO) >= 80e6 for code in range(64) if code not in near)
+    assert 3 <= len(near) <= 12
+    assert side(0) == pytest.approx(7.0e9)
+
+
+# ----------------------------------------------------------------------------
+# Tail code by the calibration's rule
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("amplitudes", [{8: 0.16, 16: 0.24}, {16: 0.24, 8: 0.16}])
+def test_calibrated_tail_is_the_first_code_over_the_trip(amplitudes):
+    # 10 mV a code from 0.08 V at code 0: 0.205 V needs code 12.5, so 13; 0.20 V is code 12 exactly
+    assert loop.calibrated_tail(amplitudes, 0.205) == 13
+    assert loop.calibrated_tail(amplitudes, 0.20) == 12
+
+
+def test_calibrated_tail_starts_at_the_start_up_code():
+    assert loop.calibrated_tail({8: 0.16, 16: 0.24}, 0.05) == loop.TAIL_START
+
+
+@pytest.mark.parametrize("amplitudes, trip, message", [
+    ({8: 0.24, 16: 0.16}, 0.2, "does not grow"),
+    ({8: 0.16, 16: 0.16}, 0.2, "does not grow"),
+    ({8: 0.16, 16: 0.24}, 0.5, "calibration's failure"),
+])
+def test_calibrated_tail_failures(amplitudes, trip, message):
+    with pytest.raises(ValueError, match=message):
+        loop.calibrated_tail(amplitudes, trip)
+
+
+# ----------------------------------------------------------------------------
+# The behavioural oscillator's fit
+# ----------------------------------------------------------------------------
+def curve_runs(f_mid, k1, k2, vmid, voltages):
+    return [{"vctrl": v, "frequency": f_mid + k1 * (v - vmid) + k2 * (v - vmid) ** 2} for v in voltages]
+
+
+@pytest.mark.parametrize("voltages", [(0.46, 0.61, 0.76), (0.76, 0.46, 0.61)])
+def test_oscillator_fit_of_a_known_curve_in_any_order(voltages):
+    fit = loop.oscillator_fit(curve_runs(6.391e9, 72e6, -40e6, 0.61, voltages), 0.61)
+    assert fit["f_mid"] == pytest.approx(6.391e9, abs=1)
+    assert fit["k1"] == pytest.approx(72e6, rel=1e-6)
+    assert fit["k2"] == pytest.approx(-40e6, rel=1e-6)
+    assert loop.fitted_frequency(fit, 0.71, 0.61) == pytest.approx(6.391e9 + 7.2e6 - 0.4e6, abs=1)
+
+
+@pytest.mark.parametrize("runs, message", [
+    (curve_runs(6.4e9, 70e6, 0, 0.6, (0.45, 0.6)), "three runs"),
+    (curve_runs(6.4e9, 70e6, 0, 0.6, (0.45, 0.6, 0.6)), "distinct"),
+    ([{"vctrl": 0.45, "frequency": float("nan")}, {"vctrl": 0.6, "frequency": 6.4e9},
+      {"vctrl": 0.75, "frequency": 6.41e9}], "not a positive number"),
+])
+def test_oscillator_fit_refuses_bad_runs(runs, message):
+    with pytest.raises(ValueError, match=message):
+        loop.oscillator_fit(runs, 0.6)
+
+
+def test_tank_common_is_the_mean_of_the_sides_late_in_the_run():
+    t = np.linspace(0, 12e-9, 4001)
+    swing = 0.2 * np.sin(2 * math.pi * FVCO * t)
+    start = np.where(t < 3e-9, 0.1, 0.0)
+    assert loop.tank_common(t, 1.19 + swing + start, 1.19 - swing + start) == pytest.approx(1.19, abs=1e-4)
+    with pytest.raises(ValueError, match="fewer than 10"):
+        loop.tank_common(t[:12], swing[:12], swing[:12])
+
+
+def test_tank_resistance_is_q_omega_l():
+    assert loop.tank_resistance(6.4e9) == pytest.approx(402.1, abs=0.1)
+
+
+# ----------------------------------------------------------------------------
+# The start of the settling run
+# ----------------------------------------------------------------------------
+def test_first_instant_after_a_time():
+    samples = 3.93e-9 + np.arange(3) / loop.FREF
+    assert loop.first_instant(samples, 43e-9) == pytest.approx(43.93e-9)
+    assert loop.first_instant(samples, 44e-9) == pytest.approx(48.93e-9)
+    assert loop.first_instant(samples, 0.0) == pytest.approx(3.93e-9)
+    with pytest.raises(ValueError, match="no sampling instant"):
+        loop.first_instant(np.array([]), 43e-9)
+
+
+@pytest.mark.parametrize("start_error, offset, displacement", [(3e6, -0.2, 0.8), (-7e6, 0.3, 0.8), (0.0, 0.0, -0.6)])
+def test_start_phase_puts_the_tank_late_by_the_displacement(start_error, offset, displacement):
+    # the fitted oscillator's phase at the instant, with theta grown at 2 pi start_error:
+    # its falling crossing comes (offset + displacement) / omega after the instant
+    instant = 43.93e-9
+    phase0 = loop.start_phase(instant, start_error, offset, displacement)
+    phase = 2 * math.pi * FVCO * instant + phase0 + 2 * math.pi * start_error * instant
+    late = math.remainder(math.pi - phase, 2 * math.pi)
+    assert late == pytest.approx(offset + displacement, abs=1e-6)
+
+
+def test_values_file_holds_the_includes_and_values(tmp_path):
+    header = tmp_path / "tt.spice"
+    header.write_text(".temp 27\n")
+    setup = {"corner": "tt", "header": header, "netlist": "cells.spice", "stdcells": "std.spice"}
+    text = loop.values_file(setup, {"band": 23, "k1": 71.5e6, "logic": tmp_path / "ctrl.vvp", "stop": 9.01e-7})
+    assert f".include {header}" in text and "circuits/wires.spice" in text
+    assert "benches/behavioural/settle_vco.spice" in text
+    assert f'sim_args=["{tmp_path / "ctrl.vvp"}"]' in text
+    assert ".param band = 23" in text and ".param k1   = 71500000" in text and ".param stop = 9.01e-07" in text
+    header.write_text('.include "circuits/wires.spice"\n')
+    assert text.count("wires.spice") == 1
+    assert "circuits/wires.spice" not in loop.values_file(setup, {"band": 23, "logic": "x"}).replace(str(header), "")
+
+
+# ----------------------------------------------------------------------------
+# The logic in d_cosim
+# ----------------------------------------------------------------------------
+needs_tools = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("iverilog") is None,
+                                 reason="ngspice and iverilog are not on the path")
+
+
+def cosim(tmp_path, image_name="cosim_order.vvp"):
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / image_name), str(CASES / "cosim_order.sv")],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    shutil.copy(CASES / "cosim_order.sp", tmp_path)
+    run = subprocess.run(["ngspice", "-b", "cosim_order.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL, timeout=120)
+    assert run.returncode == 0
+    return loopmeas.read_table(tmp_path / "cosim_order.txt",
+                               ["a", "b", "c", "d", "e", "o0", "o1", "o2", "o3", "o4", "oh", "ol"], repeats=True)
+
+
+def edges(t, v):
+    return np.sort(np.concatenate([loopmeas.crossings(t, v, 0.6, "rising"), loopmeas.crossings(t, v, 0.6, "falling")]))
+
+
+@needs_tools
+def test_cosim_maps_scalar_ports_in_module_order(tmp_path):
+    table = cosim(tmp_path)
+    t = table["time"]
+    for source, copy in zip("abcde", ["o0", "o1", "o2", "o3", "o4"]):
+        inputs, outputs = edges(t, table[source]), edges(t, table[copy])
+        assert len(inputs) == len(outputs) >= 8
+        # bridge and co-simulator delays only: 10 ps in, 100 ps out, the output's 50 ps edge
+        assert np.all((outputs - inputs > 0.05e-9) & (outputs - inputs < 0.2e-9))
+    assert table["oh"][len(t) // 2:].min() > 1.1
+    assert table["ol"][len(t) // 2:].max() < 0.1
+
+
+@needs_tools
+def test_cosim_without_its_image_leaves_dead_outputs(tmp_path):
+    # a missing image gives no error from ngspice, only outputs that never move
+    table = cosim(tmp_path, "elsewhere.vvp")
+    assert table["oh"].max() < 0.1 and table["o0"].max() < 0.1
+    with pytest.raises(ValueError, match="not running"):
+        loopmeas.logic_alive(table["time"], table["o0"], 1.2, period=6e-9)
+
+
+@needs_tools
+def test_settle_wrapper_releases_preset_and_divides_the_reference(tmp_path):
+    # ref200 alone: clk100 follows at half its rate, preset falls and en_pump rises at
+    # one clk100 edge, the helper and lock stay low with no rotation and no settled
+    image = tmp_path / "settle_ctrl.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-Psettle_ctrl.BAND=20", "-Psettle_ctrl.TAIL=12",
+                            *loop.LOGIC], cwd=loop.ROOT, capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    (tmp_path / "wrapper.sp").write_text(f"""* settle_ctrl in d_cosim
+Vr      r    0    pulse(0 1.2 1n 50p 50p 2.45n 5n)
+Vc      c    0    pulse(0 1.2 1.3n 50p 50p 4.95n 10n)
+Vz      z    0    0
+Ain     [r c z z z] [dr dc ds di dq] to_logic
+Actl    [dr dc ds di dq] [d100 dpre dup ddn den dlock dlol] ctl
+Aout    [d100 dpre dup ddn den dlock dlol] [clk100 preset up dn en_pump lock lol] from_logic
+.model to_logic adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
+.model from_logic dac_bridge(out_low=0 out_high=1.2 t_rise=50p t_fall=50p)
+.model ctl d_cosim simulation="ivlng" sim_args=["{image}"] delay=100p
+.tran 10p 120n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wrapper.txt v(r) v(clk100) v(preset) v(up) v(dn) v(en_pump) v(lock) v(lol)
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", "wrapper.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL, timeout=120)
+    assert run.returncode == 0
+    table = loopmeas.read_table(tmp_path / "wrapper.txt", ["r", "clk100", "preset", "up", "dn", "en_pump", "lock", "lol"],
+                                repeats=True)
+    t = table["time"]
+    assert loopmeas.logic_alive(t, table["clk100"], 1.2)
+    rises = loopmeas.crossings(t, table["clk100"], 0.6, "rising")
+    reference = loopmeas.crossings(t, table["r"], 0.6, "rising")
+    assert np.diff(rises) == pytest.approx(10e-9, abs=20e-12)
+    assert np.min(np.abs(reference[:, None] - rises[None, :] + 0.16e-9), axis=0).max() < 0.05e-9
+    release = loopmeas.release_time(t, table["preset"], 1.2)
+    assert 30e-9 < release < 70e-9
+    assert np.min(np.abs(rises - release)) < 0.05e-9
+    assert loopmeas.crossings(t, table["en_pump"], 0.6, "rising")[0] == pytest.approx(release, abs=20e-12)
+    for name in ("up", "dn", "lock", "lol"):
+        assert table[name].max() < 0.1
+
+
+# ----------------------------------------------------------------------------
 # Paused runs in ngspice's pipe mode
 # ----------------------------------------------------------------------------
-CASES = Path(__file__).resolve().parent / "cases"
-
-
 def paused(tmp_path, name, monkeypatch):
-    monkeypatch.setattr(loop, "PROBES", ["b"])
-    return loop.Paused({"dir": tmp_path}, "rc", (CASES / name).read_text())
+    return loop.Paused({"dir": tmp_path}, "rc", CASES / name, ["b"])
 
 
 def last_time(path):
     return float(path.read_text().splitlines()[-1].split()[0])
-
-
-def batch(name):
-    # the cases run in pipe mode; in batch mode they need to write their table
-    return (CASES / name).read_text().replace(".end", ".control\nrun\nwrdata rc.txt v(b)\n.endc\n.end")
-
-
-def test_simulate_runs_every_deck(tmp_path):
-    setup = {"dir": tmp_path, "started": 0.0}
-    loop.simulate(setup, {"first": batch("loop_rc.sp").replace("rc.txt", "first.txt"),
-                          "second": batch("loop_rc.sp").replace("rc.txt", "second.txt")})
-    assert last_time(tmp_path / "first.txt") == pytest.approx(200e-9, rel=1e-3)
-    assert last_time(tmp_path / "second.txt") == pytest.approx(200e-9, rel=1e-3)
-
-
-@pytest.mark.parametrize("order", [("good", "broken"), ("broken", "good")])
-def test_simulate_names_the_broken_deck_in_either_place(tmp_path, order):
-    setup = {"dir": tmp_path, "started": 0.0}
-    texts = {"good": batch("loop_rc.sp"), "broken": batch("loop_rc_broken.sp")}
-    with pytest.raises(RuntimeError, match="ngspice broken"):
-        loop.simulate(setup, {name: texts[name] for name in order})
 
 
 def test_paused_run_writes_its_table_at_each_stop(tmp_path, monkeypatch):
@@ -229,68 +324,3 @@ def test_paused_close_after_ngspice_ended_unseen(tmp_path, monkeypatch):
         raise BrokenPipeError(32, "Broken pipe")
     monkeypatch.setattr(run, "command", broken)
     run.close()
-
-
-# ----------------------------------------------------------------------------
-# The transistors' step in the model's terms
-# ----------------------------------------------------------------------------
-@pytest.mark.parametrize("late, expected", [(7.8125e-12, -math.pi / 10), (-7.8125e-12, math.pi / 10)])
-def test_transistor_step_is_vco_phase_ahead_in_radians(late, expected):
-    # 7.8125 ps is a twentieth of the 156.25 ps VCO period: pi/10; a late VCO is behind
-    assert loop.transistor_step(np.array([late]))[0] == pytest.approx(expected)
-
-
-# ----------------------------------------------------------------------------
-# The state that the model comparison starts from, and the model started there
-# ----------------------------------------------------------------------------
-def settling_c1(start, settled, tau=40e-9, stop=400e-9):
-    t = np.linspace(0, stop, 4001)
-    return t, settled + (start - settled) * np.exp(-t / tau)
-
-
-@pytest.mark.parametrize("start, settled", [(0.62, 0.60), (0.58, 0.60), (0.61, 0.575)])
-def test_control_displacement_is_c1_less_settled(start, settled):
-    t, v_c1 = settling_c1(start, settled)
-    assert loop.control_displacement(t, v_c1, 0.0) == pytest.approx(start - settled, abs=2e-5)
-    # 40 ns on, a time constant later, the displacement is a factor e smaller
-    assert loop.control_displacement(t, v_c1, 40e-9) == pytest.approx((start - settled) / math.e, abs=2e-5)
-
-
-def test_control_displacement_averages_the_ripple():
-    t, v_c1 = settling_c1(0.62, 0.60)
-    ripple = 5e-3 * np.sin(2 * math.pi * loop.FREF * t)
-    assert loop.control_displacement(t, v_c1 + ripple, 0.0) == pytest.approx(0.02, abs=1e-4)
-
-
-def test_control_displacement_needs_a_settled_stretch():
-    t, v_c1 = settling_c1(0.62, 0.60, stop=150e-9)
-    with pytest.raises(ValueError, match="no settled C1"):
-        loop.control_displacement(t, v_c1, 0.0)
-
-
-def test_compared_from_is_the_first_instant_after_the_start_up():
-    samples = np.arange(4.1e-9, 100e-9, 5e-9)
-    assert loop.compared_from(samples, 20e-9) == 4
-    assert loop.compared_from(samples, 3e-9) == 0
-
-
-def test_compared_from_needs_a_later_instant():
-    with pytest.raises(ValueError, match="no sampling instant"):
-        loop.compared_from(np.array([4.1e-9, 9.1e-9]), 20e-9)
-
-
-def model_run(tmp_path, displacement):
-    setup = {"dir": tmp_path}
-    return loop.model_step(setup, loop.ROOT / "model" / "params_default.txt", 0.3, displacement)
-
-
-def test_model_step_raises_the_vco_with_the_control(tmp_path):
-    # a control voltage above lock runs the VCO fast (Kvco > 0): its phase pulls ahead
-    # of the plain step's, and a displacement of the other sign pulls it behind; the
-    # first instant is the same, since the displacement starts there
-    plain = model_run(tmp_path, 0.0)
-    high = model_run(tmp_path, 0.017)
-    low = model_run(tmp_path, -0.017)
-    assert high[0] == pytest.approx(plain[0], abs=1e-6)
-    assert high[1] - plain[1] > 0.03
-    assert low[1] - plain[1] < -0.03

@@ -526,6 +526,17 @@ def test_read_table_refuses_a_bad_file(name, names, message):
         loopmeas.read_table(CASES / name, names)
 
 
+def test_read_table_with_repeats_keeps_the_last_row_at_a_time(tmp_path):
+    path = tmp_path / "events.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-9 2\n 1e-9 3\n 1e-9 4\n 2e-9 5\n")
+    table = loopmeas.read_table(path, ["a"], repeats=True)
+    assert list(table["time"]) == [0, 1e-9, 2e-9] and list(table["a"]) == [1, 4, 5]
+    with pytest.raises(ValueError, match="line 4: time does not increase"):
+        loopmeas.read_table(path, ["a"])
+    with pytest.raises(ValueError, match="line 4: time does not increase"):
+        loopmeas.read_table(CASES / "loopmeas_time_back.txt", ["outp"], repeats=True)
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -626,3 +637,139 @@ def test_figures_judge_the_displacement_from_an_offset_lock_point(sign):
     assert results["phase_final_ps"] == pytest.approx(-20.0, abs=0.05)
     assert results["phase_start_ps"] == pytest.approx(sign * 8 * np.exp(-0.25), abs=0.1)
     assert results["correction_sign"] == 1
+
+
+# ----------------------------------------------------------------------------
+# The settling run: figures from the preset's release
+# ----------------------------------------------------------------------------
+RELEASE = 43 * NS
+
+
+def settling_run(error, periods=80, release=RELEASE, lock_rises=(250 * NS,), lock_falls=(),
+                 settled_from=150 * NS, clock_period=10 * NS, preset_falls=True):
+    """A settling run's table: the falling tank crossing error(t) after each sampling instant."""
+    t = grid(periods * TREF, step=2 * PS, seed=3)
+    crossing = 2.5 * NS + error(t)
+    difference = -0.4 * np.sin(2 * np.pi * FVCO * (t - crossing))
+    data = {
+        "time": t, "outp": VDD + difference / 2, "outn": VDD - difference / 2,
+        "clk_s": clock(t, TREF, 2.5 * NS),
+        "vctrl": np.full_like(t, 0.62), "xlpf.c1": np.full_like(t, 0.61),
+        "settled": flag(t, [settled_from], []),
+        "preset": VDD - flag(t, [release], []) if preset_falls else np.full_like(t, VDD),
+        "lock": flag(t, list(lock_rises), list(lock_falls)),
+        "lol": np.zeros_like(t),
+        "clk100": clock(t, clock_period, 1 * NS),
+    }
+    return data
+
+
+def approach(start_ps, final_ps, tau=25 * NS, release=RELEASE):
+    return lambda t: (final_ps + start_ps * np.exp(-np.clip(t - release, 0, None) / tau)) * PS
+
+
+def settle(data):
+    return loopmeas.settle_figures(data, fref=FREF, harmonic=32, vdd=VDD, band=1 * PS)
+
+
+def test_settle_figures_of_a_decay_from_the_release():
+    # 17 ps from a final 3 ps with 25 ns: inside 1 ps after 25 ln 17 = 70.8 ns, at the
+    # instant 74.5 ns after release (1.05 ps off 5 ns before, 0.87 ps there)
+    figures = settle(settling_run(approach(17, 3)))
+    assert figures["release_ns"] == pytest.approx(43, abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(74.5, abs=0.01)
+    assert figures["held_phase_ps"] == pytest.approx(3, abs=0.05)
+    assert figures["hold_pp_ps"] < 0.1
+    assert figures["drift_ps"] < 0.1
+    assert figures["lock_flag_ns"] == pytest.approx(250 - 43, abs=0.01)
+    assert figures["settled_low"] == 0
+    assert figures["vctrl_v"] == pytest.approx(0.62)
+    assert figures["c1_v"] == pytest.approx(0.61)
+
+
+@pytest.mark.parametrize("start_ps", [17, -17])
+def test_settle_start_phase_is_vco_ahead_positive(start_ps):
+    # the first instant after release (47.5 ns) is 17 ps e^(-4.5/25) from the final value;
+    # a late VCO is behind: -2 pi 14.20 / 156.25 = -0.571 rad
+    figures = settle(settling_run(approach(start_ps, 3)))
+    expected = -np.sign(start_ps) * 2 * np.pi * 17 * np.exp(-4.5 / 25) * PS / TVCO
+    assert figures["start_phase_rad"] == pytest.approx(expected, abs=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(6, -4), (-4, 6)])
+def test_settle_counts_from_the_last_excursion_in_either_order(first, second):
+    # excursions of unequal size and either sign at 100 and 200 ns: settled after the second
+    def error(t):
+        bump = lambda centre, size: size * np.exp(-((t - centre) / (3 * NS)) ** 2)
+        return (3 + bump(102.5 * NS, first) + bump(202.5 * NS, second)) * PS
+    figures = settle(settling_run(error))
+    assert figures["settle_ns"] == pytest.approx(207.5 - 43, abs=0.01)
+
+
+def test_settle_flag_after_chatter_is_the_last_rise():
+    figures = settle(settling_run(approach(17, 3), lock_rises=[120 * NS, 220 * NS], lock_falls=[150 * NS]))
+    assert figures["lock_flag_ns"] == pytest.approx(220 - 43, abs=0.01)
+
+
+def test_settle_never_flagged_says_why():
+    figures = settle(settling_run(approach(17, 3), lock_rises=[], settled_from=500 * NS))
+    assert isinstance(figures["lock_flag_ns"], ValueError)
+    assert re.search(r"never flagged: lock never rose; settled read high in 0 of the last 32",
+                     str(figures["lock_flag_ns"]))
+    assert isinstance(figures["settled_low"], ValueError)
+    assert figures["settle_ns"] > 0
+
+
+def test_settle_settled_low_needs_lock_before_the_window():
+    # lock at 350 ns, inside the last 20 periods (from 302.5 ns)
+    figures = settle(settling_run(approach(17, 3), lock_rises=[350 * NS]))
+    assert "into the last 20 periods" in str(figures["settled_low"])
+
+
+def test_settle_drift_of_a_moving_lock_point():
+    # 0.01 ps a period over the last 20 instants: 0.19 ps
+    figures = settle(settling_run(lambda t: (3 + 0.01 * (t - 2.5 * NS) / TREF) * PS))
+    assert figures["drift_ps"] == pytest.approx(0.19, abs=0.005)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"preset_falls": False}, "never released"),
+    ({"clock_period": 20 * NS}, "not running"),
+])
+def test_settle_without_a_working_logic_fails_every_figure(change, message):
+    figures = settle(settling_run(approach(17, 3), **change))
+    for name in ("settle_ns", "hold_pp_ps", "lock_flag_ns", "settled_low", "release_ns"):
+        assert isinstance(figures[name], ValueError) and message in str(figures[name])
+
+
+def test_settle_with_dead_logic_outputs_fails():
+    data = settling_run(approach(17, 3))
+    data["clk100"] = np.zeros_like(data["time"])
+    data["preset"] = np.zeros_like(data["time"])
+    assert "not running" in str(settle(data)["release_ns"])
+
+
+def test_release_time_needs_a_fall():
+    t = grid(100 * NS, step=10 * PS)
+    with pytest.raises(ValueError, match="never fell"):
+        loopmeas.release_time(t, np.zeros_like(t), VDD)
+    with pytest.raises(ValueError, match="high at the end"):
+        loopmeas.release_time(t, np.full_like(t, VDD), VDD)
+
+
+def test_settle_trajectory_is_vco_ahead_in_radians():
+    data = settling_run(approach(17, 3))
+    instants, phases = loopmeas.settle_trajectory(data, fref=FREF, harmonic=32, vdd=VDD)
+    assert instants[0] == pytest.approx(47.5 * NS, abs=1 * PS)
+    assert len(instants) == 71
+    # late by 3 ps at the end: behind, -2 pi 3 / 156.25
+    assert phases[-1] == pytest.approx(-2 * np.pi * 3 / 156.25, abs=1e-3)
+    assert phases[0] < phases[-1]
+
+
+def test_last_mean_of_a_ripple_and_a_short_run():
+    t = grid(200 * NS, step=10 * PS)
+    v = 0.6 + 0.01 * np.sin(2 * np.pi * FREF * t)
+    assert loopmeas.last_mean(t, v, 100 * NS) == pytest.approx(0.6, abs=1e-4)
+    with pytest.raises(ValueError, match="shorter than"):
+        loopmeas.last_mean(t, v, 300 * NS)
