@@ -196,8 +196,8 @@ needs_tools = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which
                                  reason="ngspice and iverilog are not on the path")
 
 
-def cosim(tmp_path, image_name="cosim_order.vvp"):
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / image_name), str(CASES / "cosim_order.sv")],
+def cosim(tmp_path):
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "cosim_order.vvp"), str(CASES / "cosim_order.sv")],
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     shutil.copy(CASES / "cosim_order.sp", tmp_path)
@@ -225,13 +225,15 @@ def test_cosim_maps_scalar_ports_in_module_order(tmp_path):
     assert table["ol"][len(t) // 2:].max() < 0.1
 
 
-@needs_tools
-def test_cosim_without_its_image_leaves_dead_outputs(tmp_path):
-    # a missing image gives no error from ngspice, only outputs that never move
-    table = cosim(tmp_path, "elsewhere.vvp")
-    assert table["oh"].max() < 0.1 and table["o0"].max() < 0.1
-    with pytest.raises(ValueError, match="not running"):
-        loopmeas.logic_alive(table["time"], table["o0"], 1.2, period=6e-9)
+def test_trouble_names_a_cosimulation_without_its_image(tmp_path):
+    # a missing image gives ngspice no error, only this warning and outputs that never move
+    log = tmp_path / "settle.log"
+    log.write_text("ctrl.vvp: Unable to open input file.\n"
+                   "Instance: actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 5/0.\n")
+    assert "mismatched XSPICE/co-simulator input counts" in loop.trouble(log, 0)
+    log.write_text("No. of Data Rows : 6269\n")
+    assert loop.trouble(log, 0) is None
+    assert loop.trouble(log, 1) == "exit 1"
 
 
 @needs_tools

@@ -33,3 +33,16 @@ into the current folder):
 Lock point: the falling zero crossing of v(outp) − v(outn) at the sampling
 instant. With positive gm and kvco a late VCO holds a positive sample, the
 pump raises vctrl and the VCO catches up; the rising crossing repels.
+
+## Settling run stand-ins
+
+The loop bench's settling run (benches/settle.sp) keeps bias, refbuf, sampler,
+pump, lpf and wincmp on transistors and replaces only the oscillator and the
+dividers, with values that benches/loop.py fits at the corner and writes into
+settle.inc in its run folder. These two files have ports of their own.
+
+| file | stands for | modelled |
+|---|---|---|
+| `settle_vco.spice` | oscillator, coil and tank | f = f_mid + k1·(vctrl − vmid) + k2·(vctrl − vmid)², through three transistor runs at the search's band and the calibrated tail (vmid and vmid ± 0.15 V); amplitude and common mode of the run at vmid; a voltage source behind the coil's parallel loss resistance a side (Q·ω·L, about 400 Ω), so the sampler switches against a resistive tank; the oscillator's capacitance on vctrl (the filter's C2 with and without it); the excess phase theta as a port |
+| `settle_dividers.spice` | divq, qbuf, div2, tspc16 and iqsamp | cnt from the oscillator's phase over 64, sgn_i and sgn_q from its phase over 2 (Q lagging), sampled on clk100's rise by XSPICE flip-flops; digital outputs |
+
