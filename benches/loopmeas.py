@@ -204,6 +204,93 @@ def correction_sign(t_sample, error, t, v_c1, v_vctrl, c1, c2, kvco_sign, period
     return 1 if np.sign(charge) * kvco_sign == np.sign(mean_error) else -1
 
 
+# ----------------------------------------------------------------------------
+# In-lock run: count, sign and the tank's own frequency
+# ----------------------------------------------------------------------------
+def cycle_count(t_sample, t_tank, periods=WINDOW):
+    """VCO cycles between the tank crossings nearest the first sampling instant and the one periods later.
+
+    Each end takes the crossing nearest its instant, so a phase error that
+    changes sign in between does not add or drop a cycle; a tank that stops,
+    or has no crossing within half a cycle of either end, fails.
+    """
+    t_sample, t_tank = np.asarray(t_sample), np.asarray(t_tank)
+    if len(t_sample) < periods + 1:
+        raise ValueError(f"{len(t_sample)} sampling instants, at least {periods + 1} needed")
+    start, end = t_sample[0], t_sample[periods]
+    inside = t_tank[(t_tank >= start) & (t_tank <= end)]
+    if len(inside) < 3:
+        raise ValueError(f"{len(inside)} tank crossings between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+    cycle = np.median(np.diff(inside))
+    first, last_index = (int(np.argmin(np.abs(t_tank - instant))) for instant in (start, end))
+    for index, instant in ((first, start), (last_index, end)):
+        if abs(t_tank[index] - instant) > cycle / 2:
+            raise ValueError(f"no tank crossing within half a cycle of the sampling instant at {instant * 1e9:.4f} ns")
+    gaps = np.diff(t_tank[first:last_index + 1])
+    if (gaps > 1.5 * cycle).any():
+        raise ValueError(f"the tank misses a crossing near {t_tank[first + int(np.argmax(gaps))] * 1e9:.4f} ns")
+    return last_index - first
+
+
+def crossing_count_error(t_sample, t_tank, harmonic, periods=WINDOW):
+    """Distance of the tank's cycles over the first periods to the harmonic's count (320 in ten periods of mode A)."""
+    return abs(cycle_count(t_sample, t_tank, periods) - harmonic * periods)
+
+
+def filter_charge(t, v_c1, v_vctrl, c1, c2, start, end):
+    """Charge that entered the filter (C1 and C2) between start and end."""
+    if start < t[0] or end > t[-1] or end <= start:
+        raise ValueError(f"a charge from {start * 1e9:.3f} to {end * 1e9:.3f} ns outside the run "
+                         f"({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns)")
+    return (c1 * (np.interp(end, t, v_c1) - np.interp(start, t, v_c1))
+            + c2 * (np.interp(end, t, v_vctrl) - np.interp(start, t, v_vctrl)))
+
+
+def step_sign(charge, step, kvco_sign, min_step=MIN_ERROR, min_charge=MIN_CHARGE):
+    """1 when the filter's charge opposes a phase step (s, VCO late positive), else -1.
+
+    A late oscillator needs a higher frequency, which is a charge of the
+    sign of its gain from vctrl.
+    """
+    if abs(step) < min_step:
+        raise ValueError(f"a step of {step * 1e12:.3f} ps is too small to judge the sign")
+    if abs(charge) < min_charge:
+        raise ValueError(f"filter charge {charge:.3g} C is too small to judge the sign")
+    return 1 if np.sign(charge) * kvco_sign == np.sign(step) else -1
+
+
+def mean_between(t, v, start, end):
+    """v's time average from start to end (trapezoids, ends interpolated)."""
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.interp(times, t, v)
+    return np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (end - start)
+
+
+def tank_offset(t_sample, error, t, vctrl, vctrl_start, kvco, harmonic):
+    """Tank frequency at vctrl_start less harmonic over the sampling period (Hz), from the run's own periods.
+
+    Each period's cycles take the sampling period plus the change of the
+    phase error (s, VCO late positive); vctrl's mean over the same cycles,
+    through kvco, takes out what the loop itself has moved.
+    """
+    t_sample, error = np.asarray(t_sample), np.asarray(error)
+    if len(t_sample) < 2 or len(error) != len(t_sample):
+        raise ValueError(f"{len(t_sample)} sampling instants and {len(error)} errors: at least 2 pairs needed")
+    if kvco == 0:
+        raise ValueError("a Kvco of 0 cannot take out the loop's own control")
+    crossings_at = t_sample + error
+    if crossings_at[0] < t[0] or crossings_at[-1] > t[-1]:
+        raise ValueError("the tank crossings lie outside the run")
+    offsets = []
+    for k in range(len(t_sample) - 1):
+        sampling = t_sample[k + 1] - t_sample[k]
+        frequency = harmonic / (crossings_at[k + 1] - crossings_at[k])
+        control = mean_between(t, vctrl, crossings_at[k], crossings_at[k + 1])
+        offsets.append(frequency - harmonic / sampling - kvco * (control - vctrl_start))
+    return float(np.mean(offsets))
+
+
 def read_trajectory(path):
     """Times (s) and phase errors (rad) of a model step file: 'time_ns error_rad' a line."""
     path = Path(path)
@@ -231,9 +318,12 @@ def read_trajectory(path):
     return np.array(times), np.array(errors)
 
 
-def from_step(error, step):
-    """The error from the first period that shows the step on, as a displacement from its final value."""
-    displacement = error - last(error, LAST, "periods").mean()
+def from_step(error, step, final=None):
+    """The error from the first period that shows the step on, as a displacement from its final value.
+
+    The final value is the mean of the last periods unless given.
+    """
+    displacement = error - (last(error, LAST, "periods").mean() if final is None else final)
     shown = np.flatnonzero(np.abs(displacement) >= abs(step) / 2)
     if len(shown) == 0:
         raise ValueError(f"no period shows the step of {step:.4g} rad")

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// scenarios.sv  cold lock, relock and phase step
+// scenarios.sv  cold lock, relock, phase step and settling start
 // ----------------------------------------------------------------------------
 
 `timescale 1ns/1ps
@@ -20,6 +20,13 @@ module model_scenarios;
   string defaults_path, params_path, step_path, trace_path;
   real   step_rad, step_dv = 0.0, t_start, t_lock, cold_us, standby_us, mode_ab_us, mode_ba_us;
   int    step_file, trace_file = 0;
+
+  // settling start; a negative vctrl or C1 is left where the preset leaves it
+  localparam real PI = 3.14159265358979;
+  string settle_path;
+  int    settle_file, settle_band, settle_tail, settle_periods;
+  real   step_df = 0.0, settle_vctrl, settle_c1, settle_phase, settle_error_mhz, settle_kick, lock_error;
+  real   edge_time, cycles_then, cycles_wanted;
 
   pesspll_model dut (.*);
 
@@ -99,6 +106,7 @@ module model_scenarios;
     if ($value$plusargs("step=%f", step_rad)) begin
       if (!$value$plusargs("stepfile=%s", step_path)) $fatal(1, "model: +step needs +stepfile=FILE");
       if (!$value$plusargs("step_dv=%f", step_dv)) step_dv = 0.0;
+      if (!$value$plusargs("step_df=%f", step_df)) step_df = 0.0;
       step_file = $fopen(step_path, "w");
       if (step_file == 0) $fatal(1, "model: cannot write %s", step_path);
       // the reference advances by step_rad of VCO phase from its next edge
@@ -112,6 +120,8 @@ module model_scenarios;
           #(1000.0 / dut.model_params.fref_mhz + ref_shift_ns);
           dut.u_lpf.vctrl = dut.u_lpf.vctrl + step_dv;
           dut.u_lpf.v_c1  = dut.u_lpf.v_c1 + step_dv;
+          // +step_df=MHz: the oscillator off by that much from the step on
+          kick_mhz        = step_df;
         end
       join_none
       repeat (600) begin
@@ -120,6 +130,74 @@ module model_scenarios;
         $fdisplay(step_file, "%0.3f %0.6f", $realtime - t_start, dut.error_rad);
       end
       $fclose(step_file);
+      kick_mhz = 0.0;
+    end
+
+    // Settling start (+settlefile=FILE): the logic leaves preset in mode A
+    // with the given band and tail codes, vctrl and C1, the phase error
+    // displaced by settle_phase (rad, VCO ahead positive) from where the
+    // model holds, and the oscillator settle_error_mhz from 32 fref; the
+    // error is written once a period from the first reference edge on.
+    if ($value$plusargs("settlefile=%s", settle_path)) begin
+      if (!($value$plusargs("settle_band=%d", settle_band) && $value$plusargs("settle_tail=%d", settle_tail)
+            && $value$plusargs("settle_phase=%f", settle_phase)
+            && $value$plusargs("settle_error_mhz=%f", settle_error_mhz)))
+        $fatal(1, "model: +settlefile needs +settle_band, _tail, _phase and _error_mhz");
+      // vctrl and C1 default to where the preset leaves them
+      if (!$value$plusargs("settle_vctrl=%f", settle_vctrl)) settle_vctrl = -1.0;
+      if (!$value$plusargs("settle_c1=%f", settle_c1)) settle_c1 = -1.0;
+      if (!$value$plusargs("settle_periods=%d", settle_periods)) settle_periods = 600;
+      settle_file = $fopen(settle_path, "w");
+      if (settle_file == 0) $fatal(1, "model: cannot write %s", settle_path);
+
+      // where the model holds in lock
+      #2000.0;
+      if (!lock) $fatal(1, "model: not in lock before the settling start");
+      lock_error = 0.0;
+      repeat (20) begin
+        @(posedge dut.ref200);
+        #0.1;
+        lock_error = lock_error + dut.error_rad / 20.0;
+      end
+
+      // standby, the codes replaced, standby exit
+      apb_write(4'h0, 8'h0e);
+      wait (!dut.en);
+      dut.u_ctrl.u_sequencer.band_code[0] = 6'(settle_band);
+      dut.u_ctrl.u_sequencer.tail_code[0] = 5'(settle_tail);
+      #1000.0;
+      apb_write(4'h0, 8'h0c);
+
+      // at preset's release: vctrl, C1 and the frequency error
+      @(negedge dut.preset);
+      t_start         = $realtime;
+      if (settle_vctrl >= 0.0) dut.u_lpf.vctrl = settle_vctrl;
+      if (settle_c1 >= 0.0) dut.u_lpf.v_c1 = settle_c1;
+      #0.12;
+      settle_kick = settle_error_mhz - (1000.0 * dut.freq_ghz - 32.0 * dut.model_params.fref_mhz);
+      kick_mhz    = settle_kick;
+
+      // the phase, placed just before the next reference edge: the nearest
+      // cycle count that gives the wanted error there
+      edge_time = dut.u_refbuf.next_rise;
+      while (edge_time < $realtime + 0.2) edge_time = edge_time + 1000.0 / dut.model_params.fref_mhz;
+      #(edge_time - $realtime - 0.01);
+      cycles_then   = dut.u_vco.phase + dut.freq_ghz * (edge_time - dut.u_vco.t_update);
+      cycles_wanted = (lock_error + settle_phase + dut.model_params.sampler_offset_rad) / (2.0 * PI);
+      cycles_wanted = $floor(cycles_then) + cycles_wanted - $floor(cycles_wanted);
+      if (cycles_wanted - cycles_then > 0.5) cycles_wanted = cycles_wanted - 1.0;
+      if (cycles_wanted - cycles_then < -0.5) cycles_wanted = cycles_wanted + 1.0;
+      dut.u_vco.phase = dut.u_vco.phase + (cycles_wanted - cycles_then);
+      $display("model: settling start, band %0d, tail %0d, kick %0.3f MHz, lock error %0.4f rad",
+               settle_band, settle_tail, settle_kick, lock_error);
+
+      repeat (settle_periods) begin
+        @(posedge dut.ref200);
+        #0.1;
+        $fdisplay(settle_file, "%0.3f %0.6f", $realtime - t_start, dut.error_rad);
+      end
+      $fclose(settle_file);
+      kick_mhz = 0.0;
     end
 
     #1000.0;

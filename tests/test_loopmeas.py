@@ -626,3 +626,118 @@ def test_figures_judge_the_displacement_from_an_offset_lock_point(sign):
     assert results["phase_final_ps"] == pytest.approx(-20.0, abs=0.05)
     assert results["phase_start_ps"] == pytest.approx(sign * 8 * np.exp(-0.25), abs=0.1)
     assert results["correction_sign"] == 1
+
+
+# ----------------------------------------------------------------------------
+# In-lock run: count from the tank's crossings, sign against the step, tank offset
+# ----------------------------------------------------------------------------
+def tank_grid(frequency, first, span=100 * NS):
+    """Falling tank crossings from first on, frequency apart."""
+    return first + np.arange(int(span * frequency)) / frequency
+
+
+@pytest.mark.parametrize("harmonic, expected", [(32, 320), (31, 310), (33, 330)])
+def test_cycle_count_tells_the_harmonics_apart(harmonic, expected):
+    instants = sample_instants(11)
+    crossings = tank_grid(harmonic * FREF, instants[0] - 20 * NS + 3 * PS)
+    assert loopmeas.cycle_count(instants, crossings) == expected
+    assert loopmeas.crossing_count_error(instants, crossings, 32) == abs(expected - 320)
+
+
+def test_cycle_count_one_harmonic_off_fails_the_row():
+    instants = sample_instants(11)
+    crossings = tank_grid(31 * FREF, instants[0] - 20 * NS)
+    assert loopmeas.crossing_count_error(instants, crossings, 32) == 10
+
+
+@pytest.mark.parametrize("drift", [+8 * PS, -8 * PS])
+def test_cycle_count_keeps_a_phase_that_crosses_zero(drift):
+    # the error runs from -drift/2 to +drift/2 over the window: a bare count
+    # of crossings between the instants would add or drop one
+    instants = sample_instants(11)
+    frequency = 32 * FREF * (1 - drift / (10 * TREF))
+    crossings = instants[0] - drift / 2 + np.arange(-100, 400) / frequency
+    assert loopmeas.cycle_count(instants, crossings) == 320
+
+
+def test_cycle_count_of_a_stopped_tank_fails():
+    instants = sample_instants(11)
+    crossings = tank_grid(32 * FREF, instants[0] - 20 * NS)
+    stopped = crossings[(crossings < instants[0] + 20 * NS) | (crossings > instants[0] + 22 * NS)]
+    with pytest.raises(ValueError, match="misses a crossing"):
+        loopmeas.cycle_count(instants, stopped)
+    with pytest.raises(ValueError, match="within half a cycle"):
+        loopmeas.cycle_count(instants, crossings[crossings < instants[0] + 40 * NS])
+    with pytest.raises(ValueError, match="sampling instants"):
+        loopmeas.cycle_count(instants[:8], crossings)
+
+
+def test_filter_charge_known_answer():
+    t = np.linspace(0, 60 * NS, 601)
+    v_c1 = 0.6 + 1e-3 * t / NS          # 1 mV a ns
+    v_vctrl = 0.6 + 2e-3 * t / NS
+    charge = loopmeas.filter_charge(t, v_c1, v_vctrl, 20e-12, 0.5e-12, 5 * NS, 55 * NS)
+    assert charge == pytest.approx(20e-12 * 50e-3 + 0.5e-12 * 100e-3, rel=1e-9)
+    with pytest.raises(ValueError, match="outside the run"):
+        loopmeas.filter_charge(t, v_c1, v_vctrl, 20e-12, 0.5e-12, 5 * NS, 65 * NS)
+
+
+@pytest.mark.parametrize("charge, step, kvco_sign, expected", [
+    (+1e-15, +5 * PS, 1, 1),     # late oscillator, charge raises vctrl: corrects
+    (-1e-15, +5 * PS, 1, -1),
+    (-1e-15, -5 * PS, 1, 1),
+    (+1e-15, -5 * PS, 1, -1),
+    (-1e-15, +5 * PS, -1, 1),    # falling gain: the opposite charge corrects
+    (+1e-15, +5 * PS, -1, -1),
+])
+def test_step_sign_both_ways(charge, step, kvco_sign, expected):
+    assert loopmeas.step_sign(charge, step, kvco_sign) == expected
+
+
+@pytest.mark.parametrize("charge, step, message", [
+    (1e-15, 0.1 * PS, "too small to judge"),
+    (1e-19, 5 * PS, "too small to judge"),
+])
+def test_step_sign_refuses_what_it_cannot_judge(charge, step, message):
+    with pytest.raises(ValueError, match=message):
+        loopmeas.step_sign(charge, step, 1)
+
+
+def test_mean_between_known_answer():
+    t = np.linspace(0, 10 * NS, 11)
+    assert loopmeas.mean_between(t, t / NS, 2.5 * NS, 7.5 * NS) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("offset", [+1.5e6, -0.7e6])
+def test_tank_offset_known_answer(offset):
+    # the tank runs offset + kvco (vctrl - 0.6) from 32 fref while vctrl ramps
+    kvco = 75e6
+    t = np.linspace(0, 60 * NS, 60001)
+    vctrl = 0.6 + 0.02 * np.sin(2 * np.pi * t / (200 * NS))
+    frequency = 32 * FREF + offset + kvco * (vctrl - 0.6)
+    cycles = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(t))))
+    instants = sample_instants(11)
+    # each instant's error: the crossing (whole cycle) nearest it, less the instant
+    crossing_times = np.interp(np.arange(int(cycles[-1])) + 0.25, cycles, t)
+    error = loopmeas.phase_errors(instants, crossing_times, 1 / (32 * FREF))
+    found = loopmeas.tank_offset(instants, error, t, vctrl, 0.6, kvco, 32)
+    assert found == pytest.approx(offset, abs=0.02e6)
+    # a factor of two in Kvco is seen
+    assert abs(loopmeas.tank_offset(instants, error, t, vctrl, 0.6, 2 * kvco, 32) - offset) > 0.1e6
+
+
+def test_tank_offset_refuses_bad_input():
+    t = np.linspace(0, 60 * NS, 601)
+    with pytest.raises(ValueError, match="at least 2 pairs"):
+        loopmeas.tank_offset(sample_instants(1), np.zeros(1), t, t, 0.6, 75e6, 32)
+    with pytest.raises(ValueError, match="Kvco of 0"):
+        loopmeas.tank_offset(sample_instants(3), np.zeros(3), t, t, 0.6, 0, 32)
+    with pytest.raises(ValueError, match="outside the run"):
+        loopmeas.tank_offset(sample_instants(20), np.zeros(20), t, t, 0.6, 75e6, 32)
+
+
+def test_from_step_with_a_given_final_value():
+    error = np.concatenate((np.zeros(3), 0.5 * np.exp(-np.arange(40) / 5)))
+    moved = loopmeas.from_step(error + 0.1, 0.5, final=0.1)
+    assert moved[0] == pytest.approx(0.5)
+    assert len(moved) == 40
