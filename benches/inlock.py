@@ -11,10 +11,16 @@ the run folder and runs it there, so that the last run can be repeated by
 hand from that folder.
 
 A short placing run first gives refbuf's delay from the reference edge to
-the sampling instant and the tank's crossings from its start; the run
-proper then places its first sampling instant STEP_RAD late of the held
-phase. The count comes from the tank's crossings over the ten cycles, the
-sign from the filter's charge over them against the step.
+the sampling instant, the tank's crossings from its start and its
+frequency. The behavioural oscillator of the settling run may leave the
+transistor tank some MHz off at that run's vctrl, so a start error over
+CORRECT_HZ moves vctrl and C1 by it over Kvco and a second placing run
+repeats at the new voltage. The run proper then places its first sampling
+instant STEP_RAD late of the held phase. The count comes from the tank's
+crossings over the ten cycles, the sign from the filter's charge over them
+against the step. What frequency error is left is measured over the run
+itself and given to the model as well, so that the comparison holds the
+same start.
 """
 import math
 import re
@@ -42,7 +48,9 @@ PERIODS     = 10            # reference cycles judged
 STEP_RAD    = 0.5           # phase step at the first sampling instant, VCO late
 LEAD        = 1.5e-9        # the placing run's first reference edge
 PLACE_NS    = 5             # the placing run: past its first sampling instant
-FIT_FROM    = 1e-9          # tank crossings fitted from here in the placing run
+FIT_FROM    = 2e-9          # tank crossings fitted from here in the placing run
+PLACINGS    = 2             # placing runs at most: the second after a vctrl correction
+CORRECT_HZ  = 0.5e6         # a start error above this moves vctrl and C1
 TAIL        = 0.5e-9        # run on after the last judged instant
 STEP_PS     = 3             # largest time step: about 50 a VCO cycle
 REPORT_NS   = 10            # progress on stderr
@@ -100,7 +108,8 @@ def simulate(setup, name, state, ref_delay, stop):
     report(f"{name}: {stop * 1e9:.2f} ns from the reference delay {ref_delay * 1e9:.4f} ns")
     started = time.time()
     with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", str(DECK)], cwd=folder, stdout=subprocess.PIPE,
+        # line-buffered, or the progress lines arrive only at the end
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", str(DECK)], cwd=folder, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True)
         for line in process.stdout:
             log.write(line)
@@ -163,7 +172,8 @@ def figures_of(setup, state, data, samples, tank):
     if len(samples) < PERIODS + 1:
         raise ValueError(f"{len(samples)} sampling instants in the run, {PERIODS + 1} needed")
     instants = samples[:PERIODS + 1]
-    error = meas.phase_errors(instants, tank, 1 / TARGET)
+    # a phase that slips past half a cycle is followed, not wrapped
+    error = np.unwrap(2 * math.pi * TARGET * meas.phase_errors(instants, tank, 1 / TARGET)) / (2 * math.pi * TARGET)
     start, end = instants[0], instants[-1]
     held = state["held_phase_s"]
     step = error[0] - held
@@ -211,13 +221,26 @@ def run(setup, state):
         raise ValueError(f"the in-lock state lacks {', '.join(missing)}")
     began = time.time()
 
-    # placing run
-    place_s = simulate(setup, "inlock_place", state, LEAD, PLACE_NS * 1e-9)
-    _, samples, tank = edges(setup, Path(setup["dir"]) / "inlock_place.txt")
-    wanted = state["held_phase_s"] + STEP_RAD / (2 * math.pi * TARGET)
-    delay, instant, cycle = placement(samples, tank, LEAD, wanted)
-    report(f"refbuf delay {(samples[0] - LEAD) * 1e9:.4f} ns, tank {1 / cycle / 1e9:.5f} GHz at vctrl "
-           f"{state['vctrl_v']:.4f} V; first instant at {instant * 1e9:.4f} ns, {wanted * 1e12:+.3f} ps "
+    # placing runs: refbuf's delay, the tank's crossings and its frequency at
+    # the start; a start error over CORRECT_HZ moves vctrl and C1 by Kvco
+    state = dict(state)
+    place_s = 0.0
+    for attempt in range(1, PLACINGS + 1):
+        place_s += simulate(setup, "inlock_place", state, LEAD, PLACE_NS * 1e-9)
+        _, samples, tank = edges(setup, Path(setup["dir"]) / "inlock_place.txt")
+        wanted = state["held_phase_s"] + STEP_RAD / (2 * math.pi * TARGET)
+        delay, instant, cycle = placement(samples, tank, LEAD, wanted)
+        start_error = 1 / cycle - TARGET
+        report(f"placing run {attempt}: refbuf delay {(samples[0] - LEAD) * 1e9:.4f} ns, tank "
+               f"{start_error / 1e6:+.3f} MHz off at vctrl {state['vctrl_v']:.4f} V")
+        if attempt == 1:
+            first_error = start_error
+        if abs(start_error) < CORRECT_HZ or attempt == PLACINGS:
+            break
+        shift = -start_error / state["kvco_hz_v"]
+        state["vctrl_v"] += shift
+        state["c1_v"] += shift
+    report(f"first instant at {instant * 1e9:.4f} ns, {wanted * 1e12:+.3f} ps "
            f"({state['held_phase_s'] * 1e12:+.3f} ps held and a {STEP_RAD} rad step)")
 
     # the run proper
@@ -229,7 +252,8 @@ def run(setup, state):
     for problem in problems:
         print(f"inlock: not measured, {problem}", file=sys.stderr)
 
-    results.update({"inlock_place_s": place_s, "inlock_run_s": run_s, "inlock_s_per_ns": run_s / (stop * 1e9),
+    results.update({"inlock_vctrl_v": state["vctrl_v"], "inlock_start_error_mhz": first_error / 1e6,
+                    "inlock_placed_error_mhz": start_error / 1e6, "inlock_place_s": place_s, "inlock_run_s": run_s, "inlock_s_per_ns": run_s / (stop * 1e9),
                     "inlock_wall_s": time.time() - began})
     report(f"step {results['inlock_step_ps']:+.3f} ps at the first instant, tank "
            f"{results.get('inlock_freq_error_mhz', math.nan):+.3f} MHz off at vctrl {state['vctrl_v']:.4f} V, "

@@ -271,15 +271,17 @@ def tank_offset(t_sample, error, t, vctrl, vctrl_start, kvco, harmonic):
     """Tank frequency at vctrl_start less harmonic over the sampling period (Hz), from the run's own periods.
 
     Each period's cycles take the sampling period plus the change of the
-    phase error (s, VCO late positive); vctrl's mean over the same cycles,
-    through kvco, takes out what the loop itself has moved.
+    phase error (s, VCO late positive), unwrapped; vctrl's mean over the same
+    cycles, through kvco, takes out what the loop itself has moved.
     """
     t_sample, error = np.asarray(t_sample), np.asarray(error)
     if len(t_sample) < 2 or len(error) != len(t_sample):
         raise ValueError(f"{len(t_sample)} sampling instants and {len(error)} errors: at least 2 pairs needed")
     if kvco == 0:
         raise ValueError("a Kvco of 0 cannot take out the loop's own control")
-    crossings_at = t_sample + error
+    # a phase that slips past half a cycle is followed, not wrapped
+    cycle = np.mean(np.diff(t_sample)) / harmonic
+    crossings_at = t_sample + np.unwrap(2 * np.pi * error / cycle) * cycle / (2 * np.pi)
     if crossings_at[0] < t[0] or crossings_at[-1] > t[-1]:
         raise ValueError("the tank crossings lie outside the run")
     offsets = []

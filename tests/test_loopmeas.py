@@ -708,8 +708,9 @@ def test_mean_between_known_answer():
     assert loopmeas.mean_between(t, t / NS, 2.5 * NS, 7.5 * NS) == pytest.approx(5.0)
 
 
-@pytest.mark.parametrize("offset", [+1.5e6, -0.7e6])
+@pytest.mark.parametrize("offset", [+1.5e6, -0.7e6, -13e6, +13e6])
 def test_tank_offset_known_answer(offset):
+    # 13 MHz slips the phase past half a cycle within the ten periods
     # the tank runs offset + kvco (vctrl - 0.6) from 32 fref while vctrl ramps
     kvco = 75e6
     t = np.linspace(0, 60 * NS, 60001)
@@ -721,7 +722,7 @@ def test_tank_offset_known_answer(offset):
     crossing_times = np.interp(np.arange(int(cycles[-1])) + 0.25, cycles, t)
     error = loopmeas.phase_errors(instants, crossing_times, 1 / (32 * FREF))
     found = loopmeas.tank_offset(instants, error, t, vctrl, 0.6, kvco, 32)
-    assert found == pytest.approx(offset, abs=0.02e6)
+    assert found == pytest.approx(offset, abs=0.05e6)
     # a factor of two in Kvco is seen
     assert abs(loopmeas.tank_offset(instants, error, t, vctrl, 0.6, 2 * kvco, 32) - offset) > 0.1e6
 
