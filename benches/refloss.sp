@@ -7,7 +7,7 @@
 * the stop, to 1.5 us each crossing of vdd/2 at any output counts as an edge.
 * Prints edges, the total over both runs and all outputs, and as
 * settling_edges the crossings before 500 ns, the running reference's own
-* included.
+* included; both only when every output of both runs was counted.
 * ----------------------------------------------------------------------------
 * signoff supplies the corner, refbuf and the wire loads:
 *   signoff sim signoff/pesspll.toml refloss --corner tt
@@ -38,31 +38,49 @@ Cref200  ref200 0   10f
 .control
 let total = 0
 let settling = 0
+let counted = 0
 foreach level 0 1
   alterparam stop = $level
   reset
   tran 100p 1.5u 0 100p
+
+  * run check: the run reached its end and its reference is held at this
+  * run's level, so a failed run or a plot left from the other run counts nothing
+  let run_ok = 0
   let half = mean(v(vdd))/2
   let time = v(time)
   let points = length(time)
+  let reference = v(wave)
+  let run_ok = (time[points-1] gt 1.499u) & (abs(reference[points-1] - 2*half*$level) lt 1m)
   let after = time[1,points-1]
   let late = after gt 500n
+
+  * an edge is a change of side of vdd/2 between two time points
   * 'eq' is an operator in ngspice's expressions, so the net is equalize
   foreach node clk_s clk_sb equalize pgate ref200
-    let wave = v($node) - half
-    let before = wave[0,points-2]
-    let now = wave[1,points-1]
-    let product = before*now
-    let crossed = product lt 0
-    let counted = crossed*late
-    let count = mean(counted)*length(counted)
-    let early = mean(crossed)*length(crossed) - count
-    echo "refloss.{$node}.stop{$level} = $&count"
-    let total = total + count
-    let settling = settling + early
+    let count = -1
+    let early = -1
+    let high = v($node) ge half
+    let before = high[0,points-2]
+    let now = high[1,points-1]
+    let crossed = abs(now - before)
+    let count = floor(mean(crossed*late)*length(crossed) + 0.5)
+    let early = floor(mean(crossed)*length(crossed) + 0.5) - count
+    if run_ok & (count ge 0) & (early ge 0)
+      echo "refloss.{$node}.stop{$level} = $&count"
+      let total = total + count
+      let settling = settling + early
+      let counted = counted + 1
+    end
   end
 end
-echo "settling_edges = $&settling"
-echo "edges = $&total"
+
+* figures only when all ten outputs were counted
+if counted = 10
+  echo "settling_edges = $&settling"
+  echo "edges = $&total"
+else
+  echo "refloss: $&counted of 10 outputs counted; no figure"
+end
 .endc
 .end

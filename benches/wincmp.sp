@@ -8,7 +8,9 @@
 * (0.2 ps a period) then runs from 8 ps before that point to 8 ps after it.
 * Each decision of settled is read before the next sampling instant, beside
 * the phase error of that sample (positive: the tank's crossing is late) and
-* the held voltage. Errors are printed from the zero-held point.
+* the held voltage. The deck prints both sweeps as tables; the window and the
+* decision counts come from benches/wincmpmeas.py, which measures errors
+* from the zero-held point and prints no figure without one.
 * ----------------------------------------------------------------------------
 * signoff supplies the corner and the cells:
 *   signoff sim signoff/pesspll.toml wincmp --corner tt
@@ -84,7 +86,17 @@ while k le coarse
   let k = k + 1
 end
 
-* zero of the held voltage between two coarse samples
+* coarse table for the measurement script
+let k = 1
+while k le coarse
+  let error_k = error_coarse[k-1]
+  let held_k = held_coarse[k-1]
+  echo "wincmp_coarse $&k $&error_k $&held_k"
+  let k = k + 1
+end
+
+* zero of the held voltage between two coarse samples, where the fine sweep
+* is placed; the measurement script finds it again from the table
 let found = 0
 let zero = 0
 let k = 3
@@ -96,138 +108,45 @@ while k lt coarse
   end
   let k = k + 1
 end
-if found = 0
+let start_fine = $start_coarse + (zero - 8e-12) - error_coarse[0]
+set found = "$&found"
+set start_fine = "$&start_fine"
+
+* no lock point: no fine sweep, so the script finds no table and prints no
+* figure
+if $found = 0
   echo "wincmp: the held voltage does not cross zero over the coarse sweep"
 end
 
 * --- fine sweep: 0.2 ps a period from 8 ps before the zero
-let start_fine = $start_coarse + (zero - 8e-12) - error_coarse[0]
-set zero = "$&zero"
-set found = "$&found"
-alterparam fvco = 6.399744g
-alterparam crossing = $&start_fine
-reset
-tran 1p 410n 0 4p
-let half      = mean(v(vdd))/2
-let tank      = v(outp) - v(outn)
-let held      = v(vsp) - v(vsn)
-let common    = (v(vsp) + v(vsn))/2
-let decisions = 80
-let error     = vector(decisions)
-let voltage   = vector(decisions)
-let state     = vector(decisions)
-let level     = vector(decisions)
+if $found = 1
+  alterparam fvco = 6.399744g
+  alterparam crossing = $start_fine
+  reset
+  tran 1p 410n 0 4p
+  let half      = mean(v(vdd))/2
+  let tank      = v(outp) - v(outn)
+  let held      = v(vsp) - v(vsn)
+  let common    = (v(vsp) + v(vsn))/2
+  let decisions = 80
+  echo "wincmp_half $&half"
 
-* each sample: phase error as one trig-targ difference (an absolute meas
-* time keeps seven digits), held voltage after the hold, settled before
-* the next sample
-let k = 1
-while k le decisions
-  meas tran sample when v(clk_s)=$&half fall=$&k
-  let from = sample - 78p
-  let hold = sample + 150p
-  let read = sample + 4.5n
-  meas tran late trig v(clk_s) val=$&half fall=$&k targ tank val=0 fall=1 td=$&from
-  meas tran vh find held at=$&hold
-  meas tran vc find common at=$&hold
-  meas tran vs find v(settled) at=$&read
-  let error[k-1]   = (late - $zero)*1e12
-  let voltage[k-1] = vh*1e3
-  let level[k-1]   = vc
-  let state[k-1]   = vs gt half
-  let k = k + 1
-end
-
-* window edges: settled must rise once and fall once
-let rises = 0
-let falls = 0
-let edge_low = 0
-let edge_high = 0
-let edge_low_mv = 0
-let edge_high_mv = 0
-let k = 1
-while k lt decisions
-  if state[k] & (state[k-1] = 0)
-    let rises = rises + 1
-    let edge_low = (error[k] + error[k-1])/2
-    let edge_low_mv = (voltage[k] + voltage[k-1])/2
+  * each sample: phase error as one trig-targ difference (an absolute meas
+  * time keeps seven digits), held voltage and common mode after the hold,
+  * settled before the next sample
+  let k = 1
+  while k le decisions
+    meas tran sample when v(clk_s)=$&half fall=$&k
+    let from = sample - 78p
+    let hold = sample + 150p
+    let read = sample + 4.5n
+    meas tran late trig v(clk_s) val=$&half fall=$&k targ tank val=0 fall=1 td=$&from
+    meas tran vh find held at=$&hold
+    meas tran vc find common at=$&hold
+    meas tran vs find v(settled) at=$&read
+    echo "wincmp_fine $&k $&late $&vh $&vc $&vs"
+    let k = k + 1
   end
-  if (state[k] = 0) & state[k-1]
-    let falls = falls + 1
-    let edge_high = (error[k] + error[k-1])/2
-    let edge_high_mv = (voltage[k] + voltage[k-1])/2
-  end
-  let k = k + 1
 end
-
-* decisions against the windows: high outside 3 ps, low inside 1 ps
-let false_settled = 0
-let missed_settled = 0
-let k = 0
-while k lt decisions
-  if state[k] & (abs(error[k]) gt 3)
-    let false_settled = false_settled + 1
-  end
-  if (state[k] = 0) & (abs(error[k]) lt 1)
-    let missed_settled = missed_settled + 1
-  end
-  let k = k + 1
-end
-
-* sampler gain about the zero-held point, from the samples within 2 ps
-let sum_xy = 0
-let sum_xx = 0
-let k = 0
-while k lt decisions
-  if abs(error[k]) lt 2
-    let radians = error[k]*1e-12*2*pi*6.4e9
-    let sum_xy = sum_xy + radians*voltage[k]*1e-3
-    let sum_xx = sum_xx + radians*radians
-  end
-  let k = k + 1
-end
-let gain_v_rad = sum_xy/sum_xx
-
-echo "decision  error_ps  held_mv  settled"
-let k = 0
-while k lt decisions
-  let e = error[k]
-  let h = voltage[k]
-  let s = state[k]
-  echo "$&k  $&e  $&h  $&s"
-  let k = k + 1
-end
-
-let window_low_ps  = -edge_low
-let window_high_ps = edge_high
-let window_ps      = max(window_low_ps, window_high_ps)
-let window_min_ps  = min(window_low_ps, window_high_ps)
-let window_low_mv  = -edge_low_mv
-let window_high_mv = edge_high_mv
-let hold_cm_v      = mean(level)
-let zero_ps        = $zero*1e12
-let first_ps       = error[0]
-let last_ps        = error[decisions-1]
-echo "zero_held_error_ps = $&zero_ps"
-echo "rises = $&rises"
-echo "falls = $&falls"
-echo "first_error_ps = $&first_ps"
-echo "last_error_ps = $&last_ps"
-echo "hold_cm_v = $&hold_cm_v"
-echo "sampler_gain_v_rad = $&gain_v_rad"
-* the window is printed only when the held voltage crossed zero and settled
-* rose once and fell once
-if ($found = 1) & (rises = 1) & (falls = 1)
-  echo "window_low_mv = $&window_low_mv"
-  echo "window_high_mv = $&window_high_mv"
-  echo "window_low_ps = $&window_low_ps"
-  echo "window_high_ps = $&window_high_ps"
-  echo "window_ps = $&window_ps"
-  echo "window_min_ps = $&window_min_ps"
-else
-  echo "wincmp: settled rose $&rises and fell $&falls times; no window"
-end
-echo "false_settled = $&false_settled"
-echo "missed_settled = $&missed_settled"
 .endc
 .end
