@@ -13,9 +13,10 @@ import sys
 from pathlib import Path
 
 COARSE       = 12          # coarse samples
-COARSE_STEP  = 4e-12       # s of phase error a coarse sample
+COARSE_STEP  = 4e-12       # s of phase error a coarse sample, nominal
 FINE         = 80          # fine decisions
-FINE_STEP    = 0.2e-12     # s of phase error a decision
+FINE_STEP    = 0.2e-12     # s of phase error a decision, nominal
+LONGEST_STEP = 10          # nominal steps; clk_s still moves in the first periods
 FIRST_PAIR   = 2           # the first two coarse samples fall in the blocks' start-up
 FALSE_PS     = 3           # settled may be high only within this error
 MISSED_PS    = 1           # and must be high within this one
@@ -61,7 +62,12 @@ def read_half(text):
 
 
 def checked(rows, key, count, step):
-    """The table's cells by column, with indexes 1 to count and errors step apart."""
+    """The table's cells by column, with indexes 1 to count and errors rising.
+
+    A measure that fails in ngspice keeps its last value, so a repeated error
+    is refused; refbuf's edges still settle in the first periods, so a step
+    may be several times the nominal one.
+    """
     if len(rows) != count:
         raise MeasureError(f"{key}: {len(rows)} rows where the sweep has {count}")
     if [index for index, _ in rows] != list(range(1, count + 1)):
@@ -70,9 +76,10 @@ def checked(rows, key, count, step):
     errors = columns[0]
     for index in range(1, count):
         moved = errors[index] - errors[index - 1]
-        if not 0.5 * step < moved < 1.5 * step:
+        if not 0 < moved < LONGEST_STEP * step:
             raise MeasureError(f"{key}: the error moves {moved * 1e12:.3f} ps from row {index} to "
-                               f"row {index + 1}, not {step * 1e12:.1f} ps (a failed measure?)")
+                               f"row {index + 1}, where it must rise by less than "
+                               f"{LONGEST_STEP * step * 1e12:.0f} ps (a failed measure?)")
     return columns
 
 

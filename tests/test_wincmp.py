@@ -24,7 +24,7 @@ def volts(error_ps):
 
 
 def write_log(path, low_ps=2.2, high_ps=2.0, coarse=12, fine=80, extra_high=(), extra_low=(),
-              cross=True, skip=None, repeat=None, fine_start_ps=-7.9, text=None):
+              cross=True, skip=None, repeat=None, jump=None, fine_start_ps=-7.9, text=None):
     """A log as the deck prints it: coarse sweep, decision level, fine sweep.
 
     Decisions fall on odd tenths of a ps, so no decision sits on a limit.
@@ -43,6 +43,8 @@ def write_log(path, low_ps=2.2, high_ps=2.0, coarse=12, fine=80, extra_high=(), 
         error_ps = fine_start_ps + 0.2 * index
         if repeat is not None and index == repeat:
             error_ps -= 0.2
+        if jump is not None and index == jump:
+            error_ps -= 1.0
         high = -low_ps < error_ps < high_ps
         if index in extra_high:
             high = True
@@ -166,6 +168,7 @@ def test_crossing_in_start_up_pair_is_no_lock_point(tmp_path):
     {"coarse": 11},                 # truncated coarse table
     {"skip": 40},                   # a row missing in the middle
     {"repeat": 30},                 # a failed measure kept the last value
+    {"jump": 30},                   # rows out of order
     {"fine_start_ps": -1.0},        # the fine sweep misses the window's early side
 ])
 def test_garbled_tables_fail(tmp_path, change):
