@@ -52,4 +52,5 @@ XM14  o    y    vdd  vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=1  as=0.68p   ad=0.
 Cw_ckp  ckp  vss  {cw_div2_ckp}
 Cw_ckn  ckn  vss  {cw_div2_ckn}
 Cw_o    o    vss  {cw_div2_o}
+Cw_ib   ib   vss  {cw_div2_ib}
 .ends div2

@@ -46,4 +46,5 @@ Cw_ip   ip   vss  {cw_divq_ip}
 Cw_in   in   vss  {cw_divq_in}
 Cw_qp   qp   vss  {cw_divq_qp}
 Cw_qn   qn   vss  {cw_divq_qn}
+Cw_ib   ib   vss  {cw_divq_ib}
 .ends divq

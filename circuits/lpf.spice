@@ -36,5 +36,6 @@ XMcp     c1       preset_n vmid     vdd  sg13_lv_pmos w=48u  l=0.13u ng=16 as=10
 * wires
 Cw_in    in       vss      {cw_lpf_in}
 Cw_c1    c1       vss      {cw_lpf_c1}
+Cw_vmid  vmid     vss      {cw_lpf_vmid}
 
 .ends lpf

@@ -128,5 +128,20 @@ Cw_s3p  s3p  vss  {cw_obuf_park}
 Cw_s3n  s3n  vss  {cw_obuf_park}
 Cw_s4p  s4p  vss  {cw_obuf_park}
 Cw_s4n  s4n  vss  {cw_obuf_park}
+Cw_ib   ib   vss  {cw_obuf_ib}
+Cw_nb   nb   vss  {cw_obuf_bias}
+Cw_pip  pip  vss  {cw_obuf_pre}
+Cw_pin  pin  vss  {cw_obuf_pre}
+Cw_pqp  pqp  vss  {cw_obuf_pre}
+Cw_pqn  pqn  vss  {cw_obuf_pre}
+Cw_gip  gip  vss  {cw_obuf_gate}
+Cw_gin  gin  vss  {cw_obuf_gate}
+Cw_gqp  gqp  vss  {cw_obuf_gate}
+Cw_gqn  gqn  vss  {cw_obuf_gate}
+Cw_s1p  s1p  vss  {cw_obuf_latch}
+Cw_s1n  s1n  vss  {cw_obuf_latch}
+Cw_s2p  s2p  vss  {cw_obuf_latch}
+Cw_s2n  s2n  vss  {cw_obuf_latch}
+Cw_pkb  parkb  vss  {cw_obuf_parkb}
 
 .ends obuf

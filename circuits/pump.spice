@@ -82,4 +82,5 @@ XMd3  out pg  d2  vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 
 * wire loads
 Cw_out  out vss {cw_pump_out}
+Cw_ib   ib  vss {cw_pump_ib}
 .ends pump

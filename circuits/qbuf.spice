@@ -29,4 +29,5 @@ Cw_oip  oip  vss  {cw_qbuf_oip}
 Cw_oin  oin  vss  {cw_qbuf_oin}
 Cw_oqp  oqp  vss  {cw_qbuf_oqp}
 Cw_oqn  oqn  vss  {cw_qbuf_oqn}
+Cw_ib   ib   vss  {cw_qbuf_ib}
 .ends qbuf

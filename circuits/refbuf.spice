@@ -109,6 +109,7 @@ XMe1p    eq_n     ref_p    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34
 XMe2p    eq_n     late_n   vdd     vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMen     eq       eq_n     vss     vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMep     eq       eq_n     vdd     vdd  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Cw_eq    eq       vss      {cw_refbuf_eq}
 
 * pgate: three-input nand with en, and inverter
 XMg1n    pgate_n  ref_n    g_mid1  vss  sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -119,5 +120,6 @@ XMg2p    pgate_n  late_n   vdd     vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34
 XMg3p    pgate_n  en       vdd     vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMgn     pgate    pgate_n  vss     vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMgp     pgate    pgate_n  vdd     vdd  sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Cw_pgate pgate    vss      {cw_refbuf_pgate}
 
 .ends refbuf

@@ -166,4 +166,5 @@ XMk5p k5 band5 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 Cw_outp outp vss {cw_vco_tank}
 Cw_outn outn vss {cw_vco_tank}
 Cw_tl   tl   vss {cw_vco_tail}
+Cw_ib   ib   vss {cw_vco_ib}
 .ends vco
