@@ -7,11 +7,14 @@ pesspll design review
 =======================
 
 The plan was reviewed twice before design work, by reading, and the first transistor loop was
-reviewed once more by running its blocks open and closed at tt, slow, fast and two crossings. Each
-finding below names the failing case, its severity, the fix taken in the design and the test or run
-that must show it fixed. The status column says what exists today; its figures come from the
-sign-off run of commit 403f2af (.ci/run in a clean clone), on the schematic, or from the model where the row is the model's. "Not built yet" means that the
-part or its test does not exist, and the item stands in signoff/pending.
+reviewed once more by running its blocks open and closed at tt, slow, fast and two crossings. The
+landed design was then reviewed by held-out runs of its blocks, logic and model, and the plan revised
+for those findings was reviewed once more by hand estimates. Each finding below names the failing
+case, its severity, the fix taken in the design and the test or run that must show it fixed. The
+status column says what exists today. In sections 1 to 3 its figures come from the sign-off run of
+commit 403f2af (.ci/run in a clean clone), on the schematic, or from the model where the row is the
+model's; sections 4 and 5 name their runs. "Not built yet" means that the part or its test does not
+exist, and the item stands in signoff/pending. Open means that the fix is not made.
 
 1. First review of the plan
 ===========================
@@ -187,3 +190,160 @@ The first loop on transistors was run open and closed at tt, slow, fast and the 
      - judge hold against a settled lock point; set ζ near 1.1 with the zero higher
      - the lock runs print their final drift; the model bench prints ζ, the slow pole and the bandwidth at every corner
      - met: the closed run extends until the lock point drifts under 0.2 ps (0.031, 0.158, 0.029 ps at 420 ns); ζ 1.24, 1.31, 1.17 and slow pole 233, 296, 179 ns at tt, slow, fast (model bench)
+
+4. Review of the logic, model and corners
+=========================================
+
+The landed design (commit 83dc71d) was reviewed by held-out runs: the oscillator at tt, fast, ss at 1.26 V and
+−40 °C and ff at 1.26 V and 105 °C; the divider chain and obuf at the tank's real amplitude from 5.6 to 7.0 GHz
+at tt and slow; the logic and its model in Icarus on eleven cases of its own bench's kind; yosys on the RTL;
+and the project's closed-loop magnitude code on second-order loops of known bandwidth and peaking. The table
+lists its findings. Status is that of the branch at this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - M1
+     - CI of commit 403f2af took 108 of the 120 minutes allowed on 8 cores and about 500 CPU-minutes; the loop bench ran 69 to 83 minutes a corner with several ngspice runs beside each bench
+     - critical
+     - the specification's two runs; never more ngspice at once than cores; no run that no row judges
+     - CI prints its wall time and CPU minutes, at most 40 and 200
+     - open: the two runs are not built and CI prints no CPU minutes (ci-time)
+   * - M2
+     - The lock rows start 0.3 rad from the phase that a closed probe holds, so settle reads 179 to 184 ns where about 1 µs is expected from vmid; model_agreement starts 20 ns into the run (37.9, 88.2, 34.7 % from the start)
+     - major
+     - the two runs, the model repeating each run's own start and step with the run's codes
+     - lock rows named by their runs; lock_count and lock_sign from ten in-lock cycles; model_agreement from an in-lock phase step
+     - open (loop-honest-start)
+   * - M3
+     - The osc bench reads pkdet 6 ns into each calibration run, before the gate bias has recovered from the start, and takes the conduction angle on one device (327° against 231° on the other)
+     - major
+     - a balanced start, decisions after the logic's own wait of 60 ns a step, both devices
+     - osc rows at ss, 1.26 V, −40 °C; a unit test with unequal devices
+     - open: the osc bench still decides at 6 ns and measures one device
+   * - M4
+     - ib_vco is 85 % PTAT, so tail codes 8 to 24 (1.31 : 1) cannot span 1.62 : 1; at fast code 8 already exceeds the trip, at ff, 1.26 V, 105 °C it gives 1.562 V drain to bulk, at ss cold code 24 never trips; pkdet's mismatch (about 17 mV rms) dwarfs the 4 mV margin
+     - critical
+     - a temperature-flat tail reference, codes spanning process with margin, a binary search from either side, pkdet sized for mismatch
+     - osc rows at every corner and crossing; calibrated amplitude against its target; 20-sample run of pkdet's trip
+     - open: the calibration fails at ss, 1.26 V, −40 °C (tuning_low_slow_cold and the rows beside it, vco-tail-start-code)
+   * - M5
+     - Settled, the pair conducts 265° at tt and 247° at fast, 237° at tail code 31; the 48 µm pair needs about 0.5 V of gate swing, and a third of the tank's loss is outside the coil
+     - major
+     - centre tap below vdd for about 0.45 V a side, a feedback gate bias, less loss outside the coil
+     - osc.conduction_deg at most 150° at every corner and crossing, as a row; oscillator_stress; start-up at every corner
+     - open: conduction 251 to 343° (review-class-c); the conduction row is not written yet
+   * - M6
+     - Each varactor slice switches near its tap less a threshold and the top tap is vdd, so Kvco falls to 20.9 MHz/V at 0.85 V at tt (66.5 % from its mean)
+     - major
+     - vctrl on the gates with the channels on low taps, so the transitions can sit anywhere in the window
+     - kvco_flatness and the bandwidth rows at both ends of the lock range, every corner
+     - open (kvco_flatness)
+   * - M7
+     - obuf gives 170 to 240 mV at slow against 300 mV (a three-high stack in triode at 1.14 V, a 69 ps output pole); park pulses of 66 ps at tt and 32 ps at slow against 140 ps; its bench drives ±0.1 V where divq gives ±0.2 V
+     - major
+     - a two-high output stage of about 150 Ω and 2 mA, park outside the signal stack on full-swing retiming clocks, benches driven by divq
+     - quad (swing) and glitch (shortest pulse) at every corner; a model assertion on divq's edges
+     - open (output_swing, glitch_free, obuf-park-retiming)
+   * - M8
+     - wincmp's edges sit at −20.9 and +19.2 mV at tt against about 11 mV one sigma, and the pump's track offset holds the loop at −11.8 mV, so about one part in five never raises settled
+     - critical
+     - keep the transconductor biased and steer its output; a wincmp offset well inside the window; the larger amplitude of M5
+     - the wincmp bench with 20 mismatch samples at the loop's holding error (missed_settled 0); the pump's held offset per corner
+     - open (pump-track-offset); the wincmp bench runs no mismatch samples yet
+   * - M9
+     - A 150 ns reference dropout during mode A's search lets a trial count 78 instead of about 63, the search runs away and the part stays in band failure
+     - major
+     - repeat a trial whose window saw a reference disturbance; retry the search once before the flag
+     - a logic bench case
+     - open: no retry in the RTL and no such case in the logic bench
+   * - M10
+     - A STATUS read up to about 60 ns before lol rises returns 0 and its clear then erases the flag (6 of 8 read timings)
+     - major
+     - clear only what the read returned, or write-1-to-clear
+     - a logic bench case sweeping the read's timing around a slip
+     - open: a STATUS read still clears lol whatever it returned
+   * - M11
+     - wincmp.sp printed false_settled and missed_settled with no lock point found, errors then measured from 0; refloss's count and wincmp's window had no known-answer test
+     - major
+     - wincmp's window and counts come from benches/wincmpmeas.py, which prints no figure without a zero crossing of the held voltage or with a short or garbled table, and the deck runs no fine sweep without one; refloss prints its count only when every output of both runs was counted
+     - tests/test_wincmp.py (held-error ramps with known windows in both orders, false and missed decisions, a missing lock point, garbled tables); tests/test_refloss.py (a stand-in refbuf with 22 known edges, a quiet one, a missing and a garbled one)
+     - fixed by the wincmp measurement script and the refloss count check: at tt, without the M14 loads, wincmp reads the same 80 decisions and figures as the deck printed before, within rounding (window 2.399 ps, inner side 2.366 ps, sampler gain 0.210 V/rad, no false or missed decision), and refloss 0 edges as before (both benches by signoff sim, schematic, before and after the change); the slow and fast corners were not rerun
+   * - M12
+     - REACH_DRIFT = 10 MHz in the model bench sets the lock-range ends of the bandwidth rows; start-up times and pkdet's τ are typed in; every relock starts at one reference phase, and sweeping it gives 1.05 to 1.51 µs (mode) and 1.19 to 1.42 µs (standby)
+     - major
+     - the model bench measures drift and start-up at its corner; relock rows take the worst of at least eight start phases
+     - the model bench prints the worst phase beside each relock
+     - open: REACH_DRIFT and the single start phase remain
+   * - M13
+     - pgate is the reference's low half less about 200 ps, so a 45/55 % duty moves τ by ±10 % where the loop allows about 5 %; the refbuf bench's sine has 0.50 V/ns at its crossing against the datasheet's 0.65 V/ns
+     - major
+     - a pump window independent of the duty within 45 to 55 %; the duty range stated
+     - the model bench at 45 and 55 % duty and at the minimum sine slope, bandwidth and peaking held
+     - open (refbuf-pulse-width)
+   * - M14
+     - eq and pgate carried no wire load, clk_s and clk_sb only 4 fF to refbuf's edge where the driver is sized for 25 fF, and vmid, the ib lines and obuf's internal nets none
+     - minor
+     - one wires.spice line a net from a floorplan written in that file: clk_s, clk_sb and eq 12 fF, pgate 16 fF, vmid 30 fF, the ib lines 16 to 68 fF, obuf's pre-driver, gate, latch, park and bias nets 2 to 20 fF, each loaded in its block's file
+     - the rows with those loads in
+     - in progress: the loads are in; with them wincmp holds its rows at tt, slow and fast (window 2.415 / 2.334, 2.574 / 2.515, 2.587 / 2.504 ps, wider and inner side, no false or missed decision; wincmp bench by signoff sim, schematic), refloss reads 0 edges at tt, slow and fast (refloss bench by signoff sim, schematic), and the model bench's filter, pkdet, pump, window and wincmp decks at tt move by under 3 % (run by hand, schematic); the osc, model and loop benches were not run whole with them
+   * - M15
+     - yosys's own reader rejects the unpacked array ports band_code[2] and tail_code[2]; clk100 comes from a flip-flop; ref200, cnt and pclk are mutually asynchronous and lock, lol, park, up and dn cross domains
+     - major
+     - plain vectors at ports, a generated-clock constraint, asynchronous clock groups, the crossings named as exceptions
+     - the flow bench's slack and violation rows
+     - open: the flow script is not built (logic_setup_slack and the rows beside it)
+
+5. Review of the revised plan
+=============================
+
+The plan as revised for M1 to M15 was reviewed once more by hand estimates from the measured facts. Each
+finding changed the plan again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - P1
+     - A centre tap fed through rppd sits near 0.755 V at slow; with 0.43 V a side the conducting drain bottoms at 0.33 V at its peak current, so the pair enters triode and the amplitude may never reach lvl
+     - critical
+     - tankreg, a regulated tap near 0.9 V that does not move with the tail code
+     - the osc bench prints the drain's minimum against the tail node at slow; conduction and calibration rows at slow
+     - open: tankreg is not built
+   * - P2
+     - With no tail current the tap charges to vdd; on leaving standby the envelope grows in 2 to 3 ns while an RC-fed tap needs about 9 ns to fall, so the drains can reach 1.73 V
+     - critical
+     - tankreg stays on in standby
+     - stress in transients from enable and from standby exit
+     - open: tankreg is not built
+   * - P3
+     - At 0.45 V a side the swing averages the C–V over ±A, so slices spread over the lock range alone give 0.64 of the centre's gain at its ends
+     - major
+     - spread the transitions over the lock range widened by the swing; Kvco reported at the calibrated amplitude
+     - kvco_flatness and the bandwidth rows at both ends, every corner
+     - open (kvco_flatness)
+   * - P4
+     - A steered pump shares charge onto vctrl: 20 fF of dump node 90 mV from vctrl holds the loop outside wincmp's window, and a dump at vmid is up to 0.3 V off at the lock range's ends, so settled never rises
+     - critical
+     - the dump node held at vctrl by a unity follower within 20 mV
+     - lock rows and settled at both ends of the lock range
+     - open: the steered pump is not built
+   * - P5
+     - A phase step's response needs 90 to 250 ns on the whole deck; the settling run with the 6.4 GHz step may take 30 to 60 minutes a corner; 50 ns hold five cnt edges on harmonic 31, 32 or 33 alike
+     - major
+     - time each run first; the model repeats the settling run's own start and the in-lock run's step; the count from the tank's crossings (320 against 310 or 330 in ten cycles) or cnt's period
+     - each run's cost printed; lock_count fails on a run one harmonic off
+     - open: the two runs are not built (loop-honest-start)
