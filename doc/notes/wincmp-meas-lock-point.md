@@ -17,8 +17,8 @@ Fix: wincmp.sp prints its two sweeps as tables and runs no fine sweep
 without a lock point; benches/wincmpmeas.py (the bench's post script) finds
 the lock point again from the coarse table and prints the window and the
 decision counts only when the held voltage crossed zero, both tables are
-whole and evenly stepped, and the fine sweep spans 3 ps each side of the
-lock point. refloss.sp counts a run only when it reached 1.5 us with its
+whole with errors rising row by row, and the fine sweep spans 3 ps each
+side of the lock point. refloss.sp counts a run only when it reached 1.5 us with its
 reference held at that run's level, and prints edges only when all ten
 outputs were counted. tests/test_wincmp.py feeds the script held-error ramps
 with known windows, and tests/test_refloss.py runs the deck on stand-in
