@@ -37,3 +37,9 @@ With the loads, wincmp reads 2.574 / 2.515 ps at slow and 2.587 / 2.504 ps
 at fast (wider / inner side, no false or missed decision), and refloss 0
 edges at both (each bench by signoff sim, schematic). The osc, model and
 loop benches were not run whole with the new loads.
+
+benches/obuf.sp at tt (by hand, schematic, ±0.1 V drive) reads a swing of
+317.0 / 312.7 mV against 326.9 / 322.3 mV before (I / Q), and shortest park
+pulses of 60.5 / 92.4 ps against 89.5 / 65.8 ps; its last crossing measure
+fails in both runs, as before. The shortest pulse was already far below the
+specification's 140 ps (obuf-park-retiming).
