@@ -51,10 +51,10 @@ module settle_ctrl #(
   initial begin
     @(posedge u_ctrl.rst100_n);
     #1;
-    u_ctrl.u_sequencer.band_code[0] = 6'(BAND);
-    u_ctrl.u_sequencer.tail_code[0] = 5'(TAIL);
-    u_ctrl.u_sequencer.band_code[1] = 6'(BAND);
-    u_ctrl.u_sequencer.tail_code[1] = 5'(TAIL);
+    u_ctrl.u_sequencer.band_a = 6'(BAND);
+    u_ctrl.u_sequencer.tail_a = 5'(TAIL);
+    u_ctrl.u_sequencer.band_b = 6'(BAND);
+    u_ctrl.u_sequencer.tail_b = 5'(TAIL);
     u_ctrl.u_sequencer.valid        = 2'b11;
     u_ctrl.u_sequencer.wait_count   = 8'd0;
   end

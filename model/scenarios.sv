@@ -189,8 +189,8 @@ module model_scenarios;
       // standby, the codes replaced, standby exit
       apb_write(4'h0, 8'h0e);
       wait (!dut.en);
-      dut.u_ctrl.u_sequencer.band_code[0] = 6'(settle_band);
-      dut.u_ctrl.u_sequencer.tail_code[0] = 5'(settle_tail);
+      dut.u_ctrl.u_sequencer.band_a = 6'(settle_band);
+      dut.u_ctrl.u_sequencer.tail_a = 5'(settle_tail);
       #1000.0;
       apb_write(4'h0, 8'h0c);
 
