@@ -13,10 +13,12 @@ LOCKRUN := build/signoff/pesspll.sim.loop/spec/loop/tt
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest pytest-xdist numpy matplotlib
 
-# The main job: the loop locking on transistors at typical, and its plot
+# The main job: the loop bench at typical (the settling run from vmid, then
+# the in-lock runs on the whole transistor deck and the model comparison),
+# and the settling run's plot
 lock: setup
 	signoff sim signoff/pesspll.toml loop --corner tt
-	$(PYTHON) benches/plot_lock.py $(LOCKRUN)/closed.txt doc/lock_tt.png
+	$(PYTHON) benches/plot_lock.py $(LOCKRUN)/settle.txt doc/lock_tt.png
 
 # Unit tests, then every configuration signed off whole
 test: setup unit signoff

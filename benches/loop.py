@@ -382,6 +382,14 @@ def settle_run(setup, values):
         problems.append(f"hold_pp_ps, settle_ns: the lock point still drifts {drift:.3f} ps after {stop} ns")
         figures.pop("hold_pp_ps", None)
         figures.pop("settle_ns", None)
+    # A small drift with lock never flagged can be a turning point of the
+    # slow pole, not a settled lock point: the lock rows' figures are then
+    # printed under other names and judged as unmeasured.
+    if isinstance(flag, ValueError):
+        for name in ("hold_pp_ps", "settle_ns", "drift_ps"):
+            if name in figures:
+                figures[f"unflagged_{name}"] = figures.pop(name)
+                problems.append(f"{name}: lock was never flagged, so the lock point is not judged settled")
     if "start_phase_rad" in figures and abs(figures["start_phase_rad"]) < START_MIN:
         problems.append(f"settle_ns: the start's phase error is {figures['start_phase_rad']:.3f} rad, "
                         f"under {START_MIN} rad")
