@@ -215,13 +215,13 @@ lists its findings. Status is that of the branch at this commit.
      - critical
      - the specification's two runs; never more ngspice at once than cores; no run that no row judges
      - CI prints its wall time and CPU minutes, at most 40 and 200
-     - open: the two runs are not built and CI prints no CPU minutes (ci-time)
+     - open: the two runs are built and every bench runs one ngspice at a time; .ci/run prints 84.6 minutes and 431.8 CPU-minutes (ci-time)
    * - M2
      - The lock rows start 0.3 rad from the phase that a closed probe holds, so settle reads 179 to 184 ns where about 1 µs is expected from vmid; model_agreement starts 20 ns into the run (37.9, 88.2, 34.7 % from the start)
      - major
      - the two runs, the model repeating each run's own start and step with the run's codes
      - lock rows named by their runs; lock_count and lock_sign from ten in-lock cycles; model_agreement from an in-lock phase step
-     - open (loop-honest-start)
+     - in progress: the settling run starts from vmid with the RTL in d_cosim and the in-lock runs give lock_count 0 and power 14.52 mW at tt; the lock point has not settled within 900 ns at any corner, lock_sign reads −1 at tt and model_agreement 45 to 202 % (sign-off run of commit d00f2d9; lock_typical and the rows beside it)
    * - M3
      - The osc bench reads pkdet 6 ns into each calibration run, before the gate bias has recovered from the start, and takes the conduction angle on one device (327° against 231° on the other)
      - major
@@ -263,13 +263,13 @@ lists its findings. Status is that of the branch at this commit.
      - major
      - repeat a trial whose window saw a reference disturbance; retry the search once before the flag
      - a logic bench case
-     - open: no retry in the RTL and no such case in the logic bench
+     - met: cases dropout_in_second_search (lock 4.95 µs after the dropout) and dropout_unflagged_retried (8.58 µs, search retried) (logic bench, model)
    * - M10
      - A STATUS read up to about 60 ns before lol rises returns 0 and its clear then erases the flag (6 of 8 read timings)
      - major
      - clear only what the read returned, or write-1-to-clear
      - a logic bench case sweeping the read's timing around a slip
-     - open: a STATUS read still clears lol whatever it returned
+     - met: a read clears only the lol it returned; case status_read_around_slip, 12 read timings, none lost (logic bench, model)
    * - M11
      - wincmp.sp printed false_settled and missed_settled with no lock point found, errors then measured from 0; refloss's count and wincmp's window had no known-answer test
      - major
@@ -281,7 +281,7 @@ lists its findings. Status is that of the branch at this commit.
      - major
      - the model bench measures drift and start-up at its corner; relock rows take the worst of at least eight start phases
      - the model bench prints the worst phase beside each relock
-     - open: REACH_DRIFT and the single start phase remain
+     - met: drift 21.5 / 17.2 MHz and bias start-up measured at the corner; relocks the worst of eight phases, 1.96 µs standby and 1.92 µs mode at slow (sign-off run of commit d00f2d9, model bench); osc_start_us is still typed in (osc-start-measured)
    * - M13
      - pgate is the reference's low half less about 200 ps, so a 45/55 % duty moves τ by ±10 % where the loop allows about 5 %; the refbuf bench's sine has 0.50 V/ns at its crossing against the datasheet's 0.65 V/ns
      - major
@@ -299,7 +299,7 @@ lists its findings. Status is that of the branch at this commit.
      - major
      - plain vectors at ports, a generated-clock constraint, asynchronous clock groups, the crossings named as exceptions
      - the flow bench's slack and violation rows
-     - open: the flow script is not built (logic_setup_slack and the rows beside it)
+     - in progress: plain vectors at every port, read by yosys and read_slang (tests/test_logic_bench.py); the constraints and the flow script are not built (logic_setup_slack and the rows beside it)
 
 5. Review of the revised plan
 =============================
@@ -346,4 +346,4 @@ finding changed the plan again.
      - major
      - time each run first; the model repeats the settling run's own start and the in-lock run's step; the count from the tank's crossings (320 against 310 or 330 in ten cycles) or cnt's period
      - each run's cost printed; lock_count fails on a run one harmonic off
-     - open: the two runs are not built (loop-honest-start)
+     - in progress: runs timed (doc/notes/loop-run-cost.md, loop-run-cost-inlock.md); the count from the tank's crossings, with a unit test in which a run one harmonic off fails; model_agreement judged on both steps (sign-off run of commit d00f2d9)

@@ -24,32 +24,32 @@ doc/datasheet.md.
 ## Results
 
 The table lists each row of the specification with its worst figure over tt, slow and fast, from the
-sign-off run of commit 403f2af on the schematic (or the model, where the row is the model's),
-through .ci/run in a clean clone. The datasheet (doc/datasheet.md, section 11) gives every corner,
-and signoff/pending lists what is missed or not built, with its reason.
+sign-off run of commit d00f2d9 through .ci/run in a clean clone, on the schematic (or the model,
+where the row is the model's). Lock on transistors comes from the specification's two runs: the
+settling run (transistor refbuf, sampler, pump, filter, wincmp and bias, an oscillator and dividers
+fitted at the corner, the logic in d_cosim) from vmid, and ten in-lock reference cycles on the whole
+transistor deck. signoff/pending lists what is missed or not built, with its reason.
 
-| row | limit | worst figure | corner | source |
+| row | limit | worst figure | corner | run, source |
 |---|---|---|---|---|
-| tuning_low, tuning_high | ≤ 6.15, ≥ 6.45 GHz | 6.031, 6.597 GHz | fast, slow | osc bench, schematic |
-| band_overlap | ≥ 0 MHz | 15.8 MHz | slow | osc bench, schematic |
+| tuning_low, tuning_high | ≤ 6.15, ≥ 6.45 GHz | 6.033, 6.602 GHz | fast, slow | osc bench, schematic |
+| band_overlap | ≥ 0 MHz | 14.4 MHz | slow | osc bench, schematic |
 | oscillator_stress | ≤ 1.6 V | 1.546 V | fast | osc bench, schematic |
-| cold_lock | ≤ 12 µs | 10.395 µs | tt | model bench, model |
-| relock_standby | ≤ 2 µs | 1.665 µs | slow | model bench, model |
-| relock_mode | ≤ 2 µs | 1.91 µs | slow | model bench, model |
+| cold_lock | ≤ 12 µs | 10.715 µs | slow | model bench, model |
+| relock_standby, relock_mode | ≤ 2 µs | 1.96, 1.92 µs (worst of eight start phases) | slow | model bench, model |
 | model_invariants | 0 | 0 | all | model bench, model |
-| loop_bandwidth, loop_peaking | 3 to 6 MHz, ≤ 1.5 dB | 4.34 to 5.33 MHz, 1.11 dB | slow, fast | model bench, model fitted to the schematic |
-| jitter | ≤ 1.5 ps at slow | 0.325 ps | slow | noise budget, an estimate from the schematic's sensitivities and device noise |
-| lock_typical, lock_corners | ≤ 2 ps | 0.156 ps | slow | loop bench, schematic |
-| lock_typical_settle, lock_corners_settle | ≤ 1000 ns | 183.9 ns | tt | loop bench, schematic |
-| lock_count, lock_sign | 0, 1 | 0, 1 | all | loop bench, schematic |
-| power | ≤ 33 mW at tt | 14.49 mW | tt | loop bench, schematic |
-| model_agreement | ≤ 20 % | 14.8 % | slow | loop bench, schematic against model, from 20 ns into the closed run |
+| loop_bandwidth, loop_peaking | 3 to 6 MHz, ≤ 1.5 dB | 4.30 to 5.21 MHz, 1.13 dB | slow, fast | model bench, model fitted to the schematic |
+| jitter | ≤ 1.5 ps at slow | 0.333 ps | slow | noise budget, an estimate from the schematic's sensitivities and device noise |
+| lock_typical, lock_corners, their settle rows | ≤ 2 ps, ≤ 1000 ns | not met: the lock point still drifts after 900 ns | all | settling run, schematic with fitted oscillator |
+| lock_count, power | 0, ≤ 33 mW | 0, 14.52 mW at tt | all | in-lock run, schematic |
+| lock_sign | 1 | −1 | tt | in-lock run from an unsettled start, schematic |
+| model_agreement | ≤ 20 % | 202 % | fast | loop bench, model against both runs |
 | reference_loss | 0 edges | 0 | all | refloss bench, schematic |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 21, 0 | – | logic bench, RTL and model in Icarus |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 24, 0 | – | logic bench, RTL and model in Icarus |
 | ref_spur, quadrature, divider range, output_swing, glitch_free | see limits | not built | – | – |
 | power_logic, logic slack and route | see limits | not built | – | – |
 
-No figure comes from an extracted layout yet. doc/lock_tt.png shows the loop bench's run at tt,
+No figure comes from an extracted layout yet. doc/lock_tt.png shows the settling run at tt,
 doc/model_cold_lock.png the model's cold start and doc/noise_slow.png the phase noise by source.
 
 ## Set-up and use
@@ -62,8 +62,8 @@ stands in signoff/pending.
 Two commands do all the set-up on a fresh machine:
 
 ```
-make lock    # the loop locking on transistors at typical (about 80 minutes); leaves doc/lock_tt.png
-make test    # unit tests, then signoff run on every configuration (about 110 minutes), then signoff/pending
+make lock    # the loop bench at typical: settling run and in-lock runs (about 48 minutes); leaves doc/lock_tt.png
+make test    # unit tests, then signoff run on every configuration (about 85 minutes on 8 cores), then signoff/pending
 ```
 
 `.ci/run` calls `make test`. Design-time decks (benches/*.sp) take the corner headers that
