@@ -456,6 +456,11 @@ def loop_figures(t, tank, sample, divided, vctrl, v_c1, supply, *, fref, harmoni
     }
     if settled is not None:
         measures["settled_low"] = lambda: settled_low(t_sample, t, settled, vdd)
+    return each_or_error(measures)
+
+
+def each_or_error(measures):
+    """{name: measure()} for each named measure, or the ValueError that stopped it."""
     results = {}
     for name, measure in measures.items():
         try:
@@ -573,12 +578,7 @@ def settle_figures(data, *, fref, harmonic, vdd, band, count=LAST):
         "vctrl_v":         lambda: last_mean(t, data["vctrl"], count / fref),
         "c1_v":            lambda: last_mean(t, data["xlpf.c1"], count / fref),
     }
-    for name, measure in measures.items():
-        try:
-            results[name] = measure()
-        except ValueError as failure:
-            results[name] = failure
-    return results
+    return results | each_or_error(measures)
 
 
 def last_mean(t, v, span):

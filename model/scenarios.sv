@@ -67,6 +67,20 @@ module model_scenarios;
     $display("model: %s locked after %0.3f us", what, us);
   endtask
 
+  // one relock: a CTRL write and its time to lock, kept where it is the worst so far
+  task automatic relock(input logic [7:0] control, input string what, input string label, input real phase_rad,
+                        output real us, inout real worst_us, inout real worst_phase);
+    fork
+      apb_write(4'h0, control);
+      wait_lock(what, us);
+    join
+    $display("%s at phase_rad %0.4f: %0.3f us", label, phase_rad, us);
+    if (us > worst_us) begin
+      worst_us    = us;
+      worst_phase = phase_rad;
+    end
+  endtask
+
   initial begin
     if (!$value$plusargs("defaults=%s", defaults_path)) defaults_path = "";
     if (!$value$plusargs("params=%s", params_path)) params_path = "";
@@ -96,35 +110,11 @@ module model_scenarios;
       ref_shift_ns = (k % RELOCK_PHASES) * (1000.0 / dut.model_params.fref_mhz) * (1.0 + 1.0 / 32.0)
                      / RELOCK_PHASES;
       #1000.0;
-      fork
-        apb_write(4'h0, 8'h0c);
-        wait_lock("standby exit", standby_us);
-      join
-      $display("relock_standby at phase_rad %0.4f: %0.3f us", phase_rad, standby_us);
-      if (standby_us > worst_standby_us) begin
-        worst_standby_us    = standby_us;
-        worst_standby_phase = phase_rad;
-      end
+      relock(8'h0c, "standby exit", "relock_standby", phase_rad, standby_us, worst_standby_us, worst_standby_phase);
       #2000.0;
-      fork
-        apb_write(4'h0, 8'h0d);
-        wait_lock("change to 6.2 GHz", mode_ab_us);
-      join
-      $display("relock_mode at phase_rad %0.4f: %0.3f us", phase_rad, mode_ab_us);
-      if (mode_ab_us > worst_mode_us) begin
-        worst_mode_us    = mode_ab_us;
-        worst_mode_phase = phase_rad;
-      end
+      relock(8'h0d, "change to 6.2 GHz", "relock_mode", phase_rad, mode_ab_us, worst_mode_us, worst_mode_phase);
       #2000.0;
-      fork
-        apb_write(4'h0, 8'h0c);
-        wait_lock("change to 6.4 GHz", mode_ba_us);
-      join
-      $display("relock_mode at phase_rad %0.4f: %0.3f us", phase_rad, mode_ba_us);
-      if (mode_ba_us > worst_mode_us) begin
-        worst_mode_us    = mode_ba_us;
-        worst_mode_phase = phase_rad;
-      end
+      relock(8'h0c, "change to 6.4 GHz", "relock_mode", phase_rad, mode_ba_us, worst_mode_us, worst_mode_phase);
     end
 
     // phase step in lock; +step_dv=V also displaces C1 and C2 by V at the
