@@ -17,12 +17,18 @@ The calibration is emulated as the logic does it: tail codes from the
 start-up code upwards at the first band code of the search, each read by
 pkdet's comparator, until one trips. Every band code then runs at both ends
 of the control window on that tail code.
+
+At a crossing of the specification's ranges (SIGNOFF_VDD and SIGNOFF_TEMP
+off the corner's own, as the rows with `at` set them) only the calibration,
+the bank and the stress runs are made: those rows read fmin, fmax, the
+overlap and the stress alone (doc/notes/osc-bench-cost.md).
 """
 import os
 import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -40,9 +46,8 @@ WINDOW      = (0.3, 0.9)     # control window, V
 KVCO_POINTS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 CAL_BAND    = 32             # first code of the band search
 TAIL_TOP    = 31             # the DAC's top code
-STRESS_KIT  = 1.6            # the kit's stated limit, V, for tail_max_safe
 TEMPERATURES = (-40, 105)
-PROCESSES   = 1              # one ngspice at a time: signoff gives the bench one core
+LIMITS      = ROOT / "signoff" / "pesspll.limits.toml"   # the corners' own supply and temperature
 STEP_PS     = 3              # about 50 steps a cycle
 STRESS_STEP_PS = 2           # the stress runs' largest step
 # The .ic holds outp and outn split by twice the kick, so each coil half
@@ -51,8 +56,8 @@ STRESS_STEP_PS = 2           # the stress runs' largest step
 # times the calibrated amplitude, at the tank's own swing, and their
 # frequency has settled within 0.2 ns (doc/notes/osc-bench-cost.md).
 KICK_PER_V  = 0.09
-BANK_AFTER_NS = 0.2          # bank runs: start, then 5 cycles measured
-BANK_NS     = 1.0
+BANK_AFTER_NS = 0.2          # bank runs: start, then 2.3 to 2.7 cycles measured on
+BANK_NS     = 0.6            # both kinds of zero crossing (doc/notes/osc-bench-cost.md)
 DRIFT_AFTER_NS = 2.0         # drift runs: the amplitude at each temperature end
 DRIFT_NS    = 4.0            # departs from the corner's, and settles by 2 ns
 KVCO_AFTER_NS = 0.4          # Kvco runs: 10 cycles, for 0.1 V segments
@@ -62,7 +67,10 @@ CAL_KICK    = 0.12           # their start, V a side: below the trip, as the las
 CLOCK_NS    = 6.0            # pkdet's deciding edge
 DECIDE_NS   = 2.0            # its comparator's decision, read this long after the edge
 START_NS    = 20.0           # start-up from a small kick
-SPLIT_NS    = 6.0
+STRESS_NS   = 4.0            # stress runs: the start's ring has died by 3 ns, and the
+STRESS_AFTER_NS = 3.0        # peak from 3 to 6 ns lay within 3 to 4 ns in every trial
+SPLIT_NS    = 4.0            # split runs: frequency from 2 ns (the 3 to 6 ns of a 6 ns
+SPLIT_AFTER_NS = 2.0         # run read 0.02 MHz less split)
 PAIR        = "@n.xvco.xm1.nsg13_lv_nmos[ids]"
 
 
@@ -262,11 +270,13 @@ def run_all(setup, cases):
 # ----------------------------------------------------------------------------
 # Figures of one run
 # ----------------------------------------------------------------------------
-def tank(columns, after_ns):
+def tank(columns, after_ns, both=False):
+    """Frequency and amplitude after after_ns; both: the frequency from rising
+    and falling crossings (the bank's short runs)."""
     t = columns["time"]
     differential = columns["v(outp)"] - columns["v(outn)"]
     after = after_ns * 1e-9
-    return {"frequency": meas.frequency(t, differential, after),
+    return {"frequency": (meas.frequency_both if both else meas.frequency)(t, differential, after),
             "amplitude": meas.amplitude(t, columns["v(outp)"], columns["v(outn)"], after)}
 
 
@@ -313,11 +323,12 @@ def calibrate(setup, band, vctrl, temp=None, label="cal"):
     return meas.calibrated_code(trips, TAIL_START), results
 
 
-def calibrate_near(setup, band, vctrl, temp, label, guess):
-    """The same calibration's result, found from a guess (the corner's own
-    code): the comparator's decision rises with the code, so the count runs
-    down from a tripping guess or up from one that does not trip, and the
-    lowest tripping code from TAIL_START is the boundary it meets."""
+def calibrate_near(setup, band, vctrl, temp, label, guess, known=None):
+    """The same calibration's result, found from a guess: the comparator's
+    decision rises with the code, so the count runs down from a tripping
+    guess or up from one that does not trip, and the lowest tripping code
+    from TAIL_START is the boundary it meets. known: decisions already read
+    on the same deck (the corner's own count at its own temperature)."""
     trips = {}
 
     def trial(code):
@@ -326,32 +337,7 @@ def calibrate_near(setup, band, vctrl, temp, label, guess):
         log(f"{label}: tail code {code}, trip {int(trips[code])}")
         return trips[code]
 
-    return meas.boundary_code(trial, min(max(guess, TAIL_START), TAIL_MAX), TAIL_START, TAIL_MAX)
-
-
-def highest_safe(setup, known):
-    """Highest tail code whose stress at band 0 stays within the kit's limit.
-
-    known maps codes already run at band 0 to their stress. The stress rises
-    with the code, so PROCESSES codes a round narrow the bracket."""
-    low = max([code for code, value in known.items() if value <= STRESS_KIT], default=-1)
-    high = min([code for code, value in known.items() if value > STRESS_KIT], default=TAIL_TOP + 1)
-    while high - low > 1:
-        span = high - low
-        batch = sorted({low + max(1, round(span * part / (PROCESSES + 1))) for part in range(1, PROCESSES + 1)}
-                       - {high})
-        cases = {f"safe_t{code}": {"band": 0, "tail": code, "vctrl": WINDOW[1], "stop_ns": 6.0,
-                                   "save_all": True, "kick": 0.25} for code in batch}
-        values = {int(name[6:]): peak_stress(columns, setup, 0, int(name[6:]), 3.0)[0]
-                  for name, columns in run_all(setup, cases).items()}
-        log(f"tail codes {batch} at band 0: stress {[round(values[c], 3) for c in batch]} V")
-        safe = [code for code in batch if values[code] <= STRESS_KIT]
-        unsafe = [code for code in batch if values[code] > STRESS_KIT]
-        if safe and unsafe and max(safe) > min(unsafe):
-            raise RuntimeError("the stress does not rise with the tail code")
-        low = max(safe) if safe else low
-        high = min(unsafe) if unsafe else high
-    return low
+    return meas.boundary_code(trial, min(max(guess, TAIL_START), TAIL_MAX), TAIL_START, TAIL_MAX, known)
 
 
 def kick(amplitude):
@@ -360,16 +346,112 @@ def kick(amplitude):
 
 
 def bank(setup, tail, amplitude):
-    """Every band code at both ends of the window: one session an end, the
-    codes changed between runs by alter."""
-    frequencies = []
-    for end, vctrl in (("low", WINDOW[0]), ("high", WINDOW[1])):
-        runs = [{"band": band, "tail": tail, "vctrl": vctrl, "kick": kick(amplitude), "stop_ns": BANK_NS}
-                for band in range(64)]
-        log(f"bank at vctrl {vctrl} V: 64 codes, {BANK_NS} ns each")
-        tables = simulate(setup, f"bank_{end}", runs[0], runs)
-        frequencies.append(np.array([tank(columns, BANK_AFTER_NS)["frequency"] for columns in tables]))
-    return frequencies[0], frequencies[1]
+    """Every band code at both ends of the window: one session, the codes
+    changed between runs by alter and the window's end by a new start."""
+    runs = [{"band": band, "tail": tail, "vctrl": vctrl, "kick": kick(amplitude), "stop_ns": BANK_NS}
+            for vctrl in WINDOW for band in range(64)]
+    log(f"bank at vctrl {WINDOW[0]} and {WINDOW[1]} V: 64 codes each, {BANK_NS} ns a run")
+    tables = simulate(setup, "bank", runs[0], runs)
+    frequencies = np.array([tank(columns, BANK_AFTER_NS, both=True)["frequency"] for columns in tables])
+    return frequencies[:64], frequencies[64:]
+
+
+def stress_session(setup, name, probes):
+    """{label: case} run in one session from the stress runs' start, ordered by
+    vctrl so that the start changes least; {label: peak stress, device, pair}."""
+    labels = sorted(probes, key=lambda label: (probes[label]["vctrl"], label))
+    runs = [{**probes[label], "stop_ns": STRESS_NS, "save_all": True, "kick": 0.25} for label in labels]
+    tables = simulate(setup, name, runs[0], runs)
+    return {label: peak_stress(columns, setup, run["band"], run["tail"], STRESS_AFTER_NS)
+            for label, run, columns in zip(labels, runs, tables)}
+
+
+def crossing(setup):
+    """True when the run's supply or temperature is off its corner's own."""
+    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text()).get("corner", [])}
+    if setup["corner"] not in corners:
+        raise RuntimeError(f"corner {setup['corner']} is not among the limits' corners")
+    own = corners[setup["corner"]]
+    return abs(own["vdd"] - setup["vdd"]) > 1e-9 or abs(own["temp"] - setup["temp"]) > 1e-9
+
+
+def window_and_temperature(setup, tail, calibrated, steps, trips, figures):
+    """Kvco, drift, split and each temperature end on the other end's code,
+    at the corner's own supply and temperature: figures added to figures."""
+    vmid = setup["vdd"] / 2
+
+    # Kvco along the window at the calibration band, one session
+    log("Kvco along the window")
+    runs = [{"band": CAL_BAND, "tail": tail, "vctrl": v, "kick": kick(calibrated["amplitude"]),
+             "stop_ns": KVCO_NS} for v in KVCO_POINTS]
+    tables = simulate(setup, "kvco", runs[0], runs)
+    frequencies = [tank(columns, KVCO_AFTER_NS)["frequency"] for columns in tables]
+    # drift of the calibration band at vmid from one temperature end to the other
+    log("drift between the temperature ends")
+    drifts = {temp: tank(simulate(setup, f"drift_{temp}", {"band": CAL_BAND, "tail": tail, "vctrl": vmid,
+                                                            "temp": temp, "kick": kick(calibrated["amplitude"]),
+                                                            "stop_ns": DRIFT_NS}), DRIFT_AFTER_NS)["frequency"]
+              for temp in TEMPERATURES}
+    # the sampler's track-to-hold split: the main pair tracking, then holding
+    log("the sampler's split")
+    runs = run_all(setup, {f"split_{phase}": {"band": CAL_BAND, "tail": tail, "vctrl": vmid, "phase": phase,
+                                              "stop_ns": SPLIT_NS} for phase in ("track", "hold")})
+    middles, kvco = meas.slopes(KVCO_POINTS, frequencies)
+    for middle, value in zip(middles, kvco):
+        figures[f"kvco_{int(round(middle * 100)):03d}_mhz_v"] = value / 1e6
+    drift = abs(drifts[105] - drifts[-40])
+    need = 1.25 * (steps.max() / 2 + drift)
+    # reach: the part of the window about vmid that the lock needs, in
+    # volts; Kvco is judged on the segments whose middles lie inside it
+    mean_kvco = float(np.mean(kvco))
+    reach_v = need / mean_kvco
+    inside = np.abs(middles - vmid) <= reach_v
+    if inside.sum() < 2:
+        raise RuntimeError(f"fewer than two Kvco segments within vmid +- {reach_v:.3f} V")
+    figures.update(kvco_mhz_v=mean_kvco / 1e6, drift_mhz=drift / 1e6, reach_need_mhz=need / 1e6,
+                   reach_v=reach_v, kvco_spread_pct=meas.spread_percent(kvco[inside]),
+                   kvco_spread_window_pct=meas.spread_percent(kvco))
+    split = (tank(runs["split_track"], SPLIT_AFTER_NS)["frequency"]
+             - tank(runs["split_hold"], SPLIT_AFTER_NS)["frequency"])
+    figures["split_mhz"] = split / 1e6
+
+    # review-tail-temperature: each temperature end on the other end's code.
+    # At the corner's own temperature the calibration above has read the
+    # same decks. A hotter end needs no more current than the corner (tt:
+    # code 8 at 27 and 105 C), so its search starts from the corner's
+    # code; a colder end needs more (tt: 16 at -40 C), and its search
+    # starts half way from the corner's code to the logic's top.
+    log("tail codes calibrated at each temperature end")
+    codes = {}
+    for temp in TEMPERATURES:
+        if abs(temp - setup["temp"]) < 1e-9:
+            guess, known = tail, trips
+        elif temp > setup["temp"]:
+            guess, known = tail, None
+        else:
+            guess, known = (tail + TAIL_MAX + 1) // 2, None
+        codes[temp] = calibrate_near(setup, CAL_BAND, vmid, temp, f"cal{temp}", guess, known)
+    other = {-40: 105, 105: -40}
+    cross = {}
+    for temp in TEMPERATURES:
+        code = codes[other[temp]]
+        cross[f"cross_stress_{temp}"] = {"band": figures["band_6400"], "tail": code, "vctrl": WINDOW[1],
+                                         "temp": temp, "stop_ns": STRESS_NS, "save_all": True, "kick": 0.25}
+        cross[f"cross_start_{temp}"] = {"band": figures["band_6400"], "tail": code, "vctrl": WINDOW[0],
+                                        "temp": temp, "stop_ns": START_NS, "kick": 0.01}
+    runs = run_all(setup, cross)
+    figures["tail_code_cold"], figures["tail_code_hot"] = codes[-40], codes[105]
+    stresses, starts = [], []
+    for temp in TEMPERATURES:
+        stresses.append(peak_stress(runs[f"cross_stress_{temp}"], setup, figures["band_6400"],
+                                    codes[other[temp]], STRESS_AFTER_NS)[0])
+        columns = runs[f"cross_start_{temp}"]
+        starts.append(meas.amplitude(columns["time"], columns["v(outp)"], columns["v(outn)"],
+                                     (START_NS - 3.0) * 1e-9))
+        log(f"{temp} C on the code calibrated at {other[temp]} C ({codes[other[temp]]}): "
+            f"stress {stresses[-1]:.3f} V, amplitude after start-up {starts[-1] * 1e3:.0f} mV")
+    figures["stress_cross_v"] = max(stresses)
+    figures["start_cross_v"] = min(starts)
 
 
 def main():
@@ -389,9 +471,16 @@ def main():
     vmid = setup["vdd"] / 2
     figures = {}
     try:
+        # a crossing's rows read the bank and the stress only
+        at_crossing = crossing(setup)
+        if at_crossing:
+            log(f"{setup['corner']} at {setup['vdd']:g} V and {setup['temp']:g} C, a crossing: "
+                "calibration, bank and stress only")
+
         # calibration at the corner, with the stress of every code it applies
         log("calibration")
         tail, runs = calibrate(setup, CAL_BAND, vmid)
+        trips = {code: decision(columns, setup) for code, columns in runs.items()}
         worst = max((peak_stress(runs[code], setup, CAL_BAND, code, 3.0) + (code,) for code in runs),
                     key=lambda item: item[0])
         calibrated = tank(runs[tail], 3.0)
@@ -420,86 +509,18 @@ def main():
         # search, and TAIL_MAX where a calibration fails: at band 32, or at the
         # found code when the re-check fails.
         log("stress over the bank and at the logic's top tail code")
-        probes = {"stress_b0_cal": {"band": 0, "tail": tail, "vctrl": WINDOW[1]},
-                  "stress_b63_cal": {"band": 63, "tail": tail, "vctrl": WINDOW[0]},
-                  f"stress_b{CAL_BAND}_max": {"band": CAL_BAND, "tail": TAIL_MAX, "vctrl": WINDOW[1]}}
+        probes = {"b0_cal": {"band": 0, "tail": tail, "vctrl": WINDOW[1]},
+                  "b63_cal": {"band": 63, "tail": tail, "vctrl": WINDOW[0]},
+                  f"b{CAL_BAND}_max": {"band": CAL_BAND, "tail": TAIL_MAX, "vctrl": WINDOW[1]}}
         for mode in sorted({figures["band_6400"], figures["band_6200"]} - {CAL_BAND}):
-            probes[f"stress_b{mode}_max"] = {"band": mode, "tail": TAIL_MAX, "vctrl": WINDOW[1]}
-        for case in probes.values():
-            case.update(stop_ns=6.0, save_all=True, kick=0.25)
-        safe = {}
-        for name, columns in run_all(setup, probes).items():
-            band, code = int(name.split("_b")[1].split("_")[0]), tail if name.endswith("cal") else TAIL_MAX
-            value, where = peak_stress(columns, setup, band, code, 3.0)
-            if band == 0:
-                safe[code] = value
+            probes[f"b{mode}_max"] = {"band": mode, "tail": TAIL_MAX, "vctrl": WINDOW[1]}
+        for label, (value, where) in stress_session(setup, "stress", probes).items():
             if value > worst[0]:
-                worst = (value, where, code)
+                worst = (value, where, probes[label]["tail"])
         figures["stress_v"] = worst[0]
         log(f"stress {worst[0]:.3f} V on {worst[1][0]} {worst[1][1]}-{worst[1][2]} at tail code {worst[2]}")
-
-        # the highest code within the kit's limit even at the bank's highest
-        # frequency, where the tank's resistance and swing are largest
-        figures["tail_max_safe"] = highest_safe(setup, safe)
-
-        # Kvco along the window at the calibration band, one session
-        log("Kvco along the window")
-        runs = [{"band": CAL_BAND, "tail": tail, "vctrl": v, "kick": kick(calibrated["amplitude"]),
-                 "stop_ns": KVCO_NS} for v in KVCO_POINTS]
-        tables = simulate(setup, "kvco", runs[0], runs)
-        frequencies = [tank(columns, KVCO_AFTER_NS)["frequency"] for columns in tables]
-        # drift of the calibration band at vmid from one temperature end to the other
-        drifts = {temp: tank(simulate(setup, f"drift_{temp}", {"band": CAL_BAND, "tail": tail, "vctrl": vmid,
-                                                                "temp": temp, "kick": kick(calibrated["amplitude"]),
-                                                                "stop_ns": DRIFT_NS}), DRIFT_AFTER_NS)["frequency"]
-                  for temp in TEMPERATURES}
-        # the sampler's track-to-hold split: the main pair tracking, then holding
-        runs = run_all(setup, {f"split_{phase}": {"band": CAL_BAND, "tail": tail, "vctrl": vmid, "phase": phase,
-                                                  "stop_ns": SPLIT_NS} for phase in ("track", "hold")})
-        middles, kvco = meas.slopes(KVCO_POINTS, frequencies)
-        for middle, value in zip(middles, kvco):
-            figures[f"kvco_{int(round(middle * 100)):03d}_mhz_v"] = value / 1e6
-        drift = abs(drifts[105] - drifts[-40])
-        need = 1.25 * (steps.max() / 2 + drift)
-        # reach: the part of the window about vmid that the lock needs, in
-        # volts; Kvco is judged on the segments whose middles lie inside it
-        mean_kvco = float(np.mean(kvco))
-        reach_v = need / mean_kvco
-        inside = np.abs(middles - vmid) <= reach_v
-        if inside.sum() < 2:
-            raise RuntimeError(f"fewer than two Kvco segments within vmid +- {reach_v:.3f} V")
-        figures.update(kvco_mhz_v=mean_kvco / 1e6, drift_mhz=drift / 1e6, reach_need_mhz=need / 1e6,
-                       reach_v=reach_v, kvco_spread_pct=meas.spread_percent(kvco[inside]),
-                       kvco_spread_window_pct=meas.spread_percent(kvco))
-        split = (tank(runs["split_track"], 3.0)["frequency"] - tank(runs["split_hold"], 3.0)["frequency"])
-        figures["split_mhz"] = split / 1e6
-
-        # review-tail-temperature: each temperature end on the other end's code
-        log("tail codes calibrated at each temperature end")
-        codes = {}
-        for temp in TEMPERATURES:
-            codes[temp] = calibrate_near(setup, CAL_BAND, vmid, temp, f"cal{temp}", tail)
-        other = {-40: 105, 105: -40}
-        cross = {}
-        for temp in TEMPERATURES:
-            code = codes[other[temp]]
-            cross[f"cross_stress_{temp}"] = {"band": figures["band_6400"], "tail": code, "vctrl": WINDOW[1],
-                                             "temp": temp, "stop_ns": 6.0, "save_all": True, "kick": 0.25}
-            cross[f"cross_start_{temp}"] = {"band": figures["band_6400"], "tail": code, "vctrl": WINDOW[0],
-                                            "temp": temp, "stop_ns": START_NS, "kick": 0.01}
-        runs = run_all(setup, cross)
-        figures["tail_code_cold"], figures["tail_code_hot"] = codes[-40], codes[105]
-        stresses, starts = [], []
-        for temp in TEMPERATURES:
-            stresses.append(peak_stress(runs[f"cross_stress_{temp}"], setup, figures["band_6400"],
-                                        codes[other[temp]], 3.0)[0])
-            columns = runs[f"cross_start_{temp}"]
-            starts.append(meas.amplitude(columns["time"], columns["v(outp)"], columns["v(outn)"],
-                                         (START_NS - 3.0) * 1e-9))
-            log(f"{temp} C on the code calibrated at {other[temp]} C ({codes[other[temp]]}): "
-                f"stress {stresses[-1]:.3f} V, amplitude after start-up {starts[-1] * 1e3:.0f} mV")
-        figures["stress_cross_v"] = max(stresses)
-        figures["start_cross_v"] = min(starts)
+        if not at_crossing:
+            window_and_temperature(setup, tail, calibrated, steps, trips, figures)
     except (RuntimeError, ValueError) as problem:
         log(str(problem))
         return 1

@@ -55,6 +55,26 @@ def frequency(time, differential, after):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def frequency_both(time, differential, after):
+    """Mean frequency from the rising and the falling zero crossings later
+    than after: each kind gives whole periods, and the mean of the two uses
+    up to half a period more of a short run than the rising ones alone.
+
+    Needs two crossings of each kind and four in all (a period and a half).
+    """
+    counts, estimates = [], []
+    for signal in (differential, -np.asarray(differential)):
+        edges = crossings(time, signal)
+        edges = edges[edges > after]
+        counts.append(len(edges))
+        if len(edges) >= 2:
+            estimates.append((len(edges) - 1) / (edges[-1] - edges[0]))
+    if min(counts) < 2 or sum(counts) < 4:
+        raise ValueError(f"{counts[0]} rising and {counts[1]} falling crossings after {after * 1e9:.2f} ns: "
+                         "no oscillation")
+    return sum(estimates) / 2
+
+
 def amplitude(time, positive, negative, after):
     """Peak amplitude a side: a quarter of the differential peak to peak."""
     inside = time > after
@@ -149,18 +169,19 @@ def calibrated_code(trips, start):
     raise ValueError(f"no tail code from {start} to {code - 1} trips the detector")
 
 
-def boundary_code(trial, guess, start, top):
+def boundary_code(trial, guess, start, top, known=None):
     """Lowest code from start to top whose trial(code) is True, found from guess.
 
     trial rises with the code (False below the boundary, True from it on).
     From the guess the search steps away by 1, 2, 4 and so on codes until the
     trial changes, then halves the bracket; no code is tried twice. Raises
     ValueError when no code up to top trips or the guess lies outside start
-    to top.
+    to top. known maps codes already tried to their results: they are read,
+    not tried again.
     """
     if not start <= guess <= top:
         raise ValueError(f"guess {guess} outside {start} to {top}")
-    seen = {}
+    seen = {code: bool(value) for code, value in (known or {}).items()}
 
     def tried(code):
         if code not in seen:

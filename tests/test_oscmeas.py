@@ -53,6 +53,42 @@ def test_frequency_without_oscillation_fails():
         oscmeas.frequency(t, 1e-3 * np.exp(-t / 1e-10), 1 * NS)
 
 
+@pytest.mark.parametrize("frequency", [5.8e9, 6.4e9, 6.8e9])
+def test_frequency_both_in_a_short_window(frequency):
+    # the bank's window: 0.2 to 0.6 ns, two to three periods
+    t = grid(0.6 * NS)
+    positive, negative = tank(t, frequency, 0.2)
+    assert oscmeas.frequency_both(t, positive - negative, 0.2 * NS) == pytest.approx(frequency, rel=2e-5)
+
+
+def test_frequency_both_is_not_off_by_a_half_period():
+    # a half-period slip would read twice or half the tone; an offset shifts
+    # the rising and falling crossings apart but not their mean period
+    t = grid(0.6 * NS)
+    positive, negative = tank(t, 6.4e9, 0.2)
+    # (linear interpolation off the sine's zero costs about 0.2 MHz here)
+    assert oscmeas.frequency_both(t, positive - negative + 0.1, 0.2 * NS) == pytest.approx(6.4e9, rel=1e-4)
+    positive, negative = tank(t, 12.8e9, 0.2)
+    assert oscmeas.frequency_both(t, positive - negative, 0.2 * NS) == pytest.approx(12.8e9, rel=2e-5)
+
+
+def test_frequency_both_tells_close_tones_apart():
+    t = grid(0.6 * NS)
+    low = oscmeas.frequency_both(t, np.subtract(*tank(t, 6.40e9, 0.2)), 0.2 * NS)
+    high = oscmeas.frequency_both(t, np.subtract(*tank(t, 6.41e9, 0.2)), 0.2 * NS)
+    assert high - low == pytest.approx(10e6, rel=0.05)
+
+
+def test_frequency_both_without_oscillation_fails():
+    t = grid(0.6 * NS)
+    with pytest.raises(ValueError):
+        oscmeas.frequency_both(t, 1e-3 * np.exp(-t / 1e-10), 0.2 * NS)
+    # one period and a little after the start: too few crossings
+    positive, negative = tank(t, 6.4e9, 0.2)
+    with pytest.raises(ValueError):
+        oscmeas.frequency_both(t, positive - negative, 0.45 * NS)
+
+
 def test_amplitude_is_a_side():
     t = grid(4 * NS)
     positive, negative = tank(t, 6.4e9, 0.2)
@@ -201,6 +237,21 @@ def test_boundary_code_from_any_guess(boundary, guess):
         assert len(tried) == 2
 
 
+def test_boundary_code_reads_known_trials():
+    tried = []
+
+    def trial(code):
+        tried.append(code)
+        return code >= 12
+    # the corner's own count from 8 to 12 at the same temperature: nothing to run
+    known = {8: False, 9: False, 10: False, 11: False, 12: True}
+    assert oscmeas.boundary_code(trial, 12, 8, 24, known) == 12
+    assert tried == []
+    # a guess beyond the known codes runs only codes not known
+    assert oscmeas.boundary_code(trial, 16, 8, 24, {11: False, 12: True}) == 12
+    assert 11 not in tried and 12 not in tried
+
+
 def test_boundary_code_fails_without_a_trip_or_outside():
     with pytest.raises(ValueError):
         oscmeas.boundary_code(lambda code: False, 10, 8, 24)
@@ -298,3 +349,16 @@ def test_session_refuses_a_run_that_stopped_short(tmp_path, monkeypatch, short):
     else:
         with pytest.raises(RuntimeError, match=f"table{short}.txt ends at 0.5 ns"):
             osc.simulate(setup, "bank_low", runs[0], runs)
+
+
+def test_bench_tells_a_crossing_from_its_corner():
+    import osc
+    # the corners' own supply and temperature, from the limits
+    assert not osc.crossing({"corner": "tt", "vdd": 1.2, "temp": 27.0})
+    assert not osc.crossing({"corner": "slow", "vdd": 1.14, "temp": 105.0})
+    # the specification's crossings
+    assert osc.crossing({"corner": "fast", "vdd": 1.14, "temp": 105.0})
+    assert osc.crossing({"corner": "slow", "vdd": 1.26, "temp": -40.0})
+    assert osc.crossing({"corner": "fast", "vdd": 1.26, "temp": 105.0})
+    with pytest.raises(RuntimeError):
+        osc.crossing({"corner": "sf", "vdd": 1.2, "temp": 27.0})
