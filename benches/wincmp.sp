@@ -5,12 +5,21 @@
 * runs slightly slow, so its falling crossing comes a fixed step later at
 * each sampling instant. A coarse sweep (4 ps a period) finds the error at
 * which the held voltage crosses zero, where the loop locks; a fine sweep
-* (0.2 ps a period) then runs from 8 ps before that point to 8 ps after it.
+* (0.2 ps a period) then runs from 5 ps before that point to about 3.7 ps
+* after it: the rows judge the window's sides against 3 ps, so any side
+* beyond 3 ps shows as decisions high beyond 3 ps and as no window. Its first
+* decision falls in the blocks' start-up; the held voltage is within 0.2 mV
+* of a settled run's from the seventh on, before the error reaches -3 ps.
 * Each decision of settled is read before the next sampling instant, beside
 * the phase error of that sample (positive: the tank's crossing is late) and
-* the held voltage. The deck prints both sweeps as tables; the window and the
-* decision counts come from benches/wincmpmeas.py, which measures errors
-* from the zero-held point and prints no figure without one.
+* the held voltage. The deck prints both sweeps as tables; the lock point,
+* the window and the decision counts come from benches/wincmpmeas.py, which
+* measures errors from the fine sweep's own zero-held point and prints no
+* figure without one.
+* Largest step 8 ps: against a 4 ps step the held voltage is offset by about
+* 3.5 mV (0.45 ps of lock point) in both sweeps alike, and every decision,
+* read from the run's own zero-held point, agrees with the 4 ps run's edges
+* (doc/notes/wincmp-bench-cost.md).
 * ----------------------------------------------------------------------------
 * signoff supplies the corner and the cells:
 *   signoff sim signoff/pesspll.toml wincmp --corner tt
@@ -55,7 +64,7 @@ Cref200  ref200 0      10f
 .control
 
 * --- first sampling instant
-tran 1p 8n 0 4p
+tran 1p 8n 0 8p
 let half = mean(v(vdd))/2
 meas tran first when v(clk_s)=$&half fall=1
 
@@ -67,7 +76,7 @@ set start_coarse = "$&start_coarse"
 alterparam fvco = 6.39488g
 alterparam crossing = $start_coarse
 reset
-tran 1p 62n 0 4p
+tran 1p 62n 0 8p
 let half = mean(v(vdd))/2
 let tank = v(outp) - v(outn)
 let held = v(vsp) - v(vsn)
@@ -96,7 +105,7 @@ while k le coarse
 end
 
 * zero of the held voltage between two coarse samples, where the fine sweep
-* is placed; the measurement script finds it again from the table
+* is placed; the measurement script takes the lock point from the fine table
 let found = 0
 let zero = 0
 let k = 3
@@ -108,7 +117,7 @@ while k lt coarse
   end
   let k = k + 1
 end
-let start_fine = $start_coarse + (zero - 8e-12) - error_coarse[0]
+let start_fine = $start_coarse + (zero - 5e-12) - error_coarse[0]
 set found = "$&found"
 set start_fine = "$&start_fine"
 
@@ -118,17 +127,17 @@ if $found = 0
   echo "wincmp: the held voltage does not cross zero over the coarse sweep"
 end
 
-* --- fine sweep: 0.2 ps a period from 8 ps before the zero
+* --- fine sweep: 0.2 ps a period from 5 ps before the zero, 44 decisions
 if $found = 1
   alterparam fvco = 6.399744g
   alterparam crossing = $start_fine
   reset
-  tran 1p 410n 0 4p
+  tran 1p 230n 0 8p
   let half      = mean(v(vdd))/2
   let tank      = v(outp) - v(outn)
   let held      = v(vsp) - v(vsn)
   let common    = (v(vsp) + v(vsn))/2
-  let decisions = 80
+  let decisions = 44
   echo "wincmp_half $&half"
 
   * each sample: phase error as one trig-targ difference (an absolute meas

@@ -3,9 +3,11 @@
 # wincmpmeas.py  wincmp window and decisions from the deck's tables
 # ----------------------------------------------------------------------------
 """Reads the tables that benches/wincmp.sp prints (run.log in SIGNOFF_DIR, or
-a file named on the command line) and prints the window's figures. Without a
-lock point, or with a table that is short or garbled, it prints no figure and
-exits with 1."""
+a file named on the command line) and prints the window's figures. The lock
+point is where the fine sweep's held voltage crosses zero, so the errors and
+the decisions come from one run; the coarse sweep, which placed the fine one,
+must cross zero too. Without a lock point, or with a table that is short or
+garbled, it prints no figure and exits with 1."""
 import math
 import os
 import re
@@ -14,10 +16,11 @@ from pathlib import Path
 
 COARSE       = 12          # coarse samples
 COARSE_STEP  = 4e-12       # s of phase error a coarse sample, nominal
-FINE         = 80          # fine decisions
+FINE         = 44          # fine decisions
 FINE_STEP    = 0.2e-12     # s of phase error a decision, nominal
 LONGEST_STEP = 10          # nominal steps; clk_s still moves in the first periods
 FIRST_PAIR   = 2           # the first two coarse samples fall in the blocks' start-up
+FIRST_FINE   = 1           # and the fine sweep's first decision
 FALSE_PS     = 3           # settled may be high only within this error
 MISSED_PS    = 1           # and must be high within this one
 GAIN_PS      = 2           # samples used for the sampler's gain
@@ -83,9 +86,9 @@ def checked(rows, key, count, step):
     return columns
 
 
-def lock_point(errors, held):
-    """Phase error where the held voltage first crosses zero, past the start-up pairs, or None."""
-    for index in range(FIRST_PAIR, len(held) - 1):
+def lock_point(errors, held, first):
+    """Phase error where the held voltage first crosses zero from row first on, or None."""
+    for index in range(first, len(held) - 1):
         before, after = held[index], held[index + 1]
         if before * after <= 0:
             if before == after:
@@ -105,12 +108,15 @@ def measure(text):
     halves = read_half(text)
 
     coarse_error, coarse_held = checked(coarse_rows, "wincmp_coarse", COARSE, COARSE_STEP)
-    zero = lock_point(coarse_error, coarse_held)
-    if zero is None:
+    coarse_zero = lock_point(coarse_error, coarse_held, FIRST_PAIR)
+    if coarse_zero is None:
         raise MeasureError("the held voltage does not cross zero over the coarse sweep: no lock point")
     if not fine_rows:
         raise MeasureError("no fine sweep in the log")
     late, held, common, settled = checked(fine_rows, "wincmp_fine", FINE, FINE_STEP)
+    zero = lock_point(late, held, FIRST_FINE)
+    if zero is None:
+        raise MeasureError("the held voltage does not cross zero over the fine sweep: no lock point")
     if len(halves) != 1 or halves[0] <= 0:
         raise MeasureError("the log gives no single positive wincmp_half")
     half = halves[0]
@@ -135,7 +141,8 @@ def measure(text):
     false_settled = sum(1 for e, s in zip(error, state) if s and abs(e) > FALSE_PS)
     missed_settled = sum(1 for e, s in zip(error, state) if not s and abs(e) < MISSED_PS)
 
-    figures = [("zero_held_error_ps", zero * 1e12), ("rises", len(rises)), ("falls", len(falls)),
+    figures = [("zero_held_error_ps", zero * 1e12), ("coarse_zero_error_ps", coarse_zero * 1e12),
+               ("rises", len(rises)), ("falls", len(falls)),
                ("first_error_ps", error[0]), ("last_error_ps", error[-1]),
                ("hold_cm_v", sum(common) / len(common))]
 
