@@ -3,13 +3,14 @@
 * refbuf, sampler, pump, lpf, bias and wincmp as in the top level; a
 * 6.4 GHz tank stand-in behind 100 ohm a side drives the sampler. The tank
 * runs slightly slow, so its falling crossing comes a fixed step later at
-* each sampling instant. A coarse sweep (4 ps a period) finds the error at
-* which the held voltage crosses zero, where the loop locks; a fine sweep
-* (0.2 ps a period) then runs from 5 ps before that point to about 3.7 ps
-* after it: the rows judge the window's sides against 3 ps, so any side
-* beyond 3 ps shows as decisions high beyond 3 ps and as no window. Its first
-* decision falls in the blocks' start-up; the held voltage is within 0.2 mV
-* of a settled run's from the seventh on, before the error reaches -3 ps.
+* each sampling instant. A coarse sweep (4 ps a period) finds about where
+* the held voltage crosses zero, where the loop locks, and places there a
+* fine sweep (0.2 ps a period) of 48 decisions from 5 ps before that point,
+* which ends 3.7 to 4.5 ps after it (fast to slow): the rows judge the
+* window's sides against 3 ps, so a side beyond 3 ps shows as decisions high
+* beyond 3 ps and as no window. Its first decision falls in the blocks'
+* start-up; from -3 ps on the held voltage at each error is within 0.4 mV
+* (tt, slow) and 1.1 mV (fast) of an 80-decision sweep's at a 4 ps step.
 * Each decision of settled is read before the next sampling instant, beside
 * the phase error of that sample (positive: the tank's crossing is late) and
 * the held voltage. The deck prints both sweeps as tables; the lock point,
@@ -127,17 +128,17 @@ if $found = 0
   echo "wincmp: the held voltage does not cross zero over the coarse sweep"
 end
 
-* --- fine sweep: 0.2 ps a period from 5 ps before the zero, 44 decisions
+* --- fine sweep: 0.2 ps a period from 5 ps before the zero, 48 decisions
 if $found = 1
   alterparam fvco = 6.399744g
   alterparam crossing = $start_fine
   reset
-  tran 1p 230n 0 8p
+  tran 1p 250n 0 8p
   let half      = mean(v(vdd))/2
   let tank      = v(outp) - v(outn)
   let held      = v(vsp) - v(vsn)
   let common    = (v(vsp) + v(vsn))/2
-  let decisions = 44
+  let decisions = 48
   echo "wincmp_half $&half"
 
   * each sample: phase error as one trig-targ difference (an absolute meas

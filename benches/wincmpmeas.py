@@ -16,7 +16,7 @@ from pathlib import Path
 
 COARSE       = 12          # coarse samples
 COARSE_STEP  = 4e-12       # s of phase error a coarse sample, nominal
-FINE         = 44          # fine decisions
+FINE         = 48          # fine decisions
 FINE_STEP    = 0.2e-12     # s of phase error a decision, nominal
 LONGEST_STEP = 10          # nominal steps; clk_s still moves in the first periods
 FIRST_PAIR   = 2           # the first two coarse samples fall in the blocks' start-up

@@ -16,8 +16,8 @@ HALF = 0.6
 GAIN = 0.25                  # V/rad
 START = 31.0e-12             # first coarse sample's trig-targ time
 ZERO_SHARE = 0.3             # the zero lies this far from coarse sample 6 to 7
-FINE = 44                    # fine decisions, as the deck runs them
-FIRST_PS = -4.3              # the first decision's error from the lock point
+FINE = 48                    # fine decisions, as the deck runs them
+FIRST_PS = -4.7              # the first decision's error from the lock point
 
 
 def volts(error_ps):
@@ -97,7 +97,7 @@ def test_known_window(tmp_path, low_ps, high_ps):
     assert named["coarse_zero_error_ps"] == pytest.approx((START + 5.3 * 4e-12) * 1e12, abs=1e-6)
     assert named["first_error_ps"] == pytest.approx(FIRST_PS, abs=1e-6)
     assert named["last_error_ps"] == pytest.approx(FIRST_PS + 0.2 * (FINE - 1), abs=1e-6)
-    assert named["last_error_ps"] == pytest.approx(4.3, abs=1e-6)
+    assert named["last_error_ps"] == pytest.approx(4.7, abs=1e-6)
     assert named["sampler_gain_v_rad"] == pytest.approx(GAIN, rel=1e-5)
     assert named["hold_cm_v"] == pytest.approx(0.30 + 0.001 * (FINE - 1) / 2, abs=1e-6)
 
@@ -147,7 +147,7 @@ def test_window_off_the_lock_point(tmp_path):
     assert named["missed_settled"] == 7
 
 
-@pytest.mark.parametrize("index, error_ps", [(41, 3.9), (2, -3.9)])
+@pytest.mark.parametrize("index, error_ps", [(43, 3.9), (4, -3.9)])
 def test_false_settled(tmp_path, index, error_ps):
     # one decision high outside the window, beyond 3 ps, late or early: no single window
     result = run(write_log(tmp_path / "run.log", extra_high=(index,)))
@@ -159,7 +159,7 @@ def test_false_settled(tmp_path, index, error_ps):
     assert "window_ps" not in named
 
 
-@pytest.mark.parametrize("index, error_ps", [(20, -0.3), (24, 0.5)])
+@pytest.mark.parametrize("index, error_ps", [(22, -0.3), (26, 0.5)])
 def test_missed_settled(tmp_path, index, error_ps):
     # one decision low within 1 ps, either side of the lock point
     assert FIRST_PS + 0.2 * index == pytest.approx(error_ps)
@@ -174,7 +174,7 @@ def test_missed_settled(tmp_path, index, error_ps):
 
 def test_inverted_window_prints_none(tmp_path):
     # high early, low from -2.3 ps on: a fall with no rise before it is no window
-    result = run(write_log(tmp_path / "run.log", extra_high=range(0, 10), extra_low=range(10, 32)))
+    result = run(write_log(tmp_path / "run.log", extra_high=range(0, 12), extra_low=range(12, 34)))
     assert result.returncode == 0, result.stderr
     named = figures(result.stdout)
     assert "window_ps" not in named
