@@ -312,13 +312,13 @@ def inlock_difference(trajectory, model_errors, step):
 def model_agreement(setup, params_file, settle, inlock_trajectory):
     """model_err_pct, the larger of the settling and in-lock differences, with both.
 
-    settle: band, tail, start_error_hz, start_phase_rad (from its final
+    settle: band, tail, rot (the search's rotation), start_error_hz, start_phase_rad (from its final
     value, VCO ahead positive), optionally vctrl_v and c1_v at the start
     (else the model's own preset, vmid), and trajectory: (instants in s,
     phase errors in rad, VCO ahead positive) from the first instant after
     release.
     """
-    missing = [key for key in ("band", "tail", "start_error_hz", "trajectory") if settle.get(key) is None]
+    missing = [key for key in ("band", "tail", "rot", "start_error_hz", "trajectory") if settle.get(key) is None]
     if missing:
         raise ValueError(f"the settling run's start lacks {', '.join(missing)}")
     if not Path(params_file).is_file():
@@ -334,7 +334,8 @@ def model_agreement(setup, params_file, settle, inlock_trajectory):
 
     # (a) the settling run from its own start
     arguments = [f"+settlefile={Path(setup['dir']) / 'model_settle.txt'}", f"+settle_band={int(settle['band'])}",
-                 f"+settle_tail={int(settle['tail'])}", f"+settle_phase={displacement:.6f}",
+                 f"+settle_tail={int(settle['tail'])}", f"+settle_rot={int(settle['rot'])}",
+                 f"+settle_phase={displacement:.6f}",
                  f"+settle_error_mhz={settle['start_error_hz'] / 1e6:.6f}",
                  f"+settle_periods={max(MODEL_PERIODS, len(run_errors))}"]
     for key, name in (("vctrl_v", "settle_vctrl"), ("c1_v", "settle_c1")):

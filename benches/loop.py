@@ -62,10 +62,11 @@ REF_DELAY   = 1e-9         # first reference edge
 STEP_PS     = 10           # largest time step (doc/notes/loop-run-cost.md)
 RUN_NS      = 800          # the settling run, before any extension
 EXTEND_NS   = 100          # each extension while the lock point drifts or lock is not flagged
-EXTENSIONS  = 1            # at most: about 15 minutes a corner (doc/notes/loop-run-cost.md)
+EXTENSIONS  = 6            # at most, to 1.4 us (doc/notes/loop-run-cost.md)
 REPORT_NS   = 100          # progress on stderr
 DRIFT_PS    = 0.2          # a tenth of the hold limit
 BAND_PS     = 1.0          # settling band
+WINDOW_S    = 640e-9       # the logic's measuring window: 64 clk100 cycles
 
 PROBES = ["outp", "outn", "clk_s", "vctrl", "xlpf.c1", "vsp", "vsn", "settled", "preset", "up", "dn",
           "lock", "lol", "clk100", "theta"]
@@ -336,11 +337,24 @@ VALUE_COMMENTS = {
 }
 
 
-def compile_logic(setup, band, tail):
+def search_rotation(error_hz, window=WINDOW_S):
+    """The rotation the logic's search reads on its code at vmid: quadrants a window, positive when fast.
+
+    iqsamp samples divq's quadrature outputs (the oscillator halved) with
+    clk100, so their phase turns at half the oscillator's error and a window
+    counts 4 x error / 2 x window quadrant steps. How many steps fall in a
+    window depends on its phase; the fewer is taken, as a window can give it.
+    """
+    steps = abs(error_hz) * 2 * window
+    return int(math.copysign(math.floor(steps), error_hz)) if steps >= 1 else 0
+
+
+def compile_logic(setup, band, tail, rot):
     """The logic with its settling-run wrapper, compiled for d_cosim; the path of the image."""
     image = setup["dir"] / "settle_ctrl.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), f"-Psettle_ctrl.BAND={band}",
-                            f"-Psettle_ctrl.TAIL={tail}", *LOGIC], cwd=ROOT, capture_output=True, text=True)
+                            f"-Psettle_ctrl.TAIL={tail}", f"-Psettle_ctrl.ROT={rot}", *LOGIC],
+                           cwd=ROOT, capture_output=True, text=True)
     if build.returncode != 0 or not image.is_file():
         raise RuntimeError(f"iverilog of the logic: {build.stderr.strip()[:2000]}")
     return image
@@ -488,15 +502,16 @@ def main():
         # the start: the first sampling instant after release, START_RAD late of the lock offset
         instant = first_instant(middle["samples"], RELEASE_NS * 1e-9)
         phase0 = start_phase(instant, fitted_frequency(fit, vmid, vmid) - TARGET, osc["offset"])
+        rot = search_rotation(codes["start_error"])
         values = {
             "band": codes["band"], "tail": codes["tail"], "f_target": TARGET, "f_mid": fit["f_mid"],
             "vmid": vmid, "k1": fit["k1"], "k2": fit["k2"], "amplitude": middle["amplitude"],
             "common": middle["common"], "rtank": tank_resistance(fit["f_mid"]), "cvar": cvar,
             "phase0": phase0, "vctrl0": vmid, "c1_0": vmid, "ref_delay": REF_DELAY, "step": STEP_PS * 1e-12,
-            "logic": compile_logic(setup, codes["band"], codes["tail"]),
+            "logic": compile_logic(setup, codes["band"], codes["tail"], rot),
         }
         report(f"settling run: band {codes['band']}, tail {codes['tail']}, start error "
-               f"{codes['start_error'] / 1e6:+.2f} MHz, Kvco {kvco / 1e6:.1f} MHz/V at vmid, "
+               f"{codes['start_error'] / 1e6:+.2f} MHz (search rotation {rot:+d}), Kvco {kvco / 1e6:.1f} MHz/V at vmid, "
                f"C_var {cvar * 1e15:.1f} fF")
         figures, problems, trajectory = settle_run(setup, values)
     except (RuntimeError, ValueError) as problem:
@@ -507,6 +522,7 @@ def main():
         "band_code": codes["band"],
         "tail_code": codes["tail"],
         "start_error_mhz": codes["start_error"] / 1e6,
+        "search_rotation": rot,
         "vmid_v": vmid,
         "amplitude_v": middle["amplitude"],
         "kvco_mhz_v": kvco / 1e6,
@@ -522,7 +538,7 @@ def main():
             report("in-lock runs (benches/inlock.py)")
             held, inlock_trajectory = inlock.run(setup, state)
             figures.update(held)
-            settle = {"band": codes["band"], "tail": codes["tail"], "start_error_hz": codes["start_error"],
+            settle = {"band": codes["band"], "tail": codes["tail"], "rot": rot, "start_error_hz": codes["start_error"],
                       "start_phase_rad": figures.get("start_phase_rad"), "trajectory": trajectory}
             report("model comparison (benches/inlock.py)")
             figures.update(inlock.model_agreement(setup, params_file, settle, inlock_trajectory))

@@ -7,7 +7,8 @@
 // Scalar ports only: d_cosim maps them in this order, inputs then outputs.
 module settle_ctrl #(
   parameter int BAND = 32,
-  parameter int TAIL = 8
+  parameter int TAIL = 8,
+  parameter int ROT  = 0    // the search's rotation at vmid on BAND, quadrants a window
 ) (
   input  logic ref200,
   input  logic cnt,
@@ -55,6 +56,8 @@ module settle_ctrl #(
     u_ctrl.u_sequencer.tail_a = 5'(TAIL);
     u_ctrl.u_sequencer.band_b = 6'(BAND);
     u_ctrl.u_sequencer.tail_b = 5'(TAIL);
+    u_ctrl.u_sequencer.rot_a  = 7'(ROT);
+    u_ctrl.u_sequencer.rot_b  = 7'(ROT);
     u_ctrl.u_sequencer.valid        = 2'b11;
     u_ctrl.u_sequencer.wait_count   = 8'd0;
   end

@@ -4,11 +4,15 @@
 * out = Gm (vsp - vsn) while pgate is high, with Gm = 2 / (2/gm + Rdeg),
 * about 20 uS, set by the degeneration resistor so that Gm R1 tracks the
 * filter's rppd. up and dn add 10 uA through the same gate, so with no
-* reference edges there is no current at all.
+* reference edges there is no current at all. While up or dn is high the
+* transconductor's tails stay off: the sampler, which sees a tank that the
+* helper's kick across R1 has pulled away, no longer pumps against the
+* helper, so a helper pulse moves C1 by its own charge alone.
 
 .subckt pump vsp vsn pgate up dn en ib out vdd vss
 
-* gate: pump on while pgate and en
+* gate: helpers on while pgate and en, the transconductor while pgate, en
+* and neither helper
 XMg1  pgb pgate vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMg2  pgb en    vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMg3  pgb pgate g3  vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -17,6 +21,19 @@ XMg5  pg  pgb   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XMg6  pg  pgb   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMub  upb up    vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMup  upb up    vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* hb = not (up or dn): series PMOS twice as wide
+XMh1  h1  up    vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMh2  hb  dn    h1  vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMh3  hb  up    vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMh4  hb  dn    vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* pgt = not (pgate and en and hb), the tails' gate: the stack of three NMOS
+* is half as wide again as pgb's two, so its fall keeps near pgb's timing
+XMt3  pgt pgate vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt4  pgt en    vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt5  pgt hb    vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt6  pgt pgate n6  vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMt7  n6  en    n7  vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMt8  n7  hb    vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * bias
 * ib (20 uA) sets both rails' references: 10 uA into the PMOS diode
@@ -27,8 +44,8 @@ XMb3  bp  bp  vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 * tail sources, 5 uA a side, and their gate switches
 XMt1  t1  bp  vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMt2  t2  bp  vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs1  s1  pgb t1  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs2  s2  pgb t2  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs1  s1  pgt t1  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs2  s2  pgt t2  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input pair
 * small PMOS, so the hold capacitors see only about 5 fF more; the input

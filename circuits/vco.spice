@@ -8,6 +8,18 @@
 .subckt vco outp outn vctrl band0 band1 band2 band3 band4 band5
 + tail0 tail1 tail2 tail3 tail4 en ib vdd vss
 
+* band lines held still at the tank's frequency
+* The bank switches' Cgd couples the swing onto their gates; from a kit tie
+* cell or a flop (kilohms) the lines followed it and the tank ran 17 MHz
+* slow at band 22 against ideal sources (tt, whole deck). 0.4 pF a line
+* leaves 1.3 MHz (doc/notes/vco-band-line-coupling.md).
+XCd0  band0 vss cap_cmim w=16.3u l=16.3u
+XCd1  band1 vss cap_cmim w=16.3u l=16.3u
+XCd2  band2 vss cap_cmim w=16.3u l=16.3u
+XCd3  band3 vss cap_cmim w=16.3u l=16.3u
+XCd4  band4 vss cap_cmim w=16.3u l=16.3u
+XCd5  band5 vss cap_cmim w=16.3u l=16.3u
+
 * enable
 XMie  enb en   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMip  enb en   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

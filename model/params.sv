@@ -8,13 +8,13 @@
 
 module model_params;
 
-  localparam int COUNT = 28;
+  localparam int COUNT = 29;
 
   real fref_mhz, vmid_v, vctrl_min_v, vctrl_max_v;
   real f_code0_ghz, band_lsb_mhz, kvco_mhz_v, kvco_curv, drift_ppm_c, temp_c;
   real amp_v_per_code, amp_code0_v, tail_start, tail_max_safe, lvl_v;
   real sampler_gain_v_rad, sampler_offset_rad, gm_us, pump_window_ns, pump_sat_ua, helper_ua;
-  real r1_kohm, c1_pf, c2_pf, preset_ns, wincmp_ps, bias_us, osc_start_us;
+  real r1_kohm, c1_pf, c2_pf, preset_ns, wincmp_ps, bias_us, osc_start_us, helper_window_ns;
 
   string names [COUNT];
   real   values [COUNT];
@@ -27,7 +27,8 @@ module model_params;
               "amp_v_per_code", "amp_code0_v", "tail_start", "tail_max_safe", "lvl_v",
               "sampler_gain_v_rad", "sampler_offset_rad", "gm_us", "pump_window_ns",
               "pump_sat_ua", "helper_ua",
-              "r1_kohm", "c1_pf", "c2_pf", "preset_ns", "wincmp_ps", "bias_us", "osc_start_us"};
+              "r1_kohm", "c1_pf", "c2_pf", "preset_ns", "wincmp_ps", "bias_us", "osc_start_us",
+              "helper_window_ns"};
   endfunction
 
   function automatic int index_of(input string name);
@@ -51,6 +52,7 @@ module model_params;
     c1_pf              = values[22];  c2_pf              = values[23];
     preset_ns          = values[24];  wincmp_ps          = values[25];
     bias_us            = values[26];  osc_start_us       = values[27];
+    helper_window_ns   = values[28];
   endfunction
 
   // One "name value" pair a line, # starts a comment. Returns an error text.
@@ -110,6 +112,7 @@ module model_params;
     if (sampler_gain_v_rad <= 0.0)               return "sampler_gain_v_rad must be positive";
     if (gm_us <= 0.0 || pump_sat_ua <= 0.0)      return "gm_us and pump_sat_ua must be positive";
     if (pump_window_ns <= 0.0 || pump_window_ns >= 1000.0 / fref_mhz) return "pump_window_ns must lie inside a reference period";
+    if (helper_window_ns <= 0.0 || helper_window_ns >= 1000.0 / fref_mhz) return "helper_window_ns must lie inside a reference period";
     if (r1_kohm <= 0.0 || c1_pf <= 0.0 || c2_pf <= 0.0 || preset_ns <= 0.0) return "the filter and preset values must be positive";
     if (wincmp_ps <= 0.0)                        return "wincmp_ps must be positive";
     if (bias_us < 0.0 || osc_start_us < 0.0)     return "start-up times must not be negative";

@@ -1,8 +1,9 @@
 // ----------------------------------------------------------------------------
 // pump.sv  gated transconductor and helper currents
 // ----------------------------------------------------------------------------
-// For pump_window_ns after each reference edge:
-// i = -clamp(gm held, pump_sat) + helper (up - dn), in uA, while en_pump.
+// After each reference edge, while en_pump, in uA:
+// i = -clamp(gm held, pump_sat) for pump_window_ns, or while up or dn the
+// helper (up - dn) alone for helper_window_ns (pgate's width).
 // No reference edge, no current.
 
 `timescale 1ns/1ps
@@ -16,7 +17,8 @@ module model_pump (
   output real  current_ua
 );
 
-  real drive;
+  real drive, help_ua;
+  logic helping;
 
   initial current_ua = 0.0;
 
@@ -25,8 +27,17 @@ module model_pump (
     drive = model_params.gm_us * held_v;
     if (drive >  model_params.pump_sat_ua) drive =  model_params.pump_sat_ua;
     if (drive < -model_params.pump_sat_ua) drive = -model_params.pump_sat_ua;
-    current_ua = en_pump ? -drive + model_params.helper_ua * ((up ? 1.0 : 0.0) - (dn ? 1.0 : 0.0)) : 0.0;
-    #(model_params.pump_window_ns);
+    helping    = en_pump && (up || dn);
+    help_ua    = model_params.helper_ua * ((up ? 1.0 : 0.0) - (dn ? 1.0 : 0.0));
+    // a helper pulse turns the transconductor off; the helper follows
+    // pgate itself, the transconductor its own window
+    if (helping) begin
+      current_ua = help_ua;
+      #(model_params.helper_window_ns);
+    end else begin
+      current_ua = en_pump ? -drive : 0.0;
+      #(model_params.pump_window_ns);
+    end
     current_ua = 0.0;
   end
 

@@ -27,7 +27,7 @@ module model_scenarios;
   // settling start; a negative vctrl or C1 is left where the preset leaves it
   localparam real PI = 3.14159265358979;
   string settle_path;
-  int    settle_file, settle_band, settle_tail, settle_periods;
+  int    settle_file, settle_band, settle_tail, settle_rot, settle_periods;
   real   step_df = 0.0, settle_vctrl, settle_c1, settle_phase, settle_error_mhz, settle_kick, lock_error;
   real   edge_time, cycles_then, cycles_wanted;
 
@@ -157,8 +157,9 @@ module model_scenarios;
     if ($value$plusargs("settlefile=%s", settle_path)) begin
       if (!($value$plusargs("settle_band=%d", settle_band) && $value$plusargs("settle_tail=%d", settle_tail)
             && $value$plusargs("settle_phase=%f", settle_phase)
-            && $value$plusargs("settle_error_mhz=%f", settle_error_mhz)))
-        $fatal(1, "model: +settlefile needs +settle_band, _tail, _phase and _error_mhz");
+            && $value$plusargs("settle_error_mhz=%f", settle_error_mhz)
+            && $value$plusargs("settle_rot=%d", settle_rot)))
+        $fatal(1, "model: +settlefile needs +settle_band, _tail, _rot, _phase and _error_mhz");
       // vctrl and C1 default to where the preset leaves them
       if (!$value$plusargs("settle_vctrl=%f", settle_vctrl)) settle_vctrl = -1.0;
       if (!$value$plusargs("settle_c1=%f", settle_c1)) settle_c1 = -1.0;
@@ -181,6 +182,7 @@ module model_scenarios;
       wait (!dut.en);
       dut.u_ctrl.u_sequencer.band_a = 6'(settle_band);
       dut.u_ctrl.u_sequencer.tail_a = 5'(settle_tail);
+      dut.u_ctrl.u_sequencer.rot_a  = 7'(settle_rot);
       #1000.0;
       apb_write(4'h0, 8'h0c);
 

@@ -96,6 +96,10 @@ module pesspll_sequencer #(
   logic [5:0]        helper_count;
   logic              helper_block;
   logic [7:0]        helper_width;
+  logic signed [6:0] search_rot;    // the found code's rotation at vmid, quadrants a window
+  logic signed [6:0] rot_a, rot_b;  // held with each mode's codes
+  logic signed [6:0] rot_held;
+  logic [7:0]        first_width;
 
   // measurement decoded
   logic signed [8:0] count_error;
@@ -129,10 +133,15 @@ module pesspll_sequencer #(
   assign other_first    = !valid[~mode];
   assign count_ok_now   = window_done ? count_near : count_ok;
   assign helper_width   = (block_rot < 0 ? 8'(-block_rot) : 8'(block_rot)) << 2;
+  // 3.5 cycles a quadrant of a window: a window quadrant is 0.78 MHz, 9.2 mV
+  // of C1 at 85 MHz/V, and the helper alone (the pump's transconductor is
+  // off while it runs) moves C1 by 2.65 mV a cycle (tt, schematic)
+  assign first_width    = ((rot_held < 0 ? 8'(-rot_held) : 8'(rot_held)) * 8'd7) >> 1;
   assign pick_high      = have_high && (!have_low || high_error <= low_error);
   assign picked_error   = pick_high ? high_error : low_error;
   assign band_held      = mode ? band_b : band_a;
   assign tail_held      = mode ? tail_b : tail_a;
+  assign rot_held       = mode ? rot_b : rot_a;
   assign lol_count_next = {lol_count[0], ~lol_count[1]};
 
   // A trial whose window lost or gained reference edges is measured again,
@@ -178,6 +187,9 @@ module pesspll_sequencer #(
       last_rot        <= '0;
       helper_count    <= '0;
       helper_block    <= 1'b0;
+      search_rot      <= '0;
+      rot_a           <= '0;
+      rot_b           <= '0;
       restart         <= 1'b0;
       band            <= 6'd32;
       tail            <= 5'(TAIL_START);
@@ -308,7 +320,8 @@ module pesspll_sequencer #(
 
           // the nearer of the closest codes found fast and slow
           SEARCH_END: begin
-            band <= pick_high ? high_code : low_code;
+            band       <= pick_high ? high_code : low_code;
+            search_rot <= pick_high ? 7'(picked_error) : -(7'(picked_error));
             if (picked_error > 7'(REACH) && !search_retried) begin
               search_retried <= 1'b1;
               begin_search();
@@ -327,9 +340,11 @@ module pesspll_sequencer #(
               if (search_mode) begin
                 band_b <= band;
                 tail_b <= tail;
+                rot_b  <= search_rot;
               end else begin
                 band_a <= band;
                 tail_a <= tail;
+                rot_a  <= search_rot;
               end
               valid[search_mode] <= 1'b1;
               if (search_mode != mode && !valid[mode]) begin
@@ -356,15 +371,21 @@ module pesspll_sequencer #(
             tail        <= tail_held;
             preset      <= 1'b1;
             en_pump     <= 1'b0;
+            // The helper's first pulse leaves with the release, sized by
+            // the search's own rotation at vmid on this code, a window
+            // earlier than any block could ask for it and twice as fine.
             if (wait_count == 0) begin
-              state       <= ACQUIRE;
-              preset      <= 1'b0;
-              en_pump     <= 1'b1;
+              state        <= ACQUIRE;
+              preset       <= 1'b0;
+              en_pump      <= 1'b1;
               restart      <= 1'b1;
               count_ok     <= 1'b0;
               settled_run  <= '0;
               settled_rot  <= '0;
-              helper_block <= 1'b0;
+              up           <= helper_en && rot_held < 0;
+              dn           <= helper_en && rot_held > 0;
+              helper_count <= first_width > 8'd63 ? 6'd63 : 6'(first_width);
+              helper_block <= helper_en && rot_held != 0;
             end
           end
 
@@ -406,8 +427,9 @@ module pesspll_sequencer #(
                 dn       <= 1'b0;
                 last_rot <= '0;
               end else if (block_done) begin
-                helper_block <= 1'b0;
-                if (!helper_block) begin
+                // a pulse still running holds the next block too
+                helper_block <= helper_count != 0;
+                if (!helper_block && helper_count == 0) begin
                   up           <= helper_en && block_rot <= -8'sd2;
                   dn           <= helper_en && block_rot >=  8'sd2;
                   helper_count <= helper_width > 8'd31 ? 6'd31 : 6'(helper_width);

@@ -186,7 +186,7 @@ def model_runs(tmp_path_factory):
     image = inlock.build_model(setup)
     settle, log = inlock.run_model(setup, image, DEFAULTS, "own_settle",
                                    [f"+settlefile={setup['dir'] / 'own_settle.txt'}", "+settle_band=23",
-                                    "+settle_tail=8", "+settle_phase=0.7", "+settle_error_mhz=2.5",
+                                    "+settle_tail=8", "+settle_rot=3", "+settle_phase=0.7", "+settle_error_mhz=2.5",
                                     "+settle_periods=300"])
     step, _ = inlock.run_model(setup, image, DEFAULTS, "own_step",
                                ["+step=0.5", "+step_df=0.4", f"+stepfile={setup['dir'] / 'own_step.txt'}"])
@@ -205,7 +205,7 @@ def test_model_agreement_of_the_model_with_itself(model_runs):
     held = step[-20:].mean()
     trajectory = {"errors": step[shown:shown + 11], "held": held, "step": step[shown] - held,
                   "freq_error_hz": 0.4e6}
-    start = {"band": 23, "tail": 8, "start_error_hz": 2.5e6,
+    start = {"band": 23, "tail": 8, "rot": 3, "start_error_hz": 2.5e6,
              "trajectory": (5 * NS * np.arange(len(settle)), settle)}
     figures = inlock.model_agreement(setup, DEFAULTS, start, trajectory)
     assert figures["model_err_settle_pct"] < 1.0
@@ -222,13 +222,14 @@ def test_model_agreement_of_the_model_with_itself(model_runs):
 
 @pytest.mark.parametrize("change, message", [
     ({"band": None}, "lacks band"),
+    ({"rot": None}, "lacks rot"),
     ({"trajectory": (np.arange(5), np.zeros(5))}, "at least 22"),
     ({"trajectory": (np.arange(40), np.full(40, np.nan))}, "finite"),
 ])
 def test_model_agreement_refuses_a_bad_settling_start(tmp_path, change, message):
     setup = {"dir": tmp_path}
     settle = decay(300, 0.7, 20)
-    start = {"band": 23, "tail": 8, "start_error_hz": 2.5e6,
+    start = {"band": 23, "tail": 8, "rot": 3, "start_error_hz": 2.5e6,
              "trajectory": (5 * NS * np.arange(len(settle)), settle), **change}
     trajectory = {"errors": np.zeros(11), "held": 0.0, "step": -0.5, "freq_error_hz": 0.0}
     with pytest.raises(ValueError, match=message):
@@ -236,6 +237,6 @@ def test_model_agreement_refuses_a_bad_settling_start(tmp_path, change, message)
 
 
 def test_model_agreement_refuses_a_missing_parameter_file(tmp_path):
-    start = {"band": 23, "tail": 8, "start_error_hz": 2.5e6, "trajectory": (np.arange(40), np.zeros(40))}
+    start = {"band": 23, "tail": 8, "rot": 3, "start_error_hz": 2.5e6, "trajectory": (np.arange(40), np.zeros(40))}
     with pytest.raises(ValueError, match="no model parameter file"):
         inlock.model_agreement({"dir": tmp_path}, tmp_path / "none.params", start, {})

@@ -326,3 +326,18 @@ def test_paused_close_after_ngspice_ended_unseen(tmp_path, monkeypatch):
         raise BrokenPipeError(32, "Broken pipe")
     monkeypatch.setattr(run, "command", broken)
     run.close()
+
+
+# ----------------------------------------------------------------------------
+# The search's rotation handed to the settling run's logic
+# ----------------------------------------------------------------------------
+def test_search_rotation_known_answers():
+    # 2 x error x 640 ns quadrant steps a window: 7.05 MHz gives 9.02, so 9
+    assert loop.search_rotation(7.05e6) == 9
+    assert loop.search_rotation(-7.05e6) == -9
+    # a factor of two in the window or the halving would give 18 or 4
+    assert loop.search_rotation(3.0e6) == 3
+    # under one step a window reads none
+    assert loop.search_rotation(0.7e6) == 0
+    assert loop.search_rotation(-0.7e6) == 0
+    assert loop.search_rotation(0.79e6) == 1
