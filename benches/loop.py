@@ -205,12 +205,19 @@ def calibrated_tail(amplitudes, trip, start=TAIL_START, top=TAIL_MAX):
 # ----------------------------------------------------------------------------
 # Oscillator runs and the behavioural fit
 # ----------------------------------------------------------------------------
-def tank_run(setup, band, tail, vctrl):
-    """One transistor oscillator run of the model bench: frequency, amplitude and common mode a side."""
-    run = blocks.oscillator_run(setup, band, tail, vctrl)
-    data = meas.read_table(setup["dir"] / f"{run['name']}.txt", ["outp", "outn"])
+def tank_run(setup, band, tail, vctrl, made=()):
+    """One transistor oscillator run of the model bench: frequency, amplitude and common mode a side.
+
+    A run of the same settings among made (the block runs') is taken instead of running it again.
+    """
+    settings = blocks.oscillator_settings(band, tail, vctrl)
+    run = next((run for run in made if run["settings"] == settings), None)
+    if run is None:
+        run = blocks.oscillator_run(setup, band, tail, vctrl)
+    else:
+        report(f"band {band}, tail {tail}, vctrl {vctrl:.4f}: the block runs' {run['name']}")
     return {"band": band, "tail": tail, "vctrl": vctrl, "frequency": run["frequency"],
-            "amplitude": run["amplitude"], "common": tank_common(data["time"], data["outp"], data["outn"]),
+            "amplitude": run["amplitude"], "common": tank_common(run["t"], run["outp"], run["outn"]),
             "samples": meas.crossings(run["t"], run["clk_s"], setup["vdd"] / 2, "falling")}
 
 
@@ -421,8 +428,12 @@ def block_runs(setup):
 
 
 def codes_and_fit(setup, vmid, trip, osc):
-    """Tail and band codes by the logic's rules and the fitted oscillator at them."""
-    amplitudes = {tail: tank_run(setup, CAL_BAND, tail, vmid)["amplitude"] for tail in blocks.TAIL_PROBES}
+    """Tail and band codes by the logic's rules and the fitted oscillator at them.
+
+    A run that the block runs already made (osc["runs"]) is not made again.
+    """
+    made = osc.get("runs", ())
+    amplitudes = {tail: tank_run(setup, CAL_BAND, tail, vmid, made)["amplitude"] for tail in blocks.TAIL_PROBES}
     tail = calibrated_tail(amplitudes, trip)
     report(f"calibration at band {CAL_BAND}: tail code {tail} (pkdet trips at {trip * 1e3:.1f} mV a side)")
 
@@ -433,7 +444,7 @@ def codes_and_fit(setup, vmid, trip, osc):
     def measure(code):
         if sure(code) is not None:
             return sure(code)
-        runs[code] = tank_run(setup, code, tail, vmid)
+        runs[code] = tank_run(setup, code, tail, vmid, made)
         return runs[code]["frequency"]
 
     band, seen = band_search(measure, TARGET)
@@ -451,9 +462,10 @@ def codes_and_fit(setup, vmid, trip, osc):
                                f"below pkdet's trip: the calibration's failure")
         tail += 1
         report(f"band {band}: amplitude short of the trip, tail code {tail}")
-        middle = tank_run(setup, band, tail, vmid)
+        middle = tank_run(setup, band, tail, vmid, made)
 
-    fit_runs = [tank_run(setup, band, tail, vmid - FIT_HALF), middle, tank_run(setup, band, tail, vmid + FIT_HALF)]
+    fit_runs = [tank_run(setup, band, tail, vmid - FIT_HALF, made), middle,
+                tank_run(setup, band, tail, vmid + FIT_HALF, made)]
     fit = oscillator_fit(fit_runs, vmid)
     return {"band": band, "tail": tail, "fit": fit, "middle": middle, "runs": fit_runs,
             "start_error": middle["frequency"] - TARGET}

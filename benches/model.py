@@ -14,6 +14,7 @@ tree.
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -37,23 +38,28 @@ TARGET       = HARMONIC * FREF
 WINDOW       = (0.3, 0.9)     # control window, V
 BAND_ENDS    = (0, 63)
 TAIL_PROBES  = (8, 16)        # tail codes of the amplitude runs
-PKDET_RAMP   = (0.09, 0.29)   # tank amplitude swept past pkdet's trip, V a side
-PKDET_CLOCKS = 20             # clk100 periods of the sweep: 10 mV a clock
+PKDET_RAMP   = (0.12, 0.24)   # tank amplitude swept past pkdet's trip (0.165 to 0.195 V, slow to fast), V a side
+PKDET_CLOCKS = 12             # clk100 periods of the sweep: 10 mV a clock
 TEMPERATURES = (-40, 105)      # the oscillator's drift runs, C
 RELOCK_PHASES = 8             # reference start phases of each relock row (model/scenarios.sv)
 KVCO_PLAN    = 70e6           # Hz/V, to place the lock range before Kvco is known
 OSC_NS       = 6              # each oscillator run, measured over its second half
+ENDS_NS      = 5              # the bank's end runs: 0.3 MHz from their 6 ns frequency, 0.01 MHz on the step
 OSC_KICK     = 0.02           # the tank's split at the start, V a side: it then rings near its own swing
-SAMPLER_NS   = 37             # the run that sweeps the sampling phase: 6 samples after 6 ns
+SAMPLER_NS   = 34             # the run that sweeps the sampling phase: 6 samples from 6.5 ns,
+SAMPLER_SETTLE = 6e-9         # after the tank has settled (its reference falls first, at 1 ns)
+PRESET_NS    = 70             # the preset run: vmid within 0.1 mV of its 100 ns value
 BIAS_EN_NS   = 2              # en rises here in the bias start-up run
-BIAS_NS      = 200            # its length
+BIAS_NS      = 100            # its length: vmid settles within 1 % by 26 ns at slow
 BIAS_FINAL_NS = 40            # its last stretch, taken as final
 BIAS_BAND    = 0.01           # vmid within 1 % of its final value
 STEP_PS      = 3              # about 50 steps a VCO cycle
 EDGE         = 100e-12        # reference edges, through 50 ohm
 VD_WINDOW    = 0.1            # pump input for the window runs, V
-RAMP_MV      = 60             # wincmp sweep, each side of zero: 5 mV a period
-RAMP_PERIODS = 24
+WINDOW_STEP_PS = 10           # their largest step: on-time 0.1 % from a 2.5 ps run's
+RAMP_MV      = 40             # wincmp sweep, each side of zero (window within 23 mV): 5 mV a period
+RAMP_PERIODS = 16
+WINCMP_STEP_PS = 50           # largest step of the wincmp run: the same decisions as at 20 ps
 NOISE_CORNER = "slow"         # the jitter row's only corner (signoff/pesspll.limits.toml)
 
 COMMENTS = {
@@ -107,11 +113,12 @@ Xbias   en vmid lvl ib_vco ib_pump ib_divq ib_qbuf ib_div2 ib_div2d ib_obuf vdd 
 """
 
 
-def reference(period, delay=1e-9):
-    """PWL of the reference square through 50 ohm: mid level, then rising at delay, repeating."""
-    points = [(0, "{vdd/2}"), (delay - EDGE / 2, "{vdd/2}"), (delay + EDGE / 2, "{vdd}"),
-              (delay + period / 2 - EDGE / 2, "{vdd}"), (delay + period / 2 + EDGE / 2, "0"),
-              (delay + period - EDGE / 2, "0"), (delay + period + EDGE / 2, "{vdd}")]
+def reference(period, delay=1e-9, falling_first=False):
+    """PWL of the reference square through 50 ohm: mid level, then rising (or falling) at delay, repeating."""
+    first, second = ("0", "{vdd}") if falling_first else ("{vdd}", "0")
+    points = [(0, "{vdd/2}"), (delay - EDGE / 2, "{vdd/2}"), (delay + EDGE / 2, first),
+              (delay + period / 2 - EDGE / 2, first), (delay + period / 2 + EDGE / 2, second),
+              (delay + period - EDGE / 2, second), (delay + period + EDGE / 2, first)]
     text = " ".join(f"{moment:.6e} {level}" for moment, level in points)
     return f"""Vref    src  0    pwl({text}) r={delay + EDGE / 2:.6e}
 Rref    src  refin 50
@@ -122,18 +129,20 @@ def code_sources(name, code, count):
     return "\n".join(f"V{name}{bit} {name}{bit} 0 {{vdd*{code >> bit & 1}}}" for bit in range(count)) + "\n"
 
 
-def oscillator_deck(setup, band, tail, vctrl, stop_ns, period, table, temp=None, kick=0.05):
+def oscillator_deck(setup, band, tail, vctrl, stop_ns, period, table, temp=None, kick=0.05, falling_first=False):
     """The tank and every block that loads it: sampler with pump and wincmp, pkdet, divq with qbuf and obuf.
 
     The pump is disabled, so vctrl and C1 hold their start. div2, tspc16 and
     iqsamp load qbuf's outputs only, two stages from the tank, and are left out.
     temp, when given, replaces the corner's temperature; kick is the tank's
-    split at the start, V a side.
+    split at the start, V a side; falling_first starts the reference on its
+    falling edge, half a period earlier than its rising one.
     """
     probes = "v(outp) v(outn) v(clk_s) v(vsp) v(vsn)"
     title = f"pesspll model bench: oscillator, band {band}, tail {tail}, vctrl {vctrl:.4f}"
     return preamble(setup, title) + ("" if temp is None else f".temp {temp}\n") + \
-        reference(period) + code_sources("band", band, 6) + code_sources("tail", tail, 5) + f"""
+        reference(period, falling_first=falling_first) + code_sources("band", band, 6) + \
+        code_sources("tail", tail, 5) + f"""
 Xrefbuf  refin en clk_s clk_sb eq pgate ref200 vdd 0 refbuf
 Xcoil    outp outn vdd coil
 Xvco     outp outn vctrl band0 band1 band2 band3 band4 band5 tail0 tail1 tail2 tail3 tail4 en ib_vco vdd 0 vco
@@ -198,7 +207,7 @@ let r1 = 1/(2*pi*f_zero*c1)
 echo "filter r1 = $&r1"
 echo "filter c1 = $&c1"
 echo "filter c2 = $&c2"
-tran 20p 100n 0 20p
+tran 20p {PRESET_NS}n 0 20p
 wrdata preset.txt v(vctrl) v(xlpf.c1) v(vmid)
 .endc
 .end
@@ -249,11 +258,11 @@ Xlpf     vctrl lo vmid vdd 0 lpf
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 31n 0 5p
+tran 2p 31n 0 {WINDOW_STEP_PS}p
 wrdata window_plus.txt i(Vo) v(clk_s) v(pgate)
 alterparam vd={-VD_WINDOW}
 reset
-tran 2p 31n 0 5p
+tran 2p 31n 0 {WINDOW_STEP_PS}p
 wrdata window_minus.txt i(Vo) v(clk_s) v(pgate)
 .endc
 .end
@@ -273,7 +282,7 @@ Xwincmp  vsp vsn pgate settled vdd 0 wincmp
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p {start + span + 2 / FREF:.4e} 0 20p
+tran 10p {start + span + 2 / FREF:.4e} 0 {WINCMP_STEP_PS}p
 wrdata wincmp.txt v(vsp) v(vsn) v(pgate) v(settled)
 .endc
 .end
@@ -336,7 +345,7 @@ def simulate(setup, name, text):
     """One ngspice run in the run folder; a failed run raises. Returns its log's text."""
     folder = setup["dir"]
     (folder / f"{name}.sp").write_text(text)
-    begun = time.time()
+    begun, cpu = time.time(), child_cpu()
     with open(folder / f"{name}.log", "w") as stream:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -346,8 +355,14 @@ def simulate(setup, name, text):
     if result.returncode != 0 or trouble:
         what = trouble.group(0).strip() if trouble else f"exit {result.returncode}"
         raise RuntimeError(f"ngspice {name}: {what}; see {folder / name}.log")
-    progress(name, f"done in {time.time() - begun:.0f} s")
+    progress(name, f"done in {time.time() - begun:.0f} s, {child_cpu() - cpu:.1f} s of CPU")
     return log
+
+
+def child_cpu():
+    """CPU seconds, user and system, of the ended child processes so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def together(*calls):
@@ -381,10 +396,25 @@ def printed_current(path):
 # ----------------------------------------------------------------------------
 # Block measurements
 # ----------------------------------------------------------------------------
-def oscillator_run(setup, band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF, temp=None, kick=OSC_KICK):
-    name = f"osc_b{band}_t{tail}_v{int(round(vctrl * 1000))}" + ("" if temp is None else f"_{temp}c")
+def oscillator_settings(band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF, temp=None, kick=OSC_KICK,
+                        sweep=False):
+    """What sets an oscillator run's deck, as one comparable tuple."""
+    return (int(band), int(tail), float(vctrl), float(stop_ns), float(period), temp, float(kick), bool(sweep))
+
+
+def oscillator_run(setup, band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF, temp=None, kick=OSC_KICK,
+                   sweep=False):
+    """One oscillator run, measured over its second half; sweep is the sampling-phase sweep's run, with its
+    own name and the reference falling first.
+
+    Its settings (oscillator_settings) name the deck: runs with equal settings are the same run.
+    """
+    settings = oscillator_settings(band, tail, vctrl, stop_ns, period, temp, kick, sweep)
+    name = f"osc_b{band}_t{tail}_v{int(round(vctrl * 1000))}" + ("" if temp is None else f"_{temp}c") + \
+        ("_sweep" if sweep else "")
     progress(name, f"oscillator, {stop_ns} ns simulated")
-    simulate(setup, name, oscillator_deck(setup, band, tail, vctrl, stop_ns, period, f"{name}.txt", temp, kick))
+    simulate(setup, name, oscillator_deck(setup, band, tail, vctrl, stop_ns, period, f"{name}.txt", temp, kick,
+                                          falling_first=sweep))
     data = loopmeas.read_table(setup["dir"] / f"{name}.txt", ["outp", "outn", "clk_s", "vsp", "vsn"])
     t = data["time"]
     tank = data["outp"] - data["outn"]
@@ -395,8 +425,9 @@ def oscillator_run(setup, band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF, te
     frequency = (len(late) - 1) / (late[-1] - late[0])
     tail_part = t > t[-1] / 2
     amplitude = (tank[tail_part].max() - tank[tail_part].min()) / 4
-    return {"name": name, "t": t, "falling": falling, "frequency": frequency, "amplitude": amplitude,
-            "clk_s": data["clk_s"], "vsp": data["vsp"], "vsn": data["vsn"], "vctrl": vctrl}
+    return {"name": name, "settings": settings, "t": t, "falling": falling, "frequency": frequency,
+            "amplitude": amplitude, "outp": data["outp"], "outn": data["outn"], "clk_s": data["clk_s"],
+            "vsp": data["vsp"], "vsn": data["vsn"], "vctrl": vctrl}
 
 
 def sampler_samples(setup, run, settle):
@@ -415,7 +446,8 @@ def oscillator(setup, vmid, trip):
     results = {}
 
     # bank: both ends at vmid
-    ends = together(*[lambda band=band: oscillator_run(setup, band, TAIL_PROBES[1], vmid) for band in BAND_ENDS])
+    ends = together(*[lambda band=band: oscillator_run(setup, band, TAIL_PROBES[1], vmid, ENDS_NS)
+                      for band in BAND_ENDS])
     lsb = (ends[1]["frequency"] - ends[0]["frequency"]) / (BAND_ENDS[1] - BAND_ENDS[0])
     # the bank adds capacitance in equal steps, so 1/f^2 is linear in the code
     inverse = [run["frequency"] ** -2 for run in ends]
@@ -441,7 +473,8 @@ def oscillator(setup, vmid, trip):
     guess = np.interp(tail, TAIL_PROBES, [run["frequency"] for run in probes])
     detuned = (guess - FREF / 6) / HARMONIC
     low, middle, high = together(lambda: oscillator_run(setup, band, tail, vmid - half),
-                                 lambda: oscillator_run(setup, band, tail, vmid, SAMPLER_NS, 1 / detuned),
+                                 lambda: oscillator_run(setup, band, tail, vmid, SAMPLER_NS, 1 / detuned,
+                                                        sweep=True),
                                  lambda: oscillator_run(setup, band, tail, vmid + half))
     # drift of the calibrated codes at vmid from one temperature end to the other
     cold, hot = [oscillator_run(setup, band, tail, vmid, temp=temp)
@@ -451,7 +484,7 @@ def oscillator(setup, vmid, trip):
     frequencies = [run["frequency"] for run in runs]
     kvco = meas.slope_at(voltages, frequencies, vmid)
     curve = np.polyfit(voltages, frequencies, 2)
-    phase, held, common = sampler_samples(setup, middle, 6e-9)
+    phase, held, common = sampler_samples(setup, middle, SAMPLER_SETTLE)
     gain, offset = meas.sampler_fit(phase, held, 1 if kvco > 0 else -1)
 
     results.update({
@@ -463,6 +496,8 @@ def oscillator(setup, vmid, trip):
         "gain": gain, "offset": offset, "kvco_curv": 2 * curve[0] / kvco,
         "drift": hot["frequency"] - cold["frequency"],
         "drift_ppm_c": meas.drift_ppm_c(cold["frequency"], hot["frequency"], *TEMPERATURES),
+        # every run, for a bench that would make one of them again (benches/loop.py)
+        "runs": [*ends, *probes, low, middle, high, cold, hot],
     })
     return results
 
@@ -488,7 +523,7 @@ def bias_start(setup):
 
 
 def filter_and_preset(setup):
-    progress("filter", "impedance and preset, 100 ns simulated")
+    progress("filter", f"impedance and preset, {PRESET_NS} ns simulated")
     log = simulate(setup, "filter", filter_deck(setup))
     values = {name: echoed(log, f"filter {name}") for name in ("r1", "c1", "c2")}
     data = loopmeas.read_table(setup["dir"] / "preset.txt", ["vctrl", "xlpf.c1", "vmid"])

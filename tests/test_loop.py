@@ -148,6 +148,41 @@ def test_tank_common_is_the_mean_of_the_sides_late_in_the_run():
         loop.tank_common(t[:12], swing[:12], swing[:12])
 
 
+def made_run(band, tail, vctrl, **settings):
+    """A block run's result, as the model bench's oscillator_run returns it, of a tank at 6.4 GHz."""
+    t = np.linspace(0, 6e-9, 2001)
+    swing = 0.2 * np.sin(2 * math.pi * FVCO * t)
+    clock = np.where(np.mod(t, 1 / loop.FREF) < 2.5e-9, 1.2, 0.0)
+    return {"name": f"osc_b{band}_t{tail}", "settings": loop.blocks.oscillator_settings(band, tail, vctrl, **settings),
+            "t": t, "frequency": FVCO, "amplitude": 0.2, "outp": 1.15 + swing, "outn": 1.15 - swing, "clk_s": clock}
+
+
+def test_tank_run_takes_the_block_runs_run_of_the_same_settings(monkeypatch, tmp_path):
+    def no_run(*args, **kwargs):
+        raise AssertionError("ran again")
+    monkeypatch.setattr(loop.blocks, "oscillator_run", no_run)
+    made = [made_run(23, 8, 0.6106, stop_ns=5), made_run(23, 8, 0.6106), made_run(23, 16, 0.6106)]
+    result = loop.tank_run({"dir": tmp_path, "vdd": 1.2}, 23, 8, 0.6106, made)
+    assert result["frequency"] == FVCO and result["amplitude"] == 0.2
+    assert result["common"] == pytest.approx(1.15, abs=1e-3)
+    # the clock falls at 2.5 ns of each 5 ns period: once in the 6 ns run
+    assert result["samples"] == pytest.approx([2.5e-9], abs=0.01e-9)
+
+
+@pytest.mark.parametrize("settings", [{"stop_ns": 5}, {"temp": -40}, {"sweep": True}, {"period": 1 / 199e6},
+                                      {"kick": 0.05}])
+def test_tank_run_runs_again_when_a_setting_differs(monkeypatch, tmp_path, settings):
+    asked = []
+
+    def run(setup, band, tail, vctrl):
+        asked.append((band, tail, vctrl))
+        return made_run(band, tail, vctrl)
+    monkeypatch.setattr(loop.blocks, "oscillator_run", run)
+    loop.tank_run({"dir": tmp_path, "vdd": 1.2}, 23, 8, 0.6106, [made_run(23, 8, 0.6106, **settings),
+                                                                  made_run(24, 8, 0.6106), made_run(23, 8, 0.6107)])
+    assert asked == [(23, 8, 0.6106)]
+
+
 def test_tank_resistance_is_q_omega_l():
     assert loop.tank_resistance(6.4e9) == pytest.approx(402.1, abs=0.1)
 
