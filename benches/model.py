@@ -44,10 +44,9 @@ TEMPERATURES = (-40, 105)      # the oscillator's drift runs, C
 RELOCK_PHASES = 8             # reference start phases of each relock row (model/scenarios.sv)
 KVCO_PLAN    = 70e6           # Hz/V, to place the lock range before Kvco is known
 OSC_NS       = 6              # each oscillator run, measured over its second half
-ENDS_NS      = 5              # the bank's end runs: 0.3 MHz from their 6 ns frequency, 0.01 MHz on the step
 OSC_KICK     = 0.02           # the tank's split at the start, V a side: it then rings near its own swing
-SAMPLER_NS   = 34             # the run that sweeps the sampling phase: 6 samples from 6.5 ns,
-SAMPLER_SETTLE = 6e-9         # after the tank has settled (its reference falls first, at 1 ns)
+SAMPLER_NS   = 37             # the run that sweeps the sampling phase: 6 samples after 6 ns
+SAMPLER_SETTLE = 6e-9         # the tank's start, left out of the sweep's samples
 PRESET_NS    = 70             # the preset run: vmid within 0.1 mV of its 100 ns value
 BIAS_EN_NS   = 2              # en rises here in the bias start-up run
 BIAS_NS      = 100            # its length: vmid settles within 1 % by 26 ns at slow
@@ -113,12 +112,11 @@ Xbias   en vmid lvl ib_vco ib_pump ib_divq ib_qbuf ib_div2 ib_div2d ib_obuf vdd 
 """
 
 
-def reference(period, delay=1e-9, falling_first=False):
-    """PWL of the reference square through 50 ohm: mid level, then rising (or falling) at delay, repeating."""
-    first, second = ("0", "{vdd}") if falling_first else ("{vdd}", "0")
-    points = [(0, "{vdd/2}"), (delay - EDGE / 2, "{vdd/2}"), (delay + EDGE / 2, first),
-              (delay + period / 2 - EDGE / 2, first), (delay + period / 2 + EDGE / 2, second),
-              (delay + period - EDGE / 2, second), (delay + period + EDGE / 2, first)]
+def reference(period, delay=1e-9):
+    """PWL of the reference square through 50 ohm: mid level, then rising at delay, repeating."""
+    points = [(0, "{vdd/2}"), (delay - EDGE / 2, "{vdd/2}"), (delay + EDGE / 2, "{vdd}"),
+              (delay + period / 2 - EDGE / 2, "{vdd}"), (delay + period / 2 + EDGE / 2, "0"),
+              (delay + period - EDGE / 2, "0"), (delay + period + EDGE / 2, "{vdd}")]
     text = " ".join(f"{moment:.6e} {level}" for moment, level in points)
     return f"""Vref    src  0    pwl({text}) r={delay + EDGE / 2:.6e}
 Rref    src  refin 50
@@ -129,20 +127,18 @@ def code_sources(name, code, count):
     return "\n".join(f"V{name}{bit} {name}{bit} 0 {{vdd*{code >> bit & 1}}}" for bit in range(count)) + "\n"
 
 
-def oscillator_deck(setup, band, tail, vctrl, stop_ns, period, table, temp=None, kick=0.05, falling_first=False):
+def oscillator_deck(setup, band, tail, vctrl, stop_ns, period, table, temp=None, kick=0.05):
     """The tank and every block that loads it: sampler with pump and wincmp, pkdet, divq with qbuf and obuf.
 
     The pump is disabled, so vctrl and C1 hold their start. div2, tspc16 and
     iqsamp load qbuf's outputs only, two stages from the tank, and are left out.
     temp, when given, replaces the corner's temperature; kick is the tank's
-    split at the start, V a side; falling_first starts the reference on its
-    falling edge, half a period earlier than its rising one.
+    split at the start, V a side.
     """
     probes = "v(outp) v(outn) v(clk_s) v(vsp) v(vsn)"
     title = f"pesspll model bench: oscillator, band {band}, tail {tail}, vctrl {vctrl:.4f}"
     return preamble(setup, title) + ("" if temp is None else f".temp {temp}\n") + \
-        reference(period, falling_first=falling_first) + code_sources("band", band, 6) + \
-        code_sources("tail", tail, 5) + f"""
+        reference(period) + code_sources("band", band, 6) + code_sources("tail", tail, 5) + f"""
 Xrefbuf  refin en clk_s clk_sb eq pgate ref200 vdd 0 refbuf
 Xcoil    outp outn vdd coil
 Xvco     outp outn vctrl band0 band1 band2 band3 band4 band5 tail0 tail1 tail2 tail3 tail4 en ib_vco vdd 0 vco
@@ -404,8 +400,8 @@ def oscillator_settings(band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF, temp
 
 def oscillator_run(setup, band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF, temp=None, kick=OSC_KICK,
                    sweep=False):
-    """One oscillator run, measured over its second half; sweep is the sampling-phase sweep's run, with its
-    own name and the reference falling first.
+    """One oscillator run, measured over its second half; sweep names the sampling-phase sweep's run apart
+    from a run at the same codes.
 
     Its settings (oscillator_settings) name the deck: runs with equal settings are the same run.
     """
@@ -413,8 +409,7 @@ def oscillator_run(setup, band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF, te
     name = f"osc_b{band}_t{tail}_v{int(round(vctrl * 1000))}" + ("" if temp is None else f"_{temp}c") + \
         ("_sweep" if sweep else "")
     progress(name, f"oscillator, {stop_ns} ns simulated")
-    simulate(setup, name, oscillator_deck(setup, band, tail, vctrl, stop_ns, period, f"{name}.txt", temp, kick,
-                                          falling_first=sweep))
+    simulate(setup, name, oscillator_deck(setup, band, tail, vctrl, stop_ns, period, f"{name}.txt", temp, kick))
     data = loopmeas.read_table(setup["dir"] / f"{name}.txt", ["outp", "outn", "clk_s", "vsp", "vsn"])
     t = data["time"]
     tank = data["outp"] - data["outn"]
@@ -446,8 +441,7 @@ def oscillator(setup, vmid, trip):
     results = {}
 
     # bank: both ends at vmid
-    ends = together(*[lambda band=band: oscillator_run(setup, band, TAIL_PROBES[1], vmid, ENDS_NS)
-                      for band in BAND_ENDS])
+    ends = together(*[lambda band=band: oscillator_run(setup, band, TAIL_PROBES[1], vmid) for band in BAND_ENDS])
     lsb = (ends[1]["frequency"] - ends[0]["frequency"]) / (BAND_ENDS[1] - BAND_ENDS[0])
     # the bank adds capacitance in equal steps, so 1/f^2 is linear in the code
     inverse = [run["frequency"] ** -2 for run in ends]

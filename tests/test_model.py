@@ -400,33 +400,12 @@ def test_start_time_fails_on_bad_runs(case):
 # ----------------------------------------------------------------------------
 # Reference, the sweep's length, the runs' CPU time
 # ----------------------------------------------------------------------------
-def reference_level(text, moment):
-    """The reference source's level at a moment (vdd = 1), from its PWL and its repeat time."""
-    points = text.split("pwl(")[1].split(")")[0].split()
-    times = [float(value) for value in points[0::2]]
-    levels = [{"{vdd/2}": 0.5, "{vdd}": 1.0, "0": 0.0}[value] for value in points[1::2]]
-    repeat = float(text.split("r=")[1].split()[0])
-    if moment > times[-1]:
-        moment = repeat + (moment - repeat) % (times[-1] - repeat)
-    return float(np.interp(moment, times, levels))
-
-
-@pytest.mark.parametrize("falling_first, first", [(False, 1.0), (True, 0.0)])
-def test_reference_starts_on_the_edge_asked(falling_first, first):
-    period = 1 / 200e6
-    text = bench.reference(period, 1e-9, falling_first)
-    assert reference_level(text, 0.5e-9) == 0.5
-    for k in range(4):
-        assert reference_level(text, 1.2e-9 + k * period) == first
-        assert reference_level(text, 1.2e-9 + k * period + period / 2) == 1 - first
-
-
-@pytest.mark.parametrize("delay", [0.3e-9, 0.45e-9, 0.8e-9])
+@pytest.mark.parametrize("delay", [0.3e-9, 0.43e-9, 0.8e-9])
 def test_sweep_holds_six_samples_after_its_settling(delay):
-    # the reference falls first at 1 ns and refbuf's clk_s falls a delay later, a detuned period apart
-    # (a sixth of a VCO cycle a period at 6.4 GHz); sampler_samples keeps those before the run's last 1.5 ns
+    # the reference rises at 1 ns and falls half a detuned period later (a sixth of a VCO cycle a period at
+    # 6.4 GHz); refbuf's clk_s falls a delay after it, and sampler_samples keeps those before the last 1.5 ns
     period = 32 / (6.4e9 - 200e6 / 6)
-    instants = 1e-9 + delay + period * np.arange(10)
+    instants = 1e-9 + period / 2 + delay + period * np.arange(10)
     kept = instants[(instants > bench.SAMPLER_SETTLE) & (instants < bench.SAMPLER_NS * 1e-9 - 1.5e-9)]
     assert len(kept) >= 6
 
@@ -441,5 +420,5 @@ def test_oscillator_settings_tell_runs_apart():
     same = bench.oscillator_settings(23, 8, 0.6106)
     assert same == bench.oscillator_settings(23, 8, 0.6106, bench.OSC_NS, 1 / bench.FREF, None, bench.OSC_KICK)
     assert same != bench.oscillator_settings(23, 8, 0.6106, sweep=True)
-    assert same != bench.oscillator_settings(23, 8, 0.6106, bench.ENDS_NS)
+    assert same != bench.oscillator_settings(23, 8, 0.6106, 37)
     assert same != bench.oscillator_settings(23, 8, 0.6106, temp=-40)
