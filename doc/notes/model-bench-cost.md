@@ -6,7 +6,120 @@ ran into the 45-minute time-out at tt. signoff gives a command bench one
 core, so the bench now runs one ngspice at a time (together() calls one
 after another).
 
-## Long and short runs (tt, schematic)
+## One core: the runs' CPU time, and what was cut
+
+The bench now prints each run's CPU seconds on stderr. Profile at tt
+(`signoff sim signoff/pesspll.toml model --corner tt`, schematic, bench of
+commit 5b75e82, machine load 0.2 rising to 3.4): 272.9 s of CPU, 4.5 minutes
+wall. The block runs took 260 s of it, the real-number model in Icarus about
+10 s:
+
+| run | s of CPU | change | figure, long run | figure, short run |
+|---|---|---|---|---|
+| filter: ac, then preset over 100 ns | 8 | none (below) | | |
+| pkdet: 0.09 to 0.29 V in 20 clocks | 20 | 0.12 to 0.24 V in 12 clocks, the same 10 mV a clock on the same grid | lvl_v 0.17505 V | 0.17505 V |
+| bias start-up over 200 ns | 4 | 100 ns (final stretch 60 to 100 ns) | bias_us 0.017621 | 0.017621 |
+| six oscillator runs, 6 ns | 13 to 16 each | none | | |
+| sampling-phase sweep, 37 ns | 71 | its own name, else none | | |
+| two drift runs, 6 ns | 18 and 14 | none | | |
+| pump DC sweep | 1 | none | | |
+| window: 2 x 31 ns at a 5 ps largest step | 23 | 10 ps | pump_window_ns 3.40993 (3.41109 at 2.5 ps) | 3.40762 |
+| wincmp: +-60 mV in 24 periods at 20 ps | 18 | +-40 mV in 16 periods at 50 ps, the same 5 mV a period on the same grid | -20.682 / 19.318 mV | -20.697 / 19.304 mV |
+
+The short runs' figures at slow and fast come from design-time runs of the
+bench's own block functions (benches/model.py, schematic): lvl_v 0.16505 V
+at slow and 0.19505 V at fast with both ramps; the new wincmp ramp reads
+-15.931 / 19.069 mV at slow at 20 ps, the old one's values, and -15.943 /
+19.058 mV at 50 ps; at fast (hold common mode taken as 0.38 V) -20.510 /
+19.491 at 20 ps and -20.524 / 19.476 mV at 50 ps. The widest window side at
+any corner is 22.4 mV (wincmp bench, doc/notes/wincmp-window-fast.md), three
+decisions inside the ramp's +-40 mV.
+
+The preset run was tried at 70 ns: vmid 3 uV from its 100 ns value at tt and
+12 uV at slow, the preset's time constant 0.02 %. But vmid, read at the run's
+end, is the oscillator decks' control voltage, written to 10 uV: at slow the
+decks changed with it, and drift_mhz moved from 17.2144 to 17.2017 and
+kvco_curv from -1.01699 to -1.01785 (model bench at slow, schematic, with the
+70 ns preset). The run stays at 100 ns, so that the oscillator decks stay
+the same text.
+
+The four changed decks, run old and new one after the other by hand (the
+decks of the profile run and of the bench after the change, load 3.6 to
+3.9): pkdet 26.0 / 12.9 s, bias 4.2 / 2.3, window 26.6 / 15.4, wincmp 20.5 /
+10.0: 77.3 s to 40.6 s of CPU, 47 % less. At the profile run's load that is
+65 s to about 34 s: the bench at tt about 242 s of CPU, its block runs about
+229 s, and the loop bench's (no bias start-up) about 227 s, of which the
+oscillator runs are 185 s. On the first-stage runs below the same block runs
+read 269.7 s before the change, so at a load of 2 to 3 they come to about
+240 s after it: the 4-minute budget is met only at the edge. No run was
+made on a quiet machine. CPU time here grows with the machine's load: the
+bench after the change at tt (`signoff sim`, load 0.25 rising to 2.7 and
+other workers' runs beside it) took 352.8 s of CPU, 5.9 minutes wall, with
+the same oscillator decks at 1.2 to 2.1 times the profile run's time
+(296.7 s against 186 s for the nine of them).
+
+Every model.* figure of that run is the profile run's except those that
+read the window and wincmp runs: bw_mhz 4.80779 to 4.80427, peaking_db
+1.00229 to 1.00279, bw_low / bw_high 4.91527 / 4.70493 to 4.91164 / 4.70150
+MHz, peaking_low / high 0.98750 / 1.01707 to 0.98799 / 1.01757 dB,
+pump_window_ns 3.40993 to 3.40762, pump_delay_ns 0.87754 to 0.87870,
+wincmp_low / high -20.682 / 19.318 to -20.697 / 19.304 mV, wincmp_ps 2.28852
+to 2.28853. cold_lock_us 10.385, relock_standby_us 1.741 and relock_mode_us
+1.55, kvco_curv, f_code0_ghz and the other oscillator figures are unchanged.
+
+The oscillator runs, 185 s of the block runs, were left as they were. Tried
+at tt: the bank's end runs at 5 ns (their frequency 0.26 and 0.18 MHz below
+the 6 ns run's) and the sweep at 34 ns with its reference falling first
+(samples from 6.5 ns). f_code0 moved 0.44 MHz (6.77724 to 6.77680 GHz) and
+the real-number model's lock figures with it: cold_lock_us 10.385 to 10.585
+and relock_standby_us 1.741 to 1.921. The model on the old parameter file
+with f_code0 alone moved by 0.26 MHz reads 10.205 and 1.811 us, and with
+sampler_offset_rad alone moved from 0.8397 to 0.8220 rad reads the old
+figures: the relocks step with the start frequency, by more than the runs'
+own agreement, so the oscillator runs keep their length until the model's
+lock figures are robust to it. The sweep also cost 70 s at 34 ns, little less
+than at 37 ns.
+
+The sweep's table used to carry the same name as the tail probe at the
+calibrated code (osc_b23_t8_v611 at tt) and overwrote it; it is now
+osc_b23_t8_v611_sweep.
+
+### Found: the window runs average unsettled periods
+
+Charge per period in the window run at tt (profile run above): +0.1 V held,
+6.21, 6.52, 6.59 fC in the three periods measured; -0.1 V, -7.98, -6.68,
+-6.56 fC. The pump's mirrors are still settling from the run's start, and
+the on-time from the last period alone reads 3.318 ns against the 3.410 ns
+that the bench reads over three. pump_window_ns is therefore about 3 % high
+and K_d with it; the pump bench's gated runs read 3.35 ns (doc/notes/pump-window-memory.md). Not changed here:
+a longer window run, or one period read after the pump has settled, moves
+bw_mhz by about 3 %.
+
+## The loop bench's first stage
+
+benches/loop.py's codes_and_fit() takes a run that block_runs() already made
+at the same settings (band, tail, vctrl, length, reference period,
+temperature and start) instead of running it again; tank_run() reads the
+common mode and the sampling instants from that run's own arrays. At tt the
+band search's run of code 23 at tail 8 is the block runs' tail probe: seven
+oscillator runs after the block runs instead of eight. By hand (block_runs()
+and codes_and_fit() with a setup as main() builds it, tt, schematic):
+
+| | before | after |
+|---|---|---|
+| block runs, s of CPU | 269.7 | 294.8 |
+| codes and fit, s of CPU | 109.9 | 123.3 |
+| wall, minutes | 6.3 | 7.0 |
+| machine load | 1.9 to 2.9 | 3.3 to 3.8 |
+| the same 13 oscillator decks, after / before | | 1.26 |
+| at the first run's load (after / 1.26) | 269.7 + 109.9 | about 234 + 98 |
+
+band_code 22, tail_code 8, start_error_mhz 7.04926, kvco_mhz_v 81.7894 and
+fit_k2_mhz_v2 2.79211 are the same in both. The run after was made with the
+preset run at 70 ns, since put back at 100 ns (vmid 0.610588 against 0.610585
+V; every oscillator deck the same text at tt).
+
+## Long and short runs, the round before (tt, schematic)
 
 The long run is the bench before the cuts, one run at a time
 (`build/bench.sh model tt`, design-time runner calling the bench as signoff
@@ -46,7 +159,7 @@ kvco_curv is the second difference of three frequencies 0.3 V apart, about
 0.67 MHz below a run at the same codes with an undetuned reference (long
 run). The bandwidths at the lock range's ends follow it by 4 to 5 %.
 
-## Cost of each run (seconds of one ngspice)
+## Cost of each run, the round before (seconds of one ngspice, load 6 to 9)
 
 tt: filter 33, pkdet 49, bias start-up 8, six oscillator runs 32 to 49
 each, sweep 148, two drift runs 34 and 29, pump 2, window 48, wincmp 38,
