@@ -67,6 +67,17 @@ wincmp_low / high -20.682 / 19.318 to -20.697 / 19.304 mV, wincmp_ps 2.28852
 to 2.28853. cold_lock_us 10.385, relock_standby_us 1.741 and relock_mode_us
 1.55, kvco_curv, f_code0_ghz and the other oscillator figures are unchanged.
 
+At slow (`signoff sim`, schematic, noise budget included): before 414.0 s
+of CPU, 6.9 minutes wall, load 2.5 to 3.1, 152 s of it the noise budget;
+after 514.5 s, 8.6 minutes wall, load 2.4 to 4.1, with the same nine
+oscillator decks at 1.39 times (244.9 s against 176 s) and the noise budget
+at 1.30 times the run before. Every oscillator figure, lvl_v 0.16505 V,
+bias_us 0.025875, cold_lock_us 10.715, relock_standby_us 1.96 and
+relock_mode_us 1.92 are unchanged; pump_window_ns 3.34016 to 3.33752,
+bw_mhz 4.29669 to 4.29295, bw_high_mhz 2.93727 to 2.93497 (its row is
+pending), wincmp -15.931 / 19.069 to -15.943 / 19.058 mV, jitter_ps 0.332576
+to 0.332719 (an estimate from sensitivities and device noise).
+
 The oscillator runs, 185 s of the block runs, were left as they were. Tried
 at tt: the bank's end runs at 5 ns (their frequency 0.26 and 0.18 MHz below
 the 6 ns run's) and the sweep at 34 ns with its reference falling first
