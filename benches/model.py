@@ -14,6 +14,7 @@ tree.
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -37,23 +38,27 @@ TARGET       = HARMONIC * FREF
 WINDOW       = (0.3, 0.9)     # control window, V
 BAND_ENDS    = (0, 63)
 TAIL_PROBES  = (8, 16)        # tail codes of the amplitude runs
-PKDET_RAMP   = (0.09, 0.29)   # tank amplitude swept past pkdet's trip, V a side
-PKDET_CLOCKS = 20             # clk100 periods of the sweep: 10 mV a clock
+PKDET_RAMP   = (0.12, 0.24)   # tank amplitude swept past pkdet's trip (0.165 to 0.195 V, slow to fast), V a side
+PKDET_CLOCKS = 12             # clk100 periods of the sweep: 10 mV a clock
 TEMPERATURES = (-40, 105)      # the oscillator's drift runs, C
 RELOCK_PHASES = 8             # reference start phases of each relock row (model/scenarios.sv)
 KVCO_PLAN    = 70e6           # Hz/V, to place the lock range before Kvco is known
 OSC_NS       = 6              # each oscillator run, measured over its second half
 OSC_KICK     = 0.02           # the tank's split at the start, V a side: it then rings near its own swing
 SAMPLER_NS   = 37             # the run that sweeps the sampling phase: 6 samples after 6 ns
+SAMPLER_SETTLE = 6e-9         # the tank's start, left out of the sweep's samples
+PRESET_NS    = 100            # the preset run: vmid, read at its end, sets every oscillator deck
 BIAS_EN_NS   = 2              # en rises here in the bias start-up run
-BIAS_NS      = 200            # its length
+BIAS_NS      = 100            # its length: vmid settles within 1 % by 26 ns at slow
 BIAS_FINAL_NS = 40            # its last stretch, taken as final
 BIAS_BAND    = 0.01           # vmid within 1 % of its final value
 STEP_PS      = 3              # about 50 steps a VCO cycle
 EDGE         = 100e-12        # reference edges, through 50 ohm
 VD_WINDOW    = 0.1            # pump input for the window runs, V
-RAMP_MV      = 60             # wincmp sweep, each side of zero: 5 mV a period
-RAMP_PERIODS = 24
+WINDOW_STEP_PS = 10           # their largest step: on-time 0.1 % from a 2.5 ps run's
+RAMP_MV      = 40             # wincmp sweep, each side of zero (window within 23 mV): 5 mV a period
+RAMP_PERIODS = 16
+WINCMP_STEP_PS = 50           # largest step of the wincmp run: the same decisions as at 20 ps
 NOISE_CORNER = "slow"         # the jitter row's only corner (signoff/pesspll.limits.toml)
 
 COMMENTS = {
@@ -199,7 +204,7 @@ let r1 = 1/(2*pi*f_zero*c1)
 echo "filter r1 = $&r1"
 echo "filter c1 = $&c1"
 echo "filter c2 = $&c2"
-tran 20p 100n 0 20p
+tran 20p {PRESET_NS}n 0 20p
 wrdata preset.txt v(vctrl) v(xlpf.c1) v(vmid)
 .endc
 .end
@@ -250,11 +255,11 @@ Xlpf     vctrl lo vmid vdd 0 lpf
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 31n 0 5p
+tran 2p 31n 0 {WINDOW_STEP_PS}p
 wrdata window_plus.txt i(Vo) v(clk_s) v(pgate)
 alterparam vd={-VD_WINDOW}
 reset
-tran 2p 31n 0 5p
+tran 2p 31n 0 {WINDOW_STEP_PS}p
 wrdata window_minus.txt i(Vo) v(clk_s) v(pgate)
 .endc
 .end
@@ -274,7 +279,7 @@ Xwincmp  vsp vsn pgate settled vdd 0 wincmp
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p {start + span + 2 / FREF:.4e} 0 20p
+tran 10p {start + span + 2 / FREF:.4e} 0 {WINCMP_STEP_PS}p
 wrdata wincmp.txt v(vsp) v(vsn) v(pgate) v(settled)
 .endc
 .end
@@ -337,7 +342,7 @@ def simulate(setup, name, text):
     """One ngspice run in the run folder; a failed run raises. Returns its log's text."""
     folder = setup["dir"]
     (folder / f"{name}.sp").write_text(text)
-    begun = time.time()
+    begun, cpu = time.time(), child_cpu()
     with open(folder / f"{name}.log", "w") as stream:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -347,8 +352,14 @@ def simulate(setup, name, text):
     if result.returncode != 0 or trouble:
         what = trouble.group(0).strip() if trouble else f"exit {result.returncode}"
         raise RuntimeError(f"ngspice {name}: {what}; see {folder / name}.log")
-    progress(name, f"done in {time.time() - begun:.0f} s")
+    progress(name, f"done in {time.time() - begun:.0f} s, {child_cpu() - cpu:.1f} s of CPU")
     return log
+
+
+def child_cpu():
+    """CPU seconds, user and system, of the ended child processes so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def together(*calls):
@@ -382,8 +393,22 @@ def printed_current(path):
 # ----------------------------------------------------------------------------
 # Block measurements
 # ----------------------------------------------------------------------------
-def oscillator_run(setup, band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF, temp=None, kick=OSC_KICK):
-    name = f"osc_b{band}_t{tail}_v{int(round(vctrl * 1000))}" + ("" if temp is None else f"_{temp}c")
+def oscillator_settings(band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF, temp=None, kick=OSC_KICK,
+                        sweep=False):
+    """What sets an oscillator run's deck, as one comparable tuple."""
+    return (int(band), int(tail), float(vctrl), float(stop_ns), float(period), temp, float(kick), bool(sweep))
+
+
+def oscillator_run(setup, band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF, temp=None, kick=OSC_KICK,
+                   sweep=False):
+    """One oscillator run, measured over its second half; sweep names the sampling-phase sweep's run apart
+    from a run at the same codes.
+
+    Its settings (oscillator_settings) name the deck: runs with equal settings are the same run.
+    """
+    settings = oscillator_settings(band, tail, vctrl, stop_ns, period, temp, kick, sweep)
+    name = f"osc_b{band}_t{tail}_v{int(round(vctrl * 1000))}" + ("" if temp is None else f"_{temp}c") + \
+        ("_sweep" if sweep else "")
     progress(name, f"oscillator, {stop_ns} ns simulated")
     simulate(setup, name, oscillator_deck(setup, band, tail, vctrl, stop_ns, period, f"{name}.txt", temp, kick))
     data = loopmeas.read_table(setup["dir"] / f"{name}.txt", ["outp", "outn", "clk_s", "vsp", "vsn"])
@@ -396,8 +421,9 @@ def oscillator_run(setup, band, tail, vctrl, stop_ns=OSC_NS, period=1 / FREF, te
     frequency = (len(late) - 1) / (late[-1] - late[0])
     tail_part = t > t[-1] / 2
     amplitude = (tank[tail_part].max() - tank[tail_part].min()) / 4
-    return {"name": name, "t": t, "falling": falling, "frequency": frequency, "amplitude": amplitude,
-            "clk_s": data["clk_s"], "vsp": data["vsp"], "vsn": data["vsn"], "vctrl": vctrl}
+    return {"name": name, "settings": settings, "t": t, "falling": falling, "frequency": frequency,
+            "amplitude": amplitude, "outp": data["outp"], "outn": data["outn"], "clk_s": data["clk_s"],
+            "vsp": data["vsp"], "vsn": data["vsn"], "vctrl": vctrl}
 
 
 def sampler_samples(setup, run, settle):
@@ -442,7 +468,8 @@ def oscillator(setup, vmid, trip):
     guess = np.interp(tail, TAIL_PROBES, [run["frequency"] for run in probes])
     detuned = (guess - FREF / 6) / HARMONIC
     low, middle, high = together(lambda: oscillator_run(setup, band, tail, vmid - half),
-                                 lambda: oscillator_run(setup, band, tail, vmid, SAMPLER_NS, 1 / detuned),
+                                 lambda: oscillator_run(setup, band, tail, vmid, SAMPLER_NS, 1 / detuned,
+                                                        sweep=True),
                                  lambda: oscillator_run(setup, band, tail, vmid + half))
     # drift of the calibrated codes at vmid from one temperature end to the other
     cold, hot = [oscillator_run(setup, band, tail, vmid, temp=temp)
@@ -452,7 +479,7 @@ def oscillator(setup, vmid, trip):
     frequencies = [run["frequency"] for run in runs]
     kvco = meas.slope_at(voltages, frequencies, vmid)
     curve = np.polyfit(voltages, frequencies, 2)
-    phase, held, common = sampler_samples(setup, middle, 6e-9)
+    phase, held, common = sampler_samples(setup, middle, SAMPLER_SETTLE)
     gain, offset = meas.sampler_fit(phase, held, 1 if kvco > 0 else -1)
 
     results.update({
@@ -464,6 +491,8 @@ def oscillator(setup, vmid, trip):
         "gain": gain, "offset": offset, "kvco_curv": 2 * curve[0] / kvco,
         "drift": hot["frequency"] - cold["frequency"],
         "drift_ppm_c": meas.drift_ppm_c(cold["frequency"], hot["frequency"], *TEMPERATURES),
+        # every run, for a bench that would make one of them again (benches/loop.py)
+        "runs": [*ends, *probes, low, middle, high, cold, hot],
     })
     return results
 
@@ -489,7 +518,7 @@ def bias_start(setup):
 
 
 def filter_and_preset(setup):
-    progress("filter", "impedance and preset, 100 ns simulated")
+    progress("filter", f"impedance and preset, {PRESET_NS} ns simulated")
     log = simulate(setup, "filter", filter_deck(setup))
     values = {name: echoed(log, f"filter {name}") for name in ("r1", "c1", "c2")}
     data = loopmeas.read_table(setup["dir"] / "preset.txt", ["vctrl", "xlpf.c1", "vmid"])
