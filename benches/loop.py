@@ -62,7 +62,7 @@ REF_DELAY   = 1e-9         # first reference edge
 STEP_PS     = 10           # largest time step (doc/notes/loop-run-cost.md)
 RUN_NS      = 800          # the settling run, before any extension
 EXTEND_NS   = 100          # each extension while the lock point drifts or lock is not flagged
-EXTENSIONS  = 6            # at most, to 1.4 us (doc/notes/loop-run-cost.md)
+EXTENSIONS  = 8            # at most, to 1.6 us (doc/notes/loop-settle-from-vmid.md)
 REPORT_NS   = 100          # progress on stderr
 DRIFT_PS    = 0.2          # a tenth of the hold limit
 BAND_PS     = 1.0          # settling band
@@ -367,6 +367,14 @@ def compile_logic(setup, band, tail, rot):
     return image
 
 
+def settled_enough(drift, flag, release_ns, stop_ns, periods=meas.LAST, fref=FREF):
+    """The settling run may stop: its lock point drifts under DRIFT_PS and lock was flagged
+    before the judged last periods, so that settled_low reads wincmp in lock."""
+    if any(isinstance(value, ValueError) for value in (drift, flag, release_ns)):
+        return False
+    return drift < DRIFT_PS and release_ns + flag <= stop_ns - periods / fref * 1e9
+
+
 def settle_run(setup, values):
     """The settling run, extended while its lock point drifts or lock is not flagged; figures and trajectory."""
     table = setup["dir"] / "settle.txt"
@@ -390,7 +398,7 @@ def settle_run(setup, values):
             report(f"settle: {stop} ns simulated in {spent:.0f} s ({spent / stop:.2f} s a ns), lock point drift "
                    f"{drift if isinstance(drift, ValueError) else f'{drift:.3f} ps'}, lock "
                    f"{flag if isinstance(flag, ValueError) else f'flagged {flag:.1f} ns after release'}")
-            done = not isinstance(drift, ValueError) and drift < DRIFT_PS and not isinstance(flag, ValueError)
+            done = settled_enough(drift, flag, results["release_ns"], stop)
             if done or stop >= limit or isinstance(results["release_ns"], ValueError):
                 break
             stop += EXTEND_NS

@@ -376,3 +376,17 @@ def test_search_rotation_known_answers():
     assert loop.search_rotation(0.7e6) == 0
     assert loop.search_rotation(-0.7e6) == 0
     assert loop.search_rotation(0.79e6) == 1
+
+
+def test_settled_enough_needs_drift_and_an_early_lock():
+    # run to 1300 ns, release at 46.6 ns: the judged 20 periods start at 1200 ns
+    assert loop.settled_enough(0.09, 1100.0, 46.6, 1300)
+    # lock rose inside the judged periods (46.6 + 1229.8 > 1200)
+    assert not loop.settled_enough(0.09, 1229.8, 46.6, 1300)
+    # a drift at or over the limit, either order of the two failures
+    assert not loop.settled_enough(0.2, 500.0, 46.6, 1300)
+    assert not loop.settled_enough(0.25, 1229.8, 46.6, 1300)
+    # no figure is no stop
+    assert not loop.settled_enough(ValueError("no drift"), 500.0, 46.6, 1300)
+    assert not loop.settled_enough(0.1, ValueError("never flagged"), 46.6, 1300)
+    assert not loop.settled_enough(0.1, 500.0, ValueError("no release"), 1300)
