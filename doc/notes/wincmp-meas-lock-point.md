@@ -28,3 +28,6 @@ Result: wincmp at tt reads the same figures through the script as the deck
 printed before (wincmp bench by signoff sim, schematic, before and after
 the change): window 2.399 ps, inner side 2.366 ps, no false or missed
 decision. refloss at tt reads 0 edges and 200 settling edges, as before.
+
+Later: the lock point now comes from the fine sweep's own held voltage,
+and the coarse sweep only places the fine one (doc/notes/wincmp-bench-cost.md).
