@@ -28,3 +28,12 @@ from a second placing run at the new voltage. At tt that moved vctrl from
 frequency offset. What stays open: the run then locks 0.11 V above where
 the settling run holds, where Kvco is lower, and model_err_inlock_pct reads
 21.8 % at tt (limit 20 %).
+
+Found later: the model bench's oscillator runs drive the codes from ideal
+sources and the in-lock deck from kit tie cells, and the band lines followed
+the tank through the bank switches' Cgd; at tt, band 22, that alone held the
+whole deck's tank 17 MHz below the oscillator runs (doc/notes/vco-band-line-coupling.md).
+With 0.4 pF on each band line the in-lock run's first placing run read the
+tank 3.3 MHz off at tt, 1.2 at slow and 5.7 at fast at the settling run's
+end vctrl (design-time loop runs of commit 486d499's decks), against 18.6 to
+19.4 MHz before, and the second placing run left 0.07 MHz at tt.

@@ -30,3 +30,11 @@ the flag, so a run that flags lock at its first chance ends near 790 ns.
 
 Not timed: slow and fast (the deck's cost hardly depends on the corner, since
 the step limit sets the step count), and an idle machine.
+
+Later, with the helper's first pulse at the release (doc/notes/loop-settle-from-vmid.md):
+the settling run stops once its lock point drifts under 0.2 ps and lock rose
+before the judged last 20 periods, and may run to 1.6 us. On this machine
+the deck ran 0.41 to 0.60 s a simulated ns in design-time loop runs with
+three to six other runs beside it, and 0.47 s a ns in the sign-off run of
+CI with every core busy; the settling runs lasted 1.0 to 1.4 us (tt 1.3 to
+1.4 us, slow 1.0 us, fast 1.1 to 1.2 us).
