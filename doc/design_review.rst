@@ -215,13 +215,13 @@ lists its findings. Status is that of the branch at this commit.
      - critical
      - the specification's two runs; never more ngspice at once than cores; no run that no row judges
      - CI prints its wall time and CPU minutes, at most 40 and 200
-     - open: the two runs are built and every bench runs one ngspice at a time; .ci/run prints 84.6 minutes and 431.8 CPU-minutes (ci-time)
+     - met: .ci/run of commit 0285a9c in a clean clone with an empty HOME on 8 cores printed 36.5 minutes and 147.5 CPU-minutes; every bench runs one ngspice at a time, the osc bench runs only calibration, bank and stress at the crossings, and the model, wincmp and loop benches run shorter decks (doc/notes/osc-bench-cost.md, model-bench-cost.md, wincmp-bench-cost.md, loop-run-cost.md)
    * - M2
      - The lock rows start 0.3 rad from the phase that a closed probe holds, so settle reads 179 to 184 ns where about 1 µs is expected from vmid; model_agreement starts 20 ns into the run (37.9, 88.2, 34.7 % from the start)
      - major
      - the two runs, the model repeating each run's own start and step with the run's codes
      - lock rows named by their runs; lock_count and lock_sign from ten in-lock cycles; model_agreement from an in-lock phase step
-     - in progress: the settling run starts from vmid with the RTL in d_cosim and the in-lock runs give lock_count 0 and power 14.52 mW at tt; the lock point has not settled within 900 ns at any corner, lock_sign reads −1 at tt and model_agreement 45 to 202 % (sign-off run of commit d00f2d9; lock_typical and the rows beside it)
+     - lock rows met, model_agreement open: from vmid with the RTL in d_cosim the settling run settles in 807 / 587 / 787 ns (tt / slow / fast) with the lock point held to 0.055 / 0.191 / 0.049 ps, once the helper's first pulse leaves with the release and the pump's transconductor is off while it runs (doc/notes/loop-settle-from-vmid.md); the in-lock runs give lock_count 0, lock_sign 1 and power 14.52 mW at tt; model_agreement reads 68.1 / 43.6 / 38.5 % (sign-off run of commit 0285a9c)
    * - M3
      - The osc bench reads pkdet 6 ns into each calibration run, before the gate bias has recovered from the start, and takes the conduction angle on one device (327° against 231° on the other)
      - major
@@ -281,7 +281,7 @@ lists its findings. Status is that of the branch at this commit.
      - major
      - the model bench measures drift and start-up at its corner; relock rows take the worst of at least eight start phases
      - the model bench prints the worst phase beside each relock
-     - met: drift 21.5 / 17.2 MHz and bias start-up measured at the corner; relocks the worst of eight phases, 1.96 µs standby and 1.92 µs mode at slow (sign-off run of commit d00f2d9, model bench); osc_start_us is still typed in (osc-start-measured)
+     - met: drift 21.5 / 17.2 MHz and bias start-up measured at the corner; relocks the worst of eight phases, 1.78 µs standby and 1.53 µs mode at slow (sign-off run of commit 0285a9c, model bench; 1.96 and 1.92 µs in that of commit d00f2d9); osc_start_us is still typed in (osc-start-measured)
    * - M13
      - pgate is the reference's low half less about 200 ps, so a 45/55 % duty moves τ by ±10 % where the loop allows about 5 %; the refbuf bench's sine has 0.50 V/ns at its crossing against the datasheet's 0.65 V/ns
      - major

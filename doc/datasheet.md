@@ -334,79 +334,85 @@ the whole analog supply power is the loop bench's 14.49 mW at tt (sign-off run o
 ## 10. Loop parameters
 
 The model bench (benches/model.py) measures the blocks with short transistor runs at each corner and
-fits the loop from them. The table gives its figures from the sign-off run of commit 403f2af
+fits the loop from them. The table gives its figures from the sign-off run of commit 0285a9c
 (model bench, schematic with estimated wire loads). K_d = A_s·Gm·τ·f_ref, with A_s the sampler's gain
 and τ the pump's measured on-time. The loop is modelled in the oscillator's phase with the pump's
 on-time and delay (doc/notes/loop-dynamics.md).
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
-| band code for 6.4 GHz, tail code | 23, 8 | 11, 8 | 38, 8 |
-| tank amplitude a side | 0.229 V | 0.219 V | 0.245 V |
-| sampler gain A_s | 0.215 V/rad | 0.200 V/rad | 0.237 V/rad |
-| pump Gm, on-time τ | 19.8 µS, 3.41 ns | 18.7 µS, 3.33 ns | 22.1 µS, 3.36 ns |
-| K_d | 2.90 µA/rad | 2.50 µA/rad | 3.52 µA/rad |
-| Kvco at vmid | 74.7 MHz/V | 70.7 MHz/V | 76.4 MHz/V |
-| R1, C1, C2 as measured at tt | 16.0 kΩ, 18.1 pF, 0.39 pF | – | – |
-| fn, ζ, zero | 1.36 MHz, 1.24, 0.55 MHz | 1.17 MHz, 1.31, 0.45 MHz | 1.60 MHz, 1.17, 0.68 MHz |
-| slow pole | 233 ns | 296 ns | 179 ns |
-| −3 dB of \|H\| at vmid | 4.79 MHz | 4.34 MHz | 5.33 MHz |
-| peaking at vmid | 1.00 dB | 0.92 dB | 1.11 dB |
-| −3 dB at the lock range's low and high ends | 4.69, 4.88 MHz | 5.54, 3.18 MHz | 4.44, 6.22 MHz |
-| peaking at the ends | 1.02, 0.99 dB | 0.78, 1.14 dB | 1.26, 1.00 dB |
+| band code for 6.4 GHz by the model's bank fit, tail code | 23, 8 | 11, 8 | 38, 8 |
+| tank amplitude a side | 0.229 V | 0.219 V | 0.246 V |
+| sampler gain A_s | 0.217 V/rad | 0.201 V/rad | 0.234 V/rad |
+| pump Gm, on-time τ | 19.8 µS, 3.41 ns | 18.7 µS, 3.35 ns | 22.1 µS, 3.37 ns |
+| K_d | 2.94 µA/rad | 2.51 µA/rad | 3.49 µA/rad |
+| helper current, on-time (pgate) | 10.27 µA, 2.24 ns | 10.56 µA, 2.15 ns | 10.43 µA, 2.31 ns |
+| Kvco at vmid | 74.0 MHz/V | 69.9 MHz/V | 75.3 MHz/V |
+| R1, C1, C2 | 16.0 kΩ, 18.1 pF, 0.39 pF | 17.8 kΩ, 20.0 pF, 0.43 pF | 14.3 kΩ, 16.3 pF, 0.36 pF |
+| fn, ζ, zero | 1.37 MHz, 1.25, 0.55 MHz | 1.17 MHz, 1.31, 0.45 MHz | 1.58 MHz, 1.16, 0.68 MHz |
+| slow pole | 234 ns | 295 ns | 178 ns |
+| −3 dB of \|H\| at vmid | 4.81 MHz | 4.32 MHz | 5.21 MHz |
+| peaking at vmid | 1.00 dB | 0.92 dB | 1.13 dB |
+| −3 dB at the lock range's low and high ends | 4.92, 4.71 MHz | 5.76, 2.95 MHz | 3.98, 6.37 MHz |
+| peaking at the ends | 0.99, 1.02 dB | 0.77, 1.21 dB | 1.36, 0.98 dB |
 
-The lock range's high end at fast misses the 3 to 6 MHz row (6.22 MHz). Kvco rises to 88 MHz/V
-there, and the tank sits at 0.245 V a side because pkdet already trips at the start-up tail code, so
-the loop gain spreads about 2.5 to 1 over the corners and the lock range.
+The lock range's high end misses the 3 to 6 MHz row at slow (2.95 MHz) and at fast (6.37 MHz). The
+measured drift (17 to 21 MHz) widens the range to most of the window, where Kvco falls to 48.6 MHz/V
+at slow and rises to 90.6 MHz/V at fast, so the loop gain spreads about 2 to 1 over the corners and
+the lock range (kvco_flatness, signoff/pending).
 
 ## 11. Electrical figures
 
 The table lists every row of the specification with its figure at each corner, the run that made it
-and its source. "Sign-off run" is `signoff run signoff/pesspll.toml` of commit 403f2af, through .ci/run in a clean
-clone, as CI runs it. That commit holds every design change of this revision; the later ones are
-documents, plots and the reasons in signoff/pending. No figure comes from an extracted layout.
+and its source. "Sign-off run" is `signoff run signoff/pesspll.toml` of commit 0285a9c, through
+.ci/run in a clean clone with an empty HOME, as CI runs it (36.5 minutes, 147.5 CPU-minutes on 8
+cores). No figure comes from an extracted layout.
 
 | row | limit | tt | slow | fast | run, source |
 |---|---|---|---|---|---|
-| tuning_low (osc.fmin_ghz) | ≤ 6.15 GHz | 5.818 | 5.633 | 6.031 | osc bench, schematic |
-| tuning_high (osc.fmax_ghz) | ≥ 6.45 GHz | 6.769 | 6.597 | 6.965 | osc bench, schematic |
-| band_overlap (osc.overlap_min_mhz) | ≥ 0 MHz | 19.3 | 15.8 | 22.7 | osc bench, schematic |
-| oscillator_stress (osc.stress_v) | ≤ 1.6 V | 1.474 | 1.408 | 1.546 | osc bench, schematic |
-| cold_lock (model.cold_lock_us) | ≤ 12 µs | 10.395 | 10.345 | 9.875 | model bench, model |
-| relock_standby (model.relock_standby_us) | ≤ 2 µs | 1.625 | 1.665 | 1.225 | model bench, model |
-| relock_mode (model.relock_mode_us) | ≤ 2 µs | 1.53 | 1.91 | 0.88 | model bench, model |
+| tuning_low (osc.fmin_ghz) | ≤ 6.15 GHz | 5.833 | 5.638 | 6.056 | osc bench, schematic |
+| tuning_high (osc.fmax_ghz) | ≥ 6.45 GHz | 6.789 | 6.599 | 6.994 | osc bench, schematic |
+| band_overlap (osc.overlap_min_mhz) | ≥ 0 MHz | 23.1 | 15.6 | 25.9 | osc bench, schematic |
+| oscillator_stress (osc.stress_v) | ≤ 1.6 V | 1.488 | 1.420 | 1.565 | osc bench, schematic |
+| cold_lock (model.cold_lock_us) | ≤ 12 µs | 9.935 | 10.485 | 9.975 | model bench, model |
+| relock_standby (model.relock_standby_us) | ≤ 2 µs | 1.691 | 1.78 | 1.341 | model bench, model, worst of eight start phases |
+| relock_mode (model.relock_mode_us) | ≤ 2 µs | 1.37 | 1.53 | 0.98 | model bench, model, worst of eight start phases |
 | model_invariants (model.assert_failures) | 0 | 0 | 0 | 0 | model bench, model |
-| loop_bandwidth (model.bw_mhz) | 3 to 6 MHz | 4.79 | 4.34 | 5.33 | model bench, model fitted to the schematic |
-| loop_peaking (model.peaking_db) | ≤ 1.5 dB | 1.00 | 0.92 | 1.11 | model bench, model fitted to the schematic |
-| jitter (model.jitter_ps) | ≤ 1.5 ps at slow | 0.314 | 0.325 | 0.263 | model bench, noise budget on the schematic (estimate) |
-| lock_typical, lock_corners (loop.hold_pp_ps) | ≤ 2 ps | 0.036 | 0.156 | 0.038 | loop bench, schematic |
-| lock_typical_settle, lock_corners_settle (loop.settle_ns) | ≤ 1000 ns | 183.9 | 179.1 | 183.7 | loop bench, schematic |
-| lock_count (loop.count_error) | 0 | 0 | 0 | 0 | loop bench, schematic |
-| lock_sign (loop.correction_sign) | 1 | 1 | 1 | 1 | loop bench, schematic |
-| power (loop.power_mw) | ≤ 33 mW at tt | 14.49 | 12.43 | 15.41 | loop bench, schematic |
-| model_agreement (loop.model_err_pct) | ≤ 20 % | 11.6 | 14.8 | 12.9 | loop bench, schematic against model, compared from 20 ns into the closed run (doc/notes/loop-start-transient.md) |
+| loop_bandwidth (model.bw_mhz) | 3 to 6 MHz | 4.81 | 4.32 | 5.21 | model bench, model fitted to the schematic |
+| loop_peaking (model.peaking_db) | ≤ 1.5 dB | 1.00 | 0.92 | 1.13 | model bench, model fitted to the schematic |
+| jitter (model.jitter_ps) | ≤ 1.5 ps at slow | | 0.421 | | model bench, noise budget on the schematic (an estimate) |
+| lock_typical, lock_corners (loop.hold_pp_ps) | ≤ 2 ps | 0.055 | 0.191 | 0.049 | settling run, schematic with fitted oscillator |
+| lock_typical_settle, lock_corners_settle (loop.settle_ns) | ≤ 1000 ns | 807.4 | 587.4 | 787.4 | settling run, schematic with fitted oscillator |
+| lock_count (loop.count_error) | 0 | 0 | 0 | 0 | in-lock run, schematic |
+| lock_sign (loop.correction_sign) | 1 | 1 | 1 | 1 | in-lock run, schematic |
+| power (loop.power_mw) | ≤ 33 mW at tt | 14.52 | 12.47 | 15.47 | in-lock run, schematic |
+| model_agreement (loop.model_err_pct) | ≤ 20 % | 68.1 | 43.6 | 38.5 | loop bench, the model against the settling run and the in-lock run, the larger |
 | reference_loss (refloss.edges) | 0 | 0 | 0 | 0 | refloss bench, schematic |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 21, 0 | | | logic bench, RTL and model in Icarus |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 24, 0 | | | logic bench, RTL and model in Icarus |
 | ref_spur, quadrature, divider range, output_swing, glitch_free | see limits | not built | | | – |
 | power_logic and the logic's flow rows | see limits | not built | | | – |
 
-The project's own rows add the crossings of the ranges, the tail code calibrated at
-one temperature end and run at the other, Kvco's flatness, the sampler's track-to-hold split, the
-loop response at the ends of the lock range, wincmp's window, and settled and drift in lock; the
+The project's own rows add the crossings of the ranges, the tail code calibrated at one temperature
+end and run at the other (stress 1.505 / 1.342 / 1.598 V, start 0.173 / 0.131 / 0.241 V), Kvco's
+flatness (18.6 / 55.3 / 35.0 %), the sampler's track-to-hold split (−0.92 / −0.32 / −1.49 MHz), the
+loop response at the ends of the lock range, wincmp's window (2.39 / 2.66 / 2.67 ps on its wider side,
+no false or missed decision), and settled (0 low) and drift (0.055 / 0.191 / 0.040 ps) in lock; the
 sign-off report (build/signoff/pesspll/spec/table.md) lists them all, and signoff/pending lists those
 missed.
 
-The loop bench runs the whole transistor deck at each corner. It picks the band code by the logic's
-search rule from open-loop runs at vmid (start error 2.8 MHz at tt, 6.9 MHz at slow, 0.55 MHz at
-fast), takes the tail code by the calibration's rule, refines vctrl with a 50 ns closed probe run,
-and starts the closed run 0.3 rad from the phase that the probe holds (doc/notes/loop-start-from-open-fit.md):
-steps of 12.3, 4.6 and 15.3 ps from the final lock point at tt, slow and fast, with the filter's
-charge opposing the error at each (lock_sign). The closed run lasts until the lock point moves
-less than 0.2 ps over the judged window (420 ns at every corner; drift 0.031, 0.158 and 0.029 ps),
-and wincmp reads settled in all of the last 20 periods at every corner.
-The start from vmid with the logic acting in the deck is not built (signoff/pending, loop-honest-start).
-doc/lock_tt.png shows the run at tt. Loop power is the analog blocks' supply power over the last 20
-reference periods.
+The loop bench makes the specification's two runs at each corner. It takes the tail code by the
+calibration's rule and the band code by the logic's search at vmid on transistor oscillator runs
+(band 22, 11 and 37; start error +7.05, −0.50 and +1.72 MHz at tt, slow and fast), and fits the
+settling run's oscillator to three runs about vmid at that code. The settling run (benches/settle.sp)
+starts from vmid with a phase error of 1.42 rad at tt from where it ends, the logic in d_cosim acting
+through kit standard cells; the helper's first pulse, sized by the search's rotation (+9, 0 and +2
+quadrants a window), brings C1 to within 1 mV of its final value at tt in about 340 ns, and the run
+lasts until the lock point drifts under 0.2 ps with lock flagged before the judged last periods (1400,
+1000 and 1200 ns; lock flagged 1229.8, 659.8 and 1009.9 ns after the release). The in-lock run
+(benches/inlock.sp) starts the whole transistor deck from the settling run's end with a 0.5 rad step
+and runs ten reference cycles: the tank starts 3.3, 1.2 and 5.7 MHz off at that vctrl and a second
+placing run leaves under 0.07 MHz. doc/lock_tt.png shows the settling run at tt. Loop power is the
+analog blocks' supply power over the in-lock run.
 
 ## 12. Oscillator
 
@@ -570,14 +576,12 @@ blocks' shortest benches have not been run there.
 
 ## 17. Simulation cost
 
-In the sign-off run of commit 403f2af on 8 cores (signoff runs four benches at once; the osc, model and
-loop benches run some of their own ngspice runs side by side, so the load reached 14 to 16 at
-times), the loop bench took 83, 77 and 69 minutes at tt, slow and fast (98, 93 and 88 minutes in the
-sign-off run of commit c113292, whose model block runs came after the closed run). Its closed run
-simulates 420 ns of the whole transistor deck in 44 to 52 minutes, 6 to 12 s a simulated ns. The
-model bench took 36 to 37 minutes a corner, the osc bench 30 to 31 minutes at tt, slow and fast, 21
-minutes at ff, 1.14 V, 105 °C and 5.5 minutes at ss, 1.26 V, −40 °C, where it stops at the failed
-calibration (it ran to its 45-minute time-out before the shunt of section 12). The sign-off run took
-99 minutes and the whole of CI 108 minutes, far past the 30 minutes aimed at (signoff/pending,
-ci-time). The circuit fault's model runs would add three model benches, so that fault is kept out
-of the configuration until the model bench is shorter (signoff/pending, fault-circuit-model).
+In the sign-off run of commit 0285a9c (`.ci/run` on a fresh clone, 8 cores, empty HOME) the whole
+of CI took 36.5 minutes of wall time and 147.5 CPU-minutes, within the 40 minutes and 200
+CPU-minutes allowed (30 minutes is the aim, not met). Its parts: the 434 unit tests in 77 s, the
+specification configuration in 1607 s and the two planted faults in 505 s. The loop bench took
+23, 19 and 22 minutes at tt, slow and fast; its settling run simulates 1400, 1000 and 1200 ns at
+0.47 to 0.51 s a simulated ns, and its in-lock phase-step run about 5 minutes. The osc bench took
+478, 545 and 416 s of wall time at tt, slow and fast and 296 s at ff, 1.14 V, 105 °C (at ss, 1.26 V,
+−40 °C it stops at the failed calibration: signoff/pending, tuning_low_slow_cold). The model bench took 292, 439 and 293 s at tt,
+slow and fast. The sign-off run keeps no more ngspice processes at once than the machine's cores.
