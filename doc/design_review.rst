@@ -239,7 +239,7 @@ lists its findings. Status is that of the branch at this commit.
      - major
      - centre tap below vdd for about 0.45 V a side, a feedback gate bias, less loss outside the coil
      - osc.conduction_deg at most 150° at every corner and crossing, as a row; oscillator_stress; start-up at every corner
-     - open: conduction 251 to 343° (review-class-c); attempt 2 (regulated tap, 1.5 nH coil, feedback gate bias; design-time runs kept in the history, not in the design) gave 210 to 227° at the calibrated codes and 176 to 209° at code 16; the conduction row is not written yet
+     - open: conduction 251 to 343° (review-class-c); attempt 2 (regulated tap, 1.5 nH coil, feedback gate bias; design-time runs not in the design) gave 210 to 227° at the calibrated codes and 176 to 209° at code 16; the conduction row is not written yet
    * - M6
      - Each varactor slice switches near its tap less a threshold and the top tap is vdd, so Kvco falls to 20.9 MHz/V at 0.85 V at tt (66.5 % from its mean)
      - major
@@ -257,7 +257,7 @@ lists its findings. Status is that of the branch at this commit.
      - critical
      - keep the transconductor biased and steer its output; a wincmp offset well inside the window; the larger amplitude of M5
      - the wincmp bench with 20 mismatch samples at the loop's holding error (missed_settled 0); the pump's held offset per corner
-     - open (pump-track-offset, wincmp-mismatch-row): a steered pump with a dump follower and a wincmp for the 0.42 V tank were built and run at design time (holding error -0.6 / -3.9 / -2.6 mV at tt / slow / fast; 8 of 20 wincmp mismatch samples missed at tt) and kept in the history, not in the design: the held gates leave the oscillator decks without an operating point at fast, and the tank is not yet at 0.42 V
+     - open (pump-track-offset, wincmp-mismatch-row): a steered pump with a dump follower and a wincmp for the 0.42 V tank were built and run at design time (holding error -0.6 / -3.9 / -2.6 mV at tt / slow / fast; 8 of 20 wincmp mismatch samples missed at tt) and not in the design: the held gates leave the oscillator decks without an operating point at fast, and the tank is not yet at 0.42 V
    * - M9
      - A 150 ns reference dropout during mode A's search lets a trial count 78 instead of about 63, the search runs away and the part stays in band failure
      - major
@@ -287,7 +287,7 @@ lists its findings. Status is that of the branch at this commit.
      - major
      - a pump window independent of the duty within 45 to 55 %; the duty range stated
      - the model bench at 45 and 55 % duty and at the minimum sine slope, bandwidth and peaking held
-     - open (refbuf-pulse-width): a refbuf timing every phase from the reference's fall alone was built and run at design time (pgate 2224 to 2276 ps over duties, slopes, corners and crossings; the loop bench's settling runs met at tt, slow and fast) and kept in the history, not in the design: the whole deck's operating point with it fails at fast
+     - open (refbuf-pulse-width): a refbuf timing every phase from the reference's fall alone was built and run at design time (pgate 2224 to 2276 ps over duties, slopes, corners and crossings; the loop bench's settling runs met at tt, slow and fast) and not in the design: the whole deck's operating point with it fails at fast
    * - M14
      - eq and pgate carried no wire load, clk_s and clk_sb only 4 fF to refbuf's edge where the driver is sized for 25 fF, and vmid, the ib lines and obuf's internal nets none
      - minor
@@ -340,7 +340,7 @@ finding changed the plan again.
      - critical
      - the dump node held at vctrl by a unity follower within 20 mV
      - lock rows and settled at both ends of the lock range
-     - open: the steered pump with its dump follower (8 to 16 mV from vctrl over the window at zero input, pump bench, design-time run) is built and kept in the history, not in the design, as M8
+     - open: the steered pump with its dump follower (8 to 16 mV from vctrl over the window at zero input, pump bench, design-time run) is built and not in the design, as M8
    * - P5
      - A phase step's response needs 90 to 250 ns on the whole deck; the settling run with the 6.4 GHz step may take 30 to 60 minutes a corner; 50 ns hold five cnt edges on harmonic 31, 32 or 33 alike
      - major
