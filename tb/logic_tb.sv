@@ -176,7 +176,7 @@ module logic_tb;
     check(us < 0.0, "locked without a band");
     apb_read(STATUS, status);
     check(status[STATUS_BAND_FAIL] && !status[STATUS_CAL_FAIL], $sformatf("status %b: band failure expected", status));
-    check(dut.park && !dut.en_pump && dut.preset && dut.tail == 5'd8, "codes not parked");
+    check(dut.park && !dut.en_pump && dut.preset && dut.tail == 5'd16, "codes not parked");
     end_case("");
   endtask
 
@@ -184,13 +184,13 @@ module logic_tb;
     real us;
     logic [7:0] status;
     begin_case("calibration_fails");
-    dut.model_params.set("amp_code0_v", 0.05);      // 0.122 V at the top code, below lvl
-    dut.model_params.set("amp_v_per_code", 0.003);
+    dut.model_params.set("amp_code0_v", 0.05);      // 0.1275 V at the top code, below lvl
+    dut.model_params.set("amp_v_per_code", 0.0025);
     cold_start(0, us);
     check(us < 0.0, "locked without amplitude");
     apb_read(STATUS, status);
     check(status[STATUS_CAL_FAIL], $sformatf("status %b: calibration failure expected", status));
-    check(dut.park && !dut.en_pump && dut.tail == 5'd8, "codes not parked");
+    check(dut.park && !dut.en_pump && dut.tail == 5'd16, "codes not parked");
     end_case("");
   endtask
 
