@@ -451,6 +451,12 @@ def amplitude_line(amplitudes):
     return amp_a - per_code * code_a, per_code
 
 
+def frequency_at(code, frequencies):
+    """The frequency at a tail code on the line through two runs' frequencies {code: Hz}."""
+    (code_a, f_a), (code_b, f_b) = sorted(frequencies.items())
+    return f_a + (f_b - f_a) * (code - code_a) / (code_b - code_a)
+
+
 def calibrated_tail(amplitudes, trip):
     """The code the logic's tail search returns on the line through amplitudes {code: V} and pkdet's trip (V)."""
     code0, per_code = amplitude_line(amplitudes)
@@ -499,9 +505,10 @@ def oscillator(setup, vmid, trip):
     # control window at that band and tail; the middle run sweeps the sampling phase
     # The reference is detuned so that the sampling phase steps a sixth of a
     # VCO cycle a period; the tail moves the frequency more than vctrl's
-    # curve predicts, so the guess comes from the two amplitude runs.
+    # curve predicts, so the guess comes from the line through the two
+    # amplitude runs, extended where the code lies outside them.
     half = (WINDOW[1] - WINDOW[0]) / 2
-    guess = np.interp(tail, sorted(made), [run["frequency"] for run in probes])
+    guess = frequency_at(tail, {code: run["frequency"] for code, run in made.items()})
     detuned = (guess - FREF / 6) / HARMONIC
     low, middle, high = together(lambda: oscillator_run(setup, band, tail, vmid - half),
                                  lambda: oscillator_run(setup, band, tail, vmid, SAMPLER_NS, 1 / detuned,

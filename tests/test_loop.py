@@ -137,6 +137,13 @@ def test_tail_by_search_runs_16_then_the_side_of_the_trip(trip, other, expected)
     assert tail == expected
 
 
+@pytest.mark.parametrize("code, expected", [(12, 6.3965e9), (1, 6.3855e9), (20, 6.4045e9)])
+def test_frequency_at_a_code_inside_and_outside_the_runs(code, expected):
+    # 1 MHz a code from 6.392 GHz at code 8; extended past both runs, in either order
+    assert loop.blocks.frequency_at(code, {8: 6.3925e9, 16: 6.4005e9}) == pytest.approx(expected, abs=1)
+    assert loop.blocks.frequency_at(code, {16: 6.4005e9, 8: 6.3925e9}) == pytest.approx(expected, abs=1)
+
+
 def test_tail_by_search_failure_names_the_calibration():
     with pytest.raises(ValueError, match="calibration's failure"):
         loop.blocks.tail_by_search(line(0.08, 0.001), 0.2)
