@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 module pesspll_sequencer #(
-  parameter int TAIL_START   = 16,  // start-up code, the search's first trial: stress-safe at every corner
+  parameter int TAIL_START   = 16,  // start-up and parked code: stress-safe at every corner
   parameter int TAIL_MAX     = 31,  // highest code the search may return; none reading high is a failure
   parameter int WAIT_START   = 30,  // 0.3 us: the tank settles 0.2 us after en at worst
   parameter int CAL_SETTLE   = 6,   // tail step to pkdet's deciding edge: the tank settles in 60 ns
@@ -176,9 +176,10 @@ module pesspll_sequencer #(
     state         <= SEARCH_SET;
   endtask
 
-  // A binary search of tail, MSB first from code 16. Each trial is read from
-  // pkdet's decision on the CAL_SETTLE-th clock after the code, which
-  // reaches the sequencer CMP_SYNC cycles later.
+  // A binary search of tail, MSB first from code 16, which is also the
+  // start-up code. Each trial is read from pkdet's decision on the
+  // CAL_SETTLE-th clock after the code, which reaches the sequencer CMP_SYNC
+  // cycles later.
   task automatic begin_cal;
     cal_bit    <= 3'd4;
     cal_code   <= '0;

@@ -9,7 +9,7 @@ code 8, so on that line pkdet's trip of 0.175 V lies below code 1.
 Cause: the sampling sweep's reference is detuned from a guess of the
 oscillator's frequency at the calibrated code, interpolated between the two
 amplitude runs with np.interp, which holds the end value outside them. At
-1.05 MHz a code the guess for code 1 was that of code 8, 7.3 MHz high
+1.05 MHz a code the guess for code 1 was that of code 8, 7.6 MHz high
 (6.3921 against 6.3846 GHz measured at code 1), so the sweep's samples did
 not step a sixth of a cycle a period and missed a quadrant. The count from
 code 8 had never returned a code outside the runs.
