@@ -14,12 +14,13 @@ to 0.181 V at slow, and the sampler's gain and K_d with it (2.51 to
 |---|---|---|
 | loop_bandwidth | 4.32 MHz | 3.67 MHz |
 | loop_bandwidth_high | 2.95 MHz | 2.36 MHz |
-| loop_peaking_high | | 1.43 dB |
+| loop_peaking | 0.92 dB | 1.03 dB |
 | jitter | 0.421 ps | 0.514 ps |
 | cold_lock | 10.485 us | 10.715 us |
 
-loop_bandwidth_high stays missed at slow, now further from its 3 MHz; the
-other rows of the model bench are met at tt and slow.
+At tt the loop's bandwidth fell from 4.81 to 4.08 MHz and its peaking rose
+from 1.00 to 1.12 dB. loop_bandwidth_high stays missed at slow, now further
+from its 3 MHz; the other rows of the model bench are met at tt and slow.
 
 Cause: the search is right, and the DAC is not. Its codes span 1.7 : 1 of
 tail current, all above what pkdet needs at tt and slow, so no code lands
