@@ -56,6 +56,13 @@ supply and temperature; the ss, 1.26 V, -40 C crossing not judged here):
 | stress, on the other end's code | 1.407, 1.332 V | 1.474, 1.512 V | 1.548, 1.582 V |
 | drift of a held code, -40 to 105 C (was 14.6 / - / 20.2) | 21.6 MHz | 25.9 MHz | 24.9 MHz |
 
+Model bench (signoff sim model, model fitted to the schematic, design-time):
+-3 dB at vmid, the lock range's low and high ends 4.27, 4.66, 3.86 MHz at
+slow (was 4.32, 5.76, 2.95) and 5.11, 4.70, 5.48 MHz at fast (was 5.21,
+3.98, 6.37); peaking 0.93, 0.88, 1.00 dB at slow and 1.14, 1.21, 1.09 dB at
+fast; jitter at slow 0.474 ps (noise budget; 0.421 before, the tank's lower
+Q at the model's code 8).
+
 At ff, 1.14 V, 105 C: fmin 6.020 GHz, fmax 6.939 GHz, overlap 30.2 MHz,
 stress 1.539 V. At slow on code 18, four above the calibrated 14 (0.205 V
 a side, 33 mV more), the spread is 9.4 % (design-time Kvco session): about
@@ -66,7 +73,9 @@ What it costs:
   l = 0.4 um, kit C-V) and the set is 3.0 um a side against 1.4: at slow the
   amplitude on a held code falls by about 20 mV (code 8: 132 mV, was 152),
   so the calibration ends three codes higher, and the ss, 1.26 V, -40 C
-  crossing, which no code reached before, is further from its trip.
+  crossing, which no code reached before, is further from its trip: 161 mV
+  a side at code 24 there, against 168 before (osc bench at ss, 1.26 V,
+  -40 C, design-time).
 - Drift. A held code now drifts 22 to 26 MHz from -40 to 105 C, 5 to 7 MHz
   more: the follower's Vgs at a few microamps falls faster with temperature
   than the slices' Vth. The reach grows with it (0.64 V at slow).
