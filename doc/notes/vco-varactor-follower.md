@@ -75,7 +75,10 @@ What it costs:
   so the calibration ends three codes higher, and the ss, 1.26 V, -40 C
   crossing, which no code reached before, is further from its trip: 161 mV
   a side at code 24 there, against 168 before (osc bench at ss, 1.26 V,
-  -40 C, design-time).
+  -40 C, design-time). Slices of l = 0.3 um (Q 1.6 times higher, the same
+  threshold within 0.02 V) at 1.39 times the width gave back only 4 mV at
+  slow on code 11 and lost 14 to 16 % of Kvco (design-time Kvco session),
+  so they were not taken.
 - Drift. A held code now drifts 22 to 26 MHz from -40 to 105 C, 5 to 7 MHz
   more: the follower's Vgs at a few microamps falls faster with temperature
   than the slices' Vth. The reach grows with it (0.64 V at slow).
