@@ -77,16 +77,17 @@ XMs4  tl  tail4 x4 vss sg13_lv_nmos w=8u   l=0.13u ng=4 as=2.12p ad=1.52p ps=14.
 * channel is near Vth (0.36 to 0.42 V at l = 0.4 um, slow and fast alike).
 * Three slices have their channels on vctrl, so they switch at about
 * tap - Vth: 0.2 to 0.5 V. A gate tap cannot rise above vdd, so no such
-* slice moves above about vdd - Vth = 0.72 V at slow
-* (doc/notes/vco-kvco-ends.md). The other three have their channels on vcs,
+* slice moves above about vdd - Vth = 0.72 V at slow (the note "vco: where
+* Kvco departs at slow and fast"). The other three have their channels on vcs,
 * vctrl less one threshold from a source follower, so they switch near
 * vctrl = tap and reach the window's top at every corner. Both kinds lower
 * the capacitance as vctrl rises: Kvco stays positive. Sizes from single-
 * slice runs of the osc bench's Kvco session at slow and fast, summed and
 * refined twice on the whole set: 58 to 65 MHz/V at slow, 74 to 82 at fast,
-* 65 to 74 at tt from 0.3 to 0.9 V (doc/notes/vco-varactor-follower.md).
+* 65 to 74 at tt from 0.3 to 0.9 V (the note "vco: no slice could move
+* above vdd - Vth").
 XMvr  vrt  enb  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* taps 0.44, 0.56, 0.74 and 0.87 vdd; about 100 kohm, 11 uA
+* taps 0.44, 0.56, 0.74 and 0.87 vdd; about 100 kohm, 12 uA at tt
 XRv43 vrt  v4   vss rppd w=0.5u l=25u b=0
 XRv32 v4   v3   vss rppd w=0.5u l=25u b=0
 XRv21 v3   v2   vss rppd w=0.5u l=34.6u b=0
@@ -99,9 +100,10 @@ XCv4  v4   vss  cap_cmim w=10u l=10u
 
 * control shifted down by a threshold
 * The follower is the slices' own device and length, so its Vgs tracks their
-* Vth over process and temperature; at 2 to 5 uA it sits at 0.36 to 0.44 V
-* and vcs follows vctrl with a gain of 0.72 (body effect), which widens the
-* top slices' transitions. Its gate is vctrl (no DC load on the filter);
+* Vth over process and temperature: at 0.5 to 4 uA through 100 kohm (vctrl
+* 0.3 to 0.9 V) it is 0.25 to 0.44 V, 0.39 V at 0.7 V at slow and fast
+* alike, and vcs follows vctrl with a gain of 0.72 (body effect), which
+* widens the top slices' transitions. Its gate is vctrl (no DC load on the filter);
 * 150 fF holds vcs still at the tank's frequency, where the two sides'
 * channel currents cancel anyway. Off with en.
 XMf   vdd  vctrl vcs vss sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -27,4 +27,4 @@ row kvco_flatness stands in signoff/pending.
 Later: the fixed-ratio taps stay, but the top three slices now sit on vctrl
 less a follower's threshold, which moves their transitions with the
 threshold and lets them reach the window's top; the spread is 8.5 % at slow,
-7.7 % at tt and 5.1 % at fast (doc/notes/vco-varactor-follower.md).
+7.7 % at tt and 5.1 % at fast (the note "vco: no slice could move above vdd - Vth").

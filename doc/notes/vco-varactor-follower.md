@@ -6,7 +6,7 @@ vdd - Vth = 1.14 - 0.42 = 0.72 V at slow. A slice contributes at 0.8 to
 0.9 V at most half of what it gives at 0.7 to 0.8 V, so the top segment
 cannot reach the mean with slices of that kind: 26 MHz/V against a mean of
 58 at slow (55 % spread), and at fast the lowest tap (0.6 vdd) left the
-0.3 to 0.4 V segment at 49 against 76 (35 %; doc/notes/vco-kvco-ends.md).
+0.3 to 0.4 V segment at 49 against 76 (35 %; the note "vco: where Kvco departs at slow and fast").
 
 Tried and not taken:
 - vctrl on the gates and the channels on low taps (the review's M6): such a
@@ -21,7 +21,7 @@ Tried and not taken:
   start stops on "timestep too small" at vctrl with them in.
 
 Fix: a source follower of the slices' own device and length (1 / 0.4 um,
-2 to 5 uA through 100 kohm of rppd) gives vcs = vctrl - Vgs, and Vgs tracks
+0.5 to 4 uA over the window through 100 kohm of rppd) gives vcs = vctrl - Vgs, and Vgs tracks
 the slices' Vth (0.39 V at slow, 0.38 V at fast at vctrl = 0.7 V; gain
 0.72 from the body effect). A slice with its channel on vcs switches near
 vctrl = tap, anywhere in the window, and still loses capacitance as vctrl
