@@ -87,5 +87,9 @@ What it costs:
   about 80 MHz/V of vcs) and the loop's high-pass at 4 MHz it adds about
   0.02 ps rms from 10 kHz to 100 MHz, a hand estimate; the noise budget's
   kicks on the tank do not see it.
-- A pole: vcs settles through the follower's 1/gm (about 10 kohm) on
-  150 fF, near 100 MHz, 25 times the loop's bandwidth (2 degrees at 4 MHz).
+- A pole: vcs settles through the follower's output resistance (about
+  15 kohm at 2 uA) on 150 fF, near 50 MHz at vctrl = 0.7 V (.noise at slow),
+  lower where the follower runs on less current, but there (below 0.5 V)
+  the upper slices are fully inverted and carry little of Kvco. At 4 MHz it
+  costs the upper slices' share about 5 degrees; the model bench does not
+  see it, the transistor loop runs do.
