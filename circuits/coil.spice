@@ -29,7 +29,7 @@ Cpn     ln  ct  15f
 * lp and ls are differential; k about 0.8 is a stacked pair's coupling
 * (thesis, chapter 3, section 3: close to 0.9 stacked); cps is the overlap
 * capacitance of the stacked turns, end to end.
-.subckt coiltx lp ln ct gp gn gc lpri=2n lsec=5n k=0.8 cw=15f cs=8f cps=10f
+.subckt coiltx lp ln ct gp gn gc lpri=2.5n lsec=5.5n k=0.8 cw=15f cs=8f cps=10f
 Lp      lp  mp  {lpri/2}
 Rp      mp  ct  {6.2832*6.4e9*lpri/2/10}
 Ln      ln  mn  {lpri/2}

@@ -191,7 +191,7 @@ Cw_ib   ib   vss {cw_vco_ib}
 * so that the benches' vco stays as built; taken in, vco would take this
 * pair and gate section and the three ports, and the copy would go.
 .subckt vcotx outp outn gp gn gc vctrl band0 band1 band2 band3 band4 band5
-+ tail0 tail1 tail2 tail3 tail4 en ib vdd vss
++ tail0 tail1 tail2 tail3 tail4 en ib vdd vss wfix=5u wpair=48u
 
 * band lines held still at the tank's frequency
 * The bank switches' Cgd couples the swing onto their gates; from a kit tie
@@ -214,8 +214,8 @@ XMip  enb en   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * at about 0.3 V of overdrive, and half the drain capacitance of 48 um; a
 * smaller pair left the tail node low and widened the angle (design-time
 * runs, ideal tail). Minimum length for the steepest turn-off.
-XM1   outp gp tl vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.7p ad=4.56p ps=34.6u pd=27u
-XM2   outn gn tl vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.7p ad=4.56p ps=34.6u pd=27u
+XM1   outp gp tl vss sg13_lv_nmos w={wpair} l=0.13u ng={wpair/3u} as={(wpair/6u+1)*1.14p} ad={wpair/6u*1.14p} ps={(wpair/6u+1)*6.92u} pd={wpair/6u*6.76u}
+XM2   outn gn tl vss sg13_lv_nmos w={wpair} l=0.13u ng={wpair/3u} as={(wpair/6u+1)*1.14p} ad={wpair/6u*1.14p} ps={(wpair/6u+1)*6.92u} pd={wpair/6u*6.76u}
 
 * gate coupling
 * The gates hang on the secondary of coiltx (gp, gn), stepped up from the
@@ -322,8 +322,9 @@ XRn4  gv4n vrt  vss rppd w=0.5u l=38.5u b=0
 XMv4p vctrl gv4p vctrl vss sg13_lv_nmos w=0.75u l=0.4u ng=1 rfmode=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 XMv4n vctrl gv4n vctrl vss sg13_lv_nmos w=0.75u l=0.4u ng=1 rfmode=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
-* fixed tank capacitance
-XCp   outp outn cap_cmim w=9.8u l=9.8u
+* fixed tank capacitance: wfix sets it (9.8 um as in vco for the 2 nH
+* primary; less for a larger one, the budget that a larger coil takes)
+XCp   outp outn cap_cmim w={wfix} l={wfix}
 
 * band bank
 * Binary cmim pairs across the tank with a 2 um switch finger a unit
