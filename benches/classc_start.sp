@@ -22,7 +22,7 @@
 .include ../circuits/qbuf.spice
 
 .param band=32 tail=8 vc=0.6 kick=0.005
-.param lpri=2.5n lsec=5.5n kx=0.8 wfix=5u wpair=48u
+.param lpri=2.5n lsec=5.5n kx=0.8 wfix=5u wpair=48u ibadj=0
 .func bit(x, d) {floor(x/d) - 2*floor(x/(2*d))}
 
 V1      vdd  0    {vdd}
@@ -43,6 +43,8 @@ Vt4 t4 0 {vdd*bit(tail,16)}
 Vlo     lo   0    0
 Vhi     hi   0    {vdd}
 Iib     vdd  ibr  20u
+* ibadj takes part of ib_vco away: a DAC of less current, for design-time runs
+Iadj    ib   0    {ibadj}
 
 Xbias   en vmid lvl ib ib_pump ib_divq ib_qbuf ib_div2 ib_div2d ib_obuf vdd 0 bias
 Xr      vct  rp   ibr vdd 0 tankreg
@@ -53,7 +55,7 @@ Xpkdet  outp outn lo lvl cmp vdd 0 pkdet
 Xdivq   outp outn ip in qp qn en ib_divq vdd 0 divq
 Xqbuf   ip in qp qn oip oin oqp oqn en ib_qbuf vdd 0 qbuf
 
-.ic v(outp)={0.75*vdd+kick} v(outn)={0.75*vdd-kick}
+.ic v(outp)={0.72*vdd+kick} v(outn)={0.72*vdd-kick}
 + v(ip)={vdd-0.1} v(in)={vdd-0.4}
 .option method=trap rshunt=1e12
 

@@ -6,7 +6,7 @@
 * The tap's load is the oscillator's DC current: off (standby) to 1 us, a
 * step to 0.5 mA, to 2.5 mA at 3 us, back to 0.5 mA at 5 us, off at 7 us, with
 * the tank's 2f pulses (2 mA peaks at 12.8 GHz) left to the tap capacitor.
-* Prints vct against its target 0.75 vdd, its largest departure after each
+* Prints vct against its target 0.72 vdd, its largest departure after each
 * step, the pass device's gate and the standby level.
 .include ../build/header/tt.spice
 .include ../circuits/tankreg.spice
@@ -20,7 +20,7 @@ Xreg  vct  en   ib  vdd 0 tankreg
 
 .control
 tran 1n 9u 0 2n
-let target = 0.75*v(vdd)
+let target = 0.72*v(vdd)
 meas tran v_standby avg v(vct) from=0.8u to=1u
 meas tran v_05 avg v(vct) from=2.8u to=3u
 meas tran v_25 avg v(vct) from=4.8u to=5u

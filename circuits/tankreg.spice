@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * tankreg.spice  centre-tap supply of the oscillator's coil
 * ----------------------------------------------------------------------------
-* vct = 0.75 vdd (0.9 V at tt) from a PMOS pass device under a one-stage
+* vct = 0.72 vdd (0.864 V at tt) from a PMOS pass device under a one-stage
 * error amplifier. The reference is a ratio of vdd, so it does not move with
 * the tail code, and pkdet's level (a ratio of vdd as well) tracks it. It
 * stays on while the oscillator is in standby, so the tap never starts from
@@ -14,11 +14,13 @@
 XMie  enb en   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMip  enb en   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* reference 0.75 vdd: 240 kohm, 5 uA; 1.2 pF and the 60 kohm above it put
-* the divider's pole near 2 MHz, under the loop's crossover
+* reference 0.72 vdd: 240 kohm, 5 uA; 1.2 pF and the 67 kohm above it put
+* the divider's pole near 2 MHz, under the loop's crossover. 0.72 rather than
+* 0.75: at fast the class-C core's gate-to-drain peak is vct + (1 + 1.38) A
+* - gc, 1.575 V at 0.425 V a side on 0.75 vdd (classc.sp, design-time)
 XMrs  rt   enb  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRr1  rt   vref vss rppd w=0.5u l=115u b=0
-XRr2  vref vss  vss rppd w=0.5u l=346u b=0
+XRr1  rt   vref vss rppd w=0.5u l=129u b=0
+XRr2  vref vss  vss rppd w=0.5u l=332u b=0
 XCr   vref vss  cap_cmim w=28u l=28u
 
 * error amplifier: NMOS pair at 0.9 V inputs, PMOS mirror load, 20 uA tail
