@@ -18,7 +18,7 @@
 * largest voltage on any terminal pair of vcotx's devices, with the pair.
 .include ../build/header/tt.spice
 .include ../circuits/wires.spice
-.include ../circuits/vco.spice
+.include classc_vco.spice
 .include ../circuits/coil.spice
 .include ../circuits/tankreg.spice
 .include ../circuits/bias.spice

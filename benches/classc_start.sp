@@ -11,7 +11,7 @@
 * vcotx's devices over the whole start (design review, P2).
 .include ../build/header/tt.spice
 .include ../circuits/wires.spice
-.include ../circuits/vco.spice
+.include classc_vco.spice
 .include ../circuits/coil.spice
 .include ../circuits/tankreg.spice
 .include ../circuits/bias.spice
