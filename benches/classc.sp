@@ -28,7 +28,7 @@
 .include ../circuits/divq.spice
 .include ../circuits/qbuf.spice
 
-.param band=32 tail=8 vc=0.6 kick=0.1 gc0=0.5
+.param band=32 tail=4 vc=0.6 kick=0.1 gc0=0.436
 .param lpri=2.5n lsec=5.5n kx=0.8 wfix=5u wpair=48u ibadj=0
 .func bit(x, d) {floor(x/d) - 2*floor(x/(2*d))}
 
@@ -68,8 +68,8 @@ Xqbuf   ip in qp qn oip oin oqp oqn en ib_qbuf vdd 0 qbuf
 .control
 save v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(en) v(gc) v(gn) v(gp) v(ib) v(outn) v(outp) v(t0) v(t1) v(t2) v(t3) v(t4) v(vctrl) v(xo.a0) v(xo.a1) v(xo.a2) v(xo.a3) v(xo.a4) v(xo.a5) v(xo.b0) v(xo.b1) v(xo.b2) v(xo.b3) v(xo.b4) v(xo.b5) v(xo.enb) v(xo.ga) v(xo.gbp) v(xo.gs) v(xo.gv1n) v(xo.gv1p) v(xo.gv2n) v(xo.gv2p) v(xo.gv3n) v(xo.gv3p) v(xo.gv4n) v(xo.gv4p) v(xo.k0) v(xo.k1) v(xo.k2) v(xo.k3) v(xo.k4) v(xo.k5) v(xo.tl) v(xo.tlf) v(xo.vr) v(xo.vrt) v(xo.x0) v(xo.x1) v(xo.x2) v(xo.x3) v(xo.x4) v(vdd) i(v1) v(vct) v(xo.vr) v(xo.tl) @n.xo.xm1.nsg13_lv_nmos[ids] @n.xo.xm2.nsg13_lv_nmos[ids]
 * the window measured, s
-let t_from = 30e-9
-let t_stop = 34e-9
+let t_from = 146e-9
+let t_stop = 150e-9
 tran 1p $&t_stop 0 3p
 linearize
 let vd = v(outp)-v(outn)

@@ -21,7 +21,7 @@
 .include ../circuits/divq.spice
 .include ../circuits/qbuf.spice
 
-.param band=32 tail=8 vc=0.6 kick=0.005
+.param band=32 tail=4 vc=0.6 kick=0.005
 .param lpri=2.5n lsec=5.5n kx=0.8 wfix=5u wpair=48u ibadj=0
 .func bit(x, d) {floor(x/d) - 2*floor(x/(2*d))}
 

@@ -31,25 +31,27 @@ XMie  enb en   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 XMip  enb en   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cross-coupled pair (attempt 3: class C on a transformer-coupled gate drive)
-* 24 um: the peak current (about 2 mA for 0.6 mA a side over 140 degrees)
-* at about 0.3 V of overdrive, and half the drain capacitance of 48 um; a
-* smaller pair left the tail node low and widened the angle (design-time
-* runs, ideal tail). Minimum length for the steepest turn-off.
+* wpair = 48 um, 16 fingers: about 2.5 mA of peak current at 0.2 to 0.3 V of
+* gate bias over the tail node. 36 um left the angle about 8 degrees wider
+* at the same swing; 64 and 80 um gained under 5 degrees and pulled band 32
+* down by about 0.2 and 0.4 GHz (design-time runs). Minimum length for the
+* steepest turn-off. wpair is a parameter for those runs only.
 XM1   outp gp tl vss sg13_lv_nmos w={wpair} l=0.13u ng={wpair/3u} as={(wpair/6u+1)*1.14p} ad={wpair/6u*1.14p} ps={(wpair/6u+1)*6.92u} pd={wpair/6u*6.76u}
 XM2   outn gn tl vss sg13_lv_nmos w={wpair} l=0.13u ng={wpair/3u} as={(wpair/6u+1)*1.14p} ad={wpair/6u*1.14p} ps={(wpair/6u+1)*6.92u} pd={wpair/6u*6.76u}
 
 * gate coupling
-* The gates hang on the secondary of coiltx (gp, gn), stepped up from the
-* tank; its centre tap gc carries their DC bias. No coupling capacitor and no
-* gate resistor.
+* The gates hang on the secondary of coiltx (gp, gn), which swings about 1.4
+* times the drains; its centre tap gc carries their DC bias. No coupling
+* capacitor and no gate resistor.
 
 * feedback gate bias (the class-C thesis, chapter 1, section 6.2: dynamic
 * bias). A PMOS pair compares the tail node with vr = 0.18 vdd, the level at
 * which the tail DAC's 0.5 um mirrors stay saturated at slow, and
-* integrates the difference on Cgc. At enable gc rises until the tail node
-* reaches vr with no swing (gc near 0.65 V, full gm for the start); as the
-* swing grows the pair conducts only on its peaks, the tail node rises and
-* gc falls until it sits at vr again. In standby gc is held at vss.
+* integrates the difference on Cgc. At enable gc rises until the pair
+* starts the tank (about 75 ns at tt); as the swing grows the pair conducts
+* only on its peaks, the tail node rises and gc falls until the tail node
+* sits at vr again (gc 0.40 / 0.44 / 0.48 V at fast / tt / slow, band 32).
+* In standby gc is held at vss.
 * reference: 0.18 vdd, about 9 uA from vdd when enabled
 XMrv  vrt  enb  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRr1  vrt  vr   vss rppd w=0.5u l=210u b=0
