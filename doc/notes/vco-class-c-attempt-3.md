@@ -1,7 +1,7 @@
 # vco: class C, attempt 3 (transformer-coupled gate drive)
 
-Attempts 1 and 2 (signoff/pending, review-class-c) left the pair at 218 to 265
-degrees: with capacitive gate coupling the gates swing at most about 0.8 of
+Attempts 1 and 2 (the pending list's row review-class-c) left the pair at 210
+to 343 degrees: with capacitive gate coupling the gates swing at most about 0.8 of
 the drains, and at 0.2 to 0.3 V a side that is below the pair's overdrive.
 Attempt 3 steps the gate drive up from the tank, as the class-C oscillator
 thesis does (chapter 2, section 2.1, the high-swing class-C oscillator on a
@@ -17,8 +17,8 @@ feedback once the oscillator runs).
   unchanged.
 - benches/classc_vco.spice, `vcotx`: vco with three ports more (gp, gn, gc)
   and its pair, gate coupling and gate bias replaced (vco.spice's lines from
-  "cross-coupled pair" to the line before "tail capacitor"): a 48 um pair on the secondary
-  (no coupling capacitor, no gate resistor), and a feedback gate bias (a PMOS
+  "cross-coupled pair" to the line before "tail capacitor"): a 48 um pair on
+  the secondary (no coupling capacitor, no gate resistor), and a feedback gate bias (a PMOS
   pair compares the tail node with 0.18 vdd and integrates on 1 pF at gc; gc
   held at vss in standby). Every other section is a copy of vco's, with one
   change: the fixed tank capacitor XCp is 5 um square (37.5 fF) instead of
@@ -102,8 +102,13 @@ oscillator's en rising at 5 ns from standby with gc at vss, a 5 mV kick):
 | corner | code | start, amplitude within 5 % of its last 10 ns | A at the end | gc, tail node at the end | vct low / high | stress core / all V, whole run |
 |---|---|---|---|---|---|---|
 | tt | 4 | about 90 ns after en (no growth until gc has risen, about 75 ns; a first peak of 0.464 V) | 0.418 | 0.435, 0.212 | 0.732 / 0.963 | 1.442 / 1.536 (gv4n) |
-| fast | 0 | about 70 ns | 0.424 | 0.401, 0.225 | 0.793 / 0.987 | 1.543 / 1.601 (gv4n) |
-@SRUNS@
+| fast | 0 | about 70 ns (growth from about 45 ns, a first peak of 0.486 V) | 0.424 | 0.401, 0.225 | 0.793 / 0.987 | 1.543 / 1.601 (gv4n) |
+| slow | 7 | about 130 ns (growth from about 95 ns, a first peak of 0.436 V), then a slow swing of the gate bias's loop down to 0.381 V at 250 ns, 5.2 % under the end: 260 ns by the 5 % rule | 0.402 | 0.483, 0.203 | 0.689 / 0.945 | 1.305 / 1.462 (gv4n) |
+
+The gate bias's loop is underdamped at slow (a swing of about 150 ns
+period); the tail node's 50 kohm and 0.6 pF filter inside the loop is the
+first thing to shorten. gc starting from vss costs 45 to 95 ns before the
+tank grows: a preset of gc near 0.6 V in standby would cut it.
 
 tankreg (tankreg.sp; a load of 0, 0.5 and 2.5 mA with 10 ns edges):
 
@@ -190,6 +195,7 @@ adds its own 20 % of amplitude either way (1.75 to 1.79 V at band 0).
   runs.
 
 Not done: the osc bench on this variant (its 20+ CPU-minutes a corner, and
-it needs the new ports), the third crossing (ff, 1.26 V, 105 C), slow's
-start-up (@SLOWSTART@), Kvco's flatness, and a beta and bank pair that meets
-both ends: the design as built keeps attempt 1's core.
+it needs the new ports), the third crossing (ff, 1.26 V, 105 C), mismatch,
+Kvco's flatness, start-up at the bank's ends, and a step-up and bank pair
+that meets both ends of the bank at every corner. The design as built keeps
+attempt 1's core; whether any of this goes in is the integrator's choice.
