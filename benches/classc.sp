@@ -3,8 +3,11 @@
 * ----------------------------------------------------------------------------
 * Run from the top after make headers:
 *   SPICE_USERINIT_DIR=build/spice ngspice -b benches/classc.sp
-* (tt; other corners, codes and coils from a copy under build/ with the
-* header and the .param line changed). Design-time, on the schematic.
+* (tt, band 32, tail code 4, 150 ns: about 4 CPU-minutes; other corners,
+* codes and coils from a copy under build/ with the header and the .param
+* lines changed; ibadj draws part of ib_vco away, a DAC of less current).
+* Design-time, on the schematic. The stress lines below are written from
+* classc_vco.spice's device list and must be rewritten with it.
 * The oscillator with its tank loads as the osc bench has them (sampler
 * holding, pkdet unclocked, divq and qbuf running) and tankreg on the tap;
 * bias gives ib_vco, tankreg takes 20 uA from an ideal source. The tank
@@ -15,7 +18,8 @@
 * share of the cycle over 5 % of its peak current, as the osc bench's
 * conduction_deg), the gate swing over the drain swing, the tail node and gc
 * against vr, the drain's low point against the tail node, vct, and the
-* largest voltage on any terminal pair of vcotx's devices, with the pair.
+* largest voltage on any terminal pair, over the pair and gate-bias devices
+* (score) and over every device of vcotx (smax), with the nets of each.
 .include ../build/header/tt.spice
 .include ../circuits/wires.spice
 .include classc_vco.spice

@@ -78,7 +78,7 @@ tail code for every band; the tank's resistance rises about as f squared
 | tt, band 0, less tail current (ibadj 1.8 uA) | 7.149 | 0.469 | 124 / 125 | 1.620 / 1.620 |
 | fast, band 0, less tail current (ibadj 3 uA) | 7.175 | 0.509 | 120 / 118 | 1.786 / 1.786: the drain's low point 0.07 V over the tail node, the amplitude no longer follows the current |
 | slow, band 63, code 16, secondary 7 nH (step-up 1.59) | 5.740 | 0.400 | 148 / 147 | 1.419 / 1.428 |
-| fast, band 0, ibadj 5 uA, secondary 7 nH (step-up 1.66) | 6.815 | 0.401 | 130 / 128 | 1.436 / 1.558, not settled (tail node 0.39 V, gc 0.54 V); settled, gc near 0.33 V would give about 1.65 V gate to drain |
+| fast, band 0, ibadj 5 uA, secondary 7 nH (step-up 1.64), 250 ns | 6.839 | 0.395 | 125 / 123 | 1.475 / 1.558, not settled: tail node 0.35 V against 0.23, gc 0.48 V; gate to drain is vct + (1 + 1.64) A - gc, so the 0.12 V that gc still has to fall gives about 1.59 V |
 
 doc/classc_tt.png shows two cycles of the tt run at band 32 (drains, gates,
 tail node and both drain currents).
@@ -145,7 +145,9 @@ It stops on two bounds that pull against each other.
 More step-up narrows slow's angle and raises fast's stress by about A per
 unit of beta (0.42 V for 1.0); less does the reverse. A 7 nH secondary
 (step-up 1.6) brings slow's band 63 to 147 to 148 degrees at 0.40 V a side,
-and puts fast's band 0 near 1.65 V gate to drain at the same amplitude. One beta does not meet
+and puts fast's band 0 near 1.59 V gate to drain at 0.395 V (its gate
+bias had not settled in 250 ns: in deep class C the tail node moves little
+with gc, and the loop slows). One beta does not meet
 both ends of the bank at both corners, with the bank as wide as it is here:
 5.85 to 7.20 GHz over the corners, because the bank and varactor are vco's,
 sized for the 2 nH coil's larger total capacitance, and the tank's
