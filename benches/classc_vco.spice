@@ -57,8 +57,10 @@ XMrv  vrt  enb  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 XRr1  vrt  vr   vss rppd w=0.5u l=210u b=0
 XRr2  vr   vss  vss rppd w=0.5u l=46u b=0
 XCr   vr   vss  cap_cmim w=10u l=10u
-* the tail node through 50 kohm and 0.6 pF: the 2f ripple out of the loop
-XRtf  tl   tlf  vss rppd w=0.5u l=96u b=0
+* the tail node through 20 kohm and 0.6 pF: the 2f ripple out of the loop;
+* 50 kohm left the loop underdamped at slow (a 150 ns swing to 5 % under
+* its end after start-up), 20 kohm keeps it within 2.5 % (classc_start.sp)
+XRtf  tl   tlf  vss rppd w=0.5u l=38.5u b=0
 XCtf  tlf  vss  cap_cmim w=20u l=20u
 * 10 uA tail from ib (20 uA) by a 1:2 NMOS mirror and a PMOS 1:1
 XMgn  gbp  ib   vss vss sg13_lv_nmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

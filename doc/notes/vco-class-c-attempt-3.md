@@ -97,18 +97,21 @@ steps about 18 MHz a code, so neighbouring codes overlap by 2 to 3 codes.
 Flatness of Kvco was not measured.
 
 Start-up (classc_start.sp, band 32, 400 ns; tankreg on throughout, the
-oscillator's en rising at 5 ns from standby with gc at vss, a 5 mV kick):
+oscillator's en rising at 5 ns from standby with gc at vss, a 5 mV kick).
+The gate bias's tail-node filter first had 50 kohm; at slow the loop was
+underdamped (after the start a swing down to 0.381 V at 250 ns, 5.2 % under
+the end, about 150 ns period), so it is 20 kohm now. The settled runs above
+used 50 kohm; the filter carries no DC, so their operating points hold.
 
-| corner | code | start, amplitude within 5 % of its last 10 ns | A at the end | gc, tail node at the end | vct low / high | stress core / all V, whole run |
-|---|---|---|---|---|---|---|
-| tt | 4 | about 90 ns after en (no growth until gc has risen, about 75 ns; a first peak of 0.464 V) | 0.418 | 0.435, 0.212 | 0.732 / 0.963 | 1.442 / 1.536 (gv4n) |
-| fast | 0 | about 70 ns (growth from about 45 ns, a first peak of 0.486 V) | 0.424 | 0.401, 0.225 | 0.793 / 0.987 | 1.543 / 1.601 (gv4n) |
-| slow | 7 | about 130 ns (growth from about 95 ns, a first peak of 0.436 V), then a slow swing of the gate bias's loop down to 0.381 V at 250 ns, 5.2 % under the end: 260 ns by the 5 % rule | 0.402 | 0.483, 0.203 | 0.689 / 0.945 | 1.305 / 1.462 (gv4n) |
+| corner | code | filter | amplitude within 5 % of its last 10 ns | A at the end | gc, tail node at the end | vct low / high | stress core / all V, whole run |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 20 kohm | about 90 ns after en (no growth until gc has risen, about 75 ns; a first peak of 0.465 V), flat from about 170 ns | 0.418 | 0.436, 0.213 | 0.731 / 0.963 | 1.437 / 1.537 (gv4n) |
+| slow | 7 | 20 kohm | about 120 ns (growth from about 95 ns, a first peak of 0.436 V), then within 0.397 to 0.410 V | 0.400 | 0.480, 0.200 | 0.689 / 0.945 | 1.304 / 1.463 (gv4n) |
+| slow | 7 | 50 kohm | 260 ns by the 5 % rule (the swing above) | 0.402 | 0.483, 0.203 | 0.689 / 0.945 | 1.305 / 1.462 |
+| fast | 0 | 50 kohm | about 70 ns (growth from about 45 ns, a first peak of 0.486 V) | 0.424 | 0.401, 0.225 | 0.793 / 0.987 | 1.543 / 1.601 (gv4n) |
 
-The gate bias's loop is underdamped at slow (a swing of about 150 ns
-period); the tail node's 50 kohm and 0.6 pF filter inside the loop is the
-first thing to shorten. gc starting from vss costs 45 to 95 ns before the
-tank grows: a preset of gc near 0.6 V in standby would cut it.
+gc starting from vss costs 45 to 95 ns before the tank grows: a preset of
+gc near 0.6 V in standby would cut it. Fast was not rerun with 20 kohm.
 
 tankreg (tankreg.sp; a load of 0, 0.5 and 2.5 mA with 10 ns edges):
 
@@ -126,7 +129,7 @@ capacitance), the gate bias sits 0.2 to 0.3 V above the tail node, and at
 band 32 the pair conducts 125 to 146 degrees at 0.40 to 0.42 V a side at
 every corner, where attempt 2 gave 210 to 223. The feedback gate bias holds
 the tail node at 0.18 vdd within 3 to 25 mV and starts the tank from
-standby in 70 to 90 ns.
+standby in 70 to 120 ns.
 
 It stops on two bounds that pull against each other.
 
