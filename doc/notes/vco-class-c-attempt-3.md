@@ -125,10 +125,10 @@ tankreg (tankreg.sp; a load of 0, 0.5 and 2.5 mA with 10 ns edges):
 
 The step-up works as the thesis says: the secondary swings 1.36 to 1.45 times
 the drains (k = 0.8, 5.5 nH over 2.5 nH, lifted a little by the gates'
-capacitance), the gate bias sits 0.2 to 0.3 V above the tail node, and at
+capacitance), the gate bias sits 0.18 to 0.28 V above the tail node, and at
 band 32 the pair conducts 125 to 146 degrees at 0.40 to 0.42 V a side at
 every corner, where attempt 2 gave 210 to 223. The feedback gate bias holds
-the tail node at 0.18 vdd within 3 to 25 mV and starts the tank from
+the tail node at 0.18 vdd within 5 mV at band 32 and starts the tank from
 standby in 70 to 120 ns.
 
 It stops on two bounds that pull against each other.
