@@ -7,7 +7,8 @@
 * codes and coils from a copy under build/ with the header and the .param
 * lines changed; ibadj draws part of ib_vco away, a DAC of less current).
 * Design-time, on the schematic. The stress lines below are written from
-* classc_vco.spice's device list and must be rewritten with it.
+* classc_vco.spice's device list by benches/classc/gen.py and must be
+* rewritten with it.
 * The oscillator with its tank loads as the osc bench has them (sampler
 * holding, pkdet unclocked, divq and qbuf running) and tankreg on the tap;
 * bias gives ib_vco, tankreg takes 20 uA from an ideal source. The tank

@@ -8,7 +8,9 @@
 * the tank at rest on vct but for a 5 mV kick. Prints the amplitude a side
 * every 10 ns, the time to within 5 % of the last 10 ns's amplitude, gc and
 * the tail node at the end, and the largest voltage on any terminal pair of
-* vcotx's devices over the whole start (design review, P2).
+* vcotx's devices over the whole start (design review, P2). The stress lines
+* are written from classc_vco.spice's device list by benches/classc/gen.py
+* and must be rewritten with it.
 .include ../build/header/tt.spice
 .include ../circuits/wires.spice
 .include classc_vco.spice

@@ -80,9 +80,6 @@ tail code for every band; the tank's resistance rises about as f squared
 | slow, band 63, code 16, secondary 7 nH (step-up 1.59) | 5.740 | 0.400 | 148 / 147 | 1.419 / 1.428 |
 | fast, band 0, ibadj 5 uA, secondary 7 nH (step-up 1.64), 250 ns | 6.839 | 0.395 | 125 / 123 | 1.475 / 1.558, not settled: tail node 0.35 V against 0.23, gc 0.48 V; gate to drain is vct + (1 + 1.64) A - gc, so the 0.12 V that gc still has to fall gives about 1.59 V |
 
-doc/classc_tt.png shows two cycles of the tt run at band 32 (drains, gates,
-tail node and both drain currents).
-
 Tuning (20 to 24 ns runs from .ic, gc near its band-32 value, frequency over
 15 cycles from 20 ns; vctrl at the window's ends, 0.3 and 0.9 V):
 
