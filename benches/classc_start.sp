@@ -14,7 +14,7 @@
 .include ../build/header/tt.spice
 .include ../circuits/wires.spice
 .include classc_vco.spice
-.include ../circuits/coil.spice
+* coiltx is in classc_vco.spice
 .include ../circuits/tankreg.spice
 .include ../circuits/bias.spice
 .include ../circuits/sampler.spice
