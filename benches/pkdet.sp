@@ -49,14 +49,17 @@ Ccmp  cmp   0     5f
 .control
 * load a side at 6.4 GHz, tank at rest: Z = 1/I - 50 ohm
 op
-let i_ua = -i(v1)*1e6
-print i_ua
 ac lin 1 6.4g 6.4g
 let z = 1/i(vac) - 50
 let tank_load_ff = 1/(2*pi*6.4e9*imag(z))*1e15
 print tank_load_ff
 
 tran 4p 385n 0 4p
+* supply current over the ramp, the comparator's clocked current included
+* (the operating point's is not it: there cmp's latch rests balanced)
+meas tran ivdd avg i(v1) from=20n to=380n
+let i_ua = -ivdd*1e6
+print i_ua
 let half = v(vdd)[0]/2
 echo "pkdet_half $&half"
 * every edge from the ramp's start: its time, the amplitude there and cmp

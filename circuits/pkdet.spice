@@ -4,11 +4,12 @@
 * cmp goes high on a rising clk when the tank amplitude is above target.
 * The tank is AC-coupled onto two followers biased at lvl; a replica with its
 * gate at vdd sits at the level the followers reach when the peak a side is
-* 0.18 V for lvl = 0.957 vdd (the followers pass 0.45 of a change in the
-* tank's swing). Two resistor-loaded pairs in weak inversion amplify
-* pk - ref about 40 times before the comparator, so that cmp's own offset
-* (about 15 mV rms) and the second pair's fall well under the followers'.
-* Needs cmp.spice.
+* 0.18 V for lvl = 0.957 vdd (the followers pass 0.51 of a change in the
+* tank's swing there). Two resistor-loaded pairs amplify pk - ref about 45
+* times before the comparator, so that cmp's own offset (about 15 mV rms)
+* comes to 0.3 mV there. The trip's spread over mismatch is then set by the
+* followers, whose gate area the tank's load caps (doc/notes/
+* pkdet-follower-mismatch.md). Needs cmp.spice.
 
 .subckt pkdet outp outn clk lvl cmp vdd vss
 
@@ -16,38 +17,41 @@
 XC1  outp  gp    cap_cmim w=3.65u l=3.65u
 XC2  outn  gn    cap_cmim w=3.65u l=3.65u
 
-* follower bias from lvl, corner far below 6.4 GHz
-XR1  lvl   gp    vss  rppd w=0.5u l=38u b=0
-XR2  lvl   gn    vss  rppd w=0.5u l=38u b=0
+* follower bias from lvl, 20 kohm, corner far below 6.4 GHz
+* rhigh, 3.7 um2: the 38 um of rppd it replaces put about 3 fF of body on
+* the gate and cost a tenth of the followers' swing and 1.2 fF of tank load.
+XR1  lvl   gp    vss  rhigh w=0.5u l=7.4u b=0
+XR2  lvl   gn    vss  rhigh w=0.5u l=7.4u b=0
 XC3  lvl   vss   cap_cmim w=8u l=8u
 
 * full-wave peak followers
-* The largest that the tank's load allows (8.3 fF a side with the wire,
-* against 8.7 fF before): 0.4 um2 each, l=0.2u rather than 0.13u for less
-* threshold spread at the same gate area's load.
-XM1  vdd   gp    pk    vss  sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2  vdd   gn    pk    vss  sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.9 um2 each, the most that the tank's load allows (8.60 fF a side with
+* the wire, against 8.69 fF before); 2.4 uA each keeps them in weak
+* inversion at rest, where a gate costs the least load for its area.
+XM1  vdd   gp    pk    vss  sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM2  vdd   gn    pk    vss  sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* replica: no load limit, so 14 um2 for about 1 mV rms; its lower w/l and
-* 15 uA against the followers' 11 uA set the trip at 0.18 V
-XM3  vdd   vdd   ref   vss  sg13_lv_nmos w=6u l=2.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* replica: no load limit, so 19 um2 for 0.9 mV rms; w/l 3.3 at 3.3 uA
+* against the followers' 10 at 4.8 uA sets the trip at 0.18 V
+XM3  vdd   vdd   ref   vss  sg13_lv_nmos w=8u l=2.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* follower loads, 11 and 15 uA; the preamp's gates are the hold caps
-XR3  pk    vss   vss  rppd w=0.5u l=120u b=0
-XR4  ref   vss   vss  rppd w=0.5u l=95u b=0
+* follower loads, 4.8 and 3.3 uA; the first pair's gates are the hold caps
+* (a falling amplitude slews pk down at about 10 mV/ns)
+XR3  pk    vss   vss  rppd w=0.5u l=300u b=0
+XR4  ref   vss   vss  rppd w=0.5u l=235u b=0
 
-* first pair: 64 um2 a side for 0.5 mV rms at its input; 5 uA a side in
-* weak inversion and 0.2 V across 35 kohm, a gain of about 7
-XM5  a1n   pk    t1    vss  sg13_lv_nmos w=32u l=2u ng=1 as=10.9p ad=10.9p ps=64.68u pd=64.68u
-XM6  a1p   ref   t1    vss  sg13_lv_nmos w=32u l=2u ng=1 as=10.9p ad=10.9p ps=64.68u pd=64.68u
-XR5  t1    vss   vss  rppd w=0.5u l=77u b=0
-XR6  vdd   a1n   vss  rppd w=0.5u l=135u b=0
-XR7  vdd   a1p   vss  rppd w=0.5u l=135u b=0
+* first pair: 144 um2 a side for 0.33 mV rms at its input; 3.6 uA a side
+* from 62 kohm at its tail, 0.31 V across 88 kohm, a gain of about 8
+XM5  a1n   pk    t1    vss  sg13_lv_nmos w=48u l=3u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u
+XM6  a1p   ref   t1    vss  sg13_lv_nmos w=48u l=3u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u
+XR5  t1    vss   vss  rppd w=0.5u l=120u b=0
+XR6  vdd   a1n   vss  rppd w=0.5u l=170u b=0
+XR7  vdd   a1p   vss  rppd w=0.5u l=170u b=0
 
-* second pair: its offset is divided by the first's gain; about 3 uA a
-* side, 0.3 V across 156 kohm, a gain of about 5
-XM7  a2n   a1n   t2    vss  sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM8  a2p   a1p   t2    vss  sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* second pair: 16 um2, its 1.4 mV rms divided by the first's gain; about
+* 2.6 uA a side, 0.4 V across 156 kohm, a gain of about 5
+XM7  a2n   a1n   t2    vss  sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XM8  a2p   a1p   t2    vss  sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XR8  t2    vss   vss  rppd w=0.5u l=200u b=0
 XR9  vdd   a2n   vss  rppd w=0.5u l=300u b=0
 XR10 vdd   a2p   vss  rppd w=0.5u l=300u b=0
