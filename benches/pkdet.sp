@@ -3,15 +3,19 @@
 * A 6.4 GHz sine a side about vdd, behind 50 ohm, holds its amplitude at
 * the ramp's start for 20 ns (the hold nodes, the gate bias and the preamp
 * settle) and then rises 2 mV a logic clock through the trip; lvl is
-* 0.957 vdd, bias.spice's divider, from its Thevenin resistance. The logic
-* clock (100 MHz through 50 ohm, rising at 5 ns + k 10 ns) clocks the
+* 0.957 vdd, bias.spice's divider, through its Thevenin resistance. The
+* logic clock (100 MHz through 50 ohm, rising at 5 ns + k 10 ns) clocks the
 * comparator; each edge's amplitude and cmp 2 ns after it are printed as a
-* table (the run ends 5 ns after the ramp, 385 ns), from which benches/pkdetmeas.py takes the trip: the amplitude at the
-* first edge with cmp high that stays high. The ramp spans 0.15 vdd
-* +- 36 mV, about the nominal trip plus seven times its spread over
-* mismatch; a rising amplitude is followed within 0.3 mV (the followers
-* charge the hold nodes at each peak). An AC source in the first side's
-* feed gives the load on the tank at rest.
+* table (the run ends 5 ns after the ramp, at 385 ns), from which
+* benches/pkdetmeas.py takes the trip: the amplitude at the first edge with
+* cmp high that stays high. The ramp spans 0.15 vdd +- 36 mV, the nominal
+* trip (0.147 to 0.152 vdd over the corners) plus six times its spread over
+* mismatch. Read 2 mV a period, the trip comes about 2.5 mV above a ramp of
+* 1 mV a period (179 against 176.5 mV at tt: the followers lag a rising
+* swing), alike in every sample. Largest step 6 ps, 26 a cycle: the trip at
+* tt is the same as at 4 ps (179 mV) for two thirds of the CPU (30 against
+* 45 s, design-time runs). An AC source in the first side's feed gives the
+* load on the tank at rest.
 * ----------------------------------------------------------------------------
 * signoff supplies the corner, the seed and the cells:
 *   signoff sim signoff/pesspll.toml pkdet --corner tt [--samples 20]
@@ -54,7 +58,7 @@ let z = 1/i(vac) - 50
 let tank_load_ff = 1/(2*pi*6.4e9*imag(z))*1e15
 print tank_load_ff
 
-tran 4p 385n 0 4p
+tran 6p 385n 0 6p
 * supply current over the ramp, the comparator's clocked current included
 * (the operating point's is not it: there cmp's latch rests balanced)
 meas tran ivdd avg i(v1) from=20n to=380n

@@ -26,22 +26,22 @@ XC3  lvl   vss   cap_cmim w=8u l=8u
 
 * full-wave peak followers
 * 0.9 um2 each, the most that the tank's load allows (8.60 fF a side with
-* the wire, against 8.69 fF before); 2.4 uA each keeps them in weak
+* the wire at tt, against 8.76 fF before); 2.4 uA each keeps them in weak
 * inversion at rest, where a gate costs the least load for its area.
 XM1  vdd   gp    pk    vss  sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XM2  vdd   gn    pk    vss  sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* replica: no load limit, so 19 um2 for 0.9 mV rms; w/l 3.3 at 3.3 uA
-* against the followers' 10 at 4.8 uA sets the trip at 0.18 V
+* replica: no load limit, so 19 um2 for 0.9 mV rms; w/l 3.3 at 6.7 uA
+* against the followers' 10 at 2.4 uA each sets the trip at 0.18 V
 XM3  vdd   vdd   ref   vss  sg13_lv_nmos w=8u l=2.4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* follower loads, 4.8 and 3.3 uA; the first pair's gates are the hold caps
-* (a falling amplitude slews pk down at about 10 mV/ns)
+* follower loads, 4.9 and 6.7 uA; the first pair's gates are the hold caps
+* (a falling amplitude lets pk slew down at 4.9 uA over their gates)
 XR3  pk    vss   vss  rppd w=0.5u l=300u b=0
 XR4  ref   vss   vss  rppd w=0.5u l=235u b=0
 
-* first pair: 144 um2 a side for 0.33 mV rms at its input; 3.6 uA a side
-* from 62 kohm at its tail, 0.31 V across 88 kohm, a gain of about 8
+* first pair: 144 um2 a side for 0.33 mV rms at its input; 4.6 uA a side
+* from 62 kohm at its tail, 0.41 V across 88 kohm, a gain of about 8
 XM5  a1n   pk    t1    vss  sg13_lv_nmos w=48u l=3u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u
 XM6  a1p   ref   t1    vss  sg13_lv_nmos w=48u l=3u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u
 XR5  t1    vss   vss  rppd w=0.5u l=120u b=0
@@ -49,7 +49,7 @@ XR6  vdd   a1n   vss  rppd w=0.5u l=170u b=0
 XR7  vdd   a1p   vss  rppd w=0.5u l=170u b=0
 
 * second pair: 16 um2, its 1.4 mV rms divided by the first's gain; about
-* 2.6 uA a side, 0.4 V across 156 kohm, a gain of about 5
+* 2.4 uA a side, 0.37 V across 156 kohm, a gain of about 5
 XM7  a2n   a1n   t2    vss  sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XM8  a2p   a1p   t2    vss  sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XR8  t2    vss   vss  rppd w=0.5u l=200u b=0
