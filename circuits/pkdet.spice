@@ -4,12 +4,13 @@
 * cmp goes high on a rising clk when the tank amplitude is above target.
 * The tank is AC-coupled onto two followers biased at lvl; a replica with its
 * gate at vdd sits at the level the followers reach when the peak a side is
-* 0.18 V for lvl = 0.957 vdd (the followers pass 0.51 of a change in the
-* tank's swing there). Two resistor-loaded pairs amplify pk - ref about 45
+* 0.18 V for lvl = 0.957 vdd (pk - ref moves by 0.50 of a change in the
+* tank's swing there). Two resistor-loaded pairs amplify pk - ref about 29
 * times before the comparator, so that cmp's own offset (about 15 mV rms)
-* comes to 0.3 mV there. The trip's spread over mismatch is then set by the
+* comes to 0.5 mV there. The trip's spread over mismatch is then set by the
 * followers, whose gate area the tank's load caps (doc/notes/
-* pkdet-follower-mismatch.md). Needs cmp.spice.
+* pkdet-follower-mismatch.md). From rest, cmp decides within two clk
+* periods, not one (doc/notes/pkdet-settling.md). Needs cmp.spice.
 
 .subckt pkdet outp outn clk lvl cmp vdd vss
 
@@ -40,21 +41,23 @@ XM3  vdd   vdd   ref   vss  sg13_lv_nmos w=8u l=2.4u ng=1 as=2.72p ad=2.72p ps=1
 XR3  pk    vss   vss  rppd w=0.5u l=300u b=0
 XR4  ref   vss   vss  rppd w=0.5u l=235u b=0
 
-* first pair: 144 um2 a side for 0.33 mV rms at its input; 4.6 uA a side
-* from 62 kohm at its tail, 0.41 V across 88 kohm, a gain of about 8
-XM5  a1n   pk    t1    vss  sg13_lv_nmos w=48u l=3u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u
-XM6  a1p   ref   t1    vss  sg13_lv_nmos w=48u l=3u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u
-XR5  t1    vss   vss  rppd w=0.5u l=120u b=0
-XR6  vdd   a1n   vss  rppd w=0.5u l=170u b=0
-XR7  vdd   a1p   vss  rppd w=0.5u l=170u b=0
+* first pair: 36 um2 a side for 0.65 mV rms at its input; larger gates
+* slow pk, whose followers charge it at 2.4 uA (doc/notes/pkdet-settling.md).
+* About 13 uA a side from 21 kohm at its tail into 30 kohm, a gain of about
+* 6, its output pole near 30 MHz.
+XM5  a1n   pk    t1    vss  sg13_lv_nmos w=24u l=1.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XM6  a1p   ref   t1    vss  sg13_lv_nmos w=24u l=1.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XR5  t1    vss   vss  rppd w=0.5u l=40u b=0
+XR6  vdd   a1n   vss  rppd w=0.5u l=57u b=0
+XR7  vdd   a1p   vss  rppd w=0.5u l=57u b=0
 
-* second pair: 16 um2, its 1.4 mV rms divided by the first's gain; about
-* 2.4 uA a side, 0.37 V across 156 kohm, a gain of about 5
-XM7  a2n   a1n   t2    vss  sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XM8  a2p   a1p   t2    vss  sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XR8  t2    vss   vss  rppd w=0.5u l=200u b=0
-XR9  vdd   a2n   vss  rppd w=0.5u l=300u b=0
-XR10 vdd   a2p   vss  rppd w=0.5u l=300u b=0
+* second pair: 8 um2, its 2 mV rms divided by the first's gain; about
+* 7 uA a side from 35 kohm at its tail into 52 kohm, a gain of about 5
+XM7  a2n   a1n   t2    vss  sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM8  a2p   a1p   t2    vss  sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XR8  t2    vss   vss  rppd w=0.5u l=67u b=0
+XR9  vdd   a2n   vss  rppd w=0.5u l=100u b=0
+XR10 vdd   a2p   vss  rppd w=0.5u l=100u b=0
 
 * clocked comparison: a2n rises with pk
 Xcmp a2n   a2p   clk   cmp  vdd  vss  cmp
