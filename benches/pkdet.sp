@@ -9,11 +9,11 @@
 * table (the run ends 5 ns after the ramp, at 385 ns), from which
 * benches/pkdetmeas.py takes the trip: the amplitude at the first edge with
 * cmp high that stays high. The ramp spans 0.15 vdd +- 36 mV, the nominal
-* trip (0.147 to 0.152 vdd over the corners) plus six times its spread over
-* mismatch. Read 2 mV a period, the trip comes about 2.5 mV above a ramp of
-* 1 mV a period (179 against 176.5 mV at tt: the followers lag a rising
-* swing), alike in every sample. Largest step 6 ps, 26 a cycle: the trip at
-* tt is the same as at 4 ps (179 mV) for two thirds of the CPU (30 against
+* trip (0.144 to 0.151 vdd over the corners) plus six times its spread over
+* mismatch. Read 2 mV a period, the trip comes 1.5 mV above a ramp of 1 mV
+* a period (177 against 175.5 mV at tt: pk and the preamplifier lag a
+* rising swing), alike in every sample. Largest step 6 ps, 26 a cycle: the
+* trip at tt is the same as at 4 ps for two thirds of the CPU (30 against
 * 45 s, design-time runs). An AC source in the first side's feed gives the
 * load on the tank at rest.
 * ----------------------------------------------------------------------------

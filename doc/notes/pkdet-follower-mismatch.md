@@ -36,14 +36,25 @@ the old 8.7 fF a side with the wire): 0.4 um2 gives 6.2 mV a device, about
 
 Result: 5.65 mV rms, 165 to 191 mV over the same 20 samples at tt (pkdet
 bench at a 6 ps step, schematic, design-time signoff sim run; 5.56 mV at a
-4 ps step); nominal trip 179 / 168 / 192 mV at tt / slow / fast, load 8.60 /
-8.50 / 8.80 fF a side, 29.7 / 25.5 / 35.0 uA. The old pkdet on the same bench
-(design-time decks on the corner headers): 173 / 162 / 184 mV, 8.76 / 8.71 /
-8.83 fF, 38 / 32 / 46 uA. About 2.9 mV rms remains on pk - ref, the two
-followers' share (4.1 mV a device): still three times the row. No sizing of an AC-coupled follower on
-this load reaches 2 mV: at a fixed load L the amplitude spread goes as the
-threshold constant times sqrt(Cgate) / L, smallest when the gate is the whole
-load, and that is still about 4 mV for L = 4.6 fF.
+4 ps step). That preamplifier settled too slowly (doc/notes/pkdet-settling.md).
+
+## Third cut, as built (5.9 mV rms)
+
+First pair 36 um2 a side and both pairs faster: 5.91 mV rms, 163 to 189 mV
+over 20 fixed-seed samples at tt (pkdet bench, schematic, design-time signoff
+sim run of commit c43a3d8); nominal trip 177 / 164 / 190 mV at tt / slow /
+fast, load 8.57 / 8.47 / 8.77 fF a side, 55 / 47 / 66 uA. The old pkdet on the
+same bench (design-time decks on the corner headers, 6 ps step): 173 / 162 /
+184 mV, 8.76 / 8.71 / 8.83 fF, 38 / 32 / 46 uA. About 2.9 mV rms remains on
+pk - ref from the two followers (4.1 mV a device), against 0.9 mV from the
+first pair, 0.9 mV from the replica and 0.5 mV from cmp (estimates from the
+kit's threshold constants, not separate runs): still three times the row, and
+the followers' share alone is about 5.8 mV of amplitude.
+
+By this estimate no sizing of an AC-coupled follower on this load reaches
+2 mV: at a fixed load L the amplitude spread goes as the threshold constant
+times sqrt(Cgate) / L, smallest when the gate is the whole load, and that is
+still about 4 mV for L = 4.6 fF.
 
 ## What would meet the row (not done)
 
@@ -58,6 +69,8 @@ load, and that is still about 4 mV for L = 4.6 fF.
 - A trim: the logic searches the tail code on cmp and has no offset trim.
 
 lvl's own divider (bias.spice, 1.75 um over 44.5 um of rppd, from vdd) is not in
-the row: rppd's 1.5 % sheet mismatch on the 0.9 um2 top resistor moves lvl by
-about 0.06 % (0.7 mV), which is about 2.4 mV of trip, a share the size of the row
-on its own.
+the row, which feeds lvl from an ideal 0.957 vdd: twenty copies of that divider
+on the kit's resistor mismatch models spread lvl by 1.23 mV rms at tt
+(design-time operating point, one seed), and pk follows lvl one for one, so
+that is about 2.5 mV rms of trip (1.23 mV over the followers' 0.50): a share
+the size of the row on its own.
