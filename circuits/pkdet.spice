@@ -26,7 +26,7 @@ XR2  lvl   gn    vss  rhigh w=0.5u l=7.4u b=0
 XC3  lvl   vss   cap_cmim w=8u l=8u
 
 * full-wave peak followers
-* 0.9 um2 each, the most that the tank's load allows (8.60 fF a side with
+* 0.9 um2 each, the most that the tank's load allows (8.57 fF a side with
 * the wire at tt, against 8.76 fF before); 2.4 uA each keeps them in weak
 * inversion at rest, where a gate costs the least load for its area.
 XM1  vdd   gp    pk    vss  sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -44,7 +44,7 @@ XR4  ref   vss   vss  rppd w=0.5u l=235u b=0
 * first pair: 36 um2 a side for 0.65 mV rms at its input; larger gates
 * slow pk, whose followers charge it at 2.4 uA (doc/notes/pkdet-settling.md).
 * About 13 uA a side from 21 kohm at its tail into 30 kohm, a gain of about
-* 6, its output pole near 30 MHz.
+* 6.
 XM5  a1n   pk    t1    vss  sg13_lv_nmos w=24u l=1.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 XM6  a1p   ref   t1    vss  sg13_lv_nmos w=24u l=1.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 XR5  t1    vss   vss  rppd w=0.5u l=40u b=0
