@@ -7,6 +7,6 @@ rests balanced, q and qb both at 0.61 V, and its four devices conduct about
 nothing between edges.
 
 Fix: the bench prints the supply current averaged over the ramp (20 to
-380 ns), comparator edges included: 29.7 uA at tt, 25.5 uA at slow and
-35.0 uA at fast. The load on the tank is still read at the operating point,
+380 ns), comparator edges included: as built 55 uA at tt, 47 uA at slow and
+66 uA at fast (signoff sim pkdet, no samples). The load on the tank is still read at the operating point,
 where the followers and the coupling are as they are at rest.
