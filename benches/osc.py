@@ -359,27 +359,6 @@ def peak_stress(columns, setup, band, tail, after_ns):
 # ----------------------------------------------------------------------------
 # Steps
 # ----------------------------------------------------------------------------
-def window(columns, start_ns, stop_ns):
-    """The columns between two times of a session."""
-    t = columns["time"]
-    inside = (t >= start_ns * 1e-9) & (t <= stop_ns * 1e-9)
-    if inside.sum() < 10:
-        raise ValueError(f"too few points from {start_ns:g} to {stop_ns:g} ns")
-    return {key: values[inside] for key, values in columns.items()}
-
-
-def trial_reads(log_text, vdd):
-    """The search's trials from a session's log, in order: [(code, cmp high)].
-    A level between 0.2 and 0.8 vdd is undecided and raises."""
-    made = []
-    for code, level in re.findall(r"(?m)^osc\.trial\s+(\S+)\s+(\S+)\s*$", log_text):
-        level = float(level)
-        if 0.2 * vdd < level < 0.8 * vdd:
-            raise RuntimeError(f"pkdet's output undecided at tail code {int(float(code))} ({level:.3f} V)")
-        made.append((int(round(float(code))), level > vdd / 2))
-    return made
-
-
 def calibrate(setup, band, vctrl, temp=None, label="cal"):
     """The logic's search of the tail code at one band, vctrl and temperature
     (calrule), run as one session. Returns the code, the session's columns
@@ -389,7 +368,8 @@ def calibrate(setup, band, vctrl, temp=None, label="cal"):
     case = {"band": band, "tail": first, "vctrl": vctrl, "stop_ns": search_ns(), "save_all": True,
             "kick": CAL_KICK, "search": True, **({"temp": temp} if temp is not None else {})}
     columns = simulate(setup, label, case)
-    made = trial_reads((setup["dir"] / label / "deck.log").read_text(errors="replace"), setup["vdd"])
+    made = meas.trial_reads((setup["dir"] / label / "deck.log").read_text(errors="replace"), setup["vdd"],
+                            calrule.BITS)
     reads = dict(made)
     # the session's trials must be calrule's own on the same reads
     code, expected = calrule.trials(lambda trial: reads[trial])
@@ -397,7 +377,7 @@ def calibrate(setup, band, vctrl, temp=None, label="cal"):
         raise RuntimeError(f"{label}: trials {made} are not calrule's {expected}")
     trials = [(trial, high, trial_start_ns(index)) for index, (trial, high) in enumerate(made)]
     for trial, high, begun in trials:
-        settled = window(columns, begun + CAL_SETTLE_NS - CAL_READ_NS, begun + CAL_SETTLE_NS)
+        settled = meas.window(columns, begun + CAL_SETTLE_NS - CAL_READ_NS, begun + CAL_SETTLE_NS)
         amplitude = meas.amplitude(settled["time"], settled["v(outp)"], settled["v(outn)"], 0.0)
         log(f"{label}: tail code {trial}, cmp {int(high)}, amplitude {amplitude * 1e3:.1f} mV")
     try:
@@ -552,10 +532,10 @@ def main():
         own = (tail, session, trials)
         worst, settled = None, {}
         for trial, high, begun in trials:
-            span = window(session, max(begun, 3.0), begun + TRIAL_NS)
+            span = meas.window(session, max(begun, 3.0), begun + TRIAL_NS)
             found = peak_stress(span, setup, CAL_BAND, trial, 0.0) + (trial,)
             worst = found if worst is None or found[0] > worst[0] else worst
-            settled[trial] = window(session, begun + CAL_SETTLE_NS - CAL_READ_NS, begun + CAL_SETTLE_NS)
+            settled[trial] = meas.window(session, begun + CAL_SETTLE_NS - CAL_READ_NS, begun + CAL_SETTLE_NS)
         calibrated = tank(settled[tail], 0.0)
         figures.update(tail_code=tail, amplitude_v=calibrated["amplitude"],
                        search_top_code=max(trial for trial, _, _ in trials))

@@ -51,41 +51,40 @@ XCvb  vb  vss cap_cmim w=20u l=20u
 XCt   tl vss cap_cmim w=36.5u l=36.5u
 
 * tail DAC
-* ib is 20 uA at tt (ib_vco of bias, vdd/4 across rppd: flat in
-* temperature, 17 % more at fast and 15 % less at slow, where the tank
-* needs 4 % less and 14 % more: doc/notes/vco-tail-current-corners.md).
-* The tail is (22 + 1.5 code) ib: the logic's binary search of codes 1 to
-* 31 spans 23.5 to 68.5 ib, 2.9 : 1, where the need runs from about 44 ib
-* (fast) to 72 ib (slow). tt trips near code 14, fast near 7, slow near
-* 26, ss 1.26 V -40 C near 18; code 16 at ff 1.26 V 105 C, the search's
-* first trial, gives 57 ib, about 1.31 mA, within the stress limit.
-* A code moves the amplitude by about 10 mV at tt.
-* diode: one 2 um finger at ib, the unit the mirrors are counted in
-XMd   ib  ib  vss vss sg13_lv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff ib  enb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* low-pass from the diode to the mirror gates: 10.6 kohm against 4 pF
-* and about 1 pF of gates, a corner near 3 MHz, above which the bias
+* ib is 19.2 uA at tt (ib_vco of bias: vdd/4 across rppd, flat in
+* temperature; 18 % more at fast and 15 % less at slow, where the tank
+* needs less and more: doc/notes/vco-tail-current-corners.md). The tail
+* is (28 + 2 code) ib. At tt pkdet trips at about 57.5 ib, code 15; the
+* logic's binary search of codes 1 to 31 spans 30 to 90 ib, 3 : 1, about
+* 44 ib (fast) to 75 ib (slow) with six codes or more to spare at each
+* end. Code 16, the search's first trial, is 60 ib: about 1.34 mA at ff
+* 1.26 V 105 C, within the stress limit there. A code moves the amplitude
+* by about 13 mV at tt.
+* diode: one 2 um finger at ib; every mirror is counted in its fingers
+XMd   ib  ib  vss vss sg13_lv_nmos w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff ib  enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* low-pass from the diode to the mirror gates: 10.6 kohm against 4.1 pF
+* and 1.3 pF of gates, a corner near 2.8 MHz, above which the bias
 * block's and the diode's flicker no longer reach the tail 60 times
-* larger; tau is 53 ns, and the charge a bit's mirror moves when its
-* switch turns, over 5 pF, shifts the gate by under 2 mV
+* larger; tau is 57 ns, and the charge a bit's mirror moves when its
+* switch turns, over 5.4 pF, shifts the gates by under 2 mV
 XRf   ib  ibf vss rppd w=0.5u l=20.4u b=0
 XCf   ibf vss cap_cmim w=52u l=52u
-XMoff2 ibf enb vss vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* base, 22 ib: 22 fingers like the diode's
-XMtb  tl  ibf vss vss sg13_lv_nmos w=44u  l=0.5u ng=22 as=8.96p ad=8.36p ps=57u   pd=52.4u
-* bits of 1.5, 3, 6, 12 and 24 ib, 3 um fingers
-XMt0  x0  ibf vss vss sg13_lv_nmos w=3u   l=0.5u ng=1  as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMt1  x1  ibf vss vss sg13_lv_nmos w=6u   l=0.5u ng=2  as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XMt2  x2  ibf vss vss sg13_lv_nmos w=12u  l=0.5u ng=4  as=3.18p ad=2.28p ps=20.1u pd=13.5u
-XMt3  x3  ibf vss vss sg13_lv_nmos w=24u  l=0.5u ng=8  as=5.46p ad=4.56p ps=33.6u pd=27u
-XMt4  x4  ibf vss vss sg13_lv_nmos w=48u  l=0.5u ng=16 as=10p   ad=9.12p ps=60.7u pd=54.1u
-* switches at about 0.5 um a 20 uA, so that their drop leaves the
-* mirrors saturated with the tail node near 0.25 V
-XMs0  tl  tail0 x0 vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs1  tl  tail1 x1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMs2  tl  tail2 x2 vss sg13_lv_nmos w=3u   l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XMs3  tl  tail3 x3 vss sg13_lv_nmos w=6u   l=0.13u ng=4 as=1.59p ad=1.14p ps=11.1u pd=7.52u
-XMs4  tl  tail4 x4 vss sg13_lv_nmos w=12u  l=0.13u ng=8 as=2.73p ad=2.28p ps=18.6u pd=15u
+XMofg ibf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* base, 28 ib, and bits of 2, 4, 8, 16 and 32 ib, all in the diode's fingers
+XMtb  tl  ibf vss vss sg13_lv_nmos w=56u l=0.5u ng=28 as=11.2p ad=10.6p ps=71.2u pd=66.6u
+XMt0  x0  ibf vss vss sg13_lv_nmos w=4u  l=0.5u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMt1  x1  ibf vss vss sg13_lv_nmos w=8u  l=0.5u ng=4  as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XMt2  x2  ibf vss vss sg13_lv_nmos w=16u l=0.5u ng=8  as=3.64p ad=3.04p ps=23.6u pd=19u
+XMt3  x3  ibf vss vss sg13_lv_nmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u
+XMt4  x4  ibf vss vss sg13_lv_nmos w=64u l=0.5u ng=32 as=12.8p ad=12.2p ps=80.8u pd=76.2u
+* switches at 0.5 um a 40 uA, so that their drop leaves the mirrors
+* saturated with the tail node near 0.25 V
+XMs0  tl  tail0 x0 vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs1  tl  tail1 x1 vss sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2  tl  tail2 x2 vss sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMs3  tl  tail3 x3 vss sg13_lv_nmos w=8u  l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XMs4  tl  tail4 x4 vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
 
 * varactor
 * Four gate-coupled inversion-mode slices a side, channels on vctrl. Each

@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
+import calrule  # noqa: E402
+import osc  # noqa: E402
 import oscmeas  # noqa: E402
 
 VDD = 1.2
@@ -209,54 +211,47 @@ def test_slopes_and_spread():
         oscmeas.slopes([0.5, 0.3], [6.3e9, 6.31e9])
 
 
-def test_calibration_counts_up_from_the_start_code():
-    trips = {0: False, 1: False, 2: True, 3: True}
-    assert oscmeas.calibrated_code(trips, 0) == 2
-    assert oscmeas.calibrated_code(trips, 3) == 3
+def test_trial_reads_in_order():
+    log = ("Circuit: osc\nosc.trial 16 1.2\ncread = 1.2\nosc.trial 8 0.001\nosc.trial 12 1.19\n"
+           "osc.trial 10 0.0\nosc.trial 11 1.2e+00\n")
+    made = oscmeas.trial_reads(log, 1.2, 5)
+    assert made == [(16, True), (8, False), (12, True), (10, False), (11, True)]
+    # the search's result on these reads is 11 (calrule)
+    reads = dict(made)
+    assert calrule.sar_tail(lambda code: reads[code]) == 11
+
+
+def test_trial_reads_fails_undecided_short_or_garbled():
+    with pytest.raises(ValueError, match="undecided"):
+        oscmeas.trial_reads("osc.trial 16 0.6\n" * 5, 1.2, 5)
+    with pytest.raises(ValueError, match="4 trials"):
+        oscmeas.trial_reads("osc.trial 16 1.2\n" * 4, 1.2, 5)
     with pytest.raises(ValueError):
-        oscmeas.calibrated_code({0: False, 1: False}, 0)
-    # a code skipped by the count is never assumed
+        oscmeas.trial_reads("osc.trial 16 1.2\n" * 4 + "osc.trial x 1.2\n", 1.2, 5)
+    with pytest.raises(ValueError, match="outside"):
+        oscmeas.trial_reads("osc.trial 32 1.2\n" * 5, 1.2, 5)
+
+
+def test_window_keeps_the_span():
+    t = np.arange(0, 100e-9, 1e-9)
+    columns = {"time": t, "v(x)": t * 1e9}
+    inside = oscmeas.window(columns, 40, 60)
+    assert inside["v(x)"][0] == pytest.approx(40) and inside["v(x)"][-1] == pytest.approx(60)
+    assert len(inside["time"]) == 21
     with pytest.raises(ValueError):
-        oscmeas.calibrated_code({0: False, 2: True}, 0)
+        oscmeas.window(columns, 200, 300)
 
 
-@pytest.mark.parametrize("boundary", [8, 9, 12, 15, 24])
-@pytest.mark.parametrize("guess", [8, 9, 10, 12, 20, 24])
-def test_boundary_code_from_any_guess(boundary, guess):
-    tried = []
-
-    def trial(code):
-        tried.append(code)
-        return code >= boundary
-    assert oscmeas.boundary_code(trial, guess, 8, 24) == boundary
-    # no code is tried twice, and the search grows only with the log of the distance
-    assert len(tried) == len(set(tried))
-    assert len(tried) <= 2 * math.ceil(math.log2(abs(boundary - guess) + 1)) + 2
-    # a boundary next to the guess costs the guess and its neighbour
-    if boundary == guess + 1 or (boundary == guess and guess > 8):
-        assert len(tried) == 2
-
-
-def test_boundary_code_reads_known_trials():
-    tried = []
-
-    def trial(code):
-        tried.append(code)
-        return code >= 12
-    # the corner's own count from 8 to 12 at the same temperature: nothing to run
-    known = {8: False, 9: False, 10: False, 11: False, 12: True}
-    assert oscmeas.boundary_code(trial, 12, 8, 24, known) == 12
-    assert tried == []
-    # a guess beyond the known codes runs only codes not known
-    assert oscmeas.boundary_code(trial, 16, 8, 24, {11: False, 12: True}) == 12
-    assert 11 not in tried and 12 not in tried
-
-
-def test_boundary_code_fails_without_a_trip_or_outside():
-    with pytest.raises(ValueError):
-        oscmeas.boundary_code(lambda code: False, 10, 8, 24)
-    with pytest.raises(ValueError):
-        oscmeas.boundary_code(lambda code: True, 7, 8, 24)
+def test_search_reads_each_code_after_the_logic_wait():
+    # CAL_SETTLE clk100 cycles (60 ns) from a code to pkdet's deciding edge,
+    # and one cycle more to the next code
+    assert osc.CAL_SETTLE_NS == pytest.approx(60)
+    assert osc.TRIAL_NS == pytest.approx(70)
+    assert osc.trial_start_ns(2) == pytest.approx(140)
+    assert osc.search_ns() == pytest.approx(4 * 70 + 62.5)
+    control = osc.search_control({"vdd": 1.2}, "v(cmp)")
+    assert "foreach bitv 16 8 4 2 1" in control
+    assert "tread = tend - 8e-09" in control
 
 
 # ----------------------------------------------------------------------------
