@@ -54,25 +54,25 @@ XCt   tl vss cap_cmim w=36.5u l=36.5u
 * ib is 19.2 uA at tt (ib_vco of bias: vdd/4 across rppd, flat in
 * temperature; 18 % more at fast and 15 % less at slow, where the tank
 * needs less and more: doc/notes/vco-tail-current-corners.md). The tail
-* is (28 + 2 code) ib. At tt pkdet trips at about 57.5 ib, code 15; the
-* logic's binary search of codes 1 to 31 spans 30 to 90 ib, 3 : 1, about
-* 44 ib (fast) to 75 ib (slow) with six codes or more to spare at each
-* end. Code 16, the search's first trial, is 60 ib: about 1.34 mA at ff
+* is (32 + 2 code) ib; the logic's binary search of codes 1 to 31 spans
+* 34 to 94 ib, 2.8 : 1. pkdet trips at about 48 ib at fast and 80 ib at
+* slow, codes 8 and 24, seven codes from either end, and near code 13 at
+* tt. Code 16, the search's first trial, is 64 ib: about 1.43 mA at ff
 * 1.26 V 105 C, within the stress limit there. A code moves the amplitude
 * by about 13 mV at tt.
 * diode: one 2 um finger at ib; every mirror is counted in its fingers
 XMd   ib  ib  vss vss sg13_lv_nmos w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMoff ib  enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * low-pass from the diode to the mirror gates: 10.6 kohm against 4.1 pF
-* and 1.3 pF of gates, a corner near 2.8 MHz, above which the bias
+* and 1.4 pF of gates, a corner near 2.7 MHz, above which the bias
 * block's and the diode's flicker no longer reach the tail 60 times
-* larger; tau is 57 ns, and the charge a bit's mirror moves when its
-* switch turns, over 5.4 pF, shifts the gates by under 2 mV
+* larger; tau is 58 ns, and the charge a bit's mirror moves when its
+* switch turns, over 5.5 pF, shifts the gates by under 2 mV
 XRf   ib  ibf vss rppd w=0.5u l=20.4u b=0
 XCf   ibf vss cap_cmim w=52u l=52u
 XMofg ibf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* base, 28 ib, and bits of 2, 4, 8, 16 and 32 ib, all in the diode's fingers
-XMtb  tl  ibf vss vss sg13_lv_nmos w=56u l=0.5u ng=28 as=11.2p ad=10.6p ps=71.2u pd=66.6u
+* base, 32 ib, and bits of 2, 4, 8, 16 and 32 ib, all in the diode's fingers
+XMtb  tl  ibf vss vss sg13_lv_nmos w=64u l=0.5u ng=32 as=12.8p ad=12.2p ps=80.8u pd=76.2u
 XMt0  x0  ibf vss vss sg13_lv_nmos w=4u  l=0.5u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMt1  x1  ibf vss vss sg13_lv_nmos w=8u  l=0.5u ng=4  as=2.12p ad=1.52p ps=14.1u pd=9.52u
 XMt2  x2  ibf vss vss sg13_lv_nmos w=16u l=0.5u ng=8  as=3.64p ad=3.04p ps=23.6u pd=19u
