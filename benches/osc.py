@@ -543,8 +543,7 @@ def main():
         # the amplitude of the highest code that read low and the calibrated one
         if tail - 1 in settled:
             below = tank(settled[tail - 1], 0.0)["amplitude"]
-            figures.update(amplitude_below_v=below, trip_v=(below + calibrated["amplitude"]) / 2,
-                           trip_margin_v=(calibrated["amplitude"] - below) / 2)
+            figures.update(amplitude_below_v=below, trip_v=(below + calibrated["amplitude"]) / 2)
             log(f"calibrated amplitude {calibrated['amplitude'] * 1e3:.1f} mV at code {tail}; pkdet's trip "
                 f"between {below * 1e3:.1f} mV (code {tail - 1}, low) and it")
         else:
