@@ -30,3 +30,25 @@ near 190 mV and the calibration fails; at ff, 1.14 V, 105 C the start-up
 code already gives 319 mV against 171 mV (osc bench at both crossings,
 schematic). A wider code range in the logic, or a tail reference that
 follows the tank's need over process as well as temperature, is needed.
+
+## Fix (design review, finding M4)
+
+- ib_vco is all vdd/4 across rppd: 19.26, 19.18 and 19.05 uA at -40, 27
+  and 105 C at tt, 16.2 uA at slow and 22.7 uA at fast (benches/bias.sp,
+  schematic, design-time). rppd's +170 ppm/K leaves 1.1 % over the range,
+  where the constant-gm share had swung 62 %. Over process it still runs
+  against the need (every kit resistor is low at bcs), so the DAC's span
+  covers process instead.
+- The logic's calibration is a binary search of codes 1 to 31 from code 16
+  (benches/calrule.py), and the tail DAC is (32 + 2 code) ib, 34 to 94 ib.
+  The cuts before it are in doc/notes/vco-tail-dac-span.md.
+
+Where the search ends (osc bench, schematic, `signoff sim` design runs,
+pkdet's trip lying between the two amplitudes):
+
+| condition | code | amplitude at the code below and at the code | codes the search applied |
+|---|---|---|---|
+| tt | 14 | 168.7, 179.5 mV | 16 8 12 14 13 |
+| ss, 1.26 V, -40 C | 16 | 165.3, 172.5 mV | 16 8 12 14 15 |
+| ff, 1.14 V, 105 C | 13 | 176.7, 188.5 mV | 16 8 12 14 13 |
+| ff, 1.26 V, 105 C | 10 | 188.3, 202.1 mV | 16 8 12 10 9 |
