@@ -282,3 +282,15 @@ the given supply and temperature, so that run reports the rows without
 
 Not run: slow and fast at their own supply and temperature, the slow
 crossing, and any corner but tt for the comparisons above.
+
+## The calibration as the logic's search (design review, findings M3, M4)
+
+Each trial is now read 60 ns after its code, as the logic waits, so a
+search is one 342 ns session: 541 to 574 s of ngspice at a machine load
+of about 7 (`signoff sim`, schematic, every condition run). The bench runs
+one session at a crossing and three at tt (the corner and both temperature
+ends), two at slow and fast. Wall time: 825 and 833 s at ff, 1.14 V and
+1.26 V, 105 C, 941 s at ss, 1.26 V, -40 C, and 2228 s at tt (37 minutes,
+against the bench's 50-minute time-out and its budget of 8 CPU-minutes a
+condition). Not cut: a shorter read would decide before the tank settles,
+which finding M3 was about.
