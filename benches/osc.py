@@ -371,8 +371,13 @@ def calibrate(setup, band, vctrl, temp=None, label="cal"):
     made = meas.trial_reads((setup["dir"] / label / "deck.log").read_text(errors="replace"), setup["vdd"],
                             calrule.BITS)
     reads = dict(made)
+
+    def read(trial):
+        if trial not in reads:
+            raise RuntimeError(f"{label}: trials {made} are not calrule's: code {trial} was not read")
+        return reads[trial]
     # the session's trials must be calrule's own on the same reads
-    code, expected = calrule.trials(lambda trial: reads[trial])
+    code, expected = calrule.trials(read)
     if [trial for trial, _ in made] != [trial for trial, _ in expected]:
         raise RuntimeError(f"{label}: trials {made} are not calrule's {expected}")
     trials = [(trial, high, trial_start_ns(index)) for index, (trial, high) in enumerate(made)]
@@ -381,7 +386,7 @@ def calibrate(setup, band, vctrl, temp=None, label="cal"):
         amplitude = meas.amplitude(settled["time"], settled["v(outp)"], settled["v(outn)"], 0.0)
         log(f"{label}: tail code {trial}, cmp {int(high)}, amplitude {amplitude * 1e3:.1f} mV")
     try:
-        tail = calrule.sar_tail(lambda trial: reads[trial])
+        tail = calrule.sar_tail(read)
     except calrule.CalibrationFailure as failure:
         raise calrule.CalibrationFailure(f"{label}: {failure}") from None
     return tail, columns, trials

@@ -357,3 +357,46 @@ def test_bench_tells_a_crossing_from_its_corner():
     assert osc.crossing({"corner": "fast", "vdd": 1.26, "temp": 105.0})
     with pytest.raises(RuntimeError):
         osc.crossing({"corner": "sf", "vdd": 1.2, "temp": 27.0})
+
+
+def fake_search(tmp_path, monkeypatch, lines):
+    """osc.calibrate on a stand-in ngspice that prints lines and writes a
+    session's table whose amplitude a side is 10 mV a code of the trial."""
+    import subprocess
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    setup = {"corner": "tt", "vdd": 1.2, "header": str(header), "netlist": "cells.spice",
+             "stdcells": "cells.spice", "devices": osc.devices(), "dir": tmp_path}
+    codes = [int(line.split()[1]) for line in lines if line.startswith("osc.trial")]
+
+    def fake(command, cwd, stdout, **_):
+        stdout.write("\n".join(lines) + "\n")
+        t = np.arange(0, osc.search_ns() * 1e-9, 0.05e-9)
+        index = np.minimum((t / (osc.TRIAL_NS * 1e-9)).astype(int), len(codes) - 1)
+        amplitude = 0.01 * np.array(codes)[index]
+        wave = amplitude * np.sin(2 * np.pi * 1e9 * t)
+        rows = "\n".join(f"{x:.6e} {1.2 + w:.6f} {1.2 - w:.6f}" for x, w in zip(t, wave))
+        (cwd / "table.txt").write_text("time v(outp) v(outn)\n" + rows + "\n")
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(osc.subprocess, "run", fake)
+    return osc.calibrate(setup, 32, 0.6)
+
+
+def test_search_session_ends_on_the_lowest_code_that_read_high(tmp_path, monkeypatch):
+    lines = ["osc.trial 16 1.2", "osc.trial 8 0", "osc.trial 12 0", "osc.trial 14 1.2", "osc.trial 13 1.19"]
+    tail, columns, trials = fake_search(tmp_path, monkeypatch, lines)
+    assert tail == 13
+    assert [(code, high) for code, high, _ in trials] == [(16, True), (8, False), (12, False), (14, True),
+                                                         (13, True)]
+    assert [begun for _, _, begun in trials] == pytest.approx([0, 70, 140, 210, 280])
+    settled = oscmeas.window(columns, trials[4][2] + 40, trials[4][2] + 60)
+    assert oscmeas.amplitude(settled["time"], settled["v(outp)"], settled["v(outn)"], 0) == \
+        pytest.approx(0.13, rel=0.01)
+
+
+def test_search_session_refuses_trials_that_are_not_calrule_s(tmp_path, monkeypatch):
+    with pytest.raises(RuntimeError, match="not calrule"):
+        fake_search(tmp_path, monkeypatch, ["osc.trial 16 1.2", "osc.trial 24 0", "osc.trial 20 0",
+                                            "osc.trial 22 0", "osc.trial 23 0"])
+    with pytest.raises(calrule.CalibrationFailure):
+        fake_search(tmp_path, monkeypatch, [f"osc.trial {code} 0" for code in (16, 24, 28, 30, 31)])
