@@ -49,6 +49,17 @@ pkdet's trip lying between the two amplitudes):
 | condition | code | amplitude at the code below and at the code | codes the search applied |
 |---|---|---|---|
 | tt | 14 | 168.7, 179.5 mV | 16 8 12 14 13 |
+| slow | 24 | 159.5, 170.1 mV | 16 24 20 22 23 |
+| fast | 8 | 189.7, 198.0 mV | 16 8 4 6 7 |
 | ss, 1.26 V, -40 C | 16 | 165.3, 172.5 mV | 16 8 12 14 15 |
 | ff, 1.14 V, 105 C | 13 | 176.7, 188.5 mV | 16 8 12 14 13 |
 | ff, 1.26 V, 105 C | 10 | 188.3, 202.1 mV | 16 8 12 10 9 |
+
+At each corner's temperature ends the search ends on 14 (-40 C) and 16
+(105 C) at tt, 20 and 24 at slow. Holding a code through the other end's
+temperature: tail_temperature_stress 1.385 V at tt and 1.343 V at slow,
+tail_temperature_start 0.185 V at tt and 0.180 V at slow. With the current
+flat, the tank's amplitude moves less with temperature, and so does its
+frequency: drift_mhz reads 0.80 MHz at tt and 2.55 MHz at slow (was 16.3
+and 17.2 MHz), which narrows the reach that kvco_flatness judges (2.8 % at
+tt, 14.2 % at slow, was 18.2 and 54.9 %).
