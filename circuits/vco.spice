@@ -51,24 +51,40 @@ XCvb  vb  vss cap_cmim w=20u l=20u
 XCt   tl vss cap_cmim w=36.5u l=36.5u
 
 * tail DAC
-* ib is 20 uA at tt (ib_vco of bias). The base mirror gives 44 ib whenever
-* enabled, and each LSB adds one ib: the logic's codes 8 to 24 give about
-* 1.1 to 1.4 mA at tt. The base is set so that cold corners still trip pkdet
-* by code 24; fast then trips at the start-up code, about 25 mV above its
-* threshold. A step moves the amplitude by about 5 mV.
-XMd   ib ib vss vss sg13_lv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff ib enb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtb  tl  ib vss vss sg13_lv_nmos w=88u  l=0.5u ng=22 as=18.1p ad=16.7p ps=105u  pd=94.6u
-XMt0  x0  ib vss vss sg13_lv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMt1  x1  ib vss vss sg13_lv_nmos w=4u   l=0.5u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMt2  x2  ib vss vss sg13_lv_nmos w=8u   l=0.5u ng=4  as=2.12p ad=1.52p ps=14.1u pd=9.52u
-XMt3  x3  ib vss vss sg13_lv_nmos w=16u  l=0.5u ng=8  as=3.64p ad=3.04p ps=23.6u pd=19u
-XMt4  x4  ib vss vss sg13_lv_nmos w=32u  l=0.5u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u
-XMs0  tl  tail0 x0 vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs1  tl  tail1 x1 vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs2  tl  tail2 x2 vss sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs3  tl  tail3 x3 vss sg13_lv_nmos w=4u   l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMs4  tl  tail4 x4 vss sg13_lv_nmos w=8u   l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+* ib is 19.2 uA at tt (ib_vco of bias: vdd/4 across rppd, flat in
+* temperature; 18 % more at fast and 15 % less at slow, where the tank
+* needs less and more: doc/notes/vco-tail-current-corners.md). The tail
+* is (32 + 2 code) ib; the logic's binary search of codes 1 to 31 spans
+* 34 to 94 ib, 2.8 : 1. pkdet trips at about 48 ib at fast and 80 ib at
+* slow, codes 8 and 24, seven codes from either end, and near code 13 at
+* tt. Code 16, the search's first trial, is 64 ib: about 1.43 mA at ff
+* 1.26 V 105 C, within the stress limit there. A code moves the amplitude
+* by about 13 mV at tt.
+* diode: one 2 um finger at ib; every mirror is counted in its fingers
+XMd   ib  ib  vss vss sg13_lv_nmos w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff ib  enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* low-pass from the diode to the mirror gates: 10.6 kohm against 4.1 pF
+* and 1.4 pF of gates, a corner near 2.7 MHz, above which the bias
+* block's and the diode's flicker no longer reach the tail 60 times
+* larger; tau is 58 ns, and the charge a bit's mirror moves when its
+* switch turns, over 5.5 pF, shifts the gates by under 2 mV
+XRf   ib  ibf vss rppd w=0.5u l=20.4u b=0
+XCf   ibf vss cap_cmim w=52u l=52u
+XMofg ibf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* base, 32 ib, and bits of 2, 4, 8, 16 and 32 ib, all in the diode's fingers
+XMtb  tl  ibf vss vss sg13_lv_nmos w=64u l=0.5u ng=32 as=12.8p ad=12.2p ps=80.8u pd=76.2u
+XMt0  x0  ibf vss vss sg13_lv_nmos w=4u  l=0.5u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMt1  x1  ibf vss vss sg13_lv_nmos w=8u  l=0.5u ng=4  as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XMt2  x2  ibf vss vss sg13_lv_nmos w=16u l=0.5u ng=8  as=3.64p ad=3.04p ps=23.6u pd=19u
+XMt3  x3  ibf vss vss sg13_lv_nmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u
+XMt4  x4  ibf vss vss sg13_lv_nmos w=64u l=0.5u ng=32 as=12.8p ad=12.2p ps=80.8u pd=76.2u
+* switches at 0.5 um a 40 uA, so that their drop leaves the mirrors
+* saturated with the tail node near 0.25 V
+XMs0  tl  tail0 x0 vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs1  tl  tail1 x1 vss sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs2  tl  tail2 x2 vss sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMs3  tl  tail3 x3 vss sg13_lv_nmos w=8u  l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XMs4  tl  tail4 x4 vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
 
 * varactor
 * Six gate-coupled inversion-mode slices a side. Each gate is coupled from
