@@ -79,10 +79,9 @@ XMb3  bp  bp  vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 * tail sources, 5 uA a side, always on: the pair never floats, so the
 * tank's swing while the sampler tracks only modulates currents that go
 * into dump. Wide (8 um by 1 um, about 0.14 V of overdrive) on a diode of
-* their own, so they stay saturated with the gates at 0.36 V at the slow
-* corner (1.14 V): as triodes there they moved both sides' current with the
-* gates' common mode, which steps as each window opens, and the source path,
-* one mirror longer than the sink path, turned that into charge.
+* their own: with the gates at 0.36 V at the slow corner (1.14 V) the
+* sources sit some 0.23 V below vdd, under the 0.29 V overdrive that 2 um by
+* 1 um devices on bp had.
 XMb5  bt  ib  vss vss sg13_lv_nmos w=1u  l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMb6  bt  bt  vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.08p ad=3.2p ps=22.04u pd=17.28u
 XMt1  s1  bt  vdd vdd sg13_lv_pmos w=8u  l=1u ng=2 as=1.52p ad=1.36p ps=10.76u pd=8.68u
@@ -134,7 +133,10 @@ XRdeg s1  s2  vss  rppd w=0.5u l=52.5u b=0
 * the output devices' drains follow vctrl and the references' do not, and
 * channel-length modulation gave 0.4 uA of offset across the lock range.
 * The references stay diodes at their gates, so o1, o2 and p6 (and the input
-* pair's headroom and the mirrors' memory) are as before.
+* pair's headroom) are as before. The PMOS mirror is 2 um by 0.5 um, not
+* 4 um by 1 um: the hold nodes' common mode climbs as each window opens, both
+* sides' current dips while the pair's sources follow, and p6 must follow
+* within the window (about 0.4 ns; 1.9 ns left 0.23 fC a period at slow).
 XM3c  o1  vcn z3  vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM3   z3  o1  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM4   z4  o1  vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

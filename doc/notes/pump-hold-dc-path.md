@@ -1,0 +1,21 @@
+# pump: held gates with no DC level
+
+An earlier attempt held the pump's gates while the sampler tracks behind
+switches that are open whenever pgate is low. The oscillator decks of the
+model bench keep pgate low through their operating point, so the gates hung
+on an open switch and the pair's gate alone; their level came from
+femtoampere leakage, and the operating point failed at fast ('timestep too
+small') and stalled at slow (model bench, design-time run, not in the
+repository).
+
+Fix: each held gate has a weak sink to rn, the 0.2 V source of the
+cascodes' replica: XMk3 and XMk4 mirror a diode (XMr2) fed about 20 nA by a
+0.15 um by 20 um PMOS on bp, at 1:53. At DC the gates then sit at rn with
+about 15 nS; in operation each gate sinks at most some 0.4 nA, common to
+both sides, during the 2.8 ns it holds. A plain resistor to vsp was not
+taken: a few megohm of rppd or rhigh is hundreds of micrometres long and
+loads the 12 fF hold node with its own capacitance, and a subthreshold MOS
+to vsp rectifies the tank's swing while the sampler tracks.
+
+Result: the model bench's oscillator decks reach their operating point at
+fast, slow and tt (see the report of the run for each corner).
