@@ -17,5 +17,8 @@ taken: a few megohm of rppd or rhigh is hundreds of micrometres long and
 loads the 12 fF hold node with its own capacitance, and a subthreshold MOS
 to vsp rectifies the tank's swing while the sampler tracks.
 
-Result: the model bench's oscillator decks reach their operating point at
-fast, slow and tt (see the report of the run for each corner).
+Result: every deck of the model bench reached its operating point at fast,
+slow and tt (`signoff sim signoff/pesspll.toml model --corner C -j 1`,
+schematic, design-time, commit 9eee97c's pump; at fast the oscillator decks
+needed ngspice's dynamic gmin stepping, which completed), and the loop bench
+at tt ran its settling and in-lock runs through (lock flagged at 1099.8 ns).
