@@ -92,8 +92,9 @@ XMt2  s2  bt  vdd vdd sg13_lv_pmos w=8u  l=1u ng=2 as=1.52p ad=1.36p ps=10.76u p
 * the sampler holds; while it tracks they keep the last sample, so the tank
 * never reaches the pair. At lock the new sample equals the held one, so
 * closing the switch moves no charge onto the hold capacitors just as wincmp
-* decides. 0.3 um: 3 kohm charges the gate in about 20 ps, and moves about
-* 0.1 fC of channel charge, common to both sides.
+* decides. 0.3 um: a few kohm charges the gate in some 20 ps; opening, it
+* leaves about 0.3 fC of channel charge and edge coupling on each gate,
+* which the dummies below take back.
 XMk1  g1  pg  vsp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMk2  g2  pg  vsn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * half-size dummies on the gates, driven by pgd = not pg, which rises after
@@ -172,14 +173,14 @@ XSd1  x   sdn dump vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XSd2  x   sdb dump vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * dump follower: dump = out
-* A five-transistor amplifier with its output on its inverting input. Its
-* output resistance is about 1/gm of one input device: with 10 uA a side in
-* weak inversion, about 4 kohm, so the transconductor's current near lock
-* (well under 1 uA) moves dump by under 4 mV, and 2 uA by under 10 mV.
-* NMOS inputs, wide and long for matching, as vctrl sits at vmid +- 0.1 V
-* in lock; the tail mirrors ib (20 uA). 150 fF on dump puts the loop's
-* unity gain near 300 MHz, below the mirror's pole, and holds dump through
-* the steering edges.
+* A five-transistor amplifier with its output on its inverting input, 20 uA
+* from ib. NMOS inputs, wide and long (16 um by 2 um) for matching and for
+* a small pull of the diode side's drain on the offset, as vctrl sits at
+* vmid +- 0.1 V in lock. dump - out over that range: +4.4 to -3.5 mV at tt,
+* +4.2 to -10.4 mV at slow, +6.8 to -1.0 mV at fast (op, transconductor
+* into dump at zero input); within 20 mV from 0.3 to 0.8 V at tt. 150 fF on
+* dump holds it through the steering edges and keeps the loop's unity gain
+* below the mirror's pole.
 XMf1  fa  out  tf  vss sg13_lv_nmos w=16u l=2u  ng=4 as=3.4p ad=2.72p ps=19.4u pd=16.08u
 XMf2  dump dump tf vss sg13_lv_nmos w=16u l=2u  ng=4 as=3.4p ad=2.72p ps=19.4u pd=16.08u
 XMf3  fa  fa   vdd vdd sg13_lv_pmos w=8u l=2u   ng=2 as=1.52p ad=1.36p ps=10.76u pd=8.68u
