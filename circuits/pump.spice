@@ -176,9 +176,9 @@ XSd2  x   sdb dump vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 * A five-transistor amplifier with its output on its inverting input, 20 uA
 * from ib. NMOS inputs, wide and long (16 um by 2 um) for matching and for
 * a small pull of the diode side's drain on the offset, as vctrl sits at
-* vmid +- 0.1 V in lock. dump - out over that range: +4.4 to -3.5 mV at tt,
-* +4.2 to -10.4 mV at slow, +6.8 to -1.0 mV at fast (op, transconductor
-* into dump at zero input); within 20 mV from 0.3 to 0.8 V at tt. 150 fF on
+* vmid +- 0.1 V in lock. dump - out from 0.5 to 0.7 V: +4.4 to -3.5 mV at
+* tt, +1.5 to -10.4 mV at slow, +6.8 to -1.0 mV at fast (op, transconductor
+* into dump at zero input); within 20 mV from 0.3 to 0.85 V at tt. 150 fF on
 * dump holds it through the steering edges and keeps the loop's unity gain
 * below the mirror's pole.
 XMf1  fa  out  tf  vss sg13_lv_nmos w=16u l=2u  ng=4 as=3.4p ad=2.72p ps=19.4u pd=16.08u
