@@ -105,12 +105,13 @@ XMpd1 pgd pg  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMpd2 pgd pg  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMk5  g1  pgd g1  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
 XMk6  g2  pgd g2  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
-* DC path of the held gates: a weak sink to rn (0.2 V)
-* Each gate is pulled towards rn by at most a fiftieth of the replica's
-* 20 nA (XMk3, XMk4 mirror XMr2 at 1:53), 0.4 nA or 0.2 mV over the 2.8 ns
-* that the gate holds, common to both sides; at DC it gives the gates a
-* level, rn, with about 15 nS, where the off switch alone leaves femtoamperes
-* (the oscillator decks' operating points, with pgate low, need it).
+* DC path of the held gates: a weak sink to rn (0.2 to 0.24 V)
+* XMk3, XMk4 copy the diode XMr2, fed by a 0.15 um by 20 um PMOS on bp, at
+* 1:53. With a gate at 0.32 V each sinks 5.4 nA at tt, 1.7 at slow and 27 at
+* fast, common to both sides, over the 2.8 ns that the gate holds; at DC it
+* gives the gates a level, rn, with 0.12 to 0.59 uS, where the off switch
+* alone leaves femtoamperes (the oscillator decks' operating points, with
+* pgate low, need it; op, gate forced, schematic).
 XMr1  vb  bp  vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
 XMr2  vb  vb  rn  vss sg13_lv_nmos w=2u    l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMk3  g1  vb  rn  vss sg13_lv_nmos w=0.15u l=2u   ng=1 as=0.05p ad=0.05p ps=0.97u pd=0.97u
