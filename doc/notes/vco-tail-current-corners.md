@@ -56,10 +56,14 @@ pkdet's trip lying between the two amplitudes):
 | ff, 1.26 V, 105 C | 10 | 188.3, 202.1 mV | 16 8 12 10 9 |
 
 At each corner's temperature ends the search ends on 14 (-40 C) and 16
-(105 C) at tt, 20 and 24 at slow. Holding a code through the other end's
-temperature: tail_temperature_stress 1.385 V at tt and 1.343 V at slow,
-tail_temperature_start 0.185 V at tt and 0.180 V at slow. With the current
+(105 C) at tt, 20 and 24 at slow, 8 and 10 at fast. Holding a code through the other end's
+temperature: tail_temperature_stress 1.385 V at tt, 1.343 V at slow and 1.437 V at fast,
+tail_temperature_start 0.185, 0.180 and 0.172 V. With the current
 flat, the tank's amplitude moves less with temperature, and so does its
 frequency: drift_mhz reads 0.80 MHz at tt and 2.55 MHz at slow (was 16.3
 and 17.2 MHz), which narrows the reach that kvco_flatness judges (2.8 % at
 tt, 14.2 % at slow, was 18.2 and 54.9 %).
+
+oscillator_stress: 1.389 V at tt, 1.346 V at slow, 1.516 V at fast, 1.456 V
+at ss, 1.26 V, -40 C, 1.342 and 1.506 V at ff, 1.14 and 1.26 V, 105 C (the
+last at code 16, the search's first trial).
