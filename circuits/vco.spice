@@ -68,8 +68,8 @@ XMoff ib  enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * block's and the diode's flicker no longer reach the tail 60 times
 * larger; tau is 58 ns, and the charge a bit's mirror moves when its
 * switch turns, over 5.5 pF, shifts the gates by under 2 mV
-XRf   ib  ibf vss rppd w=0.5u l=20.4u b=0
-XCf   ibf vss cap_cmim w=52u l=52u
+XRlp  ib  ibf vss rppd w=0.5u l=20.4u b=0
+XClp  ibf vss cap_cmim w=52u l=52u
 XMofg ibf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * base, 32 ib, and bits of 2, 4, 8, 16 and 32 ib, all in the diode's fingers
 XMtb  tl  ibf vss vss sg13_lv_nmos w=64u l=0.5u ng=32 as=12.8p ad=12.2p ps=80.8u pd=76.2u

@@ -76,7 +76,7 @@ TANK_GROUPS = {
     "loads": ["xsampler.", "xpkdet.", "xdivq.", "xpump.", "xwincmp.", "xlpf."],
     "tank": ["xvco."],
 }
-TAIL_GROUPS = {"tail": ["xvco.xmt", "xvco.xms", "xvco.xmd", "xvco.xmoff"], "bias": ["xbias."]}
+TAIL_GROUPS = {"tail": ["xvco.xmt", "xvco.xms", "xvco.xmd", "xvco.xmoff", "xvco.xrlp", "xvco.xmofg"], "bias": ["xbias."]}
 PUMP_GROUPS = {"pump": ["xpump."], "bias": ["xbias."]}
 NOT_INCLUDED = ["reference path (refbuf edge noise)", "dividers and output buffer",
                 "tail noise near twice the carrier"]
