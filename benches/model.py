@@ -161,7 +161,10 @@ Cqn      clk_qn 0 150f
 * preset voltages and the tank's start; the divider's ring starts split
 .ic v(vctrl)={vctrl:.5f} v(xlpf.c1)={vctrl:.5f} v(outp)={{vdd+{kick}}} v(outn)={{vdd-{kick}}}
 .ic v(ip)={{vdd-0.1}} v(in)={{vdd-0.4}}
-.option method=trap
+* 1 Tohm from every node to ground (rshunt), as in the osc bench: at ss,
+* 1.14 V and -40 C the operating point found no solution without it
+* (gmin and source stepping failed; doc/notes/model-bench-new-tail-dac.md)
+.option method=trap rshunt=1e12
 .save {probes}
 .tran 1p {stop_ns}n 0 {STEP_PS}p
 .control

@@ -27,3 +27,9 @@ bench runs it (benches/calrule.py), probe codes that oscillate at every
 corner, and give the oscillator decks rshunt as the osc bench's have. Until
 then jitter_ps, the bias share and loop_bandwidth_* are not measured on
 this design.
+
+Fix of the operating point: the oscillator decks of the model bench carry
+rshunt = 1 Tohm, as the osc bench's do. The -40 C drift deck at slow
+(band 7, tail 20, vctrl 0.582 V) then finds its operating point; without it
+dynamic gmin, true gmin and source stepping all fail (design-time op of
+the sign-off run's deck). A terminal of 1 Tohm draws 1 pA a volt.
