@@ -55,6 +55,9 @@ TEMPERATURES = (-40, 105)
 LIMITS      = ROOT / "signoff" / "pesspll.limits.toml"   # the corners' own supply and temperature
 STEP_PS     = 3              # about 50 steps a cycle
 STRESS_STEP_PS = 2           # the stress runs' largest step
+SEARCH_COARSE_PS = 6         # the temperature ends' searches, read for their code alone:
+                             # 26 steps a cycle, as the pkdet bench's 6 ps, whose trip
+                             # matched a 4 ps run (doc/notes/osc-bench-cost.md)
 # The .ic holds outp and outn split by twice the kick, so each coil half
 # carries kick / 4.02 ohm at the start and rings the tank to about 11 times
 # the kick a side. Bank, Kvco and drift runs start at a kick of KICK_PER_V
@@ -162,7 +165,7 @@ def saved(setup, case):
     return " ".join(f"v({net})" for net in nets) + f" {PAIR}"
 
 
-def search_control(setup, save):
+def search_control(setup, save, step_ps=STEP_PS):
     """The control lines of a calibration session: calrule's search in
     ngspice's own language, each trial's code set by alter while the
     transient is stopped on the clock edge that applies it. Each trial
@@ -182,7 +185,7 @@ def search_control(setup, save):
               "  stop when time > $&tend",
               "  if started = 0",
               "    let started = 1",
-              f"    tran 1p {search_ns():.6g}n 0 {STEP_PS:.3g}p",
+              f"    tran 1p {search_ns():.6g}n 0 {step_ps:.3g}p",
               "  else",
               "    resume",
               "  end",
@@ -239,7 +242,7 @@ def deck(setup, case, runs=None, step_ps=STEP_PS):
                     f"wrdata {'table.txt' if runs is None else f'table{index}.txt'} {save}"]
     control = "\n".join(control)
     if case.get("search"):
-        control = search_control(setup, save)
+        control = search_control(setup, save, step_ps)
     return f"""* pesspll osc bench, {setup['corner']}, band {case['band']}, tail {case['tail']}, vctrl {case['vctrl']:.3f}
 .include {setup['header']}
 .include {setup['netlist']}
@@ -295,7 +298,7 @@ def simulate(setup, name, case, runs=None):
     step, because at the top tail codes 3 ps stalled at tt, slow and fast."""
     folder = setup["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
-    first = STRESS_STEP_PS if "stress" in name else STEP_PS
+    first = STRESS_STEP_PS if "stress" in name else case.get("step_ps", STEP_PS)
     simulated = sum(run["stop_ns"] for run in (runs if runs is not None else [case]))
     begun = time.time()
     for step in (first, first * 2 / 3):
@@ -359,14 +362,16 @@ def peak_stress(columns, setup, band, tail, after_ns):
 # ----------------------------------------------------------------------------
 # Steps
 # ----------------------------------------------------------------------------
-def calibrate(setup, band, vctrl, temp=None, label="cal"):
+def calibrate(setup, band, vctrl, temp=None, label="cal", coarse=False):
     """The logic's search of the tail code at one band, vctrl and temperature
     (calrule), run as one session. Returns the code, the session's columns
     and the trials [(code, cmp high, start_ns)]; no tripping code raises
-    calrule.CalibrationFailure."""
+    calrule.CalibrationFailure. coarse: a session read for its code alone
+    (SEARCH_COARSE_PS, the tank's nets only), as at the temperature ends."""
     first = 1 << (calrule.BITS - 1)
-    case = {"band": band, "tail": first, "vctrl": vctrl, "stop_ns": search_ns(), "save_all": True,
-            "kick": CAL_KICK, "search": True, **({"temp": temp} if temp is not None else {})}
+    case = {"band": band, "tail": first, "vctrl": vctrl, "stop_ns": search_ns(), "save_all": not coarse,
+            "kick": CAL_KICK, "search": True, **({"temp": temp} if temp is not None else {}),
+            **({"step_ps": SEARCH_COARSE_PS} if coarse else {})}
     columns = simulate(setup, label, case)
     made = meas.trial_reads((setup["dir"] / label / "deck.log").read_text(errors="replace"), setup["vdd"],
                             calrule.BITS)
@@ -397,7 +402,7 @@ def calibrate_near(setup, band, vctrl, temp, label, known=None):
     trials) of a session on the same deck, which is read, not run again."""
     if known is not None:
         return known[0]
-    return calibrate(setup, band, vctrl, temp, label)[0]
+    return calibrate(setup, band, vctrl, temp, label, coarse=True)[0]
 
 
 def kick(amplitude):

@@ -400,3 +400,12 @@ def test_search_session_refuses_trials_that_are_not_calrule_s(tmp_path, monkeypa
                                             "osc.trial 22 0", "osc.trial 23 0"])
     with pytest.raises(calrule.CalibrationFailure):
         fake_search(tmp_path, monkeypatch, [f"osc.trial {code} 0" for code in (16, 24, 28, 30, 31)])
+
+
+def test_search_session_step_follows_its_argument():
+    """The temperature ends' sessions run on SEARCH_COARSE_PS; the corner's on STEP_PS."""
+    fine = osc.search_control({"vdd": 1.2}, "v(cmp)")
+    coarse = osc.search_control({"vdd": 1.2}, "v(cmp)", osc.SEARCH_COARSE_PS)
+    assert f" 0 {osc.STEP_PS:g}p" in fine and f" 0 {osc.STEP_PS:g}p" not in coarse
+    assert f" 0 {osc.SEARCH_COARSE_PS:g}p" in coarse
+    assert osc.SEARCH_COARSE_PS == 2 * osc.STEP_PS
