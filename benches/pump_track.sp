@@ -4,15 +4,11 @@
 * refbuf, sampler, pump, lpf, bias and wincmp as in the wincmp bench, with
 * a 6.4 GHz tank stand-in at a fixed phase, so the held error repeats each
 * period. At two phases 6 ps apart: the held error averaged over the pump
-* window and the pump's charge per period; then a third run at the phase
-* where the charge, taken as linear in the phase, is zero. The held error
-* where the charge is zero (where the loop holds) comes from the third run
-* and whichever of the first two has less charge, so the two points lie
-* near the lock point whatever the corner's sampling delay, and the
-* transfer's curvature far from it does not enter. Printed: lock_held_mv,
-* the held offset; offset_fc, the charge at zero held error; fc_per_mv,
-* the slope there. With amplitude 0.1 mV the first phase's charge is the
-* offset without the tank's swing (the lock figures then mean nothing).
+* window and the pump's charge per period, from which the held error where
+* the charge is zero (where the loop holds) and the offset charge at zero
+* held error. The pump's inputs swing with the tank while they track; with
+* amplitude 0.1 mV the first phase's charge is the offset without that swing
+* (the lock figures then mean nothing).
 * Other corners: include slow.spice or fast.spice instead of tt.spice.
 * ----------------------------------------------------------------------------
 .include ../build/header/tt.spice
@@ -61,6 +57,7 @@ Cref200  ref200 0      10f
 * first sampling instant; the held error is near zero where the tank
 * crosses 13 to 24 ps before it (wincmp bench), so the two phases sit at
 * 21 and 15 ps before it
+set failures = 0
 tran 1p 8n 0 4p
 let half = mean(v(vdd))/2
 meas tran first when v(clk_s)=$&half fall=1
@@ -70,29 +67,11 @@ set phase1 = "$&phase1"
 set phase2 = "$&phase2"
 
 * held error over the pump window and charge, periods 4 and 5
-foreach run 1 2 3
+foreach run 1 2
   if $run eq 1
     alterparam crossing = $phase1
-  end
-  if $run eq 2
+  else
     alterparam crossing = $phase2
-  end
-  if $run eq 3
-    * the phase of zero charge, from the first two runs, kept within 30 ps
-    let step = $charge_2 - $charge_1
-    if abs(step) lt 1e-6
-      echo "pump_track: the charge does not move with the phase"
-      quit 1
-    end
-    let phase3 = $phase1 - $charge_1*($phase2 - $phase1)/step
-    if phase3 gt $phase1 + 30p
-      let phase3 = $phase1 + 30p
-    end
-    if phase3 lt $phase1 - 30p
-      let phase3 = $phase1 - 30p
-    end
-    set phase3 = "$&phase3"
-    alterparam crossing = $phase3
   end
   reset
   tran 1p 32n 0 4p
@@ -112,8 +91,8 @@ foreach run 1 2 3
   meas tran h2 avg held from=$&c to=$&d
   meas tran q integ i(Vm) from=$&from to=$&to
   if (to le from) | (abs(h1) ge 0.5)
-    echo "pump_track: run $run gave no figure"
-    quit 1
+    let count = $failures + 1
+    set failures = "$&count"
   end
   let held_mv = (h1 + h2)/2*1e3
   let charge_fc = q/2*1e15
@@ -121,28 +100,16 @@ foreach run 1 2 3
   set charge_$run = "$&charge_fc"
   echo "phase $run: held_mv = $&held_mv charge_fc = $&charge_fc"
 end
-* the third run and the nearer of the first two
-let near = 1
-if abs($charge_2) lt abs($charge_1)
-  let near = 2
-end
-if near eq 1
-  set held_n = $held_1
-  set charge_n = $charge_1
-else
-  set held_n = $held_2
-  set charge_n = $charge_2
-end
-if abs($held_3 - $held_n) lt 0.05
-  echo "pump_track: the last two runs hold the same error"
+if $failures gt 0
+  echo "pump_track: $failures runs gave no figure"
   quit 1
 end
-let slope = ($charge_3 - $charge_n)/($held_3 - $held_n)
+let slope = ($charge_2 - $charge_1)/($held_2 - $held_1)
 if slope le 0
   echo "pump_track: the charge does not rise with the held error"
   quit 1
 end
-let lock_mv = $held_3 - $charge_3/slope
+let lock_mv = $held_1 - $charge_1/slope
 let offset_fc = -lock_mv*slope
 echo "fc_per_mv = $&slope"
 echo "lock_held_mv = $&lock_mv"

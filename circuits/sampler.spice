@@ -45,16 +45,12 @@ XMed  dp  clk_s dn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 
 * replicas of the main hold nodes' loads
 * The tank sees a hold node's load only while that node tracks, and the
-* main nodes track while the pump is held off them and wincmp is off. The
-* pump's gates hang on the main nodes through its hold switches, which are
-* open while the main nodes track: each main node then sees one switch's
-* drain, copied here by an NMOS held off with that drain alone (no source
-* area, its source on the same node). wincmp's input devices then have the
-* drain low and the source left where the device stops conducting, about a
-* threshold above the gate; each replica copies one and is left in that same
-* state, its source on a node of its own.
-XMrp  dp  vss dp  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0 ad=0.1p ps=0 pd=1.28u  ; pump hold switch
-XMrn  dn  vss dn  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0 ad=0.1p ps=0 pd=1.28u
+* main nodes track while the pump and wincmp are off: their input devices
+* then have the drain low and the source left where the device stops
+* conducting, about a threshold above the gate. Each replica copies one input
+* device and is left in that same state, its source on a node of its own.
+XMrp  vss dp  rsp vdd sg13_lv_pmos w=2u   l=0.5u ng=1 as=0.68p   ad=0.68p   ps=4.68u pd=4.68u  ; pump input pair
+XMrn  vss dn  rsn vdd sg13_lv_pmos w=2u   l=0.5u ng=1 as=0.68p   ad=0.68p   ps=4.68u pd=4.68u
 XMhp  vss dp  rhp vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p  ad=0.204p  ps=1.88u pd=1.88u  ; wincmp, high side
 XMhn  vss dn  rhn vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p  ad=0.204p  ps=1.88u pd=1.88u
 XMlp  vss dp  rlp vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p  ad=0.204p  ps=1.88u pd=1.88u  ; wincmp, low side

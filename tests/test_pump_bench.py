@@ -110,12 +110,6 @@ def test_track_finds_the_lock_point(tmp_path, offset):
     # charge per period: the stand-in refbuf's pgate is open 2.5 ns
     assert named["offset_fc"] * 1e-15 / offset == pytest.approx(2.5e-9, rel=0.05)
     assert named["fc_per_mv"] == pytest.approx(GM * 2.5e-9 * 1e15 / 1e3, rel=0.05)
-    # the third run sits at the phase of zero charge, near the lock point
-    runs = {int(run): (float(held), float(charge)) for run, held, charge in
-            re.findall(r"^phase (\d): held_mv = (\S+) charge_fc = (\S+)$", run.stdout, re.M)}
-    assert sorted(runs) == [1, 2, 3]
-    assert abs(runs[3][1]) < 0.1 * max(abs(runs[1][1]), abs(runs[2][1]))
-    assert runs[3][0] == pytest.approx(named["lock_held_mv"], abs=0.1 * abs(named["lock_held_mv"]))
 
 
 def test_track_missing_pump_fails(tmp_path):
