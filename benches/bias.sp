@@ -1,10 +1,7 @@
 * bias.sp  bias operating point: currents, vmid, lvl
 * ----------------------------------------------------------------------------
 * Each current output drives a diode-connected NMOS like the blocks' own;
-* vmid carries 100 kohm. Prints the output currents, vmid, lvl and supply
-* at the header's corner, then ib_vco at -40, 27 and 105 C (flat in
-* temperature: design review, finding M4). Run from build/ after `make
-* headers`; another corner by changing the header's name.
+* vmid carries 100 kohm. Prints the output currents, vmid, lvl and supply.
 * ----------------------------------------------------------------------------
 .include ../build/header/tt.spice
 .include ../circuits/bias.spice
@@ -38,11 +35,5 @@ echo "bias.ib_pump_ua = $&ib_pump_ua"
 echo "bias.vmid_v = $&vmid_v"
 echo "bias.lvl_ratio = $&lvl_ratio"
 echo "bias.power_mw = $&power_mw"
-foreach tc -40 27 105
-  option temp=$tc
-  op
-  let ib_t = @n.x1.xmpo.nsg13_lv_pmos[ids]*1e6
-  echo "bias.ib_vco_ua_at_$tc = $&ib_t"
-end
 .endc
 .end

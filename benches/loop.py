@@ -34,6 +34,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas as meas  # noqa: E402
 import model as blocks  # noqa: E402
+from osc import TAIL_MAX, TAIL_START  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -187,6 +188,19 @@ def sure_side(predict, target, lsb, margin=SURE_LSB):
         frequency = predict(code)
         return frequency if abs(frequency - target) >= margin * abs(lsb) else None
     return side
+
+
+def calibrated_tail(amplitudes, trip, start=TAIL_START, top=TAIL_MAX):
+    """The first code from start whose amplitude reaches pkdet's trip, from amplitudes at two codes {code: V}."""
+    (code_a, amp_a), (code_b, amp_b) = sorted(amplitudes.items())
+    per_code = (amp_b - amp_a) / (code_b - code_a)
+    if per_code <= 0:
+        raise ValueError(f"the tank's amplitude does not grow with the tail code ({per_code * 1e3:.3g} mV a code)")
+    tail = max(math.ceil((trip - (amp_a - per_code * code_a)) / per_code - 1e-9), start)
+    if tail > top:
+        raise ValueError(f"no tail code up to {top} reaches pkdet's trip of {trip * 1e3:.1f} mV: "
+                         f"the calibration's failure")
+    return tail
 
 
 # ----------------------------------------------------------------------------
@@ -441,11 +455,9 @@ def codes_and_fit(setup, vmid, trip, osc):
     A run that the block runs already made (osc["runs"]) is not made again.
     """
     made = osc.get("runs", ())
-    tail, amplitudes = blocks.tail_by_search(
-        lambda code: tank_run(setup, CAL_BAND, code, vmid, made)["amplitude"], trip)
-    report(f"calibration at band {CAL_BAND}: tail code {tail} (pkdet trips at {trip * 1e3:.1f} mV a side; "
-           + ", ".join(f"{amplitude * 1e3:.1f} mV at code {code}" for code, amplitude in sorted(amplitudes.items()))
-           + ")")
+    amplitudes = {tail: tank_run(setup, CAL_BAND, tail, vmid, made)["amplitude"] for tail in blocks.TAIL_PROBES}
+    tail = calibrated_tail(amplitudes, trip)
+    report(f"calibration at band {CAL_BAND}: tail code {tail} (pkdet trips at {trip * 1e3:.1f} mV a side)")
 
     predict = bank_prediction(osc["f_code0"], osc["f_code63"])
     sure = sure_side(predict, TARGET, osc["lsb"])
@@ -464,16 +476,14 @@ def codes_and_fit(setup, vmid, trip, osc):
     if band not in runs:
         raise RuntimeError(f"the search ended on code {band}, which no run measured")
 
-    # the amplitude re-checked at the found code; a tail short there is
-    # searched again at that band, as the logic does
+    # the amplitude re-checked at the found code: the tail counts on while it is short
     middle = runs[band]
-    if middle["amplitude"] < trip:
-        short = middle["amplitude"]
-        try:
-            tail, _ = blocks.tail_by_search(lambda code: tank_run(setup, band, code, vmid, made)["amplitude"], trip)
-        except ValueError as failure:
-            raise RuntimeError(f"band {band}: re-check: {failure}") from None
-        report(f"band {band}: amplitude {short * 1e3:.1f} mV short of the trip, searched again: tail code {tail}")
+    while middle["amplitude"] < trip:
+        if tail >= TAIL_MAX:
+            raise RuntimeError(f"band {band}: amplitude {middle['amplitude'] * 1e3:.1f} mV at tail code {tail}, "
+                               f"below pkdet's trip: the calibration's failure")
+        tail += 1
+        report(f"band {band}: amplitude short of the trip, tail code {tail}")
         middle = tank_run(setup, band, tail, vmid, made)
 
     fit_runs = [tank_run(setup, band, tail, vmid - FIT_HALF, made), middle,

@@ -24,7 +24,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import calrule  # noqa: E402
 import loopmeas  # noqa: E402
 import modelmeas as meas  # noqa: E402
 
@@ -38,8 +37,7 @@ HARMONIC     = 32
 TARGET       = HARMONIC * FREF
 WINDOW       = (0.3, 0.9)     # control window, V
 BAND_ENDS    = (0, 63)
-TAIL_PROBES  = (8, 16, 24)    # amplitude runs: 16, then 8 where 16 trips pkdet or 24 where it does not
-TAIL_FIRST   = TAIL_PROBES[1] # the search's first trial and start-up code; the bank's ends run at it
+TAIL_PROBES  = (8, 16)        # tail codes of the amplitude runs
 PKDET_RAMP   = (0.12, 0.24)   # tank amplitude swept past pkdet's trip (0.165 to 0.195 V, slow to fast), V a side
 PKDET_CLOCKS = 12             # clk100 periods of the sweep: 10 mV a clock
 TEMPERATURES = (-40, 105)      # the oscillator's drift runs, C
@@ -161,10 +159,7 @@ Cqn      clk_qn 0 150f
 * preset voltages and the tank's start; the divider's ring starts split
 .ic v(vctrl)={vctrl:.5f} v(xlpf.c1)={vctrl:.5f} v(outp)={{vdd+{kick}}} v(outn)={{vdd-{kick}}}
 .ic v(ip)={{vdd-0.1}} v(in)={{vdd-0.4}}
-* 1 Tohm from every node to ground (rshunt), as in the osc bench: at ss,
-* 1.14 V and -40 C the operating point found no solution without it
-* (gmin and source stepping failed; doc/notes/model-bench-new-tail-dac.md)
-.option method=trap rshunt=1e12
+.option method=trap
 .save {probes}
 .tran 1p {stop_ns}n 0 {STEP_PS}p
 .control
@@ -443,50 +438,11 @@ def sampler_samples(setup, run, settle):
     return 2 * np.pi * error / period, held, common
 
 
-def amplitude_line(amplitudes):
-    """Amplitude at code 0 and per code (V) of the line through amplitudes at two codes {code: V}."""
-    if len(amplitudes) != 2:
-        raise ValueError(f"two amplitude runs expected, {len(amplitudes)} given")
-    (code_a, amp_a), (code_b, amp_b) = sorted(amplitudes.items())
-    per_code = (amp_b - amp_a) / (code_b - code_a)
-    if not per_code > 0:
-        raise ValueError(f"the tank's amplitude does not grow with the tail code ({per_code * 1e3:.3g} mV a code)")
-    return amp_a - per_code * code_a, per_code
-
-
-def frequency_at(code, frequencies):
-    """The frequency at a tail code on the line through two runs' frequencies {code: Hz}."""
-    (code_a, f_a), (code_b, f_b) = sorted(frequencies.items())
-    return f_a + (f_b - f_a) * (code - code_a) / (code_b - code_a)
-
-
-def calibrated_tail(amplitudes, trip):
-    """The code the logic's tail search returns on the line through amplitudes {code: V} and pkdet's trip (V)."""
-    code0, per_code = amplitude_line(amplitudes)
-    try:
-        return calrule.sar_tail_from_amplitude(lambda code: code0 + per_code * code, trip)
-    except calrule.CalibrationFailure as failure:
-        raise ValueError(f"{failure} at {trip * 1e3:.1f} mV: the calibration's failure") from None
-
-
-def tail_by_search(amplitude_at, trip):
-    """The calibrated code from two amplitude runs, amplitude_at(code) making one; and their amplitudes.
-
-    The first run is at the search's first trial, and the second on the side
-    of the trip that the first reads, so that the two bracket the trip
-    unless it lies beyond 8 or 24.
-    """
-    first = amplitude_at(TAIL_FIRST)
-    other = TAIL_PROBES[0] if first >= trip else TAIL_PROBES[2]
-    amplitudes = {TAIL_FIRST: first, other: amplitude_at(other)}
-    return calibrated_tail(amplitudes, trip), amplitudes
-
-
 def oscillator(setup, vmid, trip):
     results = {}
 
     # bank: both ends at vmid
-    ends = together(*[lambda band=band: oscillator_run(setup, band, TAIL_FIRST, vmid) for band in BAND_ENDS])
+    ends = together(*[lambda band=band: oscillator_run(setup, band, TAIL_PROBES[1], vmid) for band in BAND_ENDS])
     lsb = (ends[1]["frequency"] - ends[0]["frequency"]) / (BAND_ENDS[1] - BAND_ENDS[0])
     # the bank adds capacitance in equal steps, so 1/f^2 is linear in the code
     inverse = [run["frequency"] ** -2 for run in ends]
@@ -494,24 +450,22 @@ def oscillator(setup, vmid, trip):
     band = int(round(BAND_ENDS[0] + share * (BAND_ENDS[1] - BAND_ENDS[0])))
     band = min(max(band, 0), 63)
 
-    # amplitude against tail code at that band, and the code the logic's search returns on it
-    made = {}
-
-    def amplitude_at(code):
-        made[code] = oscillator_run(setup, band, code, vmid)
-        return made[code]["amplitude"]
-
-    tail, amplitudes = tail_by_search(amplitude_at, trip)
-    code0, per_code = amplitude_line(amplitudes)
-    probes = [made[code] for code in sorted(made)]
+    # amplitude against tail code at that band, and the calibrated code
+    probes = together(*[lambda tail=tail: oscillator_run(setup, band, tail, vmid) for tail in TAIL_PROBES])
+    per_code = (probes[1]["amplitude"] - probes[0]["amplitude"]) / (TAIL_PROBES[1] - TAIL_PROBES[0])
+    if per_code <= 0:
+        raise RuntimeError(f"the tank's amplitude does not grow with the tail code ({per_code * 1e3:.3g} mV a code)")
+    code0 = probes[0]["amplitude"] - per_code * TAIL_PROBES[0]
+    # the calibration counts up from the logic's start-up code until pkdet trips
+    start = meas.read_parameters(ROOT / "model" / "params_default.txt")["tail_start"]
+    tail = min(max(math.ceil((trip - code0) / per_code), int(start)), 31)
 
     # control window at that band and tail; the middle run sweeps the sampling phase
     # The reference is detuned so that the sampling phase steps a sixth of a
     # VCO cycle a period; the tail moves the frequency more than vctrl's
-    # curve predicts, so the guess comes from the line through the two
-    # amplitude runs, extended where the code lies outside them.
+    # curve predicts, so the guess comes from the two amplitude runs.
     half = (WINDOW[1] - WINDOW[0]) / 2
-    guess = frequency_at(tail, {code: run["frequency"] for code, run in made.items()})
+    guess = np.interp(tail, TAIL_PROBES, [run["frequency"] for run in probes])
     detuned = (guess - FREF / 6) / HARMONIC
     low, middle, high = together(lambda: oscillator_run(setup, band, tail, vmid - half),
                                  lambda: oscillator_run(setup, band, tail, vmid, SAMPLER_NS, 1 / detuned,
@@ -530,8 +484,8 @@ def oscillator(setup, vmid, trip):
 
     results.update({
         "band": band, "tail": tail, "lsb": lsb, "kvco": kvco, "curve": curve, "common": float(common.mean()),
-        # code 0 ran at the first trial's tail: moved to the calibrated tail
-        "f_code0": ends[0]["frequency"] + (middle["frequency"] - made[TAIL_FIRST]["frequency"]),
+        # code 0 ran at the higher probe tail: moved to the calibrated tail
+        "f_code0": ends[0]["frequency"] + (middle["frequency"] - probes[1]["frequency"]),
         "f_band_vmid": middle["frequency"], "f_code63": ends[1]["frequency"],
         "amp_code0": code0, "amp_per_code": per_code, "amplitude": middle["amplitude"],
         "gain": gain, "offset": offset, "kvco_curv": 2 * curve[0] / kvco,

@@ -13,14 +13,10 @@ through 1 ohm to one and 1 Tohm to the other, so that a code changes by
 alter between runs of one ngspice session; pkdet is clocked through 50 ohm
 as the logic's clock would. One ngspice runs at a time.
 
-The calibration is emulated as the logic does it (benches/calrule.py): a
-binary search of tail[4:0] on pkdet's comparator, most significant bit
-first, from code 16, at the first band code of the search. The search is
-one transient in one ngspice session: each trial's code is applied on a
-clock edge, pkdet decides on the edge CAL_SETTLE cycles later, and the next
-code follows one clock after that, as the logic reads cmp; the tank carries
-its state from trial to trial. Every band code then runs at both ends of
-the control window on the calibrated code.
+The calibration is emulated as the logic does it: tail codes from the
+start-up code upwards at the first band code of the search, each read by
+pkdet's comparator, until one trips. Every band code then runs at both ends
+of the control window on that tail code.
 
 At a crossing of the specification's ranges (SIGNOFF_VDD and SIGNOFF_TEMP
 off the corner's own, as the rows with `at` set them) only the calibration,
@@ -38,7 +34,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import calrule  # noqa: E402
 import oscmeas as meas  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,14 +45,11 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 WINDOW      = (0.3, 0.9)     # control window, V
 KVCO_POINTS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 CAL_BAND    = 32             # first code of the band search
-TAIL_TOP    = calrule.TOP    # the DAC's top code
+TAIL_TOP    = 31             # the DAC's top code
 TEMPERATURES = (-40, 105)
 LIMITS      = ROOT / "signoff" / "pesspll.limits.toml"   # the corners' own supply and temperature
 STEP_PS     = 3              # about 50 steps a cycle
 STRESS_STEP_PS = 2           # the stress runs' largest step
-SEARCH_COARSE_PS = 6         # the temperature ends' searches, read for their code alone:
-                             # 26 steps a cycle, as the pkdet bench's 6 ps, whose trip
-                             # matched a 4 ps run (doc/notes/osc-bench-cost.md)
 # The .ic holds outp and outn split by twice the kick, so each coil half
 # carries kick / 4.02 ohm at the start and rings the tank to about 11 times
 # the kick a side. Bank, Kvco and drift runs start at a kick of KICK_PER_V
@@ -70,12 +62,10 @@ DRIFT_AFTER_NS = 2.0         # drift runs: the amplitude at each temperature end
 DRIFT_NS    = 4.0            # departs from the corner's, and settles by 2 ns
 KVCO_AFTER_NS = 0.4          # Kvco runs: 10 cycles, for 0.1 V segments
 KVCO_NS     = 2.0
-CAL_KICK    = 0.12           # the search's start, V a side: below the trip
-CLOCK_NS    = 6.0            # pkdet's first edge in the runs that do not read it
-CLOCK_PERIOD_NS = 10.0       # clk100
-DECIDE_NS   = 2.0            # the comparator's decision, read this long after its edge
-CAL_READ_NS = 20.0           # a trial's amplitude and conduction angle: the last
-                             # 20 ns before its decision, the tank settled
+CAL_NS      = 8.2            # calibration runs: amplitude settles, pkdet decides
+CAL_KICK    = 0.12           # their start, V a side: below the trip, as the last code left it
+CLOCK_NS    = 6.0            # pkdet's deciding edge
+DECIDE_NS   = 2.0            # its comparator's decision, read this long after the edge
 START_NS    = 20.0           # start-up from a small kick
 STRESS_NS   = 4.0            # stress runs: the start's ring has died by 3 ns, and the
 STRESS_AFTER_NS = 3.0        # peak from 3 to 6 ns lay within 3 to 4 ns in every trial
@@ -88,24 +78,17 @@ def log(text):
     print(f"osc: {text}", file=sys.stderr, flush=True)
 
 
-def logic_parameter(name, required=True):
-    """A parameter of the logic's sequencer (None when absent and not required)."""
+def logic_parameter(name):
+    """A parameter of the logic's sequencer, which sets the tail codes it applies."""
     text = (ROOT / "rtl" / "pesspll_sequencer.sv").read_text()
     found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
     if not found:
-        if not required:
-            return None
         raise RuntimeError(f"no parameter {name} in rtl/pesspll_sequencer.sv")
     return int(found.group(1))
 
 
-# a tail code is read CAL_SETTLE clk100 cycles after it is applied, and the
-# next one applied a cycle later
-CAL_SETTLE_NS = logic_parameter("CAL_SETTLE") * CLOCK_PERIOD_NS
-TRIAL_NS   = CAL_SETTLE_NS + CLOCK_PERIOD_NS
-# the upward count's codes, read by the loop bench until it takes the search
-TAIL_START = logic_parameter("TAIL_START", required=False)
-TAIL_MAX   = logic_parameter("TAIL_MAX", required=False)
+TAIL_START = logic_parameter("TAIL_START")   # start-up code; the count begins here
+TAIL_MAX   = logic_parameter("TAIL_MAX")     # the count stops here, failed
 
 
 # ----------------------------------------------------------------------------
@@ -165,55 +148,9 @@ def saved(setup, case):
     return " ".join(f"v({net})" for net in nets) + f" {PAIR}"
 
 
-def search_control(setup, save, step_ps=STEP_PS):
-    """The control lines of a calibration session: calrule's search in
-    ngspice's own language, each trial's code set by alter while the
-    transient is stopped on the clock edge that applies it. Each trial
-    prints 'osc.trial CODE CMP', cmp read DECIDE_NS after pkdet's edge
-    CAL_SETTLE_NS after the code."""
-    lines = ["let code = 0", "let tend = 0", "let started = 0", f"let vhalf = {setup['vdd'] / 2:.6g}",
-             "foreach bitv " + " ".join(str(1 << bit) for bit in reversed(range(calrule.BITS))),
-             "  let trial = code + $bitv"]
-    for bit in range(calrule.BITS):
-        lines += [f"  let b{bit} = floor(trial / {1 << bit}) - 2 * floor(trial / {2 << bit})",
-                  f"  let h{bit} = 1 + (1 - b{bit}) * 1e12",
-                  f"  let l{bit} = 1 + b{bit} * 1e12",
-                  f"  alter rtail{bit}h = $&h{bit}",
-                  f"  alter rtail{bit}l = $&l{bit}"]
-    lines += [f"  let tend = tend + {TRIAL_NS * 1e-9:.6g}",
-              f"  let tread = tend - {(TRIAL_NS - CAL_SETTLE_NS - DECIDE_NS) * 1e-9:.6g}",
-              "  stop when time > $&tend",
-              "  if started = 0",
-              "    let started = 1",
-              f"    tran 1p {search_ns():.6g}n 0 {step_ps:.3g}p",
-              "  else",
-              "    resume",
-              "  end",
-              "  delete all",
-              "  meas tran cread find v(cmp) at=$&tread",
-              "  echo \"osc.trial $&trial $&cread\"",
-              "  if cread < vhalf",
-              "    let code = trial",
-              "  end",
-              "end",
-              f"wrdata table.txt {save}"]
-    return "\n".join(lines)
-
-
-def search_ns():
-    """A calibration session's length: the last trial ends at its read."""
-    return (calrule.BITS - 1) * TRIAL_NS + CAL_SETTLE_NS + DECIDE_NS + 0.5
-
-
-def trial_start_ns(index):
-    """When the search's trial index (0 first) has its code applied."""
-    return index * TRIAL_NS
-
-
 def deck(setup, case, runs=None, step_ps=STEP_PS):
     """One deck. case: band, tail, vctrl, stop_ns, and optionally temp,
-    kick (V a side at the start), phase ('hold' or 'track'), save_all, and
-    search (a calibration session: search_control; tail is its first code).
+    kick (V a side at the start), phase ('hold' or 'track'), save_all.
 
     runs, when given, lists cases that differ from case only in band, tail,
     vctrl, kick and stop_ns: the deck runs each in turn in one session, the
@@ -228,7 +165,6 @@ def deck(setup, case, runs=None, step_ps=STEP_PS):
     code_lines = "\n".join(f"{name.capitalize():8} {name[1:-1]} {'hi' if name.endswith('h') else 'lo'} {value:g}"
                             for name, value in ties(case).items())
     control = []
-    clock_ns = CLOCK_PERIOD_NS if case.get("search") else CLOCK_NS
     # the first run starts from the deck's own parameters
     before = {"vctrl": case["vctrl"], "kick": case.get("kick", 0.15)}
     for index, run in enumerate(runs if runs is not None else [case]):
@@ -241,8 +177,6 @@ def deck(setup, case, runs=None, step_ps=STEP_PS):
         control += [f"tran 1p {run['stop_ns']}n 0 {step_ps:.3g}p",
                     f"wrdata {'table.txt' if runs is None else f'table{index}.txt'} {save}"]
     control = "\n".join(control)
-    if case.get("search"):
-        control = search_control(setup, save, step_ps)
     return f"""* pesspll osc bench, {setup['corner']}, band {case['band']}, tail {case['tail']}, vctrl {case['vctrl']:.3f}
 .include {setup['header']}
 .include {setup['netlist']}
@@ -253,7 +187,7 @@ V1      vdd  0    {{vdd}}
 * logic stand-ins: tie cells, and clk100 through 50 ohm with 30 ps edges
 Xhi     hi   vdd 0 sg13g2_tiehi
 Xlo     lo   vdd 0 sg13g2_tielo
-Vclk    clks 0    pulse(0 {{vdd}} {clock_ns:.3f}n 30p 30p 4.97n {CLOCK_PERIOD_NS:g}n)
+Vclk    clks 0    pulse(0 {{vdd}} {CLOCK_NS:.3f}n 30p 30p 4.97n 10n)
 Rclk    clks clk  50
 {code_lines}
 
@@ -298,7 +232,7 @@ def simulate(setup, name, case, runs=None):
     step, because at the top tail codes 3 ps stalled at tt, slow and fast."""
     folder = setup["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
-    first = STRESS_STEP_PS if "stress" in name else case.get("step_ps", STEP_PS)
+    first = STRESS_STEP_PS if "stress" in name else STEP_PS
     simulated = sum(run["stop_ns"] for run in (runs if runs is not None else [case]))
     begun = time.time()
     for step in (first, first * 2 / 3):
@@ -346,6 +280,15 @@ def tank(columns, after_ns, both=False):
             "amplitude": meas.amplitude(t, columns["v(outp)"], columns["v(outn)"], after)}
 
 
+def decision(columns, setup):
+    """pkdet's comparator output after its deciding edge: True when above lvl."""
+    t = columns["time"]
+    level = np.interp((CLOCK_NS + DECIDE_NS) * 1e-9, t, columns["v(cmp)"])
+    if 0.2 * setup["vdd"] < level < 0.8 * setup["vdd"]:
+        raise RuntimeError(f"pkdet's output undecided ({level:.3f} V)")
+    return level > setup["vdd"] / 2
+
+
 def peak_stress(columns, setup, band, tail, after_ns):
     """Largest voltage across a terminal pair of any vco device after after_ns."""
     t = columns["time"]
@@ -362,47 +305,39 @@ def peak_stress(columns, setup, band, tail, after_ns):
 # ----------------------------------------------------------------------------
 # Steps
 # ----------------------------------------------------------------------------
-def calibrate(setup, band, vctrl, temp=None, label="cal", coarse=False):
-    """The logic's search of the tail code at one band, vctrl and temperature
-    (calrule), run as one session. Returns the code, the session's columns
-    and the trials [(code, cmp high, start_ns)]; no tripping code raises
-    calrule.CalibrationFailure. coarse: a session read for its code alone
-    (SEARCH_COARSE_PS, the tank's nets only), as at the temperature ends."""
-    first = 1 << (calrule.BITS - 1)
-    case = {"band": band, "tail": first, "vctrl": vctrl, "stop_ns": search_ns(), "save_all": not coarse,
-            "kick": CAL_KICK, "search": True, **({"temp": temp} if temp is not None else {}),
-            **({"step_ps": SEARCH_COARSE_PS} if coarse else {})}
-    columns = simulate(setup, label, case)
-    made = meas.trial_reads((setup["dir"] / label / "deck.log").read_text(errors="replace"), setup["vdd"],
-                            calrule.BITS)
-    reads = dict(made)
-
-    def read(trial):
-        if trial not in reads:
-            raise RuntimeError(f"{label}: trials {made} are not calrule's: code {trial} was not read")
-        return reads[trial]
-    # the session's trials must be calrule's own on the same reads
-    code, expected = calrule.trials(read)
-    if [trial for trial, _ in made] != [trial for trial, _ in expected]:
-        raise RuntimeError(f"{label}: trials {made} are not calrule's {expected}")
-    trials = [(trial, high, trial_start_ns(index)) for index, (trial, high) in enumerate(made)]
-    for trial, high, begun in trials:
-        settled = meas.window(columns, begun + CAL_SETTLE_NS - CAL_READ_NS, begun + CAL_SETTLE_NS)
-        amplitude = meas.amplitude(settled["time"], settled["v(outp)"], settled["v(outn)"], 0.0)
-        log(f"{label}: tail code {trial}, cmp {int(high)}, amplitude {amplitude * 1e3:.1f} mV")
-    try:
-        tail = calrule.sar_tail(read)
-    except calrule.CalibrationFailure as failure:
-        raise calrule.CalibrationFailure(f"{label}: {failure}") from None
-    return tail, columns, trials
+def calibrate(setup, band, vctrl, temp=None, label="cal"):
+    """Count the tail code up from TAIL_START, one code a run, until pkdet trips."""
+    results, trips = {}, {}
+    code = TAIL_START
+    while code <= TAIL_MAX:
+        case = {"band": band, "tail": code, "vctrl": vctrl, "stop_ns": CAL_NS, "save_all": True,
+                "kick": CAL_KICK, **({"temp": temp} if temp is not None else {})}
+        columns = simulate(setup, f"{label}_t{code}", case)
+        results[code] = columns
+        trips[code] = decision(columns, setup)
+        amplitude = meas.amplitude(columns["time"], columns["v(outp)"], columns["v(outn)"], 4e-9)
+        log(f"{label}: tail code {code}, trip {int(trips[code])}, amplitude {amplitude * 1e3:.0f} mV")
+        if trips[code]:
+            break
+        code += 1
+    return meas.calibrated_code(trips, TAIL_START), results
 
 
-def calibrate_near(setup, band, vctrl, temp, label, known=None):
-    """The same search at another temperature; known: (tail, columns,
-    trials) of a session on the same deck, which is read, not run again."""
-    if known is not None:
-        return known[0]
-    return calibrate(setup, band, vctrl, temp, label, coarse=True)[0]
+def calibrate_near(setup, band, vctrl, temp, label, guess, known=None):
+    """The same calibration's result, found from a guess: the comparator's
+    decision rises with the code, so the count runs down from a tripping
+    guess or up from one that does not trip, and the lowest tripping code
+    from TAIL_START is the boundary it meets. known: decisions already read
+    on the same deck (the corner's own count at its own temperature)."""
+    trips = {}
+
+    def trial(code):
+        case = {"band": band, "tail": code, "vctrl": vctrl, "stop_ns": CAL_NS, "kick": CAL_KICK, "temp": temp}
+        trips[code] = decision(simulate(setup, f"{label}_t{code}", case), setup)
+        log(f"{label}: tail code {code}, trip {int(trips[code])}")
+        return trips[code]
+
+    return meas.boundary_code(trial, min(max(guess, TAIL_START), TAIL_MAX), TAIL_START, TAIL_MAX, known)
 
 
 def kick(amplitude):
@@ -440,7 +375,7 @@ def crossing(setup):
     return abs(own["vdd"] - setup["vdd"]) > 1e-9 or abs(own["temp"] - setup["temp"]) > 1e-9
 
 
-def window_and_temperature(setup, tail, calibrated, steps, own, figures):
+def window_and_temperature(setup, tail, calibrated, steps, trips, figures):
     """Kvco, drift, split and each temperature end on the other end's code,
     at the corner's own supply and temperature: figures added to figures."""
     vmid = setup["vdd"] / 2
@@ -480,14 +415,22 @@ def window_and_temperature(setup, tail, calibrated, steps, own, figures):
              - tank(runs["split_hold"], SPLIT_AFTER_NS)["frequency"])
     figures["split_mhz"] = split / 1e6
 
-    # review-tail-temperature: each temperature end on the other end's code,
-    # each end's code from the logic's search at that temperature. At the
-    # corner's own temperature the calibration above has run the same deck.
+    # review-tail-temperature: each temperature end on the other end's code.
+    # At the corner's own temperature the calibration above has read the
+    # same decks. A hotter end needs no more current than the corner (tt:
+    # code 8 at 27 and 105 C), so its search starts from the corner's
+    # code; a colder end needs more (tt: 16 at -40 C), and its search
+    # starts half way from the corner's code to the logic's top.
     log("tail codes calibrated at each temperature end")
     codes = {}
     for temp in TEMPERATURES:
-        known = own if abs(temp - setup["temp"]) < 1e-9 else None
-        codes[temp] = calibrate_near(setup, CAL_BAND, vmid, temp, f"cal{temp}", known)
+        if abs(temp - setup["temp"]) < 1e-9:
+            guess, known = tail, trips
+        elif temp > setup["temp"]:
+            guess, known = tail, None
+        else:
+            guess, known = (tail + TAIL_MAX + 1) // 2, None
+        codes[temp] = calibrate_near(setup, CAL_BAND, vmid, temp, f"cal{temp}", guess, known)
     other = {-40: 105, 105: -40}
     cross = {}
     for temp in TEMPERATURES:
@@ -534,36 +477,19 @@ def main():
             log(f"{setup['corner']} at {setup['vdd']:g} V and {setup['temp']:g} C, a crossing: "
                 "calibration, bank and stress only")
 
-        # calibration at the corner, with the stress of every code it applies:
-        # each trial from its code's edge (the first from the start's ring)
-        # to the next code's
-        log("calibration: the logic's search, one session")
-        tail, session, trials = calibrate(setup, CAL_BAND, vmid)
-        own = (tail, session, trials)
-        worst, settled = None, {}
-        for trial, high, begun in trials:
-            span = meas.window(session, max(begun, 3.0), begun + TRIAL_NS)
-            found = peak_stress(span, setup, CAL_BAND, trial, 0.0) + (trial,)
-            worst = found if worst is None or found[0] > worst[0] else worst
-            settled[trial] = meas.window(session, begun + CAL_SETTLE_NS - CAL_READ_NS, begun + CAL_SETTLE_NS)
-        calibrated = tank(settled[tail], 0.0)
-        figures.update(tail_code=tail, amplitude_v=calibrated["amplitude"],
-                       search_top_code=max(trial for trial, _, _ in trials))
-        # the calibrated amplitude against pkdet's trip: the trip lies between
-        # the amplitude of the highest code that read low and the calibrated one
-        if tail - 1 in settled:
-            below = tank(settled[tail - 1], 0.0)["amplitude"]
-            figures.update(amplitude_below_v=below, trip_v=(below + calibrated["amplitude"]) / 2)
-            log(f"calibrated amplitude {calibrated['amplitude'] * 1e3:.1f} mV at code {tail}; pkdet's trip "
-                f"between {below * 1e3:.1f} mV (code {tail - 1}, low) and it")
-        else:
-            log(f"calibrated amplitude {calibrated['amplitude'] * 1e3:.1f} mV at code {tail}, the lowest: "
-                "pkdet's trip lies below it")
+        # calibration at the corner, with the stress of every code it applies
+        log("calibration")
+        tail, runs = calibrate(setup, CAL_BAND, vmid)
+        trips = {code: decision(columns, setup) for code, columns in runs.items()}
+        worst = max((peak_stress(runs[code], setup, CAL_BAND, code, 3.0) + (code,) for code in runs),
+                    key=lambda item: item[0])
+        calibrated = tank(runs[tail], 3.0)
+        figures.update(tail_code=tail, amplitude_v=calibrated["amplitude"])
 
         # conduction angle of one pair device at the calibrated code
-        columns = settled[tail]
+        columns = runs[tail]
         figures["conduction_deg"] = meas.conduction_angle(columns["time"], columns[PAIR],
-                                                          1 / calibrated["frequency"], columns["time"][0])
+                                                          1 / calibrated["frequency"], 3e-9)
 
         # every band code at both ends of the control window
         log("bank: 64 codes at both ends of the window")
@@ -580,23 +506,21 @@ def main():
         figures["band_6200"] = int(np.argmin(np.abs(centres - 6.2e9)))
 
         # The logic applies the calibrated code over the whole bank during the
-        # band search, and the search's codes at band 32 and, in the re-check,
-        # at the found codes: the highest the search applied is probed at the
-        # window's high end at each.
-        top = figures["search_top_code"]
-        log(f"stress over the bank and at the search's highest code ({top})")
+        # search, and TAIL_MAX where a calibration fails: at band 32, or at the
+        # found code when the re-check fails.
+        log("stress over the bank and at the logic's top tail code")
         probes = {"b0_cal": {"band": 0, "tail": tail, "vctrl": WINDOW[1]},
                   "b63_cal": {"band": 63, "tail": tail, "vctrl": WINDOW[0]},
-                  f"b{CAL_BAND}_top": {"band": CAL_BAND, "tail": top, "vctrl": WINDOW[1]}}
+                  f"b{CAL_BAND}_max": {"band": CAL_BAND, "tail": TAIL_MAX, "vctrl": WINDOW[1]}}
         for mode in sorted({figures["band_6400"], figures["band_6200"]} - {CAL_BAND}):
-            probes[f"b{mode}_top"] = {"band": mode, "tail": top, "vctrl": WINDOW[1]}
+            probes[f"b{mode}_max"] = {"band": mode, "tail": TAIL_MAX, "vctrl": WINDOW[1]}
         for label, (value, where) in stress_session(setup, "stress", probes).items():
             if value > worst[0]:
                 worst = (value, where, probes[label]["tail"])
         figures["stress_v"] = worst[0]
         log(f"stress {worst[0]:.3f} V on {worst[1][0]} {worst[1][1]}-{worst[1][2]} at tail code {worst[2]}")
         if not at_crossing:
-            window_and_temperature(setup, tail, calibrated, steps, own, figures)
+            window_and_temperature(setup, tail, calibrated, steps, trips, figures)
     except (RuntimeError, ValueError) as problem:
         log(str(problem))
         return 1

@@ -1,10 +1,8 @@
 # ----------------------------------------------------------------------------
 # oscmeas.py  measurements of the oscillator bench
 # ----------------------------------------------------------------------------
-"""Frequency, amplitude, band overlap, device stress, conduction angle and the
-calibration search's reads."""
+"""Frequency, amplitude, band overlap, device stress and conduction angle."""
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -161,31 +159,58 @@ def spread_percent(values):
     return 100.0 * np.max(np.abs(values - mean)) / abs(mean)
 
 
-def window(columns, start_ns, stop_ns):
-    """The columns (a dict with 'time' in s) between two times in ns."""
-    t = np.asarray(columns["time"])
-    inside = (t >= start_ns * 1e-9) & (t <= stop_ns * 1e-9)
-    if inside.sum() < 10:
-        raise ValueError(f"too few points from {start_ns:g} to {stop_ns:g} ns")
-    return {key: np.asarray(values)[inside] for key, values in columns.items()}
+def calibrated_code(trips, start):
+    """Lowest code from start whose comparator decision is high, as the logic counts."""
+    code = start
+    while code in trips:
+        if trips[code]:
+            return code
+        code += 1
+    raise ValueError(f"no tail code from {start} to {code - 1} trips the detector")
 
 
-def trial_reads(log_text, vdd, count):
-    """The calibration search's trials from its session's log, in order:
-    [(code, cmp high)], from lines 'osc.trial CODE LEVEL'. A level between
-    0.2 and 0.8 vdd is undecided, and a log without count trials is short:
-    both raise ValueError."""
-    made = []
-    for code, level in re.findall(r"(?m)^osc\.trial\s+(\S+)\s+(\S+)\s*$", log_text):
-        try:
-            code, level = float(code), float(level)
-        except ValueError:
-            raise ValueError(f"garbled trial line: {code} {level}") from None
-        if code != round(code) or not 0 < code < 1 << count:
-            raise ValueError(f"trial code {code} outside 1 to {(1 << count) - 1}")
-        if 0.2 * vdd < level < 0.8 * vdd:
-            raise ValueError(f"pkdet's output undecided at tail code {int(code)} ({level:.3f} V)")
-        made.append((int(code), level > vdd / 2))
-    if len(made) != count:
-        raise ValueError(f"{len(made)} trials in the log, {count} expected")
-    return made
+def boundary_code(trial, guess, start, top, known=None):
+    """Lowest code from start to top whose trial(code) is True, found from guess.
+
+    trial rises with the code (False below the boundary, True from it on).
+    From the guess the search steps away by 1, 2, 4 and so on codes until the
+    trial changes, then halves the bracket; no code is tried twice. Raises
+    ValueError when no code up to top trips or the guess lies outside start
+    to top. known maps codes already tried to their results: they are read,
+    not tried again.
+    """
+    if not start <= guess <= top:
+        raise ValueError(f"guess {guess} outside {start} to {top}")
+    seen = {code: bool(value) for code, value in (known or {}).items()}
+
+    def tried(code):
+        if code not in seen:
+            seen[code] = bool(trial(code))
+        return seen[code]
+
+    # low never trips (or lies below start), high trips
+    if tried(guess):
+        high, step, low = guess, 1, start - 1
+        while high > start:
+            code = max(high - step, start)
+            if not tried(code):
+                low = code
+                break
+            high, step = code, step * 2
+    else:
+        low, step, high = guess, 1, None
+        while high is None:
+            if low == top:
+                raise ValueError(f"no tail code from {guess} to {top} trips the detector")
+            code = min(low + step, top)
+            if tried(code):
+                high = code
+            else:
+                low, step = code, step * 2
+    while high - low > 1:
+        middle = (low + high) // 2
+        if tried(middle):
+            high = middle
+        else:
+            low = middle
+    return high

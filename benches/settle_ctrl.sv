@@ -7,7 +7,7 @@
 // Scalar ports only: d_cosim maps them in this order, inputs then outputs.
 module settle_ctrl #(
   parameter int BAND = 32,
-  parameter int TAIL = 16,
+  parameter int TAIL = 8,
   parameter int ROT  = 0    // the search's rotation at vmid on BAND, quadrants a window
 ) (
   input  logic ref200,

@@ -2,8 +2,8 @@
 * bias.spice  constant-gm reference, mirrors, vmid buffer and lvl
 * ----------------------------------------------------------------------------
 * Six 20 uA outputs come from the constant-gm core, so each transconductance
-* tracks 1/R of rppd. ib_vco is vdd/4 across rppd, flat in temperature
-* (see the tail current below).
+* tracks 1/R of rppd. ib_vco is half that current and half vdd/4 across
+* rppd, which is flat in temperature (see the tail current below).
 
 .subckt bias en vmid lvl ib_vco ib_pump ib_divq ib_qbuf ib_div2 ib_div2d ib_obuf
 + vdd vss
@@ -59,8 +59,7 @@ XRl2  lvl  vss  vss rppd w=0.5u l=44.5u b=0
 XCl   lvl  vss  cap_cmim w=10u l=10u
 
 * flat current: vdd/4 across Rv by a PMOS-input amplifier
-* 15 kohm gives 20 uA at tt; the amplifier's pair runs on 20 uA from ta;
-* XMpd and XMpo are alike, one to one
+* 15 kohm gives 20 uA at tt; the amplifier's pair runs on 20 uA from ta
 XMa1  an   d1   ta  vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMa2  ag   xv   ta  vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMa3  an   an   vss vss sg13_lv_nmos w=1u l=1u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -71,14 +70,14 @@ XRv   xv   vss  vss rppd w=1u l=57.7u b=0
 XMpd  pv   pv   vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpe  pv   en   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* tail current, 20 uA at vdd/4 across Rv, flat in temperature
-* rppd rises 1.6 % from 27 to 105 C and falls 1 % to -40 C, so ib_vco moves
-* 2.5 % over the range where the constant-gm core's PTAT current moved 62 %
-* (design review, finding M4). Over process it follows vdd / R: 17 % more
-* at fast and 15 % less at slow, against the tank's need (4 % less and
-* 14 % more); the tail DAC's codes span both with margin. The oscillator's
-* tail DAC filters this current's noise above about 3 MHz.
-XMpo  ib_vco pv vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tail current, 17 uA from the constant-gm core and 3 uA flat
+* At its small amplitude the tank runs near its start-up limit, and the
+* current it needs rises from fast to slow by about a fifth. The
+* constant-gm part follows that and the rppd corners, so the logic's tail
+* codes 8 to 24 serve every corner; the flat part keeps a code held through
+* a temperature change within the stress limit.
+XMpo  ib_vco pv vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMo9  ib_vco p  vdd vdd sg13_lv_pmos w=3.4u l=1u ng=1 as=1.16p ad=1.16p ps=7.48u pd=7.48u
 
 * vmid buffer: NMOS-input pair, PMOS output stage, 100 uA sink
 XMb1  tn   tn   vss vss sg13_lv_nmos w=2u  l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

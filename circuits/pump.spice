@@ -2,7 +2,7 @@
 * pump.spice  gated transconductor and helper currents
 * ----------------------------------------------------------------------------
 * out = Gm (vsp - vsn) while pgate is high, with Gm = 2 / (2/gm + Rdeg),
-* about 23 uS, set by the degeneration resistor so that Gm R1 tracks the
+* about 20 uS, set by the degeneration resistor so that Gm R1 tracks the
 * filter's rppd. up and dn add 10 uA through the same gate, so with no
 * reference edges there is no current at all. While up or dn is high the
 * transconductor's tails stay off: the sampler, which sees a tank that the
@@ -50,14 +50,11 @@ XMs2  s2  pgt t2  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * input pair
 * small PMOS, so the hold capacitors see only about 5 fF more; the input
 * sits near 0.25 V after the sampler's charge injection. 2/gm (about
-* 40 kohm) plus Rdeg (46 kohm) sets Gm near 23 uS: the tail search now
-* lands the tank at pkdet's trip (0.19 V a side at tt, where the count
-* from code 8 left 0.23 V), so the sampler's gain fell by about a sixth,
-* and Gm rises by 15 % to hold K_d near 2.8 uA/rad at tt without taking
-* fast's bandwidth (4.9 MHz at the lower gain) past 6 MHz
+* 40 kohm) plus Rdeg (59 kohm) sets Gm near 20 uS, which holds K_d near
+* 2.7 uA/rad at the calibrated amplitude (about 0.23 V a side)
 XM1   o1  vsp s1 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2   o2  vsn s2 vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRdeg s1  s2  vss  rppd w=0.5u l=88.3u b=0
+XRdeg s1  s2  vss  rppd w=0.5u l=113u b=0
 
 * mirror load: wide-swing cascodes
 * Each mirror's reference and output devices sit at the same drain voltage,

@@ -51,128 +51,69 @@ XCvb  vb  vss cap_cmim w=20u l=20u
 XCt   tl vss cap_cmim w=36.5u l=36.5u
 
 * tail DAC
-* ib is 19.2 uA at tt (ib_vco of bias: vdd/4 across rppd, flat in
-* temperature; 18 % more at fast and 15 % less at slow, where the tank
-* needs less and more: doc/notes/vco-tail-current-corners.md). The tail
-* is (32 + 2 code) ib; the logic's binary search of codes 1 to 31 spans
-* 34 to 94 ib, 2.8 : 1. pkdet trips at about 48 ib at fast and 80 ib at
-* slow, codes 8 and 24, seven codes from either end, and near code 13 at
-* tt. Code 16, the search's first trial, is 64 ib: about 1.43 mA at ff
-* 1.26 V 105 C, within the stress limit there. A code moves the amplitude
-* by about 13 mV at tt.
-* diode: one 2 um finger at ib; every mirror is counted in its fingers
-XMd   ib  ib  vss vss sg13_lv_nmos w=2u l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMoff ib  enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* low-pass from the diode to the mirror gates: 10.6 kohm against 4.1 pF
-* and 1.4 pF of gates, a corner near 2.7 MHz, above which the bias
-* block's and the diode's flicker no longer reach the tail 60 times
-* larger; tau is 58 ns, and the charge a bit's mirror moves when its
-* switch turns, over 5.5 pF, shifts the gates by under 2 mV
-XRlp  ib  ibf vss rppd w=0.5u l=20.4u b=0
-XClp  ibf vss cap_cmim w=52u l=52u
-XMofg ibf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* base, 32 ib, and bits of 2, 4, 8, 16 and 32 ib, all in the diode's fingers
-XMtb  tl  ibf vss vss sg13_lv_nmos w=64u l=0.5u ng=32 as=12.8p ad=12.2p ps=80.8u pd=76.2u
-XMt0  x0  ibf vss vss sg13_lv_nmos w=4u  l=0.5u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMt1  x1  ibf vss vss sg13_lv_nmos w=8u  l=0.5u ng=4  as=2.12p ad=1.52p ps=14.1u pd=9.52u
-XMt2  x2  ibf vss vss sg13_lv_nmos w=16u l=0.5u ng=8  as=3.64p ad=3.04p ps=23.6u pd=19u
-XMt3  x3  ibf vss vss sg13_lv_nmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u
-XMt4  x4  ibf vss vss sg13_lv_nmos w=64u l=0.5u ng=32 as=12.8p ad=12.2p ps=80.8u pd=76.2u
-* switches at 0.5 um a 40 uA, so that their drop leaves the mirrors
-* saturated with the tail node near 0.25 V
-XMs0  tl  tail0 x0 vss sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMs1  tl  tail1 x1 vss sg13_lv_nmos w=2u  l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMs2  tl  tail2 x2 vss sg13_lv_nmos w=4u  l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMs3  tl  tail3 x3 vss sg13_lv_nmos w=8u  l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-XMs4  tl  tail4 x4 vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+* ib is 20 uA at tt (ib_vco of bias). The base mirror gives 44 ib whenever
+* enabled, and each LSB adds one ib: the logic's codes 8 to 24 give about
+* 1.1 to 1.4 mA at tt. The base is set so that cold corners still trip pkdet
+* by code 24; fast then trips at the start-up code, about 25 mV above its
+* threshold. A step moves the amplitude by about 5 mV.
+XMd   ib ib vss vss sg13_lv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMoff ib enb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtb  tl  ib vss vss sg13_lv_nmos w=88u  l=0.5u ng=22 as=18.1p ad=16.7p ps=105u  pd=94.6u
+XMt0  x0  ib vss vss sg13_lv_nmos w=2u   l=0.5u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMt1  x1  ib vss vss sg13_lv_nmos w=4u   l=0.5u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMt2  x2  ib vss vss sg13_lv_nmos w=8u   l=0.5u ng=4  as=2.12p ad=1.52p ps=14.1u pd=9.52u
+XMt3  x3  ib vss vss sg13_lv_nmos w=16u  l=0.5u ng=8  as=3.64p ad=3.04p ps=23.6u pd=19u
+XMt4  x4  ib vss vss sg13_lv_nmos w=32u  l=0.5u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u
+XMs0  tl  tail0 x0 vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs1  tl  tail1 x1 vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMs2  tl  tail2 x2 vss sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs3  tl  tail3 x3 vss sg13_lv_nmos w=4u   l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMs4  tl  tail4 x4 vss sg13_lv_nmos w=8u   l=0.13u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
 
 * varactor
-* Six gate-coupled inversion-mode slices a side. Each gate is coupled from
-* the tank by 37 fF of cmim and biased through 20 kohm of rppd from a tap of
-* a vdd ladder; a slice's C-V transition lies where its gate tap less its
-* channel is near Vth (0.36 to 0.42 V at l = 0.4 um, slow and fast alike).
-* Three slices have their channels on vctrl, so they switch at about
-* tap - Vth: 0.2 to 0.5 V. A gate tap cannot rise above vdd, so no such
-* slice moves above about vdd - Vth = 0.72 V at slow (the note "vco: where
-* Kvco departs at slow and fast"). The other three have their channels on vcs,
-* vctrl less one threshold from a source follower, so they switch near
-* vctrl = tap and reach the window's top at every corner. Both kinds lower
-* the capacitance as vctrl rises: Kvco stays positive. Sizes from single-
-* slice runs of the osc bench's Kvco session at slow and fast, summed and
-* refined twice on the whole set: 58 to 65 MHz/V at slow, 74 to 82 at fast,
-* 65 to 74 at tt from 0.3 to 0.9 V (the note "vco: no slice could move
-* above vdd - Vth").
+* Four gate-coupled inversion-mode slices a side, channels on vctrl. Each
+* gate is biased through rppd from its own tap, 0.6, 0.73, 0.87 and 1.0
+* vdd, so the slices' C-V transitions are staggered across the control
+* window and their sum gives about 72 MHz/V within 20 % from 0.3 to 0.9 V.
 XMvr  vrt  enb  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* taps 0.44, 0.56, 0.74 and 0.87 vdd; about 100 kohm, 12 uA at tt
-XRv43 vrt  v4   vss rppd w=0.5u l=25u b=0
-XRv32 v4   v3   vss rppd w=0.5u l=25u b=0
-XRv21 v3   v2   vss rppd w=0.5u l=34.6u b=0
-XRv10 v2   v1   vss rppd w=0.5u l=23.1u b=0
-XRv0  v1   vss  vss rppd w=0.5u l=84.7u b=0
+XRv43 vrt  v3   vss rppd w=0.5u l=25u b=0
+XRv32 v3   v2   vss rppd w=0.5u l=27u b=0
+XRv21 v2   v1   vss rppd w=0.5u l=25u b=0
+XRv10 v1   vss  vss rppd w=0.5u l=115.4u b=0
 XCv1  v1   vss  cap_cmim w=10u l=10u
 XCv2  v2   vss  cap_cmim w=10u l=10u
 XCv3  v3   vss  cap_cmim w=10u l=10u
-XCv4  v4   vss  cap_cmim w=10u l=10u
+XCv4  vrt  vss  cap_cmim w=10u l=10u
 
-* control shifted down by a threshold
-* The follower is the slices' own device and length, so its Vgs tracks their
-* Vth over process and temperature: at 0.5 to 4 uA through 100 kohm (vctrl
-* 0.3 to 0.9 V) it is 0.25 to 0.44 V, 0.39 V at 0.7 V at slow and fast
-* alike, and vcs follows vctrl with a gain of 0.72 (body effect), which
-* widens the top slices' transitions. Its gate is vctrl (no DC load on the filter);
-* 150 fF holds vcs still at the tank's frequency, where the two sides'
-* channel currents cancel anyway. Off with en.
-XMf   vdd  vctrl vcs vss sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMfe  vcs  en   vfs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRf   vfs  vss  vss rppd w=0.5u l=200u b=0
-XCf   vcs  vss  cap_cmim w=10u l=10u
-
-* channels on vctrl: the window's lower half; the lowest tap sets fast's
-* 0.3 to 0.4 V segment, where the old 0.6 vdd tap left Kvco at 49 MHz/V
 XCp1  outp gv1p cap_cmim w=5u l=5u
 XCn1  outn gv1n cap_cmim w=5u l=5u
 XRp1  gv1p v1   vss rppd w=0.5u l=38.5u b=0
 XRn1  gv1n v1   vss rppd w=0.5u l=38.5u b=0
-XMv1p vctrl gv1p vctrl vss sg13_lv_nmos w=0.21u l=0.4u ng=1 rfmode=1 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
-XMv1n vctrl gv1n vctrl vss sg13_lv_nmos w=0.21u l=0.4u ng=1 rfmode=1 as=0.0714p ad=0.0714p ps=1.1u pd=1.1u
+XMv1p vctrl gv1p vctrl vss sg13_lv_nmos w=0.26u l=0.4u ng=1 rfmode=1 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
+XMv1n vctrl gv1n vctrl vss sg13_lv_nmos w=0.26u l=0.4u ng=1 rfmode=1 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
 
 XCp2  outp gv2p cap_cmim w=5u l=5u
 XCn2  outn gv2n cap_cmim w=5u l=5u
 XRp2  gv2p v2   vss rppd w=0.5u l=38.5u b=0
 XRn2  gv2n v2   vss rppd w=0.5u l=38.5u b=0
-XMv2p vctrl gv2p vctrl vss sg13_lv_nmos w=0.35u l=0.4u ng=1 rfmode=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-XMv2n vctrl gv2n vctrl vss sg13_lv_nmos w=0.35u l=0.4u ng=1 rfmode=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+XMv2p vctrl gv2p vctrl vss sg13_lv_nmos w=0.26u l=0.4u ng=1 rfmode=1 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
+XMv2n vctrl gv2n vctrl vss sg13_lv_nmos w=0.26u l=0.4u ng=1 rfmode=1 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
 
 XCp3  outp gv3p cap_cmim w=5u l=5u
 XCn3  outn gv3n cap_cmim w=5u l=5u
 XRp3  gv3p v3   vss rppd w=0.5u l=38.5u b=0
 XRn3  gv3n v3   vss rppd w=0.5u l=38.5u b=0
-XMv3p vctrl gv3p vctrl vss sg13_lv_nmos w=0.19u l=0.4u ng=1 rfmode=1 as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
-XMv3n vctrl gv3n vctrl vss sg13_lv_nmos w=0.19u l=0.4u ng=1 rfmode=1 as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
+XMv3p vctrl gv3p vctrl vss sg13_lv_nmos w=0.15u l=0.4u ng=1 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMv3n vctrl gv3n vctrl vss sg13_lv_nmos w=0.15u l=0.4u ng=1 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* channels on vcs: the upper half. The follower's gain of 0.72 and the
-* wider swing-averaged bell make them wider than the slices above; the top
-* one is the largest, since nothing moves above it
-XCp4  outp gs2p cap_cmim w=5u l=5u
-XCn4  outn gs2n cap_cmim w=5u l=5u
-XRp4  gs2p v2   vss rppd w=0.5u l=38.5u b=0
-XRn4  gs2n v2   vss rppd w=0.5u l=38.5u b=0
-XMs2p vcs  gs2p vcs  vss sg13_lv_nmos w=0.93u l=0.4u ng=1 rfmode=1 as=0.316p ad=0.316p ps=2.54u pd=2.54u
-XMs2n vcs  gs2n vcs  vss sg13_lv_nmos w=0.93u l=0.4u ng=1 rfmode=1 as=0.316p ad=0.316p ps=2.54u pd=2.54u
-
-XCp5  outp gs3p cap_cmim w=5u l=5u
-XCn5  outn gs3n cap_cmim w=5u l=5u
-XRp5  gs3p v3   vss rppd w=0.5u l=38.5u b=0
-XRn5  gs3n v3   vss rppd w=0.5u l=38.5u b=0
-XMs3p vcs  gs3p vcs  vss sg13_lv_nmos w=0.19u l=0.4u ng=1 rfmode=1 as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
-XMs3n vcs  gs3n vcs  vss sg13_lv_nmos w=0.19u l=0.4u ng=1 rfmode=1 as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
-
-XCp6  outp gs4p cap_cmim w=5u l=5u
-XCn6  outn gs4n cap_cmim w=5u l=5u
-XRp6  gs4p v4   vss rppd w=0.5u l=38.5u b=0
-XRn6  gs4n v4   vss rppd w=0.5u l=38.5u b=0
-XMs4p vcs  gs4p vcs  vss sg13_lv_nmos w=1.18u l=0.4u ng=1 rfmode=1 as=0.401p ad=0.401p ps=3.04u pd=3.04u
-XMs4n vcs  gs4n vcs  vss sg13_lv_nmos w=1.18u l=0.4u ng=1 rfmode=1 as=0.401p ad=0.401p ps=3.04u pd=3.04u
+* the slice at vdd is the largest: it alone still moves above vctrl = 0.8 V,
+* and the slice below it is the smallest, or Kvco peaks near 0.75 V
+XCp4  outp gv4p cap_cmim w=5u l=5u
+XCn4  outn gv4n cap_cmim w=5u l=5u
+XRp4  gv4p vrt  vss rppd w=0.5u l=38.5u b=0
+XRn4  gv4n vrt  vss rppd w=0.5u l=38.5u b=0
+XMv4p vctrl gv4p vctrl vss sg13_lv_nmos w=0.75u l=0.4u ng=1 rfmode=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMv4n vctrl gv4n vctrl vss sg13_lv_nmos w=0.75u l=0.4u ng=1 rfmode=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 * fixed tank capacitance
 XCp   outp outn cap_cmim w=9.8u l=9.8u

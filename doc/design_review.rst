@@ -227,25 +227,25 @@ lists its findings. Status is that of the branch at this commit.
      - major
      - a balanced start, decisions after the logic's own wait of 60 ns a step, both devices
      - osc rows at ss, 1.26 V, −40 °C; a unit test with unequal devices
-     - in progress: the osc bench runs the logic's search as one session, each code applied on a clk100 edge and pkdet's decision read 60 ns after it (tests of the session on a stand-in ngspice); the conduction angle is still taken on one device at the calibrated code (269° at tt, 256° at fast, sign-off run of the integrated branch at commit 7f7fd8c); the osc rows at ss, 1.26 V, −40 °C are met there (5.602 / 6.560 GHz, 14.1 MHz of overlap, 1.532 V)
+     - open: the osc bench still decides at 6 ns and measures one device
    * - M4
      - ib_vco is 85 % PTAT, so tail codes 8 to 24 (1.31 : 1) cannot span 1.62 : 1; at fast code 8 already exceeds the trip, at ff, 1.26 V, 105 °C it gives 1.562 V drain to bulk, at ss cold code 24 never trips; pkdet's mismatch (about 17 mV rms) dwarfs the 4 mV margin
      - critical
      - a temperature-flat tail reference, codes spanning process with margin, a binary search from either side, pkdet sized for mismatch
      - osc rows at every corner and crossing; calibrated amplitude against its target; 20-sample run of pkdet's trip
-     - in progress: ib_vco is all vdd/4 across rppd (19.26 / 19.18 / 19.05 µA at −40 / 27 / 105 °C at tt, bias bench), the tail DAC is (32 + 2 code) ib behind a 10.6 kΩ, 5.5 pF low-pass, and the logic searches codes 1 to 31 from 16 (30 logic bench cases); the search converged at tt, fast and both crossings in the sign-off run of the integrated branch at commit 7f7fd8c (codes 16 / 9, 13 at ff, 1.14 V, 105 °C); pkdet's spread is still open (pkdet_trip_spread), and with a weak-inversion pkdet whose trip rose at cold no code tripped at ss, 1.14 V, −40 °C, so that pkdet is not taken in
+     - open: the calibration fails at ss, 1.26 V, −40 °C (tuning_low_slow_cold and the rows beside it, vco-tail-start-code)
    * - M5
      - Settled, the pair conducts 265° at tt and 247° at fast, 237° at tail code 31; the 48 µm pair needs about 0.5 V of gate swing, and a third of the tank's loss is outside the coil
      - major
      - centre tap below vdd for about 0.45 V a side, a feedback gate bias, less loss outside the coil
      - osc.conduction_deg at most 150° at every corner and crossing, as a row; oscillator_stress; start-up at every corner
-     - open: conduction 256 to 269° at the calibrated codes (review-class-c); attempt 3 (design-time, benches/classc.sp): a transformer-coupled gate drive with tankreg at 0.72 vdd gave 125 to 146° at band 32 over tt, slow and fast at 0.40 to 0.42 V a side, but 1.75 to 1.79 V of stress at band 0 and 160 to 172° at band 63 at slow (doc/notes/vco-class-c-attempt-3.md); not taken in
+     - open: conduction 251 to 343° (review-class-c); attempt 2 (regulated tap, 1.5 nH coil, feedback gate bias; design-time runs not in the design) gave 210 to 227° at the calibrated codes and 176 to 209° at code 16; the conduction row is not written yet
    * - M6
      - Each varactor slice switches near its tap less a threshold and the top tap is vdd, so Kvco falls to 20.9 MHz/V at 0.85 V at tt (66.5 % from its mean)
      - major
      - vctrl on the gates with the channels on low taps, so the transitions can sit anywhere in the window
      - kvco_flatness and the bandwidth rows at both ends of the lock range, every corner
-     - fixed by another bias than the one proposed: vctrl on the gates makes Kvco negative, so the upper three slices keep their gates on taps and take their channels from vcs, vctrl less a threshold from a source follower, and can switch up to the window's top at every corner; kvco_flatness 2.0 % at tt and 7.2 % at fast (sign-off run of the integrated branch at commit 7f7fd8c), 8.5 % at slow (design-time osc bench of the varactor change); the follower's noise and pole are not in the model (vco-varactor-cost)
+     - open (kvco_flatness)
    * - M7
      - obuf gives 170 to 240 mV at slow against 300 mV (a three-high stack in triode at 1.14 V, a 69 ps output pole); park pulses of 66 ps at tt and 32 ps at slow against 140 ps; its bench drives ±0.1 V where divq gives ±0.2 V
      - major
@@ -257,7 +257,7 @@ lists its findings. Status is that of the branch at this commit.
      - critical
      - keep the transconductor biased and steer its output; a wincmp offset well inside the window; the larger amplitude of M5
      - the wincmp bench with 20 mismatch samples at the loop's holding error (missed_settled 0); the pump's held offset per corner
-     - open (pump-track-offset, wincmp-mismatch-row): a steered pump with held gates and a DC path for them held the loop at +1.72 / −2.46 / −0.16 mV (design-time), but the settling run then took 1037 ns at tt (sign-off run of the integrated branch at commit 7f7fd8c) and 1067 ns at slow (design-time), over 1000 ns; it is kept in benches/pump_steered.spice and not taken in
+     - open (pump-track-offset, wincmp-mismatch-row): a steered pump with a dump follower and a wincmp for the 0.42 V tank were built and run at design time (holding error -0.6 / -3.9 / -2.6 mV at tt / slow / fast; 8 of 20 wincmp mismatch samples missed at tt) and not in the design: the held gates leave the oscillator decks without an operating point at fast, and the tank is not yet at 0.42 V
    * - M9
      - A 150 ns reference dropout during mode A's search lets a trial count 78 instead of about 63, the search runs away and the part stays in band failure
      - major
@@ -322,25 +322,25 @@ finding changed the plan again.
      - critical
      - tankreg, a regulated tap near 0.9 V that does not move with the tail code
      - the osc bench prints the drain's minimum against the tail node at slow; conduction and calibration rows at slow
-     - open: tankreg is built (circuits/tankreg.spice, 0.72 vdd, 8 / 15 / 6 mV from 0.5 to 2.5 mA at tt / slow / fast, design-time) and not in the design
+     - open: tankreg is not built
    * - P2
      - With no tail current the tap charges to vdd; on leaving standby the envelope grows in 2 to 3 ns while an RC-fed tap needs about 9 ns to fall, so the drains can reach 1.73 V
      - critical
      - tankreg stays on in standby
      - stress in transients from enable and from standby exit
-     - open: tankreg stays on in standby as built; the class-C candidate's start from standby reached 1.543 V on its core and 1.601 V on a varactor node at fast (design-time, benches/classc_start.sp); not in the design
+     - open: tankreg is not built
    * - P3
      - At 0.45 V a side the swing averages the C–V over ±A, so slices spread over the lock range alone give 0.64 of the centre's gain at its ends
      - major
      - spread the transitions over the lock range widened by the swing; Kvco reported at the calibrated amplitude
      - kvco_flatness and the bandwidth rows at both ends, every corner
-     - met on this tank, as M6: slices spread over the lock range widened by the measured drift, Kvco measured at the calibrated amplitude, kvco_flatness within 20 % at every corner
+     - open (kvco_flatness)
    * - P4
      - A steered pump shares charge onto vctrl: 20 fF of dump node 90 mV from vctrl holds the loop outside wincmp's window, and a dump at vmid is up to 0.3 V off at the lock range's ends, so settled never rises
      - critical
      - the dump node held at vctrl by a unity follower within 20 mV
      - lock rows and settled at both ends of the lock range
-     - open: the steered pump's dump follower holds the dump within +4.4 / −3.5 mV of vctrl from 0.5 to 0.7 V at tt (design-time), but the steered pump is not taken in (M8)
+     - open: the steered pump with its dump follower (8 to 16 mV from vctrl over the window at zero input, pump bench, design-time run) is built and not in the design, as M8
    * - P5
      - A phase step's response needs 90 to 250 ns on the whole deck; the settling run with the 6.4 GHz step may take 30 to 60 minutes a corner; 50 ns hold five cnt edges on harmonic 31, 32 or 33 alike
      - major

@@ -6,7 +6,7 @@
 `timescale 1ns/1ps
 
 module model_checks #(
-  parameter int TAIL_START = 16,
+  parameter int TAIL_START = 8,
   parameter int SETTLED_SAMPLES = 16   // reference cycles inside the window
 ) (
   input  logic       rst_n,

@@ -26,8 +26,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import calrule  # noqa: E402
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BOLTZMANN = 1.380649e-23
 
@@ -76,7 +74,7 @@ TANK_GROUPS = {
     "loads": ["xsampler.", "xpkdet.", "xdivq.", "xpump.", "xwincmp.", "xlpf."],
     "tank": ["xvco."],
 }
-TAIL_GROUPS = {"tail": ["xvco.xmt", "xvco.xms", "xvco.xmd", "xvco.xmoff", "xvco.xrlp", "xvco.xmofg"], "bias": ["xbias."]}
+TAIL_GROUPS = {"tail": ["xvco.xmt", "xvco.xms", "xvco.xmd", "xvco.xmoff"], "bias": ["xbias."]}
 PUMP_GROUPS = {"pump": ["xpump."], "bias": ["xbias."]}
 NOT_INCLUDED = ["reference path (refbuf edge noise)", "dividers and output buffer",
                 "tail noise near twice the carrier"]
@@ -115,8 +113,8 @@ def read_parameters(path, defaults=None):
 
 
 def codes(params, target):
-    """Band code for the target frequency at vmid, the tail code the calibration's search returns, and
-    a note when no code reaches lvl or the code passes the stress row's safe code."""
+    """Band code for the target frequency at vmid, the tail code the calibration stops at, and
+    a note when that code does not reach lvl or passes the stress row's safe code."""
     return (band_for(params, target),) + tail_for(params)
 
 
@@ -130,14 +128,11 @@ def band_for(params, target):
 def tail_for(params):
     if params["amp_v_per_code"] <= 0:
         raise BudgetError("amp_v_per_code must be positive")
+    needed = math.ceil((params["lvl_v"] - params["amp_code0_v"]) / params["amp_v_per_code"] - 1e-9)
+    tail = min(max(int(params["tail_start"]), needed), 31)
     note = ""
-    try:
-        tail = calrule.sar_tail_from_amplitude(
-            lambda code: params["amp_code0_v"] + params["amp_v_per_code"] * code, params["lvl_v"])
-    except calrule.CalibrationFailure:
+    if needed > 31:
         # the model bench measures the loop's gains at the top code too
-        needed = math.ceil((params["lvl_v"] - params["amp_code0_v"]) / params["amp_v_per_code"] - 1e-9)
-        tail = 31
         note = f"the calibration needs tail code {needed} to reach lvl; the budget runs at 31"
     if tail > params["tail_max_safe"]:
         note = (note + "; " if note else "") + \

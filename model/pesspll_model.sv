@@ -27,8 +27,8 @@ module pesspll_model (
   input  real        iq_dither_ps
 );
 
-  localparam int TAIL_START = 16;
-  localparam int TAIL_MAX   = 31;
+  localparam int TAIL_START = 8;
+  localparam int TAIL_MAX   = 24;
 
   logic       ref200, clk100, cnt, cmp, settled, sgn_i, sgn_q;
   logic [5:0] band;

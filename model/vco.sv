@@ -2,12 +2,9 @@
 // vco.sv  class-C oscillator: phase, frequency and amplitude
 // ----------------------------------------------------------------------------
 // f = (f0 + band lsb + kvco (dv + curv dv^2 / 2)) (1 + drift (T - temp_c))
-// with dv = vctrl - vmid. The tail current is a base plus an LSB a code, and
-// the amplitude is proportional to the current above the start-up limit:
-// A = amp0 + tail amp_per_code, and a code where that is not positive does
-// not start. The tail code does not pull the frequency in this model. Phase
-// is in VCO cycles and advances in steps of STEP_NS; others extrapolate it
-// with freq_ghz.
+// with dv = vctrl - vmid; A = amp0 + tail amp_per_code once started. The tail
+// code does not pull the frequency in this model. Phase is in VCO cycles and
+// advances in steps of STEP_NS; others extrapolate it with freq_ghz.
 
 `timescale 1ns/1ps
 

@@ -5,8 +5,8 @@
 `timescale 1ns/1ps
 
 module pesspll_ctrl #(
-  parameter int TAIL_START = 16,
-  parameter int TAIL_MAX   = 31
+  parameter int TAIL_START = 8,
+  parameter int TAIL_MAX   = 24
 ) (
   // reference, reset, register port
   input  logic       ref200,

@@ -5,11 +5,10 @@
 `timescale 1ns/1ps
 
 module pesspll_sequencer #(
-  parameter int TAIL_START   = 16,  // start-up and parked code: stress-safe at every corner
-  parameter int TAIL_MAX     = 31,  // highest code the search may return; none reading high is a failure
+  parameter int TAIL_START   = 8,   // start-up tail code
+  parameter int TAIL_MAX     = 24,  // highest code the stress row allows
   parameter int WAIT_START   = 30,  // 0.3 us: the tank settles 0.2 us after en at worst
-  parameter int CAL_SETTLE   = 6,   // tail step to pkdet's deciding edge: the tank settles in 60 ns
-  parameter int CMP_SYNC     = 2,   // cmp's synchroniser, in cycles
+  parameter int CAL_SETTLE   = 6,   // tail step to a settled cmp
   parameter int BAND_SETTLE  = 4,   // band step to settled counts and signs
   parameter int PRESET_WAIT  = 5,   // four preset time constants
   parameter int PARK_WAIT    = 4,   // obuf retimes park within a divq cycle
@@ -101,9 +100,6 @@ module pesspll_sequencer #(
   logic signed [6:0] rot_a, rot_b;  // held with each mode's codes
   logic signed [6:0] rot_held;
   logic [7:0]        first_width;
-  logic [2:0]        cal_bit;       // tail bit under trial
-  logic [4:0]        cal_code;      // highest code read low so far
-  logic              recheck_search;
 
   // measurement decoded
   logic signed [8:0] count_error;
@@ -119,9 +115,6 @@ module pesspll_sequencer #(
   logic [5:0]        band_held;
   logic [4:0]        tail_held;
   logic [1:0]        lol_count_next;
-  logic [4:0]        cal_low;
-  logic              cal_last, cal_failed;
-  logic [4:0]        cal_result, recheck_tail;
 
   assign count_error    = $signed({1'b0, window_count}) - (search_mode ? 9'sd62 : 9'sd64);
   assign count_near     = count_error >= -9'sd1 && count_error <= 9'sd1;
@@ -151,14 +144,6 @@ module pesspll_sequencer #(
   assign rot_held       = mode ? rot_b : rot_a;
   assign lol_count_next = {lol_count[0], ~lol_count[1]};
 
-  // tail search: a trial that reads cmp low keeps its bit, and the result
-  // is one above the highest code read low, the lowest code read high
-  assign cal_low        = cmp ? cal_code : tail;
-  assign cal_last       = cal_bit == 3'd0;
-  assign cal_failed     = cal_low >= 5'(TAIL_MAX);
-  assign cal_result     = cal_low + 5'd1;
-  assign recheck_tail   = recheck_search ? cal_result : tail;
-
   // A trial whose window lost or gained reference edges is measured again,
   // at most three times in a row
   assign repeat_trial   = (window_disturbed || trial_disturbed || ref_disturbed) && trial_repeats != 2'd3;
@@ -174,24 +159,6 @@ module pesspll_sequencer #(
     band          <= 6'd32;
     wait_count    <= 8'(BAND_SETTLE);
     state         <= SEARCH_SET;
-  endtask
-
-  // A binary search of tail, MSB first from code 16, which is also the
-  // start-up code. Each trial is read from pkdet's decision on the
-  // CAL_SETTLE-th clock after the code, which reaches the sequencer CMP_SYNC
-  // cycles later.
-  task automatic begin_cal;
-    cal_bit    <= 3'd4;
-    cal_code   <= '0;
-    tail       <= 5'b10000;
-    wait_count <= 8'(CAL_SETTLE + CMP_SYNC);
-  endtask
-
-  task automatic next_trial;
-    cal_bit    <= cal_bit - 3'd1;
-    cal_code   <= cal_low;
-    tail       <= cal_low | (5'd1 << (cal_bit - 3'd1));
-    wait_count <= 8'(CAL_SETTLE + CMP_SYNC);
   endtask
 
   // search_mode doubles as the lock mode outside the search
@@ -223,9 +190,6 @@ module pesspll_sequencer #(
       search_rot      <= '0;
       rot_a           <= '0;
       rot_b           <= '0;
-      cal_bit         <= '0;
-      cal_code        <= '0;
-      recheck_search  <= 1'b0;
       restart         <= 1'b0;
       band            <= 6'd32;
       tail            <= 5'(TAIL_START);
@@ -286,23 +250,25 @@ module pesspll_sequencer #(
             end else begin
               state      <= CAL;
               band       <= 6'd32;
+              tail       <= 5'(TAIL_START);
+              wait_count <= 8'(CAL_SETTLE);
               cal_fail   <= 1'b0;
               band_fail  <= 1'b0;
-              begin_cal();
             end
           end
 
-          // tail searched at band 32 for the band search
+          // tail counts up until the amplitude passes lvl
           CAL: if (wait_count == 0) begin
-            if (!cal_last) next_trial();
-            else if (cal_failed) begin
-              state    <= FAIL;
-              cal_fail <= 1'b1;
-            end else begin
-              tail           <= cal_result;
+            if (cmp) begin
               search_mode    <= other_first ? ~mode : mode;
               search_retried <= 1'b0;
               begin_search();
+            end else if (tail >= 5'(TAIL_MAX)) begin
+              state    <= FAIL;
+              cal_fail <= 1'b1;
+            end else begin
+              tail       <= tail + 5'd1;
+              wait_count <= 8'(CAL_SETTLE);
             end
           end
 
@@ -363,32 +329,21 @@ module pesspll_sequencer #(
               state     <= FAIL;
               band_fail <= 1'b1;
             end else begin
-              state          <= RECHECK;
-              recheck_search <= 1'b0;
-              wait_count     <= 8'(CAL_SETTLE + CMP_SYNC);
+              state      <= RECHECK;
+              wait_count <= 8'(CAL_SETTLE);
             end
           end
 
-          // amplitude at the found code; a tail short there is searched
-          // again at that band by the same rule
+          // amplitude at the found code
           RECHECK: if (wait_count == 0) begin
-            if (!recheck_search && !cmp) begin
-              recheck_search <= 1'b1;
-              begin_cal();
-            end else if (recheck_search && !cal_last) begin
-              next_trial();
-            end else if (recheck_search && cal_failed) begin
-              state    <= FAIL;
-              cal_fail <= 1'b1;
-            end else begin
-              tail <= recheck_tail;
+            if (cmp) begin
               if (search_mode) begin
                 band_b <= band;
-                tail_b <= recheck_tail;
+                tail_b <= tail;
                 rot_b  <= search_rot;
               end else begin
                 band_a <= band;
-                tail_a <= recheck_tail;
+                tail_a <= tail;
                 rot_a  <= search_rot;
               end
               valid[search_mode] <= 1'b1;
@@ -400,6 +355,12 @@ module pesspll_sequencer #(
                 state      <= PRESET;
                 wait_count <= 8'(PRESET_WAIT);
               end
+            end else if (tail >= 5'(TAIL_MAX)) begin
+              state    <= FAIL;
+              cal_fail <= 1'b1;
+            end else begin
+              tail       <= tail + 5'd1;
+              wait_count <= 8'(CAL_SETTLE);
             end
           end
 
@@ -528,18 +489,20 @@ module pesspll_sequencer #(
                 end else begin
                   state      <= CAL;
                   band       <= 6'd32;
+                  tail       <= 5'(TAIL_START);
                   preset     <= 1'b1;
                   en_pump    <= 1'b0;
-                  begin_cal();
+                  wait_count <= 8'(CAL_SETTLE);
                 end
               end
               default: begin
                 mode       <= mode_req;
                 state      <= CAL;
                 band       <= 6'd32;
+                tail       <= 5'(TAIL_START);
                 preset     <= 1'b1;
                 en_pump    <= 1'b0;
-                begin_cal();
+                wait_count <= 8'(CAL_SETTLE);
               end
             endcase
           end
@@ -571,8 +534,9 @@ module pesspll_sequencer #(
               end else begin
                 state      <= CAL;
                 band       <= 6'd32;
+                tail       <= 5'(TAIL_START);
                 preset     <= 1'b1;
-                begin_cal();
+                wait_count <= 8'(CAL_SETTLE);
               end
             end
           end

@@ -10,7 +10,7 @@ module logic_tb;
   localparam real PCLK_HALF_NS = 10.0;
 
   // register map
-  localparam logic [3:0] CTRL = 4'h0, STATUS = 4'h1, BAND_A = 4'h3, TAIL_A = 4'h4, BAND_B = 4'h5, TAIL_B = 4'h6;
+  localparam logic [3:0] CTRL = 4'h0, STATUS = 4'h1, BAND_A = 4'h3, BAND_B = 4'h5;
   localparam logic [7:0] RUN_A = 8'h0c, RUN_B = 8'h0d, STANDBY_A = 8'h0e;
   localparam int STATUS_LOCK = 0, STATUS_LOL = 1, STATUS_CAL_FAIL = 2, STATUS_BAND_FAIL = 3,
                  STATUS_REF_LOST = 4;
@@ -34,41 +34,6 @@ module logic_tb;
   always #(PCLK_HALF_NS) pclk = ~pclk;
 
   always @(dut.sgn_i or dut.sgn_q) sign_changes++;
-
-  // ---- tail calibration reads ----
-  // Each cmp read of the sequencer's searches and re-checks is logged as the
-  // code and h or l. wrong_reads counts reads that differ from the noiseless
-  // amplitude at the code. A read takes pkdet's decision from three clocks
-  // before it (pkdet's own flop and the synchroniser's two), and that
-  // decision must come six clocks (60 ns) or more after the code was applied.
-  string trial_text = "";
-  int    wrong_reads = 0, early_reads = 0;
-  real   tail_time = 0.0, clock_ns;
-
-  assign clock_ns = 2000.0 / dut.model_params.fref_mhz;
-
-  always @(dut.tail) tail_time = $realtime;
-
-  always @(posedge dut.clk100)
-    if (rst_n === 1'b1 && dut.u_ctrl.u_sequencer.wait_count == 0
-        && (dut.u_ctrl.u_sequencer.state == 1 || dut.u_ctrl.u_sequencer.state == 5)) begin
-      if (trial_text.len() != 0) trial_text = {trial_text, " "};
-      trial_text = $sformatf("%s%0d%s", trial_text, dut.tail, dut.u_ctrl.u_sequencer.cmp ? "h" : "l");
-      if (dut.u_ctrl.u_sequencer.cmp
-          != (dut.model_params.amp_code0_v + dut.model_params.amp_v_per_code * dut.tail > dut.model_params.lvl_v))
-        wrong_reads++;
-      if ($realtime - 3.0 * clock_ns - tail_time < 6.0 * clock_ns - 0.1) early_reads++;
-    end
-
-  // pkdet's comparator with an input noise uniform within cmp_noise_v either
-  // way, forced onto cmp by the noisy case
-  real  cmp_noise_v = 0.0;
-  int   noise_seed = 11;
-  logic noisy_cmp = 1'b0;
-
-  always @(posedge dut.clk100)
-    noisy_cmp <= #0.2 dut.u_pkdet.peak + cmp_noise_v * $dist_uniform(noise_seed, -1000, 1000) / 1000.0
-                      > dut.model_params.lvl_v;
 
   // ---- register port ----
   task automatic apb_write(input logic [3:0] address, input logic [7:0] data);
@@ -118,16 +83,12 @@ module logic_tb;
     #200.0;
     #(100.0 - ($realtime - 100.0 * $floor($realtime / 100.0)));   // same clock phases every case
     assert_base   = dut.u_checks.failures;
-    trial_text    = "";
-    wrong_reads   = 0;
-    early_reads   = 0;
   endtask
 
   task automatic end_case(input string details);
     int new_asserts;
     new_asserts = dut.u_checks.failures - assert_base;
     if (new_asserts != 0) error($sformatf("%0d model assertions failed", new_asserts));
-    if (early_reads != 0) error($sformatf("%0d cmp reads from a decision under six clocks after the code", early_reads));
     cases++;
     if (case_errors != 0) failures++;
     $display("case %-24s %s  %s", case_name, case_errors == 0 ? "PASS" : "FAIL", details);
@@ -215,7 +176,7 @@ module logic_tb;
     check(us < 0.0, "locked without a band");
     apb_read(STATUS, status);
     check(status[STATUS_BAND_FAIL] && !status[STATUS_CAL_FAIL], $sformatf("status %b: band failure expected", status));
-    check(dut.park && !dut.en_pump && dut.preset && dut.tail == 5'd16, "codes not parked");
+    check(dut.park && !dut.en_pump && dut.preset && dut.tail == 5'd8, "codes not parked");
     end_case("");
   endtask
 
@@ -223,97 +184,14 @@ module logic_tb;
     real us;
     logic [7:0] status;
     begin_case("calibration_fails");
-    dut.model_params.set("amp_code0_v", 0.05);      // 0.1275 V at the top code, below lvl
-    dut.model_params.set("amp_v_per_code", 0.0025);
+    dut.model_params.set("amp_code0_v", 0.05);      // 0.122 V at the top code, below lvl
+    dut.model_params.set("amp_v_per_code", 0.003);
     cold_start(0, us);
     check(us < 0.0, "locked without amplitude");
     apb_read(STATUS, status);
     check(status[STATUS_CAL_FAIL], $sformatf("status %b: calibration failure expected", status));
-    check(dut.park && !dut.en_pump && dut.tail == 5'd16, "codes not parked");
+    check(dut.park && !dut.en_pump && dut.tail == 5'd8, "codes not parked");
     end_case("");
-  endtask
-
-  // The tail search on an amplitude set against the code: its reads (the
-  // search at band 32, then the re-checks of mode B and mode A at their
-  // bands), both modes' codes, and lock
-  task automatic case_tail(input string name, input real code0_v, input real per_code_v, input string reads,
-                           input int expected);
-    real us;
-    logic [7:0] status, tail_a, tail_b;
-    begin_case(name);
-    dut.model_params.set("amp_code0_v", code0_v);
-    dut.model_params.set("amp_v_per_code", per_code_v);
-    cold_start(0, us);
-    check(us > 0.0, "no lock");
-    check(trial_text == reads, $sformatf("reads %s, %s expected", trial_text, reads));
-    apb_read(TAIL_A, tail_a);
-    apb_read(TAIL_B, tail_b);
-    check(tail_a == expected && tail_b == expected, $sformatf("tail codes %0d and %0d, %0d expected", tail_a, tail_b, expected));
-    apb_read(STATUS, status);
-    check(!status[STATUS_CAL_FAIL] && status[6:5] == 2'b11, $sformatf("status %b: both modes valid expected", status));
-    end_case($sformatf("tail %0d, lock after %0.2f us", tail_a, us));
-  endtask
-
-  // code 31 reads 2 mV short: the failure, with the codes parked
-  task automatic case_tail_short_at_top;
-    real us;
-    logic [7:0] status;
-    begin_case("calibration_short_at_top");
-    dut.model_params.set("amp_code0_v", 0.004);     // 0.128 V at code 31
-    dut.model_params.set("amp_v_per_code", 0.004);
-    cold_start(0, us);
-    check(us < 0.0, "locked without amplitude");
-    check(trial_text == "16l 24l 28l 30l 31l", $sformatf("reads %s, 16l 24l 28l 30l 31l expected", trial_text));
-    apb_read(STATUS, status);
-    check(status[STATUS_CAL_FAIL] && !status[STATUS_BAND_FAIL] && status[6:5] == 2'b00,
-          $sformatf("status %b: calibration failure, no mode valid expected", status));
-    check(dut.park && !dut.en_pump && dut.preset && dut.tail == 5'd16, "codes not parked");
-    end_case("");
-  endtask
-
-  // pkdet trips between codes 20 and 21, with a comparator noise of 1.2
-  // codes either way: a wrong read can move a result by one code at most
-  task automatic case_tail_noisy;
-    real us;
-    logic [7:0] status, tail_a, tail_b;
-    begin_case("calibration_noisy_cmp");
-    dut.model_params.set("amp_code0_v", -0.075);    // 0.125 V at code 20, 0.135 V at 21
-    dut.model_params.set("amp_v_per_code", 0.010);
-    cmp_noise_v = 0.012;
-    force dut.u_ctrl.cmp = noisy_cmp;
-    cold_start(0, us);
-    release dut.u_ctrl.cmp;
-    cmp_noise_v = 0.0;
-    check(us > 0.0, "no lock");
-    check(wrong_reads > 0, $sformatf("no read flipped by the noise: reads %s", trial_text));
-    apb_read(TAIL_A, tail_a);
-    apb_read(TAIL_B, tail_b);
-    check(tail_a >= 20 && tail_a <= 22 && tail_b >= 20 && tail_b <= 22,
-          $sformatf("tail codes %0d and %0d, 20 to 22 expected (reads %s)", tail_a, tail_b, trial_text));
-    apb_read(STATUS, status);
-    check(!status[STATUS_CAL_FAIL] && status[6:5] == 2'b11, $sformatf("status %b: both modes valid expected", status));
-    end_case($sformatf("reads %s, %0d flipped; tails %0d and %0d", trial_text, wrong_reads, tail_a, tail_b));
-  endtask
-
-  // the amplitude falls by 5 codes once the search at band 32 is done, as at
-  // a band where the tank is weaker: the re-check reads the held code 12 low
-  // and searches again there
-  task automatic case_recheck_short;
-    real us;
-    logic [7:0] tail_a, tail_b;
-    string reads;
-    begin_case("recheck_searches_again");
-    rst_n = 1'b1;
-    wait (dut.u_ctrl.u_sequencer.state == 2);
-    dut.model_params.set("amp_code0_v", -0.038);    // trips at 17 from here
-    wait_lock(20.0, us);
-    reads = "16h 8l 12h 10l 11l 12l 16l 24h 20h 18h 17h 17h";
-    check(us > 0.0, "no lock");
-    check(trial_text == reads, $sformatf("reads %s, %s expected", trial_text, reads));
-    apb_read(TAIL_A, tail_a);
-    apb_read(TAIL_B, tail_b);
-    check(tail_a == 17 && tail_b == 17, $sformatf("tail codes %0d and %0d, 17 expected", tail_a, tail_b));
-    end_case($sformatf("tail 12 at band 32, then 17; lock %0.2f us after the first band trial", us));
   endtask
 
   task automatic case_standby;
@@ -804,12 +682,6 @@ module logic_tb;
     case_cold(1);
     case_no_band();
     case_cal_fail();
-    case_tail("calibration_trips_at_1", 0.125, 0.010, "16h 8h 4h 2h 1h 1h 1h", 1);
-    case_tail("calibration_trips_at_16", -0.025, 0.010, "16h 8l 12l 14l 15l 16h 16h", 16);
-    case_tail("calibration_trips_at_31", 0.008, 0.004, "16l 24l 28l 30l 31h 31h 31h", 31);
-    case_tail_short_at_top();
-    case_tail_noisy();
-    case_recheck_short();
     case_standby();
     case_mode(1);
     case_mode(0);

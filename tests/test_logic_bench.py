@@ -110,8 +110,8 @@ def test_assertions_fail_the_run(scenarios):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     # the start code differs, and the start code itself is above the limit
     assert int(figures["assert_failures"]) >= 2
-    assert "tail code 16 above tail_max_safe" in result.stdout
-    assert "starts the tail at 16, the parameters at 6" in result.stdout
+    assert "tail code 8 above tail_max_safe" in result.stdout
+    assert "starts the tail at 8, the parameters at 6" in result.stdout
 
 
 def test_slow_start_fails_the_run(scenarios):

@@ -91,107 +91,25 @@ def test_sure_side_runs_only_the_codes_near_the_target():
 # ----------------------------------------------------------------------------
 # Tail code by the calibration's rule
 # ----------------------------------------------------------------------------
-def line(code0, per_code):
-    return lambda code: code0 + per_code * code
-
-
 @pytest.mark.parametrize("amplitudes", [{8: 0.16, 16: 0.24}, {16: 0.24, 8: 0.16}])
-def test_calibrated_tail_is_the_lowest_code_over_the_trip(amplitudes):
-    # 10 mV a code from 0.08 V at code 0: 0.205 V is first reached at code 13, 0.195 V at 12
-    assert loop.blocks.calibrated_tail(amplitudes, 0.205) == 13
-    assert loop.blocks.calibrated_tail(amplitudes, 0.195) == 12
+def test_calibrated_tail_is_the_first_code_over_the_trip(amplitudes):
+    # 10 mV a code from 0.08 V at code 0: 0.205 V needs code 12.5, so 13; 0.20 V is code 12 exactly
+    assert loop.calibrated_tail(amplitudes, 0.205) == 13
+    assert loop.calibrated_tail(amplitudes, 0.20) == 12
 
 
-def test_calibrated_tail_runs_below_the_start_up_code():
-    # the search converges from above: 0.085 V is reached at code 1, well under 16
-    assert loop.blocks.calibrated_tail({8: 0.16, 16: 0.24}, 0.085) == 1
-    assert loop.blocks.calibrated_tail({8: 0.16, 16: 0.24}, 0.05) == 1
-
-
-def test_calibrated_tail_above_the_probes_up_to_the_top():
-    assert loop.blocks.calibrated_tail({16: 0.24, 24: 0.32}, 0.385) == 31
-    assert loop.blocks.calibrated_tail({16: 0.24, 24: 0.32}, 0.375) == 30
+def test_calibrated_tail_starts_at_the_start_up_code():
+    assert loop.calibrated_tail({8: 0.16, 16: 0.24}, 0.05) == loop.TAIL_START
 
 
 @pytest.mark.parametrize("amplitudes, trip, message", [
     ({8: 0.24, 16: 0.16}, 0.2, "does not grow"),
     ({8: 0.16, 16: 0.16}, 0.2, "does not grow"),
-    ({8: 0.16, 16: 0.24}, 0.395, "calibration's failure"),
-    ({16: 0.24}, 0.2, "two amplitude runs"),
+    ({8: 0.16, 16: 0.24}, 0.5, "calibration's failure"),
 ])
 def test_calibrated_tail_failures(amplitudes, trip, message):
     with pytest.raises(ValueError, match=message):
-        loop.blocks.calibrated_tail(amplitudes, trip)
-
-
-@pytest.mark.parametrize("trip, other, expected", [(0.195, 8, 12), (0.205, 8, 13), (0.255, 24, 18), (0.305, 24, 23)])
-def test_tail_by_search_runs_16_then_the_side_of_the_trip(trip, other, expected):
-    asked = []
-
-    def amplitude_at(code):
-        asked.append(code)
-        return line(0.08, 0.01)(code)
-    tail, amplitudes = loop.blocks.tail_by_search(amplitude_at, trip)
-    assert asked == [16, other]
-    assert sorted(amplitudes) == sorted([16, other])
-    assert tail == expected
-
-
-@pytest.mark.parametrize("code, expected", [(12, 6.3965e9), (1, 6.3855e9), (20, 6.4045e9)])
-def test_frequency_at_a_code_inside_and_outside_the_runs(code, expected):
-    # 1 MHz a code from 6.392 GHz at code 8; extended past both runs, in either order
-    assert loop.blocks.frequency_at(code, {8: 6.3925e9, 16: 6.4005e9}) == pytest.approx(expected, abs=1)
-    assert loop.blocks.frequency_at(code, {16: 6.4005e9, 8: 6.3925e9}) == pytest.approx(expected, abs=1)
-
-
-def test_tail_by_search_failure_names_the_calibration():
-    with pytest.raises(ValueError, match="calibration's failure"):
-        loop.blocks.tail_by_search(line(0.08, 0.001), 0.2)
-
-
-def fake_tank(weak_band, weaker_by):
-    """tank_run for codes_and_fit: a bank of 20 MHz a code at 6.4 GHz on code 40 (70 MHz/V), and an
-    amplitude of 0.08 V + 10 mV a tail code, weaker_by lower at weak_band. Every run is logged."""
-    asked = []
-
-    def run(setup, band, tail, vctrl, made=()):
-        asked.append((band, tail, round(vctrl, 4)))
-        amplitude = 0.08 + 0.01 * tail - (weaker_by if band == weak_band else 0.0)
-        frequency = FVCO + 20e6 * (40 - band) + 70e6 * (vctrl - 0.61)
-        return {"band": band, "tail": tail, "vctrl": vctrl, "frequency": frequency, "amplitude": amplitude,
-                "common": 1.1, "samples": np.array([3.9e-9])}
-    return run, asked
-
-
-OSC = {"f_code0": FVCO + 800e6, "f_code63": FVCO - 460e6, "lsb": -20e6}
-
-
-def test_codes_and_fit_keeps_the_tail_that_trips_at_the_found_band(monkeypatch):
-    run, asked = fake_tank(weak_band=None, weaker_by=0.0)
-    monkeypatch.setattr(loop, "tank_run", run)
-    codes = loop.codes_and_fit({}, 0.61, 0.195, OSC)
-    assert codes["band"] == 40 and codes["tail"] == 12
-    # 16 trips at band 32, so the second amplitude run is at 8; the band search and the fit run at 12
-    assert asked[:2] == [(32, 16, 0.61), (32, 8, 0.61)]
-    assert {tail for _, tail, _ in asked[2:]} == {12}
-
-
-def test_codes_and_fit_searches_again_where_the_found_band_is_short(monkeypatch):
-    # 20 mV weaker at band 40: code 12 reads 0.18 V there, and 0.195 V needs code 14
-    run, asked = fake_tank(weak_band=40, weaker_by=0.02)
-    monkeypatch.setattr(loop, "tank_run", run)
-    codes = loop.codes_and_fit({}, 0.61, 0.195, OSC)
-    assert codes["band"] == 40 and codes["tail"] == 14
-    assert codes["middle"]["amplitude"] == pytest.approx(0.20)
-    assert [tail for band, tail, vctrl in asked if band == 40 and vctrl == 0.61] == [12, 16, 8, 14]
-    assert all(run["tail"] == 14 for run in codes["runs"])
-
-
-def test_codes_and_fit_fails_when_the_found_band_has_no_tripping_code(monkeypatch):
-    run, _ = fake_tank(weak_band=40, weaker_by=0.2)
-    monkeypatch.setattr(loop, "tank_run", run)
-    with pytest.raises(RuntimeError, match="band 40: re-check: .*calibration's failure"):
-        loop.codes_and_fit({}, 0.61, 0.195, OSC)
+        loop.calibrated_tail(amplitudes, trip)
 
 
 # ----------------------------------------------------------------------------

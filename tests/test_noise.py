@@ -229,16 +229,6 @@ def test_calibration_short_of_lvl_runs_at_the_top_code_and_says_so():
     assert tail == 24 and "lvl" not in note and "safe 20" in note
 
 
-def test_calibration_below_the_start_up_code():
-    # 25 mV under lvl at code 0, 10 mV a code: lvl is first reached at code 3, under the start-up code 16
-    params = noise.read_parameters(CASES / "noise_params_tt.txt")
-    lvl = params["lvl_v"]
-    band, tail, note = noise.codes(dict(params, amp_code0_v=lvl - 0.025, amp_v_per_code=0.010), 6.4e9)
-    assert tail == 3 and note == ""
-    band, tail, note = noise.codes(dict(params, amp_code0_v=lvl + 0.01, amp_v_per_code=0.010), 6.4e9)
-    assert tail == 1 and note == ""
-
-
 def test_band_out_of_reach_fails():
     params = noise.read_parameters(CASES / "noise_params_tt.txt")
     with pytest.raises(noise.BudgetError):

@@ -12,8 +12,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
-import calrule  # noqa: E402
-import osc  # noqa: E402
 import oscmeas  # noqa: E402
 
 VDD = 1.2
@@ -211,47 +209,54 @@ def test_slopes_and_spread():
         oscmeas.slopes([0.5, 0.3], [6.3e9, 6.31e9])
 
 
-def test_trial_reads_in_order():
-    log = ("Circuit: osc\nosc.trial 16 1.2\ncread = 1.2\nosc.trial 8 0.001\nosc.trial 12 1.19\n"
-           "osc.trial 10 0.0\nosc.trial 11 1.2e+00\n")
-    made = oscmeas.trial_reads(log, 1.2, 5)
-    assert made == [(16, True), (8, False), (12, True), (10, False), (11, True)]
-    # the search's result on these reads is 11 (calrule)
-    reads = dict(made)
-    assert calrule.sar_tail(lambda code: reads[code]) == 11
-
-
-def test_trial_reads_fails_undecided_short_or_garbled():
-    with pytest.raises(ValueError, match="undecided"):
-        oscmeas.trial_reads("osc.trial 16 0.6\n" * 5, 1.2, 5)
-    with pytest.raises(ValueError, match="4 trials"):
-        oscmeas.trial_reads("osc.trial 16 1.2\n" * 4, 1.2, 5)
+def test_calibration_counts_up_from_the_start_code():
+    trips = {0: False, 1: False, 2: True, 3: True}
+    assert oscmeas.calibrated_code(trips, 0) == 2
+    assert oscmeas.calibrated_code(trips, 3) == 3
     with pytest.raises(ValueError):
-        oscmeas.trial_reads("osc.trial 16 1.2\n" * 4 + "osc.trial x 1.2\n", 1.2, 5)
-    with pytest.raises(ValueError, match="outside"):
-        oscmeas.trial_reads("osc.trial 32 1.2\n" * 5, 1.2, 5)
-
-
-def test_window_keeps_the_span():
-    t = np.arange(0, 100e-9, 1e-9)
-    columns = {"time": t, "v(x)": t * 1e9}
-    inside = oscmeas.window(columns, 40, 60)
-    assert inside["v(x)"][0] == pytest.approx(40) and inside["v(x)"][-1] == pytest.approx(60)
-    assert len(inside["time"]) == 21
+        oscmeas.calibrated_code({0: False, 1: False}, 0)
+    # a code skipped by the count is never assumed
     with pytest.raises(ValueError):
-        oscmeas.window(columns, 200, 300)
+        oscmeas.calibrated_code({0: False, 2: True}, 0)
 
 
-def test_search_reads_each_code_after_the_logic_wait():
-    # CAL_SETTLE clk100 cycles (60 ns) from a code to pkdet's deciding edge,
-    # and one cycle more to the next code
-    assert osc.CAL_SETTLE_NS == pytest.approx(60)
-    assert osc.TRIAL_NS == pytest.approx(70)
-    assert osc.trial_start_ns(2) == pytest.approx(140)
-    assert osc.search_ns() == pytest.approx(4 * 70 + 62.5)
-    control = osc.search_control({"vdd": 1.2}, "v(cmp)")
-    assert "foreach bitv 16 8 4 2 1" in control
-    assert "tread = tend - 8e-09" in control
+@pytest.mark.parametrize("boundary", [8, 9, 12, 15, 24])
+@pytest.mark.parametrize("guess", [8, 9, 10, 12, 20, 24])
+def test_boundary_code_from_any_guess(boundary, guess):
+    tried = []
+
+    def trial(code):
+        tried.append(code)
+        return code >= boundary
+    assert oscmeas.boundary_code(trial, guess, 8, 24) == boundary
+    # no code is tried twice, and the search grows only with the log of the distance
+    assert len(tried) == len(set(tried))
+    assert len(tried) <= 2 * math.ceil(math.log2(abs(boundary - guess) + 1)) + 2
+    # a boundary next to the guess costs the guess and its neighbour
+    if boundary == guess + 1 or (boundary == guess and guess > 8):
+        assert len(tried) == 2
+
+
+def test_boundary_code_reads_known_trials():
+    tried = []
+
+    def trial(code):
+        tried.append(code)
+        return code >= 12
+    # the corner's own count from 8 to 12 at the same temperature: nothing to run
+    known = {8: False, 9: False, 10: False, 11: False, 12: True}
+    assert oscmeas.boundary_code(trial, 12, 8, 24, known) == 12
+    assert tried == []
+    # a guess beyond the known codes runs only codes not known
+    assert oscmeas.boundary_code(trial, 16, 8, 24, {11: False, 12: True}) == 12
+    assert 11 not in tried and 12 not in tried
+
+
+def test_boundary_code_fails_without_a_trip_or_outside():
+    with pytest.raises(ValueError):
+        oscmeas.boundary_code(lambda code: False, 10, 8, 24)
+    with pytest.raises(ValueError):
+        oscmeas.boundary_code(lambda code: True, 7, 8, 24)
 
 
 # ----------------------------------------------------------------------------
@@ -357,55 +362,3 @@ def test_bench_tells_a_crossing_from_its_corner():
     assert osc.crossing({"corner": "fast", "vdd": 1.26, "temp": 105.0})
     with pytest.raises(RuntimeError):
         osc.crossing({"corner": "sf", "vdd": 1.2, "temp": 27.0})
-
-
-def fake_search(tmp_path, monkeypatch, lines):
-    """osc.calibrate on a stand-in ngspice that prints lines and writes a
-    session's table whose amplitude a side is 10 mV a code of the trial."""
-    import subprocess
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.2\n")
-    setup = {"corner": "tt", "vdd": 1.2, "header": str(header), "netlist": "cells.spice",
-             "stdcells": "cells.spice", "devices": osc.devices(), "dir": tmp_path}
-    codes = [int(line.split()[1]) for line in lines if line.startswith("osc.trial")]
-
-    def fake(command, cwd, stdout, **_):
-        stdout.write("\n".join(lines) + "\n")
-        t = np.arange(0, osc.search_ns() * 1e-9, 0.05e-9)
-        index = np.minimum((t / (osc.TRIAL_NS * 1e-9)).astype(int), len(codes) - 1)
-        amplitude = 0.01 * np.array(codes)[index]
-        wave = amplitude * np.sin(2 * np.pi * 1e9 * t)
-        rows = "\n".join(f"{x:.6e} {1.2 + w:.6f} {1.2 - w:.6f}" for x, w in zip(t, wave))
-        (cwd / "table.txt").write_text("time v(outp) v(outn)\n" + rows + "\n")
-        return subprocess.CompletedProcess(command, 0)
-    monkeypatch.setattr(osc.subprocess, "run", fake)
-    return osc.calibrate(setup, 32, 0.6)
-
-
-def test_search_session_ends_on_the_lowest_code_that_read_high(tmp_path, monkeypatch):
-    lines = ["osc.trial 16 1.2", "osc.trial 8 0", "osc.trial 12 0", "osc.trial 14 1.2", "osc.trial 13 1.19"]
-    tail, columns, trials = fake_search(tmp_path, monkeypatch, lines)
-    assert tail == 13
-    assert [(code, high) for code, high, _ in trials] == [(16, True), (8, False), (12, False), (14, True),
-                                                         (13, True)]
-    assert [begun for _, _, begun in trials] == pytest.approx([0, 70, 140, 210, 280])
-    settled = oscmeas.window(columns, trials[4][2] + 40, trials[4][2] + 60)
-    assert oscmeas.amplitude(settled["time"], settled["v(outp)"], settled["v(outn)"], 0) == \
-        pytest.approx(0.13, rel=0.01)
-
-
-def test_search_session_refuses_trials_that_are_not_calrule_s(tmp_path, monkeypatch):
-    with pytest.raises(RuntimeError, match="not calrule"):
-        fake_search(tmp_path, monkeypatch, ["osc.trial 16 1.2", "osc.trial 24 0", "osc.trial 20 0",
-                                            "osc.trial 22 0", "osc.trial 23 0"])
-    with pytest.raises(calrule.CalibrationFailure):
-        fake_search(tmp_path, monkeypatch, [f"osc.trial {code} 0" for code in (16, 24, 28, 30, 31)])
-
-
-def test_search_session_step_follows_its_argument():
-    """The temperature ends' sessions run on SEARCH_COARSE_PS; the corner's on STEP_PS."""
-    fine = osc.search_control({"vdd": 1.2}, "v(cmp)")
-    coarse = osc.search_control({"vdd": 1.2}, "v(cmp)", osc.SEARCH_COARSE_PS)
-    assert f" 0 {osc.STEP_PS:g}p" in fine and f" 0 {osc.STEP_PS:g}p" not in coarse
-    assert f" 0 {osc.SEARCH_COARSE_PS:g}p" in coarse
-    assert osc.SEARCH_COARSE_PS == 2 * osc.STEP_PS

@@ -50,7 +50,7 @@ analog top level (circuits/pesspll.spice) that face the control logic as well.
 | preset | in | ties vctrl and C1's node to vmid |
 | up, dn | in | helper currents of 10 µA into or out of vctrl, during the pump window only |
 | band0 … band5 | in | bank code, binary; a higher code adds capacitance and lowers the frequency |
-| tail0 … tail4 | in | tail current code: a base of 32 ib_vco plus two ib_vco (19.2 µA at tt, flat in temperature) a code |
+| tail0 … tail4 | in | tail current code: a base of 44 ib_vco plus one ib_vco (20 µA at tt) a code |
 | clk100 | in | the logic's 100 MHz clock (reference / 2), clocking pkdet and iqsamp |
 | ref200 | out | buffered reference for the logic |
 | cnt | out | oscillator / 64: 100 MHz in mode A, 96.875 MHz in mode B |
@@ -117,9 +117,9 @@ cycles after reset.
 | 0x1 | STATUS | read; a read that returns lol clears it | 0x00 | 0 lock, 1 lol, 2 calibration failure, 3 band failure, 4 reference lost, 5 mode A valid, 6 mode B valid, 7 mode in use |
 | 0x2 | STATE | read | 0x00 | 3:0 sequencer state: 0 to 8 as in section 5, 9 park, 10 disarm, 11 standby, 12 reference lost, 13 failure |
 | 0x3 | BAND_A | read | 0x20 | 5:0 band code of mode A |
-| 0x4 | TAIL_A | read | 0x10 | 4:0 tail code of mode A |
+| 0x4 | TAIL_A | read | 0x08 | 4:0 tail code of mode A |
 | 0x5 | BAND_B | read | 0x20 | 5:0 band code of mode B |
-| 0x6 | TAIL_B | read | 0x10 | 4:0 tail code of mode B |
+| 0x6 | TAIL_B | read | 0x08 | 4:0 tail code of mode B |
 
 Output enable low keeps obuf parked after lock. Helper enable low leaves the loop to pull in alone.
 
@@ -141,16 +141,16 @@ transistors).
 
 | state (STATE) | step | duration | model, default parameters |
 |---|---|---|---|
-| BIAS (0) | en high, band 32, tail at its start code 16; bias and oscillator start | 30 cycles | 0 to 0.335 µs (reset synchronisers included) |
-| CAL (1) | binary search of the tail code on cmp, most significant bit first from code 16: five trials, each read from pkdet's decision 60 ns after its code (6 cycles) through cmp's 2-cycle synchroniser | 9 cycles a trial | 0.335 to 0.785 µs (16, 8, 12, 14, 13: code 12) |
-| SEARCH_SET, SEARCH_MEASURE (2, 3) | binary search of mode B: six trial codes, each counted for 64 cycles | 71 cycles a trial | 0.785 to 5.045 µs |
-| SEARCH_END, RECHECK (4, 5) | the nearer code; amplitude re-checked at it, and searched again at that band by the same rule if it reads low | 8 cycles or more | 5.045 to 5.145 µs |
-| as above | binary search and re-check of mode A | | 5.145 to 9.505 µs |
-| PRESET (6) | the selected mode's codes, preset held | 5 cycles | 9.505 to 9.565 µs |
-| ACQUIRE (7) | preset released, pump on, helper outside its dead zone | until lock | 9.565 to 10.235 µs |
-| LOCKED (8) | lock high; obuf unparked the next cycle | | lock at 10.235 µs |
+| BIAS (0) | en high, band 32, tail at its start code 8; bias and oscillator start | 30 cycles | 0 to 0.335 µs (reset synchronisers included) |
+| CAL (1) | tail counts up by one code every 7 cycles until cmp is high | 7 cycles a code | 0.335 to 0.405 µs (tail 8 passes at once) |
+| SEARCH_SET, SEARCH_MEASURE (2, 3) | binary search of mode B: six trial codes, each counted for 64 cycles | 71 cycles a trial | 0.405 to 4.665 µs |
+| SEARCH_END, RECHECK (4, 5) | the nearer code; amplitude re-checked at it, tail raised if needed | 8 cycles or more | 4.665 to 4.745 µs |
+| as above | binary search and re-check of mode A | | 4.745 to 9.085 µs |
+| PRESET (6) | the selected mode's codes, preset held | 5 cycles | 9.085 to 9.145 µs |
+| ACQUIRE (7) | preset released, pump on, helper outside its dead zone | until lock | 9.145 to 9.915 µs |
+| LOCKED (8) | lock high; obuf unparked the next cycle | | lock at 9.915 µs |
 
-The cold lock, from reset release to lock, is 10.235 µs in that run (model, default parameters;
+The cold lock, from reset release to lock, is 9.915 µs in that run (model, default parameters;
 limit 12 µs). The model bench repeats it with block measurements at each corner. The plot
 doc/model_cold_lock.png shows the run's band code, frequency and vctrl; model/plot_cold.py makes
 it from the same scenario.
@@ -179,8 +179,8 @@ varactor's reach), starts that mode's search once more from band 32. Only a seco
 so is a band failure. A trial spoiled without either detector's report thus leads at worst to one
 more search, of about 4.3 µs like mode B's in the table (case dropout_unflagged_retried, section 15).
 
-The calibration fails when cmp is still low with the tail at 31, the DAC's top code. Either failure
-sets its STATUS bit, clears both valid bits, sets the tail back to 16, holds
+The calibration fails when cmp is still low with the tail at 24, the highest code the stress row
+allows. Either failure sets its STATUS bit, clears both valid bits, sets the tail back to 8, holds
 preset, turns the pump off and keeps the output parked. Setting and clearing standby starts the
 sequence again.
 
@@ -284,7 +284,7 @@ wincmp's two input devices with their wire loads, so the tank sees the same load
 wincmp decides on the held error inside the pump window, after the hold and before eq, and raises
 settled when the error lies within its window.
 
-The pump is a PMOS pair degenerated by rppd (Gm about 23 µS), so Gm·R1 tracks the filter's resistor;
+The pump is a PMOS pair degenerated by rppd (Gm about 20 µS), so Gm·R1 tracks the filter's resistor;
 both of its output devices are mirrors, so it works over the whole control window (0.3 to 0.9 V).
 The helper's up and dn currents of 10 µA pass through the same gate, so with no reference edges there
 is no current at all; while either is high the transconductor's tails are off. The filter is R1 = 16 kΩ in series with C1 = 18 pF, with C2 = 0.4 pF across
@@ -293,10 +293,8 @@ from C1's node to vmid, with Ron·C of 1.2 and 2 ns.
 
 The oscillator is an NMOS cross-coupled pair (48 µm a side) whose gates are coupled from the opposite
 drains by 250 fF of cap_cmim and biased at 0.7 vdd through rppd, over a tail DAC with a 2 pF tail
-capacitor. The tail DAC mirrors ib_vco (19.2 µA at tt, all from vdd/4 across rppd, so flat in temperature:
-19.26 / 19.05 µA at −40 / 105 °C; 16.2 µA at slow and 22.7 µA at fast, bias bench, schematic) with a
-base of 32 ib and two ib a code, through a 10.6 kΩ, 5.5 pF low-pass (about 2.7 MHz) from its diode to
-its mirror gates that keeps bias's flicker off the tail above the loop's bandwidth. The bank has six binary bits of 3.6 fF a
+capacitor. The tail DAC mirrors ib_vco (20 µA at tt: 17 µA from the constant-gm core and 3 µA from
+vdd/4 across rppd) with a base of 44 ib and one ib a code. The bank has six binary bits of 3.6 fF a
 unit across the tank, with bits 0 to 4 drawn larger than binary so that the carry from code 31 to 32
 is never the largest step; each band input carries 0.4 pF to vss, so that the switches' gates hold
 still at the tank's frequency whatever logic drives them (without it the tank ran 17 MHz slow with

@@ -282,31 +282,3 @@ the given supply and temperature, so that run reports the rows without
 
 Not run: slow and fast at their own supply and temperature, the slow
 crossing, and any corner but tt for the comparisons above.
-
-## The calibration as the logic's search (design review, findings M3, M4)
-
-Each trial is now read 60 ns after its code, as the logic waits, so a
-search is one 342 ns session: 541 to 574 s of ngspice at a machine load
-of about 7 (`signoff sim`, schematic, every condition run). The bench runs
-one session at a crossing and three at tt (the corner and both temperature
-ends), two at slow and fast. Wall time: 825 and 833 s at ff, 1.14 V and
-1.26 V, 105 C, 941 s at ss, 1.26 V, -40 C, and 2228 s at tt (37 minutes,
-against the bench's 50-minute time-out and its budget of 8 CPU-minutes a
-condition). Not cut: a shorter read would decide before the tank settles,
-which finding M3 was about.
-
-## The temperature ends' searches on a 6 ps step
-
-With the logic's search emulated as a 342 ns session a condition, the osc
-bench ran three sessions at tt (the corner and both temperature ends), two
-at slow and fast: 620 s for the corner's own session at tt and 661 s for the
--40 C one (sign-off run of the integrated branch, machine load about 8). The
-temperature ends' sessions serve only their code (the rows
-tail_temperature_stress and tail_temperature_start run on it), so they now
-run on a 6 ps largest step (SEARCH_COARSE_PS) and save the tank's nets only.
-At tt, -40 C the coarse session read the same five decisions (16 low, 24 and
-20 high, 18 low, 19 high) and the same code 19 as the 3 ps session, with the
-trials' amplitudes within 1.3 mV (207.8 against 206.7 mV at code 18), in
-379 s against 661 s (design-time run of the coarse session beside the
-sign-off run, same load). The corner's own session keeps 3 ps, because its
-trials' windows also give the stress.

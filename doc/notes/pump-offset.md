@@ -62,13 +62,3 @@ swing taken away (amplitude 0.1 mV) the charge at tt is +0.06 fC, so the
 remainder comes from the inputs swinging with the tank while they track,
 with the tails off; it is not removed yet. The previous pump held at -30 mV
 at tt in the same deck.
-
-Since: the transconductor is biased throughout, steered onto vctrl or into
-a followed dump node, and its gates are held between windows
-(pump-steer-without-hold.md, pump-hold-dc-path.md, pump-hold-injection.md,
-pump-steering-edges.md, pump-slow-mirror.md). benches/pump_track.sp, now with
-a third run at the zero-charge phase (pump-track-extrapolation.md), holds the
-loop at +1.72 mV at tt, -2.46 mV at slow and -0.16 mV at fast (offset charge
--0.09, +0.11 and +0.01 fC a period; schematic, design-time). The pump bench
-reads Gm 28.8 uS and an on-time of 2.22 ns at tt (pgate's width), offset
-+0.037 to -0.013 uA over the lock range and a switched offset of +0.022 uA.

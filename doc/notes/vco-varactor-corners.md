@@ -23,8 +23,3 @@ threshold above a ratio of vdd) would hold the transitions in place; the top
 slice then needs its own tap below vdd. The osc bench prints Kvco at six
 points and its spread over the reach (kvco_spread_pct) at every corner; the
 row kvco_flatness stands in signoff/pending.
-
-Later: the fixed-ratio taps stay, but the top three slices now sit on vctrl
-less a follower's threshold, which moves their transitions with the
-threshold and lets them reach the window's top; the spread is 8.5 % at slow,
-7.7 % at tt and 5.1 % at fast (the note "vco: no slice could move above vdd - Vth").
