@@ -37,7 +37,7 @@ deck. signoff/pending lists what is missed or not built, with its reason.
 | band_overlap | ≥ 0 MHz | 15.6 MHz | slow | osc bench, schematic |
 | oscillator_stress | ≤ 1.6 V | 1.565 V | fast | osc bench, schematic |
 | the same four at ff, 1.14 V, 105 °C | as above | 6.076, 7.013 GHz, 23.5 MHz, 1.561 V | crossing | osc bench, schematic |
-| the same four at ss, 1.26 V, −40 °C | as above | not measured: the calibration fails there | crossing | osc bench, schematic |
+| the same four at ss, 1.26 V, −40 °C | as above | not measured: at ss and −40 °C, at 1.14 V as at 1.26 V, no tail code from 8 to 24 trips pkdet | crossing | osc bench, schematic |
 | kvco_flatness | ≤ 20 % | 55.3 % (18.6 % at tt) | slow | osc bench, schematic |
 | cold_lock | ≤ 12 µs | 10.485 µs | slow | model bench, model |
 | relock_standby, relock_mode | ≤ 2 µs | 1.78, 1.53 µs (worst of eight start phases) | slow | model bench, model |

@@ -188,6 +188,10 @@ sequence again.
 
 Lock is flagged when, for 32 consecutive cycles, settled has been high and the net quadrant rotation
 has stayed within one quadrant, and the last 64-cycle count is within one of its target.
+On this design the loop holds close to one edge of wincmp's window at tt, and with device
+mismatch its holding point can fall outside the window. settled then stays low where the loop holds,
+so lock is never flagged, the sequencer stays in acquisition and the output stays parked. No
+mismatch run of this has been made yet (signoff/pending, wincmp-mismatch-row).
 
 The helper's first pulse leaves with preset's release: the band search's own 64-cycle rotation at
 vmid on the held code (kept with each mode's codes) sets it, up for a slow oscillator and dn for a
@@ -434,8 +438,9 @@ calibration by the logic's rule. The table gives its figures from the sign-off r
 | sampler track-to-hold split | −0.74 MHz | −0.23 MHz | −1.20 MHz | −0.83 MHz |
 | stress on the other temperature end's tail code | 1.498 V | 1.339 V | 1.579 V | 1.418 V |
 
-At ss, 1.26 V, −40 °C no tail code from 8 to 24 trips pkdet (168 mV a side at code 24), so the
-calibration fails there and the bench gives no figure; doc/notes/vco-tail-current-corners.md gives
+At ss and −40 °C, at 1.14 V as at 1.26 V, no tail code from 8 to 24 trips pkdet (168 mV a side at
+code 24 at 1.26 V), so the calibration fails there, the logic searches no band and leaves the output
+parked, and the bench gives no figure; doc/notes/vco-tail-current-corners.md gives
 the cause. The bench's decks carry a 1 TΩ shunt from every node to ground, without which ngspice
 found no operating point at that crossing (vctrl, C1 and the hold nodes have no DC path with the
 pump and the sampler's switches off; doc/notes/osc-floating-nodes.md). Kvco is flat within ±20 % only at slow, and the pair conducts for most of the cycle at
@@ -570,7 +575,9 @@ signoff/pending holds every row, cell and fault not met or not built, with its r
 the spur, quadrature and glitch benches; the logic's OpenROAD flow; the drawn divq and its layout
 fault; a second circuit fault; the settling run from vmid with the logic acting in the deck; the
 model's agreement with the transistors' phase step where signoff/pending lists it; the oscillator at
-ss, 1.26 V, −40 °C, where the tail calibration fails; Kvco's flatness; class-C conduction; and the bandwidth at the
+ss and −40 °C, at 1.14 V as at 1.26 V, where no tail code from 8 to 24 trips pkdet and the calibration
+fails; the oscillator at ff, 1.26 V, 105 °C, where oscillator_stress fails (band 0 on tail code 8
+goes above 1.6 V drain to bulk); Kvco's flatness; class-C conduction; and the bandwidth at the
 fast corner's high end of the lock range. The crossings of the ranges were run for the oscillator alone; the other
 blocks' shortest benches have not been run there.
 
