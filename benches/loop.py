@@ -441,7 +441,7 @@ def block_runs(setup):
     trip = blocks.pkdet_trip(setup)
     osc = blocks.oscillator(setup, lpf["vmid"], trip)
     gm = blocks.pump(setup, osc["common"], lpf["vmid"])
-    gate = blocks.window(setup, osc["common"], gm["gm"])
+    gate = blocks.window(setup, osc, gm["gm"])
     window = blocks.wincmp(setup, osc["common"])
     path = setup["dir"] / "model.params"
     blocks.meas.write_parameters(path, blocks.parameter_values(setup, lpf, osc, gm, gate, trip, window),

@@ -52,10 +52,15 @@ BIAS_EN_NS   = 2              # en rises here in the bias start-up run
 BIAS_NS      = 100            # its length: vmid settles within 1 % by 26 ns at slow
 BIAS_FINAL_NS = 40            # its last stretch, taken as final
 BIAS_BAND    = 0.01           # vmid within 1 % of its final value
+REFBUF_EN_NS = 21.5           # en rises here in the refbuf start-up run, mid-period
+REFBUF_NS    = 250            # its length: the last 10 periods give the final delay
+REFBUF_STEP_PS = 20           # its largest step: instants within 0.5 ps of a 10 ps run
+REFBUF_BAND_PS = 2            # the sampling instant within 2 ps of its final delay
 STEP_PS      = 3              # about 50 steps a VCO cycle
 EDGE         = 100e-12        # reference edges, through 50 ohm
-VD_WINDOW    = 0.1            # pump input for the window runs, V
-WINDOW_STEP_PS = 10           # their largest step: on-time 0.1 % from a 2.5 ps run's
+HELD_WINDOW  = 0.1            # held error of the window runs, V: the pump stays linear
+WINDOW_NS    = 31             # each window run: 4 sampling instants after 10 ns
+WINDOW_STEP_PS = 10           # their largest step: on-time within 0.1 % of a 5 ps run
 RAMP_MV      = 40             # wincmp sweep, each side of zero (window within 23 mV): 5 mV a period
 RAMP_PERIODS = 16
 WINCMP_STEP_PS = 50           # largest step of the wincmp run: the same decisions as at 20 ps
@@ -78,7 +83,7 @@ COMMENTS = {
     "sampler_gain_v_rad": "held differential voltage per radian, V/rad",
     "sampler_offset_rad": "VCO phase past the tank's falling crossing at lock, rad",
     "gm_us":              "pump transconductance at vmid, uS",
-    "pump_window_ns":     "pump on-time per reference period, ns",
+    "pump_window_ns":     "pump charge per held volt over Gm, the error held from the sampling instant to eq, ns",
     "pump_sat_ua":        "pump saturation current, smaller side, uA",
     "helper_ua":          "helper current, mean of up and down, uA",
     "helper_window_ns":   "helper on-time per reference period, pgate's width, ns",
@@ -88,6 +93,9 @@ COMMENTS = {
     "preset_ns":          "preset time constant, slower of vctrl and C1, ns",
     "wincmp_ps":          "wincmp half-window as phase error, ps",
     "bias_us":            "bias start-up: vmid within 1 % of its final value after en rises, us",
+    "refbuf_skip":        "reference periods after en with no sampling edge",
+    "refbuf_shift_ps":    "first sampling edge's departure from its final timing, ps (late positive)",
+    "refbuf_tau_ns":      "time constant of that departure's decay, ns (0: none)",
 }
 
 
@@ -240,14 +248,34 @@ print i(Vo) > pump_down.txt
 """
 
 
-def window_deck(setup, common):
-    """refbuf gating the pump into the filter at two held inputs: charge per period and its timing."""
-    return preamble(setup, "pesspll model bench: pump window") + reference(1 / FREF) + f"""
-.param vd={VD_WINDOW}
-Vp       vsp  0    {{{common:.4f} + vd/2}}
-Vn       vsn  0    {{{common:.4f} - vd/2}}
+def window_deck(setup, amplitude, phases, delay, name, stop_ns=WINDOW_NS):
+    """refbuf, sampler, pump and wincmp on a 6.4 GHz tank source, one run a held error.
+
+    The tank source stands for the oscillator at amplitude (V a side); each
+    phase (rad, VCO phase at the sampling instant past the tank's falling
+    crossing) gives one run with the sampler holding that error, eq
+    equalising it and the pair tracking the tank after, as in the loop.
+    delay places the sampling instant after the reference's fall.
+    """
+    period = 1 / FREF
+    first_sample = 1e-9 + period / 2 + delay
+    runs = []
+    for index, phase in enumerate(phases):
+        # falling crossing of outp - outn, phase / (2 pi f) after each sampling instant
+        crossing = first_sample + phase / (2 * math.pi * TARGET)
+        runs.append(f"""alterparam tfall={crossing:.6e}
+reset
+tran 2p {stop_ns}n 0 {WINDOW_STEP_PS}p
+wrdata {name}_{index}.txt i(Vo) v(clk_s) v(pgate) v(vsp) v(vsn)
+""")
+    return preamble(setup, "pesspll model bench: pump window behind the sampler") + reference(period) + f"""
+.param tfall=0
+Btp      outp 0    v={{vdd}} + {amplitude:.5f}*sin(2*pi*{TARGET:.6e}*(time - tfall) + pi)
+Btn      outn 0    v={{vdd}} - {amplitude:.5f}*sin(2*pi*{TARGET:.6e}*(time - tfall) + pi)
 Xrefbuf  refin en clk_s clk_sb eq pgate ref200 vdd 0 refbuf
+Xsampler outp outn clk_s clk_sb eq vsp vsn vdd 0 sampler
 Xpump    vsp vsn pgate lo lo en ib_pump out vdd 0 pump
+Xwincmp  vsp vsn pgate settled vdd 0 wincmp
 Vo       out  vctrl 0
 Xlpf     vctrl lo vmid vdd 0 lpf
 .ic v(vctrl)=0.6 v(xlpf.c1)=0.6
@@ -255,12 +283,33 @@ Xlpf     vctrl lo vmid vdd 0 lpf
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 31n 0 {WINDOW_STEP_PS}p
-wrdata window_plus.txt i(Vo) v(clk_s) v(pgate)
-alterparam vd={-VD_WINDOW}
-reset
-tran 2p 31n 0 {WINDOW_STEP_PS}p
-wrdata window_minus.txt i(Vo) v(clk_s) v(pgate)
+""" + "".join(runs) + """.endc
+.end
+"""
+
+
+def refbuf_start_deck(setup):
+    """refbuf from en rising on a running reference, for REFBUF_NS.
+
+    Its input network's bias restarts with en, and that alone moves the
+    sampling instant; the blocks it clocks only load its edges, which its
+    own wire loads stand for, and bias is left out, as it feeds no refbuf node.
+    """
+    text = preamble(setup, "pesspll model bench: refbuf start-up") + reference(1 / FREF)
+    for line in ("Ven     en   0    {vdd}", "Xbias   en vmid lvl ib_vco ib_pump ib_divq ib_qbuf ib_div2 ib_div2d ib_obuf vdd 0 bias"):
+        if line not in text:
+            raise RuntimeError(f"the bench's preamble lacks '{line}'")
+    text = text.replace("Ven     en   0    {vdd}",
+                        f"Ven     en   0    pwl(0 0 {REFBUF_EN_NS}n 0 {REFBUF_EN_NS + 0.1}n {{vdd}})")
+    text = text.replace("Xbias   en vmid lvl ib_vco ib_pump ib_divq ib_qbuf ib_div2 ib_div2d ib_obuf vdd 0 bias\n", "")
+    return text + f"""
+Xrefbuf  refin en clk_s clk_sb eq pgate ref200 vdd 0 refbuf
+.option method=trap rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p {REFBUF_NS}n 0 {REFBUF_STEP_PS}p
+wrdata refbuf_start.txt v(clk_s)
 .endc
 .end
 """
@@ -517,6 +566,21 @@ def bias_start(setup):
     return meas.start_time(data["time"], data["vmid"], BIAS_BAND, (BIAS_EN_NS + 0.05) * 1e-9, BIAS_FINAL_NS * 1e-9) * 1e6
 
 
+def refbuf_start(setup):
+    """Reference periods lost after en, the first sampling instant's departure and its settling."""
+    progress("refbuf_start", f"refbuf from en rising, {REFBUF_NS} ns simulated")
+    simulate(setup, "refbuf_start", refbuf_start_deck(setup))
+    data = loopmeas.read_table(setup["dir"] / "refbuf_start.txt", ["clk_s"])
+    instants = loopmeas.crossings(data["time"], data["clk_s"], setup["vdd"] / 2, "falling")
+    skipped, shift, settle, _ = meas.refbuf_start(instants, REFBUF_EN_NS * 1e-9, 1e-9 + 0.5 / FREF, 1 / FREF,
+                                                  REFBUF_BAND_PS * 1e-12)
+    # the model's decay passes through the first kept edge and the settling point
+    first = REFBUF_EN_NS * 1e-9 + (skipped + 1) / FREF
+    band = REFBUF_BAND_PS * 1e-12
+    tau = (settle - (first - REFBUF_EN_NS * 1e-9)) / math.log(abs(shift) / band) if abs(shift) > band and settle > 0 else 0.0
+    return {"skip": skipped, "shift": shift, "settle": settle, "tau": max(tau, 0.0)}
+
+
 def filter_and_preset(setup):
     progress("filter", f"impedance and preset, {PRESET_NS} ns simulated")
     log = simulate(setup, "filter", filter_deck(setup))
@@ -546,29 +610,47 @@ def pump(setup, common, vmid):
             "up": up, "down": down}
 
 
-def window(setup, common, gm):
-    progress("window", "pump gated by refbuf, 2 x 31 ns simulated")
-    simulate(setup, "window", window_deck(setup, common))
+def sampling_delay(run, vdd):
+    """Sampling instant (clk_s falling) after the reference's fall, from an oscillator run on the 200 MHz reference."""
+    instants = loopmeas.crossings(run["t"], run["clk_s"], vdd / 2, "falling")
+    if len(instants) < 1:
+        raise RuntimeError(f"{run['name']}: no sampling instant")
+    return meas.edge_delay(instants, 1e-9 + 0.5 / FREF, 1 / FREF)
+
+
+def window(setup, osc, gm):
+    """The pump's charge per held volt as the sampler delivers the error, and pgate's width."""
+    # the two held errors, +-HELD_WINDOW about the lock offset
+    reach = min(HELD_WINDOW / abs(osc["gain"]), 0.6)
+    phases = [osc["offset"] + reach, osc["offset"] - reach]
+    delay = sampling_delay(osc["runs"][0], setup["vdd"])
+    progress("window", f"pump behind the sampler on a tank source, 2 x {WINDOW_NS} ns simulated")
+    simulate(setup, "window", window_deck(setup, osc["amplitude"], phases, delay, "window"))
     measured = []
-    for name in ("window_plus", "window_minus"):
-        data = loopmeas.read_table(setup["dir"] / f"{name}.txt", ["i(vo)", "clk_s", "pgate"])
+    for index in range(len(phases)):
+        data = loopmeas.read_table(setup["dir"] / f"window_{index}.txt", ["i(vo)", "clk_s", "pgate", "vsp", "vsn"])
         samples = loopmeas.crossings(data["time"], data["clk_s"], setup["vdd"] / 2, "falling")
         samples = samples[samples > 10e-9][:4]
         if len(samples) < 4:
-            raise RuntimeError(f"{name}: {len(samples)} sampling instants after 10 ns, 4 needed")
-        measured.append(meas.gated_charge(data["time"], data["i(vo)"], samples))
-    tau, centroid = meas.pump_window(measured[0], measured[1], gm, VD_WINDOW)
+            raise RuntimeError(f"window run {index}: {len(samples)} sampling instants after 10 ns, 4 needed")
+        charge, moment = meas.gated_charge(data["time"], data["i(vo)"], samples)
+        held = float(np.mean(np.interp(samples[:-1] + 1e-9, data["time"], data["vsp"] - data["vsn"])))
+        measured.append((charge, moment, held))
+    # the higher held error first, whatever the sampler's sign
+    measured.sort(key=lambda run: run[2], reverse=True)
+    tau, centroid = meas.pump_window(measured[0], measured[1], gm)
     if not 0 < tau < 1 / FREF:
         raise RuntimeError(f"pump window {tau * 1e9:.4g} ns is outside one reference period")
 
     # the helpers switch at the output, so they follow pgate itself
-    data = loopmeas.read_table(setup["dir"] / "window_plus.txt", ["pgate"])
+    data = loopmeas.read_table(setup["dir"] / "window_0.txt", ["pgate"])
     rises = loopmeas.crossings(data["time"], data["pgate"], setup["vdd"] / 2, "rising")
     falls = loopmeas.crossings(data["time"], data["pgate"], setup["vdd"] / 2, "falling")
     widths = [fall - rise for rise in rises[rises > 10e-9] for fall in falls[falls > rise][:1]]
     if len(widths) < 2:
         raise RuntimeError(f"{len(widths)} whole pgate pulses after 10 ns")
-    return {"tau": tau, "delay": max(centroid - tau / 2, 0.0), "centroid": centroid, "pgate": float(np.mean(widths))}
+    return {"tau": tau, "delay": max(centroid - tau / 2, 0.0), "centroid": centroid, "pgate": float(np.mean(widths)),
+            "held_plus": measured[0][2], "held_minus": measured[1][2], "sampling_delay": delay}
 
 
 def wincmp(setup, common):
@@ -590,22 +672,31 @@ def wincmp(setup, common):
 # ----------------------------------------------------------------------------
 # Model and noise budget
 # ----------------------------------------------------------------------------
+def relock_offset_mhz(parameters):
+    """Half the bank's mean step less half a rotation quadrant (fref / 512), MHz: the searched code's farthest
+    lock point from vmid that the search still picks."""
+    values = meas.read_parameters(parameters)
+    return abs(values["band_lsb_mhz"]) / 2 - values["fref_mhz"] / 512
+
+
 def real_number_model(setup, parameters):
     """Builds model/scenarios.sv with the logic and runs it on the parameter file; None when not in the tree."""
     if not (ROOT / "model" / "scenarios.sv").is_file():
         return None
     folder = setup["dir"]
     image = folder / "scenarios.vvp"
-    progress("model", "iverilog and vvp, cold start, standby exit, both mode changes")
+    progress("model", "iverilog and vvp: cold start, standby exits at three lock points, both mode changes")
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-c", "model/sources.f", "model/scenarios.sv"],
                            cwd=ROOT, capture_output=True, text=True)
     if build.returncode != 0:
         raise RuntimeError(f"iverilog: {build.stderr.strip()[:2000]}")
+    offset = relock_offset_mhz(parameters)
     run = subprocess.run(["vvp", "-n", str(image), f"+defaults={ROOT / 'model' / 'params_default.txt'}",
-                          f"+params={parameters}"], cwd=folder, capture_output=True, text=True, timeout=1200)
+                          f"+params={parameters}", f"+relock_offset_mhz={offset:.4f}"],
+                         cwd=folder, capture_output=True, text=True, timeout=1200)
     (folder / "scenarios.log").write_text(run.stdout + run.stderr)
     figures = {}
-    for name in ("cold_lock_us", "assert_failures"):
+    for name in ("cold_lock_us", "assert_failures", "relock_standby_offset_mhz"):
         match = re.search(rf"^\s*{name}\s*=\s*(\S+)\s*$", run.stdout, re.M)
         if match:
             figures[name] = float(match.group(1))
@@ -714,11 +805,11 @@ def main():
         return 1
 
     try:
-        lpf, trip, bias_us = together(lambda: filter_and_preset(setup), lambda: pkdet_trip(setup),
-                                      lambda: bias_start(setup))
+        lpf, trip, bias_us, start = together(lambda: filter_and_preset(setup), lambda: pkdet_trip(setup),
+                                             lambda: bias_start(setup), lambda: refbuf_start(setup))
         osc = oscillator(setup, lpf["vmid"], trip)
         gm = pump(setup, osc["common"], lpf["vmid"])
-        gate, (low, high) = together(lambda: window(setup, osc["common"], gm["gm"]),
+        gate, (low, high) = together(lambda: window(setup, osc, gm["gm"]),
                                      lambda: wincmp(setup, osc["common"]))
     except (RuntimeError, ValueError) as problem:
         print(f"model: {problem}", file=sys.stderr)
@@ -740,8 +831,20 @@ def main():
         print(f"model: loop: {problem}", file=sys.stderr)
         return 1
 
+    # the lock point of the band fitted for 6.4 GHz, where its curve meets the target; no figure
+    # (and the reason on stderr) where it does not within the window: bw_lock_mhz is no row
+    try:
+        lock_v = meas.lock_vctrl(osc["curve"], TARGET, lpf["vmid"], WINDOW)
+        at_lock = meas.loop_figures(dict(loop, kvco=float(np.polyval(slope, lock_v))))
+        lock_figures = {"bw_lock_mhz": at_lock["bw_mhz"], "peaking_lock_db": at_lock["peaking_db"],
+                        "lock_vctrl_v": lock_v}
+    except ValueError as problem:
+        print(f"model: lock point: {problem}; bw_lock_mhz is not measured", file=sys.stderr)
+        lock_figures = {}
+
     parameters = parameter_values(setup, lpf, osc, gm, gate, trip, (low, high))
-    parameters["bias_us"] = bias_us
+    parameters.update({"bias_us": bias_us, "refbuf_skip": start["skip"], "refbuf_shift_ps": start["shift"] * 1e12,
+                       "refbuf_tau_ns": start["tau"] * 1e9})
     params_file = folder / "model.params"
     meas.write_parameters(params_file, parameters, COMMENTS)
 
@@ -751,6 +854,7 @@ def main():
         "bw_high_mhz":       edge_figures["high"]["bw_mhz"],
         "peaking_low_db":    edge_figures["low"]["peaking_db"],
         "peaking_high_db":   edge_figures["high"]["peaking_db"],
+        **lock_figures,
         "kvco_mhz_v":        osc["kvco"] / 1e6,
         "kvco_low_mhz_v":    np.polyval(slope, ends["low"]) / 1e6,
         "kvco_high_mhz_v":   np.polyval(slope, ends["high"]) / 1e6,
@@ -773,6 +877,10 @@ def main():
         "helper_slew_us":    (0.5 * abs(osc["lsb"]) / abs(osc["kvco"])) * (lpf["c1"] + lpf["c2"])
                              / (min(gm["up"], gm["down"]) * gate["pgate"] * FREF) * 1e6,
         "pump_delay_ns":     gate["delay"] * 1e9,
+        "refbuf_settle_us":  start["settle"] * 1e6,
+        "sampling_delay_ns": gate["sampling_delay"] * 1e9,
+        "held_plus_mv":      gate["held_plus"] * 1e3,
+        "held_minus_mv":     gate["held_minus"] * 1e3,
         "wincmp_low_mv":     low * 1e3,
         "wincmp_high_mv":    high * 1e3,
         "preset_rc_ns":      lpf["preset"] * 1e9,

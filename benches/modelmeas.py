@@ -263,20 +263,98 @@ def gated_charge(t, current, instants):
     return float(np.mean(charges)), float(np.mean(moments))
 
 
-def pump_window(plus, minus, gm, vd):
-    """Effective on-time and centroid delay of the pump from two held inputs, +vd and -vd.
+def pump_window(plus, minus, gm):
+    """Effective on-time and centroid delay of the pump from two held errors.
 
-    plus and minus are (charge, moment) from gated_charge; the difference
-    removes the offset current. Returns tau and the centroid's delay.
+    plus and minus are (charge, moment, held) of a run each: gated_charge's
+    charge and moment per period and the held differential voltage, plus's
+    the higher; the difference removes the offset current. Returns tau, the
+    charge per held volt over Gm, and the centroid's delay.
     """
+    if gm <= 0:
+        raise ValueError("Gm must be positive")
+    held = plus[2] - minus[2]
+    if not held > 0:
+        raise ValueError(f"the first run's held error is not above the second's ({plus[2]:.4g}, {minus[2]:.4g} V)")
     difference = plus[0] - minus[0]
-    if gm <= 0 or vd <= 0:
-        raise ValueError("Gm and the held input must be positive")
     if difference <= 0:
-        raise ValueError(f"the charge at +vd is not above the charge at -vd ({difference:.3g} C)")
-    tau = difference / (gm * 2 * vd)
+        raise ValueError(f"the charge at the higher held error is not above the other ({difference:.3g} C)")
+    tau = difference / (gm * held)
     centroid = (plus[1] - minus[1]) / difference
     return tau, centroid
+
+
+def edge_delay(instants, first, period):
+    """Median delay of instants after the nearest earlier edge of first + k period, within one period."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or len(instants) == 0 or not np.isfinite(instants).all():
+        raise ValueError("no finite instants")
+    if not period > 0:
+        raise ValueError("the period must be positive")
+    after = instants[instants >= first]
+    if len(after) == 0:
+        raise ValueError("every instant comes before the first edge")
+    return float(np.median(np.mod(after - first, period)))
+
+
+def sampling_delays(instants, first, period):
+    """Delay of each instant after the latest edge of first + k period, kept continuous across a period."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or len(instants) == 0 or not np.isfinite(instants).all():
+        raise ValueError("no finite instants")
+    if (np.diff(instants) <= 0).any():
+        raise ValueError("the instants must rise")
+    delays = np.mod(instants - first, period)
+    # a delay that wraps past a period jumps by it: undo the jump
+    jumps = np.round(np.diff(delays) / period)
+    return delays - period * np.concatenate([[0.0], np.cumsum(jumps)])
+
+
+def refbuf_start(instants, t_en, first, period, band, last=10):
+    """The sampling instant's start after en, from a run whose reference falls at first + k period.
+
+    The final delay is the mean of the last instants' delays. Returns the
+    reference periods after en that pass with no sampling instant, the first
+    instant's departure from the final delay (s, positive: late), the time
+    from en to the last instant outside band of the final delay (0 when none
+    is), and the final delay. A departure within the last instants means the
+    run ended before the instant settled, and fails.
+    """
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or not np.isfinite(instants).all():
+        raise ValueError("the instants must be finite numbers")
+    instants = instants[instants > t_en]
+    if len(instants) < 2 * last:
+        raise ValueError(f"{len(instants)} sampling instants after en, {2 * last} needed")
+    delays = sampling_delays(instants, first, period)
+    final = float(delays[-last:].mean())
+    departure = delays - final
+    # the reference edge that each instant follows, and the first one after en
+    edge = instants - delays
+    first_after = first + period * math.ceil((t_en - first) / period)
+    skipped = int(round((edge[0] - first_after) / period))
+    if skipped < 0:
+        raise ValueError("the first instant follows a reference edge before en")
+    outside = np.flatnonzero(np.abs(departure) > band)
+    if len(outside) and outside[-1] >= len(instants) - last:
+        raise ValueError(f"the sampling instant is still {departure[outside[-1]] * 1e12:.3g} ps from its final "
+                         f"delay in the run's last {last} periods: the run is too short")
+    settle = float(instants[outside[-1]] - t_en) if len(outside) else 0.0
+    return skipped, float(departure[0]), settle, final
+
+
+def lock_vctrl(curve, target, vmid, window):
+    """vctrl where the quadratic frequency curve (numpy polyfit order) meets target, the root nearest vmid
+    within the window (low, high); none there fails."""
+    coefficients = np.array(curve, dtype=float)
+    if coefficients.shape != (3,) or not np.isfinite(coefficients).all():
+        raise ValueError("the curve must be three finite coefficients")
+    roots = np.roots(coefficients - np.array([0.0, 0.0, target]))
+    roots = roots[np.isreal(roots)].real
+    inside = roots[(roots >= window[0]) & (roots <= window[1])]
+    if len(inside) == 0:
+        raise ValueError(f"the curve does not reach {target:.6g} within the window {window}")
+    return float(inside[np.argmin(np.abs(inside - vmid))])
 
 
 def slower(constants):

@@ -8,13 +8,14 @@
 
 module model_params;
 
-  localparam int COUNT = 29;
+  localparam int COUNT = 32;
 
   real fref_mhz, vmid_v, vctrl_min_v, vctrl_max_v;
   real f_code0_ghz, band_lsb_mhz, kvco_mhz_v, kvco_curv, drift_ppm_c, temp_c;
   real amp_v_per_code, amp_code0_v, tail_start, tail_max_safe, lvl_v;
   real sampler_gain_v_rad, sampler_offset_rad, gm_us, pump_window_ns, pump_sat_ua, helper_ua;
   real r1_kohm, c1_pf, c2_pf, preset_ns, wincmp_ps, bias_us, osc_start_us, helper_window_ns;
+  real refbuf_skip, refbuf_shift_ps, refbuf_tau_ns;
 
   string names [COUNT];
   real   values [COUNT];
@@ -28,7 +29,7 @@ module model_params;
               "sampler_gain_v_rad", "sampler_offset_rad", "gm_us", "pump_window_ns",
               "pump_sat_ua", "helper_ua",
               "r1_kohm", "c1_pf", "c2_pf", "preset_ns", "wincmp_ps", "bias_us", "osc_start_us",
-              "helper_window_ns"};
+              "helper_window_ns", "refbuf_skip", "refbuf_shift_ps", "refbuf_tau_ns"};
   endfunction
 
   function automatic int index_of(input string name);
@@ -52,7 +53,8 @@ module model_params;
     c1_pf              = values[22];  c2_pf              = values[23];
     preset_ns          = values[24];  wincmp_ps          = values[25];
     bias_us            = values[26];  osc_start_us       = values[27];
-    helper_window_ns   = values[28];
+    helper_window_ns   = values[28];  refbuf_skip        = values[29];
+    refbuf_shift_ps    = values[30];  refbuf_tau_ns      = values[31];
   endfunction
 
   // One "name value" pair a line, # starts a comment. Returns an error text.
@@ -116,6 +118,9 @@ module model_params;
     if (r1_kohm <= 0.0 || c1_pf <= 0.0 || c2_pf <= 0.0 || preset_ns <= 0.0) return "the filter and preset values must be positive";
     if (wincmp_ps <= 0.0)                        return "wincmp_ps must be positive";
     if (bias_us < 0.0 || osc_start_us < 0.0)     return "start-up times must not be negative";
+    if (refbuf_skip < 0.0 || refbuf_tau_ns < 0.0) return "refbuf_skip and refbuf_tau_ns must not be negative";
+    if (refbuf_shift_ps >= 500.0 * 1000.0 / fref_mhz || refbuf_shift_ps <= -500.0 * 1000.0 / fref_mhz)
+                                                 return "refbuf_shift_ps must lie within half a reference period";
     return "";
   endfunction
 

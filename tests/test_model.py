@@ -177,16 +177,101 @@ def gated(t, start, width, amplitude, period=5e-9, delay=0.2e-9):
 def test_pump_window_and_centroid():
     t = np.linspace(0, 20e-9, 200001)
     instants = np.arange(4) * 5e-9
-    gm, vd, tau = 18e-6, 0.1, 2.24e-9
+    gm, tau = 18e-6, 2.24e-9
+    held_plus, held_minus = 0.1, -0.08
     offset = 0.3e-6
-    plus = modelmeas.gated_charge(t, gated(t, 0, tau, gm * vd + offset), instants)
-    minus = modelmeas.gated_charge(t, gated(t, 0, tau, -gm * vd + offset), instants)
-    width, centroid = modelmeas.pump_window(plus, minus, gm, vd)
+    plus = modelmeas.gated_charge(t, gated(t, 0, tau, gm * held_plus + offset), instants) + (held_plus,)
+    minus = modelmeas.gated_charge(t, gated(t, 0, tau, gm * held_minus + offset), instants) + (held_minus,)
+    width, centroid = modelmeas.pump_window(plus, minus, gm)
     assert width == pytest.approx(tau, rel=0.002)
     assert centroid == pytest.approx(0.2e-9 + tau / 2, rel=0.002)
-    # swapped inputs are a pump of the wrong sign
+    # the runs in the other order, and a pump of the wrong sign
     with pytest.raises(ValueError, match="not above"):
-        modelmeas.pump_window(minus, plus, gm, vd)
+        modelmeas.pump_window(minus, plus, gm)
+    with pytest.raises(ValueError, match="charge at the higher"):
+        modelmeas.pump_window(minus[:2] + (held_plus,), plus[:2] + (held_minus,), gm)
+
+
+def test_pump_window_counts_only_the_charge_per_held_volt():
+    # a pump that carries the held error for only 0.65 of its gate reads 0.65 of the gate
+    t = np.linspace(0, 20e-9, 200001)
+    instants = np.arange(4) * 5e-9
+    gm, gate = 30e-6, 3.4e-9
+    plus = modelmeas.gated_charge(t, gated(t, 0, 0.65 * gate, gm * 0.1), instants) + (0.1,)
+    minus = modelmeas.gated_charge(t, gated(t, 0, 0.65 * gate, -gm * 0.1), instants) + (-0.1,)
+    width, _ = modelmeas.pump_window(plus, minus, gm)
+    assert width == pytest.approx(0.65 * gate, rel=0.002)
+
+
+def test_lock_vctrl_on_a_known_curve():
+    # f = 6.39 GHz + 70 MHz/V (v - 0.6) + 20 MHz/V^2 (v - 0.6)^2 meets 6.4 GHz near 0.742 V
+    curve = np.polyfit([0.3, 0.6, 0.9], [6.39e9 + 70e6 * d + 20e6 * d * d for d in (-0.3, 0.0, 0.3)], 2)
+    expected = 0.6 + (-70e6 + math.sqrt(70e6 ** 2 + 4 * 20e6 * 10e6)) / (2 * 20e6)
+    assert modelmeas.lock_vctrl(curve, 6.4e9, 0.6, (0.3, 0.9)) == pytest.approx(expected, abs=1e-6)
+    # a falling curve meets it below vmid
+    falling = np.polyfit([0.3, 0.6, 0.9], [6.39e9 - 70e6 * d for d in (-0.3, 0.0, 0.3)], 2)
+    assert modelmeas.lock_vctrl(falling, 6.4e9, 0.6, (0.3, 0.9)) == pytest.approx(0.6 - 1 / 7, abs=1e-6)
+    with pytest.raises(ValueError, match="does not reach"):
+        modelmeas.lock_vctrl(curve, 6.5e9, 0.6, (0.3, 0.9))
+    with pytest.raises(ValueError, match="three finite"):
+        modelmeas.lock_vctrl([np.nan, 1.0, 2.0], 6.4e9, 0.6, (0.3, 0.9))
+
+
+def test_edge_delay_of_known_instants():
+    instants = 3.5e-9 + 0.59e-9 + np.arange(5) * 5e-9
+    assert modelmeas.edge_delay(instants, 3.5e-9, 5e-9) == pytest.approx(0.59e-9, rel=1e-6)
+    with pytest.raises(ValueError, match="before the first edge"):
+        modelmeas.edge_delay(instants - 10e-9, 3.5e-9 + 40e-9, 5e-9)
+    with pytest.raises(ValueError, match="no finite"):
+        modelmeas.edge_delay([np.nan], 3.5e-9, 5e-9)
+
+
+def refbuf_instants(skipped, shift, tau, count=60, t_en=21.5e-9, final=0.59e-9):
+    """Sampling instants of a start that loses skipped edges, then decays from shift with tau."""
+    first_edge = 23.5e-9 + skipped * 5e-9
+    edges = first_edge + np.arange(count) * 5e-9
+    return edges + final + (shift * np.exp(-(edges - first_edge) / tau) if tau > 0 else 0.0)
+
+
+def test_refbuf_start_of_a_known_decay():
+    # 30 edges lost, 2 ns late at first, decaying with 110 ns: within 2 ps after 110 ln(1000) ns
+    instants = refbuf_instants(30, 2e-9, 110e-9, count=260)
+    skipped, shift, settle, final = modelmeas.refbuf_start(instants, 21.5e-9, 3.5e-9, 5e-9, 2e-12)
+    assert skipped == 30
+    assert shift == pytest.approx(2e-9, rel=0.002)
+    assert final == pytest.approx(0.59e-9, abs=0.1e-12)
+    expected = 23.5e-9 + 30 * 5e-9 + 110e-9 * math.log(1000) - 21.5e-9
+    assert settle == pytest.approx(expected, abs=5e-9)
+    # early edges are a negative departure
+    early = modelmeas.refbuf_start(refbuf_instants(0, -0.5e-9, 50e-9, count=100), 21.5e-9, 3.5e-9, 5e-9, 2e-12)
+    assert early[0] == 0 and early[1] == pytest.approx(-0.5e-9, rel=0.002)
+
+
+def test_refbuf_start_at_once():
+    skipped, shift, settle, final = modelmeas.refbuf_start(refbuf_instants(0, 0.0, 0.0), 21.5e-9, 3.5e-9,
+                                                           5e-9, 2e-12)
+    assert (skipped, settle) == (0, 0.0)
+    assert shift == pytest.approx(0.0, abs=1e-15)
+
+
+def test_refbuf_start_fails_on_a_short_or_bad_run():
+    # still 2 ns late over the whole run: too short to tell its final delay
+    with pytest.raises(ValueError, match="too short"):
+        modelmeas.refbuf_start(refbuf_instants(0, 2e-9, 1e-6, count=40), 21.5e-9, 3.5e-9, 5e-9, 2e-12)
+    with pytest.raises(ValueError, match="needed"):
+        modelmeas.refbuf_start(refbuf_instants(0, 0.0, 0.0, count=5), 21.5e-9, 3.5e-9, 5e-9, 2e-12)
+    with pytest.raises(ValueError, match="rise"):
+        modelmeas.refbuf_start(refbuf_instants(0, 0.0, 0.0)[::-1], 21.5e-9, 3.5e-9, 5e-9, 2e-12)
+    with pytest.raises(ValueError, match="finite"):
+        modelmeas.refbuf_start(np.full(30, np.nan), 21.5e-9, 3.5e-9, 5e-9, 2e-12)
+
+
+def test_sampling_delays_stay_continuous_across_a_period():
+    # a delay growing past a whole period keeps growing, not wrapping to zero
+    instants = 3.5e-9 + np.arange(6) * 5e-9 + np.array([4.0, 4.6, 5.2, 5.8, 6.4, 7.0]) * 1e-9
+    delays = modelmeas.sampling_delays(instants, 3.5e-9, 5e-9)
+    assert np.allclose(np.diff(delays), 0.6e-9)
+    assert delays[0] == pytest.approx(4.0e-9)
 
 
 def test_settling_constant_and_the_slower_of_two():
