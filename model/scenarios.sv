@@ -22,7 +22,10 @@ module model_scenarios;
   real   step_rad, step_dv = 0.0, t_start, t_lock, cold_us, standby_us, mode_ab_us, mode_ba_us;
   real   phase_rad, worst_standby_us = 0.0, worst_standby_phase = 0.0, worst_mode_us = 0.0,
          worst_mode_phase = 0.0;
+  real   offset_mhz, lock_offset_mhz = 0.0, worst_standby_offset = 0.0, f_code0_searched, f_held_mhz;
   int    step_file, trace_file = 0;
+  real   offset_sign [2] = '{1.0, -1.0};
+  real   us_spare;
 
   // settling start; a negative vctrl or C1 is left where the preset leaves it
   localparam real PI = 3.14159265358979;
@@ -78,6 +81,27 @@ module model_scenarios;
     if (us > worst_us) begin
       worst_us    = us;
       worst_phase = phase_rad;
+      if (label == "relock_standby") worst_standby_offset = lock_offset_mhz;
+    end
+  endtask
+
+  // the held mode A code's frequency at vmid less 32 fref, MHz
+  function automatic real held_offset_mhz();
+    return 1000.0 * dut.model_params.f_code0_ghz + dut.model_params.band_lsb_mhz * dut.u_ctrl.u_sequencer.band_a
+           - 32.0 * dut.model_params.fref_mhz;
+  endfunction
+
+  // standby and exit from RELOCK_PHASES start phases of the reference
+  task automatic standby_relocks();
+    for (int k = 1; k <= RELOCK_PHASES; k++) begin
+      phase_rad = 2.0 * 3.14159265358979 * (k % RELOCK_PHASES) / RELOCK_PHASES;
+      #2000.0;
+      apb_write(4'h0, 8'h0e);
+      wait (!dut.en);
+      ref_shift_ns = (k % RELOCK_PHASES) * (1000.0 / dut.model_params.fref_mhz) * (1.0 + 1.0 / 32.0)
+                     / RELOCK_PHASES;
+      #1000.0;
+      relock(8'h0c, "standby exit", "relock_standby", phase_rad, standby_us, worst_standby_us, worst_standby_phase);
     end
   endtask
 
@@ -95,6 +119,9 @@ module model_scenarios;
     #100.0;
     rst_n = 1'b1;
     wait_lock("reset release", cold_us);
+    lock_offset_mhz = held_offset_mhz();
+    $display("model: mode A holds band %0d, %0.3f MHz from 32 fref at vmid", dut.u_ctrl.u_sequencer.band_a,
+             lock_offset_mhz);
 
     // relocks from RELOCK_PHASES start phases of the reference: step k moves
     // it by k / RELOCK_PHASES of a reference period and of a 6.4 GHz cycle,
@@ -115,6 +142,31 @@ module model_scenarios;
       relock(8'h0d, "change to 6.2 GHz", "relock_mode", phase_rad, mode_ab_us, worst_mode_us, worst_mode_phase);
       #2000.0;
       relock(8'h0c, "change to 6.4 GHz", "relock_mode", phase_rad, mode_ba_us, worst_mode_us, worst_mode_phase);
+    end
+
+    // +relock_offset_mhz=F: the standby relocks again with the bank moved so
+    // that the searched code's frequency at vmid lies F above, then F below,
+    // 32 fref, each after a cold start that searches it anew
+    if ($value$plusargs("relock_offset_mhz=%f", offset_mhz)) begin
+      f_code0_searched = dut.model_params.f_code0_ghz;
+      foreach (offset_sign[i]) begin
+        f_held_mhz = 1000.0 * f_code0_searched + dut.model_params.band_lsb_mhz * dut.u_ctrl.u_sequencer.band_a;
+        dut.model_params.set("f_code0_ghz", f_code0_searched
+                         + 1.0e-3 * (32.0 * dut.model_params.fref_mhz + offset_sign[i] * offset_mhz - f_held_mhz));
+        rst_n = 1'b0;
+        #100.0;
+        rst_n = 1'b1;
+        wait_lock("reset release", us_spare);
+        lock_offset_mhz = held_offset_mhz();
+        $display("model: mode A holds band %0d, %0.3f MHz from 32 fref at vmid", dut.u_ctrl.u_sequencer.band_a,
+                 lock_offset_mhz);
+        standby_relocks();
+      end
+      dut.model_params.set("f_code0_ghz", f_code0_searched);
+      rst_n = 1'b0;
+      #100.0;
+      rst_n = 1'b1;
+      wait_lock("reset release", us_spare);
     end
 
     // phase step in lock; +step_dv=V also displaces C1 and C2 by V at the
@@ -177,12 +229,14 @@ module model_scenarios;
         lock_error = lock_error + dut.error_rad / 20.0;
       end
 
-      // standby, the codes replaced, standby exit
+      // standby, the codes replaced, standby exit with preset
       apb_write(4'h0, 8'h0e);
       wait (!dut.en);
       dut.u_ctrl.u_sequencer.band_a = 6'(settle_band);
       dut.u_ctrl.u_sequencer.tail_a = 5'(settle_tail);
       dut.u_ctrl.u_sequencer.rot_a  = 7'(settle_rot);
+      // new codes: the filter no longer holds their lock point, so the exit presets
+      dut.u_ctrl.u_sequencer.filter_held = 1'b0;
       #1000.0;
       apb_write(4'h0, 8'h0c);
 
@@ -223,6 +277,7 @@ module model_scenarios;
     $display("cold_lock_us = %0.3f", cold_us);
     $display("relock_standby_us = %0.3f", worst_standby_us);
     $display("relock_standby_phase_rad = %0.4f", worst_standby_phase);
+    $display("relock_standby_offset_mhz = %0.3f", worst_standby_offset);
     $display("relock_mode_us = %0.3f", worst_mode_us);
     $display("relock_mode_phase_rad = %0.4f", worst_mode_phase);
     $display("assert_failures = %0d", dut.u_checks.failures);
