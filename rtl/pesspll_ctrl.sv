@@ -6,7 +6,8 @@
 
 module pesspll_ctrl #(
   parameter int TAIL_START = 8,
-  parameter int TAIL_MAX   = 24
+  parameter int TAIL_MAX   = 24,
+  parameter int HOLD_PCLK  = 20000   // pclk cycles of standby after which the exit presets the filter
 ) (
   // reference, reset, register port
   input  logic       ref200,
@@ -42,8 +43,8 @@ module pesspll_ctrl #(
 );
 
   logic              rst100_n, rstcnt_n;
-  logic              mode_p, standby_p, helper_en_p, out_en_p, lol_clear_toggle;
-  logic              mode_req, standby_req, helper_en, out_en, lol_clear_s, lol_clear_last, lol_clear;
+  logic              mode_p, standby_p, standby_long_p, helper_en_p, out_en_p, lol_clear_toggle;
+  logic              mode_req, standby_req, standby_long, helper_en, out_en, lol_clear_s, lol_clear_last, lol_clear;
   logic [1:0]        lol_clear_count_p, lol_clear_count, lol_count;
   logic              cmp_s, settled_s, sgn_i_s, sgn_q_s;
   logic              ref_lost, ref_lost_s;
@@ -68,21 +69,22 @@ module pesspll_ctrl #(
   pesspll_reset_sync u_rstcnt (.clk(cnt), .rst_n(rst_n), .rst_n_out(rstcnt_n));
 
   // register port
-  pesspll_regs u_regs (
+  pesspll_regs #(.HOLD_PCLK(HOLD_PCLK)) u_regs (
     .pclk(pclk), .rst_n(rst_n), .psel(psel), .penable(penable), .pwrite(pwrite),
     .paddr(paddr), .pwdata(pwdata), .prdata(prdata), .pready(pready),
-    .mode(mode_p), .standby(standby_p), .helper_en(helper_en_p), .out_en(out_en_p),
+    .mode(mode_p), .standby(standby_p), .standby_long(standby_long_p), .helper_en(helper_en_p), .out_en(out_en_p),
     .lol_clear_toggle(lol_clear_toggle), .lol_clear_count(lol_clear_count_p),
     .lock(lock), .lol(lol), .lol_count(lol_count), .cal_fail(cal_fail), .band_fail(band_fail),
     .ref_lost(ref_lost), .valid(valid), .mode_active(mode_active), .state_code(state_code),
     .band_a(band_a), .tail_a(tail_a), .band_b(band_b), .tail_b(tail_b));
 
   // into clk100
-  pesspll_sync #(.WIDTH(13), .RESET_VALUE(13'b0011000000000)) u_sync100 (
+  // standby_long settles during the standby, long before its exit
+  pesspll_sync #(.WIDTH(14), .RESET_VALUE(14'b00011000000000)) u_sync100 (
     .clk(clk100), .rst_n(rst100_n),
-    .d({mode_p, standby_p, helper_en_p, out_en_p, lol_clear_toggle, lol_clear_count_p,
+    .d({mode_p, standby_p, standby_long_p, helper_en_p, out_en_p, lol_clear_toggle, lol_clear_count_p,
         cmp, settled, sgn_i, sgn_q, ref_lost, ref_disturbed}),
-    .q({mode_req, standby_req, helper_en, out_en, lol_clear_s, lol_clear_count,
+    .q({mode_req, standby_req, standby_long, helper_en, out_en, lol_clear_s, lol_clear_count,
         cmp_s, settled_s, sgn_i_s, sgn_q_s, ref_lost_s, ref_disturbed_s}));
 
   // The clear's count is read a cycle after its toggle, when both have
@@ -123,7 +125,8 @@ module pesspll_ctrl #(
 
   pesspll_sequencer #(.TAIL_START(TAIL_START), .TAIL_MAX(TAIL_MAX)) u_sequencer (
     .clk(clk100), .rst_n(rst100_n),
-    .mode_req(mode_req), .standby_req(standby_req), .helper_en(helper_en), .out_en(out_en),
+    .mode_req(mode_req), .standby_req(standby_req), .standby_long(standby_long), .helper_en(helper_en),
+    .out_en(out_en),
     .lol_clear(lol_clear), .lol_clear_count(lol_clear_count),
     .cmp(cmp_s), .settled(settled_s), .ref_lost(ref_lost_s),
     .ref_disturbed(ref_disturbed_s ^ ref_disturbed_last),

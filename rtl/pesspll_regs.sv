@@ -9,7 +9,9 @@
 
 `timescale 1ns/1ps
 
-module pesspll_regs (
+module pesspll_regs #(
+  parameter int HOLD_PCLK = 20000   // standby that the held filter bears: 200 us at 100 MHz
+) (
   input  logic       pclk,
   input  logic       rst_n,
   input  logic       psel,
@@ -25,6 +27,7 @@ module pesspll_regs (
   output logic       standby,
   output logic       helper_en,
   output logic       out_en,
+  output logic       standby_long,    // the last standby lasted HOLD_PCLK cycles or more
   output logic       lol_clear_toggle,
   output logic [1:0] lol_clear_count,
 
@@ -97,6 +100,26 @@ module pesspll_regs (
       if (!pwrite && paddr == ADDR_STATUS && status_s[STATUS_LOL]) begin
         lol_clear_toggle <= ~lol_clear_toggle;
         lol_clear_count  <= lol_count_s;
+      end
+    end
+
+  // standby's length, from the bit's rise; held after it falls until the next
+  logic [15:0] standby_count;
+  logic        standby_last;
+
+  always_ff @(posedge pclk or negedge prst_n)
+    if (!prst_n) begin
+      standby_count <= '0;
+      standby_last  <= 1'b0;
+      standby_long  <= 1'b0;
+    end else begin
+      standby_last <= standby;
+      if (standby && !standby_last) begin
+        standby_count <= '0;
+        standby_long  <= 1'b0;
+      end else if (standby && !standby_long) begin
+        standby_count <= standby_count + 16'd1;
+        standby_long  <= standby_count >= 16'(HOLD_PCLK - 1);
       end
     end
 

@@ -13,7 +13,9 @@ module pesspll_sequencer #(
   parameter int PRESET_WAIT  = 5,   // four preset time constants
   parameter int PARK_WAIT    = 4,   // obuf retimes park within a divq cycle
   parameter int DISARM_WAIT  = 8,   // watchdog disarmed before en falls
-  parameter int REACH        = 24   // varactor reach, quadrants in 64 cycles
+  parameter int REACH        = 24,  // varactor reach, quadrants in 64 cycles
+  parameter int STALE        = 8    // first block's rotation that a held filter cannot
+                                    // have kept: 12 MHz, 180 mV of vctrl
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -21,6 +23,7 @@ module pesspll_sequencer #(
   // requests, static and synchronised
   input  logic              mode_req,      // 0: 6.4 GHz, 1: 6.2 GHz
   input  logic              standby_req,
+  input  logic              standby_long,  // static at the exit
   input  logic              helper_en,
   input  logic              out_en,
   input  logic              lol_clear,     // pulse
@@ -100,6 +103,8 @@ module pesspll_sequencer #(
   logic signed [6:0] rot_a, rot_b;  // held with each mode's codes
   logic signed [6:0] rot_held;
   logic [7:0]        first_width;
+  logic              filter_held;   // the filter holds the lock point of the standby's mode
+  logic              held_exit;     // acquiring on the held filter, its first block not yet seen
 
   // measurement decoded
   logic signed [8:0] count_error;
@@ -188,6 +193,8 @@ module pesspll_sequencer #(
       helper_count    <= '0;
       helper_block    <= 1'b0;
       search_rot      <= '0;
+      filter_held     <= 1'b0;
+      held_exit       <= 1'b0;
       rot_a           <= '0;
       rot_b           <= '0;
       restart         <= 1'b0;
@@ -219,15 +226,19 @@ module pesspll_sequencer #(
       // standby first, then a lost reference
       if (standby_req && !(state == PARK && park_next == NEXT_STANDBY)
           && state != DISARM && state != STANDBY) begin
-        state      <= PARK;
-        park_next  <= NEXT_STANDBY;
-        wait_count <= 8'(PARK_WAIT);
-        park       <= 1'b1;
-        lock       <= 1'b0;
-        up         <= 1'b0;
-        dn         <= 1'b0;
+        state       <= PARK;
+        park_next   <= NEXT_STANDBY;
+        wait_count  <= 8'(PARK_WAIT);
+        park        <= 1'b1;
+        lock        <= 1'b0;
+        up          <= 1'b0;
+        dn          <= 1'b0;
+        filter_held <= state == LOCKED;
+        held_exit   <= 1'b0;
       end else if (ref_lost && watchdog_arm && state != REFLOST && state != FAIL) begin
-        state      <= REFLOST;
+        state       <= REFLOST;
+        filter_held <= 1'b0;
+        held_exit   <= 1'b0;
         if (lock) begin
           lol       <= 1'b1;
           lol_count <= lol_count_next;
@@ -241,11 +252,32 @@ module pesspll_sequencer #(
         case (state)
 
           // bias and oscillator start-up
+          // A standby exit in the mode it was entered from lock keeps the
+          // filter where the loop held it, so the loop has only the phase to
+          // find: no preset, and no helper pulse sized at vmid.
           BIAS: if (wait_count == 0) begin
             watchdog_arm <= 1'b1;
             mode         <= mode_req;
-            if (&valid) begin
+            filter_held  <= 1'b0;
+            if (&valid && filter_held && mode_req == mode) begin
+              state        <= ACQUIRE;
+              search_mode  <= mode;
+              band         <= band_held;
+              tail         <= tail_held;
+              preset       <= 1'b0;
+              en_pump      <= 1'b1;
+              restart      <= 1'b1;
+              count_ok     <= 1'b0;
+              settled_run  <= '0;
+              settled_rot  <= '0;
+              up           <= 1'b0;
+              dn           <= 1'b0;
+              helper_count <= '0;
+              helper_block <= 1'b0;
+              held_exit    <= 1'b1;
+            end else if (&valid) begin
               state      <= PRESET;     // preset held through the bias wait
+              preset     <= 1'b1;
               wait_count <= 8'd0;
             end else begin
               state      <= CAL;
@@ -386,6 +418,7 @@ module pesspll_sequencer #(
               dn           <= helper_en && rot_held > 0;
               helper_count <= first_width > 8'd63 ? 6'd63 : 6'(first_width);
               helper_block <= helper_en && rot_held != 0;
+              held_exit    <= 1'b0;
             end
           end
 
@@ -426,7 +459,16 @@ module pesspll_sequencer #(
                 up       <= 1'b0;
                 dn       <= 1'b0;
                 last_rot <= '0;
+              end else if (block_done && held_exit && (block_rot >= 8'(STALE) || block_rot <= -8'(STALE))) begin
+                // leakage over a long standby has moved the held filter:
+                // preset it to vmid and start as on a mode change
+                held_exit  <= 1'b0;
+                state      <= PRESET;
+                wait_count <= 8'(PRESET_WAIT);
+                preset     <= 1'b1;
+                en_pump    <= 1'b0;
               end else if (block_done) begin
+                held_exit    <= 1'b0;
                 // a pulse still running holds the next block too
                 helper_block <= helper_count != 0;
                 if (!helper_block && helper_count == 0) begin
@@ -513,10 +555,13 @@ module pesspll_sequencer #(
             standby_ack <= 1'b1;
           end
 
+          // the filter held, or preset through the bias wait after a long
+          // standby, in which leakage may have moved it
           STANDBY: if (!standby_req) begin
             standby_ack <= 1'b0;
             mode        <= mode_req;
-            preset      <= 1'b1;
+            filter_held <= filter_held && mode_req == mode && !standby_long;
+            preset      <= !(filter_held && mode_req == mode && !standby_long);
             state       <= BIAS;
             wait_count  <= 8'(WAIT_START);
           end

@@ -31,6 +31,9 @@ module logic_tb;
 
   pesspll_model dut (.*);
 
+  // a long standby in 5 us of this bench's 50 MHz pclk, not in the product's 200 us
+  defparam dut.u_ctrl.HOLD_PCLK = 250;
+
   always #(PCLK_HALF_NS) pclk = ~pclk;
 
   always @(dut.sgn_i or dut.sgn_q) sign_changes++;
@@ -151,6 +154,15 @@ module logic_tb;
     return dut.phase + dut.freq_ghz * ($realtime - dut.t_update) - target_ghz(mode_b) * $realtime;
   endfunction
 
+  // saw_preset rises with any preset while watching
+  bit watching = 1'b0, saw_preset;
+  always @(posedge dut.preset) if (watching) saw_preset = 1'b1;
+
+  task automatic watch_preset;
+    saw_preset = 1'b0;
+    watching   = 1'b1;
+  endtask
+
   // ---- cases ----
   task automatic case_cold(input bit mode_b);
     real us;
@@ -207,15 +219,87 @@ module logic_tb;
     #1000.0;
     check(!dut.en && !lock && dut.park, "not in standby");
     check(dut.band == band && dut.tail == tail, "codes not held in standby");
+    watch_preset();
     fork
       apb_write(CTRL, RUN_A);
       wait_lock(5.0, us);
     join
+    watching = 1'b0;
     check(us > 0.0, "no relock");
+    check(!saw_preset, "the exit preset the filter that held the lock point");
     check(dut.band == band && dut.tail == tail, "codes changed on exit");
     #20.0;
     check(on_frequency(0), "relocked off frequency");
     end_case($sformatf("relock after %0.2f us", us));
+  endtask
+
+  // a standby long enough for leakage to move the held filter: the first
+  // block after the exit finds the oscillator off, and the logic presets
+  task automatic case_standby_stale_filter;
+    real us;
+    begin_case("standby_exit_stale_filter");
+    cold_start(0, us);
+    check(us > 0.0, "no cold lock");
+    apb_write(CTRL, STANDBY_A);
+    #1000.0;
+    check(!dut.en, "not in standby");
+    dut.u_lpf.vctrl = dut.u_lpf.vctrl - 0.2;
+    dut.u_lpf.v_c1  = dut.u_lpf.v_c1 - 0.2;
+    watch_preset();
+    fork
+      apb_write(CTRL, RUN_A);
+      wait_lock(5.0, us);
+    join
+    watching = 1'b0;
+    check(us > 0.0, "no relock");
+    check(saw_preset, "no preset of a filter 0.2 V from its lock point");
+    #20.0;
+    check(on_frequency(0), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
+    end_case($sformatf("relock after %0.2f us", us));
+  endtask
+
+  // a standby longer than HOLD_PCLK: the exit presets the filter
+  task automatic case_standby_long;
+    real us;
+    begin_case("standby_long_exit");
+    cold_start(0, us);
+    check(us > 0.0, "no cold lock");
+    apb_write(CTRL, STANDBY_A);
+    #6000.0;
+    check(!dut.en, "not in standby");
+    watch_preset();
+    fork
+      apb_write(CTRL, RUN_A);
+      wait_lock(5.0, us);
+    join
+    watching = 1'b0;
+    check(us > 0.0, "no relock");
+    check(saw_preset, "no preset after a standby longer than the filter holds");
+    #20.0;
+    check(on_frequency(0), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
+    end_case($sformatf("relock after %0.2f us", us));
+  endtask
+
+  // standby left into the other mode: its codes need the preset
+  task automatic case_standby_other_mode;
+    real us;
+    begin_case("standby_exit_other_mode");
+    cold_start(0, us);
+    check(us > 0.0, "no cold lock");
+    apb_write(CTRL, STANDBY_A);
+    #1000.0;
+    check(!dut.en, "not in standby");
+    watch_preset();
+    fork
+      apb_write(CTRL, RUN_B);
+      wait_lock(5.0, us);
+    join
+    watching = 1'b0;
+    check(us > 0.0, "no lock in the other mode");
+    check(saw_preset, "no preset for the other mode's codes");
+    #20.0;
+    check(on_frequency(1), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
+    end_case($sformatf("lock after %0.2f us", us));
   endtask
 
   task automatic case_mode(input bit to_b);
@@ -683,6 +767,9 @@ module logic_tb;
     case_no_band();
     case_cal_fail();
     case_standby();
+    case_standby_other_mode();
+    case_standby_stale_filter();
+    case_standby_long();
     case_mode(1);
     case_mode(0);
     case_reference_lost();
