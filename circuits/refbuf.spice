@@ -18,7 +18,10 @@ XMenn    disable en       vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17
 XMenp    disable en       vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bias divider, 25 uA; offset = vdd * 2k / 48k = 50 mV
-XMdiv    divider  disable vdd      vdd  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* On in standby too: the input coupling then stays biased, and the sampling
+* edges come at their final timing from en. Switched off with en, it took
+* 30 reference periods to the first edge and 0.9 us to settle within 2 ps (slow).
+XMdiv    divider  vss     vdd      vdd  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRtop    divider  bias_high vss         rppd         w=0.5u l=39.1u b=0   ; 20 k
 XRoff    bias_high bias_low vss         rppd         w=0.5u l=3.66u b=0   ; 2 k, the offset
 XRbot    bias_low vss      vss          rppd         w=0.5u l=50.9u b=0   ; 26 k, common mode 0.65 V
