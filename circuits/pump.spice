@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * out = Gm (vsp - vsn) while pgate is high, with Gm = 2 / (2/gm + Rdeg),
 * about 20 uS, set by the degeneration resistor so that Gm R1 tracks the
-* filter's rppd. up and dn add 10 uA through the same gate, so with no
+* filter's rppd. up and dn add 7 uA through the same gate, so with no
 * reference edges there is no current at all. While up or dn is high the
 * transconductor's tails stay off: the sampler, which sees a tank that the
 * helper's kick across R1 has pulled away, no longer pumps against the
@@ -86,14 +86,14 @@ XRp   vdd rp  vss rppd w=0.5u l=77u b=0
 XMp2  vcp vcp rp  vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMp1  vcp ib  vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* helper up: 10 uA from vdd while up and pgate
-* 10 uA at 45 % duty slews 18.4 pF by 0.1 V (7 MHz at 70 MHz/V) in 0.41 us
-XMu1  u1  bp  vdd vdd sg13_lv_pmos w=4u l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* helper up: 6.9 uA from vdd while up and pgate
+* 6.9 uA at 45 % duty slews 12.7 pF by 0.1 V (7 MHz at 70 MHz/V) in 0.41 us
+XMu1  u1  bp  vdd vdd sg13_lv_pmos w=2.76u l=1u ng=1 as=0.94p ad=0.94p ps=6.2u pd=6.2u
 XMu2  u2  upb u1  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMu3  out pgb u2  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* helper down: 10 uA to vss while dn and pgate
-XMd1  d1  ib  vss vss sg13_lv_nmos w=1u l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* helper down: 6.9 uA to vss while dn and pgate
+XMd1  d1  ib  vss vss sg13_lv_nmos w=0.69u l=1u ng=1 as=0.23p ad=0.23p ps=2.06u pd=2.06u
 XMd2  d2  dn  d1  vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMd3  out pg  d2  vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
