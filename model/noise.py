@@ -58,6 +58,7 @@ PARAMETERS = [
     "tail_start", "tail_max_safe", "lvl_v", "sampler_gain_v_rad", "sampler_offset_rad",
     "gm_us", "pump_window_ns", "pump_sat_ua", "helper_ua", "r1_kohm", "c1_pf", "c2_pf",
     "preset_ns", "wincmp_ps", "bias_us", "osc_start_us", "helper_window_ns",
+    "refbuf_skip", "refbuf_shift_ps", "refbuf_tau_ns",
 ]
 NEEDED = [
     "fref_mhz", "vmid_v", "f_code0_ghz", "band_lsb_mhz", "kvco_mhz_v", "temp_c",
