@@ -289,3 +289,10 @@ def test_command_fails_without_parameters(tmp_path):
     code = noise.main(["--header", "h.spice", "--netlist", "n.spice", "--dir", str(tmp_path),
                        "--params", str(tmp_path / "absent.txt")])
     assert code != 0
+
+
+def test_the_budget_knows_every_name_of_the_model():
+    # the budget reads the model's defaults file, so a name the model adds must be known here
+    names = [line.split()[0] for line in (Path(noise.__file__).parent / "params_default.txt").read_text().splitlines()
+             if line.strip() and not line.lstrip().startswith("#")]
+    assert sorted(names) == sorted(noise.PARAMETERS)
