@@ -34,9 +34,9 @@ The table lists the findings of the first review against the plan.
    * - R1
      - Loop sized on the crossover: the −3 dB point lands near 6 MHz with 1.5 dB peaking
      - major
-     - sized on the closed-loop magnitude with the measured pump on-time: R1 16 kΩ, C1 18 pF, C2 0.4 pF, Gm 20 µS
+     - sized on the closed-loop magnitude with the measured pump on-time: R1 23 kΩ, C1 12.4 pF, C2 0.21 pF, Gm 20 µS
      - model.bw_mhz and model.peaking_db at every corner; a unit test of the measurement
-     - met at every corner: model.bw_mhz 4.79, 4.34, 5.33 MHz and model.peaking_db 1.00, 0.92, 1.11 dB at tt, slow, fast (model bench); the lock range's high end at fast reads 6.22 MHz and stays open; the measurement has unit tests
+     - met, sized on the pump's charge per held volt through the sampler: model.bw_mhz 5.16, 4.04, 5.21 MHz, peaking 0.96, 0.97, 1.12 dB at tt, slow, fast (model bench, design-time runs; doc/notes/pump-window-held-error.md); the lock range's high end stays open
    * - R2
      - Loop gain spread about 4× over corners
      - major
@@ -66,7 +66,7 @@ The table lists the findings of the first review against the plan.
      - major
      - vmid buffer in bias; preset switches on vctrl and on C1's node
      - model.relock_* at every corner
-     - met: preset time constant 1.0 to 2.8 ns (model bench, from the window's low end); model.relock_standby_us 1.625, 1.665, 1.225 µs and model.relock_mode_us 1.53, 1.91, 0.88 µs at tt, slow, fast, with the start-up wait cut to the measured 0.3 µs (doc/notes/logic-start-up-wait.md)
+     - met: preset 0.87 to 2.07 ns; a standby from lock keeps the filter; relock_standby with lock points half a step about vmid 1.341, 1.51, 1.30 µs, relock_mode 1.36, 1.57, 0.90 µs at tt, slow, fast (model bench, design-time runs; doc/notes/loop-standby-preset.md)
    * - R7
      - Lock and loss-of-lock chatter with the sampling phase
      - major

@@ -25,7 +25,7 @@ module model_scenarios;
   real   offset_mhz, lock_offset_mhz = 0.0, worst_standby_offset = 0.0, f_code0_searched, f_held_mhz;
   int    step_file, trace_file = 0;
   real   offset_sign [2] = '{1.0, -1.0};
-  real   us_spare;
+  real   us_spare, droop_mv;
 
   // settling start; a negative vctrl or C1 is left where the preset leaves it
   localparam real PI = 3.14159265358979;
@@ -101,6 +101,11 @@ module model_scenarios;
       ref_shift_ns = (k % RELOCK_PHASES) * (1000.0 / dut.model_params.fref_mhz) * (1.0 + 1.0 / 32.0)
                      / RELOCK_PHASES;
       #1000.0;
+      // +standby_droop_mv=MV: the held filter lowered as leakage would over a longer standby
+      if ($value$plusargs("standby_droop_mv=%f", droop_mv)) begin
+        dut.u_lpf.vctrl = dut.u_lpf.vctrl - 1.0e-3 * droop_mv;
+        dut.u_lpf.v_c1  = dut.u_lpf.v_c1 - 1.0e-3 * droop_mv;
+      end
       relock(8'h0c, "standby exit", "relock_standby", phase_rad, standby_us, worst_standby_us, worst_standby_phase);
     end
   endtask

@@ -93,7 +93,7 @@ band[5:0] and tail[4:0] appear as band0 … band5 and tail0 … tail4.
 | preset | out | clk100 | vctrl and C1 to vmid |
 | up, dn | out | clk100 | helper current into or out of vctrl |
 | park | out | clk100, cnt | parks obuf |
-| en | out | pclk, clk100 | enables bias, refbuf, oscillator, dividers and obuf |
+| en | out | pclk, clk100 | enables bias, refbuf (its input bias stays on), oscillator, dividers and obuf |
 | en_pump | out | clk100 | enables the pump |
 | lock | out | clk100, cnt | locked |
 | lol | out | clk100, cnt | loss of lock, sticky until STATUS is read |
@@ -226,19 +226,44 @@ change took 1.500 µs from 6.4 to 6.2 GHz and 0.930 µs back (model, default par
 ### 7.2 Standby
 
 Setting the standby bit parks the output, waits 4 cycles, disarms the watchdog for 8 cycles, and
-then lets en fall. The oscillator, dividers, pump, bias and refbuf stop, and with refbuf the logic's
-clock. Band and tail codes of both modes are held. The register port keeps working on pclk.
+then lets en fall. The oscillator, dividers, pump, bias and refbuf's comparator stop, and with refbuf
+the logic's clock. refbuf's input bias (25 µA) stays on, so that its sampling edges come at their
+final timing from the first reference edge after en rises (doc/notes/refbuf-standby-divider.md).
+Band and tail codes of both modes are held, and so is the filter: preset stays low, so vctrl and C1
+keep the lock point. The register port keeps working on pclk.
 
 Clearing the standby bit raises en at once. When clk100 runs again the logic waits the bias and
-oscillator start-up (30 cycles, preset held), applies the selected mode's codes and acquires. A
-standby entered before both modes are valid, during the first search for instance, runs the
-start-up sequence on exit. In the model run of section 5, the exit took 1.295 µs from the write to
-lock (model, default parameters; limit 2 µs): 0.31 µs is the start-up wait and 0.89 µs the loop
-settling from vmid, with its qualification. The wait covers the start-up bench's (benches/startup.py,
-schematic) 0.2 µs from en to the tank within 0.5 MHz of its final frequency at slow, the slowest
-corner (section 12). With the architecture's first-cut loop (R1 15 kΩ, C1 30 pF, the first-cut set
-of section 15) the same scenarios gave 2.015 µs, above the limit, because that loop's slow pole
-of about 400 ns needs 1.41 µs to settle from vmid.
+oscillator start-up (30 cycles). A standby entered from lock and left in the same mode then acquires
+on the held filter, with that mode's codes, the pump on and no helper pulse, so only the phase is
+left to find. Leakage lowers the held filter by 0.127 mV/µs at slow (ss, 105 °C; benches/hold.sp,
+schematic). The register block therefore counts the standby in pclk cycles, and a standby of
+HOLD_PCLK cycles or more is left as a mode change is, with preset to vmid for 5 cycles and the
+helper's first pulse. HOLD_PCLK is a parameter of pesspll_ctrl, 20000 by default, which is 200 µs
+at a 100 MHz pclk, or about 25 mV of droop at slow; it must be set for the chip's pclk. A standby
+entered before lock, or left into the other mode, is left the same way. If the first 32-cycle block
+on a held filter turns by 8 quadrants or more (about 12 MHz, or 180 mV of vctrl, as after a long
+standby with pclk stopped), the logic presets then. A standby entered before both modes are valid
+runs the start-up sequence on exit.
+
+The table gives the model bench's relock from standby at each corner, the worst of eight start
+phases of the reference at each of three lock points: where the model's bank puts the searched
+code, and half a mean band step, less half a rotation quadrant, above and below 32 fref at vmid
+(model bench by `signoff sim`, design-time runs at commits 6146de2 for tt and fast and ebc22e8 for
+slow; model fitted to the schematic).
+
+| | tt | slow | fast |
+|---|---|---|---|
+| searched code's own lock point, relock | −4.74 MHz, 1.341 µs | +4.51 MHz, 1.430 µs | +0.82 MHz, 1.280 µs |
+| half a step above, relock | +6.96 MHz, 1.341 µs | +7.12 MHz, 1.410 µs | +6.73 MHz, 1.300 µs |
+| half a step below, relock | −6.96 MHz, 1.341 µs | −7.12 MHz, 1.510 µs | −6.73 MHz, 1.250 µs |
+| relock_standby (limit 2 µs) | 1.341 µs | 1.510 µs | 1.300 µs |
+
+The shortest exit takes 1.05 µs: 0.3 µs of start-up wait, then the first 64-cycle count that lock
+needs. A droop of the held filter lengthens the relock. With vctrl and C1 lowered in standby by 20,
+40, 60 and 80 mV it took 1.65, 1.80, 1.86 and 2.11 µs at slow (model, design-time runs of
+model/scenarios.sv with +standby_droop_mv on the slow model bench's parameter file of commit
+ebc22e8; the droop applies to the standby exits at the two offset lock points), so
+HOLD_PCLK must stay below about 400 µs of standby at 105 °C.
 
 ### 7.3 Reference loss
 
@@ -263,7 +288,7 @@ the search the report is not used: in lock, the 64-cycle count and the rotation 
 (section 6).
 
 When the reference returns, the logic holds the output parked until a window has the right count,
-then relocks as from standby, with no start-up wait. With a mode's valid bit clear, during the first
+then presets the filter to vmid and relocks as after a mode change, with no start-up wait. With a mode's valid bit clear, during the first
 search for instance, the start-up sequence runs instead. A reference that runs fast or slow speeds
 or slows clk100 too, and in lock the 64-cycle count usually sees it before the watchdog: lol is set,
 the mode's valid bit is cleared, and its calibration and search run again once the reference is
@@ -278,8 +303,10 @@ phases in each 5 ns period: eq shorts the sampler's hold pair for about 0.2 ns a
 rises, clk_s then tracks the tank until the reference falls (the sampling instant), and pgate opens
 the pump from 0.2 ns after that instant until the reference rises again. The pump's pulse width is
 thus the reference's half period less a guard, so the loop's gain does not depend on gate delays.
-The pump's mirrors keep it conducting for about 3.2 to 3.5 ns in all (doc/notes/pump-window-memory.md),
-and the loop is sized on that measured on-time.
+The pump's mirrors keep it conducting for about 3.4 ns in all (doc/notes/pump-window-memory.md), but
+eq clears the held error as pgate falls, so its charge per held volt is Gm times 2.2 to 2.5 ns (the
+model bench's window run through the sampler; doc/notes/pump-window-held-error.md). The loop is sized
+on that charge.
 
 The sampler is coupled to the tank by 60 fF a side and holds on 12 fF (C_tank/50). A dummy pair
 tracks while the main pair holds, so the tank always sees one pair, and each pair is shorted across
@@ -290,10 +317,12 @@ settled when the error lies within its window.
 
 The pump is a PMOS pair degenerated by rppd (Gm about 20 µS), so Gm·R1 tracks the filter's resistor;
 both of its output devices are mirrors, so it works over the whole control window (0.3 to 0.9 V).
-The helper's up and dn currents of 10 µA pass through the same gate, so with no reference edges there
-is no current at all; while either is high the transconductor's tails are off. The filter is R1 = 16 kΩ in series with C1 = 18 pF, with C2 = 0.4 pF across
-(plus about 70 fF of loads), on rppd and cap_cmim. preset closes transmission gates from vctrl and
-from C1's node to vmid, with Ron·C of 1.2 and 2 ns.
+The helper's up and dn currents of 6.9 µA pass through the same gate, so with no reference edges there
+is no current at all; while either is high the transconductor's tails are off. The filter is R1 =
+23 kΩ in series with C1 = 12.4 pF, with C2 = 0.21 pF across (plus about 60 fF of loads), on rppd and
+cap_cmim. preset closes transmission gates from vctrl and from C1's node to vmid, with Ron·C of 0.8
+and 1.4 ns. In standby nothing drives the filter, and leakage lowers it by 0.127 mV/µs at slow
+(ss, 105 °C; benches/hold.sp, schematic).
 
 The oscillator is an NMOS cross-coupled pair (48 µm a side) whose gates are coupled from the opposite
 drains by 250 fF of cap_cmim and biased at 0.7 vdd through rppd, over a tail DAC with a 2 pF tail
@@ -321,7 +350,7 @@ the whole analog supply power is the loop bench's 14.49 mW at tt (sign-off run o
 | block | function | power at tt | run |
 |---|---|---|---|
 | bias | constant-gm reference, 20 µA outputs, vmid buffer, lvl | 0.59 mW | benches/bias.sp, before this revision's ib_vco change |
-| refbuf | reference input and sampling phases | 0.37 mW | benches/refbuf.sp |
+| refbuf | reference input and sampling phases; its input bias divider, 25 µA, also in standby | 0.37 mW | benches/refbuf.sp, before the divider stayed on |
 | vco | core, bank, tail DAC (about 1.0 mA at code 8), varactor slices | not measured alone | – |
 | sampler | sampling switches, dummy pair with replica loads, equalisers | no static power | – |
 | pump | gated transconductor with wide-swing cascode mirrors, helper currents | not measured | benches/pump.sp: Gm 19.4 µS and offset under 0.05 µA at tt (doc/notes/pump-offset.md) |
@@ -338,31 +367,35 @@ the whole analog supply power is the loop bench's 14.49 mW at tt (sign-off run o
 ## 10. Loop parameters
 
 The model bench (benches/model.py) measures the blocks with short transistor runs at each corner and
-fits the loop from them. The table gives its figures from the sign-off run of commit 0285a9c
-(model bench, schematic with estimated wire loads). K_d = A_s·Gm·τ·f_ref, with A_s the sampler's gain
-and τ the pump's measured on-time. The loop is modelled in the oscillator's phase with the pump's
-on-time and delay (doc/notes/loop-dynamics.md).
+fits the loop from them. The table gives its figures from design-time runs of the model bench by
+`signoff sim` at commit 6146de2 (tt, fast) and ebc22e8 (slow), on the schematic with estimated wire
+loads. K_d = A_s·Gm·τ·f_ref, with A_s the sampler's gain and τ the pump's charge per held volt over
+Gm, measured with the sampler delivering the error from a 6.4 GHz tank source
+(doc/notes/pump-window-held-error.md). The loop is modelled in the oscillator's phase with that
+on-time and the charge's delay (doc/notes/loop-dynamics.md). The lock point is that of the band that
+the model's bank fit picks for 6.4 GHz, where the fitted Kvco curve meets 6.4 GHz; mode B's lock point
+is not computed.
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
 | band code for 6.4 GHz by the model's bank fit, tail code | 23, 8 | 11, 8 | 38, 8 |
 | tank amplitude a side | 0.229 V | 0.219 V | 0.246 V |
 | sampler gain A_s | 0.217 V/rad | 0.201 V/rad | 0.234 V/rad |
-| pump Gm, on-time τ | 19.8 µS, 3.41 ns | 18.7 µS, 3.35 ns | 22.1 µS, 3.37 ns |
-| K_d | 2.94 µA/rad | 2.51 µA/rad | 3.49 µA/rad |
-| helper current, on-time (pgate) | 10.27 µA, 2.24 ns | 10.56 µA, 2.15 ns | 10.43 µA, 2.31 ns |
-| Kvco at vmid | 74.0 MHz/V | 69.9 MHz/V | 75.3 MHz/V |
-| R1, C1, C2 | 16.0 kΩ, 18.1 pF, 0.39 pF | 17.8 kΩ, 20.0 pF, 0.43 pF | 14.3 kΩ, 16.3 pF, 0.36 pF |
-| fn, ζ, zero | 1.37 MHz, 1.25, 0.55 MHz | 1.17 MHz, 1.31, 0.45 MHz | 1.58 MHz, 1.16, 0.68 MHz |
-| slow pole | 234 ns | 295 ns | 178 ns |
-| −3 dB of \|H\| at vmid | 4.81 MHz | 4.32 MHz | 5.21 MHz |
-| peaking at vmid | 1.00 dB | 0.92 dB | 1.13 dB |
-| −3 dB at the lock range's low and high ends | 4.92, 4.71 MHz | 5.76, 2.95 MHz | 3.98, 6.37 MHz |
-| peaking at the ends | 0.99, 1.02 dB | 0.77, 1.21 dB | 1.36, 0.98 dB |
+| pump Gm, on-time τ, charge's delay | 19.8 µS, 2.51 ns, 1.30 ns | 18.7 µS, 2.17 ns, 1.56 ns | 22.1 µS, 2.33 ns, 1.26 ns |
+| K_d | 2.16 µA/rad | 1.63 µA/rad | 2.41 µA/rad |
+| helper current up, down; on-time (pgate) | 7.30, 7.05 µA; 2.24 ns | 7.45, 7.25 µA; 2.15 ns | 7.50, 7.20 µA; 2.31 ns |
+| Kvco at vmid | 74.1 MHz/V | 69.9 MHz/V | 75.3 MHz/V |
+| R1, C1, C2 | 23.1 kΩ, 12.6 pF, 0.28 pF | 25.8 kΩ, 13.9 pF, 0.30 pF | 20.6 kΩ, 11.3 pF, 0.25 pF |
+| fn, ζ, zero | 1.41 MHz, 1.29, 0.55 MHz | 1.13 MHz, 1.27, 0.45 MHz | 1.58 MHz, 1.16, 0.68 MHz |
+| slow pole | 239 ns | 291 ns | 179 ns |
+| −3 dB of \|H\| and peaking at vmid | 5.16 MHz, 0.96 dB | 4.04 MHz, 0.97 dB | 5.21 MHz, 1.12 dB |
+| the same at the lock point (vctrl) | 5.11 MHz, 0.96 dB (0.719 V) | 4.06 MHz, 0.96 dB (0.578 V) | 5.92 MHz, 1.03 dB (0.800 V) |
+| −3 dB at the lock range's low and high ends | 5.28, 5.04 MHz | 5.37, 2.77 MHz | 3.99, 6.37 MHz |
+| peaking at the ends | 0.94, 0.97 dB | 0.80, 1.26 dB | 1.36, 0.98 dB |
 
-The lock range's high end misses the 3 to 6 MHz row at slow (2.95 MHz) and at fast (6.37 MHz). The
-measured drift (17 to 21 MHz) widens the range to most of the window, where Kvco falls to 48.6 MHz/V
-at slow and rises to 90.6 MHz/V at fast, so the loop gain spreads about 2 to 1 over the corners and
+The lock range's high end misses the 3 to 6 MHz row at slow (2.77 MHz) and at fast (6.37 MHz). The
+measured drift (17 to 21 MHz) widens the range to most of the window, where Kvco falls to 48.5 MHz/V
+at slow and rises to 90.5 MHz/V at fast, so the loop gain spreads about 2 to 1 over the corners and
 the lock range (kvco_flatness, signoff/pending).
 
 ## 11. Electrical figures
@@ -370,7 +403,11 @@ the lock range (kvco_flatness, signoff/pending).
 The table lists every row of the specification with its figure at each corner, the run that made it
 and its source. "Sign-off run" is `signoff run signoff/pesspll.toml` of commit 0285a9c, through
 .ci/run in a clean clone with an empty HOME, as CI runs it (36.5 minutes, 147.5 CPU-minutes on 8
-cores). No figure comes from an extracted layout.
+cores). The rows of the model bench and the loop bench come instead from design-time runs of those
+benches by `signoff sim` on the circuits of commit 6146de2 ("design-time runs" below; slow's model
+bench at commit ebc22e8), since the pump's measured on-time, the filter, the helper, refbuf's
+standby bias and the standby exit changed after that sign-off run. No figure comes from an extracted
+layout.
 
 | row | limit | tt | slow | fast | run, source |
 |---|---|---|---|---|---|
@@ -378,21 +415,21 @@ cores). No figure comes from an extracted layout.
 | tuning_high (osc.fmax_ghz) | ≥ 6.45 GHz | 6.789 | 6.599 | 6.994 | osc bench, schematic |
 | band_overlap (osc.overlap_min_mhz) | ≥ 0 MHz | 23.1 | 15.6 | 25.9 | osc bench, schematic |
 | oscillator_stress (osc.stress_v) | ≤ 1.6 V | 1.488 | 1.420 | 1.565 | osc bench, schematic |
-| cold_lock (model.cold_lock_us) | ≤ 12 µs | 9.935 | 10.485 | 9.975 | model bench, model |
-| relock_standby (model.relock_standby_us) | ≤ 2 µs | 1.691 | 1.78 | 1.341 | model bench, model, worst of eight start phases |
-| relock_mode (model.relock_mode_us) | ≤ 2 µs | 1.37 | 1.53 | 0.98 | model bench, model, worst of eight start phases |
-| model_invariants (model.assert_failures) | 0 | 0 | 0 | 0 | model bench, model |
-| loop_bandwidth (model.bw_mhz) | 3 to 6 MHz | 4.81 | 4.32 | 5.21 | model bench, model fitted to the schematic |
-| loop_peaking (model.peaking_db) | ≤ 1.5 dB | 1.00 | 0.92 | 1.13 | model bench, model fitted to the schematic |
-| jitter (model.jitter_ps) | ≤ 1.5 ps at slow | | 0.421 | | model bench, noise budget on the schematic (an estimate) |
-| lock_typical, lock_corners (loop.hold_pp_ps) | ≤ 2 ps | 0.055 | 0.191 | 0.049 | settling run, schematic with fitted oscillator |
-| lock_typical_settle, lock_corners_settle (loop.settle_ns) | ≤ 1000 ns | 807.4 | 587.4 | 787.4 | settling run, schematic with fitted oscillator |
-| lock_count (loop.count_error) | 0 | 0 | 0 | 0 | in-lock run, schematic |
-| lock_sign (loop.correction_sign) | 1 | 1 | 1 | 1 | in-lock run, schematic |
-| power (loop.power_mw) | ≤ 33 mW at tt | 14.52 | 12.47 | 15.47 | in-lock run, schematic |
-| model_agreement (loop.model_err_pct) | ≤ 20 % | 68.1 | 43.6 | 38.5 | loop bench, the model against the settling run and the in-lock run, the larger |
+| cold_lock (model.cold_lock_us) | ≤ 12 µs | 10.075 | 10.485 | 9.885 | model bench, model, design-time runs |
+| relock_standby (model.relock_standby_us) | ≤ 2 µs | 1.341 | 1.51 | 1.30 | model bench, model, design-time runs; worst of eight start phases at three lock points (section 7.2) |
+| relock_mode (model.relock_mode_us) | ≤ 2 µs | 1.36 | 1.57 | 0.90 | model bench, model, design-time runs; worst of eight start phases |
+| model_invariants (model.assert_failures) | 0 | 0 | 0 | 0 | model bench, model, design-time runs |
+| loop_bandwidth (model.bw_mhz) | 3 to 6 MHz | 5.16 | 4.04 | 5.21 | model bench, model fitted to the schematic, design-time runs |
+| loop_peaking (model.peaking_db) | ≤ 1.5 dB | 0.96 | 0.97 | 1.12 | model bench, model fitted to the schematic, design-time runs |
+| jitter (model.jitter_ps) | ≤ 1.5 ps at slow | | 0.437 | | model bench, noise budget on the schematic (an estimate), design-time run |
+| lock_typical, lock_corners (loop.hold_pp_ps) | ≤ 2 ps | 0.062 | 0.103 | 0.103 | settling run, schematic with fitted oscillator, design-time runs |
+| lock_typical_settle, lock_corners_settle (loop.settle_ns) | ≤ 1000 ns | 697.4 | 207.4 | 692.4 | settling run, schematic with fitted oscillator, design-time runs |
+| lock_count (loop.count_error) | 0 | 0 | 0 | 0 | in-lock run, schematic, design-time runs |
+| lock_sign (loop.correction_sign) | 1 | 1 | 1 | 1 | in-lock run, schematic, design-time runs |
+| power (loop.power_mw) | ≤ 33 mW at tt | 14.52 | 12.47 | 15.47 | in-lock run, schematic, design-time runs |
+| model_agreement (loop.model_err_pct) | ≤ 20 % | 68.0 | 36.7 | 42.9 | loop bench, the model against the settling run and the in-lock run, the larger; design-time runs |
 | reference_loss (refloss.edges) | 0 | 0 | 0 | 0 | refloss bench, schematic |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 24, 0 | | | logic bench, RTL and model in Icarus |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 27, 0 | | | logic bench, RTL and model in Icarus, run of `python3 tb/logic.py` at commit 71ae263 |
 | ref_spur, quadrature, divider range, output_swing, glitch_free | see limits | not built | | | – |
 | power_logic and the logic's flow rows | see limits | not built | | | – |
 
@@ -400,19 +437,20 @@ The project's own rows add the crossings of the ranges, the tail code calibrated
 end and run at the other (stress 1.505 / 1.342 / 1.598 V, start 0.173 / 0.131 / 0.241 V), Kvco's
 flatness (18.6 / 55.3 / 35.0 %), the sampler's track-to-hold split (−0.92 / −0.32 / −1.49 MHz), the
 loop response at the ends of the lock range, wincmp's window (2.39 / 2.66 / 2.67 ps on its wider side,
-no false or missed decision), and settled (0 low) and drift (0.055 / 0.191 / 0.040 ps) in lock; the
+no false or missed decision), and settled (0 low) and drift (0.062 / 0.103 / 0.102 ps, design-time
+runs) in lock; the
 sign-off report (build/signoff/pesspll/spec/table.md) lists them all, and signoff/pending lists those
 missed.
 
 The loop bench makes the specification's two runs at each corner. It takes the tail code by the
 calibration's rule and the band code by the logic's search at vmid on transistor oscillator runs
-(band 22, 11 and 37; start error +7.05, −0.50 and +1.72 MHz at tt, slow and fast), and fits the
+(band 22, 11 and 37; start error +7.08, −0.48 and +1.74 MHz at tt, slow and fast), and fits the
 settling run's oscillator to three runs about vmid at that code. The settling run (benches/settle.sp)
 starts from vmid with a phase error of 1.42 rad at tt from where it ends, the logic in d_cosim acting
 through kit standard cells; the helper's first pulse, sized by the search's rotation (+9, 0 and +2
-quadrants a window), brings C1 to within 1 mV of its final value at tt in about 340 ns, and the run
-lasts until the lock point drifts under 0.2 ps with lock flagged before the judged last periods (1400,
-1000 and 1200 ns; lock flagged 1229.8, 659.8 and 1009.9 ns after the release). The in-lock run
+quadrants a window), starts the pull-in, and the run lasts until the lock point drifts under 0.2 ps
+with lock flagged before the judged last periods (1300, 900 and 1100 ns; lock flagged 1139.8, 659.8
+and 899.9 ns after the release; design-time runs). The in-lock run
 (benches/inlock.sp) starts the whole transistor deck from the settling run's end with a 0.5 rad step
 and runs ten reference cycles: the tank starts 3.3, 1.2 and 5.7 MHz off at that vctrl and a second
 placing run leaves under 0.07 MHz. doc/lock_tt.png shows the settling run at tt. Loop power is the
@@ -476,14 +514,14 @@ module pesspll_model):
 
 | block | model |
 |---|---|
-| refbuf | ref200 edges every 1 / fref, moved by a shift; none while stopped or disabled |
+| refbuf | ref200 edges every 1 / fref, moved by a shift; none while stopped or disabled; after en, refbuf_skip edges lost and the next late by refbuf_shift_ps, decaying with refbuf_tau_ns |
 | vco | f = (f_code0 + band·band_lsb + kvco·(dv + kvco_curv·dv²/2))·(1 + drift·ΔT), dv = vctrl − vmid; amplitude = amp_code0 + tail·amp_v_per_code after bias_us + osc_start_us |
 | dividers | cnt high in the second half of each 64 VCO cycles |
 | iqsamp | signs of cos and sin of half the VCO phase at clk100's edge plus a delay |
 | pkdet | peak following the amplitude with 10 ns, compared with lvl_v at clk100's edge |
 | sampler | held = gain·sin(2π·frac(VCO phase) − offset) at each reference edge |
 | wincmp | settled = \|held\| < gain · 2π·f·wincmp_ps |
-| pump | −clamp(Gm·held, pump_sat) for pump_window_ns after each reference edge; while up or dn, helper·(up − dn) alone for helper_window_ns (pgate's width) |
+| pump | −clamp(Gm·held, pump_sat) for pump_window_ns after each reference edge, pump_window_ns being the charge per held volt over Gm as the sampler delivers the error; while up or dn, helper·(up − dn) alone for helper_window_ns (pgate's width) |
 | lpf | R1, C1, C2 and the preset to vmid, integrated in steps of 50 ps |
 | obuf | park retimed, so the output runs while not parked |
 
@@ -503,9 +541,14 @@ never raised while the oscillator is still starting (the logic's 0.3 µs start-u
 bias_us + osc_start_us); up and dn are never high together; vctrl stays inside the control window
 while locked; and the logic's start tail code equals tail_start.
 
-model/scenarios.sv (module model_scenarios) runs a cold start, a standby exit and both mode changes,
-and prints cold_lock_us, relock_standby_us, relock_mode_us (the worse direction) and
-assert_failures. With +step=RAD +stepfile=FILE it also advances the reference by RAD of VCO phase in
+model/scenarios.sv (module model_scenarios) runs a cold start, then a standby exit and both mode
+changes from each of eight start phases of the reference, and prints cold_lock_us, relock_standby_us,
+relock_mode_us (the worse direction), each the worst of its phases, and assert_failures. With
++relock_offset_mhz=F it moves the bank so that, after a new cold start, the code that the search
+picks lies F above 32 fref at vmid, runs eight standby exits, and repeats that with F below;
+relock_standby_us is then the worst of all, printed with its lock point (relock_standby_offset_mhz).
+The model bench passes half the bank's mean step less half a rotation quadrant. +standby_droop_mv=MV
+lowers vctrl and C1 by MV in each of those standbys, as leakage would over a longer one. With +step=RAD +stepfile=FILE it also advances the reference by RAD of VCO phase in
 lock and writes the phase error (time in ns, error in rad) at each of the next 600 reference edges;
 the error starts at −RAD. +step_dv=V also moves C1 and C2 by V at the first shifted edge, so that
 the step starts from a transistor run's state: the loop bench starts both at the first sampling
@@ -517,44 +560,49 @@ model/sources.f model/scenarios.sv`, or with the files of rtl/ and model/ in any
 
 ## 15. Verification of the logic
 
-The logic bench (tb/logic.py, signoff bench logic) runs 24 cases in Icarus, each a reset and a cold
+The logic bench (tb/logic.py, signoff bench logic) runs 27 cases in Icarus, each a reset and a cold
 start around the model with model/params_default.txt, then the reset test. Each case starts at the
 same phase of the clocks and of the oscillator, so a case does not depend on those before it; the
 case with a fast reference runs last, since it leaves the reference at another phase. Two cases use
 the architecture's first-cut set instead (bank step 14 MHz, a flat Kvco of 70 MHz/V, R1 15 kΩ, C1
-30 pF, C2 0.6 pF, helper 15 µA). The table gives the result of one run of `python3 tb/logic.py` at
-commit f5a3fa4 (the logic bench, RTL and real-number model in Icarus; model, no transistors).
+30 pF, C2 0.6 pF, helper 15 µA). The bench sets HOLD_PCLK to 250 cycles, 5 µs of its 50 MHz pclk,
+so that a long standby fits in one case. The table gives the result of one run of `python3
+tb/logic.py` at commit 71ae263 (the logic bench, RTL and real-number model in Icarus; model, no
+transistors).
 
 | case | checks | result |
 |---|---|---|
-| cold_start_a, cold_start_b | lock on the right harmonic, output unparked, both modes valid | pass, 9.91 and 10.13 µs |
+| cold_start_a, cold_start_b | lock on the right harmonic, output unparked, both modes valid | pass, 9.81 and 10.23 µs |
 | band_not_found | bank below 6.4 GHz: band failure, no lock, codes parked | pass |
 | calibration_fails | amplitude short of lvl at tail 24: calibration failure, no lock, codes parked | pass |
-| standby_and_exit | en low and codes held in standby, relock on the same codes | pass, 1.28 µs |
-| mode_a_to_b, mode_b_to_a | relock on the other harmonic | pass, 1.51 and 0.93 µs |
+| standby_and_exit | en low and codes held in standby, relock on the same codes with no preset | pass, 1.04 µs |
+| standby_exit_other_mode | standby in mode A, left into mode B: preset, lock on the 31st harmonic | pass, 1.56 µs |
+| standby_exit_stale_filter | vctrl and C1 lowered by 0.2 V in a short standby: the first block presets, lock on frequency | pass, 1.50 µs |
+| standby_long_exit | a 6 µs standby, over HOLD_PCLK: the exit presets, lock on frequency | pass, 1.18 µs |
+| mode_a_to_b, mode_b_to_a | relock on the other harmonic | pass, 1.33 and 0.84 µs |
 | reference_lost | lock low, park and lol high, vctrl held, STATUS read while lost; relock on return; lol cleared by a read | pass, relock 1.61 µs |
 | dropout_in_first_search | reference stopped 2 µs during the first search: start-up reruns, both modes valid | pass |
 | standby_in_first_search | standby during the first search: no mode valid, start-up reruns on exit | pass |
-| dropout_in_second_search | reference stopped for 150 ns, 200 ns into mode A's trial at band 48: the trial is measured again, lock in mode A without a second search, both modes valid, no failure or loss in STATUS | pass, lock 4.95 µs after the dropout |
-| dropout_unflagged_retried | the same with both disturbance detectors forced silent: the search fails, its one retry finds the band, lock in mode A, both modes valid, no failure or loss in STATUS | pass, search retried, lock 8.58 µs after the dropout |
+| dropout_in_second_search | reference stopped for 150 ns, 200 ns into mode A's trial at band 48: the trial is measured again, lock in mode A without a second search, both modes valid, no failure or loss in STATUS | pass, lock 4.83 µs after the dropout |
+| dropout_unflagged_retried | the same with both disturbance detectors forced silent: the search fails, its one retry finds the band, lock in mode A, both modes valid, no failure or loss in STATUS | pass, search retried, lock 8.54 µs after the dropout |
 | search_below_code_32, search_above_code_28 | targets at codes 31.9 and 28.1 end on 32 and 28 | pass |
 | search_counts_one_off | every count read one away from its target: the search still ends on the nearer code, 42 | pass |
 | sampling_phase_sweep | iqsamp's delay swept over 325 ps in lock: no lol | pass, 4 sign changes |
 | cycle_slip | a 20 MHz, 50 ns kick slips one cycle: lol set | pass, 1.00 cycle |
 | status_read_around_slip | one STATUS read at 12 timings from 75 ns before to 90 ns after a slip's lol rises, with lol already set by an earlier slip at every other timing: no slip is lost, each is returned by the swept read or by the next | pass, 6 reads before lol rose and 6 after |
 | warm_minus40_to_105 | locked at −40 °C, warmed to 105 °C at −10 ppm/°C: lock kept | pass, vctrl 0.730 V at 105 °C |
-| chattering_signs | sampling instant on a quadrant edge, dithered by 5 ps: no lol | pass, 509 sign changes |
+| chattering_signs | sampling instant on a quadrant edge, dithered by 5 ps: no lol | pass, 504 sign changes |
 | register_map | CTRL read back, output enable parks and unparks, STATE, codes, read-only and unused addresses | pass |
-| first_cut_a_then_b, first_cut_b_then_a | first-cut set: cold start, then the other mode | pass, 11.22 and 11.07 µs, relock 1.72 and 1.70 µs |
-| reference_too_fast | reference at 300 MHz while locked: lock low, park and lol high, loss in STATUS; lock again at 200 MHz | pass, 5.98 µs (mode A searched again) |
+| first_cut_a_then_b, first_cut_b_then_a | first-cut set: cold start, then the other mode | pass, 11.01 and 10.61 µs, relock 1.02 and 1.53 µs |
+| reference_too_fast | reference at 300 MHz while locked: lock low, park and lol high, loss in STATUS; lock again at 200 MHz | pass, 5.34 µs (mode A searched again) |
 
-The bench printed failures = 0 and cases = 24. The reset test (tb/reset_tb.sv) checks every output
+The bench printed failures = 0 and cases = 27. The reset test (tb/reset_tb.sv) checks every output
 of pesspll_ctrl for X and Z in reset and after it, with the clocks stopped and running, and printed
 reset_unknown_outputs = 0.
 
 The fault tests/faults/search_last_code.patch (the search keeps its last trial code) was applied to
-a copy of the same commit and the bench run there the same way: it printed failures = 19 and
-cases = 24. With the default parameters the fault ends mode A's search on band 41 instead of 42,
+a copy of the same commit and the bench run there the same way: it printed failures = 22 and
+cases = 27. With the default parameters the fault ends mode A's search on band 41 instead of 42,
 where the part did not lock within the bench's wait, so every case that locks in mode A on the
 default set failed. search_below_code_32 and search_above_code_28 ended on bands 31 and 29.
 cold_start_b, band_not_found, calibration_fails and both first-cut cases passed.
