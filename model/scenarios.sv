@@ -91,23 +91,24 @@ module model_scenarios;
            - 32.0 * dut.model_params.fref_mhz;
   endfunction
 
-  // standby and exit from RELOCK_PHASES start phases of the reference
-  task automatic standby_relocks();
-    for (int k = 1; k <= RELOCK_PHASES; k++) begin
-      phase_rad = 2.0 * 3.14159265358979 * (k % RELOCK_PHASES) / RELOCK_PHASES;
-      #2000.0;
-      apb_write(4'h0, 8'h0e);
-      wait (!dut.en);
-      ref_shift_ns = (k % RELOCK_PHASES) * (1000.0 / dut.model_params.fref_mhz) * (1.0 + 1.0 / 32.0)
-                     / RELOCK_PHASES;
-      #1000.0;
-      // +standby_droop_mv=MV: the held filter lowered as leakage would over a longer standby
-      if ($value$plusargs("standby_droop_mv=%f", droop_mv)) begin
-        dut.u_lpf.vctrl = dut.u_lpf.vctrl - 1.0e-3 * droop_mv;
-        dut.u_lpf.v_c1  = dut.u_lpf.v_c1 - 1.0e-3 * droop_mv;
-      end
-      relock(8'h0c, "standby exit", "relock_standby", phase_rad, standby_us, worst_standby_us, worst_standby_phase);
+  // standby and exit at start phase k of RELOCK_PHASES: step k moves the
+  // reference by k / RELOCK_PHASES of a reference period and of a 6.4 GHz
+  // cycle while the blocks stand by, so the start spreads over the period and
+  // over the sampled phase (phase_rad, of the 6.4 GHz cycle)
+  task automatic standby_relock(input int k);
+    phase_rad = 2.0 * 3.14159265358979 * (k % RELOCK_PHASES) / RELOCK_PHASES;
+    #2000.0;
+    apb_write(4'h0, 8'h0e);
+    wait (!dut.en);
+    ref_shift_ns = (k % RELOCK_PHASES) * (1000.0 / dut.model_params.fref_mhz) * (1.0 + 1.0 / 32.0)
+                   / RELOCK_PHASES;
+    #1000.0;
+    // +standby_droop_mv=MV: the held filter lowered as leakage would over a longer standby
+    if ($value$plusargs("standby_droop_mv=%f", droop_mv)) begin
+      dut.u_lpf.vctrl = dut.u_lpf.vctrl - 1.0e-3 * droop_mv;
+      dut.u_lpf.v_c1  = dut.u_lpf.v_c1 - 1.0e-3 * droop_mv;
     end
+    relock(8'h0c, "standby exit", "relock_standby", phase_rad, standby_us, worst_standby_us, worst_standby_phase);
   endtask
 
   initial begin
@@ -128,21 +129,11 @@ module model_scenarios;
     $display("model: mode A holds band %0d, %0.3f MHz from 32 fref at vmid", dut.u_ctrl.u_sequencer.band_a,
              lock_offset_mhz);
 
-    // relocks from RELOCK_PHASES start phases of the reference: step k moves
-    // it by k / RELOCK_PHASES of a reference period and of a 6.4 GHz cycle,
-    // so the start spreads over the period and over the sampled phase
-    // (phase_rad, of the 6.4 GHz cycle). The reference moves while the blocks
-    // stand by; each standby exit and both mode changes follow at that phase.
-    // The last step is 0, so the reference ends where it began.
+    // relocks from RELOCK_PHASES start phases of the reference: each standby
+    // exit and both mode changes follow at the standby's phase. The last step
+    // is 0, so the reference ends where it began.
     for (int k = 1; k <= RELOCK_PHASES; k++) begin
-      phase_rad = 2.0 * 3.14159265358979 * (k % RELOCK_PHASES) / RELOCK_PHASES;
-      #2000.0;
-      apb_write(4'h0, 8'h0e);
-      wait (!dut.en);
-      ref_shift_ns = (k % RELOCK_PHASES) * (1000.0 / dut.model_params.fref_mhz) * (1.0 + 1.0 / 32.0)
-                     / RELOCK_PHASES;
-      #1000.0;
-      relock(8'h0c, "standby exit", "relock_standby", phase_rad, standby_us, worst_standby_us, worst_standby_phase);
+      standby_relock(k);
       #2000.0;
       relock(8'h0d, "change to 6.2 GHz", "relock_mode", phase_rad, mode_ab_us, worst_mode_us, worst_mode_phase);
       #2000.0;
@@ -165,7 +156,7 @@ module model_scenarios;
         lock_offset_mhz = held_offset_mhz();
         $display("model: mode A holds band %0d, %0.3f MHz from 32 fref at vmid", dut.u_ctrl.u_sequencer.band_a,
                  lock_offset_mhz);
-        standby_relocks();
+        for (int k = 1; k <= RELOCK_PHASES; k++) standby_relock(k);
       end
       dut.model_params.set("f_code0_ghz", f_code0_searched);
       rst_n = 1'b0;

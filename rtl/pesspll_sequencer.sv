@@ -166,6 +166,24 @@ module pesspll_sequencer #(
     state         <= SEARCH_SET;
   endtask
 
+  // release into acquisition: pump on, measurements restarted, and the
+  // helper's first pulse given by up, dn and its length in cycles
+  task automatic acquire(input logic up_first, input logic dn_first, input logic [5:0] length,
+                         input logic on_held_filter);
+    state        <= ACQUIRE;
+    preset       <= 1'b0;
+    en_pump      <= 1'b1;
+    restart      <= 1'b1;
+    count_ok     <= 1'b0;
+    settled_run  <= '0;
+    settled_rot  <= '0;
+    up           <= up_first;
+    dn           <= dn_first;
+    helper_count <= length;
+    helper_block <= up_first || dn_first;
+    held_exit    <= on_held_filter;
+  endtask
+
   // search_mode doubles as the lock mode outside the search
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -260,21 +278,10 @@ module pesspll_sequencer #(
             mode         <= mode_req;
             filter_held  <= 1'b0;
             if (&valid && filter_held && mode_req == mode) begin
-              state        <= ACQUIRE;
-              search_mode  <= mode;
-              band         <= band_held;
-              tail         <= tail_held;
-              preset       <= 1'b0;
-              en_pump      <= 1'b1;
-              restart      <= 1'b1;
-              count_ok     <= 1'b0;
-              settled_run  <= '0;
-              settled_rot  <= '0;
-              up           <= 1'b0;
-              dn           <= 1'b0;
-              helper_count <= '0;
-              helper_block <= 1'b0;
-              held_exit    <= 1'b1;
+              search_mode <= mode;
+              band        <= band_held;
+              tail        <= tail_held;
+              acquire(1'b0, 1'b0, '0, 1'b1);
             end else if (&valid) begin
               state      <= PRESET;     // preset held through the bias wait
               preset     <= 1'b1;
@@ -406,20 +413,9 @@ module pesspll_sequencer #(
             // The helper's first pulse leaves with the release, sized by
             // the search's own rotation at vmid on this code, a window
             // earlier than any block could ask for it and twice as fine.
-            if (wait_count == 0) begin
-              state        <= ACQUIRE;
-              preset       <= 1'b0;
-              en_pump      <= 1'b1;
-              restart      <= 1'b1;
-              count_ok     <= 1'b0;
-              settled_run  <= '0;
-              settled_rot  <= '0;
-              up           <= helper_en && rot_held < 0;
-              dn           <= helper_en && rot_held > 0;
-              helper_count <= first_width > 8'd63 ? 6'd63 : 6'(first_width);
-              helper_block <= helper_en && rot_held != 0;
-              held_exit    <= 1'b0;
-            end
+            if (wait_count == 0)
+              acquire(helper_en && rot_held < 0, helper_en && rot_held > 0,
+                      first_width > 8'd63 ? 6'd63 : 6'(first_width), 1'b0);
           end
 
           // helper outside its dead zone; lock on a quiet block

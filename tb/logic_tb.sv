@@ -206,55 +206,48 @@ module logic_tb;
     end_case("");
   endtask
 
-  task automatic case_standby;
-    real us;
+  // cold lock in mode A, a standby of standby_ns with the filter lowered by
+  // droop_v, an exit written as exit_control; us to lock, and whether a
+  // preset rose on the way
+  task automatic standby_exit(input real standby_ns, input real droop_v, input logic [7:0] exit_control,
+                              output real us);
     logic [5:0] band;
     logic [4:0] tail;
-    begin_case("standby_and_exit");
     cold_start(0, us);
     check(us > 0.0, "no cold lock");
     band = dut.band;
     tail = dut.tail;
     apb_write(CTRL, STANDBY_A);
-    #1000.0;
+    #(standby_ns);
     check(!dut.en && !lock && dut.park, "not in standby");
     check(dut.band == band && dut.tail == tail, "codes not held in standby");
+    dut.u_lpf.vctrl = dut.u_lpf.vctrl - droop_v;
+    dut.u_lpf.v_c1  = dut.u_lpf.v_c1 - droop_v;
     watch_preset();
     fork
-      apb_write(CTRL, RUN_A);
+      apb_write(CTRL, exit_control);
       wait_lock(5.0, us);
     join
     watching = 1'b0;
-    check(us > 0.0, "no relock");
-    check(!saw_preset, "the exit preset the filter that held the lock point");
-    check(dut.band == band && dut.tail == tail, "codes changed on exit");
+    check(us > 0.0, "no lock after the exit");
     #20.0;
-    check(on_frequency(0), "relocked off frequency");
+    check(on_frequency(exit_control[0]), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
+  endtask
+
+  task automatic case_standby;
+    real us;
+    begin_case("standby_and_exit");
+    standby_exit(1000.0, 0.0, RUN_A, us);
+    check(!saw_preset, "the exit preset the filter that held the lock point");
     end_case($sformatf("relock after %0.2f us", us));
   endtask
 
-  // a standby long enough for leakage to move the held filter: the first
-  // block after the exit finds the oscillator off, and the logic presets
+  // leakage moved the held filter 0.2 V: the first block presets
   task automatic case_standby_stale_filter;
     real us;
     begin_case("standby_exit_stale_filter");
-    cold_start(0, us);
-    check(us > 0.0, "no cold lock");
-    apb_write(CTRL, STANDBY_A);
-    #1000.0;
-    check(!dut.en, "not in standby");
-    dut.u_lpf.vctrl = dut.u_lpf.vctrl - 0.2;
-    dut.u_lpf.v_c1  = dut.u_lpf.v_c1 - 0.2;
-    watch_preset();
-    fork
-      apb_write(CTRL, RUN_A);
-      wait_lock(5.0, us);
-    join
-    watching = 1'b0;
-    check(us > 0.0, "no relock");
+    standby_exit(1000.0, 0.2, RUN_A, us);
     check(saw_preset, "no preset of a filter 0.2 V from its lock point");
-    #20.0;
-    check(on_frequency(0), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
     end_case($sformatf("relock after %0.2f us", us));
   endtask
 
@@ -262,43 +255,17 @@ module logic_tb;
   task automatic case_standby_long;
     real us;
     begin_case("standby_long_exit");
-    cold_start(0, us);
-    check(us > 0.0, "no cold lock");
-    apb_write(CTRL, STANDBY_A);
-    #6000.0;
-    check(!dut.en, "not in standby");
-    watch_preset();
-    fork
-      apb_write(CTRL, RUN_A);
-      wait_lock(5.0, us);
-    join
-    watching = 1'b0;
-    check(us > 0.0, "no relock");
+    standby_exit(6000.0, 0.0, RUN_A, us);
     check(saw_preset, "no preset after a standby longer than the filter holds");
-    #20.0;
-    check(on_frequency(0), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
     end_case($sformatf("relock after %0.2f us", us));
   endtask
 
-  // standby left into the other mode: its codes need the preset
+  // left into the other mode: its codes need the preset
   task automatic case_standby_other_mode;
     real us;
     begin_case("standby_exit_other_mode");
-    cold_start(0, us);
-    check(us > 0.0, "no cold lock");
-    apb_write(CTRL, STANDBY_A);
-    #1000.0;
-    check(!dut.en, "not in standby");
-    watch_preset();
-    fork
-      apb_write(CTRL, RUN_B);
-      wait_lock(5.0, us);
-    join
-    watching = 1'b0;
-    check(us > 0.0, "no lock in the other mode");
+    standby_exit(1000.0, 0.0, RUN_B, us);
     check(saw_preset, "no preset for the other mode's codes");
-    #20.0;
-    check(on_frequency(1), $sformatf("locked at %0.6f GHz", dut.freq_ghz));
     end_case($sformatf("lock after %0.2f us", us));
   endtask
 

@@ -260,9 +260,9 @@ slow; model fitted to the schematic).
 
 The shortest exit takes 1.05 µs: 0.3 µs of start-up wait, then the first 64-cycle count that lock
 needs. A droop of the held filter lengthens the relock. With vctrl and C1 lowered in standby by 20,
-40, 60 and 80 mV it took 1.65, 1.80, 1.86 and 2.11 µs at slow (model, design-time runs of
+40, 60 and 80 mV it took 1.65, 1.80, 1.89 and 2.12 µs at slow (model, design-time runs of
 model/scenarios.sv with +standby_droop_mv on the slow model bench's parameter file of commit
-ebc22e8; the droop applies to the standby exits at the two offset lock points), so
+ebc22e8), so
 HOLD_PCLK must stay below about 400 µs of standby at 105 °C.
 
 ### 7.3 Reference loss
@@ -548,7 +548,7 @@ relock_mode_us (the worse direction), each the worst of its phases, and assert_f
 picks lies F above 32 fref at vmid, runs eight standby exits, and repeats that with F below;
 relock_standby_us is then the worst of all, printed with its lock point (relock_standby_offset_mhz).
 The model bench passes half the bank's mean step less half a rotation quadrant. +standby_droop_mv=MV
-lowers vctrl and C1 by MV in each of those standbys, as leakage would over a longer one. With +step=RAD +stepfile=FILE it also advances the reference by RAD of VCO phase in
+lowers vctrl and C1 by MV in every standby, as leakage would over a longer one. With +step=RAD +stepfile=FILE it also advances the reference by RAD of VCO phase in
 lock and writes the phase error (time in ns, error in rad) at each of the next 600 reference edges;
 the error starts at −RAD. +step_dv=V also moves C1 and C2 by V at the first shifted edge, so that
 the step starts from a transistor run's state: the loop bench starts both at the first sampling

@@ -19,8 +19,8 @@ Fix: a standby entered from lock and left in the same mode keeps the filter
 where the loop held it. The exit applies no preset and no helper pulse sized
 at vmid, so only the phase remains to find. The filter droops by leakage
 (0.127 mV/us at slow, benches/hold.sp, schematic), and the relock grows with
-the droop: 1.65, 1.80, 1.86 and 2.11 us for 20, 40, 60 and 80 mV at slow
-(model, design-time runs with the filter lowered in standby). The register
+the droop: 1.65, 1.80, 1.89 and 2.12 us for 20, 40, 60 and 80 mV at slow
+(model/scenarios.sv with +standby_droop_mv, design-time runs). The register
 block therefore counts the standby in pclk, and after HOLD_PCLK cycles
 (20000, 200 us at 100 MHz, about 25 mV at slow) the exit presets as before.
 A first 32-cycle block after a held exit that still turns by 8 quadrants or
@@ -29,4 +29,4 @@ relock_standby is now the worst over the searched code's own lock point and
 points half a step above and below vmid: 1.341, 1.51 and 1.30 us at tt,
 slow and fast (model bench, design-time runs at commits 6146de2 and ebc22e8).
 A first-block threshold of 4 quadrants was tried first: it preset an 80 mV
-droop and took 2.32 us where the held filter's own pull-in takes 2.11 us.
+droop and took 2.32 us where the held filter's own pull-in takes 2.1 us.
