@@ -572,13 +572,9 @@ def refbuf_start(setup):
     simulate(setup, "refbuf_start", refbuf_start_deck(setup))
     data = loopmeas.read_table(setup["dir"] / "refbuf_start.txt", ["clk_s"])
     instants = loopmeas.crossings(data["time"], data["clk_s"], setup["vdd"] / 2, "falling")
-    skipped, shift, settle, _ = meas.refbuf_start(instants, REFBUF_EN_NS * 1e-9, 1e-9 + 0.5 / FREF, 1 / FREF,
-                                                  REFBUF_BAND_PS * 1e-12)
-    # the model's decay passes through the first kept edge and the settling point
-    first = REFBUF_EN_NS * 1e-9 + (skipped + 1) / FREF
-    band = REFBUF_BAND_PS * 1e-12
-    tau = (settle - (first - REFBUF_EN_NS * 1e-9)) / math.log(abs(shift) / band) if abs(shift) > band and settle > 0 else 0.0
-    return {"skip": skipped, "shift": shift, "settle": settle, "tau": max(tau, 0.0)}
+    skipped, shift, settle, _, tau = meas.refbuf_start(instants, REFBUF_EN_NS * 1e-9, 1e-9 + 0.5 / FREF,
+                                                       1 / FREF, REFBUF_BAND_PS * 1e-12)
+    return {"skip": skipped, "shift": shift, "settle": settle, "tau": tau}
 
 
 def filter_and_preset(setup):

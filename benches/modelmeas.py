@@ -317,8 +317,10 @@ def refbuf_start(instants, t_en, first, period, band, last=10):
     reference periods after en that pass with no sampling instant, the first
     instant's departure from the final delay (s, positive: late), the time
     from en to the last instant outside band of the final delay (0 when none
-    is), and the final delay. A departure within the last instants means the
-    run ended before the instant settled, and fails.
+    is), the final delay, and the time constant of an exponential decay from
+    the first instant's departure to band at that last instant (0 when none
+    is outside band). A departure within the last instants means the run ended
+    before the instant settled, and fails.
     """
     instants = np.asarray(instants, dtype=float)
     if instants.ndim != 1 or not np.isfinite(instants).all():
@@ -340,7 +342,10 @@ def refbuf_start(instants, t_en, first, period, band, last=10):
         raise ValueError(f"the sampling instant is still {departure[outside[-1]] * 1e12:.3g} ps from its final "
                          f"delay in the run's last {last} periods: the run is too short")
     settle = float(instants[outside[-1]] - t_en) if len(outside) else 0.0
-    return skipped, float(departure[0]), settle, final
+    tau = 0.0
+    if len(outside) and outside[-1] > 0:
+        tau = float((instants[outside[-1]] - instants[0]) / math.log(abs(departure[0]) / band))
+    return skipped, float(departure[0]), settle, final, tau
 
 
 def lock_vctrl(curve, target, vmid, window):

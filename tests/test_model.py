@@ -236,8 +236,9 @@ def refbuf_instants(skipped, shift, tau, count=60, t_en=21.5e-9, final=0.59e-9):
 def test_refbuf_start_of_a_known_decay():
     # 30 edges lost, 2 ns late at first, decaying with 110 ns: within 2 ps after 110 ln(1000) ns
     instants = refbuf_instants(30, 2e-9, 110e-9, count=260)
-    skipped, shift, settle, final = modelmeas.refbuf_start(instants, 21.5e-9, 3.5e-9, 5e-9, 2e-12)
+    skipped, shift, settle, final, tau = modelmeas.refbuf_start(instants, 21.5e-9, 3.5e-9, 5e-9, 2e-12)
     assert skipped == 30
+    assert tau == pytest.approx(110e-9, rel=0.02)
     assert shift == pytest.approx(2e-9, rel=0.002)
     assert final == pytest.approx(0.59e-9, abs=0.1e-12)
     expected = 23.5e-9 + 30 * 5e-9 + 110e-9 * math.log(1000) - 21.5e-9
@@ -245,12 +246,13 @@ def test_refbuf_start_of_a_known_decay():
     # early edges are a negative departure
     early = modelmeas.refbuf_start(refbuf_instants(0, -0.5e-9, 50e-9, count=100), 21.5e-9, 3.5e-9, 5e-9, 2e-12)
     assert early[0] == 0 and early[1] == pytest.approx(-0.5e-9, rel=0.002)
+    assert early[4] == pytest.approx(50e-9, rel=0.03)
 
 
 def test_refbuf_start_at_once():
-    skipped, shift, settle, final = modelmeas.refbuf_start(refbuf_instants(0, 0.0, 0.0), 21.5e-9, 3.5e-9,
-                                                           5e-9, 2e-12)
-    assert (skipped, settle) == (0, 0.0)
+    skipped, shift, settle, final, tau = modelmeas.refbuf_start(refbuf_instants(0, 0.0, 0.0), 21.5e-9, 3.5e-9,
+                                                                5e-9, 2e-12)
+    assert (skipped, settle, tau) == (0, 0.0, 0.0)
     assert shift == pytest.approx(0.0, abs=1e-15)
 
 
