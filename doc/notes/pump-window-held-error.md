@@ -23,4 +23,8 @@ Raising Gm instead (Rdeg 113 to 48 um, Gm 20 to 30 uS) was tried first: the
 smaller degeneration left Gm to the input pair's gm, which moves more over
 corners, so K_d spread 1.74 to 1 from fast to slow, and the lock range's
 high end read 2.60 MHz at slow and 7.10 MHz at fast (model bench,
-design-time runs), worse than the 2.95 and 6.37 MHz listed.
+design-time runs), worse than the 2.95 and 6.37 MHz listed. With the
+resized filter the high end reads 2.77 and 6.37 MHz. model_agreement at fast
+reads 42.9 % on the resized loop against 51.5 % on the former loop with the
+sampler-driven window and 38.5 % with the DC-held one (loop bench,
+design-time runs): the model's honest on-time, not the resizing, moved it.
