@@ -7,10 +7,13 @@ until eq shorts the hold pair, 0.2 ns after the reference rises, as pgate
 falls. The input pair keeps conducting for about a nanosecond after that
 while its sources discharge, and the mirrors decay after it, but the pair
 then sees the equalised and tracking hold nodes, so that tail carries no
-error. Driven by the sampler on a tank source, the same pump gives 2.17 ns
+error. Driven by the sampler on a tank source, the same pump gives 2.18 ns
 at slow: Gm times 40.7 fF of charge per held volt against 62.5 fF (model
 bench window decks, schematic, design-time runs). K_d, the model and the
-loop rows had rested on a gain 1.5 times the loop's.
+loop rows had rested on a gain 1.5 times the loop's. With that on-time and
+its delay, the model bench's own loop calculation on its slow parameters
+of the former loop gives 2.77 MHz and 1.27 dB at vmid, under the 3 MHz row,
+and 1.98 MHz with 1.65 dB at the lock range's high end.
 
 Fix: the window run drives the pump through the sampler, with eq and its
 dummy, from a 6.4 GHz tank source set 0.1 V of held error either side of
