@@ -309,10 +309,15 @@ def values_file(setup, values):
              f".include {setup['netlist']}"]
     if "wires.spice" not in Path(setup["header"]).read_text():
         lines.append(f".include {ROOT / 'circuits' / 'wires.spice'}")
+    # ngspice lower-cases a .model line, quoted strings included, so the
+    # image is named from the run folder, where ngspice runs
+    image = Path(values["logic"])
+    if image.parent != Path(setup["dir"]):
+        raise RuntimeError(f"the logic's image {image} is not in the run folder {setup['dir']}")
     lines += [f".include {setup['stdcells']}",
               f".include {ROOT / 'benches' / 'behavioural' / 'settle_vco.spice'}",
               f".include {ROOT / 'benches' / 'behavioural' / 'settle_dividers.spice'}",
-              f'.model logic d_cosim simulation="ivlng" sim_args=["{values["logic"]}"] delay=100p',
+              f'.model logic d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=100p',
               ""]
     width = max(len(name) for name in values if name != "logic")
     for name, value in values.items():

@@ -211,17 +211,23 @@ def test_start_phase_puts_the_tank_late_by_the_displacement(start_error, offset,
 
 
 def test_values_file_holds_the_includes_and_values(tmp_path):
-    header = tmp_path / "tt.spice"
+    # a run folder with capitals: ngspice lower-cases the .model line, so the image goes by its name alone
+    folder = tmp_path / "Run.AB"
+    folder.mkdir()
+    header = folder / "tt.spice"
     header.write_text(".temp 27\n")
-    setup = {"corner": "tt", "header": header, "netlist": "cells.spice", "stdcells": "std.spice"}
-    text = loop.values_file(setup, {"band": 23, "k1": 71.5e6, "logic": tmp_path / "ctrl.vvp", "stop": 9.01e-7})
+    setup = {"corner": "tt", "header": header, "netlist": "cells.spice", "stdcells": "std.spice", "dir": folder}
+    text = loop.values_file(setup, {"band": 23, "k1": 71.5e6, "logic": folder / "ctrl.vvp", "stop": 9.01e-7})
     assert f".include {header}" in text and "circuits/wires.spice" in text
     assert "benches/behavioural/settle_vco.spice" in text
-    assert f'sim_args=["{tmp_path / "ctrl.vvp"}"]' in text
+    assert 'sim_args=["ctrl.vvp"]' in text
     assert ".param band = 23" in text and ".param k1   = 71500000" in text and ".param stop = 9.01e-07" in text
     header.write_text('.include "circuits/wires.spice"\n')
     assert text.count("wires.spice") == 1
-    assert "circuits/wires.spice" not in loop.values_file(setup, {"band": 23, "logic": "x"}).replace(str(header), "")
+    assert "circuits/wires.spice" not in loop.values_file(setup, {"band": 23, "logic": folder / "x"}).replace(str(header), "")
+    # an image outside the run folder could not be named so
+    with pytest.raises(RuntimeError, match="not in the run folder"):
+        loop.values_file(setup, {"band": 23, "logic": tmp_path / "ctrl.vvp"})
 
 
 # ----------------------------------------------------------------------------
