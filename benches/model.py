@@ -43,6 +43,8 @@ PKDET_CLOCKS = 12             # clk100 periods of the sweep: 10 mV a clock
 TEMPERATURES = (-40, 105)      # the oscillator's drift runs, C
 RELOCK_PHASES = 8             # reference start phases of each relock row (model/scenarios.sv)
 KVCO_PLAN    = 70e6           # Hz/V, to place the lock range before Kvco is known
+HARMONIC_B   = 31             # mode B
+MODE_B_FIT   = 0.15           # mode B's Kvco runs about vmid, V: its lock range with margin
 OSC_NS       = 6              # each oscillator run, measured over its second half
 OSC_KICK     = 0.02           # the tank's split at the start, V a side: it then rings near its own swing
 SAMPLER_NS   = 37             # the run that sweeps the sampling phase: 6 samples after 6 ns
@@ -546,6 +548,17 @@ def oscillator(setup, vmid, trip):
     return results
 
 
+def mode_b(setup, osc, vmid):
+    """Mode B's band by the bank fit and its frequency curve from three runs about vmid at the calibrated tail."""
+    inverse = [run["frequency"] ** -2 for run in osc["runs"][:2]]
+    share = ((HARMONIC_B * FREF) ** -2 - inverse[0]) / (inverse[1] - inverse[0])
+    band = min(max(int(round(BAND_ENDS[0] + share * (BAND_ENDS[1] - BAND_ENDS[0]))), 0), 63)
+    runs = together(*[lambda shift=shift: oscillator_run(setup, band, osc["tail"], vmid + shift)
+                      for shift in (-MODE_B_FIT, 0.0, MODE_B_FIT)])
+    curve = np.polyfit([run["vctrl"] for run in runs], [run["frequency"] for run in runs], 2)
+    return {"band": band, "curve": curve, "f_vmid": runs[1]["frequency"]}
+
+
 def pkdet_trip(setup):
     """Tank amplitude, V a side, at the first clk100 edge that finds it above lvl."""
     progress("pkdet", f"{PKDET_CLOCKS} clk100 periods simulated")
@@ -807,6 +820,7 @@ def main():
         gm = pump(setup, osc["common"], lpf["vmid"])
         gate, (low, high) = together(lambda: window(setup, osc, gm["gm"]),
                                      lambda: wincmp(setup, osc["common"]))
+        other = mode_b(setup, osc, lpf["vmid"])
     except (RuntimeError, ValueError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
@@ -827,16 +841,27 @@ def main():
         print(f"model: loop: {problem}", file=sys.stderr)
         return 1
 
-    # the lock point of the band fitted for 6.4 GHz, where its curve meets the target; no figure
-    # (and the reason on stderr) where it does not within the window: bw_lock_mhz is no row
+    # each mode's lock point, where the curve of the band that the bank fit picks meets its target,
+    # and mode B at vmid; K_d is mode A's. No figure (and the reason on stderr) where a curve does
+    # not meet its target within the window: these figures are no row
+    lock_figures = {}
     try:
-        lock_v = meas.lock_vctrl(osc["curve"], TARGET, lpf["vmid"], WINDOW)
-        at_lock = meas.loop_figures(dict(loop, kvco=float(np.polyval(slope, lock_v))))
-        lock_figures = {"bw_lock_mhz": at_lock["bw_mhz"], "peaking_lock_db": at_lock["peaking_db"],
-                        "lock_vctrl_v": lock_v}
+        kvco_b = float(np.polyval(np.polyder(other["curve"]), lpf["vmid"]))
+        at_vmid_b = meas.loop_figures(dict(loop, kvco=kvco_b))
+        lock_figures.update(band_b_code=other["band"], f_band_b_vmid_ghz=other["f_vmid"] / 1e9,
+                            kvco_b_mhz_v=kvco_b / 1e6, bw_b_mhz=at_vmid_b["bw_mhz"],
+                            peaking_b_db=at_vmid_b["peaking_db"])
     except ValueError as problem:
-        print(f"model: lock point: {problem}; bw_lock_mhz is not measured", file=sys.stderr)
-        lock_figures = {}
+        print(f"model: mode B at vmid: {problem}; bw_b_mhz is not measured", file=sys.stderr)
+    for suffix, curve, target in (("", osc["curve"], TARGET), ("_b", other["curve"], HARMONIC_B * FREF)):
+        try:
+            lock_v = meas.lock_vctrl(curve, target, lpf["vmid"], WINDOW)
+            at_lock = meas.loop_figures(dict(loop, kvco=float(np.polyval(np.polyder(curve), lock_v))))
+            lock_figures.update({f"bw_lock{suffix}_mhz": at_lock["bw_mhz"],
+                                 f"peaking_lock{suffix}_db": at_lock["peaking_db"],
+                                 f"lock_vctrl{suffix}_v": lock_v})
+        except ValueError as problem:
+            print(f"model: lock point{suffix}: {problem}; bw_lock{suffix}_mhz is not measured", file=sys.stderr)
 
     parameters = parameter_values(setup, lpf, osc, gm, gate, trip, (low, high))
     parameters.update({"bias_us": bias_us, "refbuf_skip": start["skip"], "refbuf_shift_ps": start["shift"] * 1e12,
