@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOCKRUN := build/signoff/pesspll.sim.loop/spec/loop/tt
 
-.PHONY: setup lock test unit signoff headers startup clean
+.PHONY: setup lock test unit signoff headers startup modes clean
 
 # Python packages the benches, tests and plots import, and pytest-xdist,
 # which runs the unit tests side by side
@@ -46,6 +46,12 @@ headers:
 # 20 minutes a corner; figures printed, runs in build/startup/)
 startup: setup headers
 	for corner in tt slow fast; do $(PYTHON) benches/startup.py $$corner || exit 1; done
+
+# The model bench with mode B's band runs: Kvco at 6.2 GHz and the loop
+# response at mode B's vmid and lock point, at each corner (design-time, about
+# 6 minutes a corner; figures printed, runs in build/signoff/pesspll.sim.model/)
+modes: setup
+	for corner in tt slow fast; do MODEL_MODE_B=1 signoff sim signoff/pesspll.toml model --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -444,7 +444,8 @@ def block_runs(setup):
     """The model bench's block runs at this corner and the model's parameter file."""
     lpf = blocks.filter_and_preset(setup)
     trip = blocks.pkdet_trip(setup)
-    osc = blocks.oscillator(setup, lpf["vmid"], trip)
+    # the drift runs serve the model bench's lock range, which this bench does not judge
+    osc = blocks.oscillator(setup, lpf["vmid"], trip, drift=False)
     gm = blocks.pump(setup, osc["common"], lpf["vmid"])
     gate = blocks.window(setup, osc, gm["gm"])
     window = blocks.wincmp(setup, osc["common"])

@@ -169,7 +169,9 @@ Cqn      clk_qn 0 150f
 * preset voltages and the tank's start; the divider's ring starts split
 .ic v(vctrl)={vctrl:.5f} v(xlpf.c1)={vctrl:.5f} v(outp)={{vdd+{kick}}} v(outn)={{vdd-{kick}}}
 .ic v(ip)={{vdd-0.1}} v(in)={{vdd-0.4}}
-.option method=trap
+* a 1 Tohm shunt gives the nodes with no DC path (vctrl, C1, the hold nodes) one; without it the
+* operating point at slow and -40 C failed with R1 ten times short
+.option method=trap rshunt=1e12
 .save {probes}
 .tran 1p {stop_ns}n 0 {STEP_PS}p
 .control
@@ -489,7 +491,9 @@ def sampler_samples(setup, run, settle):
     return 2 * np.pi * error / period, held, common
 
 
-def oscillator(setup, vmid, trip):
+def oscillator(setup, vmid, trip, drift=True):
+    """The bank, the calibrated tail, Kvco and the sampler's gain; with drift, the drift runs at both
+    temperature ends too."""
     results = {}
 
     # bank: both ends at vmid
@@ -523,8 +527,7 @@ def oscillator(setup, vmid, trip):
                                                         sweep=True),
                                  lambda: oscillator_run(setup, band, tail, vmid + half))
     # drift of the calibrated codes at vmid from one temperature end to the other
-    cold, hot = [oscillator_run(setup, band, tail, vmid, temp=temp)
-                 for temp in TEMPERATURES]
+    ends_of_range = [oscillator_run(setup, band, tail, vmid, temp=temp) for temp in TEMPERATURES] if drift else []
     runs = [low, middle, high]
     voltages = [run["vctrl"] for run in runs]
     frequencies = [run["frequency"] for run in runs]
@@ -540,11 +543,13 @@ def oscillator(setup, vmid, trip):
         "f_band_vmid": middle["frequency"], "f_code63": ends[1]["frequency"],
         "amp_code0": code0, "amp_per_code": per_code, "amplitude": middle["amplitude"],
         "gain": gain, "offset": offset, "kvco_curv": 2 * curve[0] / kvco,
-        "drift": hot["frequency"] - cold["frequency"],
-        "drift_ppm_c": meas.drift_ppm_c(cold["frequency"], hot["frequency"], *TEMPERATURES),
         # every run, for a bench that would make one of them again (benches/loop.py)
-        "runs": [*ends, *probes, low, middle, high, cold, hot],
+        "runs": [*ends, *probes, low, middle, high, *ends_of_range],
     })
+    if drift:
+        cold, hot = ends_of_range
+        results.update(drift=hot["frequency"] - cold["frequency"],
+                       drift_ppm_c=meas.drift_ppm_c(cold["frequency"], hot["frequency"], *TEMPERATURES))
     return results
 
 
@@ -765,10 +770,11 @@ def noise_budget(setup, parameters, band, tail):
 # Main
 # ----------------------------------------------------------------------------
 def parameter_values(setup, lpf, osc, gm, gate, trip, window):
-    """The model's parameter file's values at this corner, from the block runs."""
+    """The model's parameter file's values at this corner, from the block runs; the drift only where
+    the oscillator's drift runs were made."""
     low, high = window
     phase_per_second = 2 * math.pi * TARGET
-    return {
+    values = {
         "fref_mhz":           FREF / 1e6,
         "vmid_v":             lpf["vmid"],
         "vctrl_min_v":        WINDOW[0],
@@ -777,7 +783,6 @@ def parameter_values(setup, lpf, osc, gm, gate, trip, window):
         "band_lsb_mhz":       osc["lsb"] / 1e6,
         "kvco_mhz_v":         osc["kvco"] / 1e6,
         "kvco_curv":          osc["kvco_curv"],
-        "drift_ppm_c":        osc["drift_ppm_c"],
         "temp_c":             setup["temp"],
         "amp_v_per_code":     osc["amp_per_code"],
         "amp_code0_v":        osc["amp_code0"],
@@ -795,6 +800,9 @@ def parameter_values(setup, lpf, osc, gm, gate, trip, window):
         "preset_ns":          lpf["preset"] * 1e9,
         "wincmp_ps":          (high - low) / 2 / abs(osc["gain"]) / phase_per_second * 1e12,
     }
+    if "drift_ppm_c" in osc:
+        values["drift_ppm_c"] = osc["drift_ppm_c"]
+    return values
 
 
 def main():
@@ -820,7 +828,8 @@ def main():
         gm = pump(setup, osc["common"], lpf["vmid"])
         gate, (low, high) = together(lambda: window(setup, osc, gm["gm"]),
                                      lambda: wincmp(setup, osc["common"]))
-        other = mode_b(setup, osc, lpf["vmid"])
+        # mode B's runs cost a minute a corner, beyond the bench's share: on request (make modes)
+        other = mode_b(setup, osc, lpf["vmid"]) if os.environ.get("MODEL_MODE_B") == "1" else None
     except (RuntimeError, ValueError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
@@ -845,7 +854,11 @@ def main():
     # and mode B at vmid; K_d is mode A's. No figure (and the reason on stderr) where a curve does
     # not meet its target within the window: these figures are no row
     lock_figures = {}
+    curves = [("", osc["curve"], TARGET)]
     try:
+        if other is None:
+            raise ValueError("not run (MODEL_MODE_B=1, make modes)")
+        curves.append(("_b", other["curve"], HARMONIC_B * FREF))
         kvco_b = float(np.polyval(np.polyder(other["curve"]), lpf["vmid"]))
         at_vmid_b = meas.loop_figures(dict(loop, kvco=kvco_b))
         lock_figures.update(band_b_code=other["band"], f_band_b_vmid_ghz=other["f_vmid"] / 1e9,
@@ -853,7 +866,7 @@ def main():
                             peaking_b_db=at_vmid_b["peaking_db"])
     except ValueError as problem:
         print(f"model: mode B at vmid: {problem}; bw_b_mhz is not measured", file=sys.stderr)
-    for suffix, curve, target in (("", osc["curve"], TARGET), ("_b", other["curve"], HARMONIC_B * FREF)):
+    for suffix, curve, target in curves:
         try:
             lock_v = meas.lock_vctrl(curve, target, lpf["vmid"], WINDOW)
             at_lock = meas.loop_figures(dict(loop, kvco=float(np.polyval(np.polyder(curve), lock_v))))
