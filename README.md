@@ -80,7 +80,7 @@ make test    # unit tests, then signoff run on every configuration (about 37 min
 
 `.ci/run` calls `make test`. Design-time decks (benches/*.sp) take the corner headers that
 `make headers` writes under build/; `make startup` runs the start-up bench (benches/startup.py) at
-each corner.
+each corner, and `make modes` the model bench with mode B's band runs at each corner.
 
 ## Layout of the repository
 

@@ -372,9 +372,10 @@ fits the loop from them. The table gives its figures from design-time runs of th
 loads. K_d = A_s·Gm·τ·f_ref, with A_s the sampler's gain and τ the pump's charge per held volt over
 Gm, measured with the sampler delivering the error from a 6.4 GHz tank source
 (doc/notes/pump-window-held-error.md). The loop is modelled in the oscillator's phase with that
-on-time and the charge's delay (doc/notes/loop-dynamics.md). The lock point is that of the band that
-the model's bank fit picks for 6.4 GHz, where the fitted Kvco curve meets 6.4 GHz; mode B's lock point
-is not computed.
+on-time and the charge's delay (doc/notes/loop-dynamics.md). A lock point is that of the band that
+the model's bank fit picks for the mode, where that band's fitted frequency curve meets 6.4 or 6.2
+GHz. Mode B's three band runs are made by `make modes` (design-time runs at commit 824931b), not by
+the sign-off run, and its loop takes mode A's K_d.
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
@@ -390,6 +391,9 @@ is not computed.
 | slow pole | 239 ns | 291 ns | 179 ns |
 | −3 dB of \|H\| and peaking at vmid | 5.16 MHz, 0.96 dB | 4.04 MHz, 0.97 dB | 5.21 MHz, 1.12 dB |
 | the same at the lock point (vctrl) | 5.11 MHz, 0.96 dB (0.719 V) | 4.06 MHz, 0.96 dB (0.578 V) | 5.92 MHz, 1.03 dB (0.800 V) |
+| mode B: band, its frequency at vmid, Kvco at vmid (make modes) | 36, 6.199 GHz, 73.4 MHz/V | 23, 6.200 GHz, 69.7 MHz/V | 53, 6.193 GHz, 73.5 MHz/V |
+| mode B: −3 dB and peaking at vmid (make modes) | 5.16 MHz, 0.96 dB | 4.04 MHz, 0.97 dB | 5.10 MHz, 1.14 dB |
+| mode B: the same at its lock point (vctrl) (make modes) | 5.16 MHz, 0.96 dB (0.631 V) | 4.05 MHz, 0.97 dB (0.577 V) | 5.26 MHz, 1.12 dB (0.728 V) |
 | −3 dB at the lock range's low and high ends | 5.28, 5.04 MHz | 5.37, 2.77 MHz | 3.99, 6.37 MHz |
 | peaking at the ends | 0.94, 0.97 dB | 0.80, 1.26 dB | 1.36, 0.98 dB |
 
