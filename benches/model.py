@@ -148,6 +148,10 @@ def oscillator_deck(setup, band, tail, vctrl, stop_ns, period, table, temp=None,
     """
     probes = "v(outp) v(outn) v(clk_s) v(vsp) v(vsn)"
     title = f"pesspll model bench: oscillator, band {band}, tail {tail}, vctrl {vctrl:.4f}"
+    # At a temperature end a 1 Tohm shunt gives the nodes with no DC path one: the -40 C deck at
+    # slow found no operating point without it. The decks at the corner's own temperature keep
+    # none, since a shunt there moves the fitted Kvco curve (signoff/pending, model-osc-shunt).
+    shunt = "" if temp is None else " rshunt=1e12"
     return preamble(setup, title) + ("" if temp is None else f".temp {temp}\n") + \
         reference(period) + code_sources("band", band, 6) + code_sources("tail", tail, 5) + f"""
 Xrefbuf  refin en clk_s clk_sb eq pgate ref200 vdd 0 refbuf
@@ -169,9 +173,7 @@ Cqn      clk_qn 0 150f
 * preset voltages and the tank's start; the divider's ring starts split
 .ic v(vctrl)={vctrl:.5f} v(xlpf.c1)={vctrl:.5f} v(outp)={{vdd+{kick}}} v(outn)={{vdd-{kick}}}
 .ic v(ip)={{vdd-0.1}} v(in)={{vdd-0.4}}
-* a 1 Tohm shunt gives the nodes with no DC path (vctrl, C1, the hold nodes) one; without it the
-* operating point at slow and -40 C failed with R1 ten times short
-.option method=trap rshunt=1e12
+.option method=trap{shunt}
 .save {probes}
 .tran 1p {stop_ns}n 0 {STEP_PS}p
 .control
