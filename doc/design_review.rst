@@ -36,7 +36,7 @@ The table lists the findings of the first review against the plan.
      - major
      - sized on the closed-loop magnitude with the measured pump on-time: R1 23 kΩ, C1 12.4 pF, C2 0.21 pF, Gm 20 µS
      - model.bw_mhz and model.peaking_db at every corner; a unit test of the measurement
-     - met, sized on the pump's charge per held volt through the sampler: model.bw_mhz 5.16, 4.04, 5.21 MHz, peaking 0.96, 0.97, 1.12 dB at tt, slow, fast (model bench, design-time runs; doc/notes/pump-window-held-error.md); the lock range's high end stays open
+     - met, sized on the pump's charge per held volt through the sampler: model.bw_mhz 5.16, 4.04, 5.21 MHz, peaking 0.96, 0.97, 1.12 dB at tt, slow, fast (model bench, sign-off run of commit 42613f3; doc/notes/pump-window-held-error.md); the lock range's high end stays open
    * - R2
      - Loop gain spread about 4× over corners
      - major
@@ -66,7 +66,7 @@ The table lists the findings of the first review against the plan.
      - major
      - vmid buffer in bias; preset switches on vctrl and on C1's node
      - model.relock_* at every corner
-     - met: preset 0.87 to 2.07 ns; a standby from lock keeps the filter; relock_standby with lock points half a step about vmid 1.341, 1.51, 1.30 µs, relock_mode 1.36, 1.57, 0.90 µs at tt, slow, fast (model bench, design-time runs; doc/notes/loop-standby-preset.md)
+     - met: preset 0.87 to 2.07 ns; a standby from lock keeps the filter; relock_standby with lock points half a step about vmid 1.341, 1.51, 1.30 µs, relock_mode 1.36, 1.57, 0.90 µs at tt, slow, fast (model bench, sign-off run of commit 42613f3; doc/notes/loop-standby-preset.md)
    * - R7
      - Lock and loss-of-lock chatter with the sampling phase
      - major

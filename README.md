@@ -26,9 +26,8 @@ doc/datasheet.md.
 The table lists each row of the specification with its worst figure over tt, slow and fast, from the
 sign-off run of commit 0285a9c through .ci/run in a clean clone with an empty HOME on 8 cores (36.5
 minutes, 147.5 CPU-minutes), on the schematic (or the model, where the row is the model's). Rows
-marked as design-time runs come instead from the model and loop benches run by `signoff sim` at each
-corner on the circuits of commit 6146de2, after the pump's on-time, the filter, the helper,
-refbuf's standby bias and the standby exit changed. Lock on
+that name the sign-off run of commit 42613f3 come from that run of .ci/run instead, after the pump's
+on-time, the filter, the helper, refbuf's standby bias and the standby exit changed. Lock on
 transistors comes from the specification's two runs: the settling run (transistor refbuf, sampler,
 pump, filter, wincmp and bias, an oscillator and dividers fitted at the corner, the logic in d_cosim)
 from vmid with a phase error over 0.5 rad, and ten in-lock reference cycles on the whole transistor
@@ -42,17 +41,17 @@ deck. signoff/pending lists what is missed or not built, with its reason.
 | the same four at ff, 1.14 V, 105 °C | as above | 6.076, 7.013 GHz, 23.5 MHz, 1.561 V | crossing | osc bench, schematic |
 | the same four at ss, 1.26 V, −40 °C | as above | not measured: at ss and −40 °C, at 1.14 V as at 1.26 V, no tail code from 8 to 24 trips pkdet | crossing | osc bench, schematic |
 | kvco_flatness | ≤ 20 % | 55.3 % (18.6 % at tt) | slow | osc bench, schematic |
-| cold_lock | ≤ 12 µs | 10.485 µs | slow | model bench, model (design-time runs) |
-| relock_standby, relock_mode | ≤ 2 µs | 1.51, 1.57 µs (worst of eight start phases; standby at three lock points) | slow | model bench, model (design-time runs) |
-| model_invariants | 0 | 0 | all | model bench, model (design-time runs) |
-| loop_bandwidth, loop_peaking | 3 to 6 MHz, ≤ 1.5 dB | 4.04 to 5.21 MHz, 1.12 dB | slow, fast | model bench, model fitted to the schematic (design-time runs) |
-| loop_bandwidth_high (lock range's high end) | 3 to 6 MHz | 2.77 MHz at slow, 6.37 MHz at fast | slow, fast | model bench, model fitted to the schematic (design-time runs) |
-| jitter | ≤ 1.5 ps at slow | 0.437 ps | slow | noise budget, an estimate from the schematic's sensitivities and device noise (design-time run) |
-| lock_typical, lock_corners | ≤ 2 ps | 0.062 ps at tt, 0.103 ps worst | tt, slow | settling run, schematic with fitted oscillator (design-time runs) |
-| lock_typical_settle, lock_corners_settle | ≤ 1000 ns | 697 ns at tt, 207 and 692 ns at slow and fast | tt | settling run, schematic with fitted oscillator (design-time runs) |
-| lock_drift, lock_settled | ≤ 0.2 ps, 0 | 0.103 ps, 0 | slow | settling run, schematic with fitted oscillator (design-time runs) |
-| lock_count, lock_sign, power | 0, 1, ≤ 33 mW | 0, 1, 14.52 mW at tt | all | in-lock run, schematic (design-time runs) |
-| model_agreement | ≤ 20 % | 68.0 % | tt | loop bench, model against both runs (design-time runs) |
+| cold_lock | ≤ 12 µs | 10.485 µs | slow | model bench, model (sign-off run of commit 42613f3) |
+| relock_standby, relock_mode | ≤ 2 µs | 1.51, 1.57 µs (worst of eight start phases; standby at three lock points) | slow | model bench, model (sign-off run of commit 42613f3) |
+| model_invariants | 0 | 0 | all | model bench, model (sign-off run of commit 42613f3) |
+| loop_bandwidth, loop_peaking | 3 to 6 MHz, ≤ 1.5 dB | 4.04 to 5.21 MHz, 1.12 dB | slow, fast | model bench, model fitted to the schematic (sign-off run of commit 42613f3) |
+| loop_bandwidth_high (lock range's high end) | 3 to 6 MHz | 2.77 MHz at slow, 6.37 MHz at fast | slow, fast | model bench, model fitted to the schematic (sign-off run of commit 42613f3) |
+| jitter | ≤ 1.5 ps at slow | 0.437 ps | slow | noise budget, an estimate from the schematic's sensitivities and device noise (sign-off run of commit 42613f3) |
+| lock_typical, lock_corners | ≤ 2 ps | 0.062 ps at tt, 0.103 ps worst | tt, slow | settling run, schematic with fitted oscillator (sign-off run of commit 42613f3) |
+| lock_typical_settle, lock_corners_settle | ≤ 1000 ns | 697 ns at tt, 207 and 692 ns at slow and fast | tt | settling run, schematic with fitted oscillator (sign-off run of commit 42613f3) |
+| lock_drift, lock_settled | ≤ 0.2 ps, 0 | 0.103 ps, 0 | slow | settling run, schematic with fitted oscillator (sign-off run of commit 42613f3) |
+| lock_count, lock_sign, power | 0, 1, ≤ 33 mW | 0, 1, 14.52 mW at tt | all | in-lock run, schematic (sign-off run of commit 42613f3) |
+| model_agreement | ≤ 20 % | 68.0 % | tt | loop bench, model against both runs (sign-off run of commit 42613f3) |
 | wincmp_window and its counts | ≤ 3 ps, ≥ 1 ps, 0, 0 | 2.67, 2.30 ps, 0, 0 | fast, tt | wincmp bench, schematic |
 | reference_loss | 0 edges | 0 | all | refloss bench, schematic |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 27, 0 | – | logic bench, RTL and model in Icarus (run at commit 71ae263) |
@@ -61,8 +60,9 @@ deck. signoff/pending lists what is missed or not built, with its reason.
 
 The two faults planted by signoff/pesspll.toml (R1 ten times too short, and the band search ending on
 its last trial) are caught by loop_peaking and the logic bench. No figure comes from an extracted
-layout yet. doc/lock_tt.png shows the design-time settling run at tt, doc/model_cold_lock.png the
-model's cold start and doc/noise_slow.png the phase noise by source.
+layout yet. doc/lock_tt.png shows the settling run at tt of a design-time loop bench run whose
+figures the sign-off run of commit 42613f3 repeats, doc/model_cold_lock.png the model's cold start
+and doc/noise_slow.png the phase noise by source.
 
 ## Set-up and use
 
@@ -75,7 +75,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make lock    # the loop bench at typical: settling run and in-lock runs (about 23 minutes); leaves doc/lock_tt.png
-make test    # unit tests, then signoff run on every configuration (about 37 minutes on 8 cores), then signoff/pending
+make test    # unit tests, then signoff run on every configuration (about 38 minutes on 8 cores), then signoff/pending
 ```
 
 `.ci/run` calls `make test`. Design-time decks (benches/*.sp) take the corner headers that

@@ -248,8 +248,7 @@ runs the start-up sequence on exit.
 The table gives the model bench's relock from standby at each corner, the worst of eight start
 phases of the reference at each of three lock points: where the model's bank puts the searched
 code, and half a mean band step, less half a rotation quadrant, above and below 32 fref at vmid
-(model bench by `signoff sim`, design-time runs at commits 6146de2 for tt and fast and ebc22e8 for
-slow; model fitted to the schematic).
+(model bench, sign-off run of commit 42613f3; model fitted to the schematic).
 
 | | tt | slow | fast |
 |---|---|---|---|
@@ -262,7 +261,7 @@ The shortest exit takes 1.05 µs: 0.3 µs of start-up wait, then the first 64-cy
 needs. A droop of the held filter lengthens the relock. With vctrl and C1 lowered in standby by 20,
 40, 60 and 80 mV it took 1.65, 1.80, 1.89 and 2.12 µs at slow (model, design-time runs of
 model/scenarios.sv with +standby_droop_mv on the slow model bench's parameter file of commit
-ebc22e8), so
+ebc22e8, which the sign-off run of commit 42613f3 repeats), so
 HOLD_PCLK must stay below about 400 µs of standby at 105 °C.
 
 ### 7.3 Reference loss
@@ -367,9 +366,8 @@ the whole analog supply power is the loop bench's 14.49 mW at tt (sign-off run o
 ## 10. Loop parameters
 
 The model bench (benches/model.py) measures the blocks with short transistor runs at each corner and
-fits the loop from them. The table gives its figures from design-time runs of the model bench by
-`signoff sim` at commit 6146de2 (tt, fast) and ebc22e8 (slow), on the schematic with estimated wire
-loads. K_d = A_s·Gm·τ·f_ref, with A_s the sampler's gain and τ the pump's charge per held volt over
+fits the loop from them. The table gives its figures from the sign-off run of commit 42613f3, on
+the schematic with estimated wire loads. K_d = A_s·Gm·τ·f_ref, with A_s the sampler's gain and τ the pump's charge per held volt over
 Gm, measured with the sampler delivering the error from a 6.4 GHz tank source
 (doc/notes/pump-window-held-error.md). The loop is modelled in the oscillator's phase with that
 on-time and the charge's delay (doc/notes/loop-dynamics.md). A lock point is that of the band that
@@ -398,7 +396,7 @@ the sign-off run, and its loop takes mode A's K_d.
 | peaking at the ends | 0.94, 0.97 dB | 0.80, 1.26 dB | 1.36, 0.98 dB |
 
 The lock range's high end misses the 3 to 6 MHz row at slow (2.77 MHz) and at fast (6.37 MHz). The
-measured drift (17 to 21 MHz) widens the range to most of the window, where Kvco falls to 48.5 MHz/V
+measured drift (20.1 to 23.3 MHz) widens the range to most of the window, where Kvco falls to 48.5 MHz/V
 at slow and rises to 90.5 MHz/V at fast, so the loop gain spreads about 2 to 1 over the corners and
 the lock range (kvco_flatness, signoff/pending).
 
@@ -407,11 +405,9 @@ the lock range (kvco_flatness, signoff/pending).
 The table lists every row of the specification with its figure at each corner, the run that made it
 and its source. "Sign-off run" is `signoff run signoff/pesspll.toml` of commit 0285a9c, through
 .ci/run in a clean clone with an empty HOME, as CI runs it (36.5 minutes, 147.5 CPU-minutes on 8
-cores). The rows of the model bench and the loop bench come instead from design-time runs of those
-benches by `signoff sim` on the circuits of commit 6146de2 ("design-time runs" below; slow's model
-bench at commit ebc22e8), since the pump's measured on-time, the filter, the helper, refbuf's
-standby bias and the standby exit changed after that sign-off run. No figure comes from an extracted
-layout.
+cores). The rows of the model bench and the loop bench come instead from the sign-off run of commit 42613f3
+(named so below), since the pump's measured on-time, the filter, the helper, refbuf's standby bias
+and the standby exit changed after the earlier run. No figure comes from an extracted layout.
 
 | row | limit | tt | slow | fast | run, source |
 |---|---|---|---|---|---|
@@ -419,19 +415,19 @@ layout.
 | tuning_high (osc.fmax_ghz) | ≥ 6.45 GHz | 6.789 | 6.599 | 6.994 | osc bench, schematic |
 | band_overlap (osc.overlap_min_mhz) | ≥ 0 MHz | 23.1 | 15.6 | 25.9 | osc bench, schematic |
 | oscillator_stress (osc.stress_v) | ≤ 1.6 V | 1.488 | 1.420 | 1.565 | osc bench, schematic |
-| cold_lock (model.cold_lock_us) | ≤ 12 µs | 10.075 | 10.485 | 9.885 | model bench, model, design-time runs |
-| relock_standby (model.relock_standby_us) | ≤ 2 µs | 1.341 | 1.51 | 1.30 | model bench, model, design-time runs; worst of eight start phases at three lock points (section 7.2) |
-| relock_mode (model.relock_mode_us) | ≤ 2 µs | 1.36 | 1.57 | 0.90 | model bench, model, design-time runs; worst of eight start phases |
-| model_invariants (model.assert_failures) | 0 | 0 | 0 | 0 | model bench, model, design-time runs |
-| loop_bandwidth (model.bw_mhz) | 3 to 6 MHz | 5.16 | 4.04 | 5.21 | model bench, model fitted to the schematic, design-time runs |
-| loop_peaking (model.peaking_db) | ≤ 1.5 dB | 0.96 | 0.97 | 1.12 | model bench, model fitted to the schematic, design-time runs |
-| jitter (model.jitter_ps) | ≤ 1.5 ps at slow | | 0.437 | | model bench, noise budget on the schematic (an estimate), design-time run |
-| lock_typical, lock_corners (loop.hold_pp_ps) | ≤ 2 ps | 0.062 | 0.103 | 0.103 | settling run, schematic with fitted oscillator, design-time runs |
-| lock_typical_settle, lock_corners_settle (loop.settle_ns) | ≤ 1000 ns | 697.4 | 207.4 | 692.4 | settling run, schematic with fitted oscillator, design-time runs |
-| lock_count (loop.count_error) | 0 | 0 | 0 | 0 | in-lock run, schematic, design-time runs |
-| lock_sign (loop.correction_sign) | 1 | 1 | 1 | 1 | in-lock run, schematic, design-time runs |
-| power (loop.power_mw) | ≤ 33 mW at tt | 14.52 | 12.47 | 15.47 | in-lock run, schematic, design-time runs |
-| model_agreement (loop.model_err_pct) | ≤ 20 % | 68.0 | 36.7 | 42.9 | loop bench, the model against the settling run and the in-lock run, the larger; design-time runs |
+| cold_lock (model.cold_lock_us) | ≤ 12 µs | 10.075 | 10.485 | 9.885 | model bench, model, sign-off run of commit 42613f3 |
+| relock_standby (model.relock_standby_us) | ≤ 2 µs | 1.341 | 1.51 | 1.30 | model bench, model, sign-off run of commit 42613f3; worst of eight start phases at three lock points (section 7.2) |
+| relock_mode (model.relock_mode_us) | ≤ 2 µs | 1.36 | 1.57 | 0.90 | model bench, model, sign-off run of commit 42613f3; worst of eight start phases |
+| model_invariants (model.assert_failures) | 0 | 0 | 0 | 0 | model bench, model, sign-off run of commit 42613f3 |
+| loop_bandwidth (model.bw_mhz) | 3 to 6 MHz | 5.16 | 4.04 | 5.21 | model bench, model fitted to the schematic, sign-off run of commit 42613f3 |
+| loop_peaking (model.peaking_db) | ≤ 1.5 dB | 0.96 | 0.97 | 1.12 | model bench, model fitted to the schematic, sign-off run of commit 42613f3 |
+| jitter (model.jitter_ps) | ≤ 1.5 ps at slow | | 0.437 | | model bench, noise budget on the schematic (an estimate), sign-off run of commit 42613f3 |
+| lock_typical, lock_corners (loop.hold_pp_ps) | ≤ 2 ps | 0.062 | 0.103 | 0.103 | settling run, schematic with fitted oscillator, sign-off run of commit 42613f3 |
+| lock_typical_settle, lock_corners_settle (loop.settle_ns) | ≤ 1000 ns | 697.4 | 207.4 | 692.4 | settling run, schematic with fitted oscillator, sign-off run of commit 42613f3 |
+| lock_count (loop.count_error) | 0 | 0 | 0 | 0 | in-lock run, schematic, sign-off run of commit 42613f3 |
+| lock_sign (loop.correction_sign) | 1 | 1 | 1 | 1 | in-lock run, schematic, sign-off run of commit 42613f3 |
+| power (loop.power_mw) | ≤ 33 mW at tt | 14.52 | 12.47 | 15.47 | in-lock run, schematic, sign-off run of commit 42613f3 |
+| model_agreement (loop.model_err_pct) | ≤ 20 % | 68.0 | 36.7 | 42.9 | loop bench, the model against the settling run and the in-lock run, the larger; sign-off run of commit 42613f3 |
 | reference_loss (refloss.edges) | 0 | 0 | 0 | 0 | refloss bench, schematic |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 27, 0 | | | logic bench, RTL and model in Icarus, run of `python3 tb/logic.py` at commit 71ae263 |
 | ref_spur, quadrature, divider range, output_swing, glitch_free | see limits | not built | | | – |
@@ -441,8 +437,8 @@ The project's own rows add the crossings of the ranges, the tail code calibrated
 end and run at the other (stress 1.505 / 1.342 / 1.598 V, start 0.173 / 0.131 / 0.241 V), Kvco's
 flatness (18.6 / 55.3 / 35.0 %), the sampler's track-to-hold split (−0.92 / −0.32 / −1.49 MHz), the
 loop response at the ends of the lock range, wincmp's window (2.39 / 2.66 / 2.67 ps on its wider side,
-no false or missed decision), and settled (0 low) and drift (0.062 / 0.103 / 0.102 ps, design-time
-runs) in lock; the
+no false or missed decision), and settled (0 low) and drift (0.062 / 0.103 / 0.102 ps, sign-off
+run of commit 42613f3) in lock; the
 sign-off report (build/signoff/pesspll/spec/table.md) lists them all, and signoff/pending lists those
 missed.
 
@@ -454,7 +450,7 @@ starts from vmid with a phase error of 1.42 rad at tt from where it ends, the lo
 through kit standard cells; the helper's first pulse, sized by the search's rotation (+9, 0 and +2
 quadrants a window), starts the pull-in, and the run lasts until the lock point drifts under 0.2 ps
 with lock flagged before the judged last periods (1300, 900 and 1100 ns; lock flagged 1139.8, 659.8
-and 899.9 ns after the release; design-time runs). The in-lock run
+and 899.9 ns after the release; sign-off run of commit 42613f3). The in-lock run
 (benches/inlock.sp) starts the whole transistor deck from the settling run's end with a 0.5 rad step
 and runs ten reference cycles: the tank starts 3.3, 1.2 and 5.7 MHz off at that vctrl and a second
 placing run leaves under 0.07 MHz. doc/lock_tt.png shows the settling run at tt. Loop power is the
@@ -635,12 +631,13 @@ blocks' shortest benches have not been run there.
 
 ## 17. Simulation cost
 
-In the sign-off run of commit 0285a9c (`.ci/run` on a fresh clone, 8 cores, empty HOME) the whole
-of CI took 36.5 minutes of wall time and 147.5 CPU-minutes, within the 40 minutes and 200
-CPU-minutes allowed (30 minutes is the aim, not met). Its parts: the 434 unit tests in 77 s, the
-specification configuration in 1607 s and the two planted faults in 505 s. The loop bench took
-23, 19 and 22 minutes at tt, slow and fast; its settling run simulates 1400, 1000 and 1200 ns at
-0.47 to 0.51 s a simulated ns, and its in-lock phase-step run about 5 minutes. The osc bench took
-478, 545 and 416 s of wall time at tt, slow and fast and 296 s at ff, 1.14 V, 105 °C (at ss, 1.26 V,
-−40 °C it stops at the failed calibration: signoff/pending, tuning_low_slow_cold). The model bench took 292, 439 and 293 s at tt,
-slow and fast. The sign-off run keeps no more ngspice processes at once than the machine's cores.
+In the sign-off run of commit 42613f3 (`.ci/run` on a fresh clone, 8 cores, empty HOME) the whole
+of CI took 38.3 minutes of wall time and 159.0 CPU-minutes, within the 40 minutes and 200
+CPU-minutes allowed (30 minutes is the aim, not met). Its parts: the 459 unit tests in 73 s, the
+specification configuration in 1663 s and the two planted faults in 556 s. The loop bench took 22
+to 24 minutes a corner; its settling run simulates 1300, 900 and 1100 ns at tt, slow and fast at
+about 0.5 s a simulated ns, and its in-lock phase-step run about 5 minutes. The model bench took
+6.8, 9.6 and 6.6 minutes at tt, slow and fast, the noise budget 3 to 4 of slow's; mode B's
+band runs (`make modes`) add about a minute a corner and are not in the sign-off run. At ss,
+1.26 V, −40 °C the osc bench stops at the failed calibration (signoff/pending, tuning_low_slow_cold).
+The sign-off run keeps no more ngspice processes at once than the machine's cores.

@@ -9,7 +9,7 @@ half a rotation quadrant), the same eight start phases gave 2.031 us, and
 2.341 us with the pump's charge per held volt as the sampler delivers it
 and refbuf's start after en (pump-window-held-error.md,
 refbuf-standby-divider.md). Model, the logic as it was, on the model bench's
-parameter file at slow (design-time runs).
+parameter file at slow (sign-off run of commit 42613f3).
 
 Cause: each exit preset vctrl and C1 to vmid, so the loop had to pull back
 to the held code's lock point through the helper and slips, as after a mode
@@ -27,6 +27,6 @@ A first 32-cycle block after a held exit that still turns by 8 quadrants or
 more (12 MHz) presets too, for a pclk stopped through a long standby.
 relock_standby is now the worst over the searched code's own lock point and
 points half a step above and below vmid: 1.341, 1.51 and 1.30 us at tt,
-slow and fast (model bench, design-time runs at commits 6146de2 and ebc22e8).
+slow and fast (model bench, sign-off run of commit 42613f3).
 A first-block threshold of 4 quadrants was tried first: it preset an 80 mV
 droop and took 2.32 us where the held filter's own pull-in takes 2.1 us.
