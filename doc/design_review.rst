@@ -66,7 +66,7 @@ The table lists the findings of the first review against the plan.
      - major
      - vmid buffer in bias; preset switches on vctrl and on C1's node
      - model.relock_* at every corner
-     - met: preset 0.87 to 2.07 ns; a standby from lock keeps the filter; relock_standby with lock points half a step about vmid 1.341, 1.51, 1.30 µs, relock_mode 1.36, 1.57, 0.90 µs at tt, slow, fast (model bench, sign-off run of commit 42613f3; doc/notes/loop-standby-preset.md)
+     - met: preset 0.87 to 2.07 ns; model.relock_mode_us 1.36, 1.57, 0.90 µs at tt, slow, fast (model bench, sign-off run of commit 42613f3); the standby exit is N11's
    * - R7
      - Lock and loss-of-lock chatter with the sampling phase
      - major
@@ -347,3 +347,27 @@ finding changed the plan again.
      - time each run first; the model repeats the settling run's own start and the in-lock run's step; the count from the tank's crossings (320 against 310 or 330 in ten cycles) or cnt's period
      - each run's cost printed; lock_count fails on a run one harmonic off
      - in progress: runs timed (doc/notes/loop-run-cost.md, loop-run-cost-inlock.md); the count from the tank's crossings, with a unit test in which a run one harmonic off fails; model_agreement judged on both steps (sign-off run of commit d00f2d9)
+
+
+6. Review of the two runs and the calibration work
+==================================================
+
+The table lists the finding of that review that the design answers so far. The others (N1 to N10)
+are not entered here yet; signoff/pending holds those that stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - N11
+     - Every standby exit presets vctrl and C1 to vmid, so a lock point half a band step away relocks in 2.02 µs at slow
+     - major
+     - the filter held through a standby from lock; preset after HOLD_PCLK or a stale first block
+     - relock_standby at three lock points, eight phases, every corner
+     - met: 1.341, 1.51, 1.30 µs (model bench, sign-off run of commit 42613f3; doc/notes/loop-standby-preset.md)
