@@ -196,7 +196,8 @@ mismatch run of this has been made yet (signoff/pending, wincmp-mismatch-row).
 The helper's first pulse leaves with preset's release: the band search's own 64-cycle rotation at
 vmid on the held code (kept with each mode's codes) sets it, up for a slow oscillator and dn for a
 fast one, 3.5 cycles a quadrant of that window, at most 63 cycles. At tt it leaves C1 within 1 mV of
-where the loop holds (loop bench, design-time run, schematic with the fitted oscillator). After it
+where the loop holds (0.8 mV; loop bench, sign-off run of commit 42613f3, schematic with the fitted
+oscillator). After it
 the helper acts on 32-cycle blocks: a block whose rotation exceeds one quadrant drives up or dn for
 four cycles a quadrant, at most one block. Inside the dead zone, one quadrant in 32 cycles or about
 1.6 MHz, the helper is silent. While up or dn is high the pump's transconductor is off, so the
