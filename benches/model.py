@@ -857,17 +857,19 @@ def main():
     # not meet its target within the window: these figures are no row
     lock_figures = {}
     curves = [("", osc["curve"], TARGET)]
-    try:
-        if other is None:
-            raise ValueError("not run (MODEL_MODE_B=1, make modes)")
+    if other is None:
+        print("model: mode B's band runs are made on request (MODEL_MODE_B=1, make modes): "
+              "bw_b_mhz and bw_lock_b_mhz are not measured", file=sys.stderr)
+    else:
         curves.append(("_b", other["curve"], HARMONIC_B * FREF))
-        kvco_b = float(np.polyval(np.polyder(other["curve"]), lpf["vmid"]))
-        at_vmid_b = meas.loop_figures(dict(loop, kvco=kvco_b))
-        lock_figures.update(band_b_code=other["band"], f_band_b_vmid_ghz=other["f_vmid"] / 1e9,
-                            kvco_b_mhz_v=kvco_b / 1e6, bw_b_mhz=at_vmid_b["bw_mhz"],
-                            peaking_b_db=at_vmid_b["peaking_db"])
-    except ValueError as problem:
-        print(f"model: mode B at vmid: {problem}; bw_b_mhz is not measured", file=sys.stderr)
+        try:
+            kvco_b = float(np.polyval(np.polyder(other["curve"]), lpf["vmid"]))
+            at_vmid_b = meas.loop_figures(dict(loop, kvco=kvco_b))
+            lock_figures.update(band_b_code=other["band"], f_band_b_vmid_ghz=other["f_vmid"] / 1e9,
+                                kvco_b_mhz_v=kvco_b / 1e6, bw_b_mhz=at_vmid_b["bw_mhz"],
+                                peaking_b_db=at_vmid_b["peaking_db"])
+        except ValueError as problem:
+            print(f"model: mode B at vmid: {problem}; bw_b_mhz is not measured", file=sys.stderr)
     for suffix, curve, target in curves:
         try:
             lock_v = meas.lock_vctrl(curve, target, lpf["vmid"], WINDOW)

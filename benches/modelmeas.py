@@ -294,7 +294,7 @@ def edge_delay(instants, first, period):
     after = instants[instants >= first]
     if len(after) == 0:
         raise ValueError("every instant comes before the first edge")
-    return float(np.median(np.mod(after - first, period)))
+    return float(np.median(sampling_delays(after, first, period)))
 
 
 def sampling_delays(instants, first, period):

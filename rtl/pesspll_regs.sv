@@ -104,7 +104,7 @@ module pesspll_regs #(
     end
 
   // standby's length, from the bit's rise; held after it falls until the next
-  logic [15:0] standby_count;
+  logic [$clog2(HOLD_PCLK + 1) - 1:0] standby_count;
   logic        standby_last;
 
   always_ff @(posedge pclk or negedge prst_n)
@@ -118,8 +118,8 @@ module pesspll_regs #(
         standby_count <= '0;
         standby_long  <= 1'b0;
       end else if (standby && !standby_long) begin
-        standby_count <= standby_count + 16'd1;
-        standby_long  <= standby_count >= 16'(HOLD_PCLK - 1);
+        standby_count <= standby_count + 1'b1;
+        standby_long  <= standby_count >= HOLD_PCLK - 1;
       end
     end
 

@@ -105,6 +105,7 @@ module pesspll_sequencer #(
   logic [7:0]        first_width;
   logic              filter_held;   // the filter holds the lock point of the standby's mode
   logic              held_exit;     // acquiring on the held filter, its first block not yet seen
+  logic              keep_filter;   // a standby's exit that may acquire on the held filter
 
   // measurement decoded
   logic signed [8:0] count_error;
@@ -148,6 +149,7 @@ module pesspll_sequencer #(
   assign tail_held      = mode ? tail_b : tail_a;
   assign rot_held       = mode ? rot_b : rot_a;
   assign lol_count_next = {lol_count[0], ~lol_count[1]};
+  assign keep_filter    = filter_held && mode_req == mode && !standby_long;
 
   // A trial whose window lost or gained reference edges is measured again,
   // at most three times in a row
@@ -556,8 +558,8 @@ module pesspll_sequencer #(
           STANDBY: if (!standby_req) begin
             standby_ack <= 1'b0;
             mode        <= mode_req;
-            filter_held <= filter_held && mode_req == mode && !standby_long;
-            preset      <= !(filter_held && mode_req == mode && !standby_long);
+            filter_held <= keep_filter;
+            preset      <= !keep_filter;
             state       <= BIAS;
             wait_count  <= 8'(WAIT_START);
           end
