@@ -111,6 +111,14 @@ module model_scenarios;
     relock(8'h0c, "standby exit", "relock_standby", phase_rad, standby_us, worst_standby_us, worst_standby_phase);
   endtask
 
+  // reset and a new cold start, as the bank is moved
+  task automatic cold_start_again();
+    rst_n = 1'b0;
+    #100.0;
+    rst_n = 1'b1;
+    wait_lock("reset release", us_spare);
+  endtask
+
   initial begin
     if (!$value$plusargs("defaults=%s", defaults_path)) defaults_path = "";
     if (!$value$plusargs("params=%s", params_path)) params_path = "";
@@ -149,20 +157,14 @@ module model_scenarios;
         f_held_mhz = 1000.0 * f_code0_searched + dut.model_params.band_lsb_mhz * dut.u_ctrl.u_sequencer.band_a;
         dut.model_params.set("f_code0_ghz", f_code0_searched
                          + 1.0e-3 * (32.0 * dut.model_params.fref_mhz + offset_sign[i] * offset_mhz - f_held_mhz));
-        rst_n = 1'b0;
-        #100.0;
-        rst_n = 1'b1;
-        wait_lock("reset release", us_spare);
+        cold_start_again();
         lock_offset_mhz = held_offset_mhz();
         $display("model: mode A holds band %0d, %0.3f MHz from 32 fref at vmid", dut.u_ctrl.u_sequencer.band_a,
                  lock_offset_mhz);
         for (int k = 1; k <= RELOCK_PHASES; k++) standby_relock(k);
       end
       dut.model_params.set("f_code0_ghz", f_code0_searched);
-      rst_n = 1'b0;
-      #100.0;
-      rst_n = 1'b1;
-      wait_lock("reset release", us_spare);
+      cold_start_again();
     end
 
     // phase step in lock; +step_dv=V also displaces C1 and C2 by V at the
