@@ -274,12 +274,13 @@ def build_model(setup):
 
 
 def run_model(setup, image, parameters, name, arguments):
-    """One model run with its plusargs; the trajectory file's phase errors (rad, VCO ahead positive)."""
+    """One model run with its plusargs, without the relocks; the trajectory file's phase errors (rad, VCO
+    ahead positive)."""
     folder = Path(setup["dir"])
     trajectory = folder / f"{name}.txt"
     trajectory.unlink(missing_ok=True)
     run = subprocess.run(["vvp", "-n", str(image), f"+defaults={ROOT / 'model' / 'params_default.txt'}",
-                          f"+params={parameters}", *arguments],
+                          f"+params={parameters}", "+no_relocks", *arguments],
                          cwd=folder, capture_output=True, text=True, timeout=1200)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"(?im)^\s*(fatal|error)\b", run.stdout + run.stderr):

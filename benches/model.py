@@ -696,46 +696,86 @@ def relock_offset_mhz(parameters):
 
 
 def real_number_model(setup, parameters):
-    """Builds model/scenarios.sv with the logic and runs it on the parameter file; None when not in the tree."""
+    """Builds model/scenarios.sv with the logic and runs it on the parameter file; None when not in the tree.
+
+    Three runs, one after another: the bank as measured (cold start, standby exits, mode changes), then
+    the bank moved so that the searched mode A code lies half a step above and below 32 fref at vmid
+    (standby exits).
+    """
     if not (ROOT / "model" / "scenarios.sv").is_file():
         return None
     folder = setup["dir"]
     image = folder / "scenarios.vvp"
-    progress("model", "iverilog and vvp: cold start, standby exits at three lock points, both mode changes")
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-c", "model/sources.f", "model/scenarios.sv"],
                            cwd=ROOT, capture_output=True, text=True)
     if build.returncode != 0:
         raise RuntimeError(f"iverilog: {build.stderr.strip()[:2000]}")
     offset = relock_offset_mhz(parameters)
-    run = subprocess.run(["vvp", "-n", str(image), f"+defaults={ROOT / 'model' / 'params_default.txt'}",
-                          f"+params={parameters}", f"+relock_offset_mhz={offset:.4f}"],
-                         cwd=folder, capture_output=True, text=True, timeout=1200)
-    (folder / "scenarios.log").write_text(run.stdout + run.stderr)
+    parts = {"scenarios": ([], "cold start, standby exits and mode changes on the bank as measured"),
+             "scenarios_above": ([f"+lock_offset_mhz={offset:.4f}"], f"standby exits, lock point {offset:+.2f} MHz"),
+             "scenarios_below": ([f"+lock_offset_mhz={-offset:.4f}"], f"standby exits, lock point {-offset:+.2f} MHz")}
+    logs, codes = {}, {}
+    for name, (arguments, what) in parts.items():
+        progress("model", f"vvp {name}: {what}")
+        run = subprocess.run(["vvp", "-n", str(image), f"+defaults={ROOT / 'model' / 'params_default.txt'}",
+                              f"+params={parameters}", *arguments], cwd=folder, capture_output=True, text=True,
+                             timeout=1200)
+        logs[name], codes[name] = run.stdout + run.stderr, run.returncode
+        (folder / f"{name}.log").write_text(logs[name])
+    return scenario_figures(logs, folder), max(codes.values())
+
+
+def scenario_figures(logs, folder):
+    """The figures of the scenario runs' logs (name: text, the bank as measured under 'scenarios').
+
+    cold_lock_us and relock_mode_us come from the bank as measured; each relock row is the worst of its start
+    phases over every run, with its phase, and must be the worst that the runs themselves report.
+    relock_standby's lock point and exit (0 held, 1 long, 2 into the other mode) come from the run that holds
+    it, and assert_failures is the runs' sum.
+    """
+    def figure(text, name):
+        match = re.search(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
+        return float(match.group(1)) if match else None
+
     figures = {}
-    for name in ("cold_lock_us", "assert_failures", "relock_standby_offset_mhz"):
-        match = re.search(rf"^\s*{name}\s*=\s*(\S+)\s*$", run.stdout, re.M)
-        if match:
-            figures[name] = float(match.group(1))
-    # each relock row is the worst of its start phases, printed with its phase
+    cold = figure(logs["scenarios"], "cold_lock_us")
+    if cold is not None:
+        figures["cold_lock_us"] = cold
+    failures = [figure(text, "assert_failures") for text in logs.values()]
+    if None not in failures:
+        figures["assert_failures"] = sum(failures)
     for name in ("relock_standby", "relock_mode"):
+        texts = list(logs.values()) if name == "relock_standby" else [logs["scenarios"]]
         try:
-            figures[f"{name}_us"], figures[f"{name}_phase_rad"] = meas.worst_relock(run.stdout, name, RELOCK_PHASES)
+            figures[f"{name}_us"], figures[f"{name}_phase_rad"] = meas.worst_relock("\n".join(texts), name,
+                                                                                  RELOCK_PHASES)
         except ValueError as problem:
             progress("model", str(problem))
             continue
-        # the scenarios' own worst must be the same relock
-        own = re.search(rf"^\s*{name}_us\s*=\s*(\S+)\s*$", run.stdout, re.M)
-        if not own or abs(float(own.group(1)) - figures[f"{name}_us"]) > 1.5e-3:
-            progress("model", f"{name}: the scenarios' worst ({own.group(1) if own else 'none'} us) is not the "
-                              f"worst of their phases ({figures[f'{name}_us']:.3f} us)")
+        # the runs' own worst must be the same relock
+        own = [figure(text, f"{name}_us") for text in texts]
+        if None in own or abs(max(own) - figures[f"{name}_us"]) > 1.5e-3:
+            progress("model", f"{name}: the scenarios' worst ({max(own) if None not in own else 'none'} us) is not "
+                              f"the worst of their phases ({figures[f'{name}_us']:.3f} us)")
             del figures[f"{name}_us"]
+    if "relock_standby_us" in figures:
+        holder = max(logs.values(), key=lambda text: figure(text, "relock_standby_us"))
+        for name in ("relock_standby_offset_mhz", "relock_standby_exit"):
+            if figure(holder, name) is not None:
+                figures[name] = figure(holder, name)
+        for name in ("relock_standby_held_us", "relock_standby_long_us", "relock_standby_other_us"):
+            values = [figure(text, name) for text in logs.values()]
+            if None not in values:
+                figures[name] = max(values)
     names = ("cold_lock_us", "relock_standby_us", "relock_mode_us", "assert_failures")
-    if any(name not in figures for name in names) or re.search(r"(?im)^\s*(fatal|error)\b", run.stdout + run.stderr):
+    text = "\n".join(logs.values())
+    if any(name not in figures for name in names) or re.search(r"(?im)^\s*(fatal|error)\b", text):
         missing = [name for name in names if name not in figures]
-        trouble = re.search(r"(?im)^.*(fatal|error).*$", run.stdout + run.stderr)
-        raise RuntimeError(f"the model's run failed ({trouble.group(0).strip() if trouble else 'exit ' + str(run.returncode)}"
-                           f"{'; missing ' + ', '.join(missing) if missing else ''}); see {folder / 'scenarios.log'}")
-    return figures, run.returncode
+        trouble = re.search(r"(?im)^.*(fatal|error).*$", text)
+        raise RuntimeError(f"the model's run failed ({trouble.group(0).strip() if trouble else 'no figures'}"
+                           f"{'; missing ' + ', '.join(missing) if missing else ''}); see the scenario logs in "
+                           f"{folder}")
+    return figures
 
 
 def noise_budget(setup, parameters, band, tail):

@@ -47,8 +47,9 @@ module settle_ctrl #(
 
   // held codes of both modes, as a finished search leaves them
   // They are written once clk100's reset has been released and before the
-  // next clk100 edge, so the sequencer leaves its bias wait for preset,
-  // release, helper and lock, as on a standby exit with held codes.
+  // next clk100 edge, so the sequencer leaves its bias wait with the preset
+  // still on and releases with the helper's first pulse, then helps and
+  // locks, as after a mode change.
   initial begin
     @(posedge u_ctrl.rst100_n);
     #1;

@@ -9,6 +9,13 @@ module model_scenarios;
 
   localparam real LOCK_TIMEOUT_NS = 40000.0;
   localparam int  RELOCK_PHASES   = 8;      // reference start phases of each relock
+  // A standby counts as long here from 50 cycles of the 50 MHz pclk (1 us),
+  // not from the product's HOLD_PCLK of 20000 (200 us at 100 MHz), so that a
+  // long standby's exit, with its preset, runs in a few us of simulated time.
+  localparam int  HOLD_PCLK_BENCH = 50;
+  localparam real SHORT_NS        = 500.0;                           // 25 pclk cycles
+  localparam real LONG_NS         = 20.0 * (HOLD_PCLK_BENCH + 10);   // 60 pclk cycles
+  localparam real LOCKED_NS       = 1000.0;                          // in lock before each relock
 
   logic       rst_n, pclk = 1'b0, psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [3:0] paddr = '0;
@@ -22,9 +29,11 @@ module model_scenarios;
   real   step_rad, step_dv = 0.0, t_start, t_lock, cold_us, standby_us, mode_ab_us, mode_ba_us;
   real   phase_rad, worst_standby_us = 0.0, worst_standby_phase = 0.0, worst_mode_us = 0.0,
          worst_mode_phase = 0.0;
-  real   offset_mhz, lock_offset_mhz = 0.0, worst_standby_offset = 0.0, f_code0_searched, f_held_mhz;
+  real   offset_mhz, worst_standby_offset = 0.0, f_held_mhz, worst_before;
+  int    worst_standby_exit = 0;
+  real   worst_exit_us [3] = '{0.0, 0.0, 0.0};
+  logic  placed = 1'b0;
   int    step_file, trace_file = 0;
-  real   offset_sign [2] = '{1.0, -1.0};
   real   us_spare, droop_mv;
 
   // settling start; a negative vctrl or C1 is left where the preset leaves it
@@ -35,6 +44,7 @@ module model_scenarios;
   real   edge_time, cycles_then, cycles_wanted;
 
   pesspll_model dut (.*);
+  defparam dut.u_ctrl.HOLD_PCLK = HOLD_PCLK_BENCH;
 
   always #10.0 pclk = ~pclk;
 
@@ -81,34 +91,77 @@ module model_scenarios;
     if (us > worst_us) begin
       worst_us    = us;
       worst_phase = phase_rad;
-      if (label == "relock_standby") worst_standby_offset = lock_offset_mhz;
     end
   endtask
 
-  // the held mode A code's frequency at vmid less 32 fref, MHz
-  function automatic real held_offset_mhz();
-    return 1000.0 * dut.model_params.f_code0_ghz + dut.model_params.band_lsb_mhz * dut.u_ctrl.u_sequencer.band_a
-           - 32.0 * dut.model_params.fref_mhz;
+  // a held code's frequency at vmid less its mode's multiple of fref, MHz
+  function automatic real held_offset_mhz(input logic mode_b);
+    return 1000.0 * dut.model_params.f_code0_ghz
+           + dut.model_params.band_lsb_mhz * (mode_b ? dut.u_ctrl.u_sequencer.band_b : dut.u_ctrl.u_sequencer.band_a)
+           - (mode_b ? 31.0 : 32.0) * dut.model_params.fref_mhz;
   endfunction
 
-  // standby and exit at start phase k of RELOCK_PHASES: step k moves the
+  function automatic string exit_name(input int kind, input logic to_b);
+    case (kind)
+      0:       return "standby exit";
+      1:       return "long standby exit";
+      default: return to_b ? "standby exit into 6.2 GHz" : "standby exit into 6.4 GHz";
+    endcase
+  endfunction
+
+  // Standby and exit at start phase k of RELOCK_PHASES: step k moves the
   // reference by k / RELOCK_PHASES of a reference period and of a 6.4 GHz
   // cycle while the blocks stand by, so the start spreads over the period and
-  // over the sampled phase (phase_rad, of the 6.4 GHz cycle)
-  task automatic standby_relock(input int k);
+  // over the sampled phase (phase_rad, of the 6.4 GHz cycle). The standby is
+  // entered in mode from_b and left in mode to_b: kind 0 a short standby in
+  // the same mode (the filter held), 1 a long one in the same mode (preset),
+  // 2 a short one left into the other mode (preset).
+  task automatic standby_relock(input int k, input logic from_b, input logic to_b, input int kind);
     phase_rad = 2.0 * 3.14159265358979 * (k % RELOCK_PHASES) / RELOCK_PHASES;
-    #2000.0;
-    apb_write(4'h0, 8'h0e);
+    #(LOCKED_NS);
+    apb_write(4'h0, {7'b0000111, from_b});
     wait (!dut.en);
     ref_shift_ns = (k % RELOCK_PHASES) * (1000.0 / dut.model_params.fref_mhz) * (1.0 + 1.0 / 32.0)
                    / RELOCK_PHASES;
-    #1000.0;
+    #(kind == 1 ? LONG_NS : SHORT_NS);
     // +standby_droop_mv=MV: the held filter lowered as leakage would over a longer standby
     if ($value$plusargs("standby_droop_mv=%f", droop_mv)) begin
       dut.u_lpf.vctrl = dut.u_lpf.vctrl - 1.0e-3 * droop_mv;
       dut.u_lpf.v_c1  = dut.u_lpf.v_c1 - 1.0e-3 * droop_mv;
     end
-    relock(8'h0c, "standby exit", "relock_standby", phase_rad, standby_us, worst_standby_us, worst_standby_phase);
+    worst_before = worst_standby_us;
+    relock({7'b0000110, to_b}, exit_name(kind, to_b), "relock_standby", phase_rad, standby_us, worst_standby_us,
+           worst_standby_phase);
+    if (standby_us > worst_before) begin
+      worst_standby_exit   = kind;
+      worst_standby_offset = held_offset_mhz(to_b);
+    end
+    if (standby_us > worst_exit_us[kind]) worst_exit_us[kind] = standby_us;
+  endtask
+
+  // The exits at one placing of the bank, from RELOCK_PHASES start phases of
+  // the reference: in mode A the held exit and the long one, then into mode B
+  // and back into A. On the bank as measured, both mode changes follow at the
+  // last exit's phase. The last step is 0, so the reference ends where it began.
+  task automatic relocks();
+    for (int k = 1; k <= RELOCK_PHASES; k++) begin
+      standby_relock(k, 1'b0, 1'b0, 0);
+      standby_relock(k, 1'b0, 1'b0, 1);
+      standby_relock(k, 1'b0, 1'b1, 2);
+      standby_relock(k, 1'b1, 1'b0, 2);
+      if (!placed) begin
+        #(LOCKED_NS);
+        relock(8'h0d, "change to 6.2 GHz", "relock_mode", phase_rad, mode_ab_us, worst_mode_us, worst_mode_phase);
+        #(LOCKED_NS);
+        relock(8'h0c, "change to 6.4 GHz", "relock_mode", phase_rad, mode_ba_us, worst_mode_us, worst_mode_phase);
+      end
+    end
+  endtask
+
+  task automatic report_codes();
+    $display("model: mode A holds band %0d, %0.3f MHz from 32 fref at vmid; mode B band %0d, %0.3f MHz from 31 fref",
+             dut.u_ctrl.u_sequencer.band_a, held_offset_mhz(1'b0), dut.u_ctrl.u_sequencer.band_b,
+             held_offset_mhz(1'b1));
   endtask
 
   // reset and a new cold start, as the bank is moved
@@ -133,39 +186,24 @@ module model_scenarios;
     #100.0;
     rst_n = 1'b1;
     wait_lock("reset release", cold_us);
-    lock_offset_mhz = held_offset_mhz();
-    $display("model: mode A holds band %0d, %0.3f MHz from 32 fref at vmid", dut.u_ctrl.u_sequencer.band_a,
-             lock_offset_mhz);
+    report_codes();
 
-    // relocks from RELOCK_PHASES start phases of the reference: each standby
-    // exit and both mode changes follow at the standby's phase. The last step
-    // is 0, so the reference ends where it began.
-    for (int k = 1; k <= RELOCK_PHASES; k++) begin
-      standby_relock(k);
-      #2000.0;
-      relock(8'h0d, "change to 6.2 GHz", "relock_mode", phase_rad, mode_ab_us, worst_mode_us, worst_mode_phase);
-      #2000.0;
-      relock(8'h0c, "change to 6.4 GHz", "relock_mode", phase_rad, mode_ba_us, worst_mode_us, worst_mode_phase);
-    end
-
-    // +relock_offset_mhz=F: the standby relocks again with the bank moved so
-    // that the searched code's frequency at vmid lies F above, then F below,
-    // 32 fref, each after a cold start that searches it anew
-    if ($value$plusargs("relock_offset_mhz=%f", offset_mhz)) begin
-      f_code0_searched = dut.model_params.f_code0_ghz;
-      foreach (offset_sign[i]) begin
-        f_held_mhz = 1000.0 * f_code0_searched + dut.model_params.band_lsb_mhz * dut.u_ctrl.u_sequencer.band_a;
-        dut.model_params.set("f_code0_ghz", f_code0_searched
-                         + 1.0e-3 * (32.0 * dut.model_params.fref_mhz + offset_sign[i] * offset_mhz - f_held_mhz));
-        cold_start_again();
-        lock_offset_mhz = held_offset_mhz();
-        $display("model: mode A holds band %0d, %0.3f MHz from 32 fref at vmid", dut.u_ctrl.u_sequencer.band_a,
-                 lock_offset_mhz);
-        for (int k = 1; k <= RELOCK_PHASES; k++) standby_relock(k);
-      end
-      dut.model_params.set("f_code0_ghz", f_code0_searched);
+    // +lock_offset_mhz=F: the bank moved so that the searched mode A code's
+    // frequency at vmid lies F (signed) from 32 fref, and a cold start that
+    // searches it anew; then only the standby exits run
+    placed = $value$plusargs("lock_offset_mhz=%f", offset_mhz);
+    if (placed && ($test$plusargs("step=") || $test$plusargs("settlefile=")))
+      $fatal(1, "model: +lock_offset_mhz runs the standby exits alone, without +step or +settlefile");
+    if (placed) begin
+      f_held_mhz = 1000.0 * dut.model_params.f_code0_ghz + dut.model_params.band_lsb_mhz * dut.u_ctrl.u_sequencer.band_a;
+      dut.model_params.set("f_code0_ghz", dut.model_params.f_code0_ghz
+                           + 1.0e-3 * (32.0 * dut.model_params.fref_mhz + offset_mhz - f_held_mhz));
       cold_start_again();
+      report_codes();
     end
+
+    // +no_relocks: straight to the phase step or settling start
+    if (!$test$plusargs("no_relocks")) relocks();
 
     // phase step in lock; +step_dv=V also displaces C1 and C2 by V at the
     // first shifted edge, so that the step can start from a transistor run's state
@@ -227,15 +265,15 @@ module model_scenarios;
         lock_error = lock_error + dut.error_rad / 20.0;
       end
 
-      // standby, the codes replaced, standby exit with preset
-      apb_write(4'h0, 8'h0e);
-      wait (!dut.en);
+      // mode B, mode A's codes replaced, and a change back to mode A,
+      // which presets and releases with the helper's first pulse
+      fork
+        apb_write(4'h0, 8'h0d);
+        wait_lock("change to 6.2 GHz before the settling start", us_spare);
+      join
       dut.u_ctrl.u_sequencer.band_a = 6'(settle_band);
       dut.u_ctrl.u_sequencer.tail_a = 5'(settle_tail);
       dut.u_ctrl.u_sequencer.rot_a  = 7'(settle_rot);
-      // new codes: the filter no longer holds their lock point, so the exit presets
-      dut.u_ctrl.u_sequencer.filter_held = 1'b0;
-      #1000.0;
       apb_write(4'h0, 8'h0c);
 
       // at preset's release: vctrl, C1 and the frequency error
@@ -276,6 +314,10 @@ module model_scenarios;
     $display("relock_standby_us = %0.3f", worst_standby_us);
     $display("relock_standby_phase_rad = %0.4f", worst_standby_phase);
     $display("relock_standby_offset_mhz = %0.3f", worst_standby_offset);
+    $display("relock_standby_exit = %0d", worst_standby_exit);
+    $display("relock_standby_held_us = %0.3f", worst_exit_us[0]);
+    $display("relock_standby_long_us = %0.3f", worst_exit_us[1]);
+    $display("relock_standby_other_us = %0.3f", worst_exit_us[2]);
     $display("relock_mode_us = %0.3f", worst_mode_us);
     $display("relock_mode_phase_rad = %0.4f", worst_mode_phase);
     $display("assert_failures = %0d", dut.u_checks.failures);

@@ -98,6 +98,7 @@ module pesspll_sequencer #(
   logic signed [7:0] last_rot;
   logic [5:0]        helper_count;
   logic              helper_block;
+  logic              capture_block; // the block after the first pulse's, in which the loop captures
   logic [7:0]        helper_width;
   logic signed [6:0] search_rot;    // the found code's rotation at vmid, quadrants a window
   logic signed [6:0] rot_a, rot_b;  // held with each mode's codes
@@ -139,9 +140,10 @@ module pesspll_sequencer #(
   assign other_first    = !valid[~mode];
   assign count_ok_now   = window_done ? count_near : count_ok;
   assign helper_width   = (block_rot < 0 ? 8'(-block_rot) : 8'(block_rot)) << 2;
-  // 3.5 cycles a quadrant of a window: a window quadrant is 0.78 MHz, 9.2 mV
-  // of C1 at 85 MHz/V, and the helper alone (the pump's transconductor is
-  // off while it runs) moves C1 by 2.65 mV a cycle (tt, schematic)
+  // 3.5 cycles a quadrant of a window: a window quadrant is 0.78 MHz, 9.5 mV
+  // of C1 at 82 MHz/V, and the helper alone (the pump's transconductor is off
+  // while it runs) moves C1 by 2.67 mV a cycle (tt, the loop bench's settling
+  // run, schematic with the fitted oscillator); the model's blocks ask 4.2
   assign first_width    = ((rot_held < 0 ? 8'(-rot_held) : 8'(rot_held)) * 8'd7) >> 1;
   assign pick_high      = have_high && (!have_low || high_error <= low_error);
   assign picked_error   = pick_high ? high_error : low_error;
@@ -169,9 +171,11 @@ module pesspll_sequencer #(
   endtask
 
   // release into acquisition: pump on, measurements restarted, and the
-  // helper's first pulse given by up, dn and its length in cycles
+  // helper's first pulse given by up, dn and its length in cycles, or given
+  // already (first_pulse): the blocks until the pulse has ended and the next,
+  // in which the loop captures, are never judged
   task automatic acquire(input logic up_first, input logic dn_first, input logic [5:0] length,
-                         input logic on_held_filter);
+                         input logic on_held_filter, input logic first_pulse);
     state        <= ACQUIRE;
     preset       <= 1'b0;
     en_pump      <= 1'b1;
@@ -182,8 +186,9 @@ module pesspll_sequencer #(
     up           <= up_first;
     dn           <= dn_first;
     helper_count <= length;
-    helper_block <= up_first || dn_first;
-    held_exit    <= on_held_filter;
+    helper_block  <= first_pulse;
+    capture_block <= up_first || dn_first;
+    held_exit     <= on_held_filter;
   endtask
 
   // search_mode doubles as the lock mode outside the search
@@ -212,6 +217,7 @@ module pesspll_sequencer #(
       last_rot        <= '0;
       helper_count    <= '0;
       helper_block    <= 1'b0;
+      capture_block   <= 1'b0;
       search_rot      <= '0;
       filter_held     <= 1'b0;
       held_exit       <= 1'b0;
@@ -275,26 +281,51 @@ module pesspll_sequencer #(
           // A standby exit in the mode it was entered from lock keeps the
           // filter where the loop held it, so the loop has only the phase to
           // find: no preset, and no helper pulse sized at vmid.
-          BIAS: if (wait_count == 0) begin
-            watchdog_arm <= 1'b1;
-            mode         <= mode_req;
-            filter_held  <= 1'b0;
-            if (&valid && filter_held && mode_req == mode) begin
-              search_mode <= mode;
-              band        <= band_held;
-              tail        <= tail_held;
-              acquire(1'b0, 1'b0, '0, 1'b1);
-            end else if (&valid) begin
-              state      <= PRESET;     // preset held through the bias wait
-              preset     <= 1'b1;
-              wait_count <= 8'd0;
-            end else begin
-              state      <= CAL;
-              band       <= 6'd32;
-              tail       <= 5'(TAIL_START);
-              wait_count <= 8'(CAL_SETTLE);
-              cal_fail   <= 1'b0;
-              band_fail  <= 1'b0;
+          // Any other exit with held codes presets vctrl and C1 for
+          // PRESET_WAIT cycles and then gives the helper's first pulse within
+          // the bias wait, with the transconductor off: the pulse needs the
+          // bias and pgate, not the oscillator, so C1 nears the held code's
+          // lock point while the tank starts, and the pulse's rest, if any,
+          // runs on after the release.
+          BIAS: begin
+            if (&valid && !filter_held && wait_count == 8'(WAIT_START - PRESET_WAIT)) begin
+              preset       <= 1'b0;
+              en_pump      <= helper_en && rot_held != 0;
+              up           <= helper_en && rot_held < 0;
+              dn           <= helper_en && rot_held > 0;
+              helper_count <= first_width > 8'd63 ? 6'd63 : 6'(first_width);
+            end else if (helper_count != 0) begin
+              helper_count <= helper_count - 6'd1;
+            end else if (&valid && !filter_held) begin
+              up      <= 1'b0;
+              dn      <= 1'b0;
+              en_pump <= 1'b0;
+            end
+            if (wait_count == 0) begin
+              watchdog_arm <= 1'b1;
+              mode         <= mode_req;
+              filter_held  <= 1'b0;
+              if (&valid && filter_held && mode_req == mode) begin
+                search_mode <= mode;
+                band        <= band_held;
+                tail        <= tail_held;
+                acquire(1'b0, 1'b0, '0, 1'b1, 1'b0);
+              end else if (&valid && preset) begin
+                // a bias wait shorter than the preset's: the first pulse at the release
+                state      <= PRESET;
+                wait_count <= 8'd0;
+              end else if (&valid) begin
+                search_mode <= mode;
+                acquire(up && helper_count != 0, dn && helper_count != 0,
+                        helper_count == 0 ? 6'd0 : helper_count - 6'd1, 1'b0, helper_en && rot_held != 0);
+              end else begin
+                state      <= CAL;
+                band       <= 6'd32;
+                tail       <= 5'(TAIL_START);
+                wait_count <= 8'(CAL_SETTLE);
+                cal_fail   <= 1'b0;
+                band_fail  <= 1'b0;
+              end
             end
           end
 
@@ -417,7 +448,7 @@ module pesspll_sequencer #(
             // earlier than any block could ask for it and twice as fine.
             if (wait_count == 0)
               acquire(helper_en && rot_held < 0, helper_en && rot_held > 0,
-                      first_width > 8'd63 ? 6'd63 : 6'(first_width), 1'b0);
+                      first_width > 8'd63 ? 6'd63 : 6'(first_width), 1'b0, helper_en && rot_held != 0);
           end
 
           // helper outside its dead zone; lock on a quiet block
@@ -468,7 +499,8 @@ module pesspll_sequencer #(
               end else if (block_done) begin
                 held_exit    <= 1'b0;
                 // a pulse still running holds the next block too
-                helper_block <= helper_count != 0;
+                helper_block <= helper_count != 0 || capture_block;
+                if (helper_count == 0) capture_block <= 1'b0;
                 if (!helper_block && helper_count == 0) begin
                   up           <= helper_en && block_rot <= -8'sd2;
                   dn           <= helper_en && block_rot >=  8'sd2;
@@ -553,13 +585,18 @@ module pesspll_sequencer #(
             standby_ack <= 1'b1;
           end
 
-          // the filter held, or preset through the bias wait after a long
-          // standby, in which leakage may have moved it
+          // the filter held, or preset at the start of the bias wait after a
+          // long standby, in which leakage may have moved it, or into the
+          // other mode; the oscillator starts on the exit mode's held codes
           STANDBY: if (!standby_req) begin
             standby_ack <= 1'b0;
             mode        <= mode_req;
             filter_held <= keep_filter;
             preset      <= !keep_filter;
+            if (&valid) begin
+              band <= mode_req ? band_b : band_a;
+              tail <= mode_req ? tail_b : tail_a;
+            end
             state       <= BIAS;
             wait_count  <= 8'(WAIT_START);
           end

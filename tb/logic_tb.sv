@@ -154,13 +154,32 @@ module logic_tb;
     return dut.phase + dut.freq_ghz * ($realtime - dut.t_update) - target_ghz(mode_b) * $realtime;
   endfunction
 
-  // saw_preset rises with any preset while watching
+  // saw_preset rises with any preset while watching, and bias_pulse_band
+  // takes the band of a helper pulse that begins in the bias wait (-1: none)
   bit watching = 1'b0, saw_preset;
+  int bias_pulse_band;
   always @(posedge dut.preset) if (watching) saw_preset = 1'b1;
+  always @(posedge (dut.up || dut.dn))
+    if (watching) begin
+      #0.1;
+      if (dut.u_ctrl.u_sequencer.state_code == 4'd0 && !dut.preset) bias_pulse_band = dut.band;
+    end
 
   task automatic watch_preset;
-    saw_preset = 1'b0;
-    watching   = 1'b1;
+    saw_preset      = 1'b0;
+    bias_pulse_band = -1;
+    watching        = 1'b1;
+  endtask
+
+  // a preset exit gives the helper's first pulse within the bias wait, on the
+  // exit mode's band, where the search left that mode a rotation at vmid
+  task automatic check_bias_pulse(input bit mode_b);
+    logic signed [6:0] rot;
+    rot = mode_b ? dut.u_ctrl.u_sequencer.rot_b : dut.u_ctrl.u_sequencer.rot_a;
+    if (rot != 0)
+      check(bias_pulse_band == (mode_b ? dut.u_ctrl.u_sequencer.band_b : dut.u_ctrl.u_sequencer.band_a),
+            $sformatf("first pulse in the bias wait on band %0d (-1: none), rotation %0d at vmid",
+                      bias_pulse_band, rot));
   endtask
 
   // ---- cases ----
@@ -257,6 +276,7 @@ module logic_tb;
     begin_case("standby_long_exit");
     standby_exit(6000.0, 0.0, RUN_A, us);
     check(saw_preset, "no preset after a standby longer than the filter holds");
+    check_bias_pulse(0);
     end_case($sformatf("relock after %0.2f us", us));
   endtask
 
@@ -266,6 +286,7 @@ module logic_tb;
     begin_case("standby_exit_other_mode");
     standby_exit(1000.0, 0.0, RUN_B, us);
     check(saw_preset, "no preset for the other mode's codes");
+    check_bias_pulse(1);
     end_case($sformatf("lock after %0.2f us", us));
   endtask
 

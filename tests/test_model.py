@@ -435,6 +435,71 @@ def test_garbled_relock_lines_fail(text, message):
         modelmeas.worst_relock(text, "relock_standby")
 
 
+def scenario_log(standby, mode=None, offset=0.0, exit=0, kinds=(1.0, 1.0, 1.0), own=None, cold=10.0, failures=0):
+    """A scenario run's log: its relock lines, then its summary (own: the run's own worst, if not the lines')."""
+    text = "model: reset release locked after 10.000 us\n" + relock_lines("relock_standby", standby)
+    text += relock_lines("relock_mode", mode) if mode else ""
+    if cold is not None:
+        text += f"cold_lock_us = {cold:.3f}\n"
+    text += f"relock_standby_us = {own if own is not None else max(standby):.3f}\n"
+    text += f"relock_standby_offset_mhz = {offset:.3f}\nrelock_standby_exit = {exit}\n"
+    text += "".join(f"relock_standby_{name}_us = {value:.3f}\n" for name, value in zip(("held", "long", "other"), kinds))
+    text += f"relock_mode_us = {max(mode) if mode else 0.0:.3f}\n"
+    if failures is not None:
+        text += f"assert_failures = {failures}\n"
+    return text
+
+
+def scenario_logs(above_worst, below_worst):
+    native = scenario_log([1.2] * 8, mode=[1.3] * 7 + [1.6], offset=-4.7, exit=0, kinds=(1.2, 1.1, 1.0))
+    above = scenario_log([1.1] * 7 + [above_worst], offset=7.1, exit=1, kinds=(1.1, above_worst, 1.3))
+    below = scenario_log([1.0, below_worst] + [1.1] * 6, offset=-7.1, exit=2, kinds=(1.0, 1.4, below_worst))
+    return {"scenarios": native, "scenarios_above": above, "scenarios_below": below}
+
+
+@pytest.mark.parametrize("above, below, offset, exit, phase", [
+    (1.9, 1.7, 7.1, 1, 2 * math.pi * 7 / 8),
+    (1.7, 1.9, -7.1, 2, 2 * math.pi / 8),
+])
+def test_scenario_figures_take_the_worst_run(tmp_path, above, below, offset, exit, phase):
+    # the worst standby exit may be in either moved bank: its lock point, exit and phase follow it
+    figures = bench.scenario_figures(scenario_logs(above, below), tmp_path)
+    assert figures["relock_standby_us"] == pytest.approx(1.9)
+    assert figures["relock_standby_phase_rad"] == pytest.approx(phase, abs=1e-4)
+    assert figures["relock_standby_offset_mhz"] == pytest.approx(offset)
+    assert figures["relock_standby_exit"] == exit
+    assert figures["relock_standby_long_us"] == pytest.approx(max(above, 1.4))
+    assert figures["relock_standby_other_us"] == pytest.approx(max(below, 1.3))
+    assert figures["relock_standby_held_us"] == pytest.approx(1.2)
+    # the mode changes and the cold start come from the bank as measured
+    assert figures["relock_mode_us"] == pytest.approx(1.6)
+    assert figures["cold_lock_us"] == pytest.approx(10.0)
+    assert figures["assert_failures"] == 0
+
+
+def test_scenario_figures_add_the_assertion_failures(tmp_path):
+    logs = scenario_logs(1.9, 1.7)
+    logs["scenarios_below"] = logs["scenarios_below"].replace("assert_failures = 0", "assert_failures = 2")
+    assert bench.scenario_figures(logs, tmp_path)["assert_failures"] == 2
+
+
+@pytest.mark.parametrize("run, old, new, message", [
+    # a run whose own worst is not the worst of its lines
+    ("scenarios_above", "relock_standby_us = 1.900", "relock_standby_us = 1.100", "relock_standby_us"),
+    # a run that failed, or lacks a figure
+    ("scenarios_below", "assert_failures = 0", "FATAL: model: no lock within 40 us", "no lock"),
+    ("scenarios_above", "assert_failures = 0\n", "", "assert_failures"),
+    ("scenarios", "cold_lock_us = 10.000\n", "", "cold_lock_us"),
+    ("scenarios", "relock_mode at", "relock_mode near", "relock_mode_us"),
+])
+def test_scenario_figures_fail_on_a_bad_run(tmp_path, run, old, new, message):
+    logs = scenario_logs(1.9, 1.7)
+    assert old in logs[run]
+    logs[run] = logs[run].replace(old, new)
+    with pytest.raises(RuntimeError, match=message):
+        bench.scenario_figures(logs, tmp_path)
+
+
 def test_drift_per_degree():
     # 6.4 GHz rising 14.5 MHz over 145 C: 15.6 ppm/C
     assert modelmeas.drift_ppm_c(6.39275e9, 6.40725e9, -40, 105) == pytest.approx(15.625, rel=1e-4)

@@ -542,14 +542,20 @@ never raised while the oscillator is still starting (the logic's 0.3 µs start-u
 bias_us + osc_start_us); up and dn are never high together; vctrl stays inside the control window
 while locked; and the logic's start tail code equals tail_start.
 
-model/scenarios.sv (module model_scenarios) runs a cold start, then a standby exit and both mode
-changes from each of eight start phases of the reference, and prints cold_lock_us, relock_standby_us,
-relock_mode_us (the worse direction), each the worst of its phases, and assert_failures. With
-+relock_offset_mhz=F it moves the bank so that, after a new cold start, the code that the search
-picks lies F above 32 fref at vmid, runs eight standby exits, and repeats that with F below;
-relock_standby_us is then the worst of all, printed with its lock point (relock_standby_offset_mhz).
-The model bench passes half the bank's mean step less half a rotation quadrant. +standby_droop_mv=MV
-lowers vctrl and C1 by MV in every standby, as leakage would over a longer one. With +step=RAD +stepfile=FILE it also advances the reference by RAD of VCO phase in
+model/scenarios.sv (module model_scenarios) runs a cold start, then from each of eight start phases
+of the reference four standby exits and both mode changes, and prints cold_lock_us,
+relock_standby_us, relock_mode_us (the worse direction), each the worst of its phases, and
+assert_failures. The four exits are a short standby in mode A left in mode A (the held filter), a
+long one in mode A (over the bench's HOLD_PCLK of 50 pclk cycles, set by a defparam, so the exit
+presets), a short one in mode A left into mode B, and a short one in mode B left into mode A.
+relock_standby_us is printed with the exit (relock_standby_exit: 0 held, 1 long, 2 into the other
+mode), the lock point of the exit mode's code (relock_standby_offset_mhz) and the worst of each
+exit (relock_standby_held_us, _long_us, _other_us). With +lock_offset_mhz=F it moves the bank so
+that, after a new cold start, the mode A code that the search picks lies F (signed) from 32 fref at
+vmid, and runs the four exits alone. The model bench runs it three times: on the bank as measured,
+and with F of half the bank's mean step, less half a rotation quadrant, above and below.
++no_relocks skips the exits and mode changes. +standby_droop_mv=MV lowers vctrl and C1 by MV in
+every standby, as leakage would over a longer one. With +step=RAD +stepfile=FILE it also advances the reference by RAD of VCO phase in
 lock and writes the phase error (time in ns, error in rad) at each of the next 600 reference edges;
 the error starts at −RAD. +step_dv=V also moves C1 and C2 by V at the first shifted edge, so that
 the step starts from a transistor run's state: the loop bench starts both at the first sampling
