@@ -698,9 +698,9 @@ def relock_offset_mhz(parameters):
 def real_number_model(setup, parameters):
     """Builds model/scenarios.sv with the logic and runs it on the parameter file; None when not in the tree.
 
-    Three runs, one after another: the bank as measured (cold start, standby exits, mode changes), then
-    the bank moved so that the searched mode A code lies half a step above and below 32 fref at vmid
-    (standby exits).
+    Three runs side by side, each vvp on one thread for under a minute and no ngspice among them: the
+    bank as measured (cold start, standby exits, mode changes), and the bank moved so that the searched
+    mode A code lies half a step above and below 32 fref at vmid (standby exits).
     """
     if not (ROOT / "model" / "scenarios.sv").is_file():
         return None
@@ -714,14 +714,23 @@ def real_number_model(setup, parameters):
     parts = {"scenarios": ([], "cold start, standby exits and mode changes on the bank as measured"),
              "scenarios_above": ([f"+lock_offset_mhz={offset:.4f}"], f"standby exits, lock point {offset:+.2f} MHz"),
              "scenarios_below": ([f"+lock_offset_mhz={-offset:.4f}"], f"standby exits, lock point {-offset:+.2f} MHz")}
-    logs, codes = {}, {}
+    runs = {}
     for name, (arguments, what) in parts.items():
         progress("model", f"vvp {name}: {what}")
-        run = subprocess.run(["vvp", "-n", str(image), f"+defaults={ROOT / 'model' / 'params_default.txt'}",
-                              f"+params={parameters}", *arguments], cwd=folder, capture_output=True, text=True,
-                             timeout=1200)
-        logs[name], codes[name] = run.stdout + run.stderr, run.returncode
-        (folder / f"{name}.log").write_text(logs[name])
+        runs[name] = subprocess.Popen(["vvp", "-n", str(image), f"+defaults={ROOT / 'model' / 'params_default.txt'}",
+                                       f"+params={parameters}", *arguments], cwd=folder, text=True,
+                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    logs, codes = {}, {}
+    try:
+        for name, run in runs.items():
+            logs[name] = run.communicate(timeout=1200)[0]
+            codes[name] = run.returncode
+            (folder / f"{name}.log").write_text(logs[name])
+            progress("model", f"vvp {name} done")
+    finally:
+        for run in runs.values():
+            if run.poll() is None:
+                run.kill()
     return scenario_figures(logs, folder), max(codes.values())
 
 
@@ -731,7 +740,9 @@ def scenario_figures(logs, folder):
     cold_lock_us and relock_mode_us come from the bank as measured; each relock row is the worst of its start
     phases over every run, with its phase, and must be the worst that the runs themselves report.
     relock_standby's lock point and exit (0 held, 1 long, 2 into the other mode) come from the run that holds
-    it, and assert_failures is the runs' sum.
+    it, and assert_failures is the runs' sum. A run that counted failed assertions ends, after its figures,
+    with the line 'FATAL: ...: model: N assertions failed': that line is its assert_failures, not a failed
+    run, and any other fatal or error line fails them all.
     """
     def figure(text, name):
         match = re.search(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
@@ -768,7 +779,12 @@ def scenario_figures(logs, folder):
             if None not in values:
                 figures[name] = max(values)
     names = ("cold_lock_us", "relock_standby_us", "relock_mode_us", "assert_failures")
-    text = "\n".join(logs.values())
+    own_end = r"^\s*fatal: \S+: model: (\d+) assertions failed\s*$"
+    for log in logs.values():
+        for count in re.findall(own_end, log, re.I | re.M):
+            if int(count) != figure(log, "assert_failures") or int(count) == 0:
+                figures.pop("assert_failures", None)
+    text = "\n".join(re.sub(own_end, "", log, flags=re.I | re.M) for log in logs.values())
     if any(name not in figures for name in names) or re.search(r"(?im)^\s*(fatal|error)\b", text):
         missing = [name for name in names if name not in figures]
         trouble = re.search(r"(?im)^.*(fatal|error).*$", text)

@@ -276,13 +276,19 @@ module model_scenarios;
       dut.u_ctrl.u_sequencer.rot_a  = 7'(settle_rot);
       apb_write(4'h0, 8'h0c);
 
+      // from the band's change on, the oscillator at the run's start error at
+      // vmid, so that through the preset the quadrants turn as on transistors
+      wait (dut.band == 6'(settle_band));
+      kick_mhz = settle_error_mhz - (1000.0 * dut.model_params.f_code0_ghz
+                                     + dut.model_params.band_lsb_mhz * settle_band - 32.0 * dut.model_params.fref_mhz);
+
       // at preset's release: vctrl, C1 and the frequency error
       @(negedge dut.preset);
       t_start         = $realtime;
       if (settle_vctrl >= 0.0) dut.u_lpf.vctrl = settle_vctrl;
       if (settle_c1 >= 0.0) dut.u_lpf.v_c1 = settle_c1;
       #0.12;
-      settle_kick = settle_error_mhz - (1000.0 * dut.freq_ghz - 32.0 * dut.model_params.fref_mhz);
+      settle_kick = settle_error_mhz - (1000.0 * dut.freq_ghz - kick_mhz - 32.0 * dut.model_params.fref_mhz);
       kick_mhz    = settle_kick;
 
       // the phase, placed just before the next reference edge: the nearest

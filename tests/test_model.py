@@ -483,11 +483,26 @@ def test_scenario_figures_add_the_assertion_failures(tmp_path):
     assert bench.scenario_figures(logs, tmp_path)["assert_failures"] == 2
 
 
+def test_scenario_figures_count_failed_assertions(tmp_path):
+    # a run that counted failed assertions ends with its own fatal line, after its figures
+    logs = scenario_logs(1.9, 1.7)
+    logs["scenarios_below"] = logs["scenarios_below"].replace(
+        "assert_failures = 0", "assert_failures = 3\nFATAL: model/scenarios.sv:330: model: 3 assertions failed")
+    figures = bench.scenario_figures(logs, tmp_path)
+    assert figures["assert_failures"] == 3
+    assert figures["relock_standby_us"] == pytest.approx(1.9)
+
+
 @pytest.mark.parametrize("run, old, new, message", [
     # a run whose own worst is not the worst of its lines
     ("scenarios_above", "relock_standby_us = 1.900", "relock_standby_us = 1.100", "relock_standby_us"),
     # a run that failed, or lacks a figure
     ("scenarios_below", "assert_failures = 0", "FATAL: model: no lock within 40 us", "no lock"),
+    # a fatal line that reads as the assertions' but disagrees with the run's count
+    ("scenarios_below", "assert_failures = 0",
+     "assert_failures = 0\nFATAL: model/scenarios.sv:330: model: 2 assertions failed", "assert_failures"),
+    ("scenarios_above", "assert_failures = 0",
+     "assert_failures = 1\nFATAL: model/scenarios.sv:330: model: 2 assertions failed", "assert_failures"),
     ("scenarios_above", "assert_failures = 0\n", "", "assert_failures"),
     ("scenarios", "cold_lock_us = 10.000\n", "", "cold_lock_us"),
     ("scenarios", "relock_mode at", "relock_mode near", "relock_mode_us"),

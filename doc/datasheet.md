@@ -193,12 +193,16 @@ mismatch its holding point can fall outside the window. settled then stays low w
 so lock is never flagged, the sequencer stays in acquisition and the output stays parked. No
 mismatch run of this has been made yet (signoff/pending, wincmp-mismatch-row).
 
-The helper's first pulse leaves with preset's release: the band search's own 64-cycle rotation at
-vmid on the held code (kept with each mode's codes) sets it, up for a slow oscillator and dn for a
-fast one, 3.5 cycles a quadrant of that window, at most 63 cycles. At tt it leaves C1 within 1 mV of
-where the loop holds (0.8 mV; loop bench, sign-off run of commit 42613f3, schematic with the fitted
-oscillator). After it
-the helper acts on 32-cycle blocks: a block whose rotation exceeds one quadrant drives up or dn for
+The helper's first pulse leaves with preset's release, or, on a standby exit that presets, within
+the bias wait (section 7.2): the band search's own 64-cycle rotation at vmid on the held code (kept
+with each mode's codes) sets it, up for a slow oscillator and dn for a fast one, 3.5 cycles a
+quadrant of that window, at most 63 cycles. At tt it leaves C1 within 1 mV of where the loop holds
+(0.8 mV; loop bench, sign-off run of commit 42613f3, schematic with the fitted oscillator). The
+model asks 4.1 to 4.3 cycles a quadrant at tt and 3.3 to 5.3 over the corners and both directions
+(model, design-time runs on the model bench's parameter files of commit 908889e, lock points half a
+step from vmid), so in the model the pulse leaves C1 up to 37 mV short at slow. The block
+in which the first pulse ends and the next, in which the loop captures, are never judged. After
+them the helper acts on 32-cycle blocks: a block whose rotation exceeds one quadrant drives up or dn for
 four cycles a quadrant, at most one block. Inside the dead zone, one quadrant in 32 cycles or about
 1.6 MHz, the helper is silent. While up or dn is high the pump's transconductor is off, so the
 sampler does not pump against the helper; the helper's current still crosses R1 and pulls the
@@ -234,29 +238,44 @@ Band and tail codes of both modes are held, and so is the filter: preset stays l
 keep the lock point. The register port keeps working on pclk.
 
 Clearing the standby bit raises en at once. When clk100 runs again the logic waits the bias and
-oscillator start-up (30 cycles). A standby entered from lock and left in the same mode then acquires
-on the held filter, with that mode's codes, the pump on and no helper pulse, so only the phase is
-left to find. Leakage lowers the held filter by 0.127 mV/µs at slow (ss, 105 °C; benches/hold.sp,
-schematic). The register block therefore counts the standby in pclk cycles, and a standby of
-HOLD_PCLK cycles or more is left as a mode change is, with preset to vmid for 5 cycles and the
-helper's first pulse. HOLD_PCLK is a parameter of pesspll_ctrl, 20000 by default, which is 200 µs
-at a 100 MHz pclk, or about 25 mV of droop at slow; it must be set for the chip's pclk. A standby
-entered before lock, or left into the other mode, is left the same way. If the first 32-cycle block
-on a held filter turns by 8 quadrants or more (about 12 MHz, or 180 mV of vctrl, as after a long
-standby with pclk stopped), the logic presets then. A standby entered before both modes are valid
-runs the start-up sequence on exit.
+oscillator start-up (30 cycles), with the oscillator on the exit mode's held codes. A standby
+entered from lock and left in the same mode then acquires on the held filter, with the pump on and
+no helper pulse, so only the phase is left to find. Leakage lowers the held filter by 0.127 mV/µs at
+slow (ss, 105 °C; benches/hold.sp, schematic). The register block therefore counts the standby in
+pclk cycles, and a standby of HOLD_PCLK cycles or more presets the filter. HOLD_PCLK is a parameter
+of pesspll_ctrl, 20000 by default, which is 200 µs at a 100 MHz pclk, or about 25 mV of droop at
+slow; it must be set for the chip's pclk. A standby entered before lock, or left into the other
+mode, presets too. Such an exit presets vctrl and C1 to vmid for the first 5 cycles of the wait and
+then gives the helper's first pulse (section 6) within the wait, with the transconductor off, so
+that C1 nears the held code's lock point while the tank starts; what is left of the pulse runs
+after the release. If the first 32-cycle block on a held filter turns by 8 quadrants or more (about
+12 MHz, or 180 mV of vctrl, as after a long standby with pclk stopped), the logic presets then, and
+gives the first pulse at the release. A standby entered before both modes are valid runs the
+start-up sequence on exit.
 
 The table gives the model bench's relock from standby at each corner, the worst of eight start
 phases of the reference at each of three lock points: where the model's bank puts the searched
-code, and half a mean band step, less half a rotation quadrant, above and below 32 fref at vmid
-(model bench, sign-off run of commit 42613f3; model fitted to the schematic).
+codes, and with the bank moved so that the mode A code lies half a mean band step, less half a
+rotation quadrant, above and below 32 fref at vmid (model bench, sign-off run of commit b1bf9af;
+model fitted to the schematic). Each figure names the lock point at which it was worst, that of the
+exit mode's code from its multiple of fref at vmid. The held exit follows a standby of 25 pclk
+cycles, shorter than the bench's HOLD_PCLK of 50; the long exit one of 60 cycles. A preset exit
+starts from vmid whatever the standby's length, so the long exit's figure stands for any standby of
+HOLD_PCLK cycles or more, as far as bias and oscillator start as after a short one.
 
-| | tt | slow | fast |
+| exit | tt | slow | fast |
 |---|---|---|---|
-| searched code's own lock point, relock | −4.74 MHz, 1.341 µs | +4.51 MHz, 1.430 µs | +0.82 MHz, 1.280 µs |
-| half a step above, relock | +6.96 MHz, 1.341 µs | +7.12 MHz, 1.410 µs | +6.73 MHz, 1.300 µs |
-| half a step below, relock | −6.96 MHz, 1.341 µs | −7.12 MHz, 1.510 µs | −6.73 MHz, 1.250 µs |
-| relock_standby (limit 2 µs) | 1.341 µs | 1.510 µs | 1.300 µs |
+| held filter, in mode A | 1.341 µs (each lock point) | 1.51 µs at −7.12 MHz | 1.30 µs at +6.73 MHz |
+| HOLD_PCLK or more, in mode A | 1.58 µs at −6.96 MHz | 1.82 µs at −7.12 MHz | 1.46 µs at +6.73 MHz |
+| from mode A into mode B | 1.22 µs at +2.03 MHz | 1.47 µs at −5.79 MHz | 1.35 µs at −6.91 MHz |
+| from mode B into mode A | 1.58 µs at −6.96 MHz | 1.82 µs at −7.12 MHz | 1.46 µs at +6.73 MHz |
+| relock_standby (limit 2 µs) | 1.58 µs | 1.82 µs | 1.46 µs |
+
+Over 32 start phases instead of eight (model, design-time runs on the model bench's parameter files
+of commit 908889e, logic of commit b1bf9af) the worst reads 1.59 / 2.07 / 1.46 µs at tt / slow / fast: at
+slow the long exit at −7.12 MHz passes 2 µs at one start phase, where the first pulse leaves the
+model's C1 37 mV short and the loop slips once (signoff/pending, relock-start-phases;
+doc/notes/loop-standby-preset-exit.md).
 
 The shortest exit takes 1.05 µs: 0.3 µs of start-up wait, then the first 64-cycle count that lock
 needs. A droop of the held filter lengthens the relock. With vctrl and C1 lowered in standby by 20,
