@@ -66,7 +66,7 @@ The table lists the findings of the first review against the plan.
      - major
      - vmid buffer in bias; preset switches on vctrl and on C1's node
      - model.relock_* at every corner
-     - met: preset 0.87 to 2.07 ns; model.relock_mode_us 1.36, 1.57, 0.90 µs at tt, slow, fast (model bench, sign-off run of commit 42613f3); the standby exit is N11's
+     - met: preset 0.87 to 2.07 ns; model.relock_mode_us 1.37, 1.57, 0.91 µs at tt, slow, fast (model bench, sign-off run of commit 9b46bda); the standby exit is N11's
    * - R7
      - Lock and loss-of-lock chatter with the sampling phase
      - major
@@ -352,7 +352,8 @@ finding changed the plan again.
 6. Review of the two runs and the calibration work
 ==================================================
 
-The table lists the finding of that review that the design answers so far. The others (N1 to N10)
+The table lists the finding of that review that the design answers so far, N11, with its remainder
+(N11 b). The others (N1 to N10)
 are not entered here yet; signoff/pending holds those that stand open.
 
 .. list-table::
@@ -370,4 +371,10 @@ are not entered here yet; signoff/pending holds those that stand open.
      - major
      - the filter held through a standby from lock; preset after HOLD_PCLK or a stale first block
      - relock_standby at three lock points, eight phases, every corner
-     - met: 1.341, 1.51, 1.30 µs (model bench, sign-off run of commit 42613f3; doc/notes/loop-standby-preset.md)
+     - met for the held exit: 1.341, 1.51, 1.30 µs (model bench, sign-off run of commit 9b46bda; doc/notes/loop-standby-preset.md)
+   * - N11 b
+     - Long or other-mode standby exits preset to vmid: 2.18 µs at fast
+     - minor
+     - first pulse within the bias wait; capture block unjudged
+     - relock_standby over all exits
+     - met: 1.58, 1.82, 1.46 µs (sign-off run of commit 9b46bda; loop-standby-preset-exit.md)

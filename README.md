@@ -27,7 +27,9 @@ The table lists each row of the specification with its worst figure over tt, slo
 sign-off run of commit 0285a9c through .ci/run in a clean clone with an empty HOME on 8 cores (36.5
 minutes, 147.5 CPU-minutes), on the schematic (or the model, where the row is the model's). Rows
 that name the sign-off run of commit 42613f3 come from that run of .ci/run instead, after the pump's
-on-time, the filter, the helper, refbuf's standby bias and the standby exit changed. Lock on
+on-time, the filter, the helper, refbuf's standby bias and the standby exit changed, and rows
+that name the sign-off run of commit 9b46bda come from that run, after the standby exits that
+preset changed. Lock on
 transistors comes from the specification's two runs: the settling run (transistor refbuf, sampler,
 pump, filter, wincmp and bias, an oscillator and dividers fitted at the corner, the logic in d_cosim)
 from vmid with a phase error over 0.5 rad, and ten in-lock reference cycles on the whole transistor
@@ -41,9 +43,9 @@ deck. signoff/pending lists what is missed or not built, with its reason.
 | the same four at ff, 1.14 V, 105 °C | as above | 6.076, 7.013 GHz, 23.5 MHz, 1.561 V | crossing | osc bench, schematic |
 | the same four at ss, 1.26 V, −40 °C | as above | not measured: at ss and −40 °C, at 1.14 V as at 1.26 V, no tail code from 8 to 24 trips pkdet | crossing | osc bench, schematic |
 | kvco_flatness | ≤ 20 % | 55.3 % (18.6 % at tt) | slow | osc bench, schematic |
-| cold_lock | ≤ 12 µs | 10.485 µs | slow | model bench, model (sign-off run of commit 42613f3) |
-| relock_standby, relock_mode | ≤ 2 µs | 1.51, 1.57 µs (worst of eight start phases; standby at three lock points) | slow | model bench, model (sign-off run of commit 42613f3) |
-| model_invariants | 0 | 0 | all | model bench, model (sign-off run of commit 42613f3) |
+| cold_lock | ≤ 12 µs | 10.485 µs | slow | model bench, model (sign-off run of commit 9b46bda) |
+| relock_standby, relock_mode | ≤ 2 µs | 1.82, 1.57 µs (worst of eight start phases; standby exits at three lock points: a standby shorter than HOLD_PCLK left in its mode, one of HOLD_PCLK or more, and exits into the other mode, datasheet section 7.2; over 32 start phases 2.07 µs at slow, design-time, signoff/pending) | slow | model bench, model (sign-off run of commit 9b46bda) |
+| model_invariants | 0 | 0 | all | model bench, model (sign-off run of commit 9b46bda) |
 | loop_bandwidth, loop_peaking | 3 to 6 MHz, ≤ 1.5 dB | 4.04 to 5.21 MHz, 1.12 dB | slow, fast | model bench, model fitted to the schematic (sign-off run of commit 42613f3) |
 | loop_bandwidth_high (lock range's high end) | 3 to 6 MHz | 2.77 MHz at slow, 6.37 MHz at fast | slow, fast | model bench, model fitted to the schematic (sign-off run of commit 42613f3) |
 | jitter | ≤ 1.5 ps at slow | 0.437 ps | slow | noise budget, an estimate from the schematic's sensitivities and device noise (sign-off run of commit 42613f3) |
@@ -51,10 +53,10 @@ deck. signoff/pending lists what is missed or not built, with its reason.
 | lock_typical_settle, lock_corners_settle | ≤ 1000 ns | 697 ns at tt, 207 and 692 ns at slow and fast | tt | settling run, schematic with fitted oscillator (sign-off run of commit 42613f3) |
 | lock_drift, lock_settled | ≤ 0.2 ps, 0 | 0.103 ps, 0 | slow | settling run, schematic with fitted oscillator (sign-off run of commit 42613f3) |
 | lock_count, lock_sign, power | 0, 1, ≤ 33 mW | 0, 1, 14.52 mW at tt | all | in-lock run, schematic (sign-off run of commit 42613f3) |
-| model_agreement | ≤ 20 % | 68.0 % | tt | loop bench, model against both runs (sign-off run of commit 42613f3) |
+| model_agreement | ≤ 20 % | 68.0 % | tt | loop bench, model against both runs (sign-off run of commit 9b46bda) |
 | wincmp_window and its counts | ≤ 3 ps, ≥ 1 ps, 0, 0 | 2.67, 2.30 ps, 0, 0 | fast, tt | wincmp bench, schematic |
 | reference_loss | 0 edges | 0 | all | refloss bench, schematic |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 27, 0 | – | logic bench, RTL and model in Icarus (run at commit 71ae263) |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 27, 0 | – | logic bench, RTL and model in Icarus (sign-off run of commit 9b46bda) |
 | ref_spur, quadrature, divider range, output_swing, glitch_free | see limits | not built | – | – |
 | power_logic, logic slack and route | see limits | not built | – | – |
 

@@ -256,10 +256,11 @@ start-up sequence on exit.
 The table gives the model bench's relock from standby at each corner, the worst of eight start
 phases of the reference at each of three lock points: where the model's bank puts the searched
 codes, and with the bank moved so that the mode A code lies half a mean band step, less half a
-rotation quadrant, above and below 32 fref at vmid (model bench, sign-off run of commit b1bf9af;
+rotation quadrant, above and below 32 fref at vmid (model bench, sign-off run of commit 9b46bda;
 model fitted to the schematic). Each figure names the lock point at which it was worst, that of the
-exit mode's code from its multiple of fref at vmid. The held exit follows a standby of 25 pclk
-cycles, shorter than the bench's HOLD_PCLK of 50; the long exit one of 60 cycles. A preset exit
+exit mode's code from its multiple of fref at vmid. The held exit follows a standby that lasts 25
+pclk cycles from en's fall, shorter than the bench's HOLD_PCLK of 50; the long exit one that lasts
+60 cycles from it. A preset exit
 starts from vmid whatever the standby's length, so the long exit's figure stands for any standby of
 HOLD_PCLK cycles or more, as far as bias and oscillator start as after a short one.
 
@@ -427,7 +428,9 @@ and its source. "Sign-off run" is `signoff run signoff/pesspll.toml` of commit 0
 .ci/run in a clean clone with an empty HOME, as CI runs it (36.5 minutes, 147.5 CPU-minutes on 8
 cores). The rows of the model bench and the loop bench come instead from the sign-off run of commit 42613f3
 (named so below), since the pump's measured on-time, the filter, the helper, refbuf's standby bias
-and the standby exit changed after the earlier run. No figure comes from an extracted layout.
+and the standby exit changed after the earlier run; rows that name the sign-off run of commit 9b46bda
+come from that run, after the standby exits that preset changed. No figure comes from an extracted
+layout.
 
 | row | limit | tt | slow | fast | run, source |
 |---|---|---|---|---|---|
@@ -435,10 +438,10 @@ and the standby exit changed after the earlier run. No figure comes from an extr
 | tuning_high (osc.fmax_ghz) | ≥ 6.45 GHz | 6.789 | 6.599 | 6.994 | osc bench, schematic |
 | band_overlap (osc.overlap_min_mhz) | ≥ 0 MHz | 23.1 | 15.6 | 25.9 | osc bench, schematic |
 | oscillator_stress (osc.stress_v) | ≤ 1.6 V | 1.488 | 1.420 | 1.565 | osc bench, schematic |
-| cold_lock (model.cold_lock_us) | ≤ 12 µs | 10.075 | 10.485 | 9.885 | model bench, model, sign-off run of commit 42613f3 |
-| relock_standby (model.relock_standby_us) | ≤ 2 µs | 1.341 | 1.51 | 1.30 | model bench, model, sign-off run of commit 42613f3; worst of eight start phases at three lock points (section 7.2) |
-| relock_mode (model.relock_mode_us) | ≤ 2 µs | 1.36 | 1.57 | 0.90 | model bench, model, sign-off run of commit 42613f3; worst of eight start phases |
-| model_invariants (model.assert_failures) | 0 | 0 | 0 | 0 | model bench, model, sign-off run of commit 42613f3 |
+| cold_lock (model.cold_lock_us) | ≤ 12 µs | 10.075 | 10.485 | 9.885 | model bench, model, sign-off run of commit 9b46bda |
+| relock_standby (model.relock_standby_us) | ≤ 2 µs | 1.58 | 1.82 | 1.46 | model bench, model, sign-off run of commit 9b46bda; worst of eight start phases at three lock points, over the held, the long and the other-mode exits (section 7.2) |
+| relock_mode (model.relock_mode_us) | ≤ 2 µs | 1.37 | 1.57 | 0.91 | model bench, model, sign-off run of commit 9b46bda; worst of eight start phases, on the bank as measured |
+| model_invariants (model.assert_failures) | 0 | 0 | 0 | 0 | model bench, model, sign-off run of commit 9b46bda |
 | loop_bandwidth (model.bw_mhz) | 3 to 6 MHz | 5.16 | 4.04 | 5.21 | model bench, model fitted to the schematic, sign-off run of commit 42613f3 |
 | loop_peaking (model.peaking_db) | ≤ 1.5 dB | 0.96 | 0.97 | 1.12 | model bench, model fitted to the schematic, sign-off run of commit 42613f3 |
 | jitter (model.jitter_ps) | ≤ 1.5 ps at slow | | 0.437 | | model bench, noise budget on the schematic (an estimate), sign-off run of commit 42613f3 |
@@ -447,9 +450,9 @@ and the standby exit changed after the earlier run. No figure comes from an extr
 | lock_count (loop.count_error) | 0 | 0 | 0 | 0 | in-lock run, schematic, sign-off run of commit 42613f3 |
 | lock_sign (loop.correction_sign) | 1 | 1 | 1 | 1 | in-lock run, schematic, sign-off run of commit 42613f3 |
 | power (loop.power_mw) | ≤ 33 mW at tt | 14.52 | 12.47 | 15.47 | in-lock run, schematic, sign-off run of commit 42613f3 |
-| model_agreement (loop.model_err_pct) | ≤ 20 % | 68.0 | 36.7 | 42.9 | loop bench, the model against the settling run and the in-lock run, the larger; sign-off run of commit 42613f3 |
+| model_agreement (loop.model_err_pct) | ≤ 20 % | 68.0 | 36.7 | 42.9 | loop bench, the model against the settling run and the in-lock run, the larger; sign-off run of commit 9b46bda |
 | reference_loss (refloss.edges) | 0 | 0 | 0 | 0 | refloss bench, schematic |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 27, 0 | | | logic bench, RTL and model in Icarus, run of `python3 tb/logic.py` at commit 71ae263 |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 12, 0 | 0, 27, 0 | | | logic bench, RTL and model in Icarus, sign-off run of commit 9b46bda |
 | ref_spur, quadrature, divider range, output_swing, glitch_free | see limits | not built | | | – |
 | power_logic and the logic's flow rows | see limits | not built | | | – |
 
@@ -592,9 +595,8 @@ same phase of the clocks and of the oscillator, so a case does not depend on tho
 case with a fast reference runs last, since it leaves the reference at another phase. Two cases use
 the architecture's first-cut set instead (bank step 14 MHz, a flat Kvco of 70 MHz/V, R1 15 kΩ, C1
 30 pF, C2 0.6 pF, helper 15 µA). The bench sets HOLD_PCLK to 250 cycles, 5 µs of its 50 MHz pclk,
-so that a long standby fits in one case. The table gives the result of one run of `python3
-tb/logic.py` at commit 71ae263 (the logic bench, RTL and real-number model in Icarus; model, no
-transistors).
+so that a long standby fits in one case. The table gives the result of the logic bench in the
+sign-off run of commit 9b46bda (RTL and real-number model in Icarus; model, no transistors).
 
 | case | checks | result |
 |---|---|---|
@@ -602,9 +604,9 @@ transistors).
 | band_not_found | bank below 6.4 GHz: band failure, no lock, codes parked | pass |
 | calibration_fails | amplitude short of lvl at tail 24: calibration failure, no lock, codes parked | pass |
 | standby_and_exit | en low and codes held in standby, relock on the same codes with no preset | pass, 1.04 µs |
-| standby_exit_other_mode | standby in mode A, left into mode B: preset, lock on the 31st harmonic | pass, 1.56 µs |
+| standby_exit_other_mode | standby in mode A, left into mode B: preset, the first pulse within the bias wait on mode B's band, lock on the 31st harmonic | pass, 1.35 µs |
 | standby_exit_stale_filter | vctrl and C1 lowered by 0.2 V in a short standby: the first block presets, lock on frequency | pass, 1.50 µs |
-| standby_long_exit | a 6 µs standby, over HOLD_PCLK: the exit presets, lock on frequency | pass, 1.18 µs |
+| standby_long_exit | a 6 µs standby, over HOLD_PCLK: the exit presets, the first pulse within the bias wait, lock on frequency | pass, 1.04 µs |
 | mode_a_to_b, mode_b_to_a | relock on the other harmonic | pass, 1.33 and 0.84 µs |
 | reference_lost | lock low, park and lol high, vctrl held, STATUS read while lost; relock on return; lol cleared by a read | pass, relock 1.61 µs |
 | dropout_in_first_search | reference stopped 2 µs during the first search: start-up reruns, both modes valid | pass |
@@ -657,13 +659,15 @@ blocks' shortest benches have not been run there.
 
 ## 17. Simulation cost
 
-In the sign-off run of commit 42613f3 (`.ci/run` on a fresh clone, 8 cores, empty HOME) the whole
-of CI took 38.3 minutes of wall time and 159.0 CPU-minutes, within the 40 minutes and 200
-CPU-minutes allowed (30 minutes is the aim, not met). Its parts: the 459 unit tests in 73 s, the
-specification configuration in 1663 s and the two planted faults in 556 s. The loop bench took 22
-to 24 minutes a corner; its settling run simulates 1300, 900 and 1100 ns at tt, slow and fast at
-about 0.5 s a simulated ns, and its in-lock phase-step run about 5 minutes. The model bench took
-6.8, 9.6 and 6.6 minutes at tt, slow and fast, the noise budget 3 to 4 of slow's; mode B's
+In the sign-off run of commit 9b46bda (`.ci/run` on a fresh clone, 8 cores, empty HOME) the whole
+of CI took 46.0 minutes of wall time and 193.2 CPU-minutes: over the 40 minutes allowed, within the
+200 CPU-minutes (30 minutes is the aim, not met; signoff/pending, ci-bench-shares). Its parts: the
+470 unit tests in 81 s, the specification configuration in 1978 s and the two planted faults in 699
+s. The loop bench took 27.5, 22.6 and 26.0 minutes at tt, slow and fast; its settling run simulates
+1300, 900 and 1100 ns at 0.55 to 0.64 s a simulated ns, against about 0.5 in the sign-off run of
+commit 42613f3 (38.3 minutes in all), with no change to it, and its in-lock runs 6 to 7 minutes.
+The model bench took 7.1, 10.7 and 6.9 minutes at tt, slow and fast, the noise budget 3.7 of slow's
+and its three scenario runs, side by side, under a minute of each; mode B's
 band runs (`make modes`) add about a minute a corner and are not in the sign-off run. At ss,
 1.26 V, −40 °C the osc bench stops at the failed calibration (signoff/pending, tuning_low_slow_cold).
 The sign-off run keeps no more ngspice processes at once than the machine's cores.
