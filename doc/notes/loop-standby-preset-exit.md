@@ -31,7 +31,7 @@ settling run on transistors does.
 
 relock_standby is now the worst of the held, the long and the other-mode
 exits: 1.58 / 1.82 / 1.46 us at tt / slow / fast, and the held exit stays at
-1.341 / 1.51 / 1.30 us (model bench, design-time runs of this fix).
+1.341 / 1.51 / 1.30 us (model bench, sign-off run of commit 9b46bda).
 
 Attempt, left out: the first pulse at 4.25 cycles a rotation quadrant, the
 model's need at tt (a quadrant is 10.5 mV of C1 at the model's 74 MHz/V, and
