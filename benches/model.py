@@ -745,8 +745,10 @@ def scenario_figures(logs, folder):
     run, and any other fatal or error line fails them all.
     """
     def figure(text, name):
-        match = re.search(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
-        return float(match.group(1)) if match else None
+        try:
+            return echoed(text, name)
+        except RuntimeError:
+            return None
 
     figures = {}
     cold = figure(logs["scenarios"], "cold_lock_us")
